@@ -1,0 +1,56 @@
+Band DAC (band_dac)
+-------------------
+
+The band_dac sets VBAND from BAND3..BAND0. A resistor ladder of 3 kOhm from VDD to VSS has fifteen taps between 0.416 and 0.885 VDD, and tap 15 is VDD itself. The steps widen toward the top, where the ring gains less per volt of VBAND. A four-level tree, one level a bit of the code, picks the tap: each switch is the single device type that conducts best at its own voltages at every corner (nMOS up to tap 5, pMOS above), and only the lower half of the last level, which spans both, is a transmission gate. Five inverters make the complements of the code bits and of FAST. The tree output reaches VBAND through RF = 30 kOhm onto CF = 10 pF, a pole near 0.5 MHz (review R10). While FAST is high, a transmission gate of 320 + 320 fins shorts RF, so that VBAND follows a new code within a preset (review R3). The block has 43 transistors.
+
+The ladder current is the price of the FAST settling: with CF at 10 pF, a 15 ns time constant at ss needs a source resistance of about 1 kOhm at the middle taps, so the ladder draws 233 uA at tt (0.16 mW).
+
+The first-cut figures below are schematic results of the band_dac bench. BAND3..BAND0 and FAST come through BUFx2_ASAP7_75t_R cells with 30 ps edges, and VBAND drives the ring, running at VCTRL = VDD / 2 into the outbuf. The static VBAND of each code is read with FAST low. The pole is the 3 dB point of VBAND against the DAC's own supply at code 8. The settling run steps the code 8 to 12 at 5 ns and 12 to 10 at 110 ns with FAST high, releases FAST at 212 ns, and compares VBAND, averaged over 1 ns against the ring's kickback, with the static value of the new code 100 ns after each step. The time constant comes from the error 10 and 30 ns after the first step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (band_dac bench, schematic)
+     - tt
+     - ss
+     - ff
+     - Requirement
+   * - VBAND at code 0 / 8 / 15 (V)
+     - 0.2912 / 0.4201 / 0.6999
+     - 0.2767 / 0.3992 / 0.6643
+     - 0.3057 / 0.4411 / 0.7349
+     -
+   * - Ladder current at code 8 (uA)
+     - 233
+     - 185
+     - 306
+     -
+   * - Filter pole, FAST low (MHz)
+     - 0.514
+     - 0.389
+     - 0.714
+     - at most 2
+   * - Time constant with FAST high (ns)
+     - 7.77
+     - 11.23
+     - 5.16
+     - under 15
+   * - Error 100 ns after the step 8 to 12 / 12 to 10, FAST high (mV)
+     - 0.074 / 0.064
+     - 0.063 / 0.081
+     - 0.070 / 0.056
+     - within 0.5
+   * - Shift of VBAND when FAST falls (mV)
+     - 0.068
+     - 0.067
+     - 0.106
+     -
+   * - Bench CPU time (s)
+     - 632
+     - 603
+     - 753
+     -
+
+VBAND at every code at tt, in volts: 0.2912, 0.3039, 0.3174, 0.3321, 0.3479, 0.3645, 0.3818, 0.4002, 0.4201, 0.4419, 0.4663, 0.4939, 0.5268, 0.5666, 0.6191 and 0.6999 for codes 0 to 15 (band_dac bench).
+
+The runs at ss and ff had a 0.15 fF wire load on the internal net of each kit buffer cell, and the run at tt was made just before that load was added (see the note on time-step stalls at ff). The buffers only drive the static code inputs and FAST.

@@ -1,0 +1,88 @@
+Ring oscillator (ring)
+----------------------
+
+The ring has four pseudo-differential cells. Each half of a cell is an inverter (32 pMOS fins, 48 nMOS fins, l = 42 nm) whose pull-down runs through a tail of its own, and the two outputs of a cell are cross-coupled by a pair of 32-fin nMOS devices straight to VSS. The last cell is crossed back into the first, so the differential loop has five inversions. The frequency is set by the current that the tails may draw: a 16-fin band device on VBAND per tail, degenerated at a node shared by both tails of the cell, where a 20-fin slvt device on VCTRL, a fixed 15-fin device and a 1-fin pMOS on VCTRL meet. A 1-fin device on VCTRL in series with a 6-fin device on VBAND adds current at each tail, which lifts the gain at the top of the window in the high bands. The frequency rises with both VCTRL and VBAND. The block has 60 transistors.
+
+The cross-coupled devices are unstarved and as strong as the pull-up. Two high outputs of a cell are pulled toward mid-rail, where the pair resolves them, so the common-mode state with P = N in every cell cannot hold (second review, case S2).
+
+The first-cut figures below are schematic results of three benches at each corner. In all three, VBAND comes from the band_dac with FAST low, VCTRL from an ideal source, and P0 and N0 drive the outbuf, whose CLK_OUT carries 5 fF of route and four BUFx4_ASAP7_75t_R inputs. In the ring bench, DIV_OUT drives the div at M = 8 and CLK_DIV2 a BUFx2_ASAP7_75t_R; in the ring bands and ring start benches a 2-fin inverter stands in for the div's input. Frequencies come from six cycles of P0 - N0 from 1 ns on, by interpolated crossings. The window is 0.3 to 0.7 VDD. KVCO is the secant over the window, its deviation the largest departure of one 0.1 VDD segment from the secant, and overlap the shared range of two neighbouring bands as a share of the narrower span. The ring start bench solves the operating point with P = N in every cell, high and low alternating around the ring, releases it at time zero, and reports the time at which |P0 - N0| first exceeds 0.8 VDD; the measure fails unless five more cycles follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench, schematic)
+     - tt
+     - ss
+     - ff
+     - Requirement
+   * - Band 0 at 0.3 / 0.7 VDD (GHz), ring bench
+     - 1.357 / 1.770
+     - 1.392 / 1.716
+     - 1.945 / 2.467
+     - at most 2.5 at 0.3 VDD
+   * - Band 8 at 0.3 / 0.7 VDD (GHz), ring bench
+     - 4.266 / 4.904
+     - 3.344 / 3.796
+     - 5.636 / 6.454
+     -
+   * - Band 15 at 0.3 / 0.7 VDD (GHz), ring bench
+     - 7.568 / 8.353
+     - 5.711 / 6.272
+     - 9.499 / 10.500
+     - at least 5.0 at 0.7 VDD
+   * - KVCO in band 0 / 8 / 15 (GHz/V), ring bench
+     - 1.474 / 2.280 / 2.806
+     - 1.218 / 1.700 / 2.109
+     - 1.773 / 2.784 / 3.404
+     -
+   * - KVCO deviation from its secant in band 0 / 8 / 15 (%), ring bench
+     - 21.3 / 10.6 / 32.9
+     - 21.0 / 6.9 / 28.1
+     - 34.2 / 19.6 / 40.4
+     - at most 15 (not met)
+   * - Span in band 0 / 8 / 15 (% of frequency), ring bench
+     - 26.4 / 13.9 / 9.9
+     - 20.9 / 12.7 / 9.4
+     - 23.6 / 13.5 / 10.0
+     -
+   * - Overlap of bands 0-1 / 8-9 / 14-15 (%), ring bench
+     - 37.3 / 32.1 / 35.8
+     - 44.7 / 32.3 / 32.5
+     - 31.3 / 37.2 / 43.7
+     - 30 (plan)
+   * - Smallest overlap of neighbouring bands, all 16 (%), ring bands bench
+     - 31.1
+     - 25.9
+     - 31.2
+     - 30 (plan)
+   * - Band holding 5 GHz nearest the window's middle, ring bands bench
+     - 9
+     - 12
+     - 6
+     -
+   * - VCTRL at 5 GHz (V) and KVCO there (GHz/V), ring bands bench
+     - 0.3274, 2.553
+     - 0.3743, 1.860
+     - 0.3520, 2.752
+     -
+   * - Ring power at 5 GHz (uW), ring bands bench
+     - 546
+     - 343
+     - 918
+     - 1500 (plan)
+   * - Start from the latched state, bands 0, 8 and 15 at VCTRL 0.08 V, VDD / 2 and VDD - 0.08 V (ps, slowest of nine), ring start bench
+     - 265
+     - 190
+     - 196
+     - starts in every case
+   * - Bench CPU time (s), ring / ring bands / ring start
+     - 312 / 327 / 130
+     - 306 / 315 / 124
+     - 331 / 494 / 162
+     -
+
+The range from 2.5 to 5.0 GHz is covered at every corner: band 0 starts below 2.5 GHz and band 15 ends above 5.0 GHz. The gain along the window is not yet linear enough: the plan allows ±15 % of the secant for the gain trim, and bands 0 and 15 depart from it by 21 to 40 % over the corners, band 15 the most. Beyond the first change recorded in the note on the ring's gain linearity, the cause has not been analysed yet. It stands in the pending list. The rows range_low, range_high and band_overlap belong to the oscillator bench of the specification, which is not built yet.
+
+The tuning curves below are plotted from the same runs by ``python3 -m ulualf.plots --tuning``.
+
+.. image:: tuning_curves.png

@@ -1,0 +1,422 @@
+==========================================
+ulualf 2.5 to 5.0 GHz PLL, first-cut data
+==========================================
+
+1. Description
+==============
+
+ulualf is an integer-N charge-pump PLL that multiplies a 312.5 MHz reference by
+N = 2M (M = 4 to 8) to 2.5, 3.125, 3.75, 4.375 or 5.0 GHz. It is designed on
+the ASAP7 predictive FinFET kit at 0.7 V +-5 % from -40 to 125 C, pre-layout,
+with estimated wire loads.
+
+The pump output is held by an active loop filter. A replica pump path with its
+switches always on settles at VREF, the voltage where its up and down currents
+balance, and the filter op-amp holds the pump output VCP at VREF. The up and
+down currents of the main path then match whatever the control voltage, and
+VCTRL can swing over most of the supply. The ring oscillator has four
+pseudo-differential cells with nMOS feedback and is coarse-tuned by a 4-bit
+resistor-ladder DAC. The control logic (sequencer, band search, gain trim, lock
+detector and registers) is not built yet, so this datasheet covers the analog
+blocks and the whole transistor loop started from preset codes.
+
+Every figure names the bench that made it and is a schematic result (ngspice 45,
+BSIM-CMG through OSDI, ideal resistors and capacitors scaled by the corner,
+estimated wire loads), unless it is marked as a model result.
+
+2. Operating conditions
+=======================
+
+The sign-off corners are listed in the following table. ASAP7 has no passive
+corners, so resistors and capacitors, wire loads included, scale with rscale and
+cscale.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD (V)
+     - Temperature (C)
+     - rscale
+     - cscale
+   * - tt
+     - typical
+     - 0.700
+     - 25
+     - 1.0
+     - 1.0
+   * - ss
+     - slow
+     - 0.665
+     - 125
+     - 1.2
+     - 1.1
+   * - ff
+     - fast
+     - 0.735
+     - -40
+     - 0.8
+     - 0.9
+
+3. Top-level ports
+==================
+
+The top level (``ip/ulualf.spice``) instantiates the nine blocks and the wire
+loads between them. Its ports are listed in the following table. Logic inputs
+are full swing. In the loop benches, codes that hold still come through 1 kOhm
+from the bench, and PUMP_EN, which rises during a run, comes through a
+BUFx2_ASAP7_75t_R.
+
+.. list-table:: Top-level ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - REF_IN
+     - in
+     - 312.5 MHz reference (5 fF route on the pin)
+   * - CLK_OUT
+     - out
+     - PLL output, loaded by 5 fF and four BUFx4_ASAP7_75t_R
+   * - CLK_DIV2
+     - out
+     - CLK_OUT divided by 2, for the gain counter
+   * - CLK_REF
+     - out
+     - buffered reference, for the logic and the comparator strobe
+   * - FB
+     - out
+     - divider output, CLK_OUT / N
+   * - CMP_HI, CMP_LO
+     - out
+     - VCTRL above VHI, VCTRL below VLO, strobed on CLK_REF
+   * - BAND[3:0]
+     - in
+     - oscillator band, higher is faster
+   * - CODE[5:0]
+     - in
+     - pump current, 2 uA a code (64 uA at code 32)
+   * - M[3:0]
+     - in
+     - divide ratio M, 4 to 8 (N = 2M)
+   * - ENABLE
+     - in
+     - bias enable
+   * - PRE
+     - in
+     - preset ladder enable
+   * - PRE_FOLLOW, PRE_CHARGE
+     - in
+     - filter presets, asserted and released together
+   * - PUMP_EN
+     - in
+     - pump enable (low: no pump current)
+   * - FAST
+     - in
+     - band DAC filter bypass during presets
+   * - VDD, VSS
+     - supply
+     - analog supply and ground
+   * - VDD_LOAD
+     - supply
+     - supply of the four clock-tree buffers on CLK_OUT, kept apart so their
+       power is not counted as the PLL's
+
+The preset voltage VPRE of the filter is tied to the bias block's VMID output.
+The selection of VPA, VMID or VPB onto VPRE belongs to the control logic and is
+not built yet.
+
+4. Results
+==========
+
+The whole loop on transistors is run by two command benches of the sign-off
+configuration, ``loop`` and ``cycles`` (``python3 -m ulualf.benches``), at
+N = 16 (M = 8) in the band that holds 5 GHz at the corner, with the pump at
+code 32. Both find the start VCTRL on transistors first (review R7): an
+operating point with the filter held at its start state, then two 12 ns
+free-running runs of the whole loop with the pump disabled that bracket 5 GHz
+(10 mV apart), interpolated linearly. The FB edges interpolated between the two
+runs time REF for the run that follows. The cycles bench checks the start in a
+12 ns run at the interpolated voltage, whose FB edges then time REF; the loop
+bench reads the same check from its own free-running lead-in, from 3 ns until
+PUMP_EN rises. The start error is that run's frequency error divided by the bracketed
+KVCO.
+
+The loop bench runs 400 ns in all, with REF leading FB by 100 ps when PUMP_EN
+rises.
+It counts the loop locked when the phase error, FB minus REF at interpolated
+mid-rail crossings, stays under 20 ps over the last 32 reference cycles and
+each of them holds exactly 16 ring cycles. The cycles bench runs 12 reference
+cycles from a start in lock with REF leading FB by 20 ps, then lagging by
+20 ps: it is correct when every cycle holds 16 ring cycles and the charge that
+C1 gains has the sign that corrects the offset, and it reads the power of all
+analog blocks from VDD (the four clock-tree buffers on CLK_OUT have a supply of
+their own).
+
+.. list-table:: Whole loop on transistors (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Requirement
+   * - Run
+     - loop bench under signoff sim
+     - loop bench alone
+     - loop bench alone
+     -
+   * - Band, pump code
+     - 9, 32
+     - 12, 32
+     - 6, 32
+     -
+   * - Maximum time step (ps)
+     - 3.95
+     - 3.95
+     - 2.95
+     -
+   * - Start VCTRL (V) and KVCO there (GHz/V), bracketed
+     - 0.30889, 2.608
+     - 0.36335, 1.871
+     - FF_VSTART
+     -
+   * - Start error (mV)
+     - -0.40
+     - 0.14
+     - FF_START
+     -
+   * - PUMP_EN rises at (ns)
+     - 11.01
+     - 7.84
+     - FF_PUMP
+     -
+   * - First phase error, FB minus REF (ps)
+     - 93.7
+     - 94.2
+     - FF_FIRST
+     - about 100 (the step)
+   * - Residual phase error, last 32 reference cycles (ps)
+     - 9.35
+     - 15.14
+     - FF_RESIDUAL
+     - at most 20
+   * - Locked (under 20 ps and 16 ring cycles in each of the last 32)
+     - 1
+     - 1
+     - FF_LOCKED
+     - 1
+   * - Time points of the 400 ns run
+     - 101280
+     - 101276
+     - FF_POINTS
+     -
+   * - CPU a time point (ms)
+     - 20.54
+     - 19.23
+     - FF_CPP
+     -
+   * - CPU of the bench: loop run, all (s)
+     - 2080, 2223
+     - 1947, 2087
+     - FF_CPU
+     - 45 minutes (2700 s)
+   * - Cycles bench: run
+     - under signoff sim
+     - alone
+     - alone
+     -
+   * - Cycles bench: correct (count and sign)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Cycles bench: charge on C1 for a 20 ps lead / lag (fC)
+     - +7.28 / -5.82
+     - +4.86 / -8.59
+     - +5.55 / -10.13
+     - positive / negative
+   * - Cycles bench: start error (mV)
+     - -0.67
+     - -0.34
+     - -0.17
+     -
+   * - Power of all analog blocks in lock at 5 GHz (mW)
+     - 0.946
+     - 0.655
+     - 1.464
+     - at most 13 (tt)
+   * - Power with wire = 2 (mW)
+     - 0.966
+     -
+     -
+     - at most 13 (tt, stretch)
+   * - CPU of the cycles bench (s)
+     - 751
+     - 660
+     - 959
+     - 30 minutes (1800 s)
+
+.. image:: lock_transient.png
+
+The lock transient above is the phase error of the loop bench at tt, plotted
+by ``python3 -m ulualf.plots --run build/signoff/ulualf.sim.loop/spec/loop/tt``.
+
+CPU budget
+----------
+
+The plan (review R9) put the transistor loop at about 10 ms of CPU a time
+point. Measured at tt in the loop bench above, it costs 20.5 ms a point: 427
+transistors, of which 20 are in kit buffer cells, with about 4.4 Newton
+iterations a point and 91 % of the time in device evaluation (ngspice's rusage
+of a 14 ns whole-loop run at tt under KLU). A 400 ns run at a 3.95 ps step, 101 000 points, takes
+35 minutes and the bench 37 minutes. The budget is restated from that figure in
+the following table, in minutes of one core.
+
+.. list-table:: CPU budget of the sign-off, restated
+   :header-rows: 1
+
+   * - Bench and corner
+     - Measured (min)
+     - Limit (min)
+   * - loop at tt
+     - 37
+     - 45
+   * - loop at ss
+     - 35
+     - 45
+   * - loop at ff (2.95 ps step, 136 000 points)
+     - FF_MIN
+     - 45: over it, so the run fails on time at ff
+   * - cycles at tt, ss, ff
+     - 12.5, 11, 16
+     - 30
+   * - cycles at tt with wire = 2 (stretch row)
+     - 14
+     - 30
+   * - cycles on the copy with the planted pump fault
+     - about 12 to 16 a corner
+     - 30
+
+The sign-off thus needs about 200 core-minutes, and its wall time is set by
+the longest run, the loop at ff, which the sign-off stops at 45 minutes. That
+is over the specification's 30-minute aim for CI. At ff, where the whole
+transistor loop cannot finish within its limit, the specification lets two runs
+serve: the cycles bench on transistors, which is met there, and a settling run
+with behavioural oscillator and divider fitted at ff around the transistor
+pfd, cp and alf, which is not built yet (it needs the model bench's fits).
+Both stand in the pending list.
+
+5. Blocks
+=========
+
+The blocks were sized from the device tables below and checked one by
+one with their own benches, each loaded by its next stage. Each bench is a plain
+ngspice deck in ``benches/`` run by ``python3 -m ulualf.blockbench NAME --corner
+CORNER`` (``make bench-NAME CORNER=...``).
+
+.. include:: blocks/tables.rst
+
+.. include:: blocks/pfd.rst
+
+.. include:: blocks/cp.rst
+
+.. include:: blocks/alf.rst
+
+.. include:: blocks/ring.rst
+
+.. include:: blocks/band_dac.rst
+
+.. include:: blocks/outbuf.rst
+
+.. include:: blocks/div.rst
+
+.. include:: blocks/cmp.rst
+
+.. include:: blocks/bias.rst
+
+6. Behavioural model
+====================
+
+The model (``model/``) is the start of the behavioural loop of the
+specification. Each block has a stand-in with the ports of its transistor
+block, so the top level takes either by name (``ulualf_NAME`` or
+``ulualf_beh_NAME``), and the loop bench swaps any set of blocks with
+``--behavioural``:
+
+- ring: a Verilog-A phase integrator (``model/ulualf_vco.va``, compiled by
+  OpenVAF in ``make build``), f = f0 + KVCO (VCTRL - vc0) + KVCO2 (VCTRL -
+  vc0)^2 + kband (VBAND - vb0), whose sine and cosine make the four phase pairs
+  through tanh comparators. Its parameters are nominal (5 GHz at 0.35 V,
+  2.3 GHz/V), not yet fitted to the ring bench per band and corner: the model
+  bench of the specification, which fits every block, is not built yet.
+- pfd and div: XSPICE digital flops (d_dff, d_and) and dividers (d_fdiv)
+  between adc_bridge and dac_bridge, with a 40 ps reset pulse.
+- cp: two current sources of 64 uA gated by UP, DN and EN; VREF at mid-rail.
+- alf: the prefilter, R1-C1 and the presets of the transistor block around a
+  one-pole op-amp (gain 100, 500 MHz) with its output clipped 80 mV from the
+  rails.
+- band_dac, outbuf, cmp and bias: a fixed VBAND, tanh buffers with 100 Ohm
+  outputs, comparators held low, and ideal bias currents and ladder voltages.
+
+The loop was closed on the model first and then swapped block by block to
+transistors. The runs below are loop-bench runs at tt, N = 16, band 9, code 32,
+with a 100 ps phase step; each names the blocks that were behavioural and is a
+model result where any block is behavioural.
+
+.. list-table:: Loop bench from the model to transistors (tt)
+   :header-rows: 1
+
+   * - Run (``python3 -m ulualf.benches loop --corner tt``)
+     - Locked
+     - Residual phase error (ps)
+     - First phase error (ps)
+     - Start error (mV)
+     - CPU a time point (ms)
+   * - ``--behavioural all`` (model)
+     - 1
+     - 7.92
+     - 97.0
+     - -0.08
+     - 1.18
+   * - ``--behavioural ring,band_dac,outbuf,div,cmp`` (pfd, cp, alf and bias on transistors; model)
+     - 1
+     - 10.45
+     - 90.0
+     - 0.16
+     - 8.92
+   * - no behavioural block (schematic; the loop bench under signoff sim, section 4)
+     - 1
+     - 9.35
+     - 93.7
+     - -0.40
+     - 20.54
+
+The runs with the behavioural ring start from 0.354 and 0.348 V rather than
+the transistors' 0.309 V because that oscillator is not fitted; the bracketing finds the start on
+whatever oscillator the run has. The comparison of model and transistors on
+the same step response (row model_agreement) needs the fitted model and stands
+in the pending list.
+
+7. Control logic
+================
+
+The SystemVerilog control logic is not built yet. Beyond the plan, it must keep
+two rules that a review of the plan added:
+
+- A band is accepted only when the last eight comparator strobes of its
+  48-cycle step all read inside the window. Otherwise the search steps in the
+  direction of the strobes that read outside, and CAL_FAIL is set when lock does
+  not follow. A single read just after a cycle slip can otherwise accept a band
+  in which the loop never locks.
+- Loss of lock is judged on the FB count alone. VCTRL outside the window is
+  reported in a status bit of its own and never starts recalibration, so a loop
+  still in lock keeps its clock when the supply moves VCTRL past a window edge.
+
+8. Open items
+=============
+
+Every row, bench, cell and fault of the specification that is not met or not
+built yet stands in ``signoff/pending`` with its reason, and CI prints that list.

@@ -1,0 +1,152 @@
+=====================================
+ulualf design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below is a fault they showed with a concrete case. The table
+gives the case, its severity, the fix taken into the plan and the test or run
+that covers it. Where that test or run is not built yet, the table says so,
+and the item stands in the pending list of the sign-off configuration.
+
+.. list-table:: Plan review findings
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow corner at 1.33 times nominal loop gain: a 150 MHz op-amp inside
+       the filter (fed back by RP / (RP + R1)) adds lag at 14 MHz and the
+       bandwidth reaches 15.1 MHz.
+     - Blocks the specification
+     - Op-amp GBW of at least 500 MHz (tt) and 400 MHz (ss). R1 = 4.9 kOhm
+       and C1 = 40 pF re-centre the loop at 9 MHz. The model's filter is the
+       transistor filter's transfer impedance.
+     - alf block bench (GBW and extra phase lag at 10 MHz, run at tt, ss and
+       ff). The model bench with CODE_OVERRIDE at 0.75 and 1.33 times the
+       trimmed code is not built yet.
+   * - R2
+     - The gain-trim allowance multiplied to 0.70 and 1.38, outside
+       0.75 to 1.33. Free-running counts were off by two, and a switch in
+       series with R1 added an untracked resistance.
+     - Blocks, with R1
+     - Both counts start from a cleared counter on one synchronized edge.
+       No switch in the R1-C1 path. COUNT_LIMITS bound COUNT_DELTA / M.
+     - The alf has no switch in the R1-C1 path (netlist test). The logic
+       bench cases at M = 4 and 8 are not built yet.
+   * - R3
+     - Slow corner: a read 304 ns after a 4-code band step still has 5.5 %
+       of the VBAND step to come, so a band whose lock point lies outside the
+       window is accepted.
+     - Blocks the specification
+     - FAST bypasses the band_dac filter resistor during every preset
+       (time constant under 15 ns).
+     - band_dac block bench (steps 8 to 12 and 12 to 10 at ss, error at the
+       end of the preset). The model cold start and the logic-bench case are
+       not built yet.
+   * - R4
+     - Fast corner, two bands at the 10 % minimum overlap: read overshoot
+       and comparator offset make band b read HI and band b + 1 read LO, and
+       the search fails.
+     - Blocks the specification
+     - HI in band b then LO in band b + 1 ends the search in band b + 1. The
+       ring is designed for 30 % overlap.
+     - Logic-bench case, not built yet.
+   * - R5
+     - A 1 kOhm preset path with 39.6 pF settles to 1 % in 182 to 219 ns,
+       not 150 ns, and the follower must supply about 0.2 mA into C1.
+     - Loses margin
+     - At most 450 Ohm in the preset path at ss, switch included. Presets to
+       0.1 % before a count. The op-amp output is sized for the charging
+       current.
+     - alf block bench (preset steps at ss and ff, error at release and peak
+       output current) and bias block bench (preset source resistance).
+   * - R6
+     - The cold-start time at the slow corner summed to 4.2 to 4.9 us, and
+       over 5 us with a 500 Ohm switch.
+     - Loses margin
+     - Six search steps budgeted with 0.10 us presets. The lock step starts
+       from the preset nearest the interpolated lock voltage.
+     - Model cold start at ss through six search steps, not built yet.
+   * - R7
+     - A start 3 mV off the transistor lock voltage leaves 16 ps in the last
+       32 cycles of a 350 ns run at ss.
+     - Blocks lock_phase_error and model_agreement
+     - The start voltage is bracketed on transistors in the same netlist and
+       step and interpolated to 0.5 mV. The run is 400 ns and is judged on
+       phase error and cycle counts.
+     - loop bench (prints its start error). The ss runs at 0 and +3 mV are
+       not built yet.
+   * - R8
+     - In lock FB sampled by CLK_REF reads constant, so the lock detector
+       counts no edges.
+     - Blocks lock detection
+     - FB clocks a Gray-coded counter of its own, read through a two-flop
+       synchronizer.
+     - Logic-bench cases and the flow, not built yet.
+   * - R9
+     - About 10 ms of CPU per time point makes a 350 ns transistor run take
+       28 to 42 minutes.
+     - Loses margin
+     - The cost per point is measured and the budget restated from it. The
+       loop bench carries minutes = 45.
+     - loop bench (prints CPU seconds and CPU per point). The datasheet
+       records the figure.
+   * - R10
+     - A 1 pF band_dac filter capacitor gives 3 ps of jitter from the
+       band_dac alone at ss.
+     - Loses margin
+     - CF of at least 10 pF with the pole at most 2 MHz.
+     - band_dac netlist (CF). The jitter bench is not built yet.
+
+2. Second review
+================
+
+A second reading of the plan against the specification added three cases.
+They were worked by reading only. Each is entered below with its state.
+
+.. list-table:: Second review cases
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Rule taken
+     - State
+   * - S1
+     - Slow corner, band 8 with VCTRL clipped and the ring 8 % slow: the
+       detector slips every nine cycles, and a single comparator read just
+       after a slip reads inside, so the search accepts a band where the loop
+       can never lock.
+     - A band is accepted only when the last eight strobes of the 48 cycles
+       all read inside. Otherwise the search steps in the direction of the
+       strobes that read outside. CAL_FAIL is set when lock does not follow.
+     - Logic not built yet. The rule stands in the control logic description
+       of the datasheet, and the case is listed as pending.
+   * - S2
+     - Power-up can leave the four-stage ring latched with P = N in every
+       cell, alternating around the ring (an even number of inversions), so
+       FB never toggles and every band reads CMP_HI.
+     - The nMOS feedback of each cell must break that state in every band
+       and corner. The ring bench starts from the latched state.
+     - Already handled by the ring as designed. The ring start bench solves
+       the operating point in the latched state and releases it in bands 0,
+       8 and 15 at the lowest, middle and highest VCTRL: the ring started
+       in all nine cases at tt, ss and ff, within 265 ps (schematic). The
+       oscillator bench of the specification, not built yet, is to repeat
+       the case.
+   * - S3
+     - Typical corner, a 1 % supply drop after lock moves VCTRL 21 mV up
+       while VHI falls: VCTRL crosses VHI with the loop still in lock, two
+       strobes clear LOCKED and AUTO_RELOCK recalibrates a good clock.
+     - Loss of lock is judged on the FB count alone. VCTRL outside the
+       window is reported in a status bit of its own, which never starts
+       recalibration.
+     - Logic not built yet. The rule stands in the control logic description
+       of the datasheet, and the case is listed as pending.

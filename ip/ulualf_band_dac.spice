@@ -1,0 +1,133 @@
+* ==============================================================================
+*  ulualf_band_dac.spice
+*  Band voltage from a resistor ladder, tree and filter
+* ==============================================================================
+
+.subckt ulualf_band_dac BAND3 BAND2 BAND1 BAND0 FAST VBAND VDD VSS
+
+* ---- ladder ------------------------------------------------------------------
+* Taps sit at fixed shares of VDD, and tap15 is VDD itself. The steps widen
+* toward the top because the ring gains less per volt there. The total of
+* 3 kOhm is set by the FAST settling: at the middle taps the ladder source
+* resistance is 0.75 kOhm, and with the switches and CF it must stay under
+* 15 ns at ss.
+Rbottom  tap0   VSS    {1248 * rscale}     $ tap0  0.4160 VDD
+R01      tap1   tap0   {54.6 * rscale}     $ tap1  0.4342 VDD
+R02      tap2   tap1   {57.9 * rscale}     $ tap2  0.4535 VDD
+R03      tap3   tap2   {63.0 * rscale}     $ tap3  0.4745 VDD
+R04      tap4   tap3   {67.8 * rscale}     $ tap4  0.4971 VDD
+R05      tap5   tap4   {71.1 * rscale}     $ tap5  0.5208 VDD
+R06      tap6   tap5   {74.1 * rscale}     $ tap6  0.5455 VDD
+R07      tap7   tap6   {78.9 * rscale}     $ tap7  0.5718 VDD
+R08      tap8   tap7   {85.2 * rscale}     $ tap8  0.6002 VDD
+R09      tap9   tap8   {93.6 * rscale}     $ tap9  0.6314 VDD
+R10      tap10  tap9   {104.7 * rscale}    $ tap10 0.6663 VDD
+R11      tap11  tap10  {118.2 * rscale}    $ tap11 0.7057 VDD
+R12      tap12  tap11  {141.0 * rscale}    $ tap12 0.7527 VDD
+R13      tap13  tap12  {170.7 * rscale}    $ tap13 0.8096 VDD
+R14      tap14  tap13  {225.0 * rscale}    $ tap14 0.8846 VDD
+R15      VDD    tap14  {346.2 * rscale}
+
+* ---- code complements --------------------------------------------------------
+Nband0_p band0b BAND0 VDD VDD pmos_lvt l=21n nfin=8
+Nband0_n band0b BAND0 VSS VSS nmos_lvt l=21n nfin=8
+Nband1_p band1b BAND1 VDD VDD pmos_lvt l=21n nfin=8
+Nband1_n band1b BAND1 VSS VSS nmos_lvt l=21n nfin=8
+Nband2_p band2b BAND2 VDD VDD pmos_lvt l=21n nfin=8
+Nband2_n band2b BAND2 VSS VSS nmos_lvt l=21n nfin=8
+Nband3_p band3b BAND3 VDD VDD pmos_lvt l=21n nfin=8
+Nband3_n band3b BAND3 VSS VSS nmos_lvt l=21n nfin=8
+Nfast_p  fastb  FAST  VDD VDD pmos_lvt l=21n nfin=8
+Nfast_n  fastb  FAST  VSS VSS nmos_lvt l=21n nfin=8
+
+* ---- selection tree ----------------------------------------------------------
+* Each switch is a single device of the type that conducts best at its own
+* voltages at every corner: nMOS up to tap5 (0.365 V at tt), pMOS above. Only
+* the lower half at the last level spans both and takes a transmission gate.
+* Sizes come from the worst on-resistance per fin at ss, 14 to 31 kOhm, and
+* keep each switch near 70 Ohm.
+
+* BAND0
+Nt0      a0     band0b tap0   VSS  nmos_lvt l=21n nfin=200
+Nt1      a0     BAND0  tap1   VSS  nmos_lvt l=21n nfin=200
+Nt2      a1     band0b tap2   VSS  nmos_lvt l=21n nfin=240
+Nt3      a1     BAND0  tap3   VSS  nmos_lvt l=21n nfin=240
+Nt4      a2     band0b tap4   VSS  nmos_lvt l=21n nfin=320
+Nt5      a2     BAND0  tap5   VSS  nmos_lvt l=21n nfin=320
+Nt6      a3     BAND0  tap6   VDD  pmos_lvt l=21n nfin=400
+Nt7      a3     band0b tap7   VDD  pmos_lvt l=21n nfin=320
+Nt8      a4     BAND0  tap8   VDD  pmos_lvt l=21n nfin=320
+Nt9      a4     band0b tap9   VDD  pmos_lvt l=21n nfin=320
+Nt10     a5     BAND0  tap10  VDD  pmos_lvt l=21n nfin=240
+Nt11     a5     band0b tap11  VDD  pmos_lvt l=21n nfin=240
+Nt12     a6     BAND0  tap12  VDD  pmos_lvt l=21n nfin=200
+Nt13     a6     band0b tap13  VDD  pmos_lvt l=21n nfin=200
+Nt14     a7     BAND0  tap14  VDD  pmos_lvt l=21n nfin=160
+Nt15     a7     band0b VDD    VDD  pmos_lvt l=21n nfin=160
+
+* BAND1
+Na0      b0     band1b a0     VSS  nmos_lvt l=21n nfin=200
+Na1      b0     BAND1  a1     VSS  nmos_lvt l=21n nfin=240
+Na2      b1     band1b a2     VSS  nmos_lvt l=21n nfin=320
+Na3      b1     band1b a3     VDD  pmos_lvt l=21n nfin=400
+Na4      b2     BAND1  a4     VDD  pmos_lvt l=21n nfin=320
+Na5      b2     band1b a5     VDD  pmos_lvt l=21n nfin=240
+Na6      b3     BAND1  a6     VDD  pmos_lvt l=21n nfin=200
+Na7      b3     band1b a7     VDD  pmos_lvt l=21n nfin=160
+
+* BAND2
+Nb0      c0     band2b b0     VSS  nmos_lvt l=21n nfin=240
+Nb1      c0     band2b b1     VDD  pmos_lvt l=21n nfin=400
+Nb2      c1     BAND2  b2     VDD  pmos_lvt l=21n nfin=320
+Nb3      c1     band2b b3     VDD  pmos_lvt l=21n nfin=200
+
+* BAND3
+Nc0_n    vsel   band3b c0     VSS  nmos_lvt l=21n nfin=240
+Nc0_p    vsel   BAND3  c0     VDD  pmos_lvt l=21n nfin=240
+Nc1      vsel   band3b c1     VDD  pmos_lvt l=21n nfin=320
+
+* ---- output filter -----------------------------------------------------------
+* RF and CF put the pole near 0.5 MHz (under 2 MHz at ff). FAST shorts RF for
+* every preset so that VBAND follows a new code within about 13 ns.
+Rf       vsel   VBAND  {30k * rscale}
+Cf       VBAND  VSS    {10p * cscale}
+Nfast_bn vsel   FAST   VBAND  VSS  nmos_lvt l=21n nfin=320
+Nfast_bp vsel   fastb  VBAND  VDD  pmos_lvt l=21n nfin=320
+
+* ---- wire loads --------------------------------------------------------------
+Cw_tap0   tap0   VSS {0.15f * wire * cscale}
+Cw_tap1   tap1   VSS {0.15f * wire * cscale}
+Cw_tap2   tap2   VSS {0.15f * wire * cscale}
+Cw_tap3   tap3   VSS {0.15f * wire * cscale}
+Cw_tap4   tap4   VSS {0.15f * wire * cscale}
+Cw_tap5   tap5   VSS {0.15f * wire * cscale}
+Cw_tap6   tap6   VSS {0.15f * wire * cscale}
+Cw_tap7   tap7   VSS {0.15f * wire * cscale}
+Cw_tap8   tap8   VSS {0.15f * wire * cscale}
+Cw_tap9   tap9   VSS {0.15f * wire * cscale}
+Cw_tap10  tap10  VSS {0.15f * wire * cscale}
+Cw_tap11  tap11  VSS {0.15f * wire * cscale}
+Cw_tap12  tap12  VSS {0.15f * wire * cscale}
+Cw_tap13  tap13  VSS {0.15f * wire * cscale}
+Cw_tap14  tap14  VSS {0.15f * wire * cscale}
+Cw_a0     a0     VSS {0.15f * wire * cscale}
+Cw_a1     a1     VSS {0.15f * wire * cscale}
+Cw_a2     a2     VSS {0.15f * wire * cscale}
+Cw_a3     a3     VSS {0.15f * wire * cscale}
+Cw_a4     a4     VSS {0.15f * wire * cscale}
+Cw_a5     a5     VSS {0.15f * wire * cscale}
+Cw_a6     a6     VSS {0.15f * wire * cscale}
+Cw_a7     a7     VSS {0.15f * wire * cscale}
+Cw_b0     b0     VSS {0.15f * wire * cscale}
+Cw_b1     b1     VSS {0.15f * wire * cscale}
+Cw_b2     b2     VSS {0.15f * wire * cscale}
+Cw_b3     b3     VSS {0.15f * wire * cscale}
+Cw_c0     c0     VSS {0.15f * wire * cscale}
+Cw_c1     c1     VSS {0.15f * wire * cscale}
+Cw_vsel   vsel   VSS {0.15f * wire * cscale}
+Cw_band0b band0b VSS {0.15f * wire * cscale}
+Cw_band1b band1b VSS {0.15f * wire * cscale}
+Cw_band2b band2b VSS {0.15f * wire * cscale}
+Cw_band3b band3b VSS {0.15f * wire * cscale}
+Cw_fastb  fastb  VSS {0.15f * wire * cscale}
+.ends ulualf_band_dac

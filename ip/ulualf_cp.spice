@@ -1,0 +1,114 @@
+* ==============================================================================
+*  ulualf_cp.spice
+*  Two-stacked charge pump with replica leg and 6-bit DAC
+* ==============================================================================
+
+.subckt ulualf_cp UP UPB DN DNB CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 EN IBIAS
++ VCP VREF VDD VSS
+
+* ---- bias input ----------------------------------------------------------------
+Nbias             IBIAS          IBIAS  VSS             VSS  nmos_lvt l=84n nfin=10  $ 5 units, 1 uA/fin, VGS 0.31 V at tt
+
+* ---- replica leg ---------------------------------------------------------------
+* The replica pMOS is diode-connected through its always-on switch. VREF is then
+* the pMOS bias of the DAC as well, and moves with mismatch by dI/gm only, where
+* a replica with a fixed pMOS bias would move by dI/gds.
+Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=32  $ 16 units, 32 uA
+Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=12  $ half of Nup_switch
+Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=16  $ half of Ndn_switch
+Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=32  $ 1 uA/fin, VSG 0.33 V at tt
+Cref              VREF           VSS    {2p * cscale}
+
+* ---- enable --------------------------------------------------------------------
+* The pass switches carry the off-state leakage of the unused select switches
+* into VREF and IBIAS, and are wide so that it drops 0.1 mV at 125 C.
+Nenable_ninv      enable_b   EN        VSS    VSS  nmos_lvt l=21n nfin=1   $ static, minimum
+Nenable_pinv      enable_b   EN        VDD    VDD  pmos_lvt l=21n nfin=1
+Nenable_npass     nbias_on   EN        IBIAS  VSS  nmos_lvt l=21n nfin=16
+Nenable_noff      nbias_on   enable_b  VSS    VSS  nmos_lvt l=21n nfin=1
+Nenable_ppass     pbias_on   enable_b  VREF   VDD  pmos_lvt l=21n nfin=16
+Nenable_poff      pbias_on   EN        VDD    VDD  pmos_lvt l=21n nfin=1
+
+* ---- DAC gate select -----------------------------------------------------------
+Xselect5  CODE5  nbias_on  pbias_on  gate_n5  gate_p5  VDD VSS  ulualf_cp_select
+Xselect4  CODE4  nbias_on  pbias_on  gate_n4  gate_p4  VDD VSS  ulualf_cp_select
+Xselect3  CODE3  nbias_on  pbias_on  gate_n3  gate_p3  VDD VSS  ulualf_cp_select
+Xselect2  CODE2  nbias_on  pbias_on  gate_n2  gate_p2  VDD VSS  ulualf_cp_select
+Xselect1  CODE1  nbias_on  pbias_on  gate_n1  gate_p1  VDD VSS  ulualf_cp_select
+Xselect0  CODE0  nbias_on  pbias_on  gate_n0  gate_p0  VDD VSS  ulualf_cp_select
+
+* ---- DAC sinks, 2 uA per fin pair ------------------------------------------------
+Nsink5    sink_drain    gate_n5  VSS  VSS  nmos_lvt l=84n nfin=64  $ 1 uA/fin, gm/ID 21 at tt, l=84n for rout
+Nsink4    sink_drain    gate_n4  VSS  VSS  nmos_lvt l=84n nfin=32
+Nsink3    sink_drain    gate_n3  VSS  VSS  nmos_lvt l=84n nfin=16
+Nsink2    sink_drain    gate_n2  VSS  VSS  nmos_lvt l=84n nfin=8
+Nsink1    sink_drain    gate_n1  VSS  VSS  nmos_lvt l=84n nfin=4
+Nsink0    sink_drain    gate_n0  VSS  VSS  nmos_lvt l=84n nfin=2
+
+* ---- DAC sources ---------------------------------------------------------------
+Nsource5  source_drain  gate_p5  VDD  VDD  pmos_lvt l=84n nfin=64  $ 1 uA/fin, gm/ID 20 at tt
+Nsource4  source_drain  gate_p4  VDD  VDD  pmos_lvt l=84n nfin=32
+Nsource3  source_drain  gate_p3  VDD  VDD  pmos_lvt l=84n nfin=16
+Nsource2  source_drain  gate_p2  VDD  VDD  pmos_lvt l=84n nfin=8
+Nsource1  source_drain  gate_p1  VDD  VDD  pmos_lvt l=84n nfin=4
+Nsource0  source_drain  gate_p0  VDD  VDD  pmos_lvt l=84n nfin=2
+
+* ---- DAC gate decoupling -------------------------------------------------------
+* 0.25 fF per fin of the DAC device. Without them the switching edges kick the
+* gates by 20 mV, behind the resistance of the select switches.
+Cgate_n5  gate_n5  VSS  {16f * cscale}
+Cgate_n4  gate_n4  VSS  {8f * cscale}
+Cgate_n3  gate_n3  VSS  {4f * cscale}
+Cgate_n2  gate_n2  VSS  {2f * cscale}
+Cgate_n1  gate_n1  VSS  {1f * cscale}
+Cgate_n0  gate_n0  VSS  {0.5f * cscale}
+Cgate_p5  gate_p5  VDD  {16f * cscale}
+Cgate_p4  gate_p4  VDD  {8f * cscale}
+Cgate_p3  gate_p3  VDD  {4f * cscale}
+Cgate_p2  gate_p2  VDD  {2f * cscale}
+Cgate_p1  gate_p1  VDD  {1f * cscale}
+Cgate_p0  gate_p0  VDD  {0.5f * cscale}
+
+* ---- switches and steering -----------------------------------------------------
+* The idle current is steered to the opposite rail, so that the DAC drains stay
+* near VREF and the pulses start at full current.
+Nup_switch  VCP  UP   sink_drain    VSS  nmos_lvt l=21n nfin=24  $ 35 mV drop at 64 uA, tt
+Nup_steer   VDD  UPB  sink_drain    VSS  nmos_lvt l=21n nfin=10  $ idle drain level near the switched one
+Ndn_switch  VCP  DNB  source_drain  VDD  pmos_lvt l=21n nfin=32  $ 35 mV drop at 64 uA, tt
+Ndn_steer   VSS  DN   source_drain  VDD  pmos_lvt l=21n nfin=8   $ idle drain level near the switched one
+
+* ---- wire loads ----------------------------------------------------------------
+Cw_replica_sink    replica_sink    VSS  {0.15f * wire * cscale}
+Cw_replica_source  replica_source  VSS  {0.15f * wire * cscale}
+Cw_enable_b        enable_b        VSS  {0.15f * wire * cscale}
+Cw_nbias_on        nbias_on        VSS  {0.15f * wire * cscale}
+Cw_pbias_on        pbias_on        VSS  {0.15f * wire * cscale}
+Cw_gate_n5         gate_n5         VSS  {0.15f * wire * cscale}
+Cw_gate_n4         gate_n4         VSS  {0.15f * wire * cscale}
+Cw_gate_n3         gate_n3         VSS  {0.15f * wire * cscale}
+Cw_gate_n2         gate_n2         VSS  {0.15f * wire * cscale}
+Cw_gate_n1         gate_n1         VSS  {0.15f * wire * cscale}
+Cw_gate_n0         gate_n0         VSS  {0.15f * wire * cscale}
+Cw_gate_p5         gate_p5         VSS  {0.15f * wire * cscale}
+Cw_gate_p4         gate_p4         VSS  {0.15f * wire * cscale}
+Cw_gate_p3         gate_p3         VSS  {0.15f * wire * cscale}
+Cw_gate_p2         gate_p2         VSS  {0.15f * wire * cscale}
+Cw_gate_p1         gate_p1         VSS  {0.15f * wire * cscale}
+Cw_gate_p0         gate_p0         VSS  {0.15f * wire * cscale}
+Cw_sink_drain      sink_drain      VSS  {0.15f * wire * cscale}
+Cw_source_drain    source_drain    VSS  {0.15f * wire * cscale}
+
+.ends ulualf_cp
+
+* ---- gate select of one DAC bit -----------------------------------------------
+* l=42n on the pass switches cuts their leakage into the bias lines when the bit
+* is off, which at 125 C and l=21n upset the matching at VREF by 0.76 %.
+.subckt ulualf_cp_select CODE NBIAS PBIAS GATE_N GATE_P VDD VSS
+Ninv_n     code_b  CODE    VSS    VSS  nmos_lvt l=21n nfin=1  $ static, minimum
+Ninv_p     code_b  CODE    VDD    VDD  pmos_lvt l=21n nfin=1
+Npass_n    GATE_N  CODE    NBIAS  VSS  nmos_lvt l=42n nfin=4
+Noff_n     GATE_N  code_b  VSS    VSS  nmos_lvt l=21n nfin=1
+Npass_p    GATE_P  code_b  PBIAS  VDD  pmos_lvt l=42n nfin=4
+Noff_p     GATE_P  CODE    VDD    VDD  pmos_lvt l=21n nfin=1
+Cw_code_b  code_b  VSS     {0.15f * wire * cscale}
+.ends ulualf_cp_select

@@ -1,0 +1,189 @@
+# ==============================================================================
+#  test_measure.py
+#  Known-answer cases for the waveform measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from ulualf import measure
+
+PERIOD = 200e-12
+
+
+def sine(frequency=5e9, stop=4e-9, points=4001, phase=0.0, jitter_seed=None):
+    time = np.linspace(0, stop, points)
+    if jitter_seed is not None:
+        rng = np.random.default_rng(jitter_seed)
+        step = stop / (points - 1)
+        time[1:-1] += rng.uniform(-0.3, 0.3, points - 2) * step
+    return time, 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time + phase)
+
+
+# ---- crossings ----------------------------------------------------------------
+def test_rising_crossings_of_a_sine_land_on_whole_periods():
+    time, value = sine()
+    edges = measure.crossings(time, value, 0.35, "rise")
+    assert np.allclose(edges, PERIOD * np.arange(1, len(edges) + 1), atol=0.05e-12)
+
+
+def test_falling_crossings_sit_half_a_period_after_rising_ones():
+    time, value = sine()
+    falling = measure.crossings(time, value, 0.35, "fall")
+    assert np.allclose(falling, PERIOD / 2 + PERIOD * np.arange(len(falling)), atol=0.05e-12)
+
+
+def test_crossing_is_interpolated_between_points():
+    edges = measure.crossings([0.0, 1e-12, 2e-12], [0.0, 0.2, 0.6], 0.4)
+    assert edges == pytest.approx([1.5e-12], abs=1e-18)
+
+
+def test_unknown_edge_name_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 1.0], [0.0, 0.5, 1.0]),          # time does not rise
+    ([0.0, 1.0], [0.0, np.nan]),                  # a value is not finite
+    ([0.0], [0.0]),                               # one point
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),                # lengths differ
+])
+def test_garbled_waveform_fails(time, value):
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings(time, value, 0.5)
+
+
+# ---- frequency ----------------------------------------------------------------
+def test_frequency_of_an_irregularly_sampled_sine():
+    time, value = sine(frequency=4.9e9, jitter_seed=1)
+    assert measure.frequency(time, value, 0.35) == pytest.approx(4.9e9, rel=2e-5)
+
+
+def test_frequency_counts_only_edges_after_the_start():
+    time = np.linspace(0, 4e-9, 8001)
+    value = np.where(time < 1e-9, 0.35 + 0.35 * np.sin(2 * np.pi * 2e9 * time),
+                     0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * time))
+    assert measure.frequency(time, value, 0.35, start=1.1e-9) == pytest.approx(5e9, rel=1e-4)
+
+
+def test_frequency_counts_only_edges_before_the_stop():
+    time = np.linspace(0, 4e-9, 8001)
+    value = np.where(time < 2e-9, 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * time),
+                     0.35 + 0.35 * np.sin(2 * np.pi * 2.5e9 * time))
+    assert measure.frequency(time, value, 0.35, start=0.1e-9, stop=1.95e-9) == pytest.approx(5e9, rel=1e-4)
+    assert measure.frequency(time, value, 0.35, start=2.05e-9) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_frequency_with_its_window_too_short_fails():
+    time, value = sine(frequency=5e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, value, 0.35, start=1e-9, stop=1.3e-9)
+
+
+def test_frequency_without_enough_edges_fails():
+    time, value = sine(stop=0.3e-9, points=301)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, value, 0.35)
+
+
+# ---- phase error ----------------------------------------------------------------
+REF = 3.2e-9 * np.arange(1, 11)
+
+
+def test_late_feedback_gives_a_positive_error():
+    times, errors = measure.phase_errors(REF, REF + 7e-12, 3.2e-9)
+    assert np.allclose(errors, 7e-12, atol=1e-16)
+    assert np.allclose(times, REF)
+
+
+def test_early_feedback_gives_a_negative_error():
+    _, errors = measure.phase_errors(REF, REF - 7e-12, 3.2e-9)
+    assert np.allclose(errors, -7e-12, atol=1e-16)
+
+
+def test_reference_edge_without_a_near_feedback_edge_is_left_out():
+    times, errors = measure.phase_errors(REF, REF[:5] + 1e-12, 3.2e-9)
+    assert len(errors) == 5
+
+
+def test_phase_error_without_edges_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors([], REF, 3.2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors(REF, REF, 0.0)
+
+
+# ---- cycle counts ----------------------------------------------------------------
+def test_sixteen_ring_edges_in_each_reference_period():
+    ring = 0.2e-9 * np.arange(0, 16 * 10) + 0.05e-9
+    marks = 3.2e-9 * np.arange(0, 10)
+    assert np.all(measure.cycles_between(ring, marks) == 16)
+
+
+def test_a_missing_ring_edge_shows_in_its_own_period():
+    ring = np.delete(0.2e-9 * np.arange(0, 16 * 10) + 0.05e-9, 40)
+    counts = measure.cycles_between(ring, 3.2e-9 * np.arange(0, 10))
+    assert counts.tolist() == [16, 16, 15, 16, 16, 16, 16, 16, 16]
+
+
+def test_cycle_count_needs_rising_marks():
+    with pytest.raises(measure.MeasurementError):
+        measure.cycles_between([1.0], [1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.cycles_between([1.0], [2.0, 1.0])
+
+
+# ---- power ---------------------------------------------------------------------
+def test_power_of_a_constant_current():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.mean_power(time, np.full(101, 2e-3), 0.7) == pytest.approx(1.4e-3, rel=1e-12)
+
+
+def test_power_of_a_pulse_over_a_window():
+    time = np.array([0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 4e-9])
+    current = np.array([0, 0, 1e-3, 1e-3, 0, 0])
+    # 1 mA for 1 ns inside a 2 ns window at 0.7 V
+    assert measure.mean_power(time, current, 0.7, start=0.5e-9, stop=2.5e-9) == pytest.approx(0.35e-3, rel=1e-4)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_power(time, np.ones(11), 0.7, start=0.5e-9, stop=2e-9)
+
+
+def test_power_with_a_garbled_current_fails():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.ones(11)
+    current[3] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_power(time, current, 0.7)
+
+
+# ---- bracketing ------------------------------------------------------------------
+def test_bracket_meets_the_target_on_a_straight_line():
+    # 2.3 GHz/V through 5 GHz at 0.361 V
+    line = lambda volts: 5e9 + 2.3e9 * (volts - 0.361)
+    assert measure.bracket(0.35, line(0.35), 0.37, line(0.37), 5e9) == pytest.approx(0.361, abs=1e-9)
+
+
+def test_bracket_gives_the_same_answer_in_either_order():
+    first = measure.bracket(0.35, 4.97e9, 0.37, 5.02e9, 5e9)
+    second = measure.bracket(0.37, 5.02e9, 0.35, 4.97e9, 5e9)
+    assert first == pytest.approx(second, abs=1e-12)
+    assert first == pytest.approx(0.35 + 0.02 * 0.03 / 0.05, abs=1e-12)
+
+
+def test_bracket_refuses_runs_on_one_side():
+    with pytest.raises(measure.MeasurementError):
+        measure.bracket(0.35, 5.01e9, 0.37, 5.04e9, 5e9)
+
+
+@pytest.mark.parametrize("values", [
+    (0.35, 5e9, 0.37, 5e9, 5e9),
+    (0.35, np.nan, 0.37, 5.1e9, 5e9),
+])
+def test_bracket_refuses_garbled_runs(values):
+    with pytest.raises(measure.MeasurementError):
+        measure.bracket(*values)

@@ -1,0 +1,182 @@
+# ==============================================================================
+#  benches.py
+#  Command benches of the sign-off configuration
+# ==============================================================================
+"""Usage: python3 -m ulualf.benches BENCH [--corner NAME] [--behavioural BLOCKS]
+
+Under signoff the corner, header and cell netlist come from SIGNOFF_* and the
+run folder is SIGNOFF_DIR. Alone, --corner picks a corner of the locked limits
+and the blocks come from ip/. Figures go to stdout as 'name = value'; all else
+goes to stderr. Any failed or short simulation exits non-zero."""
+
+import argparse
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+from . import corners, loop, measure, spice
+from .corners import BUILD, ROOT
+
+# ---- lock points -----------------------------------------------------------------
+# Band and VCTRL guess at which the ring gives N x 312.5 MHz: the band from the ring
+# bands bench, the voltage from earlier bracketing runs of the whole loop, which sit
+# about 18 mV below the ring bench's figure at tt. The loop bench brackets the exact
+# start voltage on transistors around the guess.
+LOCK_POINTS = {
+    "tt": {"band": 9, "vctrl": 0.31},
+    "ss": {"band": 12, "vctrl": 0.363},
+    "ff": {"band": 6, "vctrl": 0.34},
+}
+PHASE_STEP = 100e-12
+LOOP_STOP = 400e-9  # the loop run's stop time, lead-in included
+LEAD_SETTLE = 3e-9  # the lead-in's frequency is read from here to the pump's start
+CYCLES = 12
+CYCLE_OFFSET = 20e-12
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def figure(name, value, fmt=".6g"):
+    print(f"{name} = {value:{fmt}}", flush=True)
+
+
+def setup_from_arguments(args):
+    if os.environ.get("SIGNOFF_DIR") and not args.corner:
+        point = corners.from_environment()
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        cells = [pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()]
+    else:
+        name = args.corner or "tt"
+        point = corners.corner(name)
+        label = name + (f"_behavioural_{args.behavioural.replace(',', '_')}" if args.behavioural else "")
+        folder = (BUILD / "benches" / args.bench / label).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(corners.header(name))
+        cells = None
+    behavioural = {block: {} for block in (args.behavioural.split(",") if args.behavioural else [])}
+    if "all" in behavioural:
+        behavioural = {block: {} for block in loop.BLOCKS}
+    if cells is None:
+        cells = [ROOT / "ip" / f"ulualf_{block}.spice" for block in loop.BLOCKS if block not in behavioural]
+    for path in [header, *cells]:
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+    lock = LOCK_POINTS.get(point["name"])
+    if lock is None:
+        raise KeyError(f"no lock point for corner {point['name']}")
+    setup = loop.Setup(header=header, cells=cells, folder=folder, vdd=point["vdd"], cscale=point["cscale"],
+                       max_step=loop.MAX_STEP[point["name"]], band=lock["band"], code=32, ratio=8,
+                       behavioural=behavioural)
+    return setup, lock
+
+
+def solver_fallbacks(setup):
+    for name in setup.solver_fallbacks:
+        log(f"run {name}: no operating point under KLU; run again with the default solver")
+    figure("solver_fallbacks", len(setup.solver_fallbacks), "d")
+
+
+# ---- loop ------------------------------------------------------------------------
+def bench_loop(setup, lock):
+    # No separate check run: the loop run's own free-running lead-in, before the
+    # pump is enabled, gives the start error.
+    start = loop.find_start(setup, lock["vctrl"], PHASE_STEP, check=False)
+    log(f"start VCTRL {start['vstart']:.5f} V after {start['bracket_runs']} bracketing runs,"
+        f" KVCO {start['kvco'] / 1e9:.3f} GHz/V")
+    pulses, pump_on, stop = loop.reference_timing(start["fb_edges"], PHASE_STEP + start["ref_delay"], None,
+                                                  stop=LOOP_STOP)
+    folder, _, cpu = loop.run_deck(
+        setup, "loop", stop=stop, pulses=pulses, pump_on=pump_on,
+        initial=loop.start_state(setup, start["vstart"], start["vsum"], start["vcp"]))
+    time_points, waves = loop.read_waves(folder, stop)
+    half = setup.vdd / 2
+    f_lead = measure.frequency(time_points, waves["clk_out"], half, start=LEAD_SETTLE, stop=pump_on - 0.1e-9)
+    result = loop.lock_analysis(time_points, waves, setup.vdd, setup.n, pump_on)
+    np.savetxt(folder / "phase_error.txt", np.column_stack([result["times"], result["errors"]]),
+               header="reference edge (s), FB minus REF (s)")
+    figure("locked", result["locked"], "d")
+    figure("residual_phase_error_ps", result["residual"] * 1e12, ".4g")
+    figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
+    figure("start_error_mv", (f_lead - setup.target_hz) / start["kvco"] * 1e3, ".4g")
+    figure("start_vctrl_v", start["vstart"], ".5f")
+    figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
+    figure("band", setup.band, "d")
+    figure("code", setup.code, "d")
+    figure("pump_on_ns", pump_on * 1e9, ".4g")
+    figure("loop_cpu_s", cpu, ".4g")
+    figure("loop_points", len(time_points), "d")
+    figure("cpu_per_point_ms", 1e3 * cpu / len(time_points), ".4g")
+    figure("max_step_ps", setup.max_step * 1e12, ".3g")
+    figure("cpu_s", cpu + start["cpu"], ".4g")
+    solver_fallbacks(setup)
+
+
+# ---- cycles ----------------------------------------------------------------------
+def offset_run(setup, start, name, lead):
+    """CYCLES reference cycles from a start in lock, with REF leading FB by LEAD."""
+    pulses, pump_on, stop = loop.reference_timing(start["fb_edges"], lead + start["ref_delay"],
+                                                 CYCLES * loop.REFERENCE_PERIOD)
+    folder, _, cpu = loop.run_deck(
+        setup, name, stop=stop, pulses=pulses, pump_on=pump_on,
+        initial=loop.start_state(setup, start["vstart"], start["vsum"], start["vcp"]))
+    time_points, waves = loop.read_waves(folder, stop)
+    half = setup.vdd / 2
+    fb_edges = measure.crossings(time_points, waves["fb"], half)
+    fb_edges = fb_edges[fb_edges > pump_on - loop.REFERENCE_PERIOD / 2]
+    ring_edges = measure.crossings(time_points, waves["clk_out"], half)
+    counts = measure.cycles_between(ring_edges, fb_edges)
+    # Charge on C1, read where the pump is idle: half a period away from the REF edges.
+    idle = pump_on + loop.REFERENCE_PERIOD * np.arange(CYCLES + 1)
+    idle[-1] = min(idle[-1], time_points[-1])
+    held = np.interp(idle, time_points, waves["rc1"] - waves["sum"])
+    charge = (held[-1] - held[0]) * 40e-12 * setup.cscale
+    power = measure.mean_power(time_points, waves["supply"], setup.vdd, start=pump_on, stop=min(stop, time_points[-1]))
+    return counts, charge, power, cpu
+
+
+def bench_cycles(setup, lock):
+    start = loop.find_start(setup, lock["vctrl"], 0.0)
+    counts_lead, charge_lead, power, cpu_lead = offset_run(setup, start, "lead", CYCLE_OFFSET)
+    counts_lag, charge_lag, _, cpu_lag = offset_run(setup, start, "lag", -CYCLE_OFFSET)
+    counts_ok = bool(np.all(counts_lead == setup.n) and np.all(counts_lag == setup.n))
+    # REF leading means FB is late: the pump must sink charge and raise VCTRL, so C1 gains.
+    sign_ok = charge_lead > 0 and charge_lag < 0
+    log(f"ring cycles per reference cycle, lead run: {counts_lead.tolist()}, lag run: {counts_lag.tolist()}")
+    figure("correct", int(counts_ok and sign_ok), "d")
+    figure("cycles_counted", len(counts_lead) + len(counts_lag), "d")
+    figure("charge_lead_fc", charge_lead * 1e15, ".4g")
+    figure("charge_lag_fc", charge_lag * 1e15, ".4g")
+    figure("power_mw", power * 1e3, ".4g")
+    figure("start_error_mv", start["start_error_v"] * 1e3, ".4g")
+    figure("cpu_s", start["cpu"] + cpu_lead + cpu_lag, ".4g")
+    solver_fallbacks(setup)
+
+
+BENCHES = {"loop": bench_loop, "cycles": bench_cycles}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ulualf command benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", help="run alone at this corner, with the blocks from ip/")
+    parser.add_argument("--behavioural", help="comma-separated blocks to take from the model, or 'all'")
+    args = parser.parse_args()
+    began = time.time()
+    try:
+        setup, lock = setup_from_arguments(args)
+        BENCHES[args.bench](setup, lock)
+    except (spice.SimulationFailed, measure.MeasurementError, FileNotFoundError, KeyError, ValueError) as exc:
+        log(f"error: {exc}")
+        sys.exit(1)
+    log(f"{args.bench} finished in {time.time() - began:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

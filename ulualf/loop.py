@@ -1,0 +1,379 @@
+# ==============================================================================
+#  loop.py
+#  Closed-loop decks of the whole PLL and their runs
+# ==============================================================================
+
+import dataclasses
+import pathlib
+import re
+
+import numpy as np
+
+from . import kitcells, measure, spice
+from .corners import BUILD, ROOT
+
+BLOCKS = ("pfd", "cp", "alf", "ring", "band_dac", "outbuf", "div", "cmp", "bias")
+REFERENCE_HZ = 312.5e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+REF_EDGE = 30e-12
+REF_SOURCE_OHM = 200
+CODE_SOURCE_OHM = 1000
+# Maximum time step, about 50 points a cycle at 5 GHz. The step is kept off a
+# whole fraction of the 200 ps period: at exactly 4 ps the transistor ring locked
+# to the time grid and the phase error fell in 4 ps stairs. At ff a 4 ps step
+# stalls at single points (time step too small); 2.95 ps ran the whole loop bench
+# there but took 44.9 minutes, so ff takes 3.3 ps (60.6 points a period).
+MAX_STEP = {"tt": 3.95e-12, "ss": 3.95e-12, "ff": 3.3e-12}
+WAVES = ("ref_in", "fb", "clk_out", "vctrl", "rc1", "sum", "vcp", "supply")
+PROBES = {
+    "ref_in": "v(ref_in)",
+    "fb": "v(fb)",
+    "clk_out": "v(clk_out)",
+    "vctrl": "v(xdut.vctrl)",
+    "rc1": "v(xdut.xalf.rc1)",
+    "sum": "v(xdut.xalf.sum)",
+    "vcp": "v(xdut.vcp)",
+    "supply": "supply",
+}
+
+
+@dataclasses.dataclass
+class Setup:
+    """Where a loop deck finds its corner and cells, and what it holds."""
+
+    header: pathlib.Path  # the corner's .include/.temp/.param lines
+    cells: list  # files holding the nine blocks' subcircuits
+    folder: pathlib.Path  # run folder
+    vdd: float
+    cscale: float = 1.0
+    max_step: float = 3.95e-12
+    solver_fallbacks: list = dataclasses.field(default_factory=list)  # runs whose operating point failed under KLU
+    band: int = 8
+    code: int = 32
+    ratio: int = 8  # M; the loop divides by N = 2 M
+    behavioural: dict = dataclasses.field(default_factory=dict)  # block: parameters
+    nodeset: dict = dataclasses.field(default_factory=dict)  # node: volts, Newton's first guess
+
+    @property
+    def n(self):
+        return 2 * self.ratio
+
+    @property
+    def target_hz(self):
+        return self.n * REFERENCE_HZ
+
+
+def top_level(behavioural):
+    """ip/ulualf.spice, with the named blocks taken from the behavioural model."""
+    text = (ROOT / "ip" / "ulualf.spice").read_text()
+    for block, parameters in behavioural.items():
+        if block not in BLOCKS:
+            raise KeyError(f"no block {block!r}; the blocks are {', '.join(BLOCKS)}")
+        values = " ".join(f"{key}={value:.12g}" for key, value in parameters.items())
+        text, count = re.subn(rf"\bulualf_{block}$", f"ulualf_beh_{block} {values}".rstrip(), text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"ulualf_{block} is instantiated {count} times in the top level, not once")
+    return text
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def static_inputs(setup):
+    """Codes and controls that hold still during the run, through a logic source resistance."""
+    levels = {}
+    for index, bit in zip(range(3, -1, -1), bits(setup.band, 4)):
+        levels[f"band{index}"] = bit
+    for index, bit in zip(range(5, -1, -1), bits(setup.code, 6)):
+        levels[f"code{index}"] = bit
+    for index, bit in zip(range(3, -1, -1), bits(setup.ratio, 4)):
+        levels[f"m{index}"] = bit
+    levels.update(enable=1, pre=0, pre_follow=0, pre_charge=0, fast=0)
+    lines = []
+    for net, bit in levels.items():
+        lines.append(f"V{net} {net}_source 0 {{{bit} * vdd}}")
+        lines.append(f"R{net} {net}_source {net} {CODE_SOURCE_OHM}")
+    return "\n".join(lines)
+
+
+def reference_source(pulses, vdd):
+    """REF as a smooth source: (nominal rise, high time) pairs, with edges as steep as a 30 ps ramp.
+
+    A PWL or PULSE source puts a breakpoint on every corner, and the BSIM-CMG devices
+    behind REF_IN then stall ngspice's time step at some of them. A tanh of a sine has no
+    corner, so it sets no breakpoint. Pulses of half a period must form one periodic
+    train; any other pulse is added as a tanh pair."""
+    regular = sorted(rise for rise, high in pulses if abs(high - REFERENCE_PERIOD / 2) < 1e-15)
+    others = sorted((rise, high) for rise, high in pulses if abs(high - REFERENCE_PERIOD / 2) >= 1e-15)
+    if regular:
+        offsets = (np.array(regular) - regular[0]) / REFERENCE_PERIOD
+        if np.any(np.abs(offsets - np.round(offsets)) > 1e-6):
+            raise ValueError("the REF pulses of half a period are not one periodic train")
+    middle = REF_EDGE / 2
+    sharp = 2 * np.arctanh(0.8) / (2 * np.pi * REFERENCE_HZ * 0.8 * REF_EDGE)
+    width = 0.8 * REF_EDGE / (2 * np.arctanh(0.8))
+    terms = []
+    if regular:
+        # The train is switched on smoothly in the middle of the low half before its
+        # first pulse, so that REF is low from time zero until then.
+        start = regular[0] - REFERENCE_PERIOD / 4
+        if start < 0:
+            raise ValueError("the first REF pulse of the train rises within a quarter period of time zero")
+        terms.append(f"{vdd / 4:.6g} * (1 + tanh({sharp:.6g} * sin({2 * np.pi * REFERENCE_HZ:.10e}"
+                     f" * (time - {regular[0] + middle:.9e})))) * (1 + tanh((time - {start:.9e}) / {width:.6g}))")
+    for rise, high in others:
+        if high <= REF_EDGE or any(rise < r + REFERENCE_PERIOD / 2 + REF_EDGE and r < rise + high + REF_EDGE
+                                   for r in regular):
+            raise ValueError(f"the REF pulse at {rise * 1e9:.3f} ns overlaps another")
+        terms.append(f"{vdd / 2:.6g} * (tanh((time - {rise + middle:.9e}) / {width:.6g})"
+                     f" - tanh((time - {rise + high + middle:.9e}) / {width:.6g}))")
+    return "Bref ref_source 0 V = " + (" + ".join(terms) if terms else "0")
+
+
+def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False, klu=True):
+    """One run of the whole loop.
+
+    pulses: REF's (rising edge, high time) pairs.
+    pump_on: time at which PUMP_EN rises through a kit buffer (None keeps the pump off).
+    initial: node voltages for .ic."""
+    includes = [setup.header, *setup.cells, setup.folder / "kit_cells.spice"]
+    if setup.behavioural:
+        includes.append(ROOT / "model" / "ulualf_behavioural.spice")
+    top = setup.folder / "top_level.spice"
+    top.write_text(top_level(setup.behavioural))
+    includes.append(top)
+    lines = ["ulualf closed loop"]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        ".options method=trap trtol=1 rshunt=1e12" + (" klu" if klu else ""),
+        "VDD vdd 0 {vdd}",
+        "VDDL vddl 0 {vdd}",
+        reference_source(pulses, setup.vdd),
+        f"Rref ref_source ref_in {REF_SOURCE_OHM}",
+        static_inputs(setup),
+    ]
+    if pump_on is None:
+        lines.append("Vpump pump_source 0 0")
+    else:
+        lines.append(f"Bpump pump_source 0 V = {setup.vdd / 2:.6g} * (1 + tanh((time - {pump_on:.9e}) / 5e-12))")
+    lines += [
+        "xpump_buffer 0 vdd pump_source pump_en BUFx2_ASAP7_75t_R",
+        "xdut ref_in clk_out clk_div2 clk_ref fb cmp_hi cmp_lo band3 band2 band1 band0",
+        "+ code5 code4 code3 code2 code1 code0 m3 m2 m1 m0",
+        "+ enable pre pre_follow pre_charge pump_en fast vdd 0 vddl ulualf",
+    ]
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+    if setup.nodeset and not operating_point:
+        guesses = [f"v({node})={value:.6f}" for node, value in setup.nodeset.items() if node not in (initial or {})]
+        lines += [".nodeset " + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
+    lines.append(".control")
+    if operating_point:
+        # The start state's operating point: a transient of one step applies the .ic.
+        lines += ["tran 0.1p 0.1p", "let vref_start = v(xdut.vref)[0]", "print vref_start",
+                  "set wr_vecnames", "set wr_singlescale", "wrdata state.txt all"]
+    else:
+        lines += [
+            f"tran 1p {stop:.6e} 0 {setup.max_step:g}",
+            "set wr_singlescale",
+            "let supply = -i(vdd)",
+            "wrdata waves.txt " + " ".join(PROBES[name] for name in WAVES),
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_deck(setup, name, **options):
+    """Run one deck under KLU, which saves about an eighth of the CPU.
+
+    KLU's operating point is the less robust one: where it fails, before any time
+    point, the deck is run again with ngspice's default solver. A run that fails
+    in any other way fails."""
+    setup.folder = pathlib.Path(setup.folder).resolve()
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    kitcells.write(setup.folder / "kit_cells.spice")
+    try:
+        found, log, cpu = spice.run(deck(setup, **options), folder, name=name)
+    except spice.SimulationFailed:
+        log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").is_file() else ""
+        if "operating point could not be simulated" not in log.lower() or options.get("klu") is False:
+            raise
+        spent = spice.cpu_of_last_run
+        found, log, cpu = spice.run(deck(setup, **dict(options, klu=False)), folder, name=name)
+        cpu += spent
+        setup.solver_fallbacks.append(name)
+    return folder, found, cpu
+
+
+def operating_point(setup, guess):
+    """VREF of the replica with the filter held at the start state: where the loop holds
+    the summing node and VCP. Every node's voltage there is kept as the first guess of
+    the later runs' operating points, which Newton then reaches from close by."""
+    middle = setup.vdd / 2
+    # The default solver: KLU's operating point failed here at ff.
+    folder, found, cpu = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
+                                  initial=start_state(setup, guess, middle, middle))
+    if "vref_start" not in found:
+        raise spice.SimulationFailed("the operating point did not print VREF")
+    setup.nodeset = node_voltages(folder / "state.txt")
+    return found["vref_start"], cpu
+
+
+def node_voltages(path):
+    """First row of 'wrdata all' as node: volts, leaving out device-internal nodes and branches."""
+    lines = pathlib.Path(path).read_text().splitlines() if pathlib.Path(path).is_file() else []
+    if len(lines) < 2:
+        raise spice.SimulationFailed(f"{path} holds no operating point")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values):
+        raise spice.SimulationFailed(f"{path}: {len(names)} names against {len(values)} values")
+    return {name: float(value) for name, value in zip(names, values)
+            if name not in ("time", "vref_start") and "#" not in name and re.fullmatch(r"[a-z0-9_.]+", name)}
+
+
+def start_state(setup, vstart, vsum, vcp):
+    state = {
+        "xdut.xalf.rc1": vstart,
+        "xdut.xalf.sum": vsum,
+        "xdut.vcp": vcp,
+    }
+    # The behavioural op-amp drives VCTRL from a source, so its pole node takes the start.
+    state["xdut.xalf.pole" if "alf" in setup.behavioural else "xdut.vctrl"] = vstart
+    if "ring" not in setup.behavioural:
+        # One stage forced apart, so the ring leaves its metastable point at once.
+        state["xdut.p0"] = setup.vdd
+        state["xdut.n0"] = 0.0
+    return state
+
+
+def read_waves(folder, stop):
+    time, waves = spice.read_wrdata(folder / "waves.txt", WAVES)
+    spice.require_stop(time, stop, folder)
+    return time, waves
+
+
+def periodic(first, stop):
+    """The regular REF pulses from the first one after a quarter period (and 50 ps) to STOP.
+
+    REF is then low at time zero, where the operating point is solved: with REF
+    high there, the detector's flops have no settled state to converge to."""
+    first = first % REFERENCE_PERIOD
+    if first < REFERENCE_PERIOD / 4 + 50e-12:
+        first += REFERENCE_PERIOD
+    return [(first + k * REFERENCE_PERIOD, REFERENCE_PERIOD / 2)
+            for k in range(int((stop - first) / REFERENCE_PERIOD) + 1)]
+
+
+def free_run(setup, name, vstart, vsum, vcp, stop=12e-9, settle=3e-9, pulses=None):
+    """Pump off: the ring runs at whatever VCTRL the start state gives."""
+    pulses = periodic(1e-9, stop) if pulses is None else pulses
+    folder, _, cpu = run_deck(setup, name, stop=stop, pulses=pulses,
+                              initial=start_state(setup, vstart, vsum, vcp))
+    time, waves = read_waves(folder, stop)
+    half = setup.vdd / 2
+    frequency = measure.frequency(time, waves["clk_out"], half, start=settle)
+    fb_edges = measure.crossings(time, waves["fb"], half)
+    ref_edges = measure.crossings(time, waves["ref_in"], half)
+    return frequency, fb_edges, cpu, reference_delay(pulses, ref_edges)
+
+
+def reference_delay(pulses, ref_edges):
+    """From a pulse's nominal rise to its crossing at the detector's input (source edge and RC)."""
+    rises = np.array(sorted(rise for rise, _ in pulses))
+    ref_edges = ref_edges[(ref_edges > rises[0]) & (ref_edges < rises[-1] + REFERENCE_PERIOD / 2)] \
+        if len(rises) else ref_edges
+    if len(ref_edges) == 0 or len(rises) == 0:
+        raise measure.MeasurementError("no REF edge reached the detector")
+    index = np.clip(np.searchsorted(rises, ref_edges) - 1, 0, len(rises) - 1)
+    delays = ref_edges - rises[index]
+    if np.any(delays < 0) or np.any(delays > 0.2e-9):
+        raise measure.MeasurementError("a REF crossing lies far from its source edge")
+    return float(np.median(delays))
+
+
+def find_start(setup, guess, lead, spread=0.01, tries=6, check=True):
+    """Two free runs that bracket the target frequency, interpolated, then a check run.
+
+    The check run already has REF timed from the bracketing runs, so that the
+    detector toggles as it will in the closed-loop run, and its FB edges time REF
+    for that run. Without it (check=False) REF is timed from the FB edges
+    interpolated between the bracketing runs, and the run that follows must
+    measure its own start error in its free-running lead-in."""
+    vsum, cpu = operating_point(setup, guess)
+    vcp = vsum
+    target = setup.target_hz
+    low, high = guess - spread, guess + spread
+    runs = []
+    while True:
+        f_low, fb_low, c1, delay = free_run(setup, f"bracket_{len(runs) + 1}", low, vsum, vcp)
+        f_high, fb_high, c2, _ = free_run(setup, f"bracket_{len(runs) + 2}", high, vsum, vcp)
+        cpu += c1 + c2
+        runs += [(low, f_low), (high, f_high)]
+        if (f_low - target) * (f_high - target) <= 0:
+            break
+        if len(runs) >= tries:
+            raise measure.MeasurementError(
+                f"no VCTRL between {min(v for v, _ in runs):.4f} and {max(v for v, _ in runs):.4f} V"
+                f" gives {target / 1e9:.4f} GHz in band {setup.band}")
+        slope = (f_high - f_low) / (high - low)
+        if slope <= 0:
+            raise measure.MeasurementError("the ring's frequency does not rise with VCTRL")
+        centre = high + (target - f_high) / slope
+        low, high = centre - spread, centre + spread
+    vstart = measure.bracket(low, f_low, high, f_high, target)
+    kvco = (f_high - f_low) / (high - low)
+    count = min(len(fb_low), len(fb_high))
+    share = (vstart - low) / (high - low)
+    fb_guess = fb_low[:count] + share * (fb_high[:count] - fb_low[:count])
+    start = {
+        "vstart": vstart, "vsum": vsum, "vcp": vcp, "kvco": kvco, "f_check": None, "start_error_v": None,
+        "fb_edges": fb_guess, "ref_delay": delay, "bracket_runs": len(runs), "cpu": cpu,
+    }
+    if check:
+        pulses, _, _ = reference_timing(fb_guess, lead + delay, 0.0)
+        f_check, fb_edges, c3, delay = free_run(setup, "check", vstart, vsum, vcp, pulses=pulses)
+        start.update(f_check=f_check, start_error_v=(f_check - target) / kvco, fb_edges=fb_edges,
+                     ref_delay=delay, cpu=cpu + c3)
+    return start
+
+
+def reference_timing(fb_edges, lead, stop_after, first=2, stop=None):
+    """REF pulses whose nominal rise leads the free-running FB edges by LEAD, and the time at
+    which the pump may be enabled.
+
+    A tri-state detector that saw an FB edge before its first REF edge keeps DN pending
+    from cycle to cycle and reads a lead as a lag of nearly a period. One extra REF pulse
+    in the middle of a cycle, while the pump is still off, clears that state."""
+    if len(fb_edges) <= first + 1:
+        raise measure.MeasurementError(f"the check run gave {len(fb_edges)} FB edges, too few to time REF")
+    anchor = fb_edges[first] - lead
+    pump_on = fb_edges[first + 1] + REFERENCE_PERIOD / 2
+    if stop is None:
+        stop = pump_on + stop_after
+    elif stop <= pump_on:
+        raise ValueError(f"the run stops at {stop * 1e9:.3f} ns, before the pump is enabled")
+    pulses = periodic(anchor, stop)
+    pulses.append((anchor + 0.6 * REFERENCE_PERIOD, 0.2 * REFERENCE_PERIOD))
+    return pulses, pump_on, stop
+
+
+def lock_analysis(time, waves, vdd, n, pump_on, window=32):
+    """Phase error over the run and the cycle count of the last WINDOW reference cycles."""
+    half = vdd / 2
+    ref_edges = measure.crossings(time, waves["ref_in"], half)
+    fb_edges = measure.crossings(time, waves["fb"], half)
+    ring_edges = measure.crossings(time, waves["clk_out"], half)
+    ref_edges = ref_edges[ref_edges > pump_on]
+    times, errors = measure.phase_errors(ref_edges, fb_edges, REFERENCE_PERIOD)
+    if len(errors) < window + 1:
+        raise measure.MeasurementError(f"only {len(errors)} paired reference edges, fewer than {window + 1}")
+    paired_fb = times[-window - 1:] + errors[-window - 1:]
+    counts = measure.cycles_between(ring_edges, paired_fb)
+    residual = float(np.max(np.abs(errors[-window:])))
+    locked = int(residual < 20e-12 and len(counts) == window and np.all(counts == n))
+    return {
+        "times": times, "errors": errors, "residual": residual, "counts": counts, "locked": locked,
+        "first_error": float(errors[0]),
+    }

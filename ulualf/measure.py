@@ -1,0 +1,113 @@
+# ==============================================================================
+#  measure.py
+#  Edges, phase error, cycle counts and power from waveforms
+# ==============================================================================
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be one-dimensional and of equal length")
+    if len(time) < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasurementError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which VALUE crosses LEVEL, by linear interpolation between points."""
+    time, value = _checked(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, start=0.0, stop=None):
+    """Mean frequency from the first to the last rising crossing between START and STOP."""
+    edges = crossings(time, value, level)
+    edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if len(edges) < 3:
+        raise MeasurementError(f"only {len(edges)} rising edges after {start:g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """FB edge minus the nearest REF edge, for every REF edge with an FB edge within half a period.
+
+    Positive when FB lags. Returns (reference edge times, errors)."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if len(reference_edges) == 0 or len(feedback_edges) == 0:
+        raise MeasurementError("no edges to compare")
+    if period <= 0:
+        raise MeasurementError("the period must be positive")
+    nearest = np.searchsorted(feedback_edges, reference_edges)
+    times, errors = [], []
+    for ref, index in zip(reference_edges, nearest):
+        candidates = [feedback_edges[i] for i in (index - 1, index) if 0 <= i < len(feedback_edges)]
+        best = min(candidates, key=lambda fb: abs(fb - ref))
+        if abs(best - ref) < period / 2:
+            times.append(ref)
+            errors.append(best - ref)
+    return np.array(times), np.array(errors)
+
+
+def cycles_between(edges, marks):
+    """Number of EDGES in each interval [marks[k], marks[k+1])."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if len(marks) < 2:
+        raise MeasurementError("at least two marks are needed to count cycles")
+    if np.any(np.diff(marks) <= 0):
+        raise MeasurementError("marks must rise strictly")
+    counts = np.searchsorted(edges, marks[1:]) - np.searchsorted(edges, marks[:-1])
+    return counts
+
+
+def mean_power(time, current, supply, start=None, stop=None):
+    """Mean power drawn from a supply of SUPPLY volts; CURRENT is positive into the circuit."""
+    time, current = _checked(time, current)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_current = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    charge = np.trapezoid(window_current, window_time)
+    return supply * charge / (stop - start)
+
+
+def bracket(knob_low, frequency_low, knob_high, frequency_high, target):
+    """The knob value at which a straight line through two runs meets TARGET.
+
+    Both runs must lie on opposite sides of the target, so that the answer is an
+    interpolation and never a reach beyond the measured points."""
+    values = (knob_low, frequency_low, knob_high, frequency_high, target)
+    if not all(np.isfinite(v) for v in values):
+        raise MeasurementError("a bracketing value is not finite")
+    if frequency_low == frequency_high:
+        raise MeasurementError("the two runs gave the same frequency")
+    if (frequency_low - target) * (frequency_high - target) > 0:
+        raise MeasurementError(
+            f"the runs do not bracket the target: {frequency_low:.6g} and {frequency_high:.6g} against {target:.6g}")
+    return knob_low + (target - frequency_low) * (knob_high - knob_low) / (frequency_high - frequency_low)

@@ -1,0 +1,83 @@
+# ulualf
+
+ulualf is a 2.5 to 5.0 GHz integer-N charge-pump PLL for the core clocks of a
+many-core accelerator, designed on the ASAP7 predictive FinFET kit at
+0.7 V ±5 % from −40 to 125 °C. It multiplies a 312.5 MHz reference by
+N = 2M (M = 4 to 8). An always-on replica pump path finds the voltage at which
+the up and down currents balance, and an active loop filter holds the pump
+output at that voltage, so current matching no longer depends on the control
+voltage and the control voltage can swing over most of the supply.
+
+Every analog block is a hand-written SPICE subcircuit of kit transistors with
+ideal resistors and capacitors (`ip/`). The control logic (SystemVerilog) is
+not built yet.
+
+## Block diagram
+
+```
+ REF_IN --> [pfd] --UP/DN--> [cp] --VCP--> [alf] --VCTRL--+--> [ring] --> [outbuf] --> CLK_OUT
+   312.5 MHz  ^               ^ VREF        ^ presets     |      ^ VBAND      |
+              |               | CODE[5:0]   |             |   [band_dac]      v
+              +------ FB -----|-------------|----------- [div] <-- BAND[3:0]  +--> CLK_DIV2
+                              |             |             ^ M[3:0]
+                 [bias] ------+-------------+             |
+                   | VLO VMID VHI VPA VPB                 |
+                   v                                      |
+                 [cmp] --CMP_HI/CMP_LO--> [ctrl, not built] -- BAND, CODE, M, presets
+```
+
+## Results
+
+The figures below are schematic results (ngspice 45, BSIM-CMG through OSDI,
+estimated wire loads) unless marked as model results. Each names its run;
+"sign-off" is `signoff run signoff/ulualf.toml` in CI, whose report also lands in
+`build/signoff/ulualf/spec/table.md`.
+
+| Figure | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Whole transistor loop locked after a 100 ps step (row lock_typical at tt, lock_corners) | 1 | 1 | FF_LOCKED (run alone) | 1 | loop bench: tt under signoff sim, ss and ff alone | schematic |
+| Residual phase error, last 32 reference cycles (row lock_phase_error) | 9.35 ps | 15.14 ps | FF_RESIDUAL ps (run alone) | at most 20 ps | loop bench | schematic |
+| Start error of the bracketed start VCTRL | -0.40 mV | 0.14 mV | FF_START mV | (plan: 0.5 mV) | loop bench | schematic |
+| 12 cycles started in lock: 16 ring cycles each and charge of the right sign (row lock_cycles) | 1 | 1 | 1 | 1 | cycles bench: tt under signoff sim, ss and ff alone | schematic |
+| Power of all analog blocks in lock at 5 GHz (row power) | 0.946 mW | 0.655 mW | 1.464 mW | at most 13 mW at tt | cycles bench | schematic |
+| CPU a time point of the whole loop | 20.5 ms | 19.2 ms | FF_CPP ms | (plan: 10 ms) | loop bench | schematic |
+| CPU of the loop bench | 37 min | 35 min | FF_MIN min | 45 min | loop bench | schematic |
+| Ring range, band 0 at 0.3 VDD to band 15 at 0.7 VDD | 1.36 to 8.35 GHz | 1.39 to 6.27 GHz | 1.95 to 10.50 GHz | covers 2.5 to 5.0 GHz (rows range_low, range_high: bench not built) | ring bands bench | schematic |
+| Loop with every block behavioural: locked, residual phase error | 1, 7.9 ps | | | | loop bench --behavioural all | model |
+
+Every other row of the specification, with its reason, and every block, bench
+and fault not built yet are listed in `signoff/pending`, which CI prints. The
+datasheet (`doc/datasheet.rst`) gives the first-cut figures of every block at
+every corner, the bench that made each, and the CPU budget.
+
+## Set-up
+
+Run the transistor loop at the typical corner (about 40 minutes of one core),
+then the tests:
+
+```
+make loop CORNER=tt
+make test
+```
+
+`.ci/run` does all of it from a clean clone: installs what it uses, builds,
+runs `make test` and the whole sign-off, and prints the pending list.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with OSDI | every simulation |
+| ASAP7 kit under `$PDK_ROOT` (BSIM-CMG OSDI model, model cards, cell netlists) | devices and the kit buffer cells |
+| OpenVAF | compiles the model's Verilog-A oscillator (`make build`) |
+| Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`) | benches, measurements, tests, plots |
+| `signoff` | the project's sign-off command |
+
+`signoff run signoff/ulualf.toml` judges every row of the specification at
+every corner. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`. CI
+(`.ci/run`) installs what it uses, builds, runs `make test` and the whole
+sign-off, and prints the pending list.
+
+The datasheet is `doc/datasheet.rst`, the plan review `doc/design_review.rst`,
+and the design failures met so far are noted in `doc/notes/`.
