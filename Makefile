@@ -44,6 +44,7 @@ model-loop: build
 
 plots: build
 	$(PYTHON) -m ulualf.plots
+	$(PYTHON) -m ulualf.plots --tuning
 
 # ---- sign-off -------------------------------------------------------------------
 signoff: build

@@ -155,7 +155,7 @@ C1 gains has the sign that corrects the offset, and it reads the power of all
 analog blocks from VDD (the four clock-tree buffers on CLK_OUT have a supply of
 their own).
 
-.. list-table:: Whole loop on transistors (schematic)
+.. list-table:: Whole loop on transistors (schematic, sign-off run)
    :header-rows: 1
 
    * - Figure
@@ -163,11 +163,6 @@ their own).
      - ss
      - ff
      - Requirement
-   * - Run
-     - loop bench under signoff sim
-     - loop bench alone
-     - loop bench alone
-     -
    * - Band, pump code
      - 9, 32
      - 12, 32
@@ -176,72 +171,67 @@ their own).
    * - Maximum time step (ps)
      - 3.95
      - 3.95
-     - 2.95
+     - 3.3
      -
    * - Start VCTRL (V) and KVCO there (GHz/V), bracketed
-     - 0.30889, 2.608
+     - 0.30859, 2.607
      - 0.36335, 1.871
-     - FF_VSTART
+     - 0.33599, 2.802
      -
    * - Start error (mV)
-     - -0.40
+     - 0.08
      - 0.14
-     - FF_START
-     -
+     - -0.22
+     - (plan: 0.5)
    * - PUMP_EN rises at (ns)
      - 11.01
      - 7.84
-     - FF_PUMP
+     - 10.99
      -
    * - First phase error, FB minus REF (ps)
-     - 93.7
+     - 91.8
      - 94.2
-     - FF_FIRST
+     - 83.9
      - about 100 (the step)
    * - Residual phase error, last 32 reference cycles (ps)
-     - 9.35
-     - 15.14
-     - FF_RESIDUAL
+     - 9.80
+     - 15.13
+     - 5.86
      - at most 20
    * - Locked (under 20 ps and 16 ring cycles in each of the last 32)
      - 1
      - 1
-     - FF_LOCKED
+     - 1
      - 1
    * - Time points of the 400 ns run
-     - 101280
      - 101276
-     - FF_POINTS
+     - 101276
+     - 121750
      -
    * - CPU a time point (ms)
-     - 20.54
-     - 19.23
-     - FF_CPP
+     - 16.87
+     - 15.62
+     - 16.77
      -
    * - CPU of the bench: loop run, all (s)
-     - 2080, 2223
-     - 1947, 2087
-     - FF_CPU
+     - 1709, 1875
+     - 1582, 1733
+     - 2042, 2222
      - 45 minutes (2700 s)
-   * - Cycles bench: run
-     - under signoff sim
-     - alone
-     - alone
-     -
    * - Cycles bench: correct (count and sign)
      - 1
      - 1
      - 1
      - 1
    * - Cycles bench: charge on C1 for a 20 ps lead / lag (fC)
-     - +7.28 / -5.82
-     - +4.86 / -8.59
-     - +5.55 / -10.13
+     - +8.20 / -4.86
+     - +4.86 / -8.60
+     - +5.92 / -9.76
      - positive / negative
    * - Cycles bench: start error (mV)
-     - -0.67
+     - -0.12
      - -0.34
-     - -0.17
+     - -0.22
      -
    * - Power of all analog blocks in lock at 5 GHz (mW)
      - 0.946
@@ -254,60 +244,62 @@ their own).
      -
      - at most 13 (tt, stretch)
    * - CPU of the cycles bench (s)
-     - 751
-     - 660
-     - 959
+     - 743
+     - 681
+     - 884
      - 30 minutes (1800 s)
 
 .. image:: lock_transient.png
 
-The lock transient above is the phase error of the loop bench at tt, plotted
-by ``python3 -m ulualf.plots --run build/signoff/ulualf.sim.loop/spec/loop/tt``.
+The figures in the table come from one run of ``.ci/run`` on a clean clone,
+whose ``signoff run signoff/ulualf.toml`` ran both benches at every corner
+(cycles also with wire = 2 at tt). The lock transient above is the phase error
+of its loop bench at tt, plotted by ``python3 -m ulualf.plots --run
+build/signoff/ulualf/spec/loop/tt``. Under ``signoff sim`` alone, with the
+operating point solved under KLU rather than the default solver, the same
+bench at tt gave a residual of 9.35 ps from a start 0.3 mV higher, and it took
+20.5 ms a point with more runs sharing the machine.
 
 CPU budget
 ----------
 
 The plan (review R9) put the transistor loop at about 10 ms of CPU a time
-point. Measured at tt in the loop bench above, it costs 20.5 ms a point: 427
-transistors, of which 20 are in kit buffer cells, with about 4.4 Newton
-iterations a point and 91 % of the time in device evaluation (ngspice's rusage
-of a 14 ns whole-loop run at tt under KLU). A 400 ns run at a 3.95 ps step, 101 000 points, takes
-35 minutes and the bench 37 minutes. The budget is restated from that figure in
-the following table, in minutes of one core.
+point. Measured at tt in the sign-off run, it costs 16.9 ms a point, and 20.5 ms
+under ``signoff sim`` with more runs sharing the machine: 427 transistors, of
+which 20 are in kit buffer cells, with about 4.4 Newton iterations a point and
+91 % of the time in device evaluation (ngspice's rusage of a 14 ns whole-loop
+run at tt under KLU). A 400 ns run at a 3.95 ps step is 101 000 points, 28 to
+35 minutes, and the bench adds about 3 minutes of bracketing. The budget is
+restated from those figures in the following table, in minutes of one core.
 
 .. list-table:: CPU budget of the sign-off, restated
    :header-rows: 1
 
    * - Bench and corner
-     - Measured (min)
+     - Measured in the sign-off run (min)
      - Limit (min)
-   * - loop at tt
-     - 37
+   * - loop at tt, ss, ff
+     - 31, 29, 37
      - 45
-   * - loop at ss
-     - 35
-     - 45
-   * - loop at ff (2.95 ps step, 136 000 points)
-     - FF_MIN
-     - 45: over it, so the run fails on time at ff
    * - cycles at tt, ss, ff
-     - 12.5, 11, 16
+     - 12, 11, 15
      - 30
    * - cycles at tt with wire = 2 (stretch row)
      - 14
      - 30
-   * - cycles on the copy with the planted pump fault
-     - about 12 to 16 a corner
+   * - cycles at tt, ss and ff on the copy with the planted pump fault
+     - about 13 each (13 minutes of wall time for the three)
      - 30
 
-The sign-off thus needs about 200 core-minutes, and its wall time is set by
-the longest run, the loop at ff, which the sign-off stops at 45 minutes. That
-is over the specification's 30-minute aim for CI. At ff, where the whole
-transistor loop cannot finish within its limit, the specification lets two runs
-serve: the cycles bench on transistors, which is met there, and a settling run
-with behavioural oscillator and divider fitted at ff around the transistor
-pfd, cp and alf, which is not built yet (it needs the model bench's fits).
-Both stand in the pending list.
+The whole sign-off takes about 190 core-minutes, and its wall time, 51 minutes
+on 8 cores with the build and the tests, is set by the loop at ff (37 minutes)
+followed by the fault runs (13 minutes). That is over the specification's 30-minute aim for CI. Every loop run
+also exceeds 30 minutes, where the specification lets two runs serve: the
+cycles bench on transistors, met at every corner, and a settling run with
+behavioural oscillator and divider fitted at the corner, which is not built
+yet (it needs the model bench's fits) and stands in the pending list. The loop
+bench on the whole transistor loop is kept at every corner, within its 45
+minutes.
 
 5. Blocks
 =========
@@ -387,12 +379,12 @@ model result where any block is behavioural.
      - 90.0
      - 0.16
      - 8.92
-   * - no behavioural block (schematic; the loop bench under signoff sim, section 4)
+   * - no behavioural block (schematic; the loop bench in the sign-off run, section 4)
      - 1
-     - 9.35
-     - 93.7
-     - -0.40
-     - 20.54
+     - 9.80
+     - 91.8
+     - 0.08
+     - 16.87
 
 The runs with the behavioural ring start from 0.354 and 0.348 V rather than
 the transistors' 0.309 V because that oscillator is not fitted; the bracketing finds the start on

@@ -20,8 +20,9 @@ from .corners import BUILD, ROOT
 
 
 def relative(path):
-    path = pathlib.Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    """PATH from the project root of the run that wrote it (the part from build/ on)."""
+    parts = pathlib.Path(path).resolve().parts
+    return pathlib.Path(*parts[parts.index("build"):]) if "build" in parts else pathlib.Path(path)
 
 
 def lock_transient(run, out, label):

@@ -5,7 +5,7 @@ The ring has four pseudo-differential cells. Each half of a cell is an inverter 
 
 The cross-coupled devices are unstarved and as strong as the pull-up. Two high outputs of a cell are pulled toward mid-rail, where the pair resolves them, so the common-mode state with P = N in every cell cannot hold (second review, case S2).
 
-The first-cut figures below are schematic results of three benches at each corner. In all three, VBAND comes from the band_dac with FAST low, VCTRL from an ideal source, and P0 and N0 drive the outbuf, whose CLK_OUT carries 5 fF of route and four BUFx4_ASAP7_75t_R inputs. In the ring bench, DIV_OUT drives the div at M = 8 and CLK_DIV2 a BUFx2_ASAP7_75t_R; in the ring bands and ring start benches a 2-fin inverter stands in for the div's input. Frequencies come from six cycles of P0 - N0 from 1 ns on, by interpolated crossings. The window is 0.3 to 0.7 VDD. KVCO is the secant over the window, its deviation the largest departure of one 0.1 VDD segment from the secant, and overlap the shared range of two neighbouring bands as a share of the narrower span. The ring start bench solves the operating point with P = N in every cell, high and low alternating around the ring, releases it at time zero, and reports the time at which |P0 - N0| first exceeds 0.8 VDD; the measure fails unless five more cycles follow.
+The first-cut figures below are schematic results of three benches at each corner. In all three, VBAND comes from the band_dac with FAST low, VCTRL from an ideal source, and P0 and N0 drive the outbuf, whose CLK_OUT carries 5 fF of route and four BUFx4_ASAP7_75t_R inputs. In the ring bench, DIV_OUT drives the div at M = 8 and CLK_DIV2 a BUFx2_ASAP7_75t_R; in the ring bands and ring start benches a 2-fin inverter stands in for the div's input. Frequencies come from six cycles of P0 - N0 from 1 ns on, by interpolated crossings. The window is 0.3 to 0.7 VDD. KVCO is the secant over the window, its deviation the largest departure of one 0.1 VDD segment from the secant, and overlap the shared range of two neighbouring bands as a share of the narrower span. The ring start bench solves the operating point with P = N in every cell, high and low alternating around the ring, releases it at time zero, and reports the time at which the magnitude of P0 - N0 first exceeds 0.8 VDD; the measure fails unless five more cycles follow.
 
 .. list-table::
    :header-rows: 1

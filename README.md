@@ -30,19 +30,20 @@ not built yet.
 
 The figures below are schematic results (ngspice 45, BSIM-CMG through OSDI,
 estimated wire loads) unless marked as model results. Each names its run;
-"sign-off" is `signoff run signoff/ulualf.toml` in CI, whose report also lands in
+"sign-off" is one run of `.ci/run` on a clean clone, whose
+`signoff run signoff/ulualf.toml` leaves its table in
 `build/signoff/ulualf/spec/table.md`.
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Whole transistor loop locked after a 100 ps step (row lock_typical at tt, lock_corners) | 1 | 1 | FF_LOCKED (run alone) | 1 | loop bench: tt under signoff sim, ss and ff alone | schematic |
-| Residual phase error, last 32 reference cycles (row lock_phase_error) | 9.35 ps | 15.14 ps | FF_RESIDUAL ps (run alone) | at most 20 ps | loop bench | schematic |
-| Start error of the bracketed start VCTRL | -0.40 mV | 0.14 mV | FF_START mV | (plan: 0.5 mV) | loop bench | schematic |
-| 12 cycles started in lock: 16 ring cycles each and charge of the right sign (row lock_cycles) | 1 | 1 | 1 | 1 | cycles bench: tt under signoff sim, ss and ff alone | schematic |
-| Power of all analog blocks in lock at 5 GHz (row power) | 0.946 mW | 0.655 mW | 1.464 mW | at most 13 mW at tt | cycles bench | schematic |
-| CPU a time point of the whole loop | 20.5 ms | 19.2 ms | FF_CPP ms | (plan: 10 ms) | loop bench | schematic |
-| CPU of the loop bench | 37 min | 35 min | FF_MIN min | 45 min | loop bench | schematic |
-| Ring range, band 0 at 0.3 VDD to band 15 at 0.7 VDD | 1.36 to 8.35 GHz | 1.39 to 6.27 GHz | 1.95 to 10.50 GHz | covers 2.5 to 5.0 GHz (rows range_low, range_high: bench not built) | ring bands bench | schematic |
+| Whole transistor loop locked after a 100 ps step (rows lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, sign-off | schematic |
+| Residual phase error over the last 32 reference cycles (row lock_phase_error) | 9.80 ps | 15.13 ps | 5.86 ps | at most 20 ps | loop bench, sign-off | schematic |
+| Start error of the bracketed start VCTRL | 0.08 mV | 0.14 mV | -0.22 mV | (plan: 0.5 mV) | loop bench, sign-off | schematic |
+| 12 cycles started in lock: 16 ring cycles each and charge of the right sign (row lock_cycles) | 1 | 1 | 1 | 1 | cycles bench, sign-off | schematic |
+| Power of all analog blocks in lock at 5 GHz (row power) | 0.946 mW | 0.655 mW | 1.464 mW | at most 13 mW at tt | cycles bench, sign-off | schematic |
+| CPU a time point of the whole loop | 16.9 ms | 15.6 ms | 16.8 ms | (plan: 10 ms) | loop bench, sign-off | schematic |
+| CPU of the loop bench | 31 min | 29 min | 37 min | 45 min | loop bench, sign-off | schematic |
+| Ring range, band 0 at 0.3 VDD to band 15 at 0.7 VDD | 1.36 to 8.35 GHz | 1.39 to 6.27 GHz | 1.95 to 10.50 GHz | covers 2.5 to 5.0 GHz (rows range_low, range_high: their bench is not built) | ring bands bench | schematic |
 | Loop with every block behavioural: locked, residual phase error | 1, 7.9 ps | | | | loop bench --behavioural all | model |
 
 Every other row of the specification, with its reason, and every block, bench
@@ -52,7 +53,7 @@ every corner, the bench that made each, and the CPU budget.
 
 ## Set-up
 
-Run the transistor loop at the typical corner (about 40 minutes of one core),
+Run the transistor loop at the typical corner (30 to 35 minutes of one core),
 then the tests:
 
 ```

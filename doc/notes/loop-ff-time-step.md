@@ -9,3 +9,5 @@ Every internal net of a kit cell now carries the same 0.15 fF wire load as the b
 The wire loads did not end it. The next check run at ff, with REF timed from the bracketing runs, stalled at 7.70 ns, on a falling REF edge, as the first stall had on a falling FB edge: both at the detector channel's falling clock, where its precharge node rises. Gear of order 2 stalled at 4.43 ns of the same run, while a 3 ps maximum step ran all 12 ns (schematic). The cause inside the device evaluation was not found: once a run stalls, every node and device figure reads NaN.
 
 The loop decks take a shorter maximum step at ff than at tt and ss. A 2.95 ps step ran the whole loop bench at ff without a stall (locked, residual 5.48 ps), but its 135600 points at 18.4 ms took 44.9 minutes of CPU, against the bench's 45. The step at ff is now 3.3 ps (121200 points), kept off a whole fraction of the 200 ps period (see the note on the time grid). The loop bench prints the step it used.
+
+The sign-off run at ff with the 3.3 ps step ran through without a stall: locked, residual 5.86 ps, 37 minutes for the bench.
