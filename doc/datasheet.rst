@@ -140,17 +140,17 @@ free-running runs of the whole loop with the pump disabled that bracket 5 GHz
 (10 mV apart), interpolated linearly. The FB edges interpolated between the two
 runs time REF for the run that follows. The cycles bench checks the start in a
 12 ns run at the interpolated voltage, whose FB edges then time REF; the loop
-bench reads the same check from its own free-running lead-in, from 3 ns until
+bench reads the same check from its own free-running start, from 3 ns until
 PUMP_EN rises. The start error is that run's frequency error divided by the bracketed
 KVCO.
 
-The loop bench runs 400 ns in all, with REF leading FB by 100 ps when PUMP_EN
+The loop bench runs 400 ns in all, with REF 100 ps ahead of FB when PUMP_EN
 rises.
 It counts the loop locked when the phase error, FB minus REF at interpolated
 mid-rail crossings, stays under 20 ps over the last 32 reference cycles and
 each of them holds exactly 16 ring cycles. The cycles bench runs 12 reference
-cycles from a start in lock with REF leading FB by 20 ps, then lagging by
-20 ps: it is correct when every cycle holds 16 ring cycles and the charge that
+cycles from a start in lock with REF 20 ps ahead of FB, then 20 ps behind
+it: it is correct when every cycle holds 16 ring cycles and the charge that
 C1 gains has the sign that corrects the offset, and it reads the power of all
 analog blocks from VDD (the four clock-tree buffers on CLK_OUT have a supply of
 their own).
@@ -223,7 +223,7 @@ their own).
      - 1
      - 1
      - 1
-   * - Cycles bench: charge on C1 for a 20 ps lead / lag (fC)
+   * - Cycles bench: charge on C1 with REF 20 ps early / late (fC)
      - +8.20 / -4.86
      - +4.86 / -8.60
      - +5.92 / -9.76

@@ -86,7 +86,7 @@ def test_too_short_a_run_fails():
 
 
 # ---- REF timing --------------------------------------------------------------------
-def test_reference_leads_feedback_by_the_step_and_clears_the_detector():
+def test_reference_comes_ahead_of_feedback_by_the_step_and_clears_the_detector():
     fb = 0.77e-9 + T * np.arange(6)
     pulses, pump_on, stop = loop.reference_timing(fb, 100e-12, 20 * T)
     rising = np.array(sorted(rise for rise, _ in pulses))

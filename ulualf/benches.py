@@ -31,8 +31,8 @@ LOCK_POINTS = {
     "ff": {"band": 6, "vctrl": 0.34},
 }
 PHASE_STEP = 100e-12
-LOOP_STOP = 400e-9  # the loop run's stop time, lead-in included
-LEAD_SETTLE = 3e-9  # the lead-in's frequency is read from here to the pump's start
+LOOP_STOP = 400e-9  # the loop run's stop time, its free-running start included
+FREE_RUN_SETTLE = 3e-9  # the free-running start's frequency is read from here to the pump's start
 CYCLES = 12
 CYCLE_OFFSET = 20e-12
 
@@ -85,7 +85,7 @@ def solver_fallbacks(setup):
 
 # ---- loop ------------------------------------------------------------------------
 def bench_loop(setup, lock):
-    # No separate check run: the loop run's own free-running lead-in, before the
+    # No separate check run: the loop run's own free-running start, before the
     # pump is enabled, gives the start error.
     start = loop.find_start(setup, lock["vctrl"], PHASE_STEP, check=False)
     log(f"start VCTRL {start['vstart']:.5f} V after {start['bracket_runs']} bracketing runs,"
@@ -97,14 +97,14 @@ def bench_loop(setup, lock):
         initial=loop.start_state(setup, start["vstart"], start["vsum"], start["vcp"]))
     time_points, waves = loop.read_waves(folder, stop)
     half = setup.vdd / 2
-    f_lead = measure.frequency(time_points, waves["clk_out"], half, start=LEAD_SETTLE, stop=pump_on - 0.1e-9)
+    f_free = measure.frequency(time_points, waves["clk_out"], half, start=FREE_RUN_SETTLE, stop=pump_on - 0.1e-9)
     result = loop.lock_analysis(time_points, waves, setup.vdd, setup.n, pump_on)
     np.savetxt(folder / "phase_error.txt", np.column_stack([result["times"], result["errors"]]),
                header="reference edge (s), FB minus REF (s)")
     figure("locked", result["locked"], "d")
     figure("residual_phase_error_ps", result["residual"] * 1e12, ".4g")
     figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
-    figure("start_error_mv", (f_lead - setup.target_hz) / start["kvco"] * 1e3, ".4g")
+    figure("start_error_mv", (f_free - setup.target_hz) / start["kvco"] * 1e3, ".4g")
     figure("start_vctrl_v", start["vstart"], ".5f")
     figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
     figure("band", setup.band, "d")
@@ -119,9 +119,9 @@ def bench_loop(setup, lock):
 
 
 # ---- cycles ----------------------------------------------------------------------
-def offset_run(setup, start, name, lead):
-    """CYCLES reference cycles from a start in lock, with REF leading FB by LEAD."""
-    pulses, pump_on, stop = loop.reference_timing(start["fb_edges"], lead + start["ref_delay"],
+def offset_run(setup, start, name, advance):
+    """CYCLES reference cycles from a start in lock, with REF ahead of FB by ADVANCE."""
+    pulses, pump_on, stop = loop.reference_timing(start["fb_edges"], advance + start["ref_delay"],
                                                  CYCLES * loop.REFERENCE_PERIOD)
     folder, _, cpu = loop.run_deck(
         setup, name, stop=stop, pulses=pulses, pump_on=pump_on,
@@ -143,19 +143,19 @@ def offset_run(setup, start, name, lead):
 
 def bench_cycles(setup, lock):
     start = loop.find_start(setup, lock["vctrl"], 0.0)
-    counts_lead, charge_lead, power, cpu_lead = offset_run(setup, start, "lead", CYCLE_OFFSET)
-    counts_lag, charge_lag, _, cpu_lag = offset_run(setup, start, "lag", -CYCLE_OFFSET)
-    counts_ok = bool(np.all(counts_lead == setup.n) and np.all(counts_lag == setup.n))
-    # REF leading means FB is late: the pump must sink charge and raise VCTRL, so C1 gains.
-    sign_ok = charge_lead > 0 and charge_lag < 0
-    log(f"ring cycles per reference cycle, lead run: {counts_lead.tolist()}, lag run: {counts_lag.tolist()}")
+    counts_early, charge_early, power, cpu_early = offset_run(setup, start, "early", CYCLE_OFFSET)
+    counts_late, charge_late, _, cpu_late = offset_run(setup, start, "late", -CYCLE_OFFSET)
+    counts_ok = bool(np.all(counts_early == setup.n) and np.all(counts_late == setup.n))
+    # REF early means FB is late: the pump must sink charge and raise VCTRL, so C1 gains.
+    sign_ok = charge_early > 0 and charge_late < 0
+    log(f"ring cycles per reference cycle, REF early: {counts_early.tolist()}, REF late: {counts_late.tolist()}")
     figure("correct", int(counts_ok and sign_ok), "d")
-    figure("cycles_counted", len(counts_lead) + len(counts_lag), "d")
-    figure("charge_lead_fc", charge_lead * 1e15, ".4g")
-    figure("charge_lag_fc", charge_lag * 1e15, ".4g")
+    figure("cycles_counted", len(counts_early) + len(counts_late), "d")
+    figure("charge_early_fc", charge_early * 1e15, ".4g")
+    figure("charge_late_fc", charge_late * 1e15, ".4g")
     figure("power_mw", power * 1e3, ".4g")
     figure("start_error_mv", start["start_error_v"] * 1e3, ".4g")
-    figure("cpu_s", start["cpu"] + cpu_lead + cpu_lag, ".4g")
+    figure("cpu_s", start["cpu"] + cpu_early + cpu_late, ".4g")
     solver_fallbacks(setup)
 
 

@@ -293,14 +293,14 @@ def reference_delay(pulses, ref_edges):
     return float(np.median(delays))
 
 
-def find_start(setup, guess, lead, spread=0.01, tries=6, check=True):
+def find_start(setup, guess, advance, spread=0.01, tries=6, check=True):
     """Two free runs that bracket the target frequency, interpolated, then a check run.
 
     The check run already has REF timed from the bracketing runs, so that the
     detector toggles as it will in the closed-loop run, and its FB edges time REF
     for that run. Without it (check=False) REF is timed from the FB edges
     interpolated between the bracketing runs, and the run that follows must
-    measure its own start error in its free-running lead-in."""
+    measure its own start error in its free-running start."""
     vsum, cpu = operating_point(setup, guess)
     vcp = vsum
     target = setup.target_hz
@@ -332,23 +332,23 @@ def find_start(setup, guess, lead, spread=0.01, tries=6, check=True):
         "fb_edges": fb_guess, "ref_delay": delay, "bracket_runs": len(runs), "cpu": cpu,
     }
     if check:
-        pulses, _, _ = reference_timing(fb_guess, lead + delay, 0.0)
+        pulses, _, _ = reference_timing(fb_guess, advance + delay, 0.0)
         f_check, fb_edges, c3, delay = free_run(setup, "check", vstart, vsum, vcp, pulses=pulses)
         start.update(f_check=f_check, start_error_v=(f_check - target) / kvco, fb_edges=fb_edges,
                      ref_delay=delay, cpu=cpu + c3)
     return start
 
 
-def reference_timing(fb_edges, lead, stop_after, first=2, stop=None):
-    """REF pulses whose nominal rise leads the free-running FB edges by LEAD, and the time at
+def reference_timing(fb_edges, advance, stop_after, first=2, stop=None):
+    """REF pulses whose nominal rise comes ADVANCE ahead of the free-running FB edges, and the time at
     which the pump may be enabled.
 
     A tri-state detector that saw an FB edge before its first REF edge keeps DN pending
-    from cycle to cycle and reads a lead as a lag of nearly a period. One extra REF pulse
+    from cycle to cycle and reads REF ahead of FB as REF behind it by nearly a period. One extra REF pulse
     in the middle of a cycle, while the pump is still off, clears that state."""
     if len(fb_edges) <= first + 1:
         raise measure.MeasurementError(f"the check run gave {len(fb_edges)} FB edges, too few to time REF")
-    anchor = fb_edges[first] - lead
+    anchor = fb_edges[first] - advance
     pump_on = fb_edges[first + 1] + REFERENCE_PERIOD / 2
     if stop is None:
         stop = pump_on + stop_after

@@ -1,7 +1,7 @@
 Phase-frequency detector (pfd)
 ------------------------------
 
-The pfd is a tri-state detector built from two identical channels, one clocked by REF_IN and one by FB. Each channel buffers its input with two inverters and clocks a TSPC flop with D tied high. A NOR of the two state nodes, padded by an l = 84 nm inverter, resets both flops, which keeps UP and DN both high for a short pulse in lock and removes the dead zone. UP is asserted when REF_IN leads FB. QB leaves the flop through two inverters and Q through a transmission gate and an inverter, and the equal stage count lets UP and UPB (and DN and DNB) cross together at the pump switches. A weak keeper holds each state node while its clock is low. CLK_REF has a two-inverter buffer of its own on REF_IN to keep its load off the REF flop. The block has 52 transistors.
+The pfd is a tri-state detector built from two identical channels, one clocked by REF_IN and one by FB. Each channel buffers its input with two inverters and clocks a TSPC flop with D tied high. A NOR of the two state nodes, padded by an l = 84 nm inverter, resets both flops, which keeps UP and DN both high for a short pulse in lock and removes the dead zone. UP is asserted when REF_IN is ahead of FB. QB leaves the flop through two inverters and Q through a transmission gate and an inverter, and the equal stage count lets UP and UPB (and DN and DNB) cross together at the pump switches. A weak keeper holds each state node while its clock is low. CLK_REF has a two-inverter buffer of its own on REF_IN to keep its load off the REF flop. The block has 52 transistors.
 
 The first-cut figures below are schematic results of the pfd bench at each corner. REF_IN and FB are driven through 200 Ohm with 30 ps edges and carry 5 fF and 1 fF of route. The outputs drive the cp at code 32 with 1 fF of wire each, VCP is held at VREF, and CLK_REF drives a BUFx2_ASAP7_75t_R, a stand-in for the comparator clock inverter and 1 fF. The offset is the delay of the FB source edge behind the REF source edge, and widths are taken at VDD / 2.
 
