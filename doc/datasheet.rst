@@ -369,16 +369,16 @@ model result where any block is behavioural.
      - CPU a time point (ms)
    * - ``--behavioural all`` (model)
      - 1
-     - 7.92
-     - 97.0
-     - -0.08
-     - 1.18
+     - 7.67
+     - 97.4
+     - -0.23
+     - 0.87
    * - ``--behavioural ring,band_dac,outbuf,div,cmp`` (pfd, cp, alf and bias on transistors; model)
      - 1
-     - 10.45
-     - 90.0
-     - 0.16
-     - 8.92
+     - 12.5
+     - 91.0
+     - 0.32
+     - 6.67
    * - no behavioural block (schematic; the loop bench in the sign-off run, section 4)
      - 1
      - 9.80

@@ -44,7 +44,7 @@ estimated wire loads) unless marked as model results. Each names its run;
 | CPU a time point of the whole loop | 16.9 ms | 15.6 ms | 16.8 ms | (plan: 10 ms) | loop bench, sign-off | schematic |
 | CPU of the loop bench | 31 min | 29 min | 37 min | 45 min | loop bench, sign-off | schematic |
 | Ring range, band 0 at 0.3 VDD to band 15 at 0.7 VDD | 1.36 to 8.35 GHz | 1.39 to 6.27 GHz | 1.95 to 10.50 GHz | covers 2.5 to 5.0 GHz (rows range_low, range_high: their bench is not built) | ring bands bench | schematic |
-| Loop with every block behavioural: locked, residual phase error | 1, 7.9 ps | | | | loop bench --behavioural all | model |
+| Loop with every block behavioural: locked, residual phase error | 1, 7.67 ps | | | | loop bench --behavioural all | model |
 
 Every other row of the specification, with its reason, and every block, bench
 and fault not built yet are listed in `signoff/pending`, which CI prints. The
