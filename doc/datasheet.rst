@@ -155,6 +155,11 @@ C1 gains has the sign that corrects the offset, and it reads the power of all
 analog blocks from VDD (the four clock-tree buffers on CLK_OUT have a supply of
 their own).
 
+At ff the loop bench runs the specification's settling run in place of the
+whole transistor loop, which took over 30 minutes there (below). The ff
+figures of the loop bench in the next table come from the sign-off run made
+before that change, the last one that ran the whole transistor loop at ff.
+
 .. list-table:: Whole loop on transistors (schematic, sign-off run)
    :header-rows: 1
 
@@ -249,6 +254,75 @@ their own).
      - 884
      - 30 minutes (1800 s)
 
+Settling run at ff
+------------------
+
+Where the whole transistor loop would take over 30 minutes at a corner, the
+specification lets two runs serve: a settling run with the oscillator and
+divider behavioural and fitted at the corner, around the transistor pfd, cp and
+alf, and ten reference cycles on transistors alone, started in lock. At ff
+the whole transistor loop took 37 minutes in the sign-off run on 8 cores and
+40.6 minutes in a repeat there, and in CI it did not finish within the loop
+bench's 45 minutes. There the loop bench now makes the settling run, and the
+cycles bench (the table above, on transistors at every corner) is the other run.
+At tt and ss the loop bench keeps the whole transistor loop.
+
+The settling run takes the ring, band DAC, output buffer, divider and
+comparators from the model (section 6), and the pfd, cp, alf and bias as
+transistors. The loop bench fits the oscillator at the corner before it:
+
+- its frequency against VCTRL, a quadratic through four free runs of the whole
+  transistor loop with the pump disabled: the two that bracket 5 GHz and two
+  more 40 mV either side of the start, which covers the swing of VCTRL after
+  the phase step (about 30 mV at ss);
+- the ring's gate load on VCTRL, from an .ac run of the transistor ring at the
+  start voltage;
+- VBAND, from the transistor operating point.
+
+The divider divides by the run's N; the comparators keep the input filters of
+the transistor block as the load on VCTRL, VHI and VLO. The run then follows the
+loop bench's steps on that loop: its own operating point and bracketing runs,
+and 400 ns with REF 100 ps ahead of FB when PUMP_EN rises. The behavioural
+divider's edges land on the time point after the ring's crossing (XSPICE
+bridges), up to one 3.3 ps step late, and that jitter is part of its residual.
+
+.. list-table:: Settling run at ff (model: fitted oscillator and divider, transistor pfd, cp, alf and bias; loop bench under signoff sim)
+   :header-rows: 1
+
+   * - Figure
+     - ff
+     - Requirement
+   * - Free runs of the transistor loop, VCTRL (V) and frequency (GHz)
+     - 0.2960 4.8868, 0.3300 4.9832, 0.3500 5.0392, 0.3760 5.1099
+     -
+   * - Fit about the start at 0.33599 V: KVCO (GHz/V), KVCO2 (GHz/V^2), worst misfit (MHz)
+     - 2.790, -1.138, 0.23
+     -
+   * - Ring's gate load on VCTRL (fF), VBAND (V)
+     - 10.9, 0.4009
+     -
+   * - Start VCTRL of the settling run (V), start error (mV)
+     - 0.33555, 0.37
+     -
+   * - First phase error, FB minus REF (ps)
+     - 81.8
+     - about 100 (the step)
+   * - Residual phase error, last 32 reference cycles (ps)
+     - 7.8
+     - at most 20
+   * - Locked (under 20 ps and 16 ring cycles in each of the last 32)
+     - 1
+     - 1
+   * - Time points of the 400 ns run, CPU a time point (ms)
+     - 140840, 6.34
+     -
+   * - CPU of the bench: settling run, all with the fit (s)
+     - 893, 1223
+     - 45 minutes (2700 s)
+
+For comparison, the whole transistor loop at ff in the earlier sign-off run
+started 83.9 ps from lock and held 5.86 ps at the end.
+
 .. image:: lock_transient.png
 
 The figures in the table come from one run of ``.ci/run`` on a clean clone,
@@ -278,8 +352,14 @@ restated from those figures in the following table, in minutes of one core.
    * - Bench and corner
      - Measured in the sign-off run (min)
      - Limit (min)
-   * - loop at tt, ss, ff
-     - 31, 29, 37
+   * - loop at tt and ss (whole transistor loop)
+     - 31, 29
+     - 45
+   * - loop at ff (whole transistor loop, before the settling run took its place)
+     - 37
+     - 45
+   * - loop at ff (settling run with its fit; signoff sim)
+     - 20
      - 45
    * - cycles at tt, ss, ff
      - 12, 11, 15
@@ -291,15 +371,15 @@ restated from those figures in the following table, in minutes of one core.
      - about 13 each (13 minutes of wall time for the three)
      - 30
 
-The whole sign-off takes about 190 core-minutes, and its wall time, 51 minutes
-on 8 cores with the build and the tests, is set by the loop at ff (37 minutes)
-followed by the fault runs (13 minutes). That is over the specification's 30-minute aim for CI. Every loop run
-also exceeds 30 minutes, where the specification lets two runs serve: the
-cycles bench on transistors, met at every corner, and a settling run with
-behavioural oscillator and divider fitted at the corner, which is not built
-yet (it needs the model bench's fits) and stands in the pending list. The loop
-bench on the whole transistor loop is kept at every corner, within its 45
-minutes.
+With the settling run at ff, the sign-off's wall time is set by the loop at tt
+(31 minutes of the whole transistor loop, which row lock_typical asks for at
+tt whatever its length) followed by the fault runs (13 minutes): about 47
+minutes on 8 cores with the build and the tests, an estimate from the bench
+times above. That is over the
+specification's 30-minute aim for CI. The loop at tt and ss also takes over
+30 minutes, where the specification lets the two runs serve; the loop bench
+keeps the whole transistor loop there because it finishes within its 45
+minutes, and the cycles bench is met at every corner besides.
 
 5. Blocks
 =========
@@ -341,9 +421,12 @@ block, so the top level takes either by name (``ulualf_NAME`` or
 - ring: a Verilog-A phase integrator (``model/ulualf_vco.va``, compiled by
   OpenVAF in ``make build``), f = f0 + KVCO (VCTRL - vc0) + KVCO2 (VCTRL -
   vc0)^2 + kband (VBAND - vb0), whose sine and cosine make the four phase pairs
-  through tanh comparators. Its parameters are nominal (5 GHz at 0.35 V,
-  2.3 GHz/V), not yet fitted to the ring bench per band and corner: the model
-  bench of the specification, which fits every block, is not built yet.
+  through tanh comparators, and a capacitor for the ring's gate load on VCTRL.
+  With ``--behavioural`` its parameters are nominal (5 GHz at 0.35 V,
+  2.3 GHz/V, no gate load). In the settling run at ff (section 4) they are
+  fitted to the whole transistor loop at the corner, in the lock band only; the
+  model bench of the specification, which fits every band and block, is not
+  built yet.
 - pfd and div: XSPICE digital flops (d_dff, d_and) and dividers (d_fdiv)
   between adc_bridge and dac_bridge, with a 40 ps reset pulse.
 - cp: two current sources of 64 uA gated by UP, DN and EN; VREF at mid-rail.
@@ -351,7 +434,9 @@ block, so the top level takes either by name (``ulualf_NAME`` or
   one-pole op-amp (gain 100, 500 MHz) with its output clipped 80 mV from the
   rails.
 - band_dac, outbuf, cmp and bias: a fixed VBAND, tanh buffers with 100 Ohm
-  outputs, comparators held low, and ideal bias currents and ladder voltages.
+  outputs, comparators held low behind the transistor block's input filters
+  (40 kOhm and 250 fF on each input), and ideal bias currents and ladder
+  voltages.
 
 The loop was closed on the model first and then swapped block by block to
 transistors. The runs below are loop-bench runs at tt, N = 16, band 9, code 32,
@@ -372,13 +457,13 @@ model result where any block is behavioural.
      - 7.67
      - 97.4
      - -0.23
-     - 0.87
+     - 0.86
    * - ``--behavioural ring,band_dac,outbuf,div,cmp`` (pfd, cp, alf and bias on transistors; model)
      - 1
-     - 12.5
-     - 91.0
-     - 0.32
-     - 6.67
+     - 12.4
+     - 91.6
+     - 0.37
+     - 6.29
    * - no behavioural block (schematic; the loop bench in the sign-off run, section 4)
      - 1
      - 9.80

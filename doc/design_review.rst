@@ -95,10 +95,14 @@ and the item stands in the pending list of the sign-off configuration.
        28 to 42 minutes.
      - Loses margin
      - The cost per point is measured and the budget restated from it. The
-       loop bench carries minutes = 45.
+       loop bench carries minutes = 45. Where the whole transistor loop runs
+       past that, the settling run with the oscillator and divider fitted at
+       the corner takes its place, beside the cycles bench on transistors.
      - loop bench (prints CPU seconds and CPU per point). Measured at tt in
        the sign-off run: 16.9 ms a point, 31 minutes for the bench; the
-       datasheet restates the budget from it.
+       datasheet restates the budget from it. At ff the whole loop took 37
+       minutes on 8 cores and over 45 in CI, so the loop bench makes the
+       settling run there (20 minutes under signoff sim, locked).
    * - R10
      - A 1 pF band_dac filter capacitor gives 3 ps of jitter from the
        band_dac alone at ss.

@@ -7,11 +7,12 @@
 
 * ---- oscillator ----------------------------------------------------------------
 * Phase integrator fitted to the ring at one band and corner. Edges are made by
-* tanh comparators outside the Verilog-A.
+* tanh comparators outside the Verilog-A. cin is the ring's gate load on VCTRL.
 .subckt ulualf_beh_ring VCTRL VBAND P3 P2 P1 P0 N3 N2 N1 N0 VDD VSS
-+ f0=5e9 vc0=0.35 kvco=2.3e9 kvco2=0 vb0=0.35 kband=0 sharp=6
++ f0=5e9 vc0=0.35 kvco=2.3e9 kvco2=0 vb0=0.35 kband=0 sharp=6 cin=0
 .model vco_fit ulualf_vco f0={f0} vc0={vc0} kvco={kvco} kvco2={kvco2} vb0={vb0} kband={kband}
 Nvco VCTRL VBAND sine cosine phase vco_fit
+Cin  VCTRL VSS {cin}
 Bp0 P0 VSS V = V(VDD,VSS) * 0.5 * (1 + tanh({sharp} * V(sine)))
 Bn0 N0 VSS V = V(VDD,VSS) * 0.5 * (1 - tanh({sharp} * V(sine)))
 Bp1 P1 VSS V = V(VDD,VSS) * 0.5 * (1 + tanh({sharp} * V(cosine)))
@@ -95,8 +96,17 @@ Rdiv div_ideal DIV_OUT {rout}
 .ends ulualf_beh_outbuf
 
 * ---- comparators ---------------------------------------------------------------
-* Held low: the window is not read in a loop run.
+* Held low: the window is not read in a loop run. The input filters of the
+* transistor block stay, as the load they put on VCTRL, VHI and VLO.
 .subckt ulualf_beh_cmp VCTRL VLO VHI CLK CMP_HI CMP_LO VDD VSS
+Rhi_in  VCTRL hi_in  {40k * rscale}
+Chi_in  hi_in VSS    {250f * cscale}
+Rhi_ref VHI   hi_ref {40k * rscale}
+Chi_ref hi_ref VSS   {250f * cscale}
+Rlo_in  VCTRL lo_in  {40k * rscale}
+Clo_in  lo_in VSS    {250f * cscale}
+Rlo_ref VLO   lo_ref {40k * rscale}
+Clo_ref lo_ref VSS   {250f * cscale}
 Rhi CMP_HI VSS 10k
 Rlo CMP_LO VSS 10k
 .ends ulualf_beh_cmp

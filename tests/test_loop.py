@@ -201,9 +201,8 @@ def fake_runs(monkeypatch, logs):
         decks.append(text)
         log = logs[len(decks) - 1]
         (folder / f"{name}.log").write_text(log)
-        spice.cpu_of_last_run = 7.0
         if "rror" in log:
-            raise spice.SimulationFailed(log)
+            raise spice.SimulationFailed(log, cpu=7.0)
         return {}, log, 5.0
 
     monkeypatch.setattr(spice, "run", run)

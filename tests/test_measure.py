@@ -187,3 +187,56 @@ def test_bracket_refuses_runs_on_one_side():
 def test_bracket_refuses_garbled_runs(values):
     with pytest.raises(measure.MeasurementError):
         measure.bracket(*values)
+
+
+# ---- oscillator fit -----------------------------------------------------------
+KNOBS = np.array([0.30, 0.33, 0.35, 0.37, 0.40])
+
+
+def curve(knobs, centre=0.35):
+    offset = np.asarray(knobs) - centre
+    return 5e9 + 2.3e9 * offset - 4e9 * offset ** 2
+
+
+def test_quadratic_fit_recovers_its_coefficients():
+    c0, c1, c2, misfit = measure.fit_quadratic(KNOBS, curve(KNOBS), 0.35, 1e6)
+    assert c0 == pytest.approx(5e9, rel=1e-9)
+    assert c1 == pytest.approx(2.3e9, rel=1e-9)
+    assert c2 == pytest.approx(-4e9, rel=1e-9)
+    assert misfit < 1.0
+
+
+def test_quadratic_fit_takes_points_in_any_order():
+    order = [3, 0, 4, 1, 2]
+    forward = measure.fit_quadratic(KNOBS, curve(KNOBS), 0.35, 1e6)
+    shuffled = measure.fit_quadratic(KNOBS[order], curve(KNOBS)[order], 0.35, 1e6)
+    assert shuffled[:3] == pytest.approx(forward[:3], rel=1e-9)
+
+
+def test_quadratic_fit_about_another_centre_moves_c0_and_c1():
+    c0, c1, c2, _ = measure.fit_quadratic(KNOBS, curve(KNOBS), 0.33, 1e6)
+    assert c0 == pytest.approx(curve(0.33), rel=1e-9)
+    assert c1 == pytest.approx(2.3e9 - 2 * 4e9 * (0.33 - 0.35), rel=1e-9)
+    assert c2 == pytest.approx(-4e9, rel=1e-9)
+
+
+def test_quadratic_fit_fails_on_points_it_cannot_follow():
+    values = curve(KNOBS)
+    values[2] += 50e6
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_quadratic(KNOBS, values, 0.35, 10e6)
+
+
+def test_quadratic_fit_needs_four_points_at_three_knobs():
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_quadratic(KNOBS[:3], curve(KNOBS[:3]), 0.35, 1e6)
+    twice = np.array([0.33, 0.33, 0.37, 0.37])
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_quadratic(twice, curve(twice), 0.35, 1e6)
+
+
+def test_quadratic_fit_refuses_garbled_points():
+    values = curve(KNOBS)
+    values[1] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_quadratic(KNOBS, values, 0.35, 1e6)

@@ -71,51 +71,84 @@ def setup_from_arguments(args):
     lock = LOCK_POINTS.get(point["name"])
     if lock is None:
         raise KeyError(f"no lock point for corner {point['name']}")
-    setup = loop.Setup(header=header, cells=cells, folder=folder, vdd=point["vdd"], cscale=point["cscale"],
+    setup = loop.Setup(header=header, cells=cells, folder=folder, vdd=point["vdd"], corner=point["name"],
+                       cscale=point["cscale"],
                        max_step=loop.MAX_STEP[point["name"]], band=lock["band"], code=32, ratio=8,
                        behavioural=behavioural)
     return setup, lock
 
 
-def solver_fallbacks(setup):
-    for name in setup.solver_fallbacks:
+def solver_fallbacks(*setups):
+    unique = {id(setup): setup for setup in setups}.values()
+    names = [name for setup in unique for name in setup.solver_fallbacks]
+    for name in names:
         log(f"run {name}: no operating point under KLU; run again with the default solver")
-    figure("solver_fallbacks", len(setup.solver_fallbacks), "d")
+    figure("solver_fallbacks", len(names), "d")
 
 
 # ---- loop ------------------------------------------------------------------------
+# Corners at which the specification's settling run serves in place of the whole
+# transistor loop, which would take over 30 minutes there. The cycles bench gives
+# the other of the two runs, on transistors alone at every corner.
+SETTLING_RUN = {
+    "ff": "the whole transistor loop took 37 to 40.6 minutes at ff in the sign-off run on 8 cores,"
+          " and did not finish within the bench's 45 minutes in CI",
+}
+
+
 def bench_loop(setup, lock):
     # No separate check run: the loop run's own free-running start, before the
     # pump is enabled, gives the start error.
     start = loop.find_start(setup, lock["vctrl"], PHASE_STEP, check=False)
+    cpu = start["cpu"]
     log(f"start VCTRL {start['vstart']:.5f} V after {start['bracket_runs']} bracketing runs,"
         f" KVCO {start['kvco'] / 1e9:.3f} GHz/V")
+    settling = setup.corner in SETTLING_RUN and not setup.behavioural
+    run = setup
+    if settling:
+        log(f"settling run at {setup.corner}: {SETTLING_RUN[setup.corner]}")
+        fitted = loop.fit_oscillator(setup, start)
+        ring = fitted["blocks"]["ring"]
+        log("oscillator fitted to the transistor loop's free runs (VCTRL V, GHz): "
+            + ", ".join(f"{v:.4f} {f / 1e9:.4f}" for v, f in sorted(fitted["points"])))
+        figure("fit_start_vctrl_v", start["vstart"], ".5f")
+        figure("fit_kvco_ghz_per_v", ring["kvco"] / 1e9, ".4g")
+        figure("fit_kvco2_ghz_per_v2", ring["kvco2"] / 1e9, ".4g")
+        figure("fit_misfit_mhz", fitted["misfit"] / 1e6, ".3g")
+        figure("fit_cin_ff", ring["cin"] * 1e15, ".3g")
+        figure("fit_vband_v", ring["vb0"], ".4f")
+        cpu += fitted["cpu"]
+        run = loop.settling_setup(setup, fitted)
+        start = loop.find_start(run, start["vstart"], PHASE_STEP, check=False)
+        cpu += start["cpu"]
+        log(f"settling run: start VCTRL {start['vstart']:.5f} V after {start['bracket_runs']} bracketing runs")
     pulses, pump_on, stop = loop.reference_timing(start["fb_edges"], PHASE_STEP + start["ref_delay"], None,
                                                   stop=LOOP_STOP)
-    folder, _, cpu = loop.run_deck(
-        setup, "loop", stop=stop, pulses=pulses, pump_on=pump_on,
-        initial=loop.start_state(setup, start["vstart"], start["vsum"], start["vcp"]))
+    folder, _, loop_cpu = loop.run_deck(
+        run, "loop", stop=stop, pulses=pulses, pump_on=pump_on,
+        initial=loop.start_state(run, start["vstart"], start["vsum"], start["vcp"]))
     time_points, waves = loop.read_waves(folder, stop)
-    half = setup.vdd / 2
+    half = run.vdd / 2
     f_free = measure.frequency(time_points, waves["clk_out"], half, start=FREE_RUN_SETTLE, stop=pump_on - 0.1e-9)
-    result = loop.lock_analysis(time_points, waves, setup.vdd, setup.n, pump_on)
+    result = loop.lock_analysis(time_points, waves, run.vdd, run.n, pump_on)
     np.savetxt(folder / "phase_error.txt", np.column_stack([result["times"], result["errors"]]),
                header="reference edge (s), FB minus REF (s)")
     figure("locked", result["locked"], "d")
     figure("residual_phase_error_ps", result["residual"] * 1e12, ".4g")
     figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
-    figure("start_error_mv", (f_free - setup.target_hz) / start["kvco"] * 1e3, ".4g")
+    figure("settling_run", int(settling), "d")
+    figure("start_error_mv", (f_free - run.target_hz) / start["kvco"] * 1e3, ".4g")
     figure("start_vctrl_v", start["vstart"], ".5f")
     figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
-    figure("band", setup.band, "d")
-    figure("code", setup.code, "d")
+    figure("band", run.band, "d")
+    figure("code", run.code, "d")
     figure("pump_on_ns", pump_on * 1e9, ".4g")
-    figure("loop_cpu_s", cpu, ".4g")
+    figure("loop_cpu_s", loop_cpu, ".4g")
     figure("loop_points", len(time_points), "d")
-    figure("cpu_per_point_ms", 1e3 * cpu / len(time_points), ".4g")
-    figure("max_step_ps", setup.max_step * 1e12, ".3g")
-    figure("cpu_s", cpu + start["cpu"], ".4g")
-    solver_fallbacks(setup)
+    figure("cpu_per_point_ms", 1e3 * loop_cpu / len(time_points), ".4g")
+    figure("max_step_ps", run.max_step * 1e12, ".3g")
+    figure("cpu_s", cpu + loop_cpu, ".4g")
+    solver_fallbacks(setup, run)
 
 
 # ---- cycles ----------------------------------------------------------------------

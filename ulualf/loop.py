@@ -45,6 +45,7 @@ class Setup:
     cells: list  # files holding the nine blocks' subcircuits
     folder: pathlib.Path  # run folder
     vdd: float
+    corner: str = ""
     cscale: float = 1.0
     max_step: float = 3.95e-12
     solver_fallbacks: list = dataclasses.field(default_factory=list)  # runs whose operating point failed under KLU
@@ -196,13 +197,12 @@ def run_deck(setup, name, **options):
     kitcells.write(setup.folder / "kit_cells.spice")
     try:
         found, log, cpu = spice.run(deck(setup, **options), folder, name=name)
-    except spice.SimulationFailed:
+    except spice.SimulationFailed as failure:
         log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").is_file() else ""
         if "operating point could not be simulated" not in log.lower() or options.get("klu") is False:
             raise
-        spent = spice.cpu_of_last_run
         found, log, cpu = spice.run(deck(setup, **dict(options, klu=False)), folder, name=name)
-        cpu += spent
+        cpu += failure.cpu
         setup.solver_fallbacks.append(name)
     return folder, found, cpu
 
@@ -330,6 +330,7 @@ def find_start(setup, guess, advance, spread=0.01, tries=6, check=True):
     start = {
         "vstart": vstart, "vsum": vsum, "vcp": vcp, "kvco": kvco, "f_check": None, "start_error_v": None,
         "fb_edges": fb_guess, "ref_delay": delay, "bracket_runs": len(runs), "cpu": cpu,
+        "free_runs": list(runs),
     }
     if check:
         pulses, _, _ = reference_timing(fb_guess, advance + delay, 0.0)
@@ -337,6 +338,82 @@ def find_start(setup, guess, advance, spread=0.01, tries=6, check=True):
         start.update(f_check=f_check, start_error_v=(f_check - target) / kvco, fb_edges=fb_edges,
                      ref_delay=delay, cpu=cpu + c3)
     return start
+
+
+# ---- settling run ------------------------------------------------------------------
+# The specification's settling run, where the whole transistor loop would take over
+# 30 minutes at a corner: the oscillator and dividers behavioural, fitted to the
+# transistor loop at that corner, around the transistor pfd, cp, alf and bias.
+SETTLING_BLOCKS = ("ring", "band_dac", "outbuf", "div", "cmp")
+FIT_WIDE = 0.04  # V each side of the start; VCTRL moves about 30 mV after the 100 ps step
+FIT_TOLERANCE = 0.002  # worst misfit of the oscillator's quadratic, as a share of the target
+FIT_FREQUENCY = 10e6  # where the ring's gate load on VCTRL is read
+
+
+def ring_input_capacitance(setup, vctrl, vband):
+    """The transistor ring's load on VCTRL at its operating point, from an .ac run."""
+    includes = [setup.header, *setup.cells]
+    lines = ["ulualf ring input capacitance"]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f"Vctrl vctrl 0 dc {vctrl:.6f} ac 1",
+        f"Vband vband 0 {vband:.6f}",
+        "VDD vdd 0 {vdd}",
+        "xring vctrl vband p3 p2 p1 p0 n3 n2 n1 n0 vdd 0 ulualf_ring",
+        ".control",
+        f"ac lin 1 {FIT_FREQUENCY:g} {FIT_FREQUENCY:g}",
+        f"let cin = imag(-i(vctrl)) / (2 * pi * {FIT_FREQUENCY:g})",
+        "print cin",
+        ".endc",
+        ".end",
+        "",
+    ]
+    found, _, cpu = spice.run("\n".join(lines), pathlib.Path(setup.folder) / "ring_input", name="ring_input")
+    if "cin" not in found:
+        raise spice.SimulationFailed("the ring input run did not print its capacitance")
+    if not 0 < found["cin"] < 1e-12:
+        raise measure.MeasurementError(f"the ring's load on VCTRL reads {found['cin']:.3g} F")
+    return found["cin"], cpu
+
+
+def fit_oscillator(setup, start):
+    """The behavioural blocks of the settling run, fitted to the whole transistor loop.
+
+    The oscillator's frequency against VCTRL is a quadratic through the free-running
+    runs that bracketed the start and two more FIT_WIDE either side, so it holds
+    over the swing that the phase step gives. The ring's gate load on VCTRL and
+    the band DAC's VBAND come from the transistors at the same start."""
+    runs = list(start["free_runs"])
+    cpu = 0.0
+    for name, offset in (("fit_low", -FIT_WIDE), ("fit_high", FIT_WIDE)):
+        vctrl = start["vstart"] + offset
+        frequency, _, spent, _ = free_run(setup, name, vctrl, start["vsum"], start["vcp"])
+        runs.append((vctrl, frequency))
+        cpu += spent
+    knobs, frequencies = zip(*runs)
+    f0, kvco, kvco2, misfit = measure.fit_quadratic(knobs, frequencies, start["vstart"],
+                                                    FIT_TOLERANCE * setup.target_hz)
+    if kvco <= 0:
+        raise measure.MeasurementError("the fitted oscillator's frequency does not rise with VCTRL")
+    if "xdut.vband" not in setup.nodeset:
+        raise spice.SimulationFailed("the operating point holds no VBAND")
+    vband = setup.nodeset["xdut.vband"]
+    cin, spent = ring_input_capacitance(setup, start["vstart"], vband)
+    cpu += spent
+    blocks = {
+        "ring": {"f0": f0, "vc0": start["vstart"], "kvco": kvco, "kvco2": kvco2, "vb0": vband, "cin": cin},
+        "band_dac": {"vband": vband},
+        "outbuf": {},
+        "div": {"ratio": setup.ratio},
+        "cmp": {},
+    }
+    return {"blocks": blocks, "points": runs, "misfit": misfit, "cpu": cpu}
+
+
+def settling_setup(setup, fitted):
+    """The corner's setup with the fitted behavioural blocks, in a folder of its own."""
+    return dataclasses.replace(setup, folder=pathlib.Path(setup.folder) / "settling", behavioural=fitted["blocks"],
+                               solver_fallbacks=[], nodeset={})
 
 
 def reference_timing(fb_edges, advance, stop_after, first=2, stop=None):

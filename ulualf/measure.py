@@ -111,3 +111,27 @@ def bracket(knob_low, frequency_low, knob_high, frequency_high, target):
         raise MeasurementError(
             f"the runs do not bracket the target: {frequency_low:.6g} and {frequency_high:.6g} against {target:.6g}")
     return knob_low + (target - frequency_low) * (knob_high - knob_low) / (frequency_high - frequency_low)
+
+
+def fit_quadratic(knobs, values, centre, tolerance):
+    """Least-squares f = c0 + c1 (x - centre) + c2 (x - centre)^2 through measured points.
+
+    Returns (c0, c1, c2, worst misfit). At least four points at three or more
+    distinct knob values are needed, so that the fit is over-determined; a misfit
+    above TOLERANCE at any point fails, as the curve then does not describe them."""
+    knobs = np.asarray(knobs, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if knobs.ndim != 1 or knobs.shape != values.shape:
+        raise MeasurementError("knobs and values must be one-dimensional and of equal length")
+    if len(knobs) < 4 or len(np.unique(knobs)) < 3:
+        raise MeasurementError(f"{len(knobs)} points at {len(np.unique(knobs))} knob values; a quadratic fit needs"
+                               " four points at three values or more")
+    if not (np.all(np.isfinite(knobs)) and np.all(np.isfinite(values)) and np.isfinite(centre)):
+        raise MeasurementError("a point of the fit is not finite")
+    offset = knobs - centre
+    basis = np.column_stack([np.ones_like(offset), offset, offset ** 2])
+    (c0, c1, c2), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    misfit = float(np.max(np.abs(basis @ np.array([c0, c1, c2]) - values)))
+    if misfit > tolerance:
+        raise MeasurementError(f"the quadratic misses a point by {misfit:.4g}, more than {tolerance:.4g}")
+    return float(c0), float(c1), float(c2), misfit

@@ -21,11 +21,14 @@ FAILURE = re.compile(
     re.IGNORECASE,
 )
 PROJECT_OSDI = BUILD / "osdi"
-cpu_of_last_run = 0.0  # CPU seconds of the latest run, failed or not
 
 
 class SimulationFailed(RuntimeError):
-    pass
+    """A run that failed; cpu holds the CPU seconds that ngspice spent on it, where known."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def spiceinit(extra=()):
@@ -64,15 +67,13 @@ def run(deck, folder, name="run", allowed=(), timeout=None):
     except subprocess.TimeoutExpired as exc:
         raise SimulationFailed(f"{path}: ngspice ran past {timeout} s") from exc
     cpu = cpu_seconds() - start
-    global cpu_of_last_run
-    cpu_of_last_run = cpu
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise SimulationFailed(f"{path}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+        raise SimulationFailed(f"{path}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}", cpu)
     problems = [line for line in log.splitlines() if FAILURE.match(line) and not any(a in line for a in allowed)]
     if problems:
-        raise SimulationFailed(f"{path}: {problems[0].strip()} (and {len(problems) - 1} more); see {name}.log")
+        raise SimulationFailed(f"{path}: {problems[0].strip()} (and {len(problems) - 1} more); see {name}.log", cpu)
     return figures(done.stdout), log, cpu
 
 

@@ -36,15 +36,22 @@ estimated wire loads) unless marked as model results. Each names its run;
 
 | Figure | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Whole transistor loop locked after a 100 ps step (rows lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, sign-off | schematic |
-| Residual phase error over the last 32 reference cycles (row lock_phase_error) | 9.80 ps | 15.13 ps | 5.86 ps | at most 20 ps | loop bench, sign-off | schematic |
+| Whole transistor loop locked after a 100 ps step (rows lock_typical, lock_corners) | 1 | 1 | 1 (see below) | 1 | loop bench, sign-off | schematic |
+| Residual phase error over the last 32 reference cycles (row lock_phase_error) | 9.80 ps | 15.13 ps | 5.86 ps (see below) | at most 20 ps | loop bench, sign-off | schematic |
 | Start error of the bracketed start VCTRL | 0.08 mV | 0.14 mV | -0.22 mV | (plan: 0.5 mV) | loop bench, sign-off | schematic |
+| Settling run at ff, oscillator and divider fitted to the transistor loop around the transistor pfd, cp, alf and bias: locked, residual phase error (rows lock_corners, lock_phase_error at ff) | | | 1, 7.8 ps | 1, at most 20 ps | loop bench under signoff sim | model |
 | 12 cycles started in lock: 16 ring cycles each and charge of the right sign (row lock_cycles) | 1 | 1 | 1 | 1 | cycles bench, sign-off | schematic |
 | Power of all analog blocks in lock at 5 GHz (row power) | 0.946 mW | 0.655 mW | 1.464 mW | at most 13 mW at tt | cycles bench, sign-off | schematic |
 | CPU a time point of the whole loop | 16.9 ms | 15.6 ms | 16.8 ms | (plan: 10 ms) | loop bench, sign-off | schematic |
-| CPU of the loop bench | 31 min | 29 min | 37 min | 45 min | loop bench, sign-off | schematic |
+| CPU of the loop bench | 31 min | 29 min | 37 min; 20 min for the settling run | 45 min | loop bench, sign-off; at ff the settling run under signoff sim | schematic; model |
 | Ring range, band 0 at 0.3 VDD to band 15 at 0.7 VDD | 1.36 to 8.35 GHz | 1.39 to 6.27 GHz | 1.95 to 10.50 GHz | covers 2.5 to 5.0 GHz (rows range_low, range_high: their bench is not built) | ring bands bench | schematic |
 | Loop with every block behavioural: locked, residual phase error | 1, 7.67 ps | | | | loop bench --behavioural all | model |
+
+At ff the whole transistor loop took 37 minutes on 8 cores and did not finish
+within the loop bench's 45 minutes in CI, so the loop bench now makes the
+specification's settling run there; the ff figures of the whole transistor
+loop above come from the sign-off run before that change. The cycles bench
+stays on transistors at every corner.
 
 Every other row of the specification, with its reason, and every block, bench
 and fault not built yet are listed in `signoff/pending`, which CI prints. The
