@@ -344,7 +344,6 @@ def find_start(setup, guess, advance, spread=0.01, tries=6, check=True):
 # The specification's settling run, where the whole transistor loop would take over
 # 30 minutes at a corner: the oscillator and dividers behavioural, fitted to the
 # transistor loop at that corner, around the transistor pfd, cp, alf and bias.
-SETTLING_BLOCKS = ("ring", "band_dac", "outbuf", "div", "cmp")
 FIT_WIDE = 0.04  # V each side of the start; VCTRL moves about 30 mV after the 100 ps step
 FIT_TOLERANCE = 0.002  # worst misfit of the oscillator's quadratic, as a share of the target
 FIT_FREQUENCY = 10e6  # where the ring's gate load on VCTRL is read
