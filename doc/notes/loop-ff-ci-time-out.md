@@ -5,10 +5,11 @@ ran 121200 time points at about 18.4 ms of CPU each: 37 minutes for the bench in
 the sign-off run on the 8-core machine, and 40.6 minutes in a repeat there. In
 CI the same bench had not finished after 45 minutes, so lock_corners and
 lock_phase_error at ff gave no value and the sign-off failed. The other corners
-finished (tt 31 minutes, ss 29 minutes on the 8-core machine). Tighter or looser
-Newton tolerances do not help: in a 5 ns run at ff, reltol 2e-3, abstol 1e-10
-and vntol 1e-5 together cut the iterations from 6749 to 6443, with the device
-evaluation taking 91 % of the CPU (ngspice rusage).
+finished (tt 31 minutes, ss 29 minutes on the 8-core machine). Looser Newton
+tolerances do not help: in a 5 ns run at ff, reltol 2e-3, abstol 1e-10 and
+vntol 1e-5 together cut the iterations from 6749 to 6443, with the device
+evaluation taking 91 % of the CPU (ngspice rusage). Tighter tolerances were not
+tried, since they can only add iterations.
 
 The specification lets two runs serve where the whole transistor loop would take
 over 30 minutes at a corner. At ff the loop bench now runs the settling run: the
