@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff loop cycles model logic-bench model-loop plots clean lint cosim logic $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff margins loop cycles model logic-bench model-loop plots clean lint cosim logic $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -76,6 +76,10 @@ logic:
 # ---- sign-off -------------------------------------------------------------------
 signoff: build
 	signoff run signoff/ulualf.toml
+
+# Table of every binding row's margin at wire = 1 and 2, from the last sign-off run
+margins:
+	$(PYTHON) -m ulualf.margins --run "$(RUN)"
 
 clean:
 	rm -rf build
