@@ -46,3 +46,21 @@ def test_garbled_traces_are_refused(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plots.paired_edges(path)
+
+
+def test_phase_noise_figure_is_written_with_its_source(tmp_path):
+    from ulualf import jitter, noise
+
+    run = tmp_path / "build" / "benches" / "jitter" / "ss"
+    run.mkdir(parents=True)
+    grid = noise.offsets()
+    shaped = {name: 1e-12 * (1e6 / grid) ** 2 / (index + 1) for index, name in enumerate(jitter.SOURCES)}
+    jitter.write_spectra(run / "phase_noise.txt", grid, shaped, 1e-9 * (1e6 / grid) ** 2)
+    out = plots.phase_noise(run, tmp_path / "phase_noise.png", "label")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert b"build/benches/jitter/ss/phase_noise.txt" in out.read_bytes()
+
+
+def test_phase_noise_figure_needs_its_table(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.phase_noise(tmp_path, tmp_path / "phase_noise.png", "label")

@@ -18,7 +18,7 @@ import time
 
 import numpy as np
 
-from . import corners, fits as block_fits, logic, logic_bench, loop, measure, model, spice
+from . import corners, fits as block_fits, jitter, logic, logic_bench, loop, measure, model, spice
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
@@ -343,7 +343,15 @@ def bench_logic(setup, lock):
     logic_bench.bench(setup, log=log, figure=figure)
 
 
-BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic}
+# ---- jitter ----------------------------------------------------------------------
+def bench_jitter(setup, lock):
+    began = process_cpu()
+    jitter.bench(setup, lock, log=log, figure=figure)
+    figure("cpu_s", process_cpu() - began, ".4g")
+
+
+BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic,
+           "jitter": bench_jitter}
 
 
 def main():
@@ -357,7 +365,7 @@ def main():
         setup, lock = setup_from_arguments(args)
         BENCHES[args.bench](setup, lock)
     except (spice.SimulationFailed, measure.MeasurementError, model.ModelError, block_fits.FitError,
-            logic.LogicBenchFailed, FileNotFoundError, KeyError, ValueError) as exc:
+            logic.LogicBenchFailed, jitter.JitterError, FileNotFoundError, KeyError, ValueError) as exc:
         log(f"error: {exc}")
         sys.exit(1)
     log(f"{args.bench} finished in {time.time() - began:.0f} s")
