@@ -96,9 +96,7 @@ The figures below are estimates from the schematic blocks and the model's loop, 
 .. list-table:: Random jitter by source at 5 GHz, 10 kHz to 100 MHz (estimate, schematic and model)
    :header-rows: 1
 
-The lock point and loop used are listed in the following table.
-
-* - Source
+   * - Source
      - ss (ps, % of power)
      - ss, wire = 2 (ps, % of power)
      - Budget (ps)
@@ -163,6 +161,56 @@ The lock point and loop used are listed in the following table.
      - 2.69
      - 3.5 (limit 5)
 
-Every run stays under the 5 ps of the specification. The ring's white noise is the largest part at both loads and is within its 2.5 ps budget with little margin. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises.
+The lock point and loop used are listed in the following table.
+
+.. list-table:: Lock point and loop of the jitter runs
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ss, wire = 2
+   * - Band, code
+     - 12, 42
+     - 13, 38
+   * - Lock VCTRL (V)
+     - 0.3680
+     - 0.2658
+   * - Bandwidth (MHz), peaking (dB)
+     - 9.56, 0.54
+     - 9.74, 0.53
+   * - KVCO, model / transistor ring (GHz/V)
+     - 1.924 / 1.818
+     - 2.160 / 2.357
+   * - Coarse gain of VBAND (GHz/V)
+     - 10.60
+     - 8.11
+   * - ICP (uA)
+     - 67.0
+     - 60.7
+   * - Pump duty
+     - 0.0193
+     - 0.0239
+   * - Kicked ring frequency (GHz)
+     - 4.9891
+     - 4.9901
+   * - Half kicks' largest gap (% of largest h)
+     - 4.5
+     - 2.0
+   * - Free-running ring at 1 MHz (dBc/Hz)
+     - -78.9
+     - -79.3
+   * - P1 against P0 shifted, white constant (%)
+     - 3.9
+     - 7.7
+   * - CPU: fits, cold start, kicks, ring noise (s)
+     - 120, 39, 103, 16
+     - 122, 40, 105, 17
+   * - CPU of the bench, cpu_s (s)
+     - 289
+     - 294
+
+Both runs take under the plan's 6 minutes of CPU a run (architecture of the plan, section 8), fits and cold start included. The model's full fits are kept, because the cold start needs the ring surface of every band. The ring's part of the fits and the kicked rings take about 100 s each.
+
+Every run stays under the 5 ps of the specification. The ring's white noise is the largest part at both loads and is within its 2.5 ps budget with little margin. For information, the same bench at tt (``signoff sim signoff/ulualf.toml jitter --corner tt``, run folder ``build/signoff/jitter_tt/spec/jitter/tt``, band 9, code 29, 8.99 MHz) gives 3.70 ps, of which the ring's white noise is 3.34 ps (81 %) and its flicker 0.32 ps, with the free-running ring at -76.1 dBc/Hz at 1 MHz and 305 s of CPU. The ring is noisier at tt than at ss, so its part exceeds the plan's 2.5 ps there, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises.
 
 .. image:: ../phase_noise.png
