@@ -158,14 +158,14 @@ def kicked_sine(amplitude, offset, charge=1e-16, kicks=20, spacing=2.3, step=1e-
     period = 1 / F0
     time = np.arange(0, (4 + spacing * (kicks + 1)) * period, step)
     times = (3 + spacing * np.arange(kicks)) * period + 0.37e-12
-    lead, leads, phases = 0.0, np.zeros_like(time), []
+    shift, advance, phases = 0.0, np.zeros_like(time), []
     for moment in times:
-        phase = np.mod((moment + lead) / period, 1.0)
+        phase = np.mod((moment + shift) / period, 1.0)
         phases.append(phase)
-        lead += (offset + amplitude * np.sin(2 * np.pi * phase)) * charge
-        leads[time >= moment] = lead
+        shift += (offset + amplitude * np.sin(2 * np.pi * phase)) * charge
+        advance[time >= moment] = shift
     reference = np.sin(2 * np.pi * F0 * time)
-    kicked = np.sin(2 * np.pi * F0 * (time + leads))
+    kicked = np.sin(2 * np.pi * F0 * (time + advance))
     return time, kicked, reference, times, np.full(kicks, charge), np.array(phases)
 
 

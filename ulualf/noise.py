@@ -311,12 +311,12 @@ def kick_sensitivity(time, kicked, reference, kicks, charges, settle=0.5, guard=
             raise MeasurementError(f"fewer than two crossings in the period before {mark:g} s")
         return float(np.mean(advances[window]))
 
-    leads = np.array([mean_before(mark) for mark in marks])
-    shifts = np.diff(leads)
+    ahead = np.array([mean_before(mark) for mark in marks])
+    shifts = np.diff(ahead)
     before = np.searchsorted(rising, kicks) - 1
     if np.any(before < 0):
         raise MeasurementError("a kick comes before the reference's first rising crossing")
 
-    # The kicked run's own phase, which leads the reference's by what the earlier kicks left
-    phases = np.mod((kicks - rising[before] + leads[:-1]) / period, 1.0)
+    # The kicked run's own phase, which is ahead of the reference's by what the earlier kicks left
+    phases = np.mod((kicks - rising[before] + ahead[:-1]) / period, 1.0)
     return {"phases": phases, "sensitivity": shifts / charges, "shifts": shifts, "period": period}
