@@ -46,3 +46,45 @@ def test_garbled_traces_are_refused(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         plots.paired_edges(path)
+
+
+# ---- tuning curves -----------------------------------------------------------------
+def write_tuning(folder, bands=16, garble=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    vctrl = np.linspace(0.21, 0.49, 5)
+    rows = [(band, v, 1.4e9 * 1.12 ** band * (1 + 0.6 * (v - 0.21)), 3.95e-12) for band in range(bands) for v in vctrl]
+    rows = np.array(rows)
+    if garble == "order":
+        rows[[1, 2]] = rows[[2, 1]]
+    elif garble == "gap":
+        rows = rows[rows[:, 0] != 3]
+    elif garble == "nan":
+        rows[7, 2] = np.nan
+    np.savetxt(folder / "tuning.txt", rows)
+
+
+def test_tuning_figure_is_written_with_its_source(tmp_path):
+    run = tmp_path / "build" / "benches" / "oscillator" / "tt"
+    write_tuning(run)
+    out = plots.tuning_curves(run, tmp_path / "tuning.png", "label")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert b"build/benches/oscillator/tt/tuning.txt" in out.read_bytes()
+
+
+def test_tuning_table_gives_one_curve_a_band(tmp_path):
+    write_tuning(tmp_path, bands=3)
+    curves = plots.tuning_table(tmp_path / "tuning.txt")
+    assert len(curves) == 3
+    assert curves[2][1][0] == pytest.approx(1.4e9 * 1.12 ** 2)
+
+
+@pytest.mark.parametrize("garble", ["order", "gap", "nan"])
+def test_garbled_tuning_tables_are_refused(tmp_path, garble):
+    write_tuning(tmp_path, garble=garble)
+    with pytest.raises(ValueError):
+        plots.tuning_table(tmp_path / "tuning.txt")
+
+
+def test_tuning_figure_needs_the_run(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.tuning_curves(tmp_path, tmp_path / "tuning.png", "label")

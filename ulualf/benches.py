@@ -18,7 +18,7 @@ import time
 
 import numpy as np
 
-from . import corners, fits as block_fits, logic, logic_bench, loop, measure, model, spice
+from . import corners, fits as block_fits, logic, logic_bench, loop, measure, model, oscillator, spice
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
@@ -343,7 +343,13 @@ def bench_logic(setup, lock):
     logic_bench.bench(setup, log=log, figure=figure)
 
 
-BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic}
+# ---- oscillator ------------------------------------------------------------------
+def bench_oscillator(setup, lock):
+    oscillator.bench(setup, lock, log=log, figure=figure)
+
+
+BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic,
+           "oscillator": bench_oscillator}
 
 
 def main():

@@ -659,32 +659,48 @@ def read_ac(path, names):
 
 
 # ---- ring ------------------------------------------------------------------------
-def ring_instance(index, vctrl):
-    """One ring at its own VCTRL, with the outbuf and its loads on P0 and N0 as in the loop."""
+def ring_instance(index, vctrl, vband="vband", divider=False):
+    """One ring at its own VCTRL, with the outbuf and its loads on P0 and N0 as in the loop.
+
+    With DIVIDER the ulualf_div takes DIV_IN, counting at the M set on the shared
+    nets m3 to m0, and its outputs carry the loads of the ring bench (FB its wire,
+    CLK_DIV2 a BUFx2_ASAP7_75t_R). Without it the divider's input inverter stands in."""
     k = index
     lines = [
         f"Vctrl{k} vctrl{k} 0 {vctrl:.6f}",
-        f"Xring{k} vctrl{k} vband p3_{k} p2_{k} p1_{k} p0_{k} n3_{k} n2_{k} n1_{k} n0_{k} vdd 0 ulualf_ring",
+        f"Xring{k} vctrl{k} {vband} p3_{k} p2_{k} p1_{k} p0_{k} n3_{k} n2_{k} n1_{k} n0_{k} vdd 0 ulualf_ring",
         f"Xout{k} p0_{k} n0_{k} clk_out{k} div_in{k} vdd 0 ulualf_outbuf",
     ]
     lines += [f"Xtree{t}_{k} 0 vdd clk_out{k} tree{t}_{k} BUFx4_ASAP7_75t_R" for t in range(1, 5)]
-    # The divider's input inverter stands in for the divider, as in the ring bands bench
-    lines += [f"Ndiv_n{k} div_y{k} div_in{k} 0 0 nmos_lvt l=21n nfin=2",
-              f"Ndiv_p{k} div_y{k} div_in{k} vdd vdd pmos_lvt l=21n nfin=3",
-              f"Cw_div_y{k} div_y{k} 0 {{0.15f * wire * cscale}}"]
     loads = [("vctrl", 2), ("p0_", 1), ("n0_", 1), ("clk_out", 5), ("div_in", 1)]
+    if divider:
+        lines += [f"Xdiv{k} div_in{k} m3 m2 m1 m0 fb{k} clk_div2_{k} vdd 0 ulualf_div",
+                  f"Xlogic{k} 0 vdd clk_div2_{k} logic_clk{k} BUFx2_ASAP7_75t_R"]
+        loads += [("fb", 1), ("clk_div2_", 1), ("logic_clk", 1)]
+    else:
+        # The divider's input inverter stands in for the divider, as in the ring bands bench
+        lines += [f"Ndiv_n{k} div_y{k} div_in{k} 0 0 nmos_lvt l=21n nfin=2",
+                  f"Ndiv_p{k} div_y{k} div_in{k} vdd vdd pmos_lvt l=21n nfin=3",
+                  f"Cw_div_y{k} div_y{k} 0 {{0.15f * wire * cscale}}"]
     loads += [(f"tree{t}_", 1) for t in range(1, 5)]
     loads += [(f"{side}{stage}_", 0.15) for side in "pn" for stage in (1, 2, 3)]
     lines += [f"Cw_{net}{k} {net}{k} 0 {{{load}f * wire * cscale}}" for net, load in loads]
     return lines
 
 
-def start_state(index, vdd):
-    """Phases apart, high and low alternating around the ring, so no cell starts latched."""
+def start_state(index, vdd, latched=False):
+    """Phases apart, high and low alternating around the ring, so no cell starts latched.
+
+    LATCHED puts P = N in every cell instead, high in the first cell and alternating
+    around the ring as in the ring start bench: the common-mode state from which
+    the ring must still start."""
     values = []
     for stage in range(4):
-        high = stage % 2
-        values += [f"v(p{stage}_{index})={high * vdd:.6g}", f"v(n{stage}_{index})={(1 - high) * vdd:.6g}"]
+        if latched:
+            high = low = 1 - stage % 2
+        else:
+            high, low = stage % 2, 1 - stage % 2
+        values += [f"v(p{stage}_{index})={high * vdd:.6g}", f"v(n{stage}_{index})={low * vdd:.6g}"]
     return ".ic " + " ".join(values)
 
 
@@ -700,6 +716,34 @@ def ring_frequency_of(time, wave, start):
     return float(np.mean(found))
 
 
+def ring_transient(corner, name, lines, count, step, stop, uic=True, options="method=trap rshunt=1e9"):
+    """A transient of the rings 0 to COUNT - 1 of a deck; returns time, P0 - N0 of each
+    ring, the step used and the CPU. A run that stalls at an edge is run once more
+    at the ring benches' step."""
+    def deck(step):
+        return lines + [f".options {options}", ".control",
+                        f"tran {step / 4:.4g} {stop:.6e} 0 {step:.4g}" + (" uic" if uic else ""),
+                        "set wr_singlescale",
+                        "wrdata rings.txt " + " ".join(f"v(p0_{k})-v(n0_{k})" for k in range(count)),
+                        ".endc", ".end"]
+
+    cpu = 0.0
+    try:
+        _, cpu = corner.run(name, deck(step))
+    except spice.SimulationFailed as failure:
+        log_path = corner.folder / name / f"{name}.log"
+        log_text = log_path.read_text() if log_path.is_file() else ""
+        if "timestep too small" not in log_text.lower() or step <= RETRY_STEP:
+            raise
+        cpu += failure.cpu
+        step = RETRY_STEP
+        _, spent = corner.run(name, deck(step))
+        cpu += spent
+    time, waves = spice.read_wrdata(corner.folder / name / "rings.txt", [str(k) for k in range(count)])
+    spice.require_stop(time, stop, name)
+    return time, [waves[str(k)] for k in range(count)], step, cpu
+
+
 def run_rings(corner, name, vband, vctrls, fastest_hz, slowest_hz):
     """Free-running rings at one VBAND; returns each ring's frequency and the step used."""
     cap = loop.MAX_STEP.get(corner.name, RING_STEP_CAP)
@@ -713,27 +757,8 @@ def run_rings(corner, name, vband, vctrls, fastest_hz, slowest_hz):
         lines.append(start_state(index, corner.vdd))
     # The run starts from the .ic phases without an operating point, which cost more
     # than the run itself; the other nodes settle within the first cycle.
-    lines += [".options method=trap rshunt=1e9", ".control", f"tran {step / 4:.4g} {stop:.6e} 0 {step:.4g} uic",
-              "set wr_singlescale",
-              "wrdata rings.txt " + " ".join(f"v(p0_{k})-v(n0_{k})" for k in range(len(vctrls))),
-              ".endc", ".end"]
-    cpu = 0.0
-    try:
-        _, cpu = corner.run(name, lines)
-    except spice.SimulationFailed as failure:
-        # One rerun at the ring benches' step, for a run that stalled at an edge
-        log_text = (corner.folder / name / f"{name}.log").read_text() if (corner.folder / name / f"{name}.log").is_file() else ""
-        if "timestep too small" not in log_text.lower() or step <= RETRY_STEP:
-            raise
-        cpu += failure.cpu
-        step = RETRY_STEP
-        lines = [line if not line.startswith("tran ") else f"tran {step / 4:.4g} {stop:.6e} 0 {step:.4g} uic"
-                 for line in lines]
-        _, spent = corner.run(name, lines)
-        cpu += spent
-    time, waves = spice.read_wrdata(corner.folder / name / "rings.txt", [str(k) for k in range(len(vctrls))])
-    spice.require_stop(time, stop, name)
-    frequencies = [ring_frequency_of(time, waves[str(k)], settle) for k in range(len(vctrls))]
+    time, waves, step, cpu = ring_transient(corner, name, lines, len(vctrls), step, stop)
+    frequencies = [ring_frequency_of(time, wave, settle) for wave in waves]
     return frequencies, step, cpu
 
 

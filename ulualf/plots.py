@@ -1,21 +1,19 @@
 # ==============================================================================
 #  plots.py
-#  Datasheet figures from the runs of the loop bench
+#  Datasheet figures from the runs of the benches
 # ==============================================================================
 """Usage: python3 -m ulualf.plots [--run build/benches/loop/tt] [--out doc/lock_transient.png]
-       python3 -m ulualf.plots --tuning [--out doc/tuning_curves.png]
+       python3 -m ulualf.plots --tuning [--run build/benches/oscillator/tt] [--out doc/tuning_curves.png]
        python3 -m ulualf.plots --cold-start [--run build/benches/model/ss] [--out doc/cold_start.png]
        python3 -m ulualf.plots --step [--run build/benches/loop/tt] [--out doc/step_response.png]
 
 Writes the lock transient (phase error against time) of a loop-bench run, the
-ring's tuning curves from the ring bench and ring bands bench logs at tt, ss and
-ff (build/bench/ring*/CORNER), a cold start of the model bench, or the loop bench's
-phase step on transistors against the model. The PNGs are generated; each caption names the
-runs that made it."""
+tuning curves of every band from an oscillator-bench run, a cold start of the
+model bench, or the loop bench's phase step on transistors against the model.
+The PNGs are generated; each caption names the runs that made it."""
 
 import argparse
 import pathlib
-import re
 
 import numpy as np
 
@@ -139,56 +137,55 @@ def cold_start(run, out, label, n=16):
     return out
 
 
-def bench_figures(path):
-    """'name = value' lines of a block bench's ngspice log."""
+def tuning_table(path):
+    """Band, VCTRL and frequency rows of an oscillator-bench table, as one curve a band."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run the bench first")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+        raise FileNotFoundError(f"{path} is missing: run the oscillator bench first")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} does not hold band, VCTRL, frequency and step rows")
+    bands = np.unique(data[:, 0])
+    if not np.array_equal(bands, np.arange(len(bands))):
+        raise ValueError(f"{path} does not hold bands 0 to {len(bands) - 1}")
+    curves = []
+    for band in bands:
+        rows = data[data[:, 0] == band]
+        if len(rows) < 2 or np.any(np.diff(rows[:, 1]) <= 0):
+            raise ValueError(f"{path}: band {int(band)} does not run from VLO to VHI")
+        curves.append((rows[:, 1], rows[:, 2]))
+    return curves
 
 
-def tuning_curves(out, corners=("tt", "ss", "ff")):
+def tuning_curves(run, out, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    shares = (0.30, 0.40, 0.50, 0.60, 0.70)
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100)
-    for corner, colour in zip(corners, ("C0", "C3", "C2")):
-        ring = bench_figures(BUILD / "bench" / "ring" / corner / "ring.log")
-        bands = bench_figures(BUILD / "bench" / "ring_bands" / corner / "ring_bands.log")
-        for band in (0, 8, 15):
-            names = [f"f_band{band}_vdd0p{round(share * 100):02d}_ghz" for share in shares]
-            missing = [name for name in names if name not in ring]
-            if missing:
-                raise KeyError(f"the ring bench at {corner} printed no {missing[0]}")
-            left.plot(shares, [ring[name] for name in names], "o-", color=colour, markersize=3,
-                      label=corner if band == 0 else None)
-        for band in range(16):
-            low, high = bands.get(f"f_lo_band{band}_ghz"), bands.get(f"f_hi_band{band}_ghz")
-            if low is None or high is None:
-                raise KeyError(f"the ring bands bench at {corner} printed no edges for band {band}")
-            offset = {"tt": 0.0, "ss": -0.2, "ff": 0.2}.get(corner, 0.0)
-            right.plot([band + offset] * 2, [low, high], color=colour, linewidth=2,
-                       label=corner if band == 0 else None)
-    for axis in (left, right):
-        axis.axhspan(2.5, 5.0, color="0.92", zorder=0)
-        axis.grid(True, linewidth=0.3)
-        axis.set_ylabel("frequency (GHz)")
-        axis.legend(fontsize=8)
-    left.set_xlabel("VCTRL / VDD")
-    left.set_title("Bands 0, 8 and 15 (ring bench)", fontsize=9)
-    right.set_xlabel("band")
-    right.set_title("Window 0.3 to 0.7 VDD, all bands (ring bands bench)", fontsize=9)
-    figure.suptitle("Ring tuning, schematic", fontsize=9)
+    path = pathlib.Path(run) / "tuning.txt"
+    curves = tuning_table(path)
+    vlo, vhi = curves[0][0][0], curves[0][0][-1]
+    margin = 0.06 * (vhi - vlo)
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    axis.axhspan(2.5, 5.0, color="0.92", zorder=0, label="output range")
+    for band, (vctrl, frequency) in enumerate(curves):
+        axis.plot(vctrl, frequency / 1e9, "o-", color=plt.cm.viridis(band / max(len(curves) - 1, 1)),
+                  markersize=2.5, linewidth=0.9)
+        axis.annotate(str(band), (vctrl[-1], frequency[-1] / 1e9), xytext=(3, 0), textcoords="offset points",
+                      fontsize=6, va="center")
+    for edge, name in ((vlo, "VLO"), (vhi, "VHI")):
+        axis.axvline(edge, color="0.4", linewidth=0.7, linestyle="--")
+        axis.annotate(name, (edge, 1.0), xycoords=("data", "axes fraction"), xytext=(0, -10),
+                      textcoords="offset points", fontsize=7, ha="center")
+    axis.set_xlim(vlo - margin, vhi + 2 * margin)
+    axis.set_xlabel("VCTRL (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(label, fontsize=9)
+    axis.legend(fontsize=7, loc="upper left")
+    axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(out, metadata={"Description": "Generated by ulualf/plots.py --tuning from the ring and ring bands"
-                                                " bench logs at tt, ss and ff; do not edit"})
+    figure.savefig(out, metadata={"Description": f"Generated by ulualf/plots.py --tuning from {relative(path)};"
+                                                " do not edit"})
     plt.close(figure)
     return out
 
@@ -203,7 +200,9 @@ def main():
     parser.add_argument("--step", action="store_true", help="plot the loop bench's phase step against the model")
     args = parser.parse_args()
     if args.tuning:
-        print(tuning_curves(args.out or ROOT / "doc" / "tuning_curves.png"))
+        run = pathlib.Path(args.run or BUILD / "benches" / "oscillator" / "tt")
+        label = args.label or f"Tuning curves of the 16 bands inside the window (oscillator bench, {relative(run)})"
+        print(tuning_curves(run, args.out or ROOT / "doc" / "tuning_curves.png", label))
     elif args.step:
         run = pathlib.Path(args.run or BUILD / "benches" / "loop" / "tt")
         label = args.label or f"100 ps phase step after six cycles in lock, N = 16 (loop bench, {relative(run)})"
