@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff loop cycles model logic-bench model-loop plots clean lint cosim logic $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff loop cycles model oscillator logic-bench model-loop plots clean lint cosim logic $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -38,7 +38,7 @@ $(addprefix bench-,$(BLOCKS)): bench-%: build
 	$(PYTHON) -m ulualf.blockbench $* --corner $(CORNER) $(if $(WIRE),--wire $(WIRE))
 
 # ---- loop benches, one corner ---------------------------------------------------
-loop cycles model: build
+loop cycles model oscillator: build
 	$(PYTHON) -m ulualf.benches $@ --corner $(CORNER)
 
 logic-bench: build

@@ -70,8 +70,8 @@ def _waveform(time, value):
 def zero_crossings(time, value, edge):
     """Times at which VALUE crosses zero, from the cubic through the four points around each.
 
-    At 50 points a cycle a straight line between two points misplaced the ring's
-    crossings by up to 0.1 % of a period; the cubic's error is below 0.01 %."""
+    A straight line between two points scattered the ring's single periods by up
+    to 0.04 % at 2 ps, the cubic by under 0.01 %."""
     time, value = _waveform(time, value)
     above = value >= 0
     if edge == "rise":

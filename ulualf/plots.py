@@ -175,8 +175,8 @@ def tuning_curves(run, out, label):
                       fontsize=6, va="center")
     for edge, name in ((vlo, "VLO"), (vhi, "VHI")):
         axis.axvline(edge, color="0.4", linewidth=0.7, linestyle="--")
-        axis.annotate(name, (edge, 1.0), xycoords=("data", "axes fraction"), xytext=(0, -10),
-                      textcoords="offset points", fontsize=7, ha="center")
+        axis.annotate(name, (edge, 0.0), xycoords=("data", "axes fraction"), xytext=(3, 4),
+                      textcoords="offset points", fontsize=7, ha="left")
     axis.set_xlim(vlo - margin, vhi + 2 * margin)
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("frequency (GHz)")
@@ -201,7 +201,7 @@ def main():
     args = parser.parse_args()
     if args.tuning:
         run = pathlib.Path(args.run or BUILD / "benches" / "oscillator" / "tt")
-        label = args.label or f"Tuning curves of the 16 bands inside the window (oscillator bench, {relative(run)})"
+        label = args.label or f"Tuning curves inside the comparator window\n(oscillator bench, {relative(run)})"
         print(tuning_curves(run, args.out or ROOT / "doc" / "tuning_curves.png", label))
     elif args.step:
         run = pathlib.Path(args.run or BUILD / "benches" / "loop" / "tt")

@@ -86,7 +86,7 @@ The first-cut figures below are schematic results of three benches at each corne
      - 334 / 751 / 162
      -
 
-The range from 2.5 to 5.0 GHz is covered at every corner: band 0 starts below 2.5 GHz and band 15 ends above 5.0 GHz. The rows range_low, range_high and band_overlap belong to the oscillator bench of the specification, which is not built yet.
+The range from 2.5 to 5.0 GHz is covered at every corner: band 0 starts below 2.5 GHz and band 15 ends above 5.0 GHz. The rows range_low, range_high and band_overlap belong to the oscillator bench, whose section gives them.
 
 The gain trim counts the secant of the half window that holds the lock voltage, and it needs the gain within ±20 % of the full-window secant in every band that holds an output frequency (2.5 to 5.0 GHz) at some corner. For this ring those are bands 1 to 13. The deviation of every band from the ring bands bench is listed in the following table.
 
@@ -164,6 +164,4 @@ The gain trim counts the secant of the half window that holds the lock voltage, 
 
 Twelve of the 39 cases in bands 1 to 13 exceed 20 %. The low bands bend at the bottom of the window at tt and ss, where the band devices are in weak inversion and the gain comes from Npc and Nt alone. The high bands bend at the top, most at ff, where the tails are in triode and the cell's fixed delay limits the frequency. Three attempts at new sizes, with the reasons each falls short, are recorded in the note on the ring's gain linearity. The closest holds 20 % at tt and ss in the bands probed but reaches 30 % at ff, and it widens the spans two and a half to three times, which the gain trim's code range cannot absorb. The first-cut sizes are therefore kept, and the requirement is not met.
 
-The tuning curves below are plotted from the same runs by ``python3 -m ulualf.plots --tuning``.
-
-.. image:: tuning_curves.png
+The tuning curves of every band inside the comparator window are plotted in the oscillator bench's section.
