@@ -12,10 +12,10 @@ import numpy as np
 
 from . import corners, fits, kitcells, loop, measure, spice
 
-BANDS = 16
-RATIO = 8  # M of the divider on DIV_IN
-POINTS = 5  # VCTRL points from VLO to VHI
-MIDDLE = POINTS // 2
+BANDS     = 16
+RATIO     = 8  # M of the divider on DIV_IN
+POINTS    = 5  # VCTRL points from VLO to VHI
+MIDDLE    = POINTS // 2
 OUTPUT_HZ = (2.5e9, 5.0e9)
 
 # ---- runs ------------------------------------------------------------------------
@@ -25,24 +25,24 @@ OUTPUT_HZ = (2.5e9, 5.0e9)
 # .ic phases, and the half periods are settled to 0.02 % from the second crossing
 # on, so a run of 1.6 cycles holds a whole settled period.
 POINTS_PER_CYCLE = fits.POINTS_PER_CYCLE
-SETTLE_CYCLES = 0.3
-RUN_CYCLES = 1.6
-GUESS_MARGIN = 1.02
+SETTLE_CYCLES    = 0.3
+RUN_CYCLES       = 1.6
+GUESS_MARGIN     = 1.02
 # Band 0 from VLO to VHI at each corner (ring bench), widened for the wire loads
 FIRST_BAND_HZ = {"tt": (1.22e9, 1.85e9), "ss": (1.25e9, 1.80e9), "ff": (1.75e9, 2.60e9)}
-# The trapezoidal rule shortens the period with the step, by 0.3 to 1 % at 4 ps. The
-# rings that give the range rows run again at half the step, and the two runs give
-# their frequency at a zero step.
+# The trapezoidal rule shortens the period with the step, by up to 0.7 % in band 0
+# at the capped step. The rings that give the range rows run again at half the step,
+# and the two runs give their frequency at a zero step.
 RANGE_RINGS = ((0, 0), (BANDS - 1, POINTS - 1))  # (band, VCTRL point)
 # KLU gave the same frequencies to six digits for an eighth less CPU. The start
 # runs solve an operating point first and keep the default solver for it.
 OPTIONS = "method=trap rshunt=1e9 klu"
 
 # ---- start from the latched state --------------------------------------------------
-START_BANDS = (0, 8, 15)
+START_BANDS  = (0, 8, 15)
 START_POINTS = (0, MIDDLE, POINTS - 1)
 START_LABELS = ("vlo", "vmid", "vhi")
-START_SHARE = 0.8  # of VDD, on |P0 - N0|
+START_SHARE  = 0.8  # of VDD, on |P0 - N0|
 START_WINDOW = 0.4e-9
 START_CYCLES = 1.2  # after the window: a whole swing each way at the slowest ring
 
