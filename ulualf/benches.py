@@ -18,7 +18,7 @@ import time
 
 import numpy as np
 
-from . import corners, fits as block_fits, jitter, logic, logic_bench, loop, measure, model, spice
+from . import corners, fits as block_fits, jitter, logic, logic_bench, loop, measure, model, oscillator, spice
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
@@ -343,6 +343,11 @@ def bench_logic(setup, lock):
     logic_bench.bench(setup, log=log, figure=figure)
 
 
+# ---- oscillator ------------------------------------------------------------------
+def bench_oscillator(setup, lock):
+    oscillator.bench(setup, lock, log=log, figure=figure)
+
+
 # ---- jitter ----------------------------------------------------------------------
 def bench_jitter(setup, lock):
     began = process_cpu()
@@ -351,7 +356,7 @@ def bench_jitter(setup, lock):
 
 
 BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic,
-           "jitter": bench_jitter}
+           "jitter": bench_jitter, "oscillator": bench_oscillator}
 
 
 def main():
