@@ -128,6 +128,10 @@ echo "vref_v = $&vref_v"
 echo "vbias_v = $&vbias_v"
 echo "idd_cp_code32_ua = $&idd_cp_ua"
 
+* The pin current with both switches off is what flows between pulses in lock.
+let idle_na = 1e9 * i(vpin)
+echo "icp_idle_na = $&idle_na"
+
 * ---- pump currents at codes 8, 32 and 63 -----------------------------------------------
 foreach code 8 32 63
   let bits = $code

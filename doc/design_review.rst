@@ -216,9 +216,16 @@ following table with the test or run that covers each.
        offset of 5 to 6 ps in the transistor loop eat the static phase error
        budget.
      - Loses margin
-     - Switches matched in leakage as well as on-resistance. The pump and
-       detector benches are to find the parts of the nominal offset.
-     - Not built yet: the mismatch bench is in the pending list.
+     - The 53 and 140 nA flow only with EN low. Between pulses the pump
+       carries under 0.05 nA. Each pump side now drives its steering device
+       and switch from one detector output, and the pfd's input inverter
+       trips lower, which takes the nominal offset from 6.5, 6.3 and 6.2 ps
+       to 0.7, -1.2 and 1.5 ps at tt, ss and ff (note on the static phase
+       offset).
+     - Offset bench at tt, ss and ff (static offset, detector and pump
+       shares, current between pulses) and the cp bench's idle current.
+       The mismatch bench (``python3 -m ulualf.benches mismatch``) covers
+       |mean| + 3 sigma and is in the pending list.
    * - L4
      - The first behavioural loop costs 0.86 ms a point, 18 minutes for a
        5 us cold start.

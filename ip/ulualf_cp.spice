@@ -69,13 +69,35 @@ Cgate_p2  gate_p2  VDD  {2f * cscale}
 Cgate_p1  gate_p1  VDD  {1f * cscale}
 Cgate_p0  gate_p0  VDD  {0.5f * cscale}
 
+* ---- switch drivers ------------------------------------------------------------
+* Each side regenerates its switch and steering gates from one detector output,
+* UP or DN, so that the steering device always changes state one stage before its
+* switch, on both sides and at both edges. Driven straight from UP, UPB, DN and
+* DNB, the pMOS side saw DN lead DNB by 4 ps at each edge, its pulse started
+* early and ended late, and the loop settled 6.6 ps off at tt. UPB and DNB only
+* load inverters like those on UP and DN, so the detector's outputs stay matched.
+Nup_inv1n   up_steer_gate   UP              VSS  VSS  nmos_lvt l=21n nfin=2   $ steering gate and the second stage
+Nup_inv1p   up_steer_gate   UP              VDD  VDD  pmos_lvt l=21n nfin=2
+Nup_inv2n   up_switch_gate  up_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4   $ turns the switch off, 24 fins
+Nup_inv2p   up_switch_gate  up_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=4
+Ndn_inv1n   dn_inverted     DN              VSS  VSS  nmos_lvt l=21n nfin=2   $ the extra stage keeps the polarities
+Ndn_inv1p   dn_inverted     DN              VDD  VDD  pmos_lvt l=21n nfin=2
+Ndn_inv2n   dn_steer_gate   dn_inverted     VSS  VSS  nmos_lvt l=21n nfin=2
+Ndn_inv2p   dn_steer_gate   dn_inverted     VDD  VDD  pmos_lvt l=21n nfin=3   $ steering off as fast as the nMOS side's
+Ndn_inv3n   dn_switch_gate  dn_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4
+Ndn_inv3p   dn_switch_gate  dn_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=7   $ turns 32 pMOS fins off as fast as Nup_inv2n turns 24 off
+Nupb_loadn  upb_load        UPB             VSS  VSS  nmos_lvt l=21n nfin=2   $ same load as on UP
+Nupb_loadp  upb_load        UPB             VDD  VDD  pmos_lvt l=21n nfin=2
+Ndnb_loadn  dnb_load        DNB             VSS  VSS  nmos_lvt l=21n nfin=2   $ same load as on DN
+Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=2
+
 * ---- switches and steering -----------------------------------------------------
 * The idle current is steered to the opposite rail, so that the DAC drains stay
 * near VREF and the pulses start at full current.
-Nup_switch  VCP  UP   sink_drain    VSS  nmos_lvt l=21n nfin=24  $ 35 mV drop at 64 uA, tt
-Nup_steer   VDD  UPB  sink_drain    VSS  nmos_lvt l=21n nfin=10  $ idle drain level near the switched one
-Ndn_switch  VCP  DNB  source_drain  VDD  pmos_lvt l=21n nfin=32  $ 35 mV drop at 64 uA, tt
-Ndn_steer   VSS  DN   source_drain  VDD  pmos_lvt l=21n nfin=8   $ idle drain level near the switched one
+Nup_switch  VCP  up_switch_gate  sink_drain    VSS  nmos_lvt l=21n nfin=24  $ 35 mV drop at 64 uA, tt
+Nup_steer   VDD  up_steer_gate   sink_drain    VSS  nmos_lvt l=21n nfin=10  $ idle drain level near the switched one
+Ndn_switch  VCP  dn_switch_gate  source_drain  VDD  pmos_lvt l=21n nfin=32  $ 35 mV drop at 64 uA, tt
+Ndn_steer   VSS  dn_steer_gate   source_drain  VDD  pmos_lvt l=21n nfin=8   $ idle drain level near the switched one
 
 * ---- wire loads ----------------------------------------------------------------
 Cw_replica_sink    replica_sink    VSS  {0.15f * wire * cscale}
@@ -97,6 +119,13 @@ Cw_gate_p1         gate_p1         VSS  {0.15f * wire * cscale}
 Cw_gate_p0         gate_p0         VSS  {0.15f * wire * cscale}
 Cw_sink_drain      sink_drain      VSS  {0.15f * wire * cscale}
 Cw_source_drain    source_drain    VSS  {0.15f * wire * cscale}
+Cw_up_steer_gate   up_steer_gate   VSS  {0.15f * wire * cscale}
+Cw_up_switch_gate  up_switch_gate  VSS  {0.15f * wire * cscale}
+Cw_dn_inverted     dn_inverted     VSS  {0.15f * wire * cscale}
+Cw_dn_steer_gate   dn_steer_gate   VSS  {0.15f * wire * cscale}
+Cw_dn_switch_gate  dn_switch_gate  VSS  {0.15f * wire * cscale}
+Cw_upb_load        upb_load        VSS  {0.15f * wire * cscale}
+Cw_dnb_load        dnb_load        VSS  {0.15f * wire * cscale}
 
 .ends ulualf_cp
 

@@ -45,7 +45,7 @@ Cw_rst        rst        VSS  {0.15f * wire * cscale}
 .subckt ulualf_pfd_channel IN Q QB STATE RST VDD VSS
 
 * input buffer
-Nin1n     in_b   IN     VSS    VSS  nmos_lvt l=21n nfin=2   $ 4.7 ps into 0.5 fF, inverter delay table
+Nin1n     in_b   IN     VSS    VSS  nmos_lvt l=21n nfin=4   $ low trip point, so REF's 30 ps edge lags a sharp FB edge by 0.7 ps, not 1.5 ps (tt)
 Nin1p     in_b   IN     VDD    VDD  pmos_lvt l=21n nfin=2
 Nin2n     clk    in_b   VSS    VSS  nmos_lvt l=21n nfin=2   $ five flop gate fins, 10 ps from IN
 Nin2p     clk    in_b   VDD    VDD  pmos_lvt l=21n nfin=2
@@ -68,14 +68,15 @@ Nkeepn    STATE  q_early  VSS  VSS  nmos_lvt l=84n nfin=1
 
 * outputs
 * QB passes two inverters and Q a transmission gate and an inverter, so both
-* outputs are two stages from STATE and cross together at the pump switches.
+* outputs are two stages from STATE and cross together. The pump takes only Q
+* (UP and DN) and drives its switches from it.
 Nearlyn   q_early  STATE    VSS      VSS  nmos_lvt l=21n nfin=3   $ four QB fins and the keeper
 Nearlyp   q_early  STATE    VDD      VDD  pmos_lvt l=21n nfin=3
-Nqbn      QB       q_early  VSS      VSS  nmos_lvt l=21n nfin=4   $ 3 fF of pump gate, about 10 ps, inverter delay table
+Nqbn      QB       q_early  VSS      VSS  nmos_lvt l=21n nfin=4   $ sized as Q, so the two stay matched
 Nqbp      QB       q_early  VDD      VDD  pmos_lvt l=21n nfin=4
 Npassn    STATE    VDD      q_pass   VSS  nmos_lvt l=21n nfin=2   $ stands in for one inverter delay
 Npassp    STATE    VSS      q_pass   VDD  pmos_lvt l=21n nfin=2
-Nqn       Q        q_pass   VSS      VSS  nmos_lvt l=21n nfin=4   $ 3 fF of pump gate, about 10 ps, inverter delay table
+Nqn       Q        q_pass   VSS      VSS  nmos_lvt l=21n nfin=4   $ pump input inverter and 1 fF of wire
 Nqp       Q        q_pass   VDD      VDD  pmos_lvt l=21n nfin=4
 
 * wire loads

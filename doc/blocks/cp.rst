@@ -1,7 +1,7 @@
 Charge pump (cp)
 ----------------
 
-The cp is a two-stacked pump with a 6-bit binary-weighted DAC, ICP = CODE x IBIAS / 5. Each bit has one nMOS sink and one pMOS source of l = 84 nm with two fins per 2 uA, and CODE moves their gates between the bias line and the rail, so that only a source and a switch lie between each rail and VCP. UP switches the sinks onto VCP and DN (through DNB) switches the sources onto VCP. While a side is idle, its current is steered to the opposite rail by UPB or DN, which keeps the DAC drains near their switched level. The replica leg carries 16 units with its switches always on, and its pMOS is diode-connected through its switch. VREF is therefore both the balance voltage and the pMOS bias of the DAC, and it moves with mismatch by dI/gm rather than dI/gds. VREF is decoupled by 2 pF inside the block. EN low pulls every DAC gate to its rail, so no pump current flows, while the replica stays on. The block has 63 transistors.
+The cp is a two-stacked pump with a 6-bit binary-weighted DAC, ICP = CODE x IBIAS / 5. Each bit has one nMOS sink and one pMOS source of l = 84 nm with two fins per 2 uA, and CODE moves their gates between the bias line and the rail, so that only a source and a switch lie between each rail and VCP. UP switches the sinks onto VCP and DN switches the sources onto VCP. While a side is idle, its current is steered to the opposite rail, which keeps the DAC drains near their switched level. Each side drives its switch and its steering device from an inverter chain of its own on UP or DN, with the steering gate one stage ahead of the switch gate, so that both sides start and end their pulses on the same kind of event. UPB and DNB only load inverters of the same size. The replica leg carries 16 units with its switches always on, and its pMOS is diode-connected through its switch. VREF is therefore both the balance voltage and the pMOS bias of the DAC, and it moves with mismatch by dI/gm rather than dI/gds. VREF is decoupled by 2 pF inside the block. EN low pulls every DAC gate to its rail, so no pump current flows, while the replica stays on. The block has 77 transistors.
 
 The first-cut figures below are schematic results of the cp bench at each corner. IBIAS follows the bias block's law (10 uA x VDD / 0.7 V / rscale), CODE and EN come through 1 kOhm, and UP, UPB, DN and DNB come through BUFx2_ASAP7_75t_R with 1 fF of wire each. For the static currents a fixture holds VCP at VREF plus an offset, and the current is read at the VCP pin. The charge is integrated at the pin for 50 ps pulses at code 32, with the alf as load. Mismatch is (I_UP - I_DN) divided by their mean, and the ICP error is taken against CODE x IBIAS / 5.
 
@@ -52,15 +52,19 @@ The first-cut figures below are schematic results of the cp bench at each corner
      - 2.5 / 2.8
      - 53 / 140
      - 0.21 / 0.01
+   * - Pump current between pulses, EN high, VCP = VREF (nA)
+     - 0.013
+     - -0.014
+     - 0.020
    * - Charge per 50 ps UP / DN pulse (fC)
-     - 3.08 / 3.11
-     - 2.47 / 2.48
-     - 4.04 / 4.10
+     - 3.40 / 3.40
+     - 2.81 / 2.72
+     - 4.36 / 4.44
    * - Net charge, UP and DN together (fC)
-     - -0.022
-     - -0.007
-     - -0.047
-   * - Net charge with wire = 2 (fC)
+     - 0.000
+     - 0.089
+     - -0.082
+   * - Net charge with wire = 2 (fC, first cut, not rerun)
      - -0.043
      -
      -
@@ -69,10 +73,10 @@ The first-cut figures below are schematic results of the cp bench at each corner
      - 128
      - 212
    * - Bench CPU time (s)
-     - 60
-     - 55
-     - 80
+     - 102
+     - 78
+     - 100
 
-The steering doubles the supply current, because each side draws ICP whether it is switched or idle. The mismatch at VREF at ss comes from the off-state leakage of the unused select switches at 125 C, which lifts the DAC pMOS gates 0.1 mV above VREF. The net charge with both pulses together is what sets the pump's share of the static phase error, about 0.6 ps at ff.
+The steering doubles the supply current, because each side draws ICP whether it is switched or idle. The mismatch at VREF at ss comes from the off-state leakage of the unused select switches at 125 C, which lifts the DAC pMOS gates 0.1 mV above VREF. With both pulses driven alike, the net charge is 0.000 fC at tt but 0.089 fC at ss and -0.082 fC at ff (the first cut had 0.003 and -0.042 fC), because the two switch drivers differ by one inverter stage. In lock timing, driven by the pfd, the pump's share of the static phase offset is -0.04, -1.50 and +0.76 ps at tt, ss and ff (offset bench). The readings with EN low hold one switch on against a disabled DAC and do not flow in lock. Between pulses, with EN high, the pin carries under 0.05 nA.
 
 Run once at crossings outside the sign-off set, the pump holds its currents but loses some accuracy. At ss, -40 C and 0.665 V with the fast passives (IBIAS 11.9 uA), VREF falls to 0.290 V, the ICP error is -3.0 % at code 32 and -4.3 % at code 63, and the net charge is -0.12 fC. At ff, 125 C and 0.735 V with the slow passives, VREF rises to 0.463 V, the ICP error is +4.3 % at code 32 and +5.7 % at code 8, and the net charge is +0.30 fC (about 5 ps). There the idle level of the source drain, set by the steering pMOS, lies 0.13 V below its switched level, which follows VREF. With EN low at 125 C the pump leaks up to 200 nA into VCP while DN is held. The mismatch share of the static phase error has not been simulated.
