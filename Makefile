@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff loop cycles model logic-bench model-loop plots clean lint cosim logic $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff loop cycles model logic-bench model-loop plots crossings clean lint cosim logic $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -46,6 +46,11 @@ logic-bench: build
 
 model-loop: build
 	$(PYTHON) -m ulualf.benches loop --corner $(CORNER) --behavioural all
+
+# ---- crossings of the ranges, outside sign-off -----------------------------------
+# Every block bench at each crossing point, two at once; failures are kept in the table.
+crossings: build
+	$(PYTHON) -m ulualf.crossings --jobs 2
 
 plots: build
 	$(PYTHON) -m ulualf.plots

@@ -1,6 +1,6 @@
 # ==============================================================================
 #  corners.py
-#  Sign-off corners and the ngspice header of each
+#  Sign-off corners, crossing points and their ngspice headers
 # ==============================================================================
 
 import os
@@ -13,6 +13,17 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 BSIMCMG_OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 BUILD = ROOT / "build"
+
+# ---- crossing points ----------------------------------------------------------------
+# Points inside the specification's ranges that the locked corners do not reach:
+# devices, supply, temperature and passives pulled apart. Block benches run here
+# once, outside sign-off (make crossings).
+CROSSINGS = {
+    "ss_cold":          {"process": "ss", "vdd": 0.665, "temp": -40.0, "rscale": 1.2, "cscale": 1.1, "wire": 1.0},
+    "ff_hot_low":       {"process": "ff", "vdd": 0.665, "temp": 125.0, "rscale": 0.8, "cscale": 0.9, "wire": 1.0},
+    "ff_slow_passives": {"process": "ff", "vdd": 0.735, "temp": -40.0, "rscale": 1.2, "cscale": 1.1, "wire": 1.0},
+    "ss_fast_passives": {"process": "ss", "vdd": 0.665, "temp": 125.0, "rscale": 0.8, "cscale": 0.9, "wire": 1.0},
+}
 
 
 def corners():
@@ -34,10 +45,26 @@ def corners():
 
 
 def corner(name):
+    """A locked corner or a crossing point, by name."""
     table = corners()
-    if name not in table:
-        raise KeyError(f"no corner {name!r} in {LIMITS.name}; the corners are {', '.join(table)}")
-    return dict(table[name], name=name)
+    if name in table:
+        return dict(table[name], name=name)
+    if name in CROSSINGS:
+        return dict(CROSSINGS[name], name=name)
+    raise KeyError(f"no corner {name!r} in {LIMITS.name} or among the crossing points;"
+                   f" the corners are {', '.join(table)} and the crossing points {', '.join(CROSSINGS)}")
+
+
+def locked_corner(name):
+    """The locked corner with the same devices as NAME (NAME itself when it is locked)."""
+    table = corners()
+    if name in table:
+        return name
+    process = corner(name)["process"]
+    for locked, point in table.items():
+        if point["process"] == process:
+            return locked
+    raise KeyError(f"no locked corner has the {process} devices of {name!r}")
 
 
 def header(name, wire=None):
