@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff loop cycles model logic-bench model-loop plots crossings clean lint cosim logic $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff loop cycles model logic-bench model-loop plots crossings start-offset clean lint cosim logic $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -51,6 +51,11 @@ model-loop: build
 # Every block bench at each crossing point, two at once; failures are kept in the table.
 crossings: build
 	$(PYTHON) -m ulualf.crossings --jobs 2
+
+# Review R7: the loop at ss from its lock voltage and 3 mV above it, about an hour
+# of CPU in all; the move of the residual phase error against the model's.
+start-offset: build
+	$(PYTHON) -m ulualf.start_offset --corner ss --offset-mv 3
 
 plots: build
 	$(PYTHON) -m ulualf.plots

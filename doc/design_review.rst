@@ -96,7 +96,9 @@ and the item stands in the pending list of the sign-off configuration.
        sign-off run the start errors were -0.050, -0.068 and -0.111 mV and the
        model agreed within 13.7 % at tt and 18.4 % at ff, while at ss the
        transistor loop's slow tail leaves 29.2 %. The ss runs at 0 and +3 mV
-       are not built yet.
+       are ``make start-offset``, which prints the move of the residual phase
+       error beside the lean model's from the same two starts. They have not
+       been run yet.
    * - R8
      - In lock FB sampled by CLK_REF reads constant, so the lock detector
        counts no edges.

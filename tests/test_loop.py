@@ -448,3 +448,10 @@ def test_split_run_stops_at_its_start_when_that_is_off(tmp_path):
     found = standin_run(tmp_path, 1.001, timed)
     assert found["start_retry"] == 1
     assert not (tmp_path / "waves.txt").exists()
+
+
+@pytest.mark.parametrize("aim, retry", [(5e6 / 2.6e9, False), (-5e6 / 2.6e9, True), (0.0, True)])
+def test_start_held_off_the_lock_voltage_goes_on_only_near_its_aim(tmp_path, aim, retry):
+    found = standin_run(tmp_path, 1.001, loop.Cycles(kvco=2.6e9, aim=aim))
+    assert found["start_error_v"] == pytest.approx(5e6 / 2.6e9, rel=0.05)
+    assert ("start_retry" in found) == retry

@@ -325,3 +325,23 @@ def test_garbled_or_empty_trace_fails(garble):
         errors[0] = 0.0
     with pytest.raises(measure.MeasurementError):
         measure.step_agreement(times, errors, model_times, model_errors, PERIOD_REF)
+
+
+# ---- residual phase error --------------------------------------------------------
+def test_residual_is_the_largest_magnitude_of_the_last_window():
+    errors = np.concatenate([[90e-12], np.full(31, 2e-12), [-7e-12]])
+    assert measure.residual(errors) == pytest.approx(7e-12, abs=1e-18)
+    assert measure.residual(errors[::-1][:32][::-1]) == pytest.approx(7e-12, abs=1e-18)
+    assert measure.residual(errors, window=33) == pytest.approx(90e-12, abs=1e-18)
+
+
+def test_residual_picks_the_worst_in_either_order():
+    first = np.concatenate([np.zeros(30), [3e-12, -5e-12]])
+    second = np.concatenate([np.zeros(30), [-5e-12, 3e-12]])
+    assert measure.residual(first) == measure.residual(second) == pytest.approx(5e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(31), np.concatenate([np.zeros(31), [np.nan]]), np.zeros((4, 8))])
+def test_residual_refuses_a_short_or_garbled_trace(errors):
+    with pytest.raises(measure.MeasurementError):
+        measure.residual(errors)

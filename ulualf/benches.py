@@ -2,12 +2,13 @@
 #  benches.py
 #  Command benches of the sign-off configuration
 # ==============================================================================
-"""Usage: python3 -m ulualf.benches BENCH [--corner NAME] [--behavioural BLOCKS]
+"""Usage: python3 -m ulualf.benches BENCH [--corner NAME] [--behavioural BLOCKS] [--start-offset-mv MV]
 
 Under signoff the corner, header and cell netlist come from SIGNOFF_* and the
 run folder is SIGNOFF_DIR. Alone, --corner picks a corner of the locked limits
-and the blocks come from ip/. Figures go to stdout as 'name = value'; all else
-goes to stderr. Any failed or short simulation exits non-zero."""
+or a crossing point, and the blocks come from ip/. Figures go to stdout as
+'name = value'; all else goes to stderr. Any failed or short simulation exits
+non-zero."""
 
 import argparse
 import os
@@ -63,6 +64,8 @@ def setup_from_arguments(args):
         name = args.corner or "tt"
         point = corners.corner(name)
         label = name + (f"_behavioural_{args.behavioural.replace(',', '_')}" if args.behavioural else "")
+        if getattr(args, "start_offset_mv", None) is not None:
+            label += f"_offset_{args.start_offset_mv:g}mv"
         folder = (BUILD / "benches" / args.bench / label).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
@@ -76,14 +79,17 @@ def setup_from_arguments(args):
     for path in [header, *cells]:
         if not path.is_file():
             raise FileNotFoundError(f"{path} is missing")
-    lock = LOCK_POINTS.get(point["name"])
+    # A crossing point takes the lock point of the locked corner with its devices
+    locked = corners.locked_corner(point["name"])
+    lock = LOCK_POINTS.get(locked)
     if lock is None:
         raise KeyError(f"no lock point for corner {point['name']}")
     setup = loop.Setup(header=header, cells=cells, folder=folder, vdd=point["vdd"], corner=point["name"],
                        cscale=point["cscale"],
-                       max_step=loop.MAX_STEP[point["name"]], band=lock["band"], code=32, ratio=8,
+                       max_step=loop.MAX_STEP[locked], band=lock["band"], code=32, ratio=8,
                        behavioural=behavioural)
-    return setup, dict(lock, wire=point["wire"])
+    offset = getattr(args, "start_offset_mv", None)
+    return setup, dict(lock, wire=point["wire"], start_offset=None if offset is None else offset * 1e-3)
 
 
 def solver_fallbacks(*setups):
@@ -105,7 +111,9 @@ SETTLING_RUN = {
 
 
 def timed_start(setup, timed, vstart, vsum, label):
-    """Self-timed runs from VSTART, each from the start that the one before corrected, until one goes on."""
+    """Self-timed runs from VSTART, each from the start that the one before corrected, until one goes on.
+
+    A run goes on when its start error is within tolerance of timed.aim."""
     tried, cpu = [], 0.0
     for attempt in range(1, START_TRIES + 1):
         folder, found, spent = loop.timed_run(setup, f"{label}_{attempt}", vstart, vsum, timed)
@@ -115,16 +123,16 @@ def timed_start(setup, timed, vstart, vsum, label):
             f" start error {found['start_error_v'] * 1e3:.3f} mV")
         if "start_retry" not in found:
             return folder, found, vstart, len(tried), cpu
-        vstart = loop.next_start(tried, setup.target_hz, timed.kvco)
+        vstart = loop.next_start(tried, setup.target_hz + timed.aim * timed.kvco, timed.kvco)
     raise measure.MeasurementError(f"no start within {timed.tolerance * 1e3:g} mV in {START_TRIES} runs")
 
 
-def model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop):
+def model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre=None):
     """The lean model from the loop run's start and timing, and its largest gap to the run after the step."""
     fits = model.fit_corner(setup, surface=False)
     folder = pathlib.Path(setup.folder) / "model_step"
     response = model.step_response(fits, folder, run.band, run.code, run.ratio, vstart, kvco, PHASE_STEP, stop,
-                                   pump_on, fb_delay=fb_delay, lock_cycles=LOCK_CYCLES)
+                                   pump_on, fb_delay=fb_delay, lock_cycles=LOCK_CYCLES, centre=centre)
     np.savetxt(folder / "phase_error.txt", np.column_stack([response["times"], response["errors"]]),
                header="reference edge (s), FB minus REF (s)")
 
@@ -135,7 +143,7 @@ def model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop):
     agreement = measure.step_agreement(times, errors, response["times"][stepped], response["errors"][stepped],
                                        loop.REFERENCE_PERIOD, minimum=len(errors) - 1)
     agreement.update(first_error=float(response["errors"][stepped][0]), fit_cpu=fits["cpu_s"],
-                     run_cpu=response["cpu"])
+                     run_cpu=response["cpu"], residual=measure.residual(response["errors"]))
     return agreement
 
 
@@ -167,10 +175,13 @@ def bench_loop(setup, lock):
         cpu += start["cpu"]
         log(f"settling run: start VCTRL {start['vstart']:.5f} V after {start['bracket_runs']} bracketing runs")
 
-    # Lock, then the step
+    # Lock, then the step. A start offset (review R7) is sought in the run's own
+    # free-running start, and the model then starts as far from its lock voltage.
+    offset = lock.get("start_offset")
     timed = loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
-                          step=PHASE_STEP, after=AFTER_STEP)
-    folder, found, vstart, runs, loop_cpu = timed_start(run, timed, start["vstart"], start["vsum"], "loop")
+                          step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
+    folder, found, vstart, runs, loop_cpu = timed_start(run, timed, start["vstart"] + (offset or 0.0), start["vsum"],
+                                                        "loop")
     anchor = found["ref_anchor_ns"] * 1e-9
     pump_on = found["pump_at_ns"] * 1e-9
     stop = anchor + timed.finish()
@@ -186,6 +197,8 @@ def bench_loop(setup, lock):
     figure("lock_phase_error_ps", float(np.max(np.abs(result["errors"][:result["step_index"]]))) * 1e12, ".4g")
     figure("settling_run", int(settling), "d")
     figure("start_error_mv", found["start_error_v"] * 1e3, ".4g")
+    if offset is not None:
+        figure("start_offset_mv", offset * 1e3, ".4g")
     figure("start_vctrl_v", vstart, ".5f")
     figure("start_runs", runs, "d")
     figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
@@ -202,8 +215,9 @@ def bench_loop(setup, lock):
 
     # Model from the same start and timing
     if not setup.behavioural:
+        centre = None if offset is None else vstart - found["start_error_v"]
         agreement = model_agreement(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on,
-                                    stop)
+                                    stop, centre)
         model_cpu = agreement["fit_cpu"] + agreement["run_cpu"]
         log(f"model against the {'settling' if settling else 'transistor'} run from the step: largest gap"
             f" {agreement['share'] * 100:.3g} % of the first error, at {agreement['worst_time'] * 1e9:.1f} ns")
@@ -211,6 +225,7 @@ def bench_loop(setup, lock):
         figure("agreement_against_settling_run", int(settling), "d")
         figure("agreement_edges", agreement["compared"], "d")
         figure("model_first_phase_error_ps", agreement["first_error"] * 1e12, ".4g")
+        figure("model_residual_phase_error_ps", agreement["residual"] * 1e12, ".4g")
         figure("model_fit_cpu_s", agreement["fit_cpu"], ".4g")
         figure("model_cpu_s", model_cpu, ".4g")
         cpu += model_cpu
@@ -351,6 +366,7 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", help="run alone at this corner, with the blocks from ip/")
     parser.add_argument("--behavioural", help="comma-separated blocks to take from the model, or 'all'")
+    parser.add_argument("--start-offset-mv", type=float, help="loop: start this far above the lock voltage")
     args = parser.parse_args()
     began = time.time()
     try:

@@ -511,6 +511,7 @@ class Cycles:
     check_stop: float = 10e-9  # the free-running start ends here
     check_settle: float = 7e-9  # its frequency is read from here, after VCTRL has recovered from the ring's start
     tolerance: float = 0.5e-3  # V of start error
+    aim: float = 0.0  # V of start error sought, for a start held off the lock voltage
     split: bool = False  # end at the free-running start, for a second run that starts over with REF placed
     placed: tuple | None = None  # (REF anchor, PUMP_EN) in ns, fixed from time zero
 
@@ -603,7 +604,7 @@ class Cycles:
             f"let pump_at_ns = ref_anchor_ns - {PUMP_LEAD * period * 1e9:.6f}",
             f"let finish = ref_anchor_ns * 1e-9 + {self.finish():.6e}",
             "print ring_cycles free_hz start_error_v fb_period fb_anchor ref_anchor_ns pump_at_ns finish",
-            f"if abs(start_error_v) > {self.tolerance:g}",
+            f"if abs(start_error_v - {self.aim:.6g}) > {self.tolerance:g}",
             "  let start_retry = 1",
             "  print start_retry",
             *(["else", *closed] if closed else []),

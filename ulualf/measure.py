@@ -179,3 +179,13 @@ def step_agreement(reference_times, reference_errors, model_times, model_errors,
         "worst_time": float(np.asarray(reference_times, dtype=float)[in_reference[worst]]),
         "compared": len(common),
     }
+
+
+def residual(errors, window=32):
+    """Largest phase error in magnitude over the last WINDOW edges."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < window:
+        raise MeasurementError(f"{errors.size} phase errors, fewer than the {window} of the window")
+    if not np.all(np.isfinite(errors[-window:])):
+        raise MeasurementError("a phase error in the window is not finite")
+    return float(np.max(np.abs(errors[-window:])))

@@ -800,10 +800,11 @@ def fit_corner(setup, surface=True):
 
 
 def step_response(fits, folder, band, code, ratio, vstart, kvco, phase_step, stop, pump_on,
-                  fb_delay=REFERENCE_PERIOD / 2, lock_cycles=0):
+                  fb_delay=REFERENCE_PERIOD / 2, lock_cycles=0, centre=None):
     """The lean loop from a start in lock at VSTART, REF ahead of FB by PHASE_STEP.
 
-    The oscillator is a straight line through N x 312.5 MHz at VSTART with slope KVCO.
+    The oscillator is a straight line through N x 312.5 MHz at VSTART with slope KVCO,
+    or at CENTRE where given, for a start off the lock voltage.
     The run is shifted in time so that its FB edge FB_DELAY after pump_on falls where the
     caller's does. With LOCK_CYCLES, REF stays on FB for that many edges from there
     and steps ahead afterwards. Without, it is ahead from the start. The first REF
@@ -820,7 +821,7 @@ def step_response(fits, folder, band, code, ratio, vstart, kvco, phase_step, sto
     fb_first = (1 - start_phase) / rate
     own_pump_on = fb_first + 3 * REFERENCE_PERIOD - fb_delay
     shift = pump_on - own_pump_on
-    surface = linear_oscillator(rate, vstart, kvco)
+    surface = linear_oscillator(rate, vstart if centre is None else centre, kvco)
     timing = dict(first_reference=fb_first + REFERENCE_PERIOD - phase_step)
     if lock_cycles:
         timing = dict(first_reference=fb_first + REFERENCE_PERIOD, advance_from=2 + lock_cycles, advance=phase_step)

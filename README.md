@@ -76,6 +76,8 @@ make test
 make model CORNER=ss        # fits and cold starts, about 3 minutes of one core
 make logic-bench            # the logic's cases around the model, about 16 minutes of CPU
 make loop CORNER=tt         # the whole transistor loop, about 35 minutes of one core
+make crossings              # every block bench at the four crossing points, two at once
+make start-offset           # the loop at ss from its lock voltage and 3 mV above it (review R7)
 ```
 
 `.ci/run` does all of it from a clean clone: installs what it uses, builds,
