@@ -80,10 +80,18 @@ Cw_tree4  tree4       0           {1f * wire * cscale}
 * ---- sweep -------------------------------------------------------------------
 * The start time is the first moment that |P0 - N0| exceeds 0.8 VDD. Five more
 * rising crossings of P0 - N0 must follow before the stop time, or the
-* measure fails and so does the bench.
+* measure fails and so does the bench. Band 0 runs to 20 ns, because it
+* falls to 0.55 GHz at VDD / 2 with slow devices at -40 C.
 set labels = ( vctrl_min vdd0p50 vctrl_max )
 foreach band 0 8 15
   let labelindex = 1
+  if $band = 0
+    set stop = 20n
+    set check = 19.99n
+  else
+    set stop = 6n
+    set check = 5.99n
+  end
   repeat 3
     set position = "$&labelindex"
     set label = $labels[$position]
@@ -91,8 +99,8 @@ foreach band 0 8 15
     alterparam band = $band
     alterparam setting = $&setting
     reset
-    tran 2p 6n
-    meas tran last find v(P0) at=5.99n > /dev/null
+    tran 2p $stop
+    meas tran last find v(P0) at=$check > /dev/null
     let swing = abs(v(P0) - v(N0))
     let threshold = 0.8 * v(vdd)[0]
     meas tran started when swing=$&threshold rise=1 > /dev/null

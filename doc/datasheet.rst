@@ -602,6 +602,8 @@ CORNER`` (``make bench-NAME CORNER=...``).
 
 .. include:: blocks/vpre.rst
 
+.. include:: blocks/crossings.rst
+
 6. Behavioural model
 ====================
 

@@ -280,6 +280,20 @@ def test_reference_held_on_feedback_then_stepped_is_pulled_in(tmp_path):
     assert 0 < errors[11] < 0.5 * errors[6]
 
 
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_start_above_the_lock_voltage_runs_fast_until_the_loop_pulls_it_in(tmp_path, offset):
+    if shutil.which("ngspice") is None or not (model.BUILD / "osdi" / "ulualf_model.osdi").is_file():
+        pytest.fail("ngspice or build/osdi/ulualf_model.osdi is missing: run make build")
+    result = model.step_response(standin.fits(), tmp_path, band=9, code=32, ratio=8, vstart=0.33 + offset,
+                                 kvco=2.5e9, phase_step=100e-12, stop=80e-9, pump_on=20e-9, fb_delay=0.2 * T,
+                                 lock_cycles=6, centre=0.33)
+    drift = np.diff(result["errors"][:3])
+    # 3 mV at 2.5 GHz/V is 7.5 MHz at 5 GHz, so a free-running FB would gain 9.6 ps
+    # in two reference cycles; the loop takes back part of it in those cycles.
+    assert np.all(np.sign(drift) == -np.sign(offset))
+    assert 3.6e-12 < abs(drift.sum()) < 6.4e-12
+
+
 def test_stepped_reference_edges_and_source():
     case = model.Case(n=16, logic=False, band=9, code=32, stop=30e-9, pump_on=5e-9, first_reference=1.6e-9,
                       advance_from=4, advance=100e-12)

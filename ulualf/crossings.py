@@ -180,7 +180,7 @@ def outcome(bench, point):
     if code != 0:
         lines = [line.strip() for line in err.splitlines() if line.strip()]
         reason = next((line for line in reversed(lines) if "error" in line.lower()), lines[-1] if lines else "")
-        return {"figures": figures, "error": f"exit status {code}: {reason}"}
+        return {"figures": figures, "error": f"exit status {code}: {reason.replace(str(ROOT) + '/', '')}"}
     if not figures:
         return {"figures": {}, "error": "no figures printed"}
     return {"figures": figures, "error": ""}
