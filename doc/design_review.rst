@@ -98,7 +98,10 @@ and the item stands in the pending list of the sign-off configuration.
        transistor loop's slow tail leaves 29.2 %. The ss runs at 0 and +3 mV
        are ``make start-offset``, which prints the move of the residual phase
        error beside the lean model's from the same two starts. They have not
-       been run yet.
+       been run yet. As a check of the start offset alone, the loop bench at ss
+       with every block behavioural gave a residual of 6.04 ps from its lock
+       voltage (start error -0.18 mV) and 13.17 ps from 3 mV above it (start
+       error 3.07 mV), in 133 and 171 s of CPU.
    * - R8
      - In lock FB sampled by CLK_REF reads constant, so the lock detector
        counts no edges.

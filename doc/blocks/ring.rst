@@ -86,6 +86,8 @@ The first-cut figures below are schematic results of three benches at each corne
      - 334 / 751 / 162
      -
 
+The ring start bench now runs band 0 for 20 ns (note on the ring start bench window). Run again at tt, it gave the same slowest start of 265 ps, in 193 s of CPU.
+
 The range from 2.5 to 5.0 GHz is covered at every corner: band 0 starts below 2.5 GHz and band 15 ends above 5.0 GHz. The rows range_low, range_high and band_overlap belong to the oscillator bench of the specification, which is not built yet.
 
 The gain trim counts the secant of the half window that holds the lock voltage, and it needs the gain within ±20 % of the full-window secant in every band that holds an output frequency (2.5 to 5.0 GHz) at some corner. For this ring those are bands 1 to 13. The deviation of every band from the ring bands bench is listed in the following table.
