@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop plots clean lint cosim logic $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop plots crossings start-offset clean lint cosim logic $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -46,6 +46,16 @@ logic-bench: build
 
 model-loop: build
 	$(PYTHON) -m ulualf.benches loop --corner $(CORNER) --behavioural all
+
+# ---- crossings of the ranges, outside sign-off -----------------------------------
+# Every block bench at each crossing point, two at once; failures are kept in the table.
+crossings: build
+	$(PYTHON) -m ulualf.crossings --jobs 2
+
+# Review R7: the loop at ss from its lock voltage and 3 mV above it, about an hour
+# of CPU in all; the move of the residual phase error against the model's.
+start-offset: build
+	$(PYTHON) -m ulualf.start_offset --corner ss --offset-mv 3
 
 plots: build
 	$(PYTHON) -m ulualf.plots
