@@ -18,7 +18,7 @@ import time
 
 import numpy as np
 
-from . import corners, fits as block_fits, logic, logic_bench, loop, measure, model, spice
+from . import corners, fits as block_fits, logic, logic_bench, loop, measure, mismatch, model, pump, spice
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
@@ -343,7 +343,17 @@ def bench_logic(setup, lock):
     logic_bench.bench(setup, log=log, figure=figure)
 
 
-BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic}
+# ---- pump and mismatch -----------------------------------------------------------
+def bench_pump(setup, lock):
+    pump.bench(setup, lock, log, figure, process_cpu)
+
+
+def bench_mismatch(setup, lock):
+    mismatch.bench(setup, lock, log, figure, process_cpu)
+
+
+BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic,
+           "pump": bench_pump, "mismatch": bench_mismatch}
 
 
 def main():

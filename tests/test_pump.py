@@ -1,0 +1,161 @@
+# ==============================================================================
+#  test_pump.py
+#  Spur, charge and zero-charge measurement on known signals
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from ulualf import pump
+
+T = pump.T
+KVCO = 2.6e9
+
+
+# ---- spur ----------------------------------------------------------------------
+def ripple(amplitudes, drift=0.0, cycles=4, points=4001, phase=0.3):
+    time = np.linspace(0, cycles * T, points)
+    value = 0.31 + drift * time
+    for k, amplitude in enumerate(amplitudes, start=1):
+        value = value + amplitude * np.cos(2 * np.pi * k * time / T + phase * k)
+    return time, value
+
+
+def test_a_sine_of_known_amplitude_gives_its_sideband():
+    time, value = ripple([100e-6])
+    amplitudes, peak = pump.harmonics(time, value, 0.0, 4, count=3)
+    assert amplitudes[0] == pytest.approx(100e-6, rel=1e-3)
+    assert amplitudes[1] < 1e-8
+    assert peak == pytest.approx(200e-6, rel=1e-3)
+    dbc = pump.sidebands_dbc(amplitudes[:1], KVCO)
+    expected = 20 * np.log10(KVCO * 100e-6 / (2 * pump.F_REF))
+    assert dbc[0] == pytest.approx(expected, abs=0.01)
+    assert expected == pytest.approx(-67.6, abs=0.1)
+
+
+def test_the_sideband_of_a_harmonic_is_divided_by_its_order():
+    time, value = ripple([0.0, 100e-6])
+    amplitudes, _ = pump.harmonics(time, value, 0.0, 4, count=2)
+    assert amplitudes[1] == pytest.approx(100e-6, rel=1e-3)
+    dbc = pump.sidebands_dbc(np.maximum(amplitudes, 1e-12), KVCO)
+    assert dbc[1] == pytest.approx(20 * np.log10(KVCO * 100e-6 / (4 * pump.F_REF)), abs=0.01)
+
+
+def test_a_steady_drift_is_taken_off_before_the_harmonics():
+    time, value = ripple([50e-6], drift=1e-3 / (4 * T))
+    amplitudes, _ = pump.harmonics(time, value, 0.0, 4, count=1)
+    assert amplitudes[0] == pytest.approx(50e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [(-80.0, -60.0, -90.0), (-60.0, -80.0, -90.0), (-90.0, -80.0, -60.0)])
+def test_the_worst_sideband_is_found_in_any_order(order):
+    worst, harmonic = pump.worst_sideband(order)
+    assert worst == -60.0
+    assert harmonic == order.index(-60.0) + 1
+
+
+@pytest.mark.parametrize("bad", [[], [np.nan], [1e-6, 0.0], [1e-6, -1e-6]])
+def test_missing_or_garbled_amplitudes_raise(bad):
+    with pytest.raises(pump.PumpError):
+        pump.sidebands_dbc(bad, KVCO)
+
+
+def test_a_window_past_the_record_raises():
+    time, value = ripple([100e-6], cycles=2)
+    with pytest.raises(pump.PumpError):
+        pump.harmonics(time, value, 0.0, 4)
+    with pytest.raises(pump.PumpError):
+        pump.harmonics(time, value[:-1], 0.0, 1)
+
+
+# ---- charge of a cycle ---------------------------------------------------------
+def test_the_charge_of_a_cycle_counts_what_is_still_on_cp():
+    time = np.linspace(0, 3 * T, 301)
+    c1, cp = 40e-12, 1e-12
+    # 1 fC a cycle lands on C1, and CP holds another 0.2 fC more at each later mark
+    across = 0.3 + 1e-15 / c1 * time / T
+    vcp = 0.366 - 0.2e-15 / cp * time / T
+    charges = pump.cycle_charges(time, across, vcp, c1, cp, [0.0, T, 2 * T])
+    assert charges == pytest.approx([1.2e-15, 1.2e-15], rel=1e-9)
+
+
+def test_charges_of_a_garbled_record_raise():
+    time = np.linspace(0, 2 * T, 11)
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(time, np.full(10, 0.3), np.full(11, 0.3), 40e-12, 1e-12, [0, T])
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(time, np.full(11, 0.3), np.full(11, 0.3), 40e-12, 1e-12, [0, 3 * T])
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(time, np.full(11, np.nan), np.full(11, 0.3), 40e-12, 1e-12, [0, T])
+
+
+# ---- zero-charge offset ----------------------------------------------------------
+SLOPE = 64e-6  # A, so 64 aC a picosecond
+
+
+def test_the_zero_of_a_charge_line_is_found():
+    offsets = np.array([-5e-12, 7e-12, 19e-12])
+    charges = SLOPE * (offsets - 4e-12)
+    zero, slope = pump.zero_charge(offsets, charges)
+    assert zero == pytest.approx(4e-12, abs=1e-16)
+    assert slope == pytest.approx(SLOPE, rel=1e-9)
+
+
+def test_two_points_in_either_order_give_the_same_zero():
+    offsets = np.array([-3e-12, 11e-12])
+    charges = SLOPE * (offsets - 2.5e-12)
+    assert pump.zero_charge(offsets, charges)[0] == pytest.approx(2.5e-12, abs=1e-16)
+    assert pump.zero_charge(offsets[::-1], charges[::-1])[0] == pytest.approx(2.5e-12, abs=1e-16)
+
+
+def test_a_charge_that_grows_faster_than_the_offset_is_read_on_its_parabola():
+    offsets = np.array([0.0, 12e-12, 24e-12])
+    charges = SLOPE * (offsets - 7e-12) + 3e5 * (offsets - 7e-12) ** 2
+    zero, _ = pump.zero_charge(offsets, charges)
+    assert zero == pytest.approx(7e-12, abs=1e-15)
+
+
+def test_a_swapped_sign_fails():
+    offsets = np.array([-5e-12, 7e-12, 19e-12])
+    with pytest.raises(pump.PumpError, match="wrong sign"):
+        pump.zero_charge(offsets, -SLOPE * (offsets - 4e-12))
+
+
+def test_a_zero_outside_the_points_fails():
+    offsets = np.array([-5e-12, 7e-12])
+    with pytest.raises(pump.PumpError, match="bracketed"):
+        pump.zero_charge(offsets, SLOPE * (offsets - 20e-12))
+
+
+@pytest.mark.parametrize("offsets, charges", [([], []), ([1e-12], [1e-16]), ([1e-12, 1e-12], [-1e-16, 1e-16]),
+                                              ([0, 1e-12], [np.nan, 1e-16]), ([0, 1e-12, 2e-12], [0, 1e-16])])
+def test_missing_or_garbled_points_raise(offsets, charges):
+    with pytest.raises(pump.PumpError):
+        pump.zero_charge(offsets, charges)
+
+
+# ---- offsets at the pins --------------------------------------------------------
+def test_pin_offsets_are_fb_minus_ref():
+    time = np.linspace(0, 2 * T, 20001)
+    rises = np.array([0.5e-9, 0.5e-9 + T])
+    late = np.array([6e-12, -4e-12])
+
+    def square(edges):
+        return 0.7 * np.clip(sum(((time - e) / 20e-12).clip(0, 1) - ((time - e - T / 2) / 20e-12).clip(0, 1)
+                                 for e in edges), 0, 1)
+
+    offsets = pump.pin_offsets(time, square(rises), square(rises + late), 0.35, rises)
+    assert offsets == pytest.approx(late, abs=0.01e-12)
+
+
+# ---- sources --------------------------------------------------------------------
+def test_the_pulse_source_starts_low_and_swings_rail_to_rail():
+    line = pump.pulse_source("ref", "ref_source", [1e-9, 1e-9 + T], T / 2, 0.7)
+    values = [float(v) for v in line.split("PWL(")[1].rstrip(")").split()[1::2]]
+    times = [float(t) for t in line.split("PWL(")[1].rstrip(")").split()[0::2]]
+    assert values[0] == 0.0 and max(values) == pytest.approx(0.7) and min(values) == 0.0
+    assert np.all(np.diff(times) > 0)
+    inverted = pump.pulse_source("fb", "fb_source", [1e-9], T / 2, 0.7, inverted=True)
+    assert float(inverted.split("PWL(")[1].split()[1]) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        pump.pulse_source("ref", "ref_source", [1e-9, 1e-9 + T / 2], T / 2, 0.7)

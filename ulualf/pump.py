@@ -1,0 +1,512 @@
+# ==============================================================================
+#  pump.py
+#  Pump path in lock-equivalent timing and its reference spur
+# ==============================================================================
+
+import dataclasses
+import pathlib
+
+import numpy as np
+
+from . import fits, kitcells, loop, measure, spice
+
+T            = loop.REFERENCE_PERIOD
+F_REF        = loop.REFERENCE_HZ
+FIRST_REF    = 1.0e-9
+BREAK_GRID   = 10e-12
+BREAK_AFTER  = (160e-12, 80e-12)  # s of breakpoints after a rising and a falling edge
+MAX_STEP     = 40e-12
+MARK         = T / 4  # charge windows open this far before a REF edge, with the pump idle
+HARMONICS    = 8
+KVCO_SPAN    = 0.015  # V each side of the lock voltage
+RING_STOP    = 1.2e-9
+RING_SETTLE  = 0.25e-9
+
+# ---- zero-charge search ------------------------------------------------------
+# Each offset holds for a settling cycle and a measured one. The charge of a cycle
+# is read as C1's charge less CP's, so that the share of the pulse still on CP at
+# the window's ends does not count; consecutive cycles at one offset then agree
+# to about 0.03 fC.
+SEARCH_SHIFTS = (-12e-12, 0.0, 12e-12)
+SPUR_SETTLE   = 3
+SPUR_CYCLES   = 4
+PERIODIC_DB   = 3.0  # largest change of the worst sideband between the two halves of the spur run
+
+STATIC = {"code5": 1, "code4": 0, "code3": 0, "code2": 0, "code1": 0, "code0": 0, "pump_en": 1, "enable": 1,
+          "pre": 0, "pre_follow": 0, "pre_charge": 0, "vpre_pa": 0, "vpre_mid": 1, "vpre_pb": 0}
+
+# Wire loads of the top level on the nets of the pump path
+WIRES = {"ref_in": 5, "fb": 1, "up": 1, "upb": 1, "dn": 1, "dnb": 1, "vcp": 1, "vref": 2, "vctrl": 2,
+         "ibias_cp": 1, "ibias_alf": 1, "vlo": 1, "vhi": 1, "vpre": 1, "vmid": 1, "vpa": 1, "vpb": 1,
+         "clk_ref": 1, "cmp_hi": 1, "cmp_lo": 1}
+PATH_BLOCKS = ("pfd", "cp", "alf", "bias", "vpre", "cmp")
+PROBES = ("ref_in", "fb", "up", "dn", "vcp", "xalf.rc1", "xalf.sum", "vctrl")
+
+
+class PumpError(measure.MeasurementError):
+    pass
+
+
+# ==============================================================================
+#  Measurement
+# ==============================================================================
+def _record(time, **waves):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise PumpError("time must be a finite, strictly rising record of two points or more")
+    found = {}
+    for name, wave in waves.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise PumpError(f"{name} is not a finite wave on the record's time points")
+        found[name] = wave
+    return time, found
+
+
+def cycle_charges(time, across, vcp, c1, cp, marks):
+    """Net charge of each span between consecutive MARKS that raises VCTRL.
+
+    ACROSS is C1's voltage (rc1 minus sum) and VCP the pump output. The pump's
+    charge lands on CP and then passes through RP into C1, so the charge of a span
+    is C1's change less CP's, which holds whatever share of a pulse is in transit."""
+    time, waves = _record(time, across=across, vcp=vcp)
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 1 or len(marks) < 2 or np.any(np.diff(marks) <= 0):
+        raise PumpError("the marks must rise strictly, two or more")
+    if marks[0] < time[0] or marks[-1] > time[-1]:
+        raise PumpError("a mark lies outside the record")
+    if not (c1 > 0 and cp > 0):
+        raise PumpError("C1 and CP must be positive")
+    held = c1 * np.interp(marks, time, waves["across"]) - cp * np.interp(marks, time, waves["vcp"])
+    return np.diff(held)
+
+
+def pin_offsets(time, ref, fb, level, rises):
+    """FB minus REF at the detector's pins (positive when FB is late), one for each REF source edge in RISES."""
+    time, waves = _record(time, ref=ref, fb=fb)
+    ref_edges = measure.crossings(time, waves["ref"], level)
+    fb_edges = measure.crossings(time, waves["fb"], level)
+    offsets = []
+    for rise in np.asarray(rises, dtype=float):
+        near_ref = ref_edges[np.abs(ref_edges - rise) < T / 4]
+        near_fb = fb_edges[np.abs(fb_edges - rise) < T / 4]
+        if len(near_ref) != 1 or len(near_fb) != 1:
+            raise PumpError(f"no single REF and FB edge at the detector near {rise * 1e9:.3f} ns")
+        offsets.append(near_fb[0] - near_ref[0])
+    return np.array(offsets)
+
+
+def zero_charge(offsets, charges):
+    """Offset at which the net charge of a cycle is zero, and the sign of the correction around it.
+
+    The charge must rise with the offset (FB late raises VCTRL) from each point to
+    the next and change sign between two neighbouring offsets. The zero is read
+    there on the parabola through those two and the nearest third point, or on the
+    line through the two where there are only two, because the charge grows a
+    little faster than the offset. Returns the zero and the slope there (A)."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or len(offsets) < 2:
+        raise PumpError("two (offset, charge) points or more are needed, of equal length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise PumpError("an offset or charge is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise PumpError("the offsets must differ")
+    if np.any(np.diff(charges) <= 0):
+        raise PumpError("the net charge does not rise as FB comes later: wrong sign")
+    index = np.nonzero((charges[:-1] <= 0) & (charges[1:] > 0))[0]
+    if len(index) == 0:
+        raise PumpError(f"the charges run from {charges[0] * 1e15:.3g} to {charges[-1] * 1e15:.3g} fC without"
+                        " changing sign, so the zero is not bracketed")
+    k = int(index[0])
+    low, high = offsets[k], offsets[k + 1]
+    slope = (charges[k + 1] - charges[k]) / (high - low)
+    zero = low - charges[k] / slope
+    if len(offsets) > 2:
+        third = k - 1 if k + 2 >= len(offsets) or (k >= 1 and low - offsets[k - 1] < offsets[k + 2] - high) else k + 2
+        chosen = sorted([k, k + 1, third])
+        # In picoseconds and femtocoulombs, so that the parabola is well scaled
+        curve = np.polynomial.Polynomial.fit(offsets[chosen] * 1e12, charges[chosen] * 1e15, 2).convert()
+        roots = [r.real for r in curve.roots() if abs(r.imag) < 1e-9 and low * 1e12 <= r.real <= high * 1e12]
+        if len(roots) == 1 and curve.deriv()(roots[0]) > 0:
+            zero, slope = roots[0] * 1e-12, curve.deriv()(roots[0]) * 1e-3
+    return float(zero), float(slope)
+
+
+def harmonics(time, value, start, cycles, count=HARMONICS, period=T):
+    """Amplitudes of the first COUNT harmonics of 1 / PERIOD over CYCLES whole periods from START.
+
+    The line through the value at both ends of the window is taken off first, which
+    removes a steady drift and leaves a periodic wave untouched."""
+    time, waves = _record(time, value=value)
+    if cycles < 1 or count < 1:
+        raise PumpError("a whole period and one harmonic at least")
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise PumpError("the window lies outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.interp(t, time, waves["value"])
+    v = v - (v[0] + (v[-1] - v[0]) * (t - start) / (stop - start))
+    k = np.arange(1, count + 1)[:, None]
+    phasors = np.trapezoid(v[None, :] * np.exp(-2j * np.pi * k * t[None, :] / period), t, axis=1)
+    return 2 * np.abs(phasors) / (stop - start), float(np.ptp(v))
+
+
+def sidebands_dbc(amplitudes, kvco, reference=F_REF):
+    """Narrow-band FM sideband of each ripple harmonic: 20 log10(KVCO A_k / (2 k f_ref))."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.ndim != 1 or len(amplitudes) == 0 or not np.all(np.isfinite(amplitudes)):
+        raise PumpError("the ripple amplitudes must be a finite list")
+    if np.any(amplitudes <= 0):
+        raise PumpError("a ripple amplitude is not positive")
+    if not (kvco > 0 and reference > 0):
+        raise PumpError("KVCO and the reference frequency must be positive")
+    k = np.arange(1, len(amplitudes) + 1)
+    return 20 * np.log10(kvco * amplitudes / (2 * k * reference))
+
+
+def worst_sideband(dbc):
+    """(largest sideband in dBc, its harmonic counted from 1)."""
+    dbc = np.asarray(dbc, dtype=float)
+    if dbc.ndim != 1 or len(dbc) == 0 or not np.all(np.isfinite(dbc)):
+        raise PumpError("the sidebands must be a finite list")
+    index = int(np.argmax(dbc))
+    return float(dbc[index]), index + 1
+
+
+# ==============================================================================
+#  Deck
+# ==============================================================================
+def pulse_source(name, node, rises, high, vdd, inverted=False, grid=BREAK_GRID, after=BREAK_AFTER):
+    """PWL pulses of HIGH seconds from each of RISES, with 30 ps linear edges.
+
+    Extra points every GRID along each edge, for AFTER it (rising, falling) and over
+    the first half of the time before the first pulse leave the wave as it is but
+    set breakpoints, where ngspice cuts its step. Steps of 10 ps or more across an
+    edge, or while the detector leaves its start state, stopped the deck with a
+    time step too small. The span between edges runs at MAX_STEP."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    if len(rises) == 0:
+        raise ValueError(f"{name} holds no pulse")
+    if np.any(np.diff(rises) < high + 2 * max(after)):
+        raise ValueError(f"the pulses of {name} overlap")
+    if rises[0] < grid:
+        raise ValueError(f"the first pulse of {name} rises at time zero, where the source must be low")
+    low, top = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = {round(t, 15): low for t in np.arange(0.0, rises[0] / 2, grid)}
+    for rise in rises:
+        for start, first, second, span in ((rise, low, top, after[0]), (rise + high, top, low, after[1])):
+            times = np.unique(np.concatenate([np.arange(0.0, span + grid / 2, grid), [loop.REF_EDGE]]))
+            share = np.clip(times / loop.REF_EDGE, 0, 1)
+            points.update({round(start + t, 15): first + (second - first) * x for t, x in zip(times, share)})
+    text = " ".join(f"{t:.6e} {points[t]:.6g}" for t in sorted(points))
+    return f"V{name} {node} 0 PWL({text})"
+
+
+@dataclasses.dataclass
+class Timing:
+    """REF rises each period from FIRST_REF; FB's source rises SHIFTS[k] after REF's in cycle k."""
+
+    shifts: list
+
+    @property
+    def cycles(self):
+        return len(self.shifts)
+
+    def ref_rises(self):
+        return FIRST_REF + T * np.arange(self.cycles)
+
+    def fb_rises(self):
+        return self.ref_rises() + np.asarray(self.shifts, dtype=float)
+
+    def marks(self):
+        """Idle times before each REF edge and after the last cycle."""
+        return FIRST_REF - MARK + T * np.arange(self.cycles + 1)
+
+    def stop(self):
+        return self.marks()[-1]
+
+
+def static_lines():
+    lines = []
+    for net, level in STATIC.items():
+        lines += [f"V{net} {net}_source 0 {{{level} * vdd}}", f"R{net} {net}_source {net} {loop.CODE_SOURCE_OHM}",
+                  f"Cw_{net} {net} 0 {{1f * wire * cscale}}"]
+    return lines
+
+
+def path_lines(ring_cin, suffix="", cells=None, held=False):
+    """The pfd, cp, alf, bias, vpre and cmp of one pump path, wired and loaded as in the top level.
+
+    REF comes from ref_source through 200 Ohm and FB from fb_source through a kit
+    inverter, whose output stage is about that of the divider. The ring's gate load
+    on VCTRL is its measured input capacitance RING_CIN. CELLS maps a block to the
+    subcircuit of this copy, and SUFFIX names its nets. HELD drives the pump's
+    switch inputs at their idle levels instead of the detector."""
+    cells = {block: f"ulualf_{block}" for block in PATH_BLOCKS} | (cells or {})
+
+    def n(net):
+        return f"{net}{suffix}"
+
+    def out(net):
+        return f"{net}_pfd{suffix}" if held else n(net)
+
+    held_lines = [f"V{net}_held{suffix} {n(net)} 0 {{{level} * vdd}}"
+                  for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1))] if held else []
+    return held_lines + [
+        f"Rref{suffix} ref_source {n('ref_in')} {loop.REF_SOURCE_OHM}",
+        f"Xfb_driver{suffix} 0 vdd fb_source {n('fb')} INVx1_ASAP7_75t_R",
+        f"xpfd{suffix} {n('ref_in')} {n('fb')} {out('up')} {out('upb')} {out('dn')} {out('dnb')} {n('clk_ref')} vdd 0"
+        f" {cells['pfd']}",
+        f"xcp{suffix} {n('up')} {n('upb')} {n('dn')} {n('dnb')} code5 code4 code3 code2 code1 code0 pump_en"
+        f" {n('ibias_cp')} {n('vcp')} {n('vref')} vdd 0 {cells['cp']}",
+        f"xalf{suffix} {n('vcp')} {n('vref')} {n('vpre')} pre_follow pre_charge {n('ibias_alf')} {n('vctrl')} vdd 0"
+        f" {cells['alf']}",
+        f"xbias{suffix} enable pre {n('ibias_cp')} {n('ibias_alf')} {n('vlo')} {n('vmid')} {n('vhi')} {n('vpa')}"
+        f" {n('vpb')} vdd 0 {cells['bias']}",
+        f"xvpre{suffix} {n('vpa')} {n('vmid')} {n('vpb')} vpre_pa vpre_mid vpre_pb {n('vpre')} vdd 0 {cells['vpre']}",
+        f"xcmp{suffix} {n('vctrl')} {n('vlo')} {n('vhi')} {n('clk_ref')} {n('cmp_hi')} {n('cmp_lo')} vdd 0"
+        f" {cells['cmp']}",
+        f"Cring{suffix} {n('vctrl')} 0 {ring_cin:.6e}",
+        *[f"Cw_{net}{suffix} {n(net)} 0 {{{load}f * wire * cscale}}" for net, load in WIRES.items()],
+    ]
+
+
+@dataclasses.dataclass
+class Path:
+    """One pump path at a corner: where its decks run and what they hold."""
+
+    corner: fits.Corner
+    vstart: float
+    ring_cin: float
+    cells: dict = dataclasses.field(default_factory=dict)
+    extra_includes: list = dataclasses.field(default_factory=list)
+    label: str = ""
+
+    def includes(self, title):
+        return self.corner.includes(title) + [f".include {path}" for path in self.extra_includes]
+
+
+def balance(path, guess=None):
+    """Every node's voltage at DC with VCTRL near VSTART and the op-amp at its own balance.
+
+    The integrator has no DC point of its own. Here a 0 V source from VCTRL to VCP
+    closes it, so that the summing node settles where the op-amp holds it, offset
+    included. The first operating point sets the source so that VCTRL lands at
+    VSTART, the second is the state. The pump's switch inputs are held idle here,
+    because Newton can leave a detector flop set, and the pump's current then
+    moves the balance. This deck is not the measured one: its only use
+    is the start state of the transient. A GUESS (node voltages of a like path, and
+    its hold) serves as Newton's first guess and spares the first operating point."""
+    name = f"balance{path.label}"
+    lines = path.includes(f"ulualf pump path balance {path.label}".rstrip())
+    lines += ["VDD vdd 0 {vdd}", "Vref_source ref_source 0 0", f"Vfb_source fb_source 0 {path.corner.vdd:.6g}"]
+    lines += static_lines()
+    lines += path_lines(path.ring_cin, cells=path.cells, held=True)
+    if guess:
+        values = [f"v({node})={value:.9g}" for node, value in guess.items() if node != "hold" and "_pfd" not in node]
+        lines += [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+        lines += [f"Vhold vctrl vcp {guess['hold']:.9g}", ".options rshunt=1e12", ".control", "op"]
+    else:
+        lines += ["Vhold vctrl vcp 0", ".options rshunt=1e12", ".control", "op",
+                  f"let hold = {path.vstart:.6f} - v(vcp)", "alter vhold dc = hold", "op"]
+    lines += [
+              "set wr_vecnames", "set wr_singlescale", "wrdata state.txt all", ".endc", ".end"]
+    _, cpu = path.corner.run(name, lines)
+    state = loop.node_voltages(path.corner.folder / name / "state.txt")
+    for node in ("xalf.rc1", "xalf.sum", "vctrl", "vcp"):
+        if node not in state:
+            raise spice.SimulationFailed(f"the balance run holds no voltage at {node}", cpu)
+    state["hold"] = state["vctrl"] - state["vcp"]
+    return state, cpu
+
+
+def transient(path, name, timing, state):
+    """The pump path run with REF and FB as TIMING gives, from the balance STATE.
+
+    C1's nodes and VCTRL start at the balance by .ic and every other node has its
+    balance voltage as Newton's first guess. Newton leaves the detector's flops
+    half set there. They leave that state within about 0.1 ns, under the
+    breakpoints that REF's source sets from time zero, but with mismatch one flop
+    can fall set, so the first cycle only settles and the run checks that the
+    detector is idle before every later one."""
+    vdd = path.corner.vdd
+    lines = path.includes(f"ulualf pump path {name}")
+    lines += ["VDD vdd 0 {vdd}",
+              pulse_source("ref", "ref_source", timing.ref_rises(), T / 2, vdd),
+              pulse_source("fb", "fb_source", timing.fb_rises(), T / 2, vdd, inverted=True),
+]
+    lines += static_lines()
+    lines += path_lines(path.ring_cin, cells=path.cells)
+    guesses = [f"v({node})={value:.9g}" for node, value in state.items() if node != "hold" and "_pfd" not in node]
+    lines += [".nodeset " + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
+    lines.append(".ic " + " ".join(f"v({node})={state[node]:.9g}" for node in ("xalf.rc1", "xalf.sum", "vctrl")))
+    lines += [".options method=trap rshunt=1e12", ".control",
+              f"tran 1p {timing.stop():.6e} 0 {MAX_STEP:g}",
+              "let c1 = @c.xalf.c1[capacitance]", "let cp = @c.xalf.cp[capacitance]", "print c1 cp",
+              "set wr_singlescale", "wrdata waves.txt " + " ".join(f"v({probe})" for probe in PROBES),
+              ".endc", ".end"]
+    found, cpu = path.corner.run(name, lines)
+    c1, cp = fits.require(found, ["c1", "cp"], f"the {name} run")
+    time, waves = spice.read_wrdata(path.corner.folder / name / "waves.txt", PROBES)
+    spice.require_stop(time, timing.stop(), name)
+    idle = timing.marks()[1:]
+    if np.max(np.interp(idle, time, waves["up"])) > 0.1 * vdd or np.max(np.interp(idle, time, waves["dn"])) > 0.1 * vdd:
+        raise PumpError(f"the detector of {name} was not idle between cycles")
+    return time, waves, {"c1": c1, "cp": cp}, cpu
+
+
+def charges_of(time, waves, passives, timing):
+    across = waves["xalf.rc1"] - waves["xalf.sum"]
+    return cycle_charges(time, across, waves["vcp"], passives["c1"], passives["cp"], timing.marks())
+
+
+def search_points(path, name, shifts, state, settle=1):
+    """Pin offsets and net charges of cycles at each source shift in SHIFTS, each held for SETTLE cycles first.
+
+    Also returns the delay of FB's path less REF's from the sources to the pins."""
+    timing = Timing(shifts=[shift for shift in shifts for _ in range(settle + 1)])
+    time, waves, passives, cpu = transient(path, name, timing, state)
+    charges = charges_of(time, waves, passives, timing)
+    offsets = pin_offsets(time, waves["ref_in"], waves["fb"], path.corner.vdd / 2, timing.ref_rises())
+    measured = np.arange(settle, timing.cycles, settle + 1)
+    return {"offsets": offsets[measured], "charges": charges[measured], "settling": charges[measured - 1],
+            "delay": float(np.mean(offsets - np.asarray(timing.shifts))), "cpu": cpu}
+
+
+def search(path, name, shifts, state, settle=1):
+    """The zero-charge offset at the pins, and the source shift that gives it."""
+    found = search_points(path, name, shifts, state, settle)
+    zero, slope = zero_charge(found["offsets"], found["charges"])
+    return dict(found, zero=zero, slope=slope, shift=zero - found["delay"])
+
+
+# ==============================================================================
+#  Ring gain
+# ==============================================================================
+def band_voltage(corner, band):
+    """VBAND of BAND at DC, FAST low, the held ring as its load."""
+    inputs = [f"Vband{index} band{index}_in 0 {((band >> index) & 1) * corner.vdd:.6g}" for index in range(4)]
+    lines = fits.band_dac_deck(corner, f"ulualf pump bench band {band}", inputs, fast=0)
+    lines += [".control", "op", "let vband_v = v(vband)", "print vband_v", ".endc", ".end"]
+    found, cpu = corner.run("band", lines)
+    vband, = fits.require(found, ["vband_v"], "the band run")
+    return vband, cpu
+
+
+def ring_gain(corner, band, vlock):
+    """KVCO at the lock voltage: two free-running rings, each with its outbuf and loads, on the real band_dac.
+
+    The rings start from their .ic phases. The operating point holds them there, so
+    that VBAND starts at its DC level."""
+    vdd = corner.vdd
+    vctrls = (vlock - KVCO_SPAN, vlock + KVCO_SPAN)
+    lines = corner.includes(f"ulualf pump bench ring gain, band {band}")
+    lines += ["VDD vdd 0 {vdd}"]
+    for index in range(4):
+        lines += fits.logic(f"band{index}", (band >> index) & 1, vdd)
+    lines += fits.logic("fast", 0, vdd)
+    lines += ["Xdac band3 band2 band1 band0 fast vband vdd 0 ulualf_band_dac", "Cw_vband vband 0 {2f * wire * cscale}"]
+    for index, vctrl in enumerate(vctrls):
+        lines += fits.ring_instance(index, vctrl)
+        lines.append(fits.start_state(index, vdd))
+    step = loop.MAX_STEP.get(corner.name, fits.RING_STEP_CAP)
+    lines += [".options method=trap rshunt=1e9", ".control", f"tran {step / 4:.4g} {RING_STOP:.6e} 0 {step:.4g}",
+              "set wr_singlescale",
+              "wrdata rings.txt " + " ".join(f"v(p0_{k})-v(n0_{k})" for k in range(len(vctrls))) + " v(vband)",
+              ".endc", ".end"]
+    _, cpu = corner.run("ring_gain", lines)
+    time, waves = spice.read_wrdata(corner.folder / "ring_gain" / "rings.txt", ["0", "1", "vband"])
+    spice.require_stop(time, RING_STOP, "ring_gain")
+    low, high = (fits.ring_frequency_of(time, waves[str(k)], RING_SETTLE) for k in range(2))
+    kvco = (high - low) / (vctrls[1] - vctrls[0])
+    if not kvco > 0:
+        raise PumpError("the ring's frequency does not rise with VCTRL")
+    return {"kvco": kvco, "f_low": low, "f_high": high, "vband": float(np.mean(waves["vband"]))}, cpu
+
+
+# ==============================================================================
+#  Corner set-up
+# ==============================================================================
+def corner_of(setup, folder):
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    kitcells.write(folder / "kit_cells.spice")
+    return fits.Corner(header=pathlib.Path(setup.header).resolve(),
+                       cells=[pathlib.Path(c).resolve() for c in setup.cells], folder=folder,
+                       vdd=setup.vdd, rscale=1.0, cscale=setup.cscale, name=setup.corner)
+
+
+def ring_load(corner, lock):
+    """The ring's gate load on VCTRL at the lock point, from its .ac input current.
+
+    A capacitor stands for it, because a running ring would hold the whole run at the
+    ring's time step for a load whose own ripple lies far above the reference harmonics."""
+    vband, cpu = band_voltage(corner, lock["band"])
+    setup = loop.Setup(header=corner.header, cells=corner.cells, folder=corner.folder, vdd=corner.vdd)
+    cin, spent = loop.ring_input_capacitance(setup, lock["vctrl"], vband)
+    return cin, vband, cpu + spent
+
+
+# ==============================================================================
+#  Bench
+# ==============================================================================
+def bench(setup, lock, log, figure, cpu_seconds):
+    began = cpu_seconds()
+    corner = corner_of(setup, pathlib.Path(setup.folder) / "pump")
+
+    # Ring gain and load
+    ring, ring_cpu = ring_gain(corner, lock["band"], lock["vctrl"])
+    cin, vband, load_cpu = ring_load(corner, lock)
+    log(f"ring in band {lock['band']}: {ring['f_low'] / 1e9:.4f} and {ring['f_high'] / 1e9:.4f} GHz at"
+        f" {lock['vctrl'] - KVCO_SPAN:.3f} and {lock['vctrl'] + KVCO_SPAN:.3f} V, VBAND {vband:.4f} V,"
+        f" load on VCTRL {cin * 1e15:.2f} fF")
+
+    # Zero-charge offset
+    path = Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin)
+    state, balance_cpu = balance(path)
+    found = search(path, "search", SEARCH_SHIFTS, state)
+    log("offset (ps), charge (fC), settling cycle (fC): " + "; ".join(
+        f"{o * 1e12:.2f} {q * 1e15:.4f} {s * 1e15:.4f}"
+        for o, q, s in zip(found["offsets"], found["charges"], found["settling"])))
+
+    # Ripple at the zero
+    timing = Timing(shifts=[found["shift"]] * (SPUR_SETTLE + SPUR_CYCLES))
+    time, waves, passives, spur_cpu = transient(path, "spur", timing, state)
+    log(f"CPU (s): ring gain {ring_cpu:.1f}, ring load {load_cpu:.1f}, balance {balance_cpu:.1f},"
+        f" search {found['cpu']:.1f}, spur run {spur_cpu:.1f}")
+    start = timing.marks()[SPUR_SETTLE]
+    amplitudes, ripple = harmonics(time, waves["vctrl"], start, SPUR_CYCLES)
+    dbc = sidebands_dbc(amplitudes, ring["kvco"])
+    spur, worst = worst_sideband(dbc)
+    half = SPUR_CYCLES // 2
+    halves = [worst_sideband(sidebands_dbc(harmonics(time, waves["vctrl"], start + k * half * T, half)[0],
+                                           ring["kvco"]))[0] for k in range(2)]
+    residual = charges_of(time, waves, passives, timing)[SPUR_SETTLE:]
+    offsets = pin_offsets(time, waves["ref_in"], waves["fb"], corner.vdd / 2, timing.ref_rises())
+    log(f"spur run: offsets {', '.join(f'{o * 1e12:.2f}' for o in offsets)} ps, charge of the measured cycles"
+        f" {', '.join(f'{q * 1e15:.4f}' for q in residual)} fC, worst sideband of each half"
+        f" {halves[0]:.2f} and {halves[1]:.2f} dBc")
+
+    figure("spur_dbc", spur, ".4g")
+    figure("spur_harmonic", worst, "d")
+    for k, value in enumerate(dbc, start=1):
+        figure(f"spur_h{k}_dbc", value, ".4g")
+        figure(f"ripple_h{k}_uv", amplitudes[k - 1] * 1e6, ".4g")
+    figure("ripple_mv", ripple * 1e3, ".4g")
+    figure("kvco_ghz_per_v", ring["kvco"] / 1e9, ".4g")
+    figure("zero_charge_offset_ps", found["zero"] * 1e12, ".4g")
+    figure("charge_slope_ua", found["slope"] * 1e6, ".4g")
+    figure("spur_run_offset_ps", float(np.mean(offsets)) * 1e12, ".4g")
+    figure("spur_run_charge_fc", float(np.mean(residual)) * 1e15, ".4g")
+    figure("spur_run_error_ps", float(np.mean(residual)) / found["slope"] * 1e12, ".3g")
+    figure("periodic_spread_db", abs(halves[0] - halves[1]), ".3g")
+    figure("ring_cin_ff", cin * 1e15, ".4g")
+    figure("vband_v", vband, ".4f")
+    figure("cpu_s", cpu_seconds() - began, ".4g")
+    if abs(halves[0] - halves[1]) > PERIODIC_DB:
+        raise PumpError(f"the worst sideband moves by {abs(halves[0] - halves[1]):.2f} dB between the halves of"
+                        " the spur run, so the ripple is not yet periodic")
