@@ -226,7 +226,7 @@ def bench(setup, lock, log, figure, cpu_seconds):
         offsets = [results[seed]["zero"] for seed in seeds]
         value, mean, sigma = phase_error(offsets)
         worst, offset = worst_seed(seeds, offsets)
-        figure("phase_error_ps", value, ".4g")
+        figure("phase_error_ps", value * 1e12, ".4g")
         figure("mean_ps", mean * 1e12, ".4g")
         figure("sigma_ps", sigma * 1e12, ".4g")
         figure("worst_seed", worst, "d")
