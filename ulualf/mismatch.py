@@ -163,23 +163,11 @@ def seed_run(corner, cells, ring_cin, vstart, seed, shifts, guess):
     path = pump.Path(corner=corner, vstart=vstart, ring_cin=ring_cin, cells=names, extra_includes=[path_file],
                      label=f"_s{seed}")
     state, cpu = pump.balance(path, guess)
-    found = pump.search_points(path, f"search_s{seed}", shifts, state)
-    cpu += found["cpu"]
     try:
-        zero, slope = pump.zero_charge(found["offsets"], found["charges"])
+        found = pump.search(path, f"search_s{seed}", shifts, state)
     except pump.PumpError as exc:
-        if "bracketed" not in str(exc):
-            return seed, dict(found, cpu=cpu, devices=len(draws)), str(exc)
-        # Once more, centred on the zero that the line through both points gives
-        slope = float(np.polyfit(found["offsets"], found["charges"], 1)[0])
-        guess = float(np.mean(found["offsets"]) - np.mean(found["charges"]) / slope) - found["delay"]
-        found = pump.search_points(path, f"search_s{seed}_again", (guess - SEED_SPAN, guess + SEED_SPAN), state)
-        cpu += found["cpu"]
-        try:
-            zero, slope = pump.zero_charge(found["offsets"], found["charges"])
-        except pump.PumpError as again:
-            return seed, dict(found, cpu=cpu, devices=len(draws)), str(again)
-    return seed, dict(found, zero=zero, slope=slope, cpu=cpu, devices=len(draws)), ""
+        return seed, {"offsets": [], "charges": [], "cpu": cpu, "devices": len(draws)}, str(exc)
+    return seed, dict(found, cpu=cpu + found["cpu"], devices=len(draws)), ""
 
 
 def bench(setup, lock, log, figure, cpu_seconds):

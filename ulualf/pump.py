@@ -13,7 +13,8 @@ from . import fits, kitcells, loop, measure, spice
 T            = loop.REFERENCE_PERIOD
 F_REF        = loop.REFERENCE_HZ
 FIRST_REF    = 1.0e-9
-BREAK_GRID   = 10e-12
+BREAK_GRID   = {"tt": 10e-12, "ss": 10e-12, "ff": 5e-12}  # a 10 ps grid stopped at a falling edge at ff
+START_GRID   = (4e-12, 0.3e-9)  # s of breakpoint spacing while the detector leaves its start state, and for how long
 BREAK_AFTER  = (160e-12, 80e-12)  # s of breakpoints after a rising and a falling edge
 MAX_STEP     = 40e-12
 MARK         = T / 4  # charge windows open this far before a REF edge, with the pump idle
@@ -180,7 +181,7 @@ def worst_sideband(dbc):
 # ==============================================================================
 #  Deck
 # ==============================================================================
-def pulse_source(name, node, rises, high, vdd, inverted=False, grid=BREAK_GRID, after=BREAK_AFTER):
+def pulse_source(name, node, rises, high, vdd, inverted=False, grid=10e-12, after=BREAK_AFTER):
     """PWL pulses of HIGH seconds from each of RISES, with 30 ps linear edges.
 
     Extra points every GRID along each edge, for AFTER it (rising, falling) and over
@@ -196,7 +197,8 @@ def pulse_source(name, node, rises, high, vdd, inverted=False, grid=BREAK_GRID, 
     if rises[0] < grid:
         raise ValueError(f"the first pulse of {name} rises at time zero, where the source must be low")
     low, top = (vdd, 0.0) if inverted else (0.0, vdd)
-    points = {round(t, 15): low for t in np.arange(0.0, rises[0] / 2, grid)}
+    start = np.concatenate([np.arange(0.0, START_GRID[1], START_GRID[0]), np.arange(START_GRID[1], rises[0] / 2, grid)])
+    points = {round(t, 15): low for t in start if t < rises[0] - grid}
     for rise in rises:
         for start, first, second, span in ((rise, low, top, after[0]), (rise + high, top, low, after[1])):
             times = np.unique(np.concatenate([np.arange(0.0, span + grid / 2, grid), [loop.REF_EDGE]]))
@@ -286,6 +288,10 @@ class Path:
     extra_includes: list = dataclasses.field(default_factory=list)
     label: str = ""
 
+    @property
+    def grid(self):
+        return BREAK_GRID.get(self.corner.name, min(BREAK_GRID.values()))
+
     def includes(self, title):
         return self.corner.includes(title) + [f".include {path}" for path in self.extra_includes]
 
@@ -336,8 +342,8 @@ def transient(path, name, timing, state):
     vdd = path.corner.vdd
     lines = path.includes(f"ulualf pump path {name}")
     lines += ["VDD vdd 0 {vdd}",
-              pulse_source("ref", "ref_source", timing.ref_rises(), T / 2, vdd),
-              pulse_source("fb", "fb_source", timing.fb_rises(), T / 2, vdd, inverted=True),
+              pulse_source("ref", "ref_source", timing.ref_rises(), T / 2, vdd, grid=path.grid),
+              pulse_source("fb", "fb_source", timing.fb_rises(), T / 2, vdd, inverted=True, grid=path.grid),
 ]
     lines += static_lines()
     lines += path_lines(path.ring_cin, cells=path.cells)
@@ -378,9 +384,23 @@ def search_points(path, name, shifts, state, settle=1):
 
 
 def search(path, name, shifts, state, settle=1):
-    """The zero-charge offset at the pins, and the source shift that gives it."""
+    """The zero-charge offset at the pins, and the source shift that gives it.
+
+    Where the zero falls outside the points, the run is repeated once about the
+    zero of the line through them, with the same spacing."""
     found = search_points(path, name, shifts, state, settle)
-    zero, slope = zero_charge(found["offsets"], found["charges"])
+    try:
+        zero, slope = zero_charge(found["offsets"], found["charges"])
+    except PumpError as exc:
+        if "bracketed" not in str(exc):
+            raise
+        slope = float(np.polyfit(found["offsets"], found["charges"], 1)[0])
+        guess = float(np.mean(found["offsets"]) - np.mean(found["charges"]) / slope) - found["delay"]
+        centre = float(np.mean(shifts))
+        cpu = found["cpu"]
+        found = search_points(path, f"{name}_again", [guess + shift - centre for shift in shifts], state, settle)
+        found["cpu"] += cpu
+        zero, slope = zero_charge(found["offsets"], found["charges"])
     return dict(found, zero=zero, slope=slope, shift=zero - found["delay"])
 
 
