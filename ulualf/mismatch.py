@@ -162,7 +162,12 @@ def seed_run(corner, cells, ring_cin, vstart, seed, shifts, guess):
     names, draws = write_sample(cells, seed, path_file)
     path = pump.Path(corner=corner, vstart=vstart, ring_cin=ring_cin, cells=names, extra_includes=[path_file],
                      label=f"_s{seed}")
-    state, cpu = pump.balance(path, guess)
+    # At ff Newton can fail from the nominal state with the seed's draws; the balance then starts afresh
+    try:
+        state, cpu = pump.balance(path, guess)
+    except spice.SimulationFailed as failure:
+        state, cpu = pump.balance(path)
+        cpu += failure.cpu
     try:
         found = pump.search(path, f"search_s{seed}", shifts, state)
     except pump.PumpError as exc:

@@ -38,4 +38,93 @@ The static phase error is |mean| + 3 sigma of the 20 zero-charge offsets, with s
 
 The results below come from the schematic, run standalone with ``python3 -m ulualf.benches pump --corner C`` and ``... mismatch --corner C`` and with ``signoff sim signoff/ulualf.toml pump --corner ss --at wire=2``.
 
-RESULTS_TABLE
+The pump bench's figures are listed in the following table.
+
+.. list-table:: Pump bench (schematic)
+   :header-rows: 1
+
+   * - Run
+     - spur_dbc (harmonic)
+     - Ripple
+     - KVCO
+     - Zero-charge offset
+     - Spur run residual
+     - CPU
+   * - tt
+     - -73.9 dBc (1)
+     - 0.123 mV
+     - 2.64 GHz/V
+     - 7.71 ps
+     - 0.59 ps
+     - 45 s
+   * - ss
+     - -81.3 dBc (1)
+     - 0.114 mV
+     - 1.86 GHz/V
+     - 6.99 ps
+     - 0.18 ps
+     - 47 s
+   * - ff
+     - -75.4 dBc (1)
+     - 0.151 mV
+     - 2.64 GHz/V
+     - 5.99 ps
+     - -0.20 ps
+     - 62 s
+   * - ss, wire = 2 (signoff sim)
+     - -79.3 dBc (1)
+     - 0.137 mV
+     - 1.78 GHz/V
+     - 5.00 ps
+     - 0.01 ps
+     - 64 s
+
+The spur meets the specification's -35 dBc and the stretch -45 dBc by more than 28 dB at every run. The residual is the spur run's own net charge over the local slope, so it shows how far the search's zero lies from the zero at the spur run's offset. The search's zero carries that much error.
+
+The mismatch bench's figures are listed in the following table.
+
+.. list-table:: Mismatch bench (schematic, 20 seeds)
+   :header-rows: 1
+
+   * - Run
+     - phase_error_ps
+     - Nominal
+     - Mean
+     - Sigma
+     - Worst seed
+     - Failed seeds
+     - CPU
+   * - tt
+     - 13.56 ps
+     - 7.71 ps
+     - 6.59 ps
+     - 2.32 ps
+     - 7 (11.29 ps)
+     - 0
+     - 480 s
+   * - ss
+     - 14.23 ps
+     - 6.99 ps
+     - 6.57 ps
+     - 2.55 ps
+     - 7 (11.78 ps)
+     - 0
+     - 450 s
+   * - ff
+     - not measured
+     -
+     -
+     -
+     -
+     - seeds 4 and 5 found no operating point
+     -
+   * - ss, wire = 2 (signoff sim)
+     - 15.03 ps
+     - 5.00 ps
+     - 4.65 ps
+     - 3.46 ps
+     - 7 (11.70 ps)
+     - 0
+     - 495 s
+
+The static phase error meets the specification's 15 ps at tt and ss with under 1.5 ps to spare, and the nominal offset is about half of it. With the wire loads doubled it misses the stretch row by 0.03 ps, because sigma grows from 2.55 to 3.46 ps at ss. The seeds' offsets are read on the line through two points 18 ps apart, which reads a zero up to about 0.3 ps low because the charge grows faster than the offset. The bench takes about 2.6 times its 3-minute CPU budget. At ff the operating point of the balance deck fails for seeds 4 and 5 (gmin stepping, source stepping and the transient operating point all fail), and the bench exits non-zero.
