@@ -3,10 +3,13 @@
 #  Mismatch statistics and sample netlists
 # ==============================================================================
 
+import concurrent.futures
+import os
+
 import numpy as np
 import pytest
 
-from ulualf import mismatch
+from ulualf import mismatch, spice
 from ulualf.corners import ROOT
 
 
@@ -89,3 +92,42 @@ def test_garbled_netlists_raise(tmp_path, text):
 def test_a_missing_block_raises(tmp_path):
     with pytest.raises(mismatch.MismatchError):
         mismatch.write_sample(CELLS[:2], 1, tmp_path / "sample.spice")
+
+
+# ---- CPU of one run ----------------------------------------------------------------
+STAND_IN = """#!/usr/bin/env python3
+import sys, time
+first = open(sys.argv[2]).readline().split()
+began = time.process_time()
+while time.process_time() - began < float(first[1]):
+    pass
+print("burned =", first[1])
+sys.exit(int(first[2]))
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(STAND_IN)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_each_run_counts_its_own_cpu_while_another_runs(stand_in):
+    burns = (0.2, 0.6)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(spice.run, f"* {burn} 0\n", stand_in / f"run{index}", "deck")
+                for index, burn in enumerate(burns)]
+        results = [job.result() for job in jobs]
+    for burn, (found, _, cpu) in zip(burns, results):
+        assert found["burned"] == pytest.approx(burn)
+        assert burn <= cpu < burn + 0.15
+
+
+def test_a_failed_run_keeps_its_cpu(stand_in):
+    with pytest.raises(spice.SimulationFailed) as failure:
+        spice.run("* 0.1 1\n", stand_in / "run", "deck")
+    assert 0.1 <= failure.value.cpu < 0.25

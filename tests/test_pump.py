@@ -159,3 +159,34 @@ def test_the_pulse_source_starts_low_and_swings_rail_to_rail():
     assert float(inverted.split("PWL(")[1].split()[1]) == pytest.approx(0.7)
     with pytest.raises(ValueError):
         pump.pulse_source("ref", "ref_source", [1e-9, 1e-9 + T / 2], T / 2, 0.7)
+
+
+def pwl(line):
+    numbers = [float(x) for x in line.split("PWL(")[1].rstrip(")").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_breakpoints_lie_on_one_grid_after_each_edge_and_clear_of_the_corners():
+    edges = {"rise": [1e-9, 1.0123e-9], "fall": [1e-9 + T / 2]}
+    times = pump.breakpoints(edges, grid=5e-12, after=(100e-12, 40e-12))
+    assert np.allclose(times / 5e-12, np.round(times / 5e-12), atol=1e-6)
+    corners = np.array([1e-9, 1.03e-9, 1.0123e-9, 1.0423e-9, 1e-9 + T / 2, 1.03e-9 + T / 2])
+    assert np.min(np.abs(times[:, None] - corners[None, :])) >= pump.BREAK_GAP * 5e-12
+    assert times[0] == pytest.approx(1e-9 + 5e-12) and times[times < 1.5e-9].max() == pytest.approx(1.11e-9)
+    late = times[times > 1.5e-9]
+    assert late.min() == pytest.approx(1e-9 + T / 2 + 5e-12) and late.max() == pytest.approx(1e-9 + T / 2 + 40e-12)
+    assert not np.any((times > 1.115e-9) & (times < 1e-9 + T / 2))
+    with pytest.raises(ValueError):
+        pump.breakpoints({"rise": [], "fall": []})
+
+
+def test_breakpoints_leave_the_wave_as_it_is_past_its_last_edge():
+    rises = [1e-9, 1e-9 + T]
+    plain_times, plain_levels = pwl(pump.pulse_source("fb", "fb_source", rises, T / 2, 0.7, inverted=True))
+    breaks = pump.breakpoints({"rise": rises, "fall": np.array(rises) + T / 2}, grid=5e-12)
+    times, levels = pwl(pump.pulse_source("fb", "fb_source", rises, T / 2, 0.7, inverted=True, breaks=breaks))
+    assert np.all(np.diff(times) > 0)
+    assert set(np.round(breaks, 15)) <= set(np.round(times, 15))
+    assert times[-1] == pytest.approx(breaks[-1]) and levels[-1] == pytest.approx(0.7)
+    assert np.allclose(levels, np.interp(times, plain_times, plain_levels))
+    assert levels[np.argmin(np.abs(times - (1e-9 + 15e-12)))] == pytest.approx(0.35)

@@ -156,20 +156,17 @@ def write_sample(cells, seed, path):
 # ==============================================================================
 #  Bench
 # ==============================================================================
-def seed_run(corner, cells, ring_cin, vstart, seed, shifts, guess):
-    """Zero-charge offset of one seed. Returns (seed, result or None, message)."""
+def seed_run(corner, cells, ring_cin, vstart, seed, shifts, guess, logic):
+    """Zero-charge offset of one seed, its balance started from the nominal one in GUESS.
+
+    Returns (seed, result, message), the message empty unless the search failed."""
     path_file = corner.folder / f"sample_s{seed}.spice"
     names, draws = write_sample(cells, seed, path_file)
     path = pump.Path(corner=corner, vstart=vstart, ring_cin=ring_cin, cells=names, extra_includes=[path_file],
                      label=f"_s{seed}")
-    # At ff Newton can fail from the nominal state with the seed's draws; the balance then starts afresh
+    state, cpu = pump.balance(path, guess)
     try:
-        state, cpu = pump.balance(path, guess)
-    except spice.SimulationFailed as failure:
-        state, cpu = pump.balance(path)
-        cpu += failure.cpu
-    try:
-        found = pump.search(path, f"search_s{seed}", shifts, state)
+        found = pump.search(path, f"search_s{seed}", shifts, state, logic)
     except pump.PumpError as exc:
         return seed, {"offsets": [], "charges": [], "cpu": cpu, "devices": len(draws)}, str(exc)
     return seed, dict(found, cpu=cpu + found["cpu"], devices=len(draws)), ""
@@ -185,14 +182,17 @@ def bench(setup, lock, log, figure, cpu_seconds):
     # Nominal
     nominal_path = pump.Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin)
     state, _ = pump.balance(nominal_path)
-    nominal = pump.search(nominal_path, "search_nominal", pump.SEARCH_SHIFTS, state)
-    log(f"nominal: zero-charge offset {nominal['zero'] * 1e12:.3f} ps, slope {nominal['slope'] * 1e6:.2f} uA")
+    logic, _ = pump.idle_logic(corner, state)
+    nominal = pump.search(nominal_path, "search_nominal", pump.SEARCH_SHIFTS, state, logic)
+    log(f"nominal: zero-charge offset {nominal['zero'] * 1e12:.3f} ps, slope {nominal['slope'] * 1e6:.2f} uA,"
+        f" {cpu_seconds() - began:.1f} s CPU with the ring load")
 
     # Seeds, two runs at a time
     shifts = (nominal["shift"] - SEED_SPAN, nominal["shift"] + SEED_SPAN)
     results, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = [pool.submit(seed_run, corner, setup.cells, cin, lock["vctrl"], seed, shifts, state) for seed in SEEDS]
+        jobs = [pool.submit(seed_run, corner, setup.cells, cin, lock["vctrl"], seed, shifts, state, logic)
+                for seed in SEEDS]
         for seed, job in zip(SEEDS, jobs):
             try:
                 seed, found, problem = job.result()

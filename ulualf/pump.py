@@ -13,9 +13,9 @@ from . import fits, kitcells, loop, measure, spice
 T            = loop.REFERENCE_PERIOD
 F_REF        = loop.REFERENCE_HZ
 FIRST_REF    = 1.0e-9
-BREAK_GRID   = {"tt": 10e-12, "ss": 10e-12, "ff": 5e-12}  # a 10 ps grid stopped at a falling edge at ff
-START_GRID   = (4e-12, 0.3e-9)  # s of breakpoint spacing while the detector leaves its start state, and for how long
+BREAK_GRID   = 5e-12  # a 10 ps grid moved the zero by 0.7 ps against a 2.5 ps one
 BREAK_AFTER  = (160e-12, 80e-12)  # s of breakpoints after a rising and a falling edge
+BREAK_GAP    = 0.3  # of the grid: no breakpoint this close to an edge's corner
 MAX_STEP     = 40e-12
 MARK         = T / 4  # charge windows open this far before a REF edge, with the pump idle
 HARMONICS    = 8
@@ -24,10 +24,10 @@ RING_STOP    = 1.2e-9
 RING_SETTLE  = 0.25e-9
 
 # ---- zero-charge search ------------------------------------------------------
-# Each offset holds for a settling cycle and a measured one. The charge of a cycle
-# is read as C1's charge less CP's, so that the share of the pulse still on CP at
-# the window's ends does not count; consecutive cycles at one offset then agree
-# to about 0.03 fC.
+# A settling cycle at the first offset, then one measured cycle at each. The charge
+# of a cycle is read as C1's charge less CP's, so that the share of the pulse still
+# on CP at the window's ends does not count. A cycle after a change of 18 ps of
+# offset then reads within 0.001 fC of the next one at that offset.
 SEARCH_SHIFTS = (-12e-12, 0.0, 12e-12)
 SPUR_SETTLE   = 3
 SPUR_CYCLES   = 4
@@ -41,6 +41,7 @@ WIRES = {"ref_in": 5, "fb": 1, "up": 1, "upb": 1, "dn": 1, "dnb": 1, "vcp": 1, "
          "ibias_cp": 1, "ibias_alf": 1, "vlo": 1, "vhi": 1, "vpre": 1, "vmid": 1, "vpa": 1, "vpb": 1,
          "clk_ref": 1, "cmp_hi": 1, "cmp_lo": 1}
 PATH_BLOCKS = ("pfd", "cp", "alf", "bias", "vpre", "cmp")
+IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "clk_ref": 0}  # detector outputs with REF low and both flops clear
 PROBES = ("ref_in", "fb", "up", "dn", "vcp", "xalf.rc1", "xalf.sum", "vctrl")
 
 
@@ -181,30 +182,48 @@ def worst_sideband(dbc):
 # ==============================================================================
 #  Deck
 # ==============================================================================
-def pulse_source(name, node, rises, high, vdd, inverted=False, grid=10e-12, after=BREAK_AFTER):
+def breakpoints(edges, grid=BREAK_GRID, after=BREAK_AFTER):
+    """Times on multiples of GRID for AFTER each source edge in EDGES (rising, falling).
+
+    EDGES maps "rise" and "fall" to the times where a 30 ps source edge starts. No
+    time is kept within BREAK_GAP x GRID of an edge's corner, because ngspice cuts
+    its step to a tenth of the spacing after every breakpoint. The grid is shared
+    by every source, for the same reason."""
+    corners, times = [], []
+    for kind, span in zip(("rise", "fall"), after):
+        for start in np.asarray(edges.get(kind, []), dtype=float):
+            corners += [start, start + loop.REF_EDGE]
+            times.append(np.arange(np.ceil(start / grid), np.floor((start + span) / grid) + 1) * grid)
+    if not times:
+        raise ValueError("no source edge to set breakpoints after")
+    corners = np.array(corners)
+    times = np.unique(np.round(np.concatenate(times), 15))
+    gap = np.min(np.abs(times[:, None] - corners[None, :]), axis=1)
+    return times[gap >= BREAK_GAP * grid]
+
+
+def pulse_source(name, node, rises, high, vdd, inverted=False, breaks=()):
     """PWL pulses of HIGH seconds from each of RISES, with 30 ps linear edges.
 
-    Extra points every GRID along each edge, for AFTER it (rising, falling) and over
-    the first half of the time before the first pulse leave the wave as it is but
-    set breakpoints, where ngspice cuts its step. Steps of 10 ps or more across an
-    edge, or while the detector leaves its start state, stopped the deck with a
+    BREAKS adds points on the wave as it is, which set breakpoints where ngspice
+    cuts its step. Steps of 10 ps or more across an edge stopped the deck with a
     time step too small. The span between edges runs at MAX_STEP."""
     rises = np.sort(np.asarray(rises, dtype=float))
     if len(rises) == 0:
         raise ValueError(f"{name} holds no pulse")
-    if np.any(np.diff(rises) < high + 2 * max(after)):
+    if np.any(np.diff(rises) < high + 2 * loop.REF_EDGE):
         raise ValueError(f"the pulses of {name} overlap")
-    if rises[0] < grid:
+    if rises[0] <= loop.REF_EDGE:
         raise ValueError(f"the first pulse of {name} rises at time zero, where the source must be low")
     low, top = (vdd, 0.0) if inverted else (0.0, vdd)
-    start = np.concatenate([np.arange(0.0, START_GRID[1], START_GRID[0]), np.arange(START_GRID[1], rises[0] / 2, grid)])
-    points = {round(t, 15): low for t in start if t < rises[0] - grid}
+    corners = [(0.0, low)]
     for rise in rises:
-        for start, first, second, span in ((rise, low, top, after[0]), (rise + high, top, low, after[1])):
-            times = np.unique(np.concatenate([np.arange(0.0, span + grid / 2, grid), [loop.REF_EDGE]]))
-            share = np.clip(times / loop.REF_EDGE, 0, 1)
-            points.update({round(start + t, 15): first + (second - first) * x for t, x in zip(times, share)})
-    text = " ".join(f"{t:.6e} {points[t]:.6g}" for t in sorted(points))
+        corners += [(rise, low), (rise + loop.REF_EDGE, top), (rise + high, top), (rise + high + loop.REF_EDGE, low)]
+    times, levels = np.array(corners).T
+    extra = np.asarray(breaks, dtype=float)
+    extra = extra[extra > 0]
+    points = np.unique(np.concatenate([times, extra]))
+    text = " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(points, np.interp(points, times, levels)))
     return f"V{name} {node} 0 PWL({text})"
 
 
@@ -231,6 +250,11 @@ class Timing:
     def stop(self):
         return self.marks()[-1]
 
+    def edges(self):
+        """Where the edges of both sources start, rising and falling."""
+        rises = np.concatenate([self.ref_rises(), self.fb_rises()])
+        return {"rise": rises, "fall": rises + T / 2}
+
 
 def static_lines():
     lines = []
@@ -240,29 +264,32 @@ def static_lines():
     return lines
 
 
+def detector_lines(pfd="ulualf_pfd", suffix=""):
+    return [f"Rref{suffix} ref_source ref_in{suffix} {loop.REF_SOURCE_OHM}",
+            f"Xfb_driver{suffix} 0 vdd fb_source fb{suffix} INVx1_ASAP7_75t_R",
+            f"xpfd{suffix} ref_in{suffix} fb{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} clk_ref{suffix} vdd 0"
+            f" {pfd}"]
+
+
 def path_lines(ring_cin, suffix="", cells=None, held=False):
     """The pfd, cp, alf, bias, vpre and cmp of one pump path, wired and loaded as in the top level.
 
     REF comes from ref_source through 200 Ohm and FB from fb_source through a kit
     inverter, whose output stage is about that of the divider. The ring's gate load
     on VCTRL is its measured input capacitance RING_CIN. CELLS maps a block to the
-    subcircuit of this copy, and SUFFIX names its nets. HELD drives the pump's
-    switch inputs at their idle levels instead of the detector."""
+    subcircuit of this copy, and SUFFIX names its nets. HELD leaves out the
+    detector and its drivers and holds the pump's switch inputs and CLK_REF at
+    their idle levels."""
     cells = {block: f"ulualf_{block}" for block in PATH_BLOCKS} | (cells or {})
 
     def n(net):
         return f"{net}{suffix}"
 
-    def out(net):
-        return f"{net}_pfd{suffix}" if held else n(net)
-
-    held_lines = [f"V{net}_held{suffix} {n(net)} 0 {{{level} * vdd}}"
-                  for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1))] if held else []
-    return held_lines + [
-        f"Rref{suffix} ref_source {n('ref_in')} {loop.REF_SOURCE_OHM}",
-        f"Xfb_driver{suffix} 0 vdd fb_source {n('fb')} INVx1_ASAP7_75t_R",
-        f"xpfd{suffix} {n('ref_in')} {n('fb')} {out('up')} {out('upb')} {out('dn')} {out('dnb')} {n('clk_ref')} vdd 0"
-        f" {cells['pfd']}",
+    if held:
+        detector = [f"V{net}_held{suffix} {n(net)} 0 {{{level} * vdd}}" for net, level in IDLE.items()]
+    else:
+        detector = detector_lines(cells["pfd"], suffix)
+    return detector + [
         f"xcp{suffix} {n('up')} {n('upb')} {n('dn')} {n('dnb')} code5 code4 code3 code2 code1 code0 pump_en"
         f" {n('ibias_cp')} {n('vcp')} {n('vref')} vdd 0 {cells['cp']}",
         f"xalf{suffix} {n('vcp')} {n('vref')} {n('vpre')} pre_follow pre_charge {n('ibias_alf')} {n('vctrl')} vdd 0"
@@ -273,7 +300,8 @@ def path_lines(ring_cin, suffix="", cells=None, held=False):
         f"xcmp{suffix} {n('vctrl')} {n('vlo')} {n('vhi')} {n('clk_ref')} {n('cmp_hi')} {n('cmp_lo')} vdd 0"
         f" {cells['cmp']}",
         f"Cring{suffix} {n('vctrl')} 0 {ring_cin:.6e}",
-        *[f"Cw_{net}{suffix} {n(net)} 0 {{{load}f * wire * cscale}}" for net, load in WIRES.items()],
+        *[f"Cw_{net}{suffix} {n(net)} 0 {{{load}f * wire * cscale}}" for net, load in WIRES.items()
+          if not (held and net in ("ref_in", "fb"))],
     ]
 
 
@@ -288,12 +316,42 @@ class Path:
     extra_includes: list = dataclasses.field(default_factory=list)
     label: str = ""
 
-    @property
-    def grid(self):
-        return BREAK_GRID.get(self.corner.name, min(BREAK_GRID.values()))
-
     def includes(self, title):
         return self.corner.includes(title) + [f".include {path}" for path in self.extra_includes]
+
+
+def nodeset_lines(state):
+    values = [f"v({node})={value:.9g}" for node, value in state.items() if node != "hold"]
+    return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+
+
+def idle_logic(corner, state):
+    """Every node of the detector, the cmp and their drivers at DC, the detector's flops clear.
+
+    Newton settles both detector flops and the cmp's output latches half set. A
+    latch left there resolves in the transient's first 0.5 ns and stopped the run
+    with a time step too small (ss), and with some mismatch draws at ff the
+    operating point failed. The state therefore comes from a transient from zero
+    as in the pfd bench, with the cmp's inputs held at the balance STATE."""
+    held = {"vctrl": state["vctrl"], "vlo": state["vlo"], "vhi": state["vhi"]}
+    lines = corner.includes("ulualf pump path idle logic")
+    lines += ["VDD vdd 0 {vdd}", "Vref_source ref_source 0 0", f"Vfb_source fb_source 0 {corner.vdd:.6g}"]
+    lines += [f"V{net}_held {net} 0 {value:.9g}" for net, value in held.items()]
+    lines += detector_lines()
+    lines += ["xcmp vctrl vlo vhi clk_ref cmp_hi cmp_lo vdd 0 ulualf_cmp"]
+    lines += [f"Cw_{net} {net} 0 {{{WIRES[net]}f * wire * cscale}}"
+              for net in ("ref_in", "fb", "cmp_hi", "cmp_lo", *IDLE)]
+    lines += [".options rshunt=1e12", ".control", "optran 0 0 0 10p 5n 0", "op",
+              "set wr_vecnames", "set wr_singlescale", "wrdata state.txt all", ".endc", ".end"]
+    _, cpu = corner.run("idle_logic", lines)
+    found = loop.node_voltages(corner.folder / "idle_logic" / "state.txt")
+    for net, level in IDLE.items():
+        if net not in found or abs(found[net] - level * corner.vdd) > 0.1 * corner.vdd:
+            raise PumpError(f"the detector's operating point is not idle at {net}")
+    for net in ("cmp_hi", "cmp_lo"):
+        if net not in found or 0.1 * corner.vdd < found[net] < 0.9 * corner.vdd:
+            raise PumpError(f"the cmp's latch is not decided at {net}")
+    return {node: value for node, value in found.items() if node not in held and node not in ("vdd", "ref_source", "fb_source")}, cpu
 
 
 def balance(path, guess=None):
@@ -302,25 +360,23 @@ def balance(path, guess=None):
     The integrator has no DC point of its own. Here a 0 V source from VCTRL to VCP
     closes it, so that the summing node settles where the op-amp holds it, offset
     included. The first operating point sets the source so that VCTRL lands at
-    VSTART, the second is the state. The pump's switch inputs are held idle here,
-    because Newton can leave a detector flop set, and the pump's current then
-    moves the balance. This deck is not the measured one: its only use
-    is the start state of the transient. A GUESS (node voltages of a like path, and
-    its hold) serves as Newton's first guess and spares the first operating point."""
+    VSTART, the second is the state. The detector is left out and the pump's switch
+    inputs are held idle, so that no flop state moves the balance. This deck is not
+    the measured one: its only use is the start state of the transient. A GUESS
+    (the balance of a like path, and its hold) is Newton's first guess and spares
+    the first operating point."""
     name = f"balance{path.label}"
     lines = path.includes(f"ulualf pump path balance {path.label}".rstrip())
-    lines += ["VDD vdd 0 {vdd}", "Vref_source ref_source 0 0", f"Vfb_source fb_source 0 {path.corner.vdd:.6g}"]
+    lines += ["VDD vdd 0 {vdd}"]
     lines += static_lines()
     lines += path_lines(path.ring_cin, cells=path.cells, held=True)
     if guess:
-        values = [f"v({node})={value:.9g}" for node, value in guess.items() if node != "hold" and "_pfd" not in node]
-        lines += [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+        lines += nodeset_lines(guess)
         lines += [f"Vhold vctrl vcp {guess['hold']:.9g}", ".options rshunt=1e12", ".control", "op"]
     else:
         lines += ["Vhold vctrl vcp 0", ".options rshunt=1e12", ".control", "op",
                   f"let hold = {path.vstart:.6f} - v(vcp)", "alter vhold dc = hold", "op"]
-    lines += [
-              "set wr_vecnames", "set wr_singlescale", "wrdata state.txt all", ".endc", ".end"]
+    lines += ["set wr_vecnames", "set wr_singlescale", "wrdata state.txt all", ".endc", ".end"]
     _, cpu = path.corner.run(name, lines)
     state = loop.node_voltages(path.corner.folder / name / "state.txt")
     for node in ("xalf.rc1", "xalf.sum", "vctrl", "vcp"):
@@ -330,25 +386,22 @@ def balance(path, guess=None):
     return state, cpu
 
 
-def transient(path, name, timing, state):
+def transient(path, name, timing, state, logic):
     """The pump path run with REF and FB as TIMING gives, from the balance STATE.
 
-    C1's nodes and VCTRL start at the balance by .ic and every other node has its
-    balance voltage as Newton's first guess. Newton leaves the detector's flops
-    half set there. They leave that state within about 0.1 ns, under the
-    breakpoints that REF's source sets from time zero, but with mismatch one flop
-    can fall set, so the first cycle only settles and the run checks that the
-    detector is idle before every later one."""
+    C1's nodes and VCTRL start at the balance by .ic, and every other node takes its
+    balance voltage, or that of the idle LOGIC, as Newton's first guess. The first
+    cycle only settles, and the run checks that the detector is idle before every
+    later one."""
     vdd = path.corner.vdd
+    breaks = breakpoints(timing.edges())
     lines = path.includes(f"ulualf pump path {name}")
     lines += ["VDD vdd 0 {vdd}",
-              pulse_source("ref", "ref_source", timing.ref_rises(), T / 2, vdd, grid=path.grid),
-              pulse_source("fb", "fb_source", timing.fb_rises(), T / 2, vdd, inverted=True, grid=path.grid),
-]
+              pulse_source("ref", "ref_source", timing.ref_rises(), T / 2, vdd, breaks=breaks),
+              pulse_source("fb", "fb_source", timing.fb_rises(), T / 2, vdd, inverted=True, breaks=breaks)]
     lines += static_lines()
     lines += path_lines(path.ring_cin, cells=path.cells)
-    guesses = [f"v({node})={value:.9g}" for node, value in state.items() if node != "hold" and "_pfd" not in node]
-    lines += [".nodeset " + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
+    lines += nodeset_lines(state | logic)
     lines.append(".ic " + " ".join(f"v({node})={state[node]:.9g}" for node in ("xalf.rc1", "xalf.sum", "vctrl")))
     lines += [".options method=trap rshunt=1e12", ".control",
               f"tran 1p {timing.stop():.6e} 0 {MAX_STEP:g}",
@@ -370,25 +423,25 @@ def charges_of(time, waves, passives, timing):
     return cycle_charges(time, across, waves["vcp"], passives["c1"], passives["cp"], timing.marks())
 
 
-def search_points(path, name, shifts, state, settle=1):
-    """Pin offsets and net charges of cycles at each source shift in SHIFTS, each held for SETTLE cycles first.
+def search_points(path, name, shifts, state, logic):
+    """Pin offsets and net charges of one cycle at each source shift in SHIFTS, after a settling cycle at the first.
 
-    Also returns the delay of FB's path less REF's from the sources to the pins."""
-    timing = Timing(shifts=[shift for shift in shifts for _ in range(settle + 1)])
-    time, waves, passives, cpu = transient(path, name, timing, state)
+    Also returns the charge of the settling cycle and the delay of FB's path less
+    REF's from the sources to the pins."""
+    timing = Timing(shifts=[shifts[0], *shifts])
+    time, waves, passives, cpu = transient(path, name, timing, state, logic)
     charges = charges_of(time, waves, passives, timing)
     offsets = pin_offsets(time, waves["ref_in"], waves["fb"], path.corner.vdd / 2, timing.ref_rises())
-    measured = np.arange(settle, timing.cycles, settle + 1)
-    return {"offsets": offsets[measured], "charges": charges[measured], "settling": charges[measured - 1],
+    return {"offsets": offsets[1:], "charges": charges[1:], "settling": float(charges[0]),
             "delay": float(np.mean(offsets - np.asarray(timing.shifts))), "cpu": cpu}
 
 
-def search(path, name, shifts, state, settle=1):
+def search(path, name, shifts, state, logic):
     """The zero-charge offset at the pins, and the source shift that gives it.
 
     Where the zero falls outside the points, the run is repeated once about the
     zero of the line through them, with the same spacing."""
-    found = search_points(path, name, shifts, state, settle)
+    found = search_points(path, name, shifts, state, logic)
     try:
         zero, slope = zero_charge(found["offsets"], found["charges"])
     except PumpError as exc:
@@ -398,7 +451,7 @@ def search(path, name, shifts, state, settle=1):
         guess = float(np.mean(found["offsets"]) - np.mean(found["charges"]) / slope) - found["delay"]
         centre = float(np.mean(shifts))
         cpu = found["cpu"]
-        found = search_points(path, f"{name}_again", [guess + shift - centre for shift in shifts], state, settle)
+        found = search_points(path, f"{name}_again", [guess + shift - centre for shift in shifts], state, logic)
         found["cpu"] += cpu
         zero, slope = zero_charge(found["offsets"], found["charges"])
     return dict(found, zero=zero, slope=slope, shift=zero - found["delay"])
@@ -488,15 +541,17 @@ def bench(setup, lock, log, figure, cpu_seconds):
     # Zero-charge offset
     path = Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin)
     state, balance_cpu = balance(path)
-    found = search(path, "search", SEARCH_SHIFTS, state)
-    log("offset (ps), charge (fC), settling cycle (fC): " + "; ".join(
-        f"{o * 1e12:.2f} {q * 1e15:.4f} {s * 1e15:.4f}"
-        for o, q, s in zip(found["offsets"], found["charges"], found["settling"])))
+    logic, logic_cpu = idle_logic(corner, state)
+    found = search(path, "search", SEARCH_SHIFTS, state, logic)
+    log("offset (ps), charge (fC): " + "; ".join(
+        f"{o * 1e12:.2f} {q * 1e15:.4f}" for o, q in zip(found["offsets"], found["charges"]))
+        + f"; settling cycle {found['settling'] * 1e15:.4f} fC")
 
     # Ripple at the zero
     timing = Timing(shifts=[found["shift"]] * (SPUR_SETTLE + SPUR_CYCLES))
-    time, waves, passives, spur_cpu = transient(path, "spur", timing, state)
-    log(f"CPU (s): ring gain {ring_cpu:.1f}, ring load {load_cpu:.1f}, balance {balance_cpu:.1f},"
+    time, waves, passives, spur_cpu = transient(path, "spur", timing, state, logic)
+    log(f"CPU (s): ring gain {ring_cpu:.1f}, ring load {load_cpu:.1f}, idle logic {logic_cpu:.1f},"
+        f" balance {balance_cpu:.1f},"
         f" search {found['cpu']:.1f}, spur run {spur_cpu:.1f}")
     start = timing.marks()[SPUR_SETTLE]
     amplitudes, ripple = harmonics(time, waves["vctrl"], start, SPUR_CYCLES)

@@ -8,6 +8,8 @@ import pathlib
 import re
 import resource
 import subprocess
+import tempfile
+import threading
 
 import numpy as np
 
@@ -58,23 +60,33 @@ def run(deck, folder, name="run", allowed=(), timeout=None):
     (folder / ".spiceinit").write_text(spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    start = cpu_seconds()
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
-            env=dict(os.environ, SPICE_ASCIIRAWFILE="0"),
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationFailed(f"{path}: ngspice ran past {timeout} s") from exc
-    cpu = cpu_seconds() - start
-    log = done.stdout + done.stderr
+    # The run's own CPU comes from wait4, because RUSAGE_CHILDREN would also count
+    # other runs that end meanwhile in another thread.
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err, text=True,
+                                   env=dict(os.environ, SPICE_ASCIIRAWFILE="0"))
+        expired = threading.Event()
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill())) if timeout else None
+        if timer:
+            timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        if timer:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout = out.read()
+        log = stdout + err.read()
+    cpu = usage.ru_utime + usage.ru_stime
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationFailed(f"{path}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}", cpu)
+    if expired.is_set():
+        raise SimulationFailed(f"{path}: ngspice ran past {timeout} s", cpu)
+    if process.returncode != 0:
+        raise SimulationFailed(f"{path}: ngspice exited with {process.returncode}; see {folder / (name + '.log')}", cpu)
     problems = [line for line in log.splitlines() if FAILURE.match(line) and not any(a in line for a in allowed)]
     if problems:
         raise SimulationFailed(f"{path}: {problems[0].strip()} (and {len(problems) - 1} more); see {name}.log", cpu)
-    return figures(done.stdout), log, cpu
+    return figures(stdout), log, cpu
 
 
 def figures(text):
