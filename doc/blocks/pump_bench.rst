@@ -10,16 +10,18 @@ The deck holds the pfd, cp, alf, bias, vpre and cmp as transistors, wired as in 
 
 The ring's gate load on VCTRL is a capacitor of the ring's measured input capacitance (``loop.ring_input_capacitance`` at the corner's lock voltage and the VBAND of its lock band, from an operating point of the band_dac). A running ring would hold the whole run at the ring's time step for a load whose own ripple lies far above the reference harmonics.
 
-The start state comes from a deck of its own. There a 0 V source from VCTRL to VCP closes the integrator at DC, so that the summing node settles where the op-amp holds it, offset included, with VCTRL at the corner's lock voltage (``LOCK_POINTS``). The pump's switch inputs are held idle in that deck, because Newton can leave a detector flop set and the pump's current would then move the balance. The measured deck sets C1's nodes and VCTRL by ``.ic`` to that state and takes every other node's voltage as Newton's first guess. Its detector flops start half set and leave that state within about 0.1 ns. With mismatch one flop can fall set until the first FB edge, so the first cycle of every run only settles, and the bench checks that UP and DN are low before every later cycle.
+The start state comes from two decks of their own. In the balance deck a 0 V source from VCTRL to VCP closes the integrator at DC, so that the summing node settles where the op-amp holds it, offset included, with VCTRL at the corner's lock voltage (``LOCK_POINTS``). The detector is left out of that deck, and the pump's switch inputs and CLK_REF are held at their idle levels, so that no flop state can move the balance. Newton settles the detector's flops and the cmp's output latches half set, so their state comes from a second deck of the pfd and cmp alone, run as a transient from zero (``optran``) with the cmp's inputs held at the balance. Both flops are clear there, and the bench checks it.
 
-Steps of 10 ps or more across a REF or FB edge, or while the flops leave their start state, stop the deck with a time step too small. The sources therefore carry extra PWL points every 4 ps over the first 0.3 ns and every 10 ps (5 ps at ff) along each edge, for 160 ps after a rising edge and 80 ps after a falling one. These leave the waves unchanged but set breakpoints, and the run between edges takes steps of up to 40 ps.
+The measured deck sets C1's nodes and VCTRL by ``.ic`` to the balance and takes every other node's voltage, from the balance or from the idle logic, as Newton's first guess, so that its operating point takes no gmin stepping. The first cycle of every run only settles, and the bench checks that UP and DN are low before every later cycle.
+
+Steps of 10 ps or more across a REF or FB edge stop the deck with a time step too small. Both sources therefore carry extra PWL points on one shared grid of 5 ps, for 160 ps after every rising edge of either source and 80 ps after every falling one. These leave the waves unchanged but set breakpoints. ngspice cuts its step to a tenth of the spacing after every breakpoint, so no grid point lies within 1.5 ps of an edge's corner. The run between edges takes steps of up to 40 ps.
 
 2. Zero-charge offset
 ~~~~~~~~~~~~~~~~~~~~~
 
 The offset is FB minus REF at the detector's pins, where both cross VDD / 2, and is positive when FB is late. The net charge of a cycle is read over one whole reference cycle between idle points a quarter period before consecutive REF edges, as C1's charge change less CP's. The pump's charge lands on CP and passes into C1 through RP with a time constant of about 2 ns, so C1 alone would count the share of a pulse still in transit. The leakage of the pump and of everything on the summing node flows for the whole cycle and is counted.
 
-One transient holds three offsets, each for a settling cycle and a measured cycle (source shifts of -12, 0 and +12 ps). The zero is read where the charge changes sign, on the parabola through the two neighbouring points and the nearest third one, because the charge grows a little faster than the offset. FB late must raise VCTRL (architecture, loop polarity), so the charge must rise with the offset from each point to the next and must change sign between two of them. A wrong sign, or a zero outside the points, is a failed measurement.
+One transient holds a settling cycle and then one measured cycle at each of three offsets (source shifts of -12, 0 and +12 ps). A cycle read right after an 18 ps change of offset agrees with the next cycle at that offset to 0.001 fC (tt, seed 1). The zero is read where the charge changes sign, on the parabola through the two neighbouring points and the nearest third one, because the charge grows a little faster than the offset. FB late must raise VCTRL (architecture, loop polarity), so the charge must rise with the offset from each point to the next and must change sign between two of them. A wrong sign, or a zero outside the points, is a failed measurement.
 
 3. Reference spur
 ~~~~~~~~~~~~~~~~~
@@ -29,14 +31,14 @@ The pump bench runs the deck at the zero-charge offset for three settling cycles
 4. Mismatch
 ~~~~~~~~~~~
 
-Every transistor of the pfd, cp, alf and bias takes a threshold shift ``delvtrand`` on its own device line, drawn with sigma = 10 mV / sqrt(nfin x nf) (nf is 1 where the line gives none) from numpy ``default_rng(seed)`` for seeds 1 to 20. The draws follow the netlist order. The sample netlists are written from the cell netlists of the run, and every subcircuit placed more than once (the detector's channel, the pump's bit select) gets a copy for each instance, so that no two transistors share a draw. Each seed runs its own balance and a transient of four cycles at source shifts of the nominal zero's shift plus and minus 9 ps. Where the zero falls outside them, the seed runs once more centred on the zero that its two points give. A seed with the wrong sign fails the bench. The nominal run has no mismatch and uses the three offsets of the pump bench.
+Every transistor of the pfd, cp, alf and bias takes a threshold shift ``delvtrand`` on its own device line, drawn with sigma = 10 mV / sqrt(nfin x nf) (nf is 1 where the line gives none) from numpy ``default_rng(seed)`` for seeds 1 to 20. The draws follow the netlist order. The sample netlists are written from the cell netlists of the run, and every subcircuit placed more than once (the detector's channel, the pump's bit select) gets a copy for each instance, so that no two transistors share a draw. The nominal run has no mismatch and uses the three offsets of the pump bench. Each seed runs its own balance, with the nominal balance as Newton's first guess, and a transient of three cycles: a settling cycle and one cycle at each of the nominal zero's source shift minus and plus 9 ps. The zero is read on the line through the seed's own two points. Where the zero falls outside them, the seed runs once more centred on the zero that its two points give. A seed that finds no operating point, or whose charge has the wrong sign, fails the bench, and no seed is dropped or replaced.
 
 The static phase error is |mean| + 3 sigma of the 20 zero-charge offsets, with sigma the sample deviation. The figures are ``phase_error_ps``, ``nominal_offset_ps``, ``mean_ps``, ``sigma_ps``, ``worst_seed`` and its offset, and ``failed_seeds``.
 
 5. Results
 ~~~~~~~~~~
 
-The results below come from the schematic, run standalone with ``python3 -m ulualf.benches pump --corner C`` and ``... mismatch --corner C`` and with ``signoff sim signoff/ulualf.toml pump --corner ss --at wire=2``.
+The results below come from the schematic, run standalone with ``python3 -m ulualf.benches pump --corner C`` and ``... mismatch --corner C`` and with ``signoff sim signoff/ulualf.toml pump --corner ss --at wire=2`` (and ``mismatch``), after the start from idle logic and the 5 ps breakpoint grid.
 
 The pump bench's figures are listed in the following table.
 
@@ -51,35 +53,35 @@ The pump bench's figures are listed in the following table.
      - Spur run residual
      - CPU
    * - tt
-     - -73.9 dBc (1)
-     - 0.123 mV
+     - -75.8 dBc (1)
+     - 0.100 mV
      - 2.64 GHz/V
-     - 7.71 ps
-     - 0.59 ps
-     - 45 s
+     - 6.96 ps
+     - -0.03 ps
+     - 30 s
    * - ss
-     - -81.3 dBc (1)
-     - 0.114 mV
+     - -81.9 dBc (1)
+     - 0.090 mV
      - 1.86 GHz/V
-     - 6.99 ps
-     - 0.18 ps
-     - 47 s
+     - 6.70 ps
+     - -0.05 ps
+     - 29 s
    * - ff
-     - -75.4 dBc (1)
-     - 0.151 mV
+     - -72.7 dBc (1)
+     - 0.185 mV
      - 2.64 GHz/V
      - 5.99 ps
-     - -0.20 ps
-     - 62 s
+     - -0.55 ps
+     - 31 s
    * - ss, wire = 2 (signoff sim)
-     - -79.3 dBc (1)
-     - 0.137 mV
+     - -79.6 dBc (1)
+     - 0.114 mV
      - 1.78 GHz/V
-     - 5.00 ps
-     - 0.01 ps
-     - 64 s
+     - 5.04 ps
+     - 0.00 ps
+     - 41 s
 
-The spur meets the specification's -35 dBc and the stretch -45 dBc by more than 28 dB at every run. The residual is the spur run's own net charge over the local slope, so it shows how far the search's zero lies from the zero at the spur run's offset. The search's zero carries that much error.
+The spur meets the specification's -35 dBc and the stretch -45 dBc by more than 27 dB at every run. The residual is the spur run's own net charge over the local slope, so it shows how far the search's zero lies from the zero at the spur run's offset. At ff the charge grows more slowly than the offset above the zero, and the parabola through the three points reads the zero 0.55 ps low.
 
 The mismatch bench's figures are listed in the following table.
 
@@ -95,36 +97,38 @@ The mismatch bench's figures are listed in the following table.
      - Failed seeds
      - CPU
    * - tt
-     - 13.56 ps
-     - 7.71 ps
-     - 6.59 ps
-     - 2.32 ps
-     - 7 (11.29 ps)
+     - 13.55 ps
+     - 6.96 ps
+     - 6.48 ps
+     - 2.36 ps
+     - 7 (11.24 ps)
      - 0
-     - 480 s
+     - 138 s
    * - ss
-     - 14.23 ps
-     - 6.99 ps
-     - 6.57 ps
-     - 2.55 ps
-     - 7 (11.78 ps)
+     - 14.59 ps
+     - 6.70 ps
+     - 6.12 ps
+     - 2.82 ps
+     - 7 (11.64 ps)
      - 0
-     - 450 s
+     - 158 s
    * - ff
-     - not measured
-     -
-     -
-     -
-     -
-     - seeds 4 and 5 found no operating point
-     -
-   * - ss, wire = 2 (signoff sim)
-     - 15.03 ps
-     - 5.00 ps
-     - 4.65 ps
-     - 3.46 ps
-     - 7 (11.70 ps)
+     - 12.10 ps
+     - 5.99 ps
+     - 5.81 ps
+     - 2.10 ps
+     - 7 (10.08 ps)
      - 0
-     - 495 s
+     - 157 s
+   * - ss, wire = 2 (signoff sim)
+     - 15.27 ps
+     - 5.04 ps
+     - 4.46 ps
+     - 3.60 ps
+     - 7 (11.63 ps)
+     - 0
+     - 156 s
 
-The static phase error meets the specification's 15 ps at tt and ss with under 1.5 ps to spare, and the nominal offset is about half of it. With the wire loads doubled it misses the stretch row by 0.03 ps, because sigma grows from 2.55 to 3.46 ps at ss. The seeds' offsets are read on the line through two points 18 ps apart, which reads a zero up to about 0.3 ps low because the charge grows faster than the offset. The bench takes about 2.6 times its 3-minute CPU budget. At ff the operating point of the balance deck fails for seeds 4 and 5 (gmin stepping, source stepping and the transient operating point all fail), and the bench exits non-zero.
+The static phase error meets the specification's 15 ps at tt, ss and ff, with 0.4 ps to spare at ss. With the wire loads doubled it misses the stretch row by 0.27 ps, because sigma grows from 2.82 to 3.60 ps at ss. The bench takes 138 to 158 s of CPU against its 3-minute budget, of which the ring load, the nominal balance and the nominal search take 12 to 21 s and each seed 5 to 8 s.
+
+A seed's zero moves by under 0.12 ps against a run at a 5 ps maximum step and a 2.5 ps breakpoint grid (tt: nominal 6.96 against 6.97 ps, seeds 8, 10, 12 and 17 by 0.00, 0.07, 0.05 and 0.11 ps). The earlier bench, which started from half-set flops with 10 ps breakpoint grids and ran two cycles at each offset, gave the same phase error at tt (13.56 ps), but its zeros of single seeds differ from these by -0.75 to +0.54 ps (standard deviation 0.38 ps). At the four seeds checked, its zeros lay 0.39 to 0.86 ps from the finer run. The seeds' zeros are read on the line through two points 18 ps apart, which can read a zero some tenths of a picosecond off where the charge is curved (ff, pump bench residual).
