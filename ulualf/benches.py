@@ -19,7 +19,7 @@ import time
 
 import numpy as np
 
-from . import corners, fits as block_fits, jitter, logic, logic_bench, loop, measure, model, oscillator, spice
+from . import corners, fits as block_fits, jitter, logic, logic_bench, loop, measure, mismatch, model, oscillator, pump, spice
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
@@ -358,6 +358,15 @@ def bench_logic(setup, lock):
     logic_bench.bench(setup, log=log, figure=figure)
 
 
+# ---- pump and mismatch -----------------------------------------------------------
+def bench_pump(setup, lock):
+    pump.bench(setup, lock, log, figure, process_cpu)
+
+
+def bench_mismatch(setup, lock):
+    mismatch.bench(setup, lock, log, figure, process_cpu)
+
+
 # ---- oscillator ------------------------------------------------------------------
 def bench_oscillator(setup, lock):
     oscillator.bench(setup, lock, log=log, figure=figure)
@@ -371,7 +380,8 @@ def bench_jitter(setup, lock):
 
 
 BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic,
-           "jitter": bench_jitter, "oscillator": bench_oscillator}
+           "jitter": bench_jitter, "oscillator": bench_oscillator,
+           "pump": bench_pump, "mismatch": bench_mismatch}
 
 
 def main():
