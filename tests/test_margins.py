@@ -119,3 +119,22 @@ def test_locked_limits_give_every_binding_row():
     names = [row["name"] for row in margins.binding_rows(limits)]
     assert names == ["range_low", "range_high", "band_overlap", "bandwidth_n8", "bandwidth_n16", "peaking_n8",
                      "peaking_n16", "cold_start", "jitter", "spur", "static_phase_error", "power"]
+
+
+def test_rows_table_marks_missed_and_corners_not_run():
+    limits = tomllib.loads(LIMITS_TEXT)
+    values = margins.read_values(VALUES + "power,tt,14,mW,schematic\n")
+    found = {line["row"]: line for line in margins.rows_table(limits, values)}
+    assert "spur_stretch" not in found
+    assert found["power"]["ss"] == "-"
+    assert found["power"]["tt"] == "14 (missed)"
+    assert found["spur"]["ss"] == "-40"
+    assert found["lonely"]["tt"] == "not measured"
+    assert found["bw"]["limit"] == "at least 6, at most 14"
+
+
+def test_rst_table_has_one_cell_a_heading_and_value():
+    text = margins.rst("T", (("a", "A"), ("b", "B")), [{"a": "1", "b": ""}], "note")
+    assert text.splitlines()[0] == ".. note"
+    assert "   * - A" in text and "     - B" in text
+    assert "   * - 1" in text and "     - not measured" in text
