@@ -34,6 +34,35 @@ Shold      vctrl      hold_sw     hold_on 0 hold_switch
 Vhold_on   hold_on    0           PWL(0 1 1n 1 1.01n 0)
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* ---- nodesets at the ends of the output range -------------------------------------
+* At ss devices, -40 C and 0.665 V the operating point with VCTRL held at 0.08 V
+* does not converge from scratch. The control section walks Vhold to each end in
+* a DC sweep and loads the last step into these nodesets, which are off for the
+* runs at VMID and the presets. Every node that no source fixes carries one,
+* outside the buffer cells, because with part of them set the operating points
+* met a singular matrix and one of them failed.
+.param continued = 0
+.param from_vctrl       = 0  from_hold        = 0  from_hold_sw     = 0  from_vcp         = 0
+.param from_ibias       = 0  from_vpre        = 0  from_pre_follow  = 0  from_pre_charge  = 0
+.param from_cmp_hi_in   = 0  from_cmp_lo_in   = 0  from_sum         = 0  from_rc1         = 0
+.param from_tail        = 0  from_drain_m     = 0  from_drain_p     = 0  from_mirror      = 0
+.param from_stage1      = 0  from_out         = 0  from_sink_gate   = 0  from_follow_b    = 0
+.param from_charge_b    = 0  from_charge_on   = 0  from_charge_off  = 0  from_charge_mid  = 0
+.if (continued == 1)
+.nodeset v(vctrl)={from_vctrl}                 v(hold)={from_hold}
++        v(hold_sw)={from_hold_sw}             v(vcp)={from_vcp}
++        v(ibias)={from_ibias}                 v(vpre)={from_vpre}
++        v(pre_follow)={from_pre_follow}       v(pre_charge)={from_pre_charge}
++        v(cmp_hi_in)={from_cmp_hi_in}         v(cmp_lo_in)={from_cmp_lo_in}
++        v(xalf.sum)={from_sum}                v(xalf.rc1)={from_rc1}
++        v(xalf.tail)={from_tail}              v(xalf.drain_m)={from_drain_m}
++        v(xalf.drain_p)={from_drain_p}        v(xalf.mirror)={from_mirror}
++        v(xalf.stage1)={from_stage1}          v(xalf.out)={from_out}
++        v(xalf.sink_gate)={from_sink_gate}    v(xalf.follow_b)={from_follow_b}
++        v(xalf.charge_b)={from_charge_b}      v(xalf.charge_on)={from_charge_on}
++        v(xalf.charge_off)={from_charge_off}  v(xalf.charge_mid)={from_charge_mid}
+.endif
+
 * ---- preset sequence -------------------------------------------------------------
 * From VMID, presets to VHI at 2 ns, VPA at 162 ns and VPB at 322 ns, each held
 * for the sequencer's 120 ns. The ladder is 250 Ohm times rscale (300 Ohm at ss).
@@ -120,52 +149,60 @@ echo "loop_fc_mhz = $&loop_fc_mhz"
 echo "loop_pm_deg = $&pm"
 
 * ---- gain at the ends of the output range ------------------------------------------
-* Vhold is trimmed for the leakage that flows back through Rhold.
+* Each end is reached by a DC sweep of Vhold from VMID in steps of at most 5 mV,
+* and the operating points there start from its last step. Vhold is then trimmed
+* for the leakage that flows back through Rhold.
 alter @vref[acmag] = 0
-alter @ipump[acmag] = 1
-set target = 0.08
-let shift = $target - 0.35
-set hold_shift = $&shift
-repeat 10
-  alter vhold dc = $hold_shift
-  op
-  let shift = $hold_shift + $target - v(vctrl)
-  set hold_shift = $&shift
-end
-alter vhold dc = $hold_shift
-ac lin 1 1k 1k
-let end_db = db(-v(vctrl) / v(xalf.sum))
-echo "dc_gain_low_end_db = $&end_db"
-op
-let miss_mv = abs(v(vctrl) - $target) * 1e3
-if miss_mv > 1
-  echo "error: VCTRL missed $target V by $&miss_mv mV"
-end
-
+set ends = ( low high )
 let top = $supply - 0.08
-set target = $&top
-let shift = $target - 0.35
-set hold_shift = $&shift
-repeat 10
-  alter vhold dc = $hold_shift
-  op
-  let shift = $hold_shift + $target - v(vctrl)
+set targets = ( 0.08 $&top )
+foreach index 1 2
+  set end = $ends[$index]
+  set target = $targets[$index]
+
+  alterparam continued = 0
+  reset
+  let mid_hold = 0.5 * $supply - 0.35
+  let end_hold = $target - 0.35
+  let step = (end_hold - mid_hold) / ceil(abs(end_hold - mid_hold) / 5m)
+  dc vhold $&mid_hold $&end_hold $&step
+  let last = length(v(vctrl)) - 1
+  foreach node vctrl hold hold_sw vcp ibias vpre pre_follow pre_charge cmp_hi_in cmp_lo_in
+    let value = v($node)[last]
+    alterparam from_$node = $&value
+  end
+  foreach node sum rc1 tail drain_m drain_p mirror stage1 out sink_gate follow_b charge_b charge_on charge_off charge_mid
+    let value = v(xalf.$node)[last]
+    alterparam from_$node = $&value
+  end
+  alterparam continued = 1
+  reset
+
+  * The reset drops every alter, so the pump's AC drive is set again here.
+  alter @ipump[acmag] = 1
+  let shift = $target - 0.35
   set hold_shift = $&shift
-end
-alter vhold dc = $hold_shift
-ac lin 1 1k 1k
-let end_db = db(-v(vctrl) / v(xalf.sum))
-echo "dc_gain_high_end_db = $&end_db"
-op
-let miss_mv = abs(v(vctrl) - $target) * 1e3
-if miss_mv > 1
-  echo "error: VCTRL missed $target V by $&miss_mv mV"
+  repeat 10
+    alter vhold dc = $hold_shift
+    op
+    let shift = $hold_shift + $target - v(vctrl)
+    set hold_shift = $&shift
+  end
+  alter vhold dc = $hold_shift
+  ac lin 1 1k 1k
+  let end_db = db(-v(vctrl) / v(xalf.sum))
+  echo "dc_gain_{$end}_end_db = $&end_db"
+  op
+  let miss_mv = abs(v(vctrl) - $target) * 1e3
+  if miss_mv > 1
+    echo "error: VCTRL missed $target V by $&miss_mv mV"
+  end
 end
 
 * ---- presets -----------------------------------------------------------------------
-alter @ipump[acmag] = 0
-let shift = 0.5 * $supply - 0.35
-alter vhold dc = $&shift
+* The reset drops every alter, so Vhold is back at VMID and the pump has no AC drive.
+alterparam continued = 0
+reset
 save v(vctrl) v(vpre) v(xalf.sum) v(xalf.rc1) v(vcp) i(vpre_src) v(vdd)
 tran 10p 470n 0 50p
 let last = time[length(time) - 1]
