@@ -107,7 +107,9 @@ VDD - 0.08 V. The outbuf bench also runs the ring in bands 0 and 15.
 
 The results are given in the following table (schematic, ``make crossings`` at
 commit 0431a10, with the ring start bench run again at every point after the
-change described below). Every figure is the worst of its bench's cases unless
+change described below, and the alf bench run again at every point at commit
+94208fd with ``python3 -m ulualf.crossings --benches alf --update``, which
+replaces only the alf rows of the table). Every figure is the worst of its bench's cases unless
 the row says otherwise, and ``doc/tables/crossings.csv`` holds each judged
 figure and each bench's CPU time.
 
@@ -135,12 +137,17 @@ figure and each bench's CPU time.
      - 1.24
      - -0.65
    * - alf unity-gain frequency (MHz), gain at VMID (dB)
-     - 721, 75.7 (the bench stops later)
+     - 721, 75.7
      - 777, 64.3
      - 878, 75.2
      - 757, 65.7
+   * - alf gain at VCTRL = 0.08 V and VDD - 0.08 V (dB)
+     - 65.0, 65.9
+     - 43.8, 44.3
+     - 65.2, 66.9
+     - 46.4, 45.0
    * - alf VCTRL error after a preset (mV)
-     - not reached
+     - 0.059
      - 0.128
      - 0.056
      - 0.112
@@ -195,9 +202,9 @@ figure and each bench's CPU time.
      - 304, 0.011
      - 267, 0.0002
 
-Every block holds its targets at every crossing point except the alf at
-ss_cold, where its bench stops. In the ring start bench the ring also stopped
-short at ss_cold in the first run, which was a fault of the bench.
+Every block holds its targets at every crossing point. In the first run the
+alf bench and the ring start bench stopped at ss_cold, and both were faults of
+the benches.
 
 The ring start bench failed at ss_cold in the three band 0 cases. The ring left
 the latched state within 182 ps, but band 0 runs at 0.55 GHz there with VCTRL at
@@ -205,16 +212,16 @@ VDD / 2 (outbuf bench), so its fifth cycle did not come before the 6 ns stop.
 Band 0 now runs for 20 ns, and the start times did not change (note on the ring
 start bench window). The ring start figures in the table come from that bench.
 
-The alf bench at ss_cold stops where it holds VCTRL at 0.08 V to read the gain
-at the bottom of the output range. The operating point does not converge there
-(every node is left undefined), and the runs after it fail from that state. The
-op-amp itself has the headroom. A DC sweep of the hold source in a copy of the
-same deck at the same point, where each step starts from the one before, took
-VCTRL to 0.08 V at a hold voltage of -0.270 V and down to 0.050 V at -0.300 V.
-The op-amp's unity-gain frequency, gain and phase margin (70.1 deg) at VMID were
-read before the stop and meet their targets. The bench is to reach both ends of
-the range by such a sweep. Until then, the case stands in ``signoff/pending``,
-and the preset errors at ss_cold have not been read.
+The alf bench first stopped at ss_cold where it holds VCTRL at 0.08 V to read
+the gain at the bottom of the output range. That operating point does not
+converge from scratch, although a DC sweep of the hold source from VMID reaches
+it, so the op-amp has the headroom. The bench now walks the hold source to each
+end of the range in a DC sweep and starts the operating points there from
+nodesets of its last step (note on the alf bench's operating points at the ends
+of the range). Its figures at tt, ss and ff and at the other three points did
+not change. At ss_cold the gain is 65.0 dB at 0.08 V and 65.9 dB at
+VDD - 0.08 V, and the preset errors are -0.059, +0.058 and -0.057 mV for VHI,
+VPA and VPB.
 
 The vpre bench holds VREF at the replica value of the cp bench at the corner
 whose supply it shares (0.368 V at 0.665 V, 0.380 V at 0.735 V), not at the value
