@@ -164,8 +164,10 @@ They were worked by reading only. Each is entered below with its state.
        the operating point in the latched state and releases it in bands 0,
        8 and 15 at the lowest, middle and highest VCTRL: the ring started
        in all nine cases at tt, ss and ff, within 265 ps (schematic). The
-       oscillator bench of the specification, not built yet, is to repeat
-       the case.
+       oscillator bench repeats the case in every sign-off run, at every
+       corner and with wire = 2, and prints the cases that started and the
+       slowest start (9 of 9 within 287 ps, signoff sim of the oscillator
+       bench).
    * - S3
      - Typical corner, a 1 % supply drop after lock moves VCTRL 21 mV up
        while VHI falls: VCTRL crosses VHI with the loop still in lock, two

@@ -379,3 +379,26 @@ def test_every_parameter_is_printed_once_under_its_own_name():
     assert values["ring.b01_c3_hz_per_v3"] == 2.0
     assert values["cpu_s"] == 100.0
     assert all(np.isfinite(value) for value in values.values())
+
+
+# ---- fallback settings ---------------------------------------------------------------
+def test_optran_fallback_replaces_the_decks_own_line():
+    deck = ["title", "optran 0 0 0 10p 5n 0", "tran 0.25p 1n"]
+    assert fits.with_optran(deck, "tran ", fits.OPTRAN_FINE) == ["title", fits.OPTRAN_FINE, "tran 0.25p 1n"]
+
+
+def test_optran_fallback_goes_before_the_analysis_without_one():
+    deck = ["title", ".control", "dc vstate 0 9 0.125", ".endc"]
+    assert fits.with_optran(deck, "dc ", fits.OPTRAN_DC) == ["title", ".control", fits.OPTRAN_DC,
+                                                             "dc vstate 0 9 0.125", ".endc"]
+
+
+def test_optran_fallback_needs_its_analysis():
+    with pytest.raises(StopIteration):
+        fits.with_optran(["title", ".end"], "dc ", fits.OPTRAN_DC)
+
+
+def test_only_a_stalled_run_is_run_again():
+    assert fits.STALLED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-8")
+    assert fits.STALLED.search("Error: The operating point could not be simulated successfully.")
+    assert not fits.STALLED.search("Error: unknown subckt: xcp")

@@ -190,3 +190,9 @@ def test_breakpoints_leave_the_wave_as_it_is_past_its_last_edge():
     assert times[-1] == pytest.approx(breaks[-1]) and levels[-1] == pytest.approx(0.7)
     assert np.allclose(levels, np.interp(times, plain_times, plain_levels))
     assert levels[np.argmin(np.abs(times - (1e-9 + 15e-12)))] == pytest.approx(0.35)
+
+
+def test_tighter_charge_touches_only_the_options_line():
+    deck = ["title", ".options method=trap rshunt=1e12", "tran 1p 10n 0 40p"]
+    assert pump.tighter_charge(deck) == ["title", ".options method=trap rshunt=1e12 chgtol=1e-16",
+                                                "tran 1p 10n 0 40p"]

@@ -12,6 +12,7 @@ import argparse
 import dataclasses
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -80,12 +81,43 @@ class Corner:
     cscale: float
     name: str = ""
 
-    def run(self, name, lines):
-        found, _, cpu = spice.run("\n".join(lines) + "\n", self.folder / name, name=name)
+    def run(self, name, lines, fallback=None):
+        """Run one deck; a run that stalls in its operating point or time step is run once
+        more with FALLBACK(lines), where given."""
+        try:
+            found, _, cpu = spice.run("\n".join(lines) + "\n", self.folder / name, name=name)
+        except spice.SimulationFailed as failure:
+            if fallback is None or not STALLED.search(str(failure) + stalled_log(self.folder / name / f"{name}.log")):
+                raise
+            log(f"{name}: {failure}; run again with the fallback settings")
+            found, _, cpu = spice.run("\n".join(fallback(lines)) + "\n", self.folder / name, name=name)
+            cpu += failure.cpu
         return found, cpu
 
     def includes(self, title):
         return [title] + [f".include {path}" for path in [self.header, *self.cells, self.folder / "kit_cells.spice"]]
+
+
+STALLED = re.compile(r"timestep too small|operating point could not be simulated", re.IGNORECASE)
+# Newton's own start fails for some decks at some corners. The pump's DC sweep then
+# finds its state by ngspice's transient operating point entered at once, and the
+# detector's by a transient operating point at a finer step, which leaves its flops
+# clear (at tt with doubled wire loads).
+OPTRAN_DC = "optran 1 1 1 10p 5n 0"
+OPTRAN_FINE = "optran 0 0 0 5p 5n 0"
+
+
+def stalled_log(path):
+    path = pathlib.Path(path)
+    return path.read_text(errors="replace") if path.is_file() else ""
+
+
+def with_optran(lines, before, optran):
+    """LINES with their optran line replaced by OPTRAN, or OPTRAN put before the line starting BEFORE."""
+    if any(line.startswith("optran ") for line in lines):
+        return [optran if line.startswith("optran ") else line for line in lines]
+    index = next(index for index, line in enumerate(lines) if line.startswith(before))
+    return lines[:index] + [optran] + lines[index:]
 
 
 def require(found, names, where):
@@ -467,7 +499,7 @@ def run_cp(corner, ibias):
         ".endc",
         ".end",
     ]
-    _, cpu = corner.run("cp", lines)
+    _, cpu = corner.run("cp", lines, fallback=lambda deck: with_optran(deck, "dc ", OPTRAN_DC))
     rows = state_rows(corner.folder / "cp" / "pump.txt", ["current", "vref"], len(states))
     currents = {}
     for (code, side), row in zip(states, rows):
@@ -868,7 +900,7 @@ def run_pfd(corner, ibias):
         ".endc",
         ".end",
     ]
-    _, cpu = corner.run("pfd", lines)
+    _, cpu = corner.run("pfd", lines, fallback=lambda deck: with_optran(deck, "tran ", OPTRAN_FINE))
     time, waves = spice.read_wrdata(corner.folder / "pfd" / "pfd.txt", ["up", "dn"])
     spice.require_stop(time, PFD_STOP, "pfd")
     if max(waves["up"][0], waves["dn"][0]) > 0.1 * vdd:

@@ -386,6 +386,14 @@ def balance(path, guess=None):
     return state, cpu
 
 
+def tighter_charge(lines):
+    """The run's options with a charge tolerance a hundredth of ngspice's default.
+
+    At ss with doubled wire loads the search run stalled with a time step of 5e-23 s
+    a few cycles in; with the tighter tolerance it runs through."""
+    return [line + " chgtol=1e-16" if line.startswith(".options method=trap") else line for line in lines]
+
+
 def transient(path, name, timing, state, logic):
     """The pump path run with REF and FB as TIMING gives, from the balance STATE.
 
@@ -408,7 +416,7 @@ def transient(path, name, timing, state, logic):
               "let c1 = @c.xalf.c1[capacitance]", "let cp = @c.xalf.cp[capacitance]", "print c1 cp",
               "set wr_singlescale", "wrdata waves.txt " + " ".join(f"v({probe})" for probe in PROBES),
               ".endc", ".end"]
-    found, cpu = path.corner.run(name, lines)
+    found, cpu = path.corner.run(name, lines, fallback=tighter_charge)
     c1, cp = fits.require(found, ["c1", "cp"], f"the {name} run")
     time, waves = spice.read_wrdata(path.corner.folder / name / "waves.txt", PROBES)
     spice.require_stop(time, timing.stop(), name)
