@@ -58,7 +58,7 @@ The random jitter is
 
    rj = sqrt(2 x integral of L(f) df from 10 kHz to 100 MHz) / (2 pi x 5 GHz),
 
-integrated exactly for a power law between the points of a grid of 50 points a decade. The sources add in power. The bench writes the phase noise of every source at the output, the total and the free-running ring to ``phase_noise.txt`` in its run folder, from which ``python3 -m ulualf.plots --phase-noise --run RUN`` draws the figure below (generated from the ss run of section 6). The figures of the bench are listed in the following table.
+integrated exactly for a power law between the points of a grid of 50 points a decade. The sources add in power. The bench writes the phase noise of every source at the output, the total and the free-running ring to ``phase_noise.txt`` in its run folder, from which ``python3 -m ulualf.plots --phase-noise --run RUN`` draws the figure below (generated from the ss run listed under Results below). The figures of the bench are listed in the following table.
 
 .. list-table:: Figures of the jitter bench
    :header-rows: 1
@@ -213,4 +213,4 @@ Both runs take under the plan's 6 minutes of CPU a run (architecture of the plan
 
 Every run stays under the 5 ps of the specification. The ring's white noise is the largest part at both loads and is within its 2.5 ps budget with little margin. For information, the same bench at tt (``signoff sim signoff/ulualf.toml jitter --corner tt``, run folder ``build/signoff/jitter_tt/spec/jitter/tt``, band 9, code 29, 8.99 MHz) gives 3.70 ps, of which the ring's white noise is 3.34 ps (81 %) and its flicker 0.32 ps, with the free-running ring at -76.1 dBc/Hz at 1 MHz and 305 s of CPU. The ring is noisier at tt than at ss, so its part exceeds the plan's 2.5 ps there, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises.
 
-.. image:: ../phase_noise.png
+.. image:: phase_noise.png
