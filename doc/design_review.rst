@@ -93,15 +93,14 @@ and the item stands in the pending list of the sign-off configuration.
      - loop bench (prints its start error). It reads the start from 7 to
        10 ns of its own run, after VCTRL has recovered from the ring's start,
        and steps REF from a loop held in lock for six reference cycles. In the
-       sign-off run the start errors were -0.050, -0.068 and -0.111 mV and the
-       model agreed within 13.7 % at tt and 18.4 % at ff, while at ss the
-       transistor loop's slow tail leaves 29.2 %. The ss runs at 0 and +3 mV
-       are ``make start-offset``, which prints the move of the residual phase
-       error beside the lean model's from the same two starts. They have not
-       been run yet. As a check of the start offset alone, the loop bench at ss
-       with every block behavioural gave a residual of 6.04 ps from its lock
-       voltage (start error -0.18 mV) and 13.17 ps from 3 mV above it (start
-       error 3.07 mV), in 133 and 171 s of CPU.
+       sign-off run the start errors were 0.065, -0.027 and 0.172 mV (the
+       last in the settling run at ff). The ss runs at 0 and +3 mV are
+       ``make start-offset``, which prints the move of the residual phase
+       error beside the lean model's from the same two starts: at commit
+       85bd0bd the transistor residual moved from 3.47 to 6.70 ps, against a
+       predicted move of 10.5 ps, so the transistor loop absorbs the offset
+       better than both the model and the plan's 16 ps estimate. The gap is
+       listed with model_agreement in signoff/pending.
    * - R8
      - In lock FB sampled by CLK_REF reads constant, so the lock detector
        counts no edges.

@@ -211,6 +211,6 @@ The lock point and loop used are listed in the following table.
 
 Both runs take under the plan's 6 minutes of CPU a run (architecture of the plan, section 8), fits and cold start included. The model's full fits are kept, because the cold start needs the ring surface of every band. The ring's part of the fits and the kicked rings take about 100 s each.
 
-Every run stays under the 5 ps of the specification. The ring's white noise is the largest part at both loads and is within its 2.5 ps budget with little margin. For information, the same bench at tt (``signoff sim signoff/ulualf.toml jitter --corner tt``, run folder ``build/signoff/jitter_tt/spec/jitter/tt``, band 9, code 29, 8.99 MHz) gives 3.70 ps, of which the ring's white noise is 3.34 ps (81 %) and its flicker 0.32 ps, with the free-running ring at -76.1 dBc/Hz at 1 MHz and 305 s of CPU. The ring is noisier at tt than at ss, so its part exceeds the plan's 2.5 ps there, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises.
+The sign-off run (``.ci/run`` on a clean clone of commit 85bd0bd, after the pump driver change of the note on the static phase offset) gave 2.78 ps at ss and 2.70 ps at ss with wire = 2, in 216 and 259 s of CPU. Every run stays under the 5 ps of the specification. The ring's white noise is the largest part at both loads and is within its 2.5 ps budget with little margin. For information, the same bench at tt (``signoff sim signoff/ulualf.toml jitter --corner tt``, run folder ``build/signoff/jitter_tt/spec/jitter/tt``, band 9, code 29, 8.99 MHz) gives 3.70 ps, of which the ring's white noise is 3.34 ps (81 %) and its flicker 0.32 ps, with the free-running ring at -76.1 dBc/Hz at 1 MHz and 305 s of CPU. The ring is noisier at tt than at ss, so its part exceeds the plan's 2.5 ps there, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises.
 
 .. image:: phase_noise.png

@@ -63,7 +63,7 @@ The bench prints the figures in the following table on stdout, and one line for 
 3. Results
 ~~~~~~~~~~
 
-The figures at wire = 1 are listed in the following table. They come from the sign-off configuration's runs of the bench alone (``signoff sim signoff/ulualf.toml oscillator --corner CORNER``, commit ed47c6f), schematic.
+The figures at wire = 1 are listed in the following table. They come from the sign-off configuration's runs of the bench alone (``signoff sim signoff/ulualf.toml oscillator --corner CORNER``, commit ed47c6f), schematic. The sign-off run (``.ci/run`` on a clean clone of commit 85bd0bd) gave the same range and overlap figures to the digits shown, in 98 to 116 s of CPU a run.
 
 .. list-table:: Oscillator bench, wire = 1 (signoff sim, commit ed47c6f)
    :header-rows: 1

@@ -38,97 +38,118 @@ The static phase error is |mean| + 3 sigma of the 20 zero-charge offsets, with s
 5. Results
 ~~~~~~~~~~
 
-The results below come from the schematic, run standalone with ``python3 -m ulualf.benches pump --corner C`` and ``... mismatch --corner C`` and with ``signoff sim signoff/ulualf.toml pump --corner ss --at wire=2`` (and ``mismatch``), after the start from idle logic and the 5 ps breakpoint grid.
+The results below are schematic results of the sign-off run (``.ci/run`` on a clean clone of commit 85bd0bd), with the pump driven from UP and DN alone (note on the static phase offset). The pump bench's figures are listed in the following table. The spur is at the first harmonic in every run.
 
-The pump bench's figures are listed in the following table.
-
-.. list-table:: Pump bench (schematic)
+.. list-table:: Pump bench (schematic, sign-off run)
    :header-rows: 1
 
    * - Run
-     - spur_dbc (harmonic)
-     - Ripple
-     - KVCO
-     - Zero-charge offset
-     - Spur run residual
-     - CPU
+     - spur_dbc
+     - Ripple (mV)
+     - KVCO (GHz/V)
+     - Zero-charge offset (ps)
+     - Spur run residual (ps)
+     - CPU (s)
    * - tt
-     - -75.8 dBc (1)
-     - 0.100 mV
-     - 2.64 GHz/V
-     - 6.96 ps
-     - -0.03 ps
-     - 30 s
+     - -74.3
+     - 0.118
+     - 2.64
+     - 1.07
+     - 0.33
+     - 20
    * - ss
-     - -81.9 dBc (1)
-     - 0.090 mV
-     - 1.86 GHz/V
-     - 6.70 ps
-     - -0.05 ps
-     - 29 s
+     - -81.4
+     - 0.094
+     - 1.86
+     - -0.98
+     - -0.03
+     - 26
    * - ff
-     - -72.7 dBc (1)
-     - 0.185 mV
-     - 2.64 GHz/V
-     - 5.99 ps
-     - -0.55 ps
-     - 31 s
-   * - ss, wire = 2 (signoff sim)
-     - -79.6 dBc (1)
-     - 0.114 mV
-     - 1.78 GHz/V
-     - 5.04 ps
-     - 0.00 ps
-     - 41 s
+     - -75.2
+     - 0.152
+     - 2.64
+     - 1.27
+     - 0.03
+     - 21
+   * - tt, wire = 2
+     - -73.3
+     - 0.148
+     - 2.48
+     - 0.52
+     - 0.11
+     - 29
+   * - ss, wire = 2
+     - -78.9
+     - 0.131
+     - 1.78
+     - -2.56
+     - 0.14
+     - 37
+   * - ff, wire = 2
+     - -71.8
+     - 0.197
+     - 2.73
+     - 1.35
+     - 0.27
+     - 25
 
-The spur meets the specification's -35 dBc and the stretch -45 dBc by more than 27 dB at every run. The residual is the spur run's own net charge over the local slope, so it shows how far the search's zero lies from the zero at the spur run's offset. At ff the charge grows more slowly than the offset above the zero, and the parabola through the three points reads the zero 0.55 ps low.
+The spur meets the specification's -35 dBc and the stretch -45 dBc by more than 26 dB in every run. The residual is the spur run's own net charge over the local slope, so it shows how far the search's zero lies from the zero at the spur run's offset.
 
 The mismatch bench's figures are listed in the following table.
 
-.. list-table:: Mismatch bench (schematic, 20 seeds)
+.. list-table:: Mismatch bench (schematic, 20 seeds, sign-off run)
    :header-rows: 1
 
    * - Run
      - phase_error_ps
-     - Nominal
-     - Mean
-     - Sigma
+     - Nominal (ps)
+     - Mean (ps)
+     - Sigma (ps)
      - Worst seed
-     - Failed seeds
-     - CPU
+     - CPU (s)
    * - tt
-     - 13.55 ps
-     - 6.96 ps
-     - 6.48 ps
-     - 2.36 ps
-     - 7 (11.24 ps)
-     - 0
-     - 138 s
+     - 8.45
+     - 1.07
+     - 0.29
+     - 2.72
+     - 7 (5.23 ps)
+     - 100
    * - ss
-     - 14.59 ps
-     - 6.70 ps
-     - 6.12 ps
-     - 2.82 ps
-     - 7 (11.64 ps)
-     - 0
-     - 158 s
+     - 11.03
+     - -0.98
+     - -1.47
+     - 3.18
+     - 9 (-7.37 ps)
+     - 128
    * - ff
-     - 12.10 ps
-     - 5.99 ps
-     - 5.81 ps
-     - 2.10 ps
-     - 7 (10.08 ps)
-     - 0
-     - 157 s
-   * - ss, wire = 2 (signoff sim)
-     - 15.27 ps
-     - 5.04 ps
-     - 4.46 ps
-     - 3.60 ps
-     - 7 (11.63 ps)
-     - 0
-     - 156 s
+     - 7.77
+     - 1.27
+     - 0.97
+     - 2.27
+     - 7 (4.86 ps)
+     - 121
+   * - tt, wire = 2
+     - 9.43
+     - 0.52
+     - 0.05
+     - 3.13
+     - 9 (-5.91 ps)
+     - 153
+   * - ss, wire = 2
+     - 12.99
+     - -2.56
+     - -2.65
+     - 3.45
+     - 9 (-8.50 ps)
+     - 181
+   * - ff, wire = 2
+     - 8.85
+     - 1.35
+     - 0.97
+     - 2.63
+     - 7 (5.67 ps)
+     - 143
 
-The static phase error meets the specification's 15 ps at tt, ss and ff, with 0.4 ps to spare at ss. With the wire loads doubled it misses the stretch row by 0.27 ps, because sigma grows from 2.82 to 3.60 ps at ss. The bench takes 138 to 158 s of CPU against its 3-minute budget, of which the ring load, the nominal balance and the nominal search take 12 to 21 s and each seed 5 to 8 s.
+The static phase error meets the specification's 15 ps in every run, the stretch runs with doubled wire loads included, with 4.0 ps to spare at ss and 2.0 ps at ss with wire = 2. No seed failed its measurement or its sign check. The bench takes 100 to 181 s of CPU against its 3-minute budget, of which each seed takes 5 to 8 s.
 
-A seed's zero moves by under 0.12 ps against a run at a 5 ps maximum step and a 2.5 ps breakpoint grid (tt: nominal 6.96 against 6.97 ps, seeds 8, 10, 12 and 17 by 0.00, 0.07, 0.05 and 0.11 ps). The earlier bench, which started from half-set flops with 10 ps breakpoint grids and ran two cycles at each offset, gave the same phase error at tt (13.56 ps), but its zeros of single seeds differ from these by -0.75 to +0.54 ps (standard deviation 0.38 ps). At the four seeds checked, its zeros lay 0.39 to 0.86 ps from the finer run. The seeds' zeros are read on the line through two points 18 ps apart, which can read a zero some tenths of a picosecond off where the charge is curved (ff, pump bench residual).
+Before the pump driver change the nominal offset was 6.96, 6.70 and 5.99 ps at tt, ss and ff, and the static phase error 13.55, 14.59 and 12.10 ps (15.27 ps at ss with wire = 2, which missed the stretch row), in runs of the same benches at commit 628555b. A seed's zero moves by under 0.12 ps against a run at a 5 ps maximum step and a 2.5 ps breakpoint grid (tt, seeds 8, 10, 12 and 17, at that commit). The seeds' zeros are read on the line through two points 18 ps apart, which can read a zero some tenths of a picosecond off where the charge is curved.

@@ -86,3 +86,13 @@ undershoots to -7.8 ps. The largest gap is 30.1 ps at 102 ns (28.7 ps against
 The model must carry that pole before the row can be met at ss. Its filter and
 pump fits at ss should be checked against the transistor loop's response in the
 first cycles after the step, where the two already differ by a factor of 2.5.
+
+## After the pump driver change
+
+With each pump side driven from UP or DN alone (note on the static phase
+offset), the sign-off run of commit 85bd0bd gives 7.75 % at tt, 21.95 % at ss
+and 13.12 % at ff (against the settling run). The transistor residual at the
+end of the run fell to 0.85, 3.47 and 2.79 ps. The row is still missed at ss.
+The start-offset runs at ss of review R7 (make start-offset, same commit) show
+the same kind of gap: started 3 mV above the lock voltage, the transistor
+residual moves by 3.2 ps and the model's by 10.5 ps.
