@@ -33,36 +33,41 @@ simulations (`ulualf/fits.py`).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (the
-sign-off run), whose `signoff run signoff/ulualf.toml` leaves its table in
-`build/signoff/ulualf/spec/table.md`. Transistor figures are schematic results
-(ngspice 45, BSIM-CMG through OSDI, estimated wire loads). Model results come
-from the behavioural loop fitted at the corner to that corner's block
-simulations, with the logic through d_cosim.
+sign-off run, commit 85bd0bd), whose `signoff run signoff/ulualf.toml` leaves
+its table in `build/signoff/ulualf/spec/table.md`. Transistor figures are
+schematic results (ngspice 45, BSIM-CMG through OSDI, estimated wire loads).
+Model results come from the behavioural loop fitted at the corner to that
+corner's block simulations, with the logic through d_cosim.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock_corners: locked after a 100 ps step from lock | 1 | 1 | 1 (settling run) | 1 | loop | schematic; ff model |
-| lock_phase_error: last 32 reference cycles | 5.81 ps | 11.22 ps | 7.89 ps (settling run) | at most 20 ps | loop | schematic; ff model |
-| model_agreement: model against transistors on the step | 13.7 % | 29.2 % (missed) | 18.4 % (against the settling run) | at most 20 % | loop | model and schematic |
-| lock_cycles: ten cycles from lock, count and sign | 1 | 1 | 1 | 1 | cycles | schematic |
-| power: all analog blocks in lock at 5 GHz | 0.946 mW | | | at most 13 mW | cycles | schematic |
+| range_low, range_high: output range inside the window | 1.36, 8.35 GHz | 1.39, 6.27 GHz | 1.94, 10.48 GHz | at most 2.5, at least 5.0 GHz | oscillator | schematic |
+| band_overlap: least overlap of adjacent bands | 31.2 % | 26.0 % | 30.7 % | at least 10 % | oscillator | schematic |
 | bandwidth_n16, bandwidth_n8 after trim | 8.99, 10.13 MHz | 9.56, 9.45 MHz | 8.94, 9.37 MHz | 6 to 14 MHz | model | model |
 | peaking_n16, peaking_n8 after trim | 0.69, 0.63 dB | 0.54, 0.54 dB | 0.90, 0.87 dB | at most 1.5 dB | model | model |
 | cold_start with band search and gain trim | 3.48 us | 3.14 us | 3.46 us | at most 5 us | model | model |
+| jitter: 10 kHz to 100 MHz at 5 GHz, estimate | | 2.78 ps | | at most 5 ps (ss) | jitter | model and noise budget |
+| spur: reference spur at 5 GHz | -74.3 dBc | -81.4 dBc | -75.2 dBc | at most -35 dBc | pump | schematic |
+| static_phase_error: mean and 3 sigma over 20 seeds | 8.45 ps | 11.03 ps | 7.77 ps | at most 15 ps | mismatch | schematic |
+| power: all analog blocks in lock at 5 GHz | 0.946 mW | | | at most 13 mW | cycles | schematic |
+| lock_typical, lock_corners: locked after a 100 ps step from lock | 1 | 1 | 1 (settling run) | 1 | loop | schematic; ff model |
+| lock_phase_error: last 32 reference cycles | 0.85 ps | 3.47 ps | 2.79 ps (settling run) | at most 20 ps | loop | schematic; ff model |
+| model_agreement: model against transistors on the step | 7.75 % | 21.95 % (missed) | 13.12 % (against the settling run) | at most 20 % | loop | model and schematic |
+| lock_cycles: ten cycles from lock, count and sign | 1 | 1 | 1 | 1 | cycles | schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures (two listed misses), 19 cases, 0 unknowns | | | 0, at least 8, 0 | logic | model; Icarus |
 
-The model rows hold with every wire load doubled (stretch rows): bandwidth
-8.96 to 9.89 MHz, peaking at most 0.88 dB and cold start at most 3.73 us over
-the corners, and power 0.965 mW at tt. The whole transistor loop takes about
-32 minutes of one core at tt (16.6 ms a time point), and the whole sign-off
-about 166 core-minutes against the plan's 245.
+Every binding row also holds with every wire load doubled (the stretch rows),
+at every corner: the static phase error at ss is the closest at 12.99 ps, and
+the spur meets the stretch -45 dBc everywhere. The whole transistor loop takes
+about 30 minutes of one core at tt (15.8 ms a time point), and the whole
+sign-off about 190 core-minutes against the plan's 245.
 
-The rows range_low, range_high, band_overlap, spur, static_phase_error, jitter
-and the three flow rows have no bench yet. They, the missed model_agreement at
-ss, the two listed misses of the logic bench, the ring's gain linearity and
-every block, bench and fault not built yet are listed in `signoff/pending`,
-which CI prints. The datasheet (`doc/datasheet.rst`) gives every row at every
-corner with its run, the figures of every block, the model and its fits, the
+The three flow rows have no bench yet. They, the missed model_agreement at ss,
+the two listed misses of the logic bench, the ring's gain linearity and every
+block, bench and fault not built yet are listed in `signoff/pending`, which CI
+prints. The datasheet (`doc/datasheet.rst`) gives every row at every corner
+with its run and its margin at wire = 1 and 2, the figures of every block and
+of each crossing of the specification's ranges, the model and its fits, the
 control logic and its register map, and the CPU of each bench.
 
 ## Set-up
@@ -76,7 +81,9 @@ make test
 make model CORNER=ss        # fits and cold starts, about 3 minutes of one core
 make logic-bench            # the logic's cases around the model, about 16 minutes of CPU
 make loop CORNER=tt         # the whole transistor loop, about 35 minutes of one core
+make oscillator CORNER=ff   # 16 bands at five VCTRL points and the latched start, about 2 minutes
 make crossings              # every block bench at the four crossing points, two at once
+make margins RUN="sign-off run of commit X"   # rows and wire-load margins from the last sign-off
 make start-offset           # the loop at ss from its lock voltage and 3 mV above it (review R7)
 ```
 
