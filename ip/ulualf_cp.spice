@@ -73,7 +73,7 @@ Cgate_p0  gate_p0  VDD  {0.5f * cscale}
 * Each side regenerates its switch and steering gates from one detector output,
 * UP or DN, so that the steering device always changes state one stage before its
 * switch, on both sides and at both edges. Driven straight from UP, UPB, DN and
-* DNB, the pMOS side saw DN lead DNB by 4 ps at each edge, its pulse started
+* DNB, the pMOS side saw DN run 4 ps ahead of DNB at each edge, its pulse started
 * early and ended late, and the loop settled 6.6 ps off at tt. UPB and DNB only
 * load inverters like those on UP and DN, so the detector's outputs stay matched.
 Nup_inv1n   up_steer_gate   UP              VSS  VSS  nmos_lvt l=21n nfin=2   $ steering gate and the second stage
