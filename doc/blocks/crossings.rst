@@ -109,7 +109,9 @@ The results are given in the following table (schematic, ``make crossings`` at
 commit 0431a10, with the ring start bench run again at every point after the
 change described below, and the alf bench run again at every point at commit
 94208fd with ``python3 -m ulualf.crossings --benches alf --update``, which
-replaces only the alf rows of the table). Every figure is the worst of its bench's cases unless
+replaces only the alf rows of the table, and the pfd and cp benches run again
+the same way at commit 76d66e3, after the pump driver change of the note on the
+static phase offset). Every figure is the worst of its bench's cases unless
 the row says otherwise, and ``doc/tables/crossings.csv`` holds each judged
 figure and each bench's CPU time.
 
@@ -122,20 +124,20 @@ figure and each bench's CPU time.
      - ff_slow_passives
      - ss_fast_passives
    * - pfd reset pulse (ps)
-     - 51.0
-     - 45.5
-     - 35.7
-     - 58.9
+     - 52.5
+     - 47.0
+     - 36.7
+     - 61.0
    * - cp ICP error, codes 8 / 32 / 63 (%)
      - -0.64 / -1.37 / -2.22
-     - 3.01 / 1.40 / -1.51
+     - 3.01 / 1.40 / 0.20
      - 2.49 / 2.12 / 1.67
      - 0.64 / -1.41 / -3.78
    * - cp net charge of a pulse pair over ICP (ps)
-     - -1.55
-     - 0.46
-     - 1.24
-     - -0.65
+     - -2.18
+     - 1.28
+     - 1.06
+     - -0.45
    * - alf unity-gain frequency (MHz), gain at VMID (dB)
      - 721, 75.7
      - 777, 64.3
