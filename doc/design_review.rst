@@ -214,9 +214,11 @@ following table with the test or run that covers each.
      - Blocks CI on a smaller machine
      - A budget of 245 core-minutes with a line for each bench. The cycles
        bench takes one run of ten reference cycles.
-     - Every bench prints its CPU time. The cycles bench takes 180 to 256 s a
-       corner in the sign-off run. The sum over one sign-off run is in the
-       datasheet's CPU table.
+     - Every bench prints its CPU time. In the sign-off run of commit
+       85bd0bd the cycles bench took 157 to 216 s a corner, the oscillator,
+       pump, mismatch and jitter benches 98 to 116, 20 to 37, 100 to 181 and
+       216 to 259 s a run, and the whole sign-off about 209 core-minutes
+       with the faults. The datasheet's CPU table lists every run.
    * - L3
      - The pump's off-state leakage (53 and 140 nA at ss and 125 C) and an
        offset of 5 to 6 ps in the transistor loop eat the static phase error
