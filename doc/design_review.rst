@@ -217,7 +217,7 @@ following table with the test or run that covers each.
      - Every bench prints its CPU time. In the sign-off run of commit
        85bd0bd the cycles bench took 157 to 216 s a corner, the oscillator,
        pump, mismatch and jitter benches 98 to 116, 20 to 37, 100 to 181 and
-       216 to 259 s a run, and the whole sign-off about 209 core-minutes
+       216 to 259 s a run, and the whole sign-off about 198 core-minutes
        with the faults. The datasheet's CPU table lists every run.
    * - L3
      - The pump's off-state leakage (53 and 140 nA at ss and 125 C) and an

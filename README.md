@@ -60,7 +60,7 @@ Every binding row also holds with every wire load doubled (the stretch rows),
 at every corner: the static phase error at ss is the closest at 12.99 ps, and
 the spur meets the stretch -45 dBc everywhere. The whole transistor loop takes
 about 30 minutes of one core at tt (15.8 ms a time point), and the whole
-sign-off about 190 core-minutes against the plan's 245.
+sign-off about 198 core-minutes against the plan's 245.
 
 The three flow rows have no bench yet. They, the missed model_agreement at ss,
 the two listed misses of the logic bench, the ring's gain linearity and every
