@@ -17,7 +17,7 @@ where Z is the fitted filter's transfer impedance, KVCO the slope of the fitted 
 
 Two equal rings, each with its outbuf and the outbuf's loads as in the model's ring fits, run in one transient with trap and a 1 ps maximum step (200 points a cycle). One of them receives 32 triangular current pulses of 2 ps at P0, two cycles apart after six settling cycles, each at another phase of the cycle. Twenty-four carry 0.15 fC, and every third phase is kicked again two cycles later with 0.075 fC. The other ring is the unkicked reference on the same time grid, so the grid's interpolation error cancels in the difference. Runs at reltol 1e-3 and 1e-5 gave the same shifts to about 1 fs, against shifts of up to 0.9 ps.
 
-The advance of the kicked ring is read at every zero crossing of P0 - N0 against the reference and averaged over one period ending 10 ps before each kick. The difference across a kick is its shift, and h(x) = shift / q in s/C, positive where the kick makes the edges earlier. The phase x of a kick is that of the kicked ring itself, from the reference's rising crossing plus the advance that the earlier kicks left. Every half kick is compared with the full kicks interpolated to its own phase, and the largest gap is printed as ``isf_linearity_pct`` in per cent of the largest |h|. Between kicks h is interpolated linearly around the cycle.
+The advance of the kicked ring is read at every zero crossing of P0 - N0 against the reference and averaged over one period ending 10 ps before each kick. The difference across a kick is its shift, and h(x) = shift / q in s/C, positive where the kick makes the edges earlier. The phase x of a kick is that of the kicked ring itself, from the reference's rising crossing plus the advance that the earlier kicks left. Every half kick is compared with the full kicks interpolated to its own phase, and the largest gap is printed as ``isf_linearity_pct`` in per cent of the largest ``|h|``. Between kicks h is interpolated linearly around the cycle.
 
 The four cells are the same circuit, and each output node carries the waveform of P0 shifted in phase. The bench reads the shift of every node from its rising crossing of VDD / 2 in the reference ring, which gives 0, 0.624, 0.246, 0.868, 0.5, 0.124, 0.746 and 0.368 cycles for P0 to P3 and N0 to N3 at ss (multiples of 1/8, with odd stages inverted). Node k then has h_k(x) = h_P0(x - delta_k), and the same shift carries P0's noise densities to node k. P0 and N0 carry the outbuf's input and P1 to P3 do not, so the symmetry is close but not exact. As a check, P1 is also run through .noise, and its own white densities give the white constant of P1 to within the printed ``ring_symmetry_pct`` of P0's shifted.
 
@@ -47,9 +47,9 @@ The filter deck holds the bias, the pump at the trimmed code with its replica, t
 
 The band_dac runs at the band's code with FAST low and the held ring on VBAND, as in the model's band_dac fit, and .noise gives VBAND's density. The coarse gain of VBAND on the ring's frequency is measured on transistors, from free-running rings at VBAND +- 5 mV at the lock voltage, and KVCO on transistors from VCTRL +- 5 mV, which is printed beside the model's.
 
-A voltage density S_v at an oscillator input of gain K (Hz/V) has the open-loop phase noise L = K^2 S_v / (2 f^2). Every source at the oscillator's side (the ring, VCTRL and VBAND) reaches the output as L_open |1 - H|^2. The pump's noise current is one of these, because the filter turns it into VCTRL noise, which is the same as a detector-side source of gain 2 pi / ICP shaped by |N H|^2.
+A voltage density S_v at an oscillator input of gain K (Hz/V) has the open-loop phase noise L = K^2 S_v / (2 f^2). Every source at the oscillator's side (the ring, VCTRL and VBAND) reaches the output as L_open ``|1 - H|^2``. The pump's noise current is one of these, because the filter turns it into VCTRL noise, which is the same as a detector-side source of gain 2 pi / ICP shaped by ``|N H|^2``.
 
-The reference buffer, the PFD and the divider are not simulated, because their noise is edge timing jitter of logic gates, which .noise at a static point does not give. The bench takes their budget of 0.5 ps as white timing noise S_t at the detector, which reaches the output as (2 pi f0)^2 S_t |H|^2 / 2, with S_t set so that it integrates to 0.5 ps. The CLK_OUT buffer and the comparators' switching are not in the budget.
+The reference buffer, the PFD and the divider are not simulated, because their noise is edge timing jitter of logic gates, which .noise at a static point does not give. The bench takes their budget of 0.5 ps as white timing noise S_t at the detector, which reaches the output as (2 pi f0)^2 S_t ``|H|^2`` / 2, with S_t set so that it integrates to 0.5 ps. The CLK_OUT buffer and the comparators' switching are not in the budget.
 
 5. Budget and figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -76,7 +76,7 @@ integrated exactly for a power law between the points of a grid of 50 points a d
    * - ring_white_constant_s, ring_symmetry_pct
      - The constant c, and P1's own white constant against P0's shifted
    * - isf_kicks, isf_linearity_pct, isf_h_max, isf_h_mean
-     - Kicks, the half kicks' largest gap, the largest |h| and its cycle mean
+     - Kicks, the half kicks' largest gap, the largest ``|h|`` and its cycle mean
    * - ring_hz
      - Frequency of the kicked rings on transistors
    * - bandwidth_mhz, peaking_db, kvco_ghz_per_v, icp_ua

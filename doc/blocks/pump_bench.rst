@@ -33,7 +33,7 @@ The pump bench runs the deck at the zero-charge offset for three settling cycles
 
 Every transistor of the pfd, cp, alf and bias takes a threshold shift ``delvtrand`` on its own device line, drawn with sigma = 10 mV / sqrt(nfin x nf) (nf is 1 where the line gives none) from numpy ``default_rng(seed)`` for seeds 1 to 20. The draws follow the netlist order. The sample netlists are written from the cell netlists of the run, and every subcircuit placed more than once (the detector's channel, the pump's bit select) gets a copy for each instance, so that no two transistors share a draw. The nominal run has no mismatch and uses the three offsets of the pump bench. Each seed runs its own balance, with the nominal balance as Newton's first guess, and a transient of three cycles: a settling cycle and one cycle at each of the nominal zero's source shift minus and plus 9 ps. The zero is read on the line through the seed's own two points. Where the zero falls outside them, the seed runs once more centred on the zero that its two points give. A seed that finds no operating point, or whose charge has the wrong sign, fails the bench, and no seed is dropped or replaced.
 
-The static phase error is |mean| + 3 sigma of the 20 zero-charge offsets, with sigma the sample deviation. The figures are ``phase_error_ps``, ``nominal_offset_ps``, ``mean_ps``, ``sigma_ps``, ``worst_seed`` and its offset, and ``failed_seeds``.
+The static phase error is the magnitude of the mean plus 3 sigma of the 20 zero-charge offsets, with sigma the sample deviation. The figures are ``phase_error_ps``, ``nominal_offset_ps``, ``mean_ps``, ``sigma_ps``, ``worst_seed`` and its offset, and ``failed_seeds``.
 
 5. Results
 ~~~~~~~~~~
