@@ -232,8 +232,10 @@ following table with the test or run that covers each.
        offset).
      - Offset bench at tt, ss and ff (static offset, detector and pump
        shares, current between pulses) and the cp bench's idle current.
-       The mismatch bench (``python3 -m ulualf.benches mismatch``) covers
-       |mean| + 3 sigma and is in the pending list.
+       The mismatch bench (``python3 -m ulualf.benches mismatch``) gives
+       the magnitude of the mean plus 3 sigma over 20 seeds, with the pump
+       leaking at the corner: 8.45, 11.03 and 7.77 ps at tt, ss and ff, and
+       12.99 ps at ss with wire = 2 (sign-off run of commit 85bd0bd).
    * - L4
      - The first behavioural loop costs 0.86 ms a point, 18 minutes for a
        5 us cold start.
