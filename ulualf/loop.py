@@ -471,7 +471,7 @@ def lock_analysis(time, waves, vdd, n, pump_on, step_at=None, window=32):
         raise measure.MeasurementError(f"only {len(errors)} paired reference edges, fewer than {window + 1}")
     paired_fb = times[-window - 1:] + errors[-window - 1:]
     counts = measure.cycles_between(ring_edges, paired_fb)
-    residual = float(np.max(np.abs(errors[-window:])))
+    residual = measure.residual(errors, window)
     locked = int(residual < 20e-12 and len(counts) == window and np.all(counts == n))
     first = 0 if step_at is None else int(np.searchsorted(times, step_at))
     if first >= len(errors) - window:
