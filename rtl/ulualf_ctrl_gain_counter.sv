@@ -62,15 +62,17 @@ module ulualf_ctrl_gain_counter #(
     // static path and carries no recovery or removal requirement.
     assign clear_async = clear | ~reset_ref_n;
 
-    always_ff @(posedge gated_rise or posedge clear_async) begin
-        if (clear_async) count_rise <= '0;
-        else             count_rise <= count_rise + 1'b1;
-    end
+    ulualf_ctrl_edge_counter #(.WIDTH(WIDTH), .FALLING(1'b0)) counter_rise (
+        .clock (gated_rise),
+        .clear (clear_async),
+        .count (count_rise)
+    );
 
-    always_ff @(negedge gated_fall or posedge clear_async) begin
-        if (clear_async) count_fall <= '0;
-        else             count_fall <= count_fall + 1'b1;
-    end
+    ulualf_ctrl_edge_counter #(.WIDTH(WIDTH), .FALLING(1'b1)) counter_fall (
+        .clock (gated_fall),
+        .clear (clear_async),
+        .count (count_fall)
+    );
 
     // ---- acknowledge back to clk_ref ----------------------------------------
     logic acknowledge;

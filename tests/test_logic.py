@@ -10,6 +10,8 @@ import pytest
 
 from ulualf import logic
 
+ROOT = logic.ROOT
+
 VDD = 0.7
 
 
@@ -100,3 +102,14 @@ def test_bus_value_reads_bits_lowest_first(levels, value):
 def test_bus_value_refuses_a_mid_level_or_missing_bit(figures):
     with pytest.raises((logic.LogicBenchFailed, KeyError)):
         logic.bus_value(figures, "bit", 2)
+
+
+# ---- edge counter -------------------------------------------------------------------
+def test_edge_counter_follows_a_plain_increment_through_every_chunk_carry(tmp_path):
+    image = tmp_path / "edge_counter.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / "logic" / "edge_counter_tb.sv"),
+                    str(ROOT / "rtl" / "ulualf_ctrl_edge_counter.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    figures = logic.counts(output, ["checks", "failures"])
+    assert figures["checks"] == (1 << 13) + 37 + 77
+    assert figures["failures"] == 0
