@@ -81,6 +81,7 @@ $(COSIM): model/ulualf_ctrl_cosim.sv $(RTL)
 
 logic:
 	$(PYTHON) -m ulualf.logic unit
+	$(PYTHON) -m ulualf.logic trim
 	$(PYTHON) -m ulualf.logic reset
 
 # ---- sign-off -------------------------------------------------------------------

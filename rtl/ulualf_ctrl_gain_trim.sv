@@ -130,6 +130,18 @@ module ulualf_ctrl_gain_trim (
         .done        (divide_done)
     );
 
+    // ---- clamp at 63 against the code-step allowance ------------------------
+    // A clamp to 63 fails calibration only when 63 lies more than 3 % under
+    // K_TRIM N / COUNT_DELTA, which is 97 K_TRIM M > 3150 COUNT_DELTA. Every
+    // clamp to 8 fails, because a quotient under 8 means a ratio under 7.5.
+    logic [23:0] gain_scaled;
+    logic [23:0] delta_scaled;
+    logic        beyond_high;
+
+    assign gain_scaled  = 24'(product) * 24'd97;
+    assign delta_scaled = 24'(delta[11:0]) * 24'd3150;
+    assign beyond_high  = gain_scaled > delta_scaled;
+
     // ---- results -------------------------------------------------------------
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
@@ -166,9 +178,11 @@ module ulualf_ctrl_gain_trim (
                     fail  <= 1'b1;
                     cause <= CAUSE_CODE_LOW;
                 end else if (quotient > {10'b0, CODE_MAX}) begin
-                    code  <= CODE_MAX;
-                    fail  <= 1'b1;
-                    cause <= CAUSE_CODE_HIGH;
+                    code <= CODE_MAX;
+                    if (beyond_high) begin
+                        fail  <= 1'b1;
+                        cause <= CAUSE_CODE_HIGH;
+                    end
                 end else begin
                     code <= quotient[5:0];
                 end

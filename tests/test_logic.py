@@ -42,6 +42,32 @@ def test_unit_bench_passes_every_case(tmp_path):
     assert figures["cases"] >= 9
 
 
+# ---- gain trim testbench -------------------------------------------------------------
+def test_trim_bench_passes_every_case(tmp_path):
+    figures = logic.trim_bench(tmp_path)
+    assert figures["failures"] == 0
+    assert figures["cases"] >= 12
+
+
+# A clamp to 63 that always fails (the plain clamp rule) or never fails must be caught.
+@pytest.mark.parametrize("rule", ["1'b1", "1'b0"])
+def test_trim_bench_catches_a_wrong_clamp_rule(tmp_path, rule):
+    source = (logic.RTL / "ulualf_ctrl_gain_trim.sv").read_text()
+    broken = source.replace("if (beyond_high) begin", f"if ({rule}) begin")
+    assert broken != source
+    (tmp_path / "ulualf_ctrl_gain_trim.sv").write_text(broken)
+    vvp = tmp_path / "broken.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "gain_trim_tb", "-o", str(vvp),
+                    str(logic.BENCHES / "gain_trim_tb.sv"), str(tmp_path / "ulualf_ctrl_gain_trim.sv"),
+                    str(logic.RTL / "ulualf_ctrl_divider.sv")], check=True)
+    assert logic.counts(logic.simulate(vvp), ["failures"])["failures"] > 0
+
+
+def test_a_missing_testbench_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        logic.compile_design([tmp_path / "absent_tb.sv"], tmp_path / "absent.vvp", top="absent_tb")
+
+
 # ---- d_cosim wrapper ----------------------------------------------------------------
 # The deck reads DIVIDER after reset (M = 8) and after a bus write of M = 5 on
 # the CLK_REF edge at 20.8 ns.

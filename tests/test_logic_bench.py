@@ -103,6 +103,15 @@ def test_garbled_code_errors_fail(ratios):
         logic_bench.worst_ratio(ratios)
 
 
+# Review R4: at half KVCO the exact code is 64, clamped to 63.
+def test_code_63_at_half_kvco_keeps_the_loop_gain_inside_the_allowance():
+    kvco = 0.5 * 146e6 * 16
+    assert logic_bench.ideal_code(FITS, kvco, 16) == pytest.approx(64)
+    assert logic_bench.loop_gain_ratio(FITS, 63, kvco, 16) == pytest.approx(63 / 64)
+    assert logic_bench.worst_ratio([logic_bench.loop_gain_ratio(FITS, 63, kvco, 16)])[1]
+    assert not logic_bench.worst_ratio([logic_bench.loop_gain_ratio(FITS, 63, 0.35 * kvco, 16)])[1]
+
+
 def test_pump_and_gain_must_be_positive():
     with pytest.raises(measure.MeasurementError):
         logic_bench.ideal_code(FITS, -1e9, 16)
@@ -286,3 +295,9 @@ def test_listed_case_that_passes_is_reported():
 def test_every_listed_miss_is_a_case_of_the_bench():
     names = {entry[0] for entry in logic_bench.CASES}
     assert set(logic_bench.LISTED_MISSES) <= names
+
+
+def test_the_overlap_case_runs_unlisted_and_six_steps_stays_listed():
+    assert "overlap_10pct" in {entry[0] for entry in logic_bench.CASES}
+    assert "overlap_10pct" not in logic_bench.LISTED_MISSES
+    assert "six_steps" in logic_bench.LISTED_MISSES

@@ -38,14 +38,15 @@ def sources():
     return found
 
 
-def compile_design(top_files, output):
-    """Compile TOP_FILES with the RTL into OUTPUT with iverilog -g2012."""
+def compile_design(top_files, output, top=None):
+    """Compile TOP_FILES with the RTL into OUTPUT with iverilog -g2012, elaborating TOP alone if given."""
     output = pathlib.Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     for path in top_files:
         if not pathlib.Path(path).is_file():
             raise FileNotFoundError(f"{path} is missing")
-    command = [tool("iverilog"), "-g2012", "-o", str(output), *map(str, top_files), *map(str, sources())]
+    command = [tool("iverilog"), "-g2012", "-o", str(output), *(["-s", top] if top else []),
+               *map(str, top_files), *map(str, sources())]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not output.is_file():
         raise LogicBenchFailed(f"iverilog failed on {top_files[0]}:\n{done.stdout}{done.stderr}")
@@ -90,6 +91,15 @@ def unit_bench(folder=None):
     return counts(log, ["failures", "cases"])
 
 
+def trim_bench(folder=None):
+    """Failures and cases of the gain trim testbench."""
+    folder = pathlib.Path(folder or BUILD / "logic")
+    vvp = compile_design([BENCHES / "gain_trim_tb.sv"], folder / "gain_trim_tb.vvp", top="gain_trim_tb")
+    log = simulate(vvp)
+    (folder / "gain_trim_tb.log").write_text(log)
+    return counts(log, ["failures", "cases"])
+
+
 # ---- d_cosim ------------------------------------------------------------------
 def build_cosim(output=COSIM_VVP):
     return compile_design([COSIM_WRAPPER], output)
@@ -125,11 +135,12 @@ def main(argv=None):
     import argparse
 
     parser = argparse.ArgumentParser(prog="python3 -m ulualf.logic")
-    parser.add_argument("bench", choices=["unit", "reset"])
+    parser.add_argument("bench", choices=["unit", "trim", "reset"])
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args(argv)
-    if arguments.bench == "unit":
-        for name, value in unit_bench(arguments.folder).items():
+    if arguments.bench in ("unit", "trim"):
+        bench = unit_bench if arguments.bench == "unit" else trim_bench
+        for name, value in bench(arguments.folder).items():
             print(f"{name} = {value}")
     else:
         print(f"reset_unknowns = {reset_unknowns(arguments.folder)}")

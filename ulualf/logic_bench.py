@@ -370,6 +370,9 @@ def overlap(fits, folder):
                   f"CAL_DONE {'at %.3f us' % (done * 1e6) if done else 'never'}, CAL_FAIL {at_end(result, 'cal_fail')},"
                   f" cause {(status >> 4) & 7}")
     outcome.check("trimmed code", 8 <= code <= 63 and done is not None, f"code {code}")
+    gain = loop_gain_ratio(fits, code, kvco, n)
+    outcome.figures.update(ideal_code=round(ideal_code(fits, kvco, n), 2), loop_gain=round(gain, 3))
+    outcome.check("loop gain inside 0.73 to 1.34", worst_ratio([gain])[1], f"loop gain {gain:.3f}")
     return outcome
 
 
@@ -750,8 +753,6 @@ def describe(outcome):
 LISTED_MISSES = {
     "six_steps": "the search rule ends every search within five steps, so six cannot be forced"
                  " (every read sequence is put through the rule in the tests)",
-    "overlap_10pct": "at exactly half KVCO the trim asks for code 64, one past the largest code,"
-                     " so it clamps and sets CAL_FAIL as the calibration rules require",
 }
 
 
