@@ -60,9 +60,13 @@ and the item stands in the pending list of the sign-off configuration.
      - Blocks the specification
      - HI in band b then LO in band b + 1 ends the search in band b + 1. The
        ring is designed for 30 % overlap.
-     - Logic bench case overlap_10pct: the search ends in band 9, the band
-       next to the overlap. The case stays a listed miss because at exactly
-       half KVCO the trim asks for code 64 and clamps, which sets CAL_FAIL.
+     - Logic bench case overlap_10pct (signoff sim at commit a75c510,
+       model): the search ends in band 9, the band next to the overlap, with
+       CAL_DONE at 3.02 us and code 63. The trim's ratio is 64.0, and a clamp
+       fails calibration only when it moves the code more than the 3 % that
+       the trim allowance gives to code steps, so code 63 is kept (loop gain
+       0.992 of nominal on the fitted pump). The gain trim testbench checks
+       the clamp rule on both sides of each boundary.
    * - R5
      - A 1 kOhm preset path with 39.6 pF settles to 1 % in 182 to 219 ns,
        not 150 ns, and the follower must supply about 0.2 mA into C1.

@@ -87,7 +87,7 @@ module gain_trim_tb;
 
     // ---- cases --------------------------------------------------------------
     // The ratio is K_TRIM N / COUNT_DELTA with N = 2 M. The target count is
-    // 256 M, so VMID above it selects the lower half.
+    // 256 M, and a VMID count at or above it selects the lower half.
     initial begin
         repeat (3) @(negedge clk_ref);
         reset_n = 1'b1;

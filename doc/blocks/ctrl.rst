@@ -309,7 +309,11 @@ With C_PA, C_MID and C_PB the counts at the three presets, the trim takes the lo
 
    CODE = round(K_TRIM x N / COUNT_DELTA) = floor((2 K_TRIM N + COUNT_DELTA) / (2 COUNT_DELTA)),
 
-found by a restoring divider over 16 cycles and clamped to 8 to 63. A clamp or a limit fails calibration. After a limit failure the code stays at 32, and after a clamp the clamped code is used. In both cases the lock step is still made, so the loop is left closed from the best preset, and CAL_FAIL is set in place of CAL_DONE. The lock step presets whichever of VPA, VMID and VPB has the count nearest 128 N (VMID on a tie, then VPA).
+found by a restoring divider over 16 cycles and clamped to 8 to 63. A limit fails calibration. A clamp fails it only when the clamped code lies more than 3 % from the ratio R = K_TRIM N / COUNT_DELTA, the share of the trim allowance that covers code steps, because only then does the clamp take the loop gain outside that allowance. At the top the logic tests this exactly, without a division, as
+
+   97 K_TRIM M > 3150 COUNT_DELTA   (63 < 0.97 R, with N = 2 M),
+
+so a quotient of 64 always passes with code 63, one of 66 or more always fails, and 65 passes up to R = 6300 / 97 = 64.95. At the bottom every clamp fails, because a quotient under 8 means R under 7.5, more than 3 % below 8. At half the nominal KVCO (review R4) R is 64.0, and code 63 lowers the loop gain by 1.6 %. After a limit failure the code stays at 32, and after a clamp the clamped code is used. After any failure the lock step is still made, so the loop is left closed from the best preset, and CAL_FAIL is set in place of CAL_DONE. The lock step presets whichever of VPA, VMID and VPB has the count nearest 128 N (VMID on a tie, then VPA).
 
 Lock detector
 ~~~~~~~~~~~~~
@@ -340,7 +344,7 @@ FAIL_CAUSE holds the first failure of a calibration, coded as in the following t
    * - 5
      - Trimmed code clamped to 8
    * - 6
-     - Trimmed code clamped to 63
+     - Trimmed code clamped to 63 from a ratio more than 3 % above it
    * - 7
      - No lock within 16 windows of the end of the band search
 
@@ -430,7 +434,37 @@ The unit testbench ``benches/logic/ctrl_tb.sv`` closes the loop around the logic
    * - Preset rules on every cycle
      - pre_follow equals pre_charge, pre leads and trails them, fast equals pre, pump off in presets, one-hot vpre, charge times of 32 and 44 cycles only, everything off two cycles after ENABLE falls
 
-In lock the FB edge lands within a few picoseconds of the CLK_REF edge, so the cold starts also exercise the Gray counter's synchronizer at coincident edges. The whole unit testbench reported 0 failures in 17 cases. The reset testbench ``benches/logic/reset_tb.sv`` holds rst_n low for 64 cycles with all three clocks running and every input driven from a fixed seed, releases it, starts a calibration and checks all 43 output bits on both edges of CLK_REF, during reset and for about 1200 cycles after it. It reported 0 unknown bits in 2547 samples. ``ulualf.logic.unit_bench()`` and ``ulualf.logic.reset_unknowns()`` run both under Icarus (``python3 -m ulualf.logic unit`` and ``reset``, or ``make logic``), and ``tests/test_logic.py`` runs them with the two d_cosim decks.
+In lock the FB edge lands within a few picoseconds of the CLK_REF edge, so the cold starts also exercise the Gray counter's synchronizer at coincident edges. The whole unit testbench reported 0 failures in 17 cases. The reset testbench ``benches/logic/reset_tb.sv`` holds rst_n low for 64 cycles with all three clocks running and every input driven from a fixed seed, releases it, starts a calibration and checks all 43 output bits on both edges of CLK_REF, during reset and for about 1200 cycles after it. It reported 0 unknown bits in 2547 samples.
+
+The gain trim testbench ``benches/logic/gain_trim_tb.sv`` drives ``ulualf_ctrl_gain_trim`` alone with three counts, K_TRIM and M, and checks the code, CAL_FAIL and FAIL_CAUSE of each trim. Its cases sit on both sides of each boundary of the clamp rule, as listed in the following table, and it reported 0 failures in 12 cases. With the former rule, under which every clamp failed, it reports 4 failures.
+
+.. list-table:: Gain trim testbench cases (Icarus)
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Ratio K_TRIM N / COUNT_DELTA
+     - Code
+     - Result
+   * - 32.0 (lower half) and 40.0 (upper half)
+     - 32, 40
+     - No failure
+   * - 64.00 in either half (review R4), 64.68, 6300 / 97 = 64.948
+     - 63
+     - No failure
+   * - 65.02, 65.07, 66.0
+     - 63
+     - CAL_FAIL, cause 6
+   * - 7.50
+     - 8
+     - No failure (rounded, not clamped)
+   * - 7.38
+     - 8
+     - CAL_FAIL, cause 5
+   * - COUNT_DELTA 20 at M = 8, under 4 M
+     - 32
+     - CAL_FAIL, cause 3
+
+``ulualf.logic.unit_bench()``, ``ulualf.logic.trim_bench()`` and ``ulualf.logic.reset_unknowns()`` run the three testbenches under Icarus (``python3 -m ulualf.logic unit``, ``trim`` and ``reset``, or ``make logic``), and ``tests/test_logic.py`` runs them with the two d_cosim decks.
 
 The logic fault ``tests/faults/band_search_wrong_way.patch`` lowers BAND on CMP_HI as on CMP_LO. With it the unit testbench reports 3 failures: the cold start at M = 8 takes nine search steps (bands 8, 4, 2, 1, 0, 15, 14, 13, 12) and 1348 cycles against the six-step budget of 1108, and the search above the top band passes through bands 8, 4, 2, 1, 0 and 15.
 

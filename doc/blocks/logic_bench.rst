@@ -66,8 +66,8 @@ The cases are listed in the following table. N is 16 unless given. The results a
      - Pass. Path 8, 4, 2, 3, LOCKED 7.12 us, VCTRL 0.323 V (39.2 s)
    * - overlap_10pct (R4)
      - Sixteen straight bands with KVCO at 0.5 x 146 MHz/V x N, each overlapping the next by exactly 10 % of its span. The target lies mid-overlap of bands 8 and 9, and the comparators trip 10 mV inside the window (VHI - 10 mV, VLO + 10 mV).
-     - CAL_DONE, trimmed code from 8 to 63
-     - Miss. The search ends in band 9 (path 8, 12, 10, 9), but the trim clamps the code at 63 and sets CAL_FAIL with FAIL_CAUSE 6 (21.9 s).
+     - CAL_DONE without CAL_FAIL, trimmed code from 8 to 63, loop gain at that code within 0.73 to 1.34
+     - Pass (run of commit a75c510). Path 8, 12, 10, 9, CAL_DONE 3.02 us, code 63. The trim's ratio K_TRIM N / COUNT_DELTA is 64.0, 1.6 % over 63 and inside the 3 % that the clamp rule allows. Loop gain 0.992 of nominal against an ideal code of 63.51 from the fitted pump (22.5 s).
    * - code_error_m4, code_error_m8 (R2, L6)
      - KVCO 0.75 times the fitted ring about VMID, band override, oscillator started at 0, 1/3 and 2/3 of a cycle (three count phases), run to the lock preset
      - No CAL_FAIL, code error within 0.73 to 1.34 at every phase
@@ -143,38 +143,46 @@ The cases use five options of the model's case description, each neutral by defa
 5. Results
 ~~~~~~~~~~
 
-The bench in the sign-off run (model fitted at tt, run folder ``build/signoff/ulualf/spec/logic/tt``) gave the figures in the following table. The results of the cases in section 3 are those of earlier runs of the same cases under ``signoff sim``, and the sign-off run gave the same verdict in every case.
+The bench in the sign-off run (model fitted at tt, run folder ``build/signoff/ulualf/spec/logic/tt``) gave the figures in the first value column of the following table. The results of the cases in section 3 are those of earlier runs of the same cases under ``signoff sim``, and the sign-off run gave the same verdict in every case. After the clamp rule of the gain trim changed, the bench was run again with ``signoff sim signoff/ulualf.toml logic`` at commit a75c510 (model fitted at tt), which gave the second column. Every case other than overlap_10pct kept its verdict.
 
-.. list-table:: Logic bench figures (model, sign-off run)
+.. list-table:: Logic bench figures (model)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Sign-off run
+     - Commit a75c510
      - Limit
    * - ``failures``
+     - 0
      - 0
      - at most 0
    * - ``listed_misses``
      - 2 (six_steps, overlap_10pct)
+     - 1 (six_steps)
      -
    * - ``cases``
+     - 19
      - 19
      - at least 8
    * - ``reset_unknowns``
      - 0
+     - 0
      - at most 0
    * - ``fits_cpu_s``
      - 76
+     - 120
      -
    * - ``cases_cpu_s``
      - 853
+     - 864
      - 480 (8 minutes)
    * - ``cpu_s``
      - 929
+     - 985
      -
 
 The cases take 853 s of CPU against the 8 minutes that the plan gives them, because the model costs about 6 s of CPU a microsecond with the logic, and every case that needs LOCKED runs at least 6 us (the gain count and lock preset take 1.9 us, and the lock detector needs five windows of 256 REF cycles after that). Two cases run at a time, so the bench takes about 10 minutes of wall time.
 
-Two cases are listed misses. They run and print like every other case, each stands in ``signoff/pending`` with its reason, and they are left out of ``failures`` (``LISTED_MISSES`` in ``ulualf/logic_bench.py``). A listed case that passes is reported, so that the list is kept up to date. The search never takes a sixth step: after its three strides a single step always reaches a band next to one that read the other way, so the HI-LO rule ends it, and only the path to band 0 needs a fifth step. Every one of the 3^8 sequences of step reads, put through the search rule as the bench models it, ends within five steps, and a test of the bench holds that. The six-step case therefore cannot pass with the rule as it stands, and its longest search is printed instead. At KVCO half of nominal the trim asks for code 64 (K_TRIM 188 at N = 16 over a COUNT_DELTA of 47), one past the largest code, so the trim clamps it and sets CAL_FAIL as the calibration rules require. The search itself ends in band 9 as review R4 expects.
+One case, six_steps, is a listed miss. It runs and prints like every other case, stands in ``signoff/pending`` with its reason, and is left out of ``failures`` (``LISTED_MISSES`` in ``ulualf/logic_bench.py``). A listed case that passes is reported, so that the list is kept up to date. The search never takes a sixth step: after its three strides a single step always reaches a band next to one that read the other way, so the HI-LO rule ends it, and only the path to band 0 needs a fifth step. Every one of the 3^8 sequences of step reads, put through the search rule as the bench models it, ends within five steps, and a test of the bench holds that. The six-step case therefore cannot pass with the rule as it stands, and its longest search is printed instead.
 
-With the band search fault (BAND lowered on CMP_HI as well) patched into a copy of the project, the sign-off run of the fault gave 7 failures besides the two listed misses, so the row logic_bench fails with it. The search wraps from band 0 to 15 and walks down to the right band, so the cold starts and both edge cases miss their path and their LOCKED, above_top_band and slip_band run down to band 0 instead of up and reach no verdict within their runs, and start_while_calibrating finds no count under way at its write.
+With the band search fault (BAND lowered on CMP_HI as well) patched into a copy of the project, the sign-off run of the fault gave 7 failures besides the two listed misses of that run, so the row logic_bench fails with it. The search wraps from band 0 to 15 and walks down to the right band, so the cold starts and both edge cases miss their path and their LOCKED, above_top_band and slip_band run down to band 0 instead of up and reach no verdict within their runs, and start_while_calibrating finds no count under way at its write.

@@ -63,12 +63,12 @@ about 30 minutes of one core at tt (15.8 ms a time point), and the whole
 sign-off about 198 core-minutes against the plan's 245.
 
 The three flow rows have no bench yet. They, the missed model_agreement at ss,
-the two listed misses of the logic bench, the ring's gain linearity and every
-block, bench and fault not built yet are listed in `signoff/pending`, which CI
-prints. The datasheet (`doc/datasheet.rst`) gives every row at every corner
-with its run and its margin at wire = 1 and 2, the figures of every block and
-of each crossing of the specification's ranges, the model and its fits, the
-control logic and its register map, and the CPU of each bench.
+the listed miss of the logic bench (six_steps), the ring's gain linearity and
+every block, bench and fault not built yet are listed in `signoff/pending`,
+which CI prints. The datasheet (`doc/datasheet.rst`) gives every row at every
+corner with its run and its margin at wire = 1 and 2, the figures of every
+block and of each crossing of the specification's ranges, the model and its
+fits, the control logic and its register map, and the CPU of each bench.
 
 ## Set-up
 
