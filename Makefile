@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop plots crossings start-offset clean lint cosim logic $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop plots crossings start-offset clean lint cosim logic flow layout-png $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -83,6 +83,18 @@ logic:
 	$(PYTHON) -m ulualf.logic unit
 	$(PYTHON) -m ulualf.logic trim
 	$(PYTHON) -m ulualf.logic reset
+
+# ---- flow -------------------------------------------------------------------------
+# The stock OpenROAD flow through routing, and the picture of the routed logic
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT     := build/flow/results/asap7/ulualf_ctrl/base/6_final.gds
+
+flow:
+	rm -rf build/flow
+	flow/run
+
+layout-png:
+	$(PYTHON_EXE) flow/layout_png.py $(LAYOUT) doc/ctrl_layout.png
 
 # ---- sign-off -------------------------------------------------------------------
 signoff: build

@@ -23,10 +23,18 @@ module ulualf_ctrl_clock_gate #(
         end
         assign gated = clock | ~enable_latched;
     end else begin : gate_rising
+`ifdef ULUALF_ICG_CELL
+        // The flow is given the kit's integrated gate, which the tree builder
+        // treats as one clock sink. As a latch and an AND, the latch's clock
+        // came 60 ps behind the AND's and failed the gating check. The kit has
+        // no integrated gate that idles high.
+        `ULUALF_ICG_CELL gate (.CLK(clock), .ENA(enable), .SE(1'b0), .GCLK(gated));
+`else
         always_latch begin
             if (!clock) enable_latched = enable;
         end
         assign gated = clock & enable_latched;
+`endif
     end
 
 endmodule

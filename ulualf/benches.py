@@ -19,7 +19,7 @@ import time
 
 import numpy as np
 
-from . import corners, fits as block_fits, jitter, logic, logic_bench, loop, measure, mismatch, model, oscillator, pump, spice
+from . import corners, fits as block_fits, flow, jitter, logic, logic_bench, loop, measure, mismatch, model, oscillator, pump, spice
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
@@ -379,9 +379,14 @@ def bench_jitter(setup, lock):
     figure("cpu_s", process_cpu() - began, ".4g")
 
 
+# ---- flow ------------------------------------------------------------------------
+def bench_flow(setup, lock):
+    flow.bench(setup.folder, log, figure, process_cpu)
+
+
 BENCHES = {"loop": bench_loop, "cycles": bench_cycles, "model": bench_model, "logic": bench_logic,
            "jitter": bench_jitter, "oscillator": bench_oscillator,
-           "pump": bench_pump, "mismatch": bench_mismatch}
+           "pump": bench_pump, "mismatch": bench_mismatch, "flow": bench_flow}
 
 
 def main():
@@ -396,7 +401,7 @@ def main():
         setup, lock = setup_from_arguments(args)
         BENCHES[args.bench](setup, lock)
     except (spice.SimulationFailed, measure.MeasurementError, model.ModelError, block_fits.FitError,
-            logic.LogicBenchFailed, jitter.JitterError, FileNotFoundError, KeyError, ValueError) as exc:
+            logic.LogicBenchFailed, jitter.JitterError, flow.FlowError, FileNotFoundError, KeyError, ValueError) as exc:
         log(f"error: {exc}")
         sys.exit(1)
     log(f"{args.bench} finished in {time.time() - began:.0f} s")

@@ -140,8 +140,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.bench in ("unit", "trim"):
         bench = unit_bench if arguments.bench == "unit" else trim_bench
-        for name, value in bench(arguments.folder).items():
+        figures = bench(arguments.folder)
+        for name, value in figures.items():
             print(f"{name} = {value}")
+        if figures["failures"]:
+            print(f"{arguments.bench} testbench: {figures['failures']} failures in {figures['cases']} cases")
+            raise SystemExit(1)
     else:
         print(f"reset_unknowns = {reset_unknowns(arguments.folder)}")
 

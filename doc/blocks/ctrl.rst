@@ -303,7 +303,7 @@ The search keeps the highest band that read HI and the lowest band that read LO.
 Gain count and trim
 ~~~~~~~~~~~~~~~~~~~
 
-Each count is made by two counters of 13 bits, one clocked by each edge of CLK_DIV2 through a latch-based clock gate, so that they are clocked only while they count. Both are cleared in the last cycle of the preset, while their clocks are stopped. The count window (128 cycles of CLK_REF) starts on one CLK_REF edge and passes into the CLK_DIV2 domain through a two-flop synchronizer for each counter, one on the rising and one on the falling edge. The two gated windows are then half a CLK_DIV2 cycle apart, so the sum resolves one edge and each count is exact to one count. A single synchronizer for both counters would make every sum even. The rising-edge window returns to CLK_REF through a third two-flop synchronizer as the acknowledge. Once the window has ended and the acknowledge has fallen, both counters have stopped (the falling-edge window closes at most one CLK_DIV2 cycle later), and their sum is taken into CLK_REF. If the acknowledge stays high (CLK_DIV2 stopped inside the window), the sum is taken 15 cycles after the window. At lock a count reads 128 N.
+Each count is made by two counters of 13 bits, one clocked by each edge of CLK_DIV2 through a latch-based clock gate, so that they are clocked only while they count. Each counter is held in 3-bit chunks, and a chunk steps when every chunk below it is full. Whether each chunk is full, one short of full or due to step is kept in registers set one edge ahead, so no carry crosses a chunk within the 312.5 ps of CLK_DIV2 (``rtl/ulualf_ctrl_edge_counter.sv``). Both are cleared in the last cycle of the preset, while their clocks are stopped. The count window (128 cycles of CLK_REF) starts on one CLK_REF edge and passes into the CLK_DIV2 domain through a two-flop synchronizer for each counter, one on the rising and one on the falling edge. The two gated windows are then half a CLK_DIV2 cycle apart, so the sum resolves one edge and each count is exact to one count. A single synchronizer for both counters would make every sum even. The rising-edge window returns to CLK_REF through a third two-flop synchronizer as the acknowledge. Once the window has ended and the acknowledge has fallen, both counters have stopped (the falling-edge window closes at most one CLK_DIV2 cycle later), and their sum is taken into CLK_REF. If the acknowledge stays high (CLK_DIV2 stopped inside the window), the sum is taken 15 cycles after the window. At lock a count reads 128 N.
 
 With C_PA, C_MID and C_PB the counts at the three presets, the trim takes the lower half (COUNT_DELTA = C_MID - C_PA) when 128 N is at most C_MID, and the upper half (COUNT_DELTA = C_PB - C_MID) otherwise. COUNT_DELTA is compared with the limits times M, without a division. The code is
 
@@ -351,7 +351,7 @@ FAIL_CAUSE holds the first failure of a calibration, coded as in the following t
 Clock domains
 ~~~~~~~~~~~~~
 
-The flow needs the three clocks below and these exceptions. The Gray count, the count window (once for each CLK_DIV2 edge) and its acknowledge each pass through a two-flop synchronizer. The sum of the gain counters is read only after the handshake, while both counters are stopped, so the paths from the counters into CLK_REF carry no timing requirement. The counter clear comes from CLK_REF and is released while both gated clocks are stopped, at least one CLK_DIV2 cycle before the first counted edge. The two clock gates are latch-based and map onto the kit's clock gate cell.
+The flow needs the three clocks below and these exceptions. The Gray count, the count window (once for each CLK_DIV2 edge) and its acknowledge each pass through a two-flop synchronizer. The sum of the gain counters is read only after the handshake, while both counters are stopped, so the paths from the counters into CLK_REF carry no timing requirement. The counter clear comes from CLK_REF and is released while both gated clocks are stopped, at least one CLK_DIV2 cycle before the first counted edge. The rising-edge clock gate is the kit's integrated clock gate cell in the flow and a latch and an AND in simulation. The falling-edge gate, which idles high, is a latch and an OR in both, because the kit has no integrated gate that idles high.
 
 .. list-table:: Clocks of the logic
    :header-rows: 1
