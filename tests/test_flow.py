@@ -14,6 +14,7 @@ FINAL = {
     "finish__timing__hold__ws": 7.25,
     "finish__design__instance__count": 3412,
     "finish__design__instance__area": 512.75,
+    "finish__design__die__area": 1348.0,
 }
 POWER = """
 ==========================================================================

@@ -24,6 +24,7 @@ FIGURES = {
     "route_violations": ("5_2_route.json", "detailedroute__route__drc_errors"),
     "cells": ("6_report.json", "finish__design__instance__count"),
     "area_um2": ("6_report.json", "finish__design__instance__area"),
+    "die_area_um2": ("6_report.json", "finish__design__die__area"),
 }
 
 
