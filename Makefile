@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop plots crossings start-offset clean lint cosim logic $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop loop-model plots crossings start-offset clean lint cosim logic $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -46,6 +46,11 @@ logic-bench: build
 
 model-loop: build
 	$(PYTHON) -m ulualf.benches loop --corner $(CORNER) --behavioural all
+
+# The model's part of the loop bench alone, against the run that the loop bench
+# left in build/benches/loop/$(CORNER)
+loop-model: build
+	$(PYTHON) -m ulualf.benches loop --corner $(CORNER) --model-only
 
 # ---- crossings of the ranges, outside sign-off -----------------------------------
 # Every block bench at each crossing point, two at once; failures are kept in the table.

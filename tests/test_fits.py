@@ -402,3 +402,42 @@ def test_only_a_stalled_run_is_run_again():
     assert fits.STALLED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-8")
     assert fits.STALLED.search("Error: The operating point could not be simulated successfully.")
     assert not fits.STALLED.search("Error: unknown subckt: xcp")
+
+
+# ---- cp enable ------------------------------------------------------------------------
+def enable_record(kick=9e-3, tau=5e-9, settled=-0.2e-3, at=2e-9, stop=63e-9):
+    time = np.arange(0, stop, 5e-12)
+    after = np.clip(time - at, 0, None)
+    vref = 0.367 + np.where(time > at, kick * np.exp(-after / tau) + settled * (1 - np.exp(-after / tau)) - kick
+                            * np.exp(-after / 0.3e-9), 0.0)
+    return time, vref
+
+
+def test_enable_transient_is_vrefs_move_from_before_the_enable():
+    time, vref = enable_record()
+    result = fits.enable_transient(time, vref, 2e-9)
+    after, moves = np.array(result["after_s"]), np.array(result["vref_step_v"])
+    assert after[0] == 0 and np.all(np.diff(after) > 0) and after[-1] == pytest.approx(fits.ENABLE_STOP)
+    assert moves[0] == pytest.approx(0, abs=1e-9)
+    expected = 9e-3 * np.exp(-2) - 0.2e-3 * (1 - np.exp(-2)) - 9e-3 * np.exp(-10e-9 / 0.3e-9)
+    assert np.interp(10e-9, after, moves) == pytest.approx(expected, abs=20e-6)
+    assert moves[-1] == pytest.approx(-0.2e-3, abs=5e-6)
+
+
+@pytest.mark.parametrize("settled", [-0.2e-3, 0.2e-3])
+def test_enable_transient_keeps_the_sign_of_the_settled_move(settled):
+    time, vref = enable_record(settled=settled)
+    assert fits.enable_transient(time, vref, 2e-9)["vref_step_v"][-1] == pytest.approx(settled, abs=5e-6)
+
+
+def test_enable_transient_refuses_a_short_or_garbled_run():
+    time, vref = enable_record(stop=40e-9)
+    with pytest.raises(fits.FitError):
+        fits.enable_transient(time, vref, 2e-9)
+    time, vref = enable_record()
+    with pytest.raises(fits.FitError):
+        fits.enable_transient(time, vref, 0.05e-9)
+    with pytest.raises(fits.FitError):
+        fits.enable_transient(time, np.where(time > 30e-9, np.nan, vref), 2e-9)
+    with pytest.raises(fits.FitError):
+        fits.enable_transient(time[::-1], vref, 2e-9)

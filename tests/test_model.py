@@ -3,6 +3,7 @@
 #  Loop figures, phase reading and deck checks of the lean model
 # ==============================================================================
 
+import dataclasses
 import shutil
 
 import numpy as np
@@ -312,6 +313,35 @@ def test_a_reference_step_out_of_range_is_refused(advance_from, advance):
                       advance=advance)
     with pytest.raises(model.ModelError):
         model.reference_lines(case, 0.7)
+
+
+def pwl_points(lines):
+    numbers = " ".join(line.lstrip("+").replace("Vvref vref 0 PWL(", "").replace(")", "") for line in lines).split()
+    return np.array([float(x) for x in numbers]).reshape(-1, 2)
+
+
+def test_vref_is_held_without_the_enable_fit_and_moved_after_pump_on_with_it():
+    case = model.Case(n=16, logic=False, band=9, code=32, stop=30e-9, pump_on=5e-9)
+    assert model.vref_lines(0.367, case) == ["Vvref vref 0 0.367000"]
+    moved = dataclasses.replace(case, vref_on_enable={"after_s": [0.0, 1e-9, 20e-9], "vref_step_v": [0.0, 9e-3, -1e-4]})
+    points = pwl_points(model.vref_lines(0.367, moved))
+    assert np.allclose(points[:, 0], [0.0, 5e-9, 6e-9, 25e-9])
+    assert np.allclose(points[:, 1], [0.367, 0.367, 0.376, 0.3669])
+
+
+@pytest.mark.parametrize("enable", [{"after_s": [1e-9, 2e-9], "vref_step_v": [0.0, 1e-3]},
+                                    {"after_s": [0.0, 2e-9, 1e-9], "vref_step_v": [0.0, 1e-3, 0.0]},
+                                    {"after_s": [0.0, 1e-9], "vref_step_v": [0.0]}])
+def test_a_garbled_enable_transient_is_refused(enable):
+    case = model.Case(n=16, logic=False, band=9, code=32, stop=30e-9, pump_on=5e-9, vref_on_enable=enable)
+    with pytest.raises(model.ModelError):
+        model.vref_lines(0.367, case)
+
+
+def test_the_enable_transient_needs_a_held_run():
+    case = model.Case(n=16, vref_on_enable={"after_s": [0.0, 1e-9], "vref_step_v": [0.0, 1e-3]})
+    with pytest.raises(model.ModelError):
+        model.vref_lines(0.367, case)
 
 
 @pytest.mark.parametrize("fb_delay, lock_cycles", [(0.0, 6), (T, 6), (0.2 * T, -1)])

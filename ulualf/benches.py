@@ -3,6 +3,7 @@
 #  Command benches of the sign-off configuration
 # ==============================================================================
 """Usage: python3 -m ulualf.benches BENCH [--corner NAME] [--behavioural BLOCKS] [--start-offset-mv MV]
+       python3 -m ulualf.benches loop --corner NAME --model-only
 
 Under signoff the corner, header and cell netlist come from SIGNOFF_* and the
 run folder is SIGNOFF_DIR. Alone, --corner picks a corner of the locked limits
@@ -11,8 +12,10 @@ or a crossing point, and the blocks come from ip/. Figures go to stdout as
 non-zero."""
 
 import argparse
+import dataclasses
 import os
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -129,7 +132,7 @@ def timed_start(setup, timed, vstart, vsum, label):
 
 def model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre=None):
     """The lean model from the loop run's start and timing, and its largest gap to the run after the step."""
-    fits = model.fit_corner(setup, surface=False)
+    fits = model.fit_corner(setup, surface=False, enable=True)
     folder = pathlib.Path(setup.folder) / "model_step"
     response = model.step_response(fits, folder, run.band, run.code, run.ratio, vstart, kvco, PHASE_STEP, stop,
                                    pump_on, fb_delay=fb_delay, lock_cycles=LOCK_CYCLES, centre=centre)
@@ -213,25 +216,136 @@ def bench_loop(setup, lock):
     figure("max_step_ps", run.max_step * 1e12, ".3g")
     cpu += loop_cpu
 
-    # Model from the same start and timing
+    # Model from the same start and timing. Its oscillator meets the target as far
+    # above its start as the run's lock voltage lies above the VCTRL that C1 held at
+    # PUMP_EN. The ring's start pulls VCTRL down and the filter is still recovering
+    # when the free-running frequency is read, so at ss the two differ by about 2 mV.
     if not setup.behavioural:
-        centre = None if offset is None else vstart - found["start_error_v"]
-        agreement = model_agreement(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on,
-                                    stop, centre)
-        model_cpu = agreement["fit_cpu"] + agreement["run_cpu"]
-        log(f"model against the {'settling' if settling else 'transistor'} run from the step: largest gap"
-            f" {agreement['share'] * 100:.3g} % of the first error, at {agreement['worst_time'] * 1e9:.1f} ns")
-        figure("step_agreement_pct", agreement["share"] * 100, ".4g")
-        figure("agreement_against_settling_run", int(settling), "d")
-        figure("agreement_edges", agreement["compared"], "d")
-        figure("model_first_phase_error_ps", agreement["first_error"] * 1e12, ".4g")
-        figure("model_residual_phase_error_ps", agreement["residual"] * 1e12, ".4g")
-        figure("model_fit_cpu_s", agreement["fit_cpu"], ".4g")
-        figure("model_cpu_s", model_cpu, ".4g")
-        cpu += model_cpu
+        centre = vstart + loop.start_offset(time_points, waves, run.vdd, (timed.check_settle, timed.check_stop),
+                                            found["start_error_v"], pump_on)
+        cpu += agreement_figures(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on,
+                                 stop, centre, settling)
 
     figure("cpu_s", cpu, ".4g")
     solver_fallbacks(setup, run)
+
+
+def agreement_figures(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre, settling):
+    """The model's part of the loop bench; returns its CPU."""
+    agreement = model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre)
+    model_cpu = agreement["fit_cpu"] + agreement["run_cpu"]
+    log(f"model against the {'settling' if settling else 'transistor'} run from the step: largest gap"
+        f" {agreement['share'] * 100:.3g} % of the first error, at {agreement['worst_time'] * 1e9:.1f} ns")
+    figure("step_agreement_pct", agreement["share"] * 100, ".4g")
+    figure("agreement_against_settling_run", int(settling), "d")
+    figure("agreement_edges", agreement["compared"], "d")
+    figure("model_start_offset_mv", (centre - vstart) * 1e3, ".4g")
+    figure("model_first_phase_error_ps", agreement["first_error"] * 1e12, ".4g")
+    figure("model_residual_phase_error_ps", agreement["residual"] * 1e12, ".4g")
+    figure("model_fit_cpu_s", agreement["fit_cpu"], ".4g")
+    figure("model_cpu_s", model_cpu, ".4g")
+    return model_cpu
+
+
+# ---- model against a kept loop run ---------------------------------------------------
+# The model's part alone costs 20 to 100 s, against over 30 minutes for the whole
+# bench. It takes the start, KVCO and timing again from the decks, logs and waves
+# that the loop bench left in its run folder, and repeats the bench's arithmetic.
+KEPT_VCTRL = re.compile(r"v\(xdut\.xalf\.rc1\)=([-+0-9.eE]+)")
+
+
+def kept_vctrl(deck):
+    """The start VCTRL that a loop deck's .ic gives C1's far end."""
+    found = KEPT_VCTRL.findall(pathlib.Path(deck).read_text()) if pathlib.Path(deck).is_file() else []
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{deck} holds {len(found)} start values of VCTRL, not one")
+    return float(found[0])
+
+
+def numbered(folder, prefix):
+    """FOLDER's subfolders PREFIX_1, PREFIX_2, ... in order; a gap in the numbers fails."""
+    runs = {}
+    for path in pathlib.Path(folder).glob(f"{prefix}_*"):
+        match = re.fullmatch(rf"{prefix}_(\d+)", path.name)
+        if match and path.is_dir():
+            runs[int(match.group(1))] = path
+    if sorted(runs) != list(range(1, len(runs) + 1)):
+        raise measure.MeasurementError(f"the {prefix} runs in {folder} are not numbered 1 to {len(runs)}")
+    return [runs[k] for k in sorted(runs)]
+
+
+def kept_start(run):
+    """find_start's start VCTRL, KVCO and REF delay, from the last bracketing pair kept in RUN's folder."""
+    brackets = numbered(run.folder, "bracket")
+    if len(brackets) < 2 or len(brackets) % 2:
+        raise measure.MeasurementError(f"{len(brackets)} bracketing runs in {run.folder}, not whole pairs")
+    pulses = loop.periodic(1e-9, loop.FREE_STOP)
+    half = run.vdd / 2
+    points = []
+    for folder in brackets[-2:]:
+        time_points, waves = loop.read_waves(folder, loop.FREE_STOP)
+        points.append((kept_vctrl(folder / f"{folder.name}.sp"),
+                       measure.frequency(time_points, waves["clk_out"], half, start=loop.FREE_SETTLE),
+                       loop.reference_delay(pulses, measure.crossings(time_points, waves["ref_in"], half))))
+    (low, f_low, delay), (high, f_high, _) = points
+    if (f_low - run.target_hz) * (f_high - run.target_hz) > 0 or high <= low or f_high <= f_low:
+        raise measure.MeasurementError("the last bracketing pair does not rise through the target frequency")
+    return {"vstart": measure.bracket(low, f_low, high, f_high, run.target_hz), "kvco": (f_high - f_low) / (high - low),
+            "ref_delay": delay}
+
+
+def kept_loop_run(run, start, aim):
+    """The loop run that went on, its printed start figures and its start VCTRL, as timed_start found them."""
+    attempts = numbered(run.folder, "loop")
+    if not attempts:
+        raise measure.MeasurementError(f"no loop run in {run.folder}")
+    vstart, tried = start["vstart"] + aim, []
+    for index, folder in enumerate(attempts):
+        found = spice.figures((folder / f"{folder.name}.log").read_text()) \
+            if (folder / f"{folder.name}.log").is_file() else {}
+        missing = [key for key in ("free_hz", "start_error_v", "ref_anchor_ns", "pump_at_ns") if key not in found]
+        if missing:
+            raise measure.MeasurementError(f"the {folder.name} run printed no {', '.join(missing)}")
+        if abs(kept_vctrl(folder / f"{folder.name}.sp") - vstart) > 2e-6:
+            raise measure.MeasurementError(f"the {folder.name} run did not start where the bench's corrections lead")
+        retry = "start_retry" in found
+        if retry == (index == len(attempts) - 1):
+            raise measure.MeasurementError(f"the {folder.name} run {'asked for' if retry else 'needed no'} a retry")
+        if not retry:
+            placed = folder.with_name(f"{folder.name}_placed")
+            return (placed if run.behavioural else folder), found, vstart
+        tried.append((vstart, found["free_hz"]))
+        vstart = loop.next_start(tried, run.target_hz + aim * start["kvco"], start["kvco"])
+
+
+def bench_loop_model(setup, lock):
+    """The model's part of the loop bench against the transistor (or settling) run kept in the run folder."""
+    settling = setup.corner in SETTLING_RUN and not setup.behavioural
+    if setup.behavioural:
+        raise ValueError("the model is compared with a transistor run only")
+    run = dataclasses.replace(setup, folder=pathlib.Path(setup.folder) / "settling") if settling else setup
+    offset = lock.get("start_offset")
+    start = kept_start(run)
+    folder, found, vstart = kept_loop_run(run, start, offset or 0.0)
+    timed = loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
+                          step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
+    anchor = found["ref_anchor_ns"] * 1e-9
+    pump_on = found["pump_at_ns"] * 1e-9
+    stop = anchor + timed.finish()
+    time_points, waves = loop.read_waves(folder, stop)
+    result = loop.lock_analysis(time_points, waves, run.vdd, run.n, pump_on,
+                                step_at=timed.step_time(anchor) - loop.REFERENCE_PERIOD / 2)
+    log(f"kept {'settling' if settling else 'transistor'} run {folder}: start VCTRL {vstart:.5f} V,"
+        f" KVCO {start['kvco'] / 1e9:.4g} GHz/V, first error {result['first_error'] * 1e12:.4g} ps")
+    figure("start_vctrl_v", vstart, ".5f")
+    figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
+    figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
+    figure("residual_phase_error_ps", result["residual"] * 1e12, ".4g")
+    centre = vstart + loop.start_offset(time_points, waves, run.vdd, (timed.check_settle, timed.check_stop),
+                                        found["start_error_v"], pump_on)
+    cpu = agreement_figures(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on, stop,
+                            centre, settling)
+    figure("cpu_s", cpu, ".4g")
 
 
 # ---- cycles ----------------------------------------------------------------------
@@ -390,11 +504,15 @@ def main():
     parser.add_argument("--corner", help="run alone at this corner, with the blocks from ip/")
     parser.add_argument("--behavioural", help="comma-separated blocks to take from the model, or 'all'")
     parser.add_argument("--start-offset-mv", type=float, help="loop: start this far above the lock voltage")
+    parser.add_argument("--model-only", action="store_true",
+                        help="loop: the model's part alone, against the run kept in the bench's folder")
     args = parser.parse_args()
     began = time.time()
     try:
         setup, lock = setup_from_arguments(args)
-        BENCHES[args.bench](setup, lock)
+        if args.model_only and args.bench != "loop":
+            raise ValueError("--model-only belongs to the loop bench")
+        (bench_loop_model if args.model_only else BENCHES[args.bench])(setup, lock)
     except (spice.SimulationFailed, measure.MeasurementError, model.ModelError, block_fits.FitError,
             logic.LogicBenchFailed, jitter.JitterError, FileNotFoundError, KeyError, ValueError) as exc:
         log(f"error: {exc}")

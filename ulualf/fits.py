@@ -909,6 +909,76 @@ def run_pfd(corner, ibias):
     return {"reset_delay_s": width}, cpu
 
 
+# ---- cp enable ---------------------------------------------------------------------
+ENABLE_AT = 2e-9
+ENABLE_STOP = 60e-9
+ENABLE_STEP = 20e-12
+ENABLE_GRID = ((5e-9, 20e-12), (20e-9, 0.2e-9), (ENABLE_STOP, 1e-9))  # (until, spacing) after PUMP_EN
+
+
+def enable_transient(time, vref, enable_at, grid=ENABLE_GRID):
+    """VREF's move from just before ENABLE_AT, on GRID's times after it."""
+    time = np.asarray(time, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if time.ndim != 1 or time.shape != vref.shape or len(time) < 3:
+        raise FitError("the enable run must give VREF on its own time points")
+    _finite(time, vref)
+    if np.any(np.diff(time) <= 0) or not time[0] < enable_at - 0.1e-9 or time[-1] < enable_at + grid[-1][0]:
+        raise FitError("the enable run does not cover the time before and after PUMP_EN")
+    after, begin = [0.0], 0.0
+    for until, spacing in grid:
+        count = max(1, int(round((until - begin) / spacing)))
+        after.extend(np.linspace(begin, until, count + 1)[1:])
+        begin = until
+    after = np.array(after)
+    before = np.interp(enable_at - 0.1e-9, time, vref)
+    return {"after_s": after.tolist(), "vref_step_v": (np.interp(enable_at + after, time, vref) - before).tolist()}
+
+
+def run_cp_enable(corner, ibias):
+    """VREF from before PUMP_EN rises until it has settled, the detector idle and the pump at code 32.
+
+    EN comes through the kit buffer and source resistance of the loop runs. UP and DN
+    rest low, since the reset pulses of a loop in lock move VREF by under 5 uV more
+    (ss, schematic)."""
+    vdd = corner.vdd
+    lines = corner.includes("ulualf cp enable fit")
+    lines += [
+        "VDD vdd 0 {vdd}",
+        f"Ibias vdd ibias_cp {ibias:.6e}",
+        "Cw_ibias ibias_cp 0 {1f * wire * cscale}",
+        f"Bpump pump_drive 0 V = {vdd / 2:.6g} * (1 + tanh((time - {ENABLE_AT:.6e}) / 5e-12))",
+        f"Rpump pump_drive pump_source {SOURCE_OHM}",
+        "Xpump_buffer 0 vdd pump_source en BUFx2_ASAP7_75t_R",
+    ]
+    for net in ("up", "dn"):
+        lines += logic(f"{net}_in", 0, vdd)
+        lines += [f"X{net}_buffer 0 vdd {net}_in {net} BUFx2_ASAP7_75t_R", f"X{net}b_buffer 0 vdd {net} {net}b"
+                  " INVx1_ASAP7_75t_R"]
+    for index, bit in enumerate(bits(32, 6)):
+        lines += logic(f"code{index}", bit, vdd)
+    lines += [
+        "Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 en ibias_cp vcp vref vdd 0 ulualf_cp",
+        "Ehold vcp_copy 0 vref 0 1",
+        "Rhold vcp_copy vcp 1",
+    ]
+    for net, load in (("up", 1), ("upb", 1), ("dn", 1), ("dnb", 1), ("vref", 2), ("vcp", 1), ("en", 1)):
+        lines.append(f"Cw_{net} {net} 0 {{{load}f * wire * cscale}}")
+    lines += [
+        ".options method=trap",
+        ".control",
+        f"tran 1p {ENABLE_AT + ENABLE_STOP:.4g} 0 {ENABLE_STEP:g}",
+        "set wr_singlescale",
+        "wrdata enable.txt v(vref)",
+        ".endc",
+        ".end",
+    ]
+    _, cpu = corner.run("cp_enable", lines, fallback=lambda deck: with_optran(deck, "tran ", OPTRAN_DC))
+    time, waves = spice.read_wrdata(corner.folder / "cp_enable" / "enable.txt", ["vref"])
+    spice.require_stop(time, ENABLE_AT + ENABLE_STOP, "cp_enable")
+    return enable_transient(time, waves["vref"], ENABLE_AT), cpu
+
+
 # ==============================================================================
 #  Corner
 # ==============================================================================
@@ -917,11 +987,12 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def fit_corner(header, cells, folder, vdd, rscale, cscale, corner_name, surface=True):
+def fit_corner(header, cells, folder, vdd, rscale, cscale, corner_name, surface=True, enable=False):
     """Every block simulation of the model at one corner, and its fits.
 
     Without SURFACE the ring gives only its load on VCTRL, for a run whose oscillator
-    is a straight line given by the caller."""
+    is a straight line given by the caller. With ENABLE the cp also gives VREF's
+    transient when the pump is enabled, for a held run that enables it once."""
     cells = [cells] if isinstance(cells, (str, pathlib.Path)) else list(cells)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -949,6 +1020,8 @@ def fit_corner(header, cells, folder, vdd, rscale, cscale, corner_name, surface=
     part("alf", run_alf, cp["vref_v"], bias["ibias_alf_a"], bias, band_dac["vband_v"][CIN_BAND])
     part("ring", run_ring if surface else run_ring_load, band_dac["vband_v"])
     part("pfd", run_pfd, bias["ibias_cp_a"])
+    if enable:
+        part("cp_enable", run_cp_enable, bias["ibias_cp_a"])
     result["cpu_s"] = total
     log(f"fits at {corner_name}: {total:.1f} s CPU")
     return result

@@ -381,6 +381,7 @@ class Case:
     skew: float = 0.0  # CLK_REF at the logic later than REF at the detector, s
     cosim: pathlib.Path | None = None  # the logic's compiled image; build/rtl's when None
     sense_tau: float = SENSE_TAU  # s, RC from VCTRL to both comparators, at tt; none at 0
+    vref_on_enable: dict | None = None  # held runs: VREF's move after pump_on, from the cp enable fit
     name: str = "model"
 
     @property
@@ -497,6 +498,21 @@ def recorded(case):
     return RECORDED_LOGIC if case.logic else RECORDED
 
 
+def vref_lines(vref, case):
+    """VREF, held, or moved after pump_on as the cp's own enable transient moves it."""
+    if case.vref_on_enable is None:
+        return [f"Vvref vref 0 {vref:.6f}"]
+    if case.logic or case.pump_on is None:
+        raise ModelError("VREF follows the pump's enable only in a held run with pump_on")
+    after = np.asarray(case.vref_on_enable["after_s"], dtype=float)
+    moves = np.asarray(case.vref_on_enable["vref_step_v"], dtype=float)
+    if after.ndim != 1 or after.shape != moves.shape or len(after) < 2 or after[0] != 0 or np.any(np.diff(after) <= 0):
+        raise ModelError("the enable transient needs rising times from pump_on on, each with its move")
+    points = [(0.0, vref)] + [(case.pump_on + t, vref + v) for t, v in zip(after, moves)]
+    pairs = [f"{t:.6e} {v:.7f}" for t, v in points]
+    return ["Vvref vref 0 PWL("] + [f"+ {' '.join(pairs[k:k + 6])}" for k in range(0, len(pairs), 6)] + ["+ )"]
+
+
 def start_state(fits, vstart):
     """Node voltages of a settled filter holding VCTRL at VSTART with the pump off."""
     alf = fits["alf"]
@@ -595,7 +611,7 @@ def deck(fits, case, folder):
         f"+ - V(a_dn) * ({down_slope:.6g} * ({code_sum}) + {down_offset:.6g}))",
         "",
         "* ---- filter --------------------------------------------------------------------",
-        f"Vvref vref 0 {alf['vref_v']:.6f}",
+        *vref_lines(alf["vref_v"], case),
         f"Rp vcp sum {{{alf['rp'] / scales['rscale']:.6g} * rscale}}",
         f"Cp vcp 0 {{{alf['cp'] / scales['cscale']:.6g} * cscale}}",
         f"R1 vctrl rc1 {{{alf['r1'] / scales['rscale']:.6g} * rscale}}",
@@ -789,14 +805,14 @@ def cold_start(fits, case, folder):
 # ==============================================================================
 #  Entry points shared with the loop bench
 # ==============================================================================
-def fit_corner(setup, surface=True):
+def fit_corner(setup, surface=True, enable=False):
     """The block fits at the corner of a loop Setup (header, cells, folder, vdd, corner)."""
     from . import corners, fits as block_fits
 
     point = corners.corner(setup.corner)
     folder = pathlib.Path(setup.folder) / "fits"
     return block_fits.fit_corner(setup.header, setup.cells, folder, setup.vdd, point["rscale"], point["cscale"],
-                                 setup.corner, surface=surface)
+                                 setup.corner, surface=surface, enable=enable)
 
 
 def step_response(fits, folder, band, code, ratio, vstart, kvco, phase_step, stop, pump_on,
@@ -804,7 +820,8 @@ def step_response(fits, folder, band, code, ratio, vstart, kvco, phase_step, sto
     """The lean loop from a start in lock at VSTART, REF ahead of FB by PHASE_STEP.
 
     The oscillator is a straight line through N x 312.5 MHz at VSTART with slope KVCO,
-    or at CENTRE where given, for a start off the lock voltage.
+    or at CENTRE where given, for a start off the lock voltage. Where the fits hold the
+    cp's enable transient, VREF follows it from pump_on.
     The run is shifted in time so that its FB edge FB_DELAY after pump_on falls where the
     caller's does. With LOCK_CYCLES, REF stays on FB for that many edges from there
     and steps ahead afterwards. Without, it is ahead from the start. The first REF
@@ -826,7 +843,7 @@ def step_response(fits, folder, band, code, ratio, vstart, kvco, phase_step, sto
     if lock_cycles:
         timing = dict(first_reference=fb_first + REFERENCE_PERIOD, advance_from=2 + lock_cycles, advance=phase_step)
     case = Case(n=n, logic=False, band=band, code=code, stop=stop - shift, vstart=vstart, pump_on=own_pump_on,
-                start_phase=start_phase, surface=surface, name="step", **timing)
+                start_phase=start_phase, surface=surface, vref_on_enable=fits.get("cp_enable"), name="step", **timing)
     result = run(fits, case, folder)
     after = result["edges"] > own_pump_on
     step_time = fb_first + (3 + lock_cycles) * REFERENCE_PERIOD - phase_step
