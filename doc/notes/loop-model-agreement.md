@@ -2,9 +2,11 @@
 
 The loop bench runs the lean model from the loop run's start and prints the
 largest gap between the two phase-error traces as a share of the transistor
-run's first error after the step (row model_agreement, at most 20 %).
+run's first error after the step (row model_agreement, at most 20 %). Three
+attempts at the bench and the model are recorded below, each with its change,
+its figures and why it fell short.
 
-## First bench: step at the pump's enable
+## Attempt 1: step at the pump's enable
 
 The first version applied the 100 ps step as PUMP_EN rose, from a start read
 from 3 ns into a free run. Against the transistor trace at tt (schematic, first
@@ -21,7 +23,7 @@ from 3 ns on, while VCTRL was still recovering from the ring's start, so the
 settled ring ran about 2 mV (5 MHz) below the target at tt (see the note on the
 cycles bench's CPU).
 
-## Step from a loop in lock
+## Attempt 2: step from a loop in lock
 
 The loop run is now self-timed in the manner of the cycles bench. Two 12 ns
 bracketing runs, whose frequency is read from 7 ns on, seed the start VCTRL and
@@ -73,7 +75,7 @@ about 5 ps while the model undershoots to -6.6 ps, and the largest gap is
 13.9 ps at 86 ns. The figure doc/step_response.png shows both traces
 (`python3 -m ulualf.plots --step`).
 
-## ss: 29.2 %, a slow tail that the model lacks
+### ss: 29.2 %, a slow tail that the model lacks
 
 At ss the row is not met. The start (-0.068 mV) and the kick (-1.6 ps at the
 last edge in lock) are not the cause. The transistor loop falls by only 2.6 ps
@@ -87,7 +89,7 @@ The model must carry that pole before the row can be met at ss. Its filter and
 pump fits at ss should be checked against the transistor loop's response in the
 first cycles after the step, where the two already differ by a factor of 2.5.
 
-## After the pump driver change
+### After the pump driver change
 
 With each pump side driven from UP or DN alone (note on the static phase
 offset), the sign-off run of commit 85bd0bd gives 7.75 % at tt, 21.95 % at ss
@@ -96,3 +98,94 @@ end of the run fell to 0.85, 3.47 and 2.79 ps. The row is still missed at ss.
 The start-offset runs at ss of review R7 (make start-offset, same commit) show
 the same kind of gap: started 3 mV above the lock voltage, the transistor
 residual moves by 3.2 ps and the model's by 10.5 ps.
+
+## Attempt 3: the loop's own start and the pump's enable on VREF
+
+### Cause
+
+The gap at ss does not come from the model's loop gain or filter. The waves
+that the loop run keeps (VCTRL, rc1, the summing node and VCP) show that at ss
+(run of commit 3fc3782) the transistor loop is not in lock when the step
+comes. Over the last three reference cycles before it the phase error grows by
+5.5, 5.1 and 5.1 ps a cycle, so the first cycle after the step falls by only
+3.1 ps, against the model's 6.7 ps.
+
+The loop runs slow because the VCTRL that C1 holds at PUMP_EN lies about 2 mV
+below the voltage at which the ring runs on target. The ring's start at time
+zero pulls VCTRL down by about 33 mV through its gates, and the filter is still
+recovering while the free-running frequency is read from 7 to 10 ns. Over that
+window VCTRL falls from 367.5 to 363.6 mV, a mean of 365.3 mV against the start
+value of 364.2 mV. The bracketing runs read the ring in the same way, so the
+start VCTRL is where the ring starts, not where it runs on target. At the end
+of the run the loop holds VCTRL at 365.4 mV. The summing node plus the voltage
+across C1 gave 363.3 mV at PUMP_EN, so about 90 fC (2.0 mV on the 44 pF of C1)
+must reach C1 besides the step's own charge. C1's voltage goes from -3.10 mV at PUMP_EN to -0.88 mV at
+the end of the run and is still moving. Since the loop holds VCTRL at the lock
+voltage meanwhile, that charge flows through R1 at the pace of R1 C1 (259 ns at
+ss), which is the slow tail of about 200 ns seen before. The model started in
+lock at its own start voltage and had no such charge to move.
+
+Enabling the pump also lifts VREF by 9.7 mV within 1 ns, and VREF then decays
+over about 20 ns. The summing node follows it (9 mV in the loop run), VCTRL
+rises by up to 21 mV, and FB comes up to 20 ps early in the cycles in lock. The
+model's VREF was fixed. At tt both effects are smaller: 0.52 mV between the
+lock voltage and the held VCTRL, and a 10.6 mV kick that has fallen to 0.35 mV
+15 ns later.
+
+### Change
+
+Both effects now reach the model from the transistors, and none of it is read
+after the step:
+
+- The model's oscillator meets the target above its start VCTRL by the start
+  offset (`loop.start_offset`, printed as `model_start_offset_mv`). The offset
+  is the lock voltage, taken as the mean VCTRL between the ring's first and last
+  rising edges of the free-running window less the start error, minus the VCTRL
+  that C1 holds at PUMP_EN. That held value is the summing node's mean over the
+  window plus C1's voltage at PUMP_EN, because the detector's clearing pulse
+  moves the summing node by 0.5 mV just before PUMP_EN. The start-offset runs of
+  review R7 used the start VCTRL less the start error, which is the same
+  figure for a VCTRL that rests at its start throughout.
+- A new block fit, `cp_enable`, runs the cp at code 32 with UP and DN low and
+  EN driven through the loop runs' kit buffer and 1 kOhm, and records VREF's
+  move from just before EN rises until 60 ns after. The model's VREF follows
+  that move from its own pump_on. Only the held runs of the loop bench use it,
+  so the cold starts and the logic bench are unchanged. In a first version of
+  the fit with the pfd in lock timing, the reset pulses moved VREF's mean over
+  each reference period by under 0.04 mV against an idle detector (ss), so the
+  fit runs with the detector idle. It costs 7 to 8 s of CPU.
+
+The loop run itself is unchanged. `python3 -m ulualf.benches loop --corner NAME
+--model-only` (`make loop-model`) repeats the model's part against the run that
+the loop bench left in `build/benches/loop/NAME`. It reads the start VCTRL, KVCO
+and REF delay from the kept bracketing runs, the timing from the loop run's deck
+and log, and the waves, and it costs 34 s of CPU at tt and 101 s at ss, where
+the cp fit needs its fallback. Against the ss run of commit 3fc3782 and that
+commit's model it gave the bench's own 21.95 %.
+
+### Figures
+
+The figures below come from the loop bench at commit 3fc3782 for the transistor
+runs (`python3 -m ulualf.benches loop --corner tt|ss`, schematic, run at the
+same time on the shared machine) and from `--model-only` against those runs for
+each model. The rows in between show each half of the change alone.
+
+| Figure | tt | ss |
+|---|---|---|
+| step_agreement_pct, model of attempt 2 | 7.753 | 21.95 |
+| step_agreement_pct, start offset alone | 7.15 | 15.64 |
+| step_agreement_pct, VREF's enable move alone | 7.64 | 20.48 |
+| step_agreement_pct, attempt 3 | 3.176 | 2.524 |
+| worst edge, attempt 3 (ns) | 34.9 | 41.3 |
+| model_start_offset_mv | 0.516 | 2.007 |
+| first phase error after the step, transistors and model (ps) | 97.34, 94.98 | 99.16, 96.97 |
+| residual phase error, last 32 cycles, transistors and model (ps) | 0.846, 0.879 | 3.472, 3.839 |
+| CPU of the loop bench (s) | 2287 | 2281 |
+| CPU of the model's part alone (s) | 33.8 | 100.6 |
+
+In the cycles in lock at ss the two traces now agree as well. The transistor
+loop gives -14.4, -19.8, -15.5, -10.0 and -4.9 ps at the edges after PUMP_EN,
+and the model -14.4, -22.3, -18.1, -12.2 and -7.2 ps. After the step the model
+follows the slow tail, 27.3 ps against 29.1 ps 16 cycles after the step and
+5.4 ps against 5.9 ps 64 cycles after it, so at ss the pump current of the cp fit, the filter of the
+alf fit and KVCO from the bracketing runs agree with the transistor loop.
