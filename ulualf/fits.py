@@ -939,8 +939,8 @@ def run_cp_enable(corner, ibias):
     """VREF from before PUMP_EN rises until it has settled, the detector idle and the pump at code 32.
 
     EN comes through the kit buffer and source resistance of the loop runs. UP and DN
-    rest low, since the reset pulses of a loop in lock move VREF by under 5 uV more
-    (ss, schematic)."""
+    rest low, since the reset pulses of a loop in lock moved VREF's mean over each
+    reference period by under 0.04 mV more (ss, schematic)."""
     vdd = corner.vdd
     lines = corner.includes("ulualf cp enable fit")
     lines += [
