@@ -92,6 +92,8 @@ def test_the_run_that_went_on_is_found_after_a_corrected_start(tmp_path):
     assert folder == tmp_path / "loop_2"
     assert vstart == pytest.approx(0.358, abs=1e-9)
     assert found["ref_anchor_ns"] == pytest.approx(13.7456012)
+    folder, _, _ = benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, 0.0, split=True)
+    assert folder == tmp_path / "loop_2_placed"
 
 
 def test_a_start_off_the_corrections_or_a_missing_figure_fails(tmp_path):

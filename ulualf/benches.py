@@ -294,8 +294,10 @@ def kept_start(run):
             "ref_delay": delay}
 
 
-def kept_loop_run(run, start, aim):
-    """The loop run that went on, its printed start figures and its start VCTRL, as timed_start found them."""
+def kept_loop_run(run, start, aim, split=False):
+    """The loop run that went on, its printed start figures and its start VCTRL, as timed_start found them.
+
+    A SPLIT run (the settling run) keeps its waves in the placed run that follows it."""
     attempts = numbered(run.folder, "loop")
     if not attempts:
         raise measure.MeasurementError(f"no loop run in {run.folder}")
@@ -313,7 +315,7 @@ def kept_loop_run(run, start, aim):
             raise measure.MeasurementError(f"the {folder.name} run {'asked for' if retry else 'needed no'} a retry")
         if not retry:
             placed = folder.with_name(f"{folder.name}_placed")
-            return (placed if run.behavioural else folder), found, vstart
+            return (placed if split else folder), found, vstart
         tried.append((vstart, found["free_hz"]))
         vstart = loop.next_start(tried, run.target_hz + aim * start["kvco"], start["kvco"])
 
@@ -326,7 +328,7 @@ def bench_loop_model(setup, lock):
     run = dataclasses.replace(setup, folder=pathlib.Path(setup.folder) / "settling") if settling else setup
     offset = lock.get("start_offset")
     start = kept_start(run)
-    folder, found, vstart = kept_loop_run(run, start, offset or 0.0)
+    folder, found, vstart = kept_loop_run(run, start, offset or 0.0, split=settling)
     timed = loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
                           step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
     anchor = found["ref_anchor_ns"] * 1e-9

@@ -168,20 +168,24 @@ commit's model it gave the bench's own 21.95 %.
 The figures below come from the loop bench at commit 3fc3782 for the transistor
 runs (`python3 -m ulualf.benches loop --corner tt|ss`, schematic, run at the
 same time on the shared machine) and from `--model-only` against those runs for
-each model. The rows in between show each half of the change alone.
+each model. The settling run at ff came from the loop bench with the start
+offset but not yet the enable fit (its loop part is that of commit 3fc3782), and
+it printed the row of the start offset alone. The rows in between show each
+half of the change alone.
 
-| Figure | tt | ss |
-|---|---|---|
-| step_agreement_pct, model of attempt 2 | 7.753 | 21.95 |
-| step_agreement_pct, start offset alone | 7.15 | 15.64 |
-| step_agreement_pct, VREF's enable move alone | 7.64 | 20.48 |
-| step_agreement_pct, attempt 3 | 3.176 | 2.524 |
-| worst edge, attempt 3 (ns) | 34.9 | 41.3 |
-| model_start_offset_mv | 0.516 | 2.007 |
-| first phase error after the step, transistors and model (ps) | 97.34, 94.98 | 99.16, 96.97 |
-| residual phase error, last 32 cycles, transistors and model (ps) | 0.846, 0.879 | 3.472, 3.839 |
-| CPU of the loop bench (s) | 2287 | 2281 |
-| CPU of the model's part alone (s) | 33.8 | 100.6 |
+| Figure | tt | ss | ff (settling run) |
+|---|---|---|---|
+| step_agreement_pct, model of attempt 2 | 7.753 | 21.95 | 13.12 |
+| step_agreement_pct, start offset alone | 7.15 | 15.64 | 5.91 |
+| step_agreement_pct, VREF's enable move alone | 7.64 | 20.48 | 12.18 |
+| step_agreement_pct, attempt 3 | 3.176 | 2.524 | 4.675 |
+| worst edge, attempt 3 (ns) | 34.9 | 41.3 | 63.9 |
+| model_start_offset_mv | 0.516 | 2.007 | 1.081 |
+| first phase error after the step, transistors and model (ps) | 97.34, 94.98 | 99.16, 96.97 | 106.2, 104.1 |
+| residual phase error, last 32 cycles, transistors and model (ps) | 0.846, 0.879 | 3.472, 3.839 | 2.793, 0.419 |
+| start runs | 1 | 1 | 2 |
+| CPU of the loop bench (s) | 2287 | 2281 | 1853 |
+| CPU of the model's part alone (s) | 33.8 | 100.6 | 26.9 |
 
 In the cycles in lock at ss the two traces now agree as well. The transistor
 loop gives -14.4, -19.8, -15.5, -10.0 and -4.9 ps at the edges after PUMP_EN,
