@@ -187,9 +187,24 @@ half of the change alone.
 | CPU of the loop bench (s) | 2287 | 2281 | 1853 |
 | CPU of the model's part alone (s) | 33.8 | 100.6 | 26.9 |
 
+The whole loop bench was then run again at ss (code of commit 1319b02, 2284 s
+of CPU) and at tt (commit 6a14ad2, 2246 s). The transistor traces came out
+exactly as before, and the bench printed 2.524 % and 3.176 %, the figures of
+the model's part alone.
+
 In the cycles in lock at ss the two traces now agree as well. The transistor
 loop gives -14.4, -19.8, -15.5, -10.0 and -4.9 ps at the edges after PUMP_EN,
 and the model -14.4, -22.3, -18.1, -12.2 and -7.2 ps. After the step the model
 follows the slow tail, 27.3 ps against 29.1 ps 16 cycles after the step and
 5.4 ps against 5.9 ps 64 cycles after it, so at ss the pump current of the cp fit, the filter of the
 alf fit and KVCO from the bracketing runs agree with the transistor loop.
+
+### What is left
+
+The row is met at all three corners on these runs, with the largest gap at ss
+now the smallest of the three. The sign-off run was not repeated. The
+start-offset runs of review R7 (`make start-offset`) were not repeated either.
+Their model now takes the start offset from its own run as above, so the
+model's residual in them will move. The pump's enable kick itself stays as it
+is, and the model carries it only in the loop bench's held runs, not in the
+logic's sequences.
