@@ -107,7 +107,7 @@ The gap at ss does not come from the model's loop gain or filter. The waves
 that the loop run keeps (VCTRL, rc1, the summing node and VCP) show that at ss
 (run of commit 3fc3782) the transistor loop is not in lock when the step
 comes. Over the last three reference cycles before it the phase error grows by
-5.5, 5.1 and 5.1 ps a cycle, so the first cycle after the step falls by only
+4.3, 5.5 and 5.1 ps a cycle, so the first cycle after the step falls by only
 3.1 ps, against the model's 6.7 ps.
 
 The loop runs slow because the VCTRL that C1 holds at PUMP_EN lies about 2 mV
@@ -119,8 +119,8 @@ value of 364.2 mV. The bracketing runs read the ring in the same way, so the
 start VCTRL is where the ring starts, not where it runs on target. At the end
 of the run the loop holds VCTRL at 365.4 mV. The summing node plus the voltage
 across C1 gave 363.3 mV at PUMP_EN, so about 90 fC (2.0 mV on the 44 pF of C1)
-must reach C1 besides the step's own charge. C1's voltage goes from -3.10 mV at PUMP_EN to -0.88 mV at
-the end of the run and is still moving. Since the loop holds VCTRL at the lock
+must reach C1 besides the step's own charge. C1's voltage goes from -3.10 mV
+at PUMP_EN to -0.88 mV at the end of the run and is still moving. Since the loop holds VCTRL at the lock
 voltage meanwhile, that charge flows through R1 at the pace of R1 C1 (259 ns at
 ss), which is the slow tail of about 200 ns seen before. The model started in
 lock at its own start voltage and had no such charge to move.
