@@ -107,3 +107,25 @@ def test_flow_without_home_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(flow.FlowError, match="FLOW_HOME"):
         flow.run(tmp_path / "work")
+
+
+def test_bench_prints_counts_as_integers(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    write(folder / "orfs")
+    final = folder / "orfs" / "results" / flow.DESIGN / "6_final.gds"
+    final.parent.mkdir(parents=True)
+    final.write_bytes(b"")
+    monkeypatch.setattr(flow, "run", lambda work: None)
+    printed = {}
+    flow.bench(folder, lambda message: None, lambda name, value, fmt: printed.update({name: format(value, fmt)}),
+               lambda: 0.0)
+    assert printed["route_violations"] == "3"
+    assert printed["setup_slack_ps"] == "-12.5"
+
+
+def test_fractional_count_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    write(folder / "orfs", route={"detailedroute__route__drc_errors": 2.5})
+    monkeypatch.setattr(flow, "run", lambda work: None)
+    with pytest.raises(flow.FlowError, match="not a count"):
+        flow.bench(folder, lambda message: None, lambda name, value, fmt: None, lambda: 0.0)

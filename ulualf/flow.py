@@ -26,6 +26,7 @@ FIGURES = {
     "area_um2": ("6_report.json", "finish__design__instance__area"),
     "die_area_um2": ("6_report.json", "finish__design__die__area"),
 }
+COUNTS = ("route_violations", "cells")
 
 
 class FlowError(Exception):
@@ -105,7 +106,12 @@ def bench(folder, log, figure, process_cpu):
     run(work)
     values = figures(work)
     for name, value in values.items():
-        figure(name, value, "d" if name in ("route_violations", "cells") else ".6g")
+        if name in COUNTS:
+            if not value.is_integer():
+                raise FlowError(f"{name} is {value}, not a count")
+            figure(name, int(value), "d")
+        else:
+            figure(name, value, ".6g")
     final = work / "results" / DESIGN / "6_final.gds"
     if not final.is_file():
         raise FlowError(f"{final} is missing")
