@@ -6,7 +6,7 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 WIRE    ?=
-BLOCKS  := pfd cp offset alf ring ring_start ring_bands band_dac outbuf div cmp bias vpre
+BLOCKS  := pfd cp cp_enable offset alf ring ring_start ring_bands band_dac outbuf div cmp bias vpre
 
 OSDI    := build/osdi/ulualf_vco.osdi build/osdi/ulualf_model.osdi
 KIT     := build/kit/asap7_cells.spice
