@@ -16,7 +16,6 @@ cp_enable bench: VREF and VCTRL at the edges of PUMP_EN
 .csparam t_off = {t_off}
 .csparam t_on = {t_on}
 .csparam t_stop = {t_stop}
-.csparam half_supply = {vdd / 2}
 
 * ---- supplies ------------------------------------------------------------------
 VDD       vdd       0  {vdd}
@@ -126,7 +125,7 @@ foreach code 32 63
   alterparam code = $code
   reset
 
-  save v(vref) v(vctrl) v(vcp) v(ibias_cp) v(pump_en) v(xcp.join) v(xcp.pull_n) v(xcp.pbias_on) v(xcp.nbias_on)
+  save v(vref) v(vctrl) v(vcp) v(ibias_cp) v(pump_en)
   tran 1p $&t_stop 0 5p
   let last = length(time) - 1
   if time[last] < t_stop * 0.999999
@@ -152,20 +151,6 @@ foreach code 32 63
   meas tran vctrl_drift_start find v(vctrl) at=$&drift_from > /dev/null
   meas tran ibias_on_start find v(ibias_cp) at=$&before_on > /dev/null
   meas tran ibias_on_min min v(ibias_cp) from=$&t_on to=$&end_on > /dev/null
-
-* The pump's own timing: join against the PUMP_EN pin at both edges, the
-* close of the pull-offs after the fall, and the DAC gates against the bias
-* lines 0.2 ns before the join.
-  meas tran pump_rise when v(pump_en)=half_supply rise=1 from=$&t_off > /dev/null
-  meas tran pump_fall when v(pump_en)=half_supply fall=1 > /dev/null
-  meas tran join_rise when v(xcp.join)=half_supply rise=1 from=$&t_off > /dev/null
-  meas tran join_fall when v(xcp.join)=half_supply fall=1 > /dev/null
-  meas tran pull_close when v(xcp.pull_n)=half_supply rise=1 > /dev/null
-  let before_join = join_rise - 0.2n
-  meas tran pbias_early find v(xcp.pbias_on) at=$&before_join > /dev/null
-  meas tran vref_early find v(vref) at=$&before_join > /dev/null
-  meas tran nbias_early find v(xcp.nbias_on) at=$&before_join > /dev/null
-  meas tran ibias_early find v(ibias_cp) at=$&before_join > /dev/null
 
   let value = vref_on_start
   echo "vref_code{$code}_v = $&value"
@@ -193,17 +178,6 @@ foreach code 32 63
   echo "vctrl_off_rise_code{$code}_mv = $&value"
   let value = 1000 * (vctrl_off_min - vctrl_off_start)
   echo "vctrl_off_fall_code{$code}_mv = $&value"
-
-  let value = 1e9 * (join_rise - pump_rise)
-  echo "join_on_delay_code{$code}_ns = $&value"
-  let value = 1e9 * (join_fall - pump_fall)
-  echo "join_off_delay_code{$code}_ns = $&value"
-  let value = 1e9 * (pull_close - pump_fall)
-  echo "pull_off_delay_code{$code}_ns = $&value"
-  let value = 1000 * (pbias_early - vref_early)
-  echo "pbias_before_join_code{$code}_mv = $&value"
-  let value = 1000 * (nbias_early - ibias_early)
-  echo "nbias_before_join_code{$code}_mv = $&value"
 
   set wr_singlescale
   wrdata waves_code{$code}.txt v(vref) v(vctrl) v(vcp) v(ibias_cp) v(pump_en)

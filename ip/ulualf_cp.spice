@@ -20,75 +20,14 @@ Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin
 Cref              VREF           VSS    {2p * cscale}
 
 * ---- enable --------------------------------------------------------------------
-* While EN is low the DAC gates rest on the rails. When EN rises they are first
-* joined to the park nodes, copies of VREF and IBIAS whose own legs take up the
-* gate charge, and to VREF and IBIAS only after the join delay. Joined straight
-* to the bias lines, that charge lifted VREF by 10.5 mV and VCTRL by 29 mV.
-Nenable_ninv      enable_b      EN            VSS           VSS  nmos_lvt l=21n nfin=2   $ drives the delay resets
-Nenable_pinv      enable_b      EN            VDD           VDD  pmos_lvt l=21n nfin=2
-
-* ---- join delay ----------------------------------------------------------------
-* join rises about 7 ns after EN and falls 0.1 ns after it (tt).
-* Rdelay is fed from EN itself. Fed from VDD through a switch, it set a steep
-* DC transfer ahead of the four stages, and the cp bench's EN sweep found no
-* operating point at ff.
-Rdelay            EN            delay_rc      {200k * rscale}                            $ 10 ns with Cdelay
-Cdelay            delay_rc      VSS           {50f * cscale}
-Ndelay_reset      delay_rc      enable_b      VSS           VSS  nmos_lvt l=21n nfin=8   $ empties Cdelay in 0.1 ns
-Ndelay_ninv       delay_b       delay_rc      VSS           VSS  nmos_lvt l=21n nfin=1   $ two stages sharpen the RC edge
-Ndelay_pinv       delay_b       delay_rc      VDD           VDD  pmos_lvt l=21n nfin=1
-Ndelay_ninv2      delay_sharp   delay_b       VSS           VSS  nmos_lvt l=21n nfin=1
-Ndelay_pinv2      delay_sharp   delay_b       VDD           VDD  pmos_lvt l=21n nfin=1
-Njoin_ninv        join_b        delay_sharp   VSS           VSS  nmos_lvt l=21n nfin=2
-Njoin_pinv        join_b        delay_sharp   VDD           VDD  pmos_lvt l=21n nfin=2
-Njoin_ninv2       join          join_b        VSS           VSS  nmos_lvt l=21n nfin=2
-Njoin_pinv2       join          join_b        VDD           VDD  pmos_lvt l=21n nfin=2
-
-* ---- pull-off delay ------------------------------------------------------------
-* The pull-offs open three gates after EN rises and close about 0.7 ns after
-* it falls, well after the pass switches have opened. Pull-offs made of a
-* stack gated by EN and join left a floating node between the two devices
-* while the pump was on, and no operating point was found at ff.
-Nrelease_charge   release_rc    enable_b      VDD           VDD  pmos_lvt l=21n nfin=2
-Rrelease          release_rc    release_bot   {50k * rscale}                             $ 1 ns with Crelease
-Crelease          release_rc    VSS           {20f * cscale}
-Nrelease_drain    release_bot   enable_b      VSS           VSS  nmos_lvt l=21n nfin=1
-Npull_ninv        pull_n        release_rc    VSS           VSS  nmos_lvt l=21n nfin=1
-Npull_pinv        pull_n        release_rc    VDD           VDD  pmos_lvt l=21n nfin=1
-Npull_ninv2       pull_p        pull_n        VSS           VSS  nmos_lvt l=21n nfin=1
-Npull_pinv2       pull_p        pull_n        VDD           VDD  pmos_lvt l=21n nfin=1
-
-* ---- pass switches and pull-offs -----------------------------------------------
 * The pass switches carry the off-state leakage of the unused select switches
-* and of the park legs into VREF and IBIAS, and are wide so that it drops
-* under 0.1 mV at 125 C. The pull-offs hold the lines at the rails against
-* the leakage of the open pass switches.
-Nenable_npass     nbias_on      join          IBIAS         VSS  nmos_lvt l=21n nfin=24
-Nenable_noff      nbias_on      pull_n        VSS           VSS  nmos_lvt l=21n nfin=2
-Nenable_ppass     pbias_on      join_b        VREF          VDD  pmos_lvt l=21n nfin=24
-Nenable_poff      pbias_on      pull_p        VDD           VDD  pmos_lvt l=21n nfin=2
-
-* ---- park nodes ----------------------------------------------------------------
-* The park nodes stay joined to the bias lines while EN is high, with their
-* legs off. Each leg runs while join is low and carries 8 uA at the bias
-* density of 1 uA/fin, so that the DAC gates settle within 1 mV of the bias
-* lines well inside the join delay at code 63. park_p copies the replica leg,
-* and park_n the IBIAS diode from a mirror of park_p. Fed from VREF instead,
-* the n leg closed a loop from VREF back to IBIAS, and the operating point at
-* ff and code 63 failed. The leg switches are l=84n to keep their leakage off
-* the bias lines. Both switches of a leg must open within a gate of each
-* other, because the half that stays on drives the bias lines alone meanwhile
-* (a slow edge on join_b cost 0.5 mV of VREF).
-Npark_npass       nbias_on      EN            park_n        VSS  nmos_lvt l=42n nfin=8   $ l=42n for leakage, as in the select
-Npark_ppass       pbias_on      enable_b      park_p        VDD  pmos_lvt l=42n nfin=8
-Nparkp_sink       parkp_sink    IBIAS         VSS           VSS  nmos_lvt l=84n nfin=8   $ a quarter of Nreplica_sink
-Nparkp_nswitch    park_p        join_b        parkp_sink    VSS  nmos_lvt l=84n nfin=3
-Nparkp_pswitch    park_p        join          parkp_source  VDD  pmos_lvt l=84n nfin=4
-Nparkp_source     parkp_source  park_p        VDD           VDD  pmos_lvt l=84n nfin=8   $ a quarter of Nreplica_source
-Nparkn_source     parkn_source  park_p        VDD           VDD  pmos_lvt l=84n nfin=8   $ 8 uA, mirror of park_p
-Nparkn_pswitch    park_n        join          parkn_source  VDD  pmos_lvt l=84n nfin=4
-Nparkn_nswitch    park_n        join_b        parkn_drain   VSS  nmos_lvt l=84n nfin=3
-Nparkn_diode      parkn_drain   park_n        VSS           VSS  nmos_lvt l=84n nfin=8   $ 1 uA/fin, as Nbias
+* into VREF and IBIAS, and are wide so that it drops 0.1 mV at 125 C.
+Nenable_ninv      enable_b   EN        VSS    VSS  nmos_lvt l=21n nfin=1   $ static, minimum
+Nenable_pinv      enable_b   EN        VDD    VDD  pmos_lvt l=21n nfin=1
+Nenable_npass     nbias_on   EN        IBIAS  VSS  nmos_lvt l=21n nfin=16
+Nenable_noff      nbias_on   enable_b  VSS    VSS  nmos_lvt l=21n nfin=1
+Nenable_ppass     pbias_on   enable_b  VREF   VDD  pmos_lvt l=21n nfin=16
+Nenable_poff      pbias_on   EN        VDD    VDD  pmos_lvt l=21n nfin=1
 
 * ---- DAC gate select -----------------------------------------------------------
 Xselect5  CODE5  nbias_on  pbias_on  gate_n5  gate_p5  VDD VSS  ulualf_cp_select
@@ -166,19 +105,6 @@ Cw_replica_source  replica_source  VSS  {0.15f * wire * cscale}
 Cw_enable_b        enable_b        VSS  {0.15f * wire * cscale}
 Cw_nbias_on        nbias_on        VSS  {0.15f * wire * cscale}
 Cw_pbias_on        pbias_on        VSS  {0.15f * wire * cscale}
-Cw_delay_b         delay_b         VSS  {0.15f * wire * cscale}
-Cw_delay_sharp     delay_sharp     VSS  {0.15f * wire * cscale}
-Cw_join_b          join_b          VSS  {0.15f * wire * cscale}
-Cw_join            join            VSS  {0.15f * wire * cscale}
-Cw_release_bot     release_bot     VSS  {0.15f * wire * cscale}
-Cw_pull_n          pull_n          VSS  {0.15f * wire * cscale}
-Cw_pull_p          pull_p          VSS  {0.15f * wire * cscale}
-Cw_park_p          park_p          VSS  {0.15f * wire * cscale}
-Cw_park_n          park_n          VSS  {0.15f * wire * cscale}
-Cw_parkp_sink      parkp_sink      VSS  {0.15f * wire * cscale}
-Cw_parkp_source    parkp_source    VSS  {0.15f * wire * cscale}
-Cw_parkn_source    parkn_source    VSS  {0.15f * wire * cscale}
-Cw_parkn_drain     parkn_drain     VSS  {0.15f * wire * cscale}
 Cw_gate_n5         gate_n5         VSS  {0.15f * wire * cscale}
 Cw_gate_n4         gate_n4         VSS  {0.15f * wire * cscale}
 Cw_gate_n3         gate_n3         VSS  {0.15f * wire * cscale}
