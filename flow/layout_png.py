@@ -14,7 +14,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-PIXELS = 900
+PIXELS = 600
 
 # routing metals drawn, everything under them hidden
 METALS = {"M1": 0xb0b0b0, "M2": 0x3060d0, "M3": 0xd03030, "M4": 0x30a040, "M5": 0xe09020, "M6": 0x9040c0}

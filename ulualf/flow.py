@@ -15,7 +15,7 @@ from .corners import ROOT
 
 SCRIPT = ROOT / "flow" / "run"
 DESIGN = pathlib.Path("asap7") / "ulualf_ctrl" / "base"
-CORES = 2
+CORES = 1
 
 # metric of each figure, and the report that holds it
 FIGURES = {
