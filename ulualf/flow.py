@@ -3,7 +3,7 @@
 #  Control logic through the stock OpenROAD flow
 # ==============================================================================
 """The flow bench: flow/run places and routes ulualf_ctrl at the kit's slow and
-fast library corners in one session, and the figures come from the flow's own
+fast library corners in one timer run, and the figures come from the flow's own
 metrics. A stage that stops, a missing report or a missing metric fails."""
 
 import json

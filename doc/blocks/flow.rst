@@ -1,7 +1,7 @@
 Layout of the logic (flow)
 --------------------------
 
-``ulualf_ctrl`` is placed and routed by the stock OpenROAD flow for asap7 (``$FLOW_HOME``) through ``flow/run``, with the settings of ``flow/config.mk`` and the constraints of ``flow/ulualf_ctrl.sdc`` (ps and fF, as the platform expects). Synthesis maps at the slow library corner, and the flow repairs and reports the slow and fast corners in one session. The ``flow`` command bench (``python3 -m ulualf.benches flow``, ``ulualf/flow.py``) runs the script into its run folder and prints its figures from the flow's own metrics and final report. A stage that stops, a missing report or metric, or a count that is not a whole number fails the bench. ``make flow`` runs the same script into ``build/flow``, and ``make layout-png`` draws ``doc/ctrl_layout.png`` from its GDS with KLayout (``flow/layout_png.py`` under ``$PYTHON_EXE``).
+``ulualf_ctrl`` is placed and routed by the stock OpenROAD flow for asap7 (``$FLOW_HOME``) through ``flow/run``, with the settings of ``flow/config.mk`` and the constraints of ``flow/ulualf_ctrl.sdc`` (ps and fF, as the platform expects). Synthesis maps at the slow library corner, and the flow repairs and reports the slow and fast corners in one run of the timer. The ``flow`` command bench (``python3 -m ulualf.benches flow``, ``ulualf/flow.py``) runs the script into its run folder and prints its figures from the flow's own metrics and final report. A stage that stops, a missing report or metric, or a count that is not a whole number fails the bench. ``make flow`` runs the same script into ``build/flow``, and ``make layout-png`` draws ``doc/ctrl_layout.png`` from its GDS with KLayout (``flow/layout_png.py`` under ``$PYTHON_EXE``).
 
 The flow's settings are listed in the following table.
 
