@@ -309,7 +309,7 @@ def kept_loop_run(run, start, aim, split=False):
         if missing:
             raise measure.MeasurementError(f"the {folder.name} run printed no {', '.join(missing)}")
         if abs(kept_vctrl(folder / f"{folder.name}.sp") - vstart) > 2e-6:
-            raise measure.MeasurementError(f"the {folder.name} run did not start where the bench's corrections lead")
+            raise measure.MeasurementError(f"the {folder.name} run did not start where the bench's corrections point")
         retry = "start_retry" in found
         if retry == (index == len(attempts) - 1):
             raise measure.MeasurementError(f"the {folder.name} run {'asked for' if retry else 'needed no'} a retry")
