@@ -112,7 +112,8 @@ and the item stands in the pending list of the sign-off configuration.
      - FB clocks a Gray-coded counter of its own, read through a two-flop
        synchronizer.
      - Logic bench cases fb_align_0ps, fb_align_plus2ps and
-       fb_align_minus2ps: LOCKED sets and holds. The flow is not built yet.
+       fb_align_minus2ps: LOCKED sets and holds. The flow times FB as a clock of
+       its own, asynchronous to CLK_REF (flow bench).
    * - R9
      - About 10 ms of CPU per time point makes a 350 ns transistor run take
        28 to 42 minutes.
@@ -131,7 +132,9 @@ and the item stands in the pending list of the sign-off configuration.
        band_dac alone at ss.
      - Loses margin
      - CF of at least 10 pF with the pole at most 2 MHz.
-     - band_dac netlist (CF). The jitter bench is not built yet.
+     - band_dac netlist (CF). Jitter bench at ss: the band_dac and its ladder
+       give 0.62 ps (0.47 ps with wire = 2) against the plan's 1 ps (section 5
+       of the datasheet).
 
 2. Second review
 ================

@@ -185,4 +185,4 @@ The cases take 853 s of CPU against the 8 minutes that the plan gives them, beca
 
 One case, six_steps, is a listed miss. It runs and prints like every other case, stands in ``signoff/pending`` with its reason, and is left out of ``failures`` (``LISTED_MISSES`` in ``ulualf/logic_bench.py``). A listed case that passes is reported, so that the list is kept up to date. The search never takes a sixth step: after its three strides a single step always reaches a band next to one that read the other way, so the HI-LO rule ends it, and only the path to band 0 needs a fifth step. Every one of the 3^8 sequences of step reads, put through the search rule as the bench models it, ends within five steps, and a test of the bench holds that. The six-step case therefore cannot pass with the rule as it stands, and its longest search is printed instead.
 
-With the band search fault (BAND lowered on CMP_HI as well) patched into a copy of the project, the sign-off run of the fault gave 7 failures besides the two listed misses of that run, so the row logic_bench fails with it. The search wraps from band 0 to 15 and walks down to the right band, so the cold starts and both edge cases miss their path and their LOCKED, above_top_band and slip_band run down to band 0 instead of up and reach no verdict within their runs, and start_while_calibrating finds no count under way at its write.
+With the band search fault (BAND lowered on CMP_HI as well) patched into a copy of the project, the sign-off run of the fault at commit 85bd0bd gave 7 failures besides the two listed misses of that run, so the row logic_bench fails with it. That fault is now aimed at the shortest test that shows it, the unit testbench in Icarus (``python3 -m ulualf.logic unit``, under a minute), which reports 3 failures in 17 cases with it and exits non-zero, where the whole logic bench with the fault cost 15.7 minutes of CPU. The search wraps from band 0 to 15 and walks down to the right band, so the cold starts and both edge cases miss their path and their LOCKED, above_top_band and slip_band run down to band 0 instead of up and reach no verdict within their runs, and start_while_calibrating finds no count under way at its write.
