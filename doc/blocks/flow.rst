@@ -47,7 +47,7 @@ The constraints are listed in the following table. The 5 % derate is set early a
    * - Inputs
      - driven by a BUFx4
 
-The results of the flow bench are listed in the following table (``signoff sim signoff/ulualf.toml flow`` at commit e46ba58, routed layout, figures from the flow's report). Power is the flow's vectorless estimate with every clock running, the gain counters included, so it is an upper bound on the logic's power in use, where the counters run only during a count window.
+The results of the flow bench are listed in the following table (sign-off run of commit dca1756, routed layout, figures from the flow's report; a ``signoff sim`` of the flow bench at commit e46ba58 gave the same figures). Power is the flow's vectorless estimate with every clock running, the gain counters included, so it is an upper bound on the logic's power in use, where the counters run only during a count window.
 
 .. list-table:: Routed control logic
    :header-rows: 1
@@ -74,8 +74,8 @@ The results of the flow bench are listed in the following table (``signoff sim s
      - 2.32 mW, 3.54 mW
      -
 
-The worst setup path is in the CLK_DIV2 counters, where the chunk steps and the clock gates took three passes to close (note on the gain counter's timing). The routed logic is shown in the following figure, drawn from the GDS of the same run by ``flow/layout_png.py`` with the routing metals M1 to M6 only.
+The worst setup path is in the CLK_DIV2 counters, where the chunk steps and the clock gates took three passes to close (note on the gain counter's timing). The routed logic is shown in the following figure, drawn from the GDS of the ``signoff sim`` run by ``flow/layout_png.py`` with the routing metals M1 to M6 only.
 
 .. image:: ctrl_layout.png
 
-The flow costs about 23 to 26 minutes of one core by its stage logs, four fifths of it in global and detailed routing, against the plan's 6 minutes. It runs on one thread: with two it took 26 minutes of CPU (the run above, 17 minutes of wall time), with one 23.5 minutes (24 minutes of wall time), on a machine shared with other runs. Pin access alone takes about 3 minutes of CPU in each of the two routing stages. The layout fault (``tests/faults/clock_period_in_ns.patch``) enters the period of CLK_DIV2 in nanoseconds in the ps constraint file. In a run of the flow with it, at an earlier setting with regular- and low-VT cells, the worst setup slack was -242.9 ps, so the row flow_setup fails.
+The flow costs about 23 to 26 minutes of one core by its stage logs, four fifths of it in global and detailed routing, against the plan's 6 minutes. It runs on one thread: with two it took 26 minutes of CPU (17 minutes of wall time), with one 23.5 minutes (24 minutes of wall time), both on a machine shared with other runs, and 21.2 minutes in the sign-off run. Pin access alone takes about 3 minutes of CPU in each of the two routing stages. The layout fault (``tests/faults/clock_period_in_ns.patch``) enters the period of CLK_DIV2 in nanoseconds in the ps constraint file. In the sign-off run of commit dca1756 the flow with it gave a worst setup slack of -242.1 ps, so the row flow_setup fails (23.6 minutes of CPU).

@@ -33,7 +33,7 @@ simulations (`ulualf/fits.py`).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (the
-sign-off run, commit 85bd0bd), whose `signoff run signoff/ulualf.toml` leaves
+sign-off run, commit dca1756), whose `signoff run signoff/ulualf.toml` leaves
 its table in `build/signoff/ulualf/spec/table.md`. Transistor figures are
 schematic results (ngspice 45, BSIM-CMG through OSDI, estimated wire loads).
 Model results come from the behavioural loop fitted at the corner to that
@@ -52,23 +52,27 @@ corner's block simulations, with the logic through d_cosim.
 | power: all analog blocks in lock at 5 GHz | 0.946 mW | | | at most 13 mW | cycles | schematic |
 | lock_typical, lock_corners: locked after a 100 ps step from lock | 1 | 1 | 1 (settling run) | 1 | loop | schematic; ff model |
 | lock_phase_error: last 32 reference cycles | 0.85 ps | 3.47 ps | 2.79 ps (settling run) | at most 20 ps | loop | schematic; ff model |
-| model_agreement: model against transistors on the step | 7.75 % | 21.95 % (missed) | 13.12 % (against the settling run) | at most 20 % | loop | model and schematic |
+| model_agreement: model against transistors on the step | 3.18 % | 2.52 % | 4.68 % (against the settling run) | at most 20 % | loop | model and schematic |
 | lock_cycles: ten cycles from lock, count and sign | 1 | 1 | 1 | 1 | cycles | schematic |
-| logic_bench, logic_cases, logic_reset | 0 failures (two listed misses), 19 cases, 0 unknowns | | | 0, at least 8, 0 | logic | model; Icarus |
+| logic_bench, logic_cases, logic_reset | 0 failures (one listed miss), 19 cases, 0 unknowns | | | 0, at least 8, 0 | logic | model; Icarus |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5 % derate | +39.8 ps, +16.1 ps | | | at least 0 | flow | routed layout |
+| flow_violations: detailed-route violations | 0 | | | 0 | flow | routed layout |
 
-Every binding row also holds with every wire load doubled (the stretch rows),
-at every corner: the static phase error at ss is the closest at 12.99 ps, and
-the spur meets the stretch -45 dBc everywhere. The whole transistor loop takes
-about 30 minutes of one core at tt (15.8 ms a time point), and the whole
-sign-off about 198 core-minutes against the plan's 245.
+All 23 binding rows are met at every corner, and every binding row also holds
+with every wire load doubled (the stretch rows): the static phase error at ss
+is the closest at 12.99 ps, and the spur meets the stretch -45 dBc everywhere.
+The whole transistor loop takes about 33 minutes of one core at tt in that run
+(17.1 ms a time point), and the routed control logic 36.7 um square with 4614
+instances (the `flow` bench, about 21 minutes of one core).
 
-The three flow rows have no bench yet. They, the missed model_agreement at ss,
-the listed miss of the logic bench (six_steps), the ring's gain linearity and
-every block, bench and fault not built yet are listed in `signoff/pending`,
-which CI prints. The datasheet (`doc/datasheet.rst`) gives every row at every
-corner with its run and its margin at wire = 1 and 2, the figures of every
-block and of each crossing of the specification's ranges, the model and its
-fits, the control logic and its register map, and the CPU of each bench.
+`signoff/pending`, which CI prints, holds three items of the project's own and
+no row of the specification: the ring's gain linearity against the plan's 20 %
+(three recorded attempts), the listed miss of the logic bench (six_steps), and
+the pump's enable kick. The datasheet (`doc/datasheet.rst`) gives every row at
+every corner with its run and its margin at wire = 1 and 2, the figures of
+every block and of each crossing of the specification's ranges, the model and
+its fits, the control logic, its register map and its layout, and the CPU of
+each bench.
 
 ## Set-up
 
@@ -85,6 +89,8 @@ make oscillator CORNER=ff   # 16 bands at five VCTRL points and the latched star
 make crossings              # every block bench at the four crossing points, two at once
 make margins RUN="sign-off run of commit X"   # rows and wire-load margins from the last sign-off
 make start-offset           # the loop at ss from its lock voltage and 3 mV above it (review R7)
+make flow                   # the control logic through the OpenROAD flow, about 24 minutes on one core
+make layout-png             # doc/ctrl_layout.png from the routed GDS, with KLayout
 ```
 
 `.ci/run` does all of it from a clean clone: installs what it uses, builds,
@@ -99,6 +105,7 @@ lints, runs `make test` and the whole sign-off, and prints the pending list.
 | OpenVAF | compiles the model's Verilog-A oscillator and op-amp (`make build`) |
 | Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng for d_cosim) | the logic in the model, its reset test and unit testbench |
 | Verilator 5 and Yosys with read_slang | the logic's lint and synthesis check (`make lint`) |
+| OpenROAD and its flow scripts for asap7 (`$FLOW_HOME`), KLayout | place and route of the control logic (`flow/run`), its picture |
 | Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`) | benches, measurements, tests, plots |
 | `signoff` | the project's sign-off command |
 
