@@ -72,8 +72,9 @@ At tt the transistor trace runs 101.3, 90.7, 78.2, 66.6, 57.4 and 49.2 ps
 over the first six edges of the step, against the model's 100.1, 86.9, 72.2,
 59.3, 48.5 and 39.3 ps. The transistor loop then settles to a static error of
 about 5 ps while the model undershoots to -6.6 ps, and the largest gap is
-13.9 ps at 86 ns. The figure doc/step_response.png shows both traces
-(`python3 -m ulualf.plots --step`).
+13.9 ps at 86 ns. The figure doc/step_response.png, now drawn from the
+sign-off run of commit dca1756 with the model of attempt 3, shows both traces
+of that later run (`python3 -m ulualf.plots --step`).
 
 ### ss: 29.2 %, a slow tail that the model lacks
 
