@@ -109,23 +109,42 @@ def test_flow_without_home_fails(tmp_path, monkeypatch):
         flow.run(tmp_path / "work")
 
 
+def fake_flow(**reports):
+    """A stand-in for the flow that writes the given reports and a final GDS into its work folder."""
+    def run(work):
+        write(work, **reports)
+        final = work / "results" / flow.DESIGN / "6_final.gds"
+        final.parent.mkdir(parents=True)
+        final.write_bytes(b"")
+    return run
+
+
 def test_bench_prints_counts_as_integers(tmp_path, monkeypatch):
-    folder = tmp_path / "run"
-    write(folder / "orfs")
-    final = folder / "orfs" / "results" / flow.DESIGN / "6_final.gds"
-    final.parent.mkdir(parents=True)
-    final.write_bytes(b"")
-    monkeypatch.setattr(flow, "run", lambda work: None)
+    monkeypatch.setattr(flow, "run", fake_flow())
     printed = {}
-    flow.bench(folder, lambda message: None, lambda name, value, fmt: printed.update({name: format(value, fmt)}),
-               lambda: 0.0)
+    flow.bench(tmp_path / "run", lambda message: None,
+               lambda name, value, fmt: printed.update({name: format(value, fmt)}), lambda: 0.0)
     assert printed["route_violations"] == "3"
     assert printed["setup_slack_ps"] == "-12.5"
 
 
 def test_fractional_count_fails(tmp_path, monkeypatch):
-    folder = tmp_path / "run"
-    write(folder / "orfs", route={"detailedroute__route__drc_errors": 2.5})
-    monkeypatch.setattr(flow, "run", lambda work: None)
+    monkeypatch.setattr(flow, "run", fake_flow(route={"detailedroute__route__drc_errors": 2.5}))
     with pytest.raises(flow.FlowError, match="not a count"):
-        flow.bench(folder, lambda message: None, lambda name, value, fmt: None, lambda: 0.0)
+        flow.bench(tmp_path / "run", lambda message: None, lambda name, value, fmt: None, lambda: 0.0)
+
+
+def test_bench_starts_from_an_empty_work_folder(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    stale = folder / "orfs" / "results" / "stale.odb"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("old")
+
+    made = fake_flow()
+
+    def fresh_run(work):
+        assert not stale.exists()
+        made(work)
+
+    monkeypatch.setattr(flow, "run", fresh_run)
+    flow.bench(folder, lambda message: None, lambda name, value, fmt: None, lambda: 0.0)

@@ -9,6 +9,7 @@ metrics. A stage that stops, a missing report or a missing metric fails."""
 import json
 import os
 import pathlib
+import shutil
 import subprocess
 
 from .corners import ROOT
@@ -102,6 +103,10 @@ def figures(work):
 def bench(folder, log, figure, process_cpu):
     began = process_cpu()
     work = pathlib.Path(folder) / "orfs"
+    # The flow's make skips stages whose files look up to date, and it does
+    # not see a change of its settings, so every run starts from nothing.
+    if work.exists():
+        shutil.rmtree(work)
     log(f"flow: {SCRIPT} into {work}")
     run(work)
     values = figures(work)
