@@ -103,8 +103,11 @@ and the item stands in the pending list of the sign-off configuration.
        error beside the lean model's from the same two starts: at commit
        85bd0bd the transistor residual moved from 3.47 to 6.70 ps, against a
        predicted move of 10.5 ps, so the transistor loop absorbs the offset
-       better than both the model and the plan's 16 ps estimate. The gap is
-       listed with model_agreement in signoff/pending.
+       better than both the model and the plan's 16 ps estimate. The model
+       now starts from the run's own lock offset and follows the pump's
+       enable on VREF, and model_agreement is met at every corner (2.52 % at
+       ss, sign-off run of commit dca1756). The start-offset runs were not
+       repeated with that model.
    * - R8
      - In lock FB sampled by CLK_REF reads constant, so the lock detector
        counts no edges.
@@ -222,10 +225,13 @@ following table with the test or run that covers each.
      - A budget of 245 core-minutes with a line for each bench. The cycles
        bench takes one run of ten reference cycles.
      - Every bench prints its CPU time. In the sign-off run of commit
-       85bd0bd the cycles bench took 157 to 216 s a corner, the oscillator,
-       pump, mismatch and jitter benches 98 to 116, 20 to 37, 100 to 181 and
-       216 to 259 s a run, and the whole sign-off about 198 core-minutes
-       with the faults. The datasheet's CPU table lists every run.
+       dca1756 the cycles bench took 197 to 268 s a corner, the oscillator,
+       pump, mismatch and jitter benches 130 to 154, 25 to 60, 136 to 186 and
+       293 to 309 s a run, the flow 1274 s, and the whole sign-off about
+       240 core-minutes with the faults, on a machine shared by every bench of
+       the run. The pump and logic faults run the offset bench and the unit
+       testbench, which show them in about a minute. The datasheet's CPU
+       table lists every run.
    * - L3
      - The pump's off-state leakage (53 and 140 nA at ss and 125 C) and an
        offset of 5 to 6 ps in the transistor loop eat the static phase error
