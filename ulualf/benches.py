@@ -150,6 +150,23 @@ def model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, c
     return agreement
 
 
+def lock_step(start, offset):
+    """Timing of the loop run from its bracketed start: cycles in lock, then the step."""
+    return loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
+                         step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
+
+
+def analyse_loop_run(run, timed, found, folder):
+    """REF anchor, PUMP_EN time, stop, waves and lock analysis of a loop run in FOLDER."""
+    anchor = found["ref_anchor_ns"] * 1e-9
+    pump_on = found["pump_at_ns"] * 1e-9
+    stop = anchor + timed.finish()
+    time_points, waves = loop.read_waves(folder, stop)
+    result = loop.lock_analysis(time_points, waves, run.vdd, run.n, pump_on,
+                                step_at=timed.step_time(anchor) - loop.REFERENCE_PERIOD / 2)
+    return anchor, pump_on, stop, time_points, waves, result
+
+
 def bench_loop(setup, lock):
     # The bracketing runs seed the start and give KVCO. The loop run reads its own
     # start error before the pump is enabled, and is repeated from a corrected start
@@ -181,16 +198,10 @@ def bench_loop(setup, lock):
     # Lock, then the step. A start offset (review R7) is sought in the run's own
     # free-running start, and the model then starts as far from its lock voltage.
     offset = lock.get("start_offset")
-    timed = loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
-                          step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
+    timed = lock_step(start, offset)
     folder, found, vstart, runs, loop_cpu = timed_start(run, timed, start["vstart"] + (offset or 0.0), start["vsum"],
                                                         "loop")
-    anchor = found["ref_anchor_ns"] * 1e-9
-    pump_on = found["pump_at_ns"] * 1e-9
-    stop = anchor + timed.finish()
-    time_points, waves = loop.read_waves(folder, stop)
-    result = loop.lock_analysis(time_points, waves, run.vdd, run.n, pump_on,
-                                step_at=timed.step_time(anchor) - loop.REFERENCE_PERIOD / 2)
+    anchor, pump_on, stop, time_points, waves, result = analyse_loop_run(run, timed, found, folder)
     (run.folder / "loop").mkdir(parents=True, exist_ok=True)
     np.savetxt(run.folder / "loop" / "phase_error.txt", np.column_stack([result["times"], result["errors"]]),
                header="reference edge (s), FB minus REF (s)")
@@ -329,14 +340,8 @@ def bench_loop_model(setup, lock):
     offset = lock.get("start_offset")
     start = kept_start(run)
     folder, found, vstart = kept_loop_run(run, start, offset or 0.0, split=settling)
-    timed = loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
-                          step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
-    anchor = found["ref_anchor_ns"] * 1e-9
-    pump_on = found["pump_at_ns"] * 1e-9
-    stop = anchor + timed.finish()
-    time_points, waves = loop.read_waves(folder, stop)
-    result = loop.lock_analysis(time_points, waves, run.vdd, run.n, pump_on,
-                                step_at=timed.step_time(anchor) - loop.REFERENCE_PERIOD / 2)
+    timed = lock_step(start, offset)
+    anchor, pump_on, stop, time_points, waves, result = analyse_loop_run(run, timed, found, folder)
     log(f"kept {'settling' if settling else 'transistor'} run {folder}: start VCTRL {vstart:.5f} V,"
         f" KVCO {start['kvco'] / 1e9:.4g} GHz/V, first error {result['first_error'] * 1e12:.4g} ps")
     figure("start_vctrl_v", vstart, ".5f")
