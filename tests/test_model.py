@@ -245,6 +245,31 @@ def test_register_writes_are_sampled_on_their_own_edges():
     assert all(len(row.split()) == 1 + len(model.BUS) for row in rows)
 
 
+def test_the_final_ratio_follows_the_last_accepted_divider_write():
+    case = model.Case(n=16, stop=20e-6, writes=[(2300, model.DIVIDER, 3), (2320, model.DIVIDER, 9)])
+    assert model.final_ratio(case) == 8
+    case.writes.append((5000, model.DIVIDER, 7))
+    assert model.final_ratio(case) == 7
+    case.writes.append((5100, model.DIVIDER, 12))
+    assert model.final_ratio(case) == 7
+
+
+def test_the_maximum_step_of_a_case_reaches_its_deck(tmp_path):
+    case = model.Case(n=16, logic=False, band=9, code=32, pump_on=20e-9, first_reference=3e-9, stop=100e-9,
+                      surface=model.linear_oscillator(5e9, 0.35, 2.3e9))
+    fits = {"corner": "tt", "vdd": 0.7, "ring": {"cin_f": 20e-15},
+            "band_dac": {"vband_v": [0.3 + 0.02 * band for band in range(16)], "tau_fast_s": 8e-9,
+                         "tau_slow_s": 300e-9},
+            "cp": {"icp_a_per_code": 2e-6, "icp_offset_a": 0.0},
+            "alf": {"rp": 2e3, "cp": 1e-12, "r1": 4.9e3, "c1": 40e-12, "a0": 2000.0, "gbw_hz": 800e6,
+                    "p2_hz": 2e9, "vref_v": 0.35},
+            "bias": {"vlo": 0.21, "vmid": 0.35, "vhi": 0.49, "vpa": 0.252, "vpb": 0.448, "preset_ohm": 350.0},
+            "pfd": {"reset_delay_s": 40e-12}}
+    assert f"1.000000e-07 0 {model.MAX_STEP:g}\n" in model.deck(fits, case, tmp_path)
+    case.max_step = 200e-12
+    assert "1.000000e-07 0 2e-10\n" in model.deck(fits, case, tmp_path)
+
+
 def test_an_odd_division_ratio_is_refused():
     with pytest.raises(model.ModelError):
         model.Case(n=9).ratio

@@ -382,6 +382,7 @@ class Case:
     cosim: pathlib.Path | None = None  # the logic's compiled image; build/rtl's when None
     sense_tau: float = SENSE_TAU  # s, RC from VCTRL to both comparators, at tt; none at 0
     vref_on_enable: dict | None = None  # held runs: VREF's move after pump_on, from the cp enable fit
+    max_step: float = MAX_STEP
     name: str = "model"
 
     @property
@@ -438,6 +439,12 @@ def register_writes(case):
     if later and later[0][0] <= found[-1][0]:
         raise ModelError(f"a write at REF edge {later[0][0]} comes before the sequence is started")
     return found + later
+
+
+def final_ratio(case):
+    """M at the end of a run: that of the last accepted DIVIDER write."""
+    accepted = [data & 15 for _, address, data in register_writes(case) if address == DIVIDER and 4 <= data & 15 <= 8]
+    return accepted[-1]
 
 
 def start_edge(case):
@@ -690,7 +697,7 @@ def deck(fits, case, folder):
         ".control",
         "set filetype=binary",
         "save " + " ".join(WAVES),
-        f"tran {REFERENCE_PERIOD / 16:.6e} {case.stop:.6e} 0 {MAX_STEP:g}",
+        f"tran {REFERENCE_PERIOD / 16:.6e} {case.stop:.6e} 0 {case.max_step:g}",
         "write waves.raw " + " ".join(WAVES),
         f"eprint {' '.join(recorded(case))} > events.txt",
         ".endc",
@@ -714,8 +721,9 @@ def run(fits, case, folder):
     spice.require_stop(time, case.stop, folder)
     events = read_events(folder / "events.txt", recorded(case))
     ratio = word_at(events, "m", 4, time[-1])
-    if ratio != case.ratio:
-        raise ModelError(f"the divider ends at M = {ratio}, not the {case.ratio} of the case")
+    expected = final_ratio(case) if case.logic else case.ratio
+    if ratio != expected:
+        raise ModelError(f"the divider ends at M = {ratio}, not the {expected} of the case")
     cycles = waves["phase"] / VOLTS_PER_CYCLE
     hertz = waves["freq"] * 1e9
     divider_set = 0.0
@@ -725,9 +733,9 @@ def run(fits, case, folder):
             divider_set = max(divider_set, changes[-1])
     fb_edges = rising(events, "fb")
     fb_edges = fb_edges[fb_edges > divider_set + REFERENCE_PERIOD]
-    phi0 = alignment(fb_edges, time, cycles, case.n)
+    phi0 = alignment(fb_edges, time, cycles, 2 * ratio)
     edges = reference_edges(case, time[-1])
-    errors = phase_errors(time, cycles, hertz, edges, case.n, phi0)
+    errors = phase_errors(time, cycles, hertz, edges, 2 * ratio, phi0)
     return {"time": time, "waves": waves, "cycles": cycles, "events": events, "edges": edges,
             "errors": errors, "phi0": phi0, "cpu": cpu, "points": len(time), "folder": folder}
 
