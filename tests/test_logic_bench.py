@@ -97,6 +97,24 @@ def test_worst_code_error_in_either_order(ratios, worst, inside):
     assert logic_bench.worst_ratio(ratios) == (pytest.approx(worst), inside)
 
 
+# Review P5: the trim's own terms, narrower than the loop-gain allowance
+@pytest.mark.parametrize("ratios, worst, inside", [
+    ([1.0, 1.2, 0.8], 0.8, True),
+    ([0.8, 1.2, 1.0], 0.8, True),
+    ([1.0, 1.30], 1.30, False),
+    ([1.30, 1.0], 1.30, False),
+    ([0.76, 1.1], 0.76, False),
+    ([1.1, 0.76], 0.76, False),
+])
+def test_code_error_against_the_trim_terms_in_either_order(ratios, worst, inside):
+    assert logic_bench.worst_ratio(ratios, logic_bench.TRIM_TERMS) == (pytest.approx(worst), inside)
+
+
+def test_a_code_error_inside_the_allowance_can_miss_the_trim_terms():
+    assert logic_bench.worst_ratio([1.30])[1] and not logic_bench.worst_ratio([1.30], logic_bench.TRIM_TERMS)[1]
+    assert logic_bench.worst_ratio([0.75])[1] and not logic_bench.worst_ratio([0.75], logic_bench.TRIM_TERMS)[1]
+
+
 @pytest.mark.parametrize("ratios", [[], [1.0, np.nan], [1.0, -1.0], [0.0]])
 def test_garbled_code_errors_fail(ratios):
     with pytest.raises(measure.MeasurementError):
@@ -152,6 +170,149 @@ def test_a_search_cut_short_by_the_run_is_kept():
     steps = calibration(25, [8, 4, 2, 1, 0])[:5]
     assert [step["band"] for step in logic_bench.search_steps(steps)[0]] == [8, 4, 2, 1, 0]
     assert logic_bench.lock_presets(steps) == []
+
+
+# ---- count windows and restarts ----------------------------------------------------
+def test_count_window_of_each_preset():
+    steps = calibration(25, [8, 12, 10, 9])
+    vpa, vmid, vpb, lock = steps[4:]
+    assert logic_bench.count_presets(steps, "vmid") == [vmid]
+    assert logic_bench.count_window(steps, "vpa", vpa["end"] + 100 * T) is vpa
+    assert logic_bench.count_window(steps, "vmid", vmid["end"] + 64 * T) is vmid
+    assert logic_bench.count_window(steps, "vpb", vpb["end"] + 1 * T) is vpb
+
+
+@pytest.mark.parametrize("kind, offset", [("vmid", -10), ("vmid", 129), ("vpa", 200), ("vpb", -300)])
+def test_a_time_outside_the_count_window_finds_none(kind, offset):
+    steps = calibration(25, [8, 12, 10, 9])
+    vmid = steps[5]
+    assert logic_bench.count_window(steps, kind, vmid["end"] + offset * T) is None
+
+
+def test_search_and_lock_presets_hold_no_count_window():
+    steps = calibration(25, [8, 12, 10, 9])
+    assert logic_bench.count_window(steps, "vmid", steps[0]["end"] + 10 * T) is None
+    assert logic_bench.count_window(steps, "vmid", steps[-1]["end"] + 10 * T) is None
+
+
+def test_middle_edge_of_a_span():
+    case = model.Case(n=16)
+    begin = case.first_reference + 879 * T + 10e-12
+    end = case.first_reference + 897 * T + 10e-12
+    assert logic_bench.middle_edge(case, begin, end) == 888
+    assert logic_bench.middle_edge(case, begin, begin + 128 * T) == 943
+
+
+@pytest.mark.parametrize("length", [-5, 0, 1, 2])
+def test_a_span_too_short_for_a_restart_fails(length):
+    case = model.Case(n=16)
+    begin = case.first_reference + 100 * T + 10e-12
+    with pytest.raises(logic_bench.CaseError):
+        logic_bench.middle_edge(case, begin, begin + length * T)
+
+
+def test_changes_of_a_word():
+    found = events(code0=([0, 5e-9], [0, 1]), code1=([0, 5e-9, 9e-9], [1, 0, 0]))
+    assert logic_bench.word_changes(found, "code", 2, 0.0, 1e-8) == [(5e-9, 1)]
+    found = events(code0=([0, 5e-9], [0, 1]), code1=([0, 9e-9], [1, 0]))
+    assert logic_bench.word_changes(found, "code", 2, 0.0, 1e-8) == [(5e-9, 3), (9e-9, 1)]
+    assert logic_bench.word_changes(found, "code", 2, 6e-9, 8e-9) == []
+    assert logic_bench.word_changes(found, "code", 2, 5e-9, 1e-8) == [(9e-9, 1)]
+
+
+def test_changes_of_a_missing_or_reversed_word_fail():
+    found = events(code0=([0, 5e-9], [0, 1]))
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.word_changes(found, "code", 2, 0.0, 1e-8)
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.word_changes(found, "code", 1, 1e-8, 0.0)
+
+
+def test_status_fields_of_a_known_word():
+    assert logic_bench.status_fields(0x0905) == {"locked": 1, "vctrl_edge": 0, "cal_done": 1, "cal_fail": 0,
+                                                 "cause": 0, "state": 9}
+    assert logic_bench.status_fields(0x0928) == {"locked": 0, "vctrl_edge": 0, "cal_done": 0, "cal_fail": 1,
+                                                 "cause": 2, "state": 9}
+    assert logic_bench.status_fields(0x0798)["cause"] == 9
+    assert logic_bench.status_fields(np.int64(0x0202))["state"] == 2
+
+
+@pytest.mark.parametrize("word", [-1, 0x1905, 0x10000, 2.0, True, None, "0x905"])
+def test_a_garbled_status_word_fails(word):
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.status_fields(word)
+
+
+def test_calibration_against_the_clean_cold_start():
+    reference = {"band": 9, "code": 29, "count_delta": 103}
+    assert logic_bench.calibration_differences({"band": 9, "code": 29}, reference) == []
+    assert logic_bench.calibration_differences({"band": 9, "code": 30}, reference) == ["code"]
+    assert logic_bench.calibration_differences({"band": 10, "code": 29}, reference) == ["band"]
+    assert logic_bench.calibration_differences({"band": 8, "code": 28}, reference) == ["band", "code"]
+
+
+@pytest.mark.parametrize("found, reference", [
+    ({"band": 9, "code": 29}, {}),
+    ({"band": 9}, {"band": 9, "code": 29}),
+    ({"band": 9, "code": None}, {"band": 9, "code": 29}),
+    ({"band": 9.0, "code": 29}, {"band": 9, "code": 29}),
+])
+def test_a_missing_calibration_fails(found, reference):
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.calibration_differences(found, reference)
+
+
+# ---- phase error of a span ----------------------------------------------------------
+def two_ratio_run(offset=3e-12):
+    """An oscillator on 16 x REF, then on 14 x REF from an FB edge near 4 us, FB OFFSET behind REF."""
+    first = 1.6e-9
+    switch = first + offset + 1250 * T
+    time = np.arange(0.0, 8e-6, 10e-12)
+    rate = np.where(time < switch, 16, 14) * model.REFERENCE_HZ
+    cycles = np.where(time < switch, 16 * model.REFERENCE_HZ * (time - first - offset),
+                      16 * 1250 + 14 * model.REFERENCE_HZ * (time - switch))
+    edges = first + T * np.arange(int((time[-1] - first) / T))
+    fb = edges[1:] + offset
+    times = np.concatenate([[0.0], np.column_stack([fb, fb + T / 2]).ravel()])
+    levels = np.concatenate([[0], np.tile([1, 0], len(fb))])
+    result = {"time": time, "cycles": cycles, "waves": {"freq": rate / 1e9}, "edges": edges,
+              "events": {"fb": (times, levels)}}
+    return result, switch
+
+
+def test_phase_error_of_each_span_at_its_own_ratio():
+    result, switch = two_ratio_run()
+    edges, errors = logic_bench.span_errors(result, 0.2e-6, switch - 0.1e-6, 16)
+    assert np.all(edges >= 0.2e-6) and np.all(edges <= switch - 0.1e-6)
+    assert np.allclose(errors, 3e-12, atol=0.05e-12)
+    edges, errors = logic_bench.span_errors(result, switch + 0.1e-6, 7.9e-6, 14)
+    assert len(edges) > 1000 and np.allclose(errors, 3e-12, atol=0.05e-12)
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.span_errors(result, 0.2e-6, 7.9e-6, 16)
+
+
+def test_phase_error_of_a_span_fails_reversed_or_without_feedback_edges():
+    result, switch = two_ratio_run()
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.span_errors(result, switch, 0.2e-6, 16)
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.span_errors(result, 0.2e-6, 0.2e-6 + 0.5 * T, 16)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    (np.r_[np.full(40, 50e-12), np.full(31, 1e-12), -4e-12], 4e-12),
+    (np.r_[np.full(40, 50e-12), -4e-12, np.full(31, 1e-12)], 4e-12),
+    (np.r_[np.full(40, 50e-12), 3e-12, np.full(30, 1e-12), -2e-12], 3e-12),
+    (np.r_[np.full(40, 50e-12), -2e-12, np.full(30, 1e-12), 3e-12], 3e-12),
+])
+def test_tail_error_is_the_largest_of_the_last_edges_in_either_order(errors, worst):
+    assert logic_bench.tail_error(errors) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(31), np.r_[np.zeros(40), np.nan], np.zeros((2, 40))])
+def test_a_short_or_garbled_tail_fails(errors):
+    with pytest.raises(measure.MeasurementError):
+        logic_bench.tail_error(errors)
 
 
 # ---- oscillator laws --------------------------------------------------------------
@@ -293,11 +454,57 @@ def test_listed_case_that_passes_is_reported():
 
 
 def test_every_listed_miss_is_a_case_of_the_bench():
-    names = {entry[0] for entry in logic_bench.CASES}
-    assert set(logic_bench.LISTED_MISSES) <= names
+    assert set(logic_bench.LISTED_MISSES) <= set(logic_bench.CASES)
 
 
-def test_the_overlap_case_runs_unlisted_and_six_steps_stays_listed():
-    assert "overlap_10pct" in {entry[0] for entry in logic_bench.CASES}
-    assert "overlap_10pct" not in logic_bench.LISTED_MISSES
+def test_the_review_cases_run_unlisted_and_six_steps_stays_listed():
+    review = {"overlap_10pct", "start_while_calibrating", "restart_vmid_count", "restart_division",
+              "five_steps_band0", "below_bottom_band", "code_error_m4", "code_error_m8"}
+    assert review <= set(logic_bench.CASES)
     assert "six_steps" in logic_bench.LISTED_MISSES
+
+
+def test_every_case_is_decided_by_exactly_one_run():
+    assert len(logic_bench.CASES) == len(set(logic_bench.CASES))
+    assert logic_bench.REFERENCE_RUN.cases[0] == "cold_start_n16" and not logic_bench.REFERENCE_RUN.reference
+
+
+# ---- runs ---------------------------------------------------------------------------
+def shared_run(fits, folder, reference):
+    found = [logic_bench.Outcome(name, "") for name in ("first", "second")]
+    for outcome in found:
+        outcome.check("reference seen", reference.get("band") == 9)
+    return found
+
+
+def failing_run(fits, folder):
+    raise logic_bench.CaseError("the law never gives the target")
+
+
+def test_a_run_gives_every_case_its_cpu_and_the_reference():
+    run = logic_bench.Run("pair", shared_run, (), ("first", "second"), reference=True)
+    outcomes = logic_bench.run_case(run, {}, "unused", {"band": 9})
+    assert [outcome.name for outcome in outcomes] == ["first", "second"]
+    assert all(outcome.passed and outcome.run == "pair" for outcome in outcomes)
+    assert outcomes[0].shared == ("second",) and outcomes[1].shared == ("first",)
+    assert not any(outcome.passed for outcome in logic_bench.run_case(run, {}, "unused", {"band": 8}))
+
+
+def test_a_run_that_cannot_be_set_up_fails_every_case():
+    run = logic_bench.Run("pair", failing_run, (), ("first", "second"))
+    outcomes = logic_bench.run_case(run, {}, "unused")
+    assert [outcome.name for outcome in outcomes] == ["first", "second"]
+    assert all(outcome.error == "the law never gives the target" for outcome in outcomes)
+
+
+def test_a_run_that_decides_other_cases_fails():
+    run = logic_bench.Run("pair", shared_run, (), ("first", "third"), reference=True)
+    with pytest.raises(logic_bench.CaseError):
+        logic_bench.run_case(run, {}, "unused", {"band": 9})
+
+
+def test_the_cpu_of_a_shared_run_counts_once():
+    outcomes = [logic_bench.Outcome(name, "", cpu=cpu, run=run) for name, cpu, run in
+                [("a", 70.0, "chain"), ("b", 70.0, "chain"), ("c", 20.0, "alone")]]
+    assert logic_bench.runs_cpu(outcomes) == pytest.approx(90.0)
+    assert logic_bench.runs_cpu(outcomes[::-1]) == pytest.approx(90.0)

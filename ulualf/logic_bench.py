@@ -15,24 +15,51 @@ T                   = model.REFERENCE_PERIOD
 NOMINAL_ICP         = 64e-6
 NOMINAL_KVCO_PER_N  = 146e6
 TRIM_ALLOWANCE      = (0.73, 1.34)
+TRIM_TERMS          = (0.78, 1.25)
 COLD_START_LIMIT    = 5e-6
 EDGE_MARGIN         = 15e-3
 WINDOW              = 256 * T
+COUNT_WINDOW        = 128 * T
 SEARCH_PRESET_LIMIT = 40 * T
 SEARCH_STEP         = 82 * T
 AFTER_START         = model.FIRST_WRITE + 4  # the first free REF edge after the standard writes
+TO_LOCKED           = 7.4e-6  # from START to just past LOCKED on a clean pass with its band search
 PARALLEL            = 2
 IMAGE               = "ulualf_ctrl.vvp"
+
+# The oscillator bounds its own step to each half cycle and the bridges fire on
+# their own events, so the bound here serves the filter, presets and comparator
+# input alone. It is the REF period over 16, four times the model's own.
+MAX_STEP = T / 16
 
 # The REF bridge fires at the end of the 30 ps edge, past the gate delay.
 CLOCK_DELAY = model.REF_EDGE / 2 + model.GATE_DELAY
 
 SENSE_TAU = model.SENSE_TAU
 
-# STATUS and DIVIDER fields
-CAUSE_OFF_TOP = 1
-STATE_RESET   = 2
-REFUSED_BIT   = 15
+# ---- registers and STATUS fields -------------------------------------------------
+GAIN             = 5
+CODE_RESET       = 32
+CAUSE_OFF_TOP    = 1
+CAUSE_OFF_BOTTOM = 2
+STATE_RESET      = 2
+STATE_COUNT      = 6
+STATE_CLOSED     = 9
+REFUSED_BIT      = 15
+
+# ---- the N = 16 run that follows its clean cold start (REF edges) ------------------
+REFERENCE_EDGE = 2296  # LOCKED is set by edge 2225
+REFUSED_EDGES  = (2300, 2320)
+RELOCK_EDGE    = 2484  # AUTO_RELOCK set
+DIP_EDGE       = 2500
+DIP_CYCLES     = 125
+REWRITE_EDGE   = 5100  # AUTO_RELOCK cleared ten edges before
+SHORTFALL_EDGE = 7180
+CHAIN_STOP     = 24.6e-6
+
+# ---- restarts --------------------------------------------------------------------
+VPA_WRITE_EDGE   = 500
+GAIN_READ        = (400, 1000)  # edges between which the clean run's bus shows GAIN
 
 
 class CaseError(RuntimeError):
@@ -142,6 +169,92 @@ def lock_presets(steps):
     return [later for step, later in zip(steps, steps[1:]) if step["preset"] == "vpb" and not step["pump"]]
 
 
+def status_fields(word):
+    """LOCKED, VCTRL_EDGE, CAL_DONE, CAL_FAIL, FAIL_CAUSE and STATE of a STATUS word."""
+    if isinstance(word, (bool, np.bool_)) or not isinstance(word, (int, np.integer)):
+        raise measure.MeasurementError(f"STATUS {word!r} is not an integer")
+    if not 0 <= word < 1 << 12:
+        raise measure.MeasurementError(f"STATUS 0x{int(word):x} sets a bit above STATE")
+    word = int(word)
+    return {"locked": word & 1, "vctrl_edge": word >> 1 & 1, "cal_done": word >> 2 & 1, "cal_fail": word >> 3 & 1,
+            "cause": word >> 4 & 15, "state": word >> 8 & 15}
+
+
+def word_changes(events, prefix, width, begin, end):
+    """(time, new value) of every change of the word PREFIX0, PREFIX1, ... after BEGIN up to END."""
+    names = [f"{prefix}{k}" for k in range(width)]
+    missing = [name for name in names if name not in events]
+    if missing:
+        raise measure.MeasurementError(f"no events recorded for {missing[0]}")
+    if end < begin:
+        raise measure.MeasurementError("the span ends before it begins")
+    times = np.unique(np.concatenate([np.asarray(events[name][0], dtype=float) for name in names]))
+    last = model.word_at(events, prefix, width, begin)
+    found = []
+    for time in times[(times > begin) & (times <= end)]:
+        value = model.word_at(events, prefix, width, time)
+        if value != last:
+            found.append((float(time), value))
+            last = value
+    return found
+
+
+def count_presets(steps, kind):
+    """The count presets of KIND (vpa, vmid or vpb): long presets with the pump off after them."""
+    return [step for step in steps if step["preset"] == kind and not step["pump"]
+            and step["end"] - step["begin"] >= SEARCH_PRESET_LIMIT]
+
+
+def count_window(steps, kind, when):
+    """The count preset of KIND whose window of 128 REF cycles, opened as the preset ends, holds WHEN, or None."""
+    for step in count_presets(steps, kind):
+        if step["end"] < when < step["end"] + COUNT_WINDOW:
+            return step
+    return None
+
+
+def middle_edge(case, begin, end):
+    """The REF edge in the middle of those after BEGIN and before END; three at least must lie there."""
+    if end <= begin:
+        raise CaseError("the span ends before it begins")
+    edges = np.arange(int(np.floor((begin - case.first_reference) / T)) + 1,
+                      int(np.ceil((end - case.first_reference) / T)))
+    if len(edges) < 3:
+        raise CaseError(f"the span from {begin * 1e6:.4f} to {end * 1e6:.4f} us holds {len(edges)} REF edges")
+    return int(edges[(len(edges) - 1) // 2])
+
+
+def span_errors(result, begin, end, n):
+    """REF edges from BEGIN to END and the phase error at each, at ratio N aligned on FB's own edges there."""
+    if end <= begin:
+        raise measure.MeasurementError("the span ends before it begins")
+    fb = model.rising(result["events"], "fb")
+    phi0 = model.alignment(fb[(fb > begin) & (fb < end)], result["time"], result["cycles"], n)
+    edges = np.asarray(result["edges"], dtype=float)
+    edges = edges[(edges >= begin) & (edges <= end)]
+    errors = model.phase_errors(result["time"], result["cycles"], np.asarray(result["waves"]["freq"]) * 1e9,
+                                edges, n, phi0)
+    return edges, errors
+
+
+def tail_error(errors, count=model.SETTLED_CYCLES):
+    """Largest |phase error| over the last COUNT REF edges."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < count or not np.all(np.isfinite(errors[-count:])):
+        raise measure.MeasurementError(f"the phase error needs {count} finite values at the end")
+    return float(np.max(np.abs(errors[-count:])))
+
+
+def calibration_differences(found, reference):
+    """The fields of FOUND (band, code) that differ from those of REFERENCE."""
+    fields = ("band", "code")
+    for source in (found, reference):
+        absent = [field for field in fields if not isinstance(source.get(field), (int, np.integer))]
+        if absent:
+            raise measure.MeasurementError(f"no {absent[0]} to compare")
+    return [field for field in fields if found[field] != reference[field]]
+
+
 # ==============================================================================
 #  Oscillator laws
 # ==============================================================================
@@ -231,8 +344,11 @@ class Outcome:
     setup: str
     checks: list = dataclasses.field(default_factory=list)  # (label, passed, detail)
     figures: dict = dataclasses.field(default_factory=dict)
-    cpu: float = 0.0
+    cpu: float = 0.0  # of the whole run that carries the case
     error: str = ""
+    run: str = ""
+    shared: tuple = ()  # the other cases of the run
+    reference: dict = dataclasses.field(default_factory=dict)  # what later runs take from this one
 
     def check(self, label, passed, detail=""):
         self.checks.append((label, bool(passed), detail))
@@ -242,13 +358,24 @@ class Outcome:
         return not self.error and bool(self.checks) and all(passed for _, passed, _ in self.checks)
 
 
-def simulate(fits, case, folder, outcome):
+@dataclasses.dataclass(frozen=True)
+class Run:
+    """One model run and the cases it decides; REFERENCE runs wait for the clean cold start at N = 16."""
+
+    name: str
+    function: object
+    arguments: tuple = ()
+    cases: tuple = ()
+    reference: bool = False
+
+
+def simulate(fits, case, folder):
     # The stop is moved to half a period past a REF edge, so that no edge falls on the run's last point.
     case.stop = case.first_reference + (np.floor((case.stop - case.first_reference) / T) + 0.5) * T
     case.cosim = pathlib.Path(folder) / IMAGE
     case.sense_tau = SENSE_TAU
+    case.max_step = MAX_STEP
     result = model.run(fits, case, pathlib.Path(folder) / case.name)
-    outcome.cpu += result["cpu"]
     result["steps"] = model.sequence(result)
     result["start"] = float(model.reference_edges(case)[model.start_edge(case)])
     return result
@@ -266,6 +393,10 @@ def rdata(result, when):
     return word(result, "rdata", 16, when)
 
 
+def status(result, when):
+    return status_fields(rdata(result, when))
+
+
 def at_end(result, name):
     return model.level_at(result["events"], name, float(result["time"][-1]))
 
@@ -278,31 +409,205 @@ def lock_span(outcome, result, since=0.0):
     return rise
 
 
+def final_status(outcome, result, **wanted):
+    """STATUS at the end of the run, checked field by field against WANTED."""
+    found = status(result, float(result["time"][-1]))
+    label = {name: "FAIL_CAUSE" if name == "cause" else name.upper() for name in wanted}
+    outcome.check("final STATUS " + ", ".join(f"{label[name]} {value}" for name, value in wanted.items()),
+                  all(found[name] == value for name, value in wanted.items()),
+                  ", ".join(f"{label[name]} {found[name]}" for name in wanted))
+    return found
+
+
+def searched(result, index=0):
+    """Bands of the INDEX-th band search of a run."""
+    search = search_steps(result["steps"])
+    return [step["band"] for step in search[index]] if len(search) > index else []
+
+
 # ==============================================================================
 #  Cases
 # ==============================================================================
-def cold_start(fits, folder, n):
-    outcome = Outcome(f"cold_start_n{n}", f"cold start at N = {n}, no overrides")
-    case = model.Case(n=n, stop=7.4e-6, name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+def cold_start_checks(outcome, fits, result, n, end, errors):
+    """CAL_DONE, settling, LOCKED and the search path of a clean cold start up to END."""
     events = result["events"]
     done = first_change(events, "cal_done", 1)
-    outcome.check("CAL_DONE", done is not None and not at_end(result, "cal_fail"),
+    failed = model.level_at(events, "cal_fail", end)
+    outcome.check("CAL_DONE", done is not None and done < end and not failed,
                   f"CAL_DONE at {done * 1e6:.3f} us" if done else "no CAL_DONE")
-    elapsed, inside = settled_within(result["edges"], result["errors"], result["start"])
+    elapsed, inside = settled_within(*errors, result["start"])
     outcome.check("phase error under 20 ps within 5 us", inside,
                   f"settled {elapsed * 1e6:.3f} us after START" if elapsed is not None else "never settled")
     rise = lock_span(outcome, result)
     if rise is not None and done is not None:
-        outcome.check("LOCKED after CAL_DONE and held", rise > done and held(events, "locked", 1, rise, result["time"][-1]))
-    search = search_steps(result["steps"])
-    bands = [step["band"] for step in search[0]] if search else []
+        outcome.check("LOCKED after CAL_DONE and held", done < rise < end and held(events, "locked", 1, rise, end))
+    bands = searched(result)
     path, _ = predicted_search(model.oscillator(fits), fits["bias"], n * model.REFERENCE_HZ)
     outcome.check("search path as the rule gives it", bands == [band for band, _ in path],
                   f"bands {bands}, settled lock points give {[band for band, _ in path]}")
-    outcome.figures.update(band=word(result, "band", 4, result["time"][-1]), code=word(result, "code", 6, result["time"][-1]),
-                           search="-".join(map(str, bands)))
+    outcome.figures.update(band=word(result, "band", 4, end), code=word(result, "code", 6, end),
+                           search="-".join(map(str, bands)), lock_error_ps=round(tail_error(errors[1]) * 1e12, 2))
+    return rise
+
+
+def cold_start(fits, folder, n):
+    outcome = Outcome(f"cold_start_n{n}", f"cold start at N = {n}, no overrides")
+    case = model.Case(n=n, stop=TO_LOCKED, name=outcome.name)
+    result = simulate(fits, case, folder)
+    cold_start_checks(outcome, fits, result, n, float(result["time"][-1]), (result["edges"], result["errors"]))
     return outcome
+
+
+def alignment_checks(outcome, result, case, rise, end, skew):
+    """R8: LOCKED held for a window up to END, and FB against the logic's clock over that window."""
+    if rise is not None:
+        outcome.check("LOCKED stays", held(result["events"], "locked", 1, rise, end) and end - rise >= WINDOW,
+                      f"held {(end - rise) * 1e6:.3f} us to {end * 1e6:.3f} us")
+    fb = model.rising(result["events"], "fb")
+    fb = fb[(fb > end - WINDOW) & (fb <= end)]
+    clock = model.reference_edges(case, end) + CLOCK_DELAY + max(skew, 0.0)
+    nearest = clock[np.clip(np.searchsorted(clock, fb - T / 2), 0, len(clock) - 1)]
+    offsets = fb - nearest
+    outcome.figures.update(fb_minus_clk_ref_ps=f"{np.mean(offsets) * 1e12:.1f}"
+                                                f" ({np.min(offsets) * 1e12:.1f} to {np.max(offsets) * 1e12:.1f})")
+
+
+def refused_checks(outcome, result, case, end):
+    """M written to 3 and to 9 after calibration: refused, flagged, nothing else changes up to END."""
+    events = result["events"]
+    first, second = REFUSED_EDGES
+    before = edge_time(case, first - 2)
+    outcome.check("CAL_DONE before the writes", model.level_at(events, "cal_done", before) == 1)
+    for edge, value in ((first, 3), (second, 9)):
+        shown = rdata(result, edge_time(case, edge + 3))
+        outcome.check(f"M = {value} refused and flagged", shown & 15 == 8 and shown >> REFUSED_BIT & 1,
+                      f"DIVIDER reads 0x{shown:04x}")
+    names = ["pump_en", "pre", "locked", "cal_done", "cal_fail", "enable"] + [f"m{k}" for k in range(4)] \
+        + [f"band{k}" for k in range(4)] + [f"code{k}" for k in range(6)]
+    moved = [name for name in names if not held(events, name, model.level_at(events, name, before), before, end)]
+    outcome.check("nothing else changes", not moved, f"changed: {', '.join(moved)}" if moved else "")
+    state_before = status(result, before)["state"]
+    state_after = status(result, edge_time(case, second + 10))["state"]
+    outcome.check("STATE unchanged", state_before == state_after, f"STATE {state_before} then {state_after}")
+
+
+def restart_edges(result, case, clean_end):
+    """The REF edges at which a restart lands mid-way through the clean pass's VMID count and division."""
+    found = {}
+    windows = [step for step in count_presets(result["steps"], "vmid") if step["end"] < clean_end]
+    if windows:
+        found["vmid_restart"] = middle_edge(case, windows[0]["end"], windows[0]["end"] + COUNT_WINDOW)
+    shown = word_changes(result["events"], "rdata", 16, edge_time(case, GAIN_READ[0]),
+                         edge_time(case, GAIN_READ[1] - 1))
+    checked = [(time, value & 0xfff) for time, value in shown if value & 0xfff]
+    returned = word_changes(result["events"], "code", 6, result["start"], clean_end)
+    if checked and returned and returned[0][0] > checked[0][0]:
+        found["count_delta"] = checked[0][1]
+        found["division_restart"] = middle_edge(case, checked[0][0], returned[0][0])
+    return found
+
+
+def cold_chain(fits, folder):
+    """The clean cold start at N = 16, then the cases that start from lock, one after the other.
+
+    After the cold start has held LOCKED for a window, M is written to 3 and 9, the
+    ring dips with AUTO_RELOCK set, M is rewritten to 7 with AUTO_RELOCK clear, and
+    the ring falls short at N = 14. Each case is judged on its own span."""
+    n, new = 16, 14
+    vdd = fits["vdd"]
+    outcomes = {name: Outcome(name, setup) for name, setup in (
+        ("cold_start_n16", "cold start at N = 16, no overrides (the clean cold start of the restart cases)"),
+        ("fb_align_0ps", "N = 16, CLK_REF at the logic on REF at the detector, the window after the cold"
+                         " start's LOCKED"),
+        ("divider_refused", f"M written to 3 at REF edge {REFUSED_EDGES[0]} and 9 at {REFUSED_EDGES[1]},"
+                            " after the cold start's LOCKED"),
+        ("relock", f"AUTO_RELOCK set, ring 15 % slow for 400 ns from REF edge {DIP_EDGE}, after the cold"
+                   " start's LOCKED"),
+        ("divider_rewrite", f"AUTO_RELOCK clear, DIVIDER = 7 written at REF edge {REWRITE_EDGE} after the relock"),
+        ("shortfall_0p3pct", f"N = 14, from REF edge {SHORTFALL_EDGE} the ring gives 0.3 % under the target at the"
+                             " op-amp's upper clip"))}
+    band_new = natural_band(fits, new)
+    surface = model.oscillator(fits)
+    at_clip = model.frequency(surface, vdd - model.CLIP, surface["bands"][band_new]["vband"])[0]
+    factor = 0.997 * new * model.REFERENCE_HZ / at_clip
+    case = model.Case(n=n, stop=CHAIN_STOP, name="cold_chain_n16")
+    dip, recovered = edge_time(case, DIP_EDGE), edge_time(case, DIP_EDGE + DIP_CYCLES)
+    short = edge_time(case, SHORTFALL_EDGE)
+    case.law = (f"(1 - 0.15 * (time > {dip:.6e}) * (time < {recovered:.6e}))"
+                f" * (1 - {1 - factor:.6f} * (time > {short:.6e}))")
+    first, second = REFUSED_EDGES
+    case.writes = [(first, model.DIVIDER, 3), (second, model.DIVIDER, 9),
+                   (RELOCK_EDGE, model.CTRL, model.ENABLE | model.AUTO_RELOCK),
+                   (REWRITE_EDGE - 10, model.CTRL, model.ENABLE), (REWRITE_EDGE, model.DIVIDER, new // 2)]
+    case.reads = [(GAIN_READ[0], GAIN), (GAIN_READ[1], model.STATUS), (first - 4, model.STATUS),
+                  (first + 1, model.DIVIDER), (second - 4, model.STATUS), (second + 1, model.DIVIDER),
+                  (second + 8, model.STATUS)]
+    owner = outcomes["cold_start_n16"]
+    result = simulate(fits, case, folder)
+    events = result["events"]
+    end = float(result["time"][-1])
+
+    # ---- clean cold start, LOCKED held, M refused ----
+    errors = span_errors(result, result["start"], dip, n)
+    rise = cold_start_checks(owner, fits, result, n, dip, errors)
+    reference = edge_time(case, REFERENCE_EDGE)
+    owner.reference = dict(band=word(result, "band", 4, reference), code=word(result, "code", 6, reference),
+                           **restart_edges(result, case, dip))
+    owner.figures.update(count_delta=owner.reference.get("count_delta"))
+    alignment = outcomes["fb_align_0ps"]
+    lock_span(alignment, result)
+    alignment_checks(alignment, result, case, rise, dip, 0.0)
+    refused_checks(outcomes["divider_refused"], result, case, dip)
+
+    # ---- relock ----
+    relock = outcomes["relock"]
+    written = edge_time(case, REWRITE_EDGE)
+    relock.check("LOCKED before the dip", model.level_at(events, "locked", dip) == 1)
+    lost = first_change(events, "locked", 0, dip)
+    relock.check("LOCKED clears", lost is not None and lost < written,
+                 f"cleared at {lost * 1e6:.3f} us" if lost else "never cleared")
+    back = None
+    if lost is not None:
+        again = [step for step in result["steps"] if step["begin"] > lost]
+        relock.check("recalibration starts", bool(again),
+                     f"first preset {(again[0]['begin'] - lost) * 1e9:.0f} ns after loss" if again else "no preset")
+        done = first_change(events, "cal_done", 1, lost)
+        relock.check("CAL_DONE again", done is not None and done < written)
+        back = first_change(events, "locked", 1, lost)
+        relock.check("LOCKED again and held to the rewrite",
+                     back is not None and back < written and held(events, "locked", 1, back, written),
+                     f"relocked at {back * 1e6:.3f} us" if back else "no relock")
+        relock.figures["search"] = "-".join(map(str, searched(result, 1)))
+
+    # ---- M rewritten to 7 ----
+    rewrite = outcomes["divider_rewrite"]
+    rewrite.check("LOCKED at N = 16 before the write",
+                  back is not None and model.level_at(events, "locked", written) == 1)
+    again = [step for step in result["steps"] if step["begin"] > written]
+    rewrite.check("calibration restarts", bool(again) and again[0]["begin"] - written < 24 * T,
+                  f"first preset {(again[0]['begin'] - written) * 1e9:.0f} ns after the write" if again else "")
+    rewrite.check("M = 7 on the divider", word(result, "m", 4, end) == new // 2)
+    relocked = first_change(events, "locked", 1, written + 4 * T)
+    rewrite.check("LOCKED at N = 14 and held to the shortfall",
+                  relocked is not None and relocked < short and held(events, "locked", 1, relocked, short),
+                  f"relocked at {relocked * 1e6:.3f} us" if relocked else "no relock")
+    settled, inside = settled_within(*span_errors(result, written, short, new), written)
+    rewrite.check("phase error settles at N = 14", inside,
+                  f"settled {settled * 1e6:.3f} us after the write" if settled is not None else "never settled")
+    rewrite.figures.update(band=word(result, "band", 4, short), code=word(result, "code", 6, short))
+
+    # ---- short of the target at N = 14 ----
+    shortfall = outcomes["shortfall_0p3pct"]
+    in_use = word(result, "band", 4, short)
+    shortfall.check("band in use is the one the shortfall is set for", in_use == band_new,
+                    f"band {in_use}, set for band {band_new}")
+    shortfall.check("LOCKED before the shortfall", model.level_at(events, "locked", short) == 1)
+    cleared = first_change(events, "locked", 0, short)
+    shortfall.check("LOCKED clears", cleared is not None,
+                    f"cleared {(cleared - short) * 1e6:.3f} us after the shortfall" if cleared else "never cleared")
+    clipped = float(np.max(result["waves"]["vctrl"][result["time"] > short]))
+    shortfall.figures.update(factor=round(factor, 5), vctrl_max_v=round(clipped, 4))
+    return list(outcomes.values())
 
 
 def window_edge(fits, folder, side):
@@ -322,12 +627,13 @@ def window_edge(fits, folder, side):
     if predicted != expected or band not in [b for b, _ in path]:
         raise CaseError(f"the shifted law does not take the search through band {band} to band {expected}")
 
-    case = model.Case(n=n, stop=7.4e-6, surface=surface, name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    case = model.Case(n=n, stop=TO_LOCKED, surface=surface, name=outcome.name)
+    result = simulate(fits, case, folder)
     end = float(result["time"][-1])
     search = search_steps(result["steps"])
     bands = [step["band"] for step in search[0]] if search else []
     final = word(result, "band", 4, end)
+    outcome.figures["lock_error_ps"] = round(tail_error(result["errors"]) * 1e12, 2)
     outcome.figures.update(search="-".join(map(str, bands)), band=final)
     outcome.check("search path as the rule gives it", bands == [b for b, _ in path], f"bands read {bands}")
     outcome.check(f"search ends in band {expected}", final == expected, f"band {final}")
@@ -345,7 +651,7 @@ def overlap(fits, folder):
     n = 16
     bias = fits["bias"]
     outcome = Outcome("overlap_10pct", "bands 8 and 9 at 10 % overlap, KVCO 0.5, comparator offsets -10 and +10 mV,"
-                      " target mid-overlap")
+                      " target mid-overlap, run to LOCKED")
     kvco = 0.5 * NOMINAL_KVCO_PER_N * n
     span = kvco * (bias["vhi"] - bias["vlo"])
     target = n * model.REFERENCE_HZ
@@ -356,20 +662,17 @@ def overlap(fits, folder):
         at_vhi = top_of_eight + (band - 8) * 0.9 * span
         rows.append({"vband": float(levels[band]), "coefficients": [at_vhi - kvco * (bias["vhi"] - bias["vmid"]), kvco, 0, 0]})
     surface = {"centre": bias["vmid"], "low": 0.0, "high": fits["vdd"], "bands": rows}
-    case = model.Case(n=n, stop=3.2e-6, surface=surface, offset_hi=-0.010, offset_lo=0.010, name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    case = model.Case(n=n, stop=TO_LOCKED, surface=surface, offset_hi=-0.010, offset_lo=0.010, name=outcome.name)
+    result = simulate(fits, case, folder)
     end = float(result["time"][-1])
-    search = search_steps(result["steps"])
-    bands = [step["band"] for step in search[0]] if search else []
     code = word(result, "code", 6, end)
-    status = rdata(result, end)
-    outcome.figures.update(search="-".join(map(str, bands)), band=word(result, "band", 4, end), code=code,
-                           fail_cause=(status >> 4) & 7)
-    done = first_change(result["events"], "cal_done", 1)
-    outcome.check("CAL_DONE", done is not None and not at_end(result, "cal_fail"),
-                  f"CAL_DONE {'at %.3f us' % (done * 1e6) if done else 'never'}, CAL_FAIL {at_end(result, 'cal_fail')},"
-                  f" cause {(status >> 4) & 7}")
-    outcome.check("trimmed code", 8 <= code <= 63 and done is not None, f"code {code}")
+    found = final_status(outcome, result, locked=1, cal_done=1, cal_fail=0)
+    outcome.figures.update(search="-".join(map(str, searched(result))), band=word(result, "band", 4, end), code=code,
+                           fail_cause=found["cause"])
+    rise = first_change(result["events"], "locked", 1)
+    if rise is not None:
+        outcome.figures["locked_us"] = round(rise * 1e6, 3)
+    outcome.check("trimmed code", 8 <= code <= 63 and found["cal_done"], f"code {code}")
     gain = loop_gain_ratio(fits, code, kvco, n)
     outcome.figures.update(ideal_code=round(ideal_code(fits, kvco, n), 2), loop_gain=round(gain, 3))
     outcome.check("loop gain inside 0.73 to 1.34", worst_ratio([gain])[1], f"loop gain {gain:.3f}")
@@ -377,7 +680,7 @@ def overlap(fits, folder):
 
 
 def code_error(fits, folder, ratio, phases=(0.0, 1 / 3, 2 / 3)):
-    """R2, L6: the trimmed code against the code that gives the nominal loop gain, KVCO at 0.75."""
+    """R2, L6, P5: the trimmed code against the code that gives the nominal loop gain, KVCO at 0.75."""
     n = 2 * ratio
     outcome = Outcome(f"code_error_m{ratio}", f"M = {ratio}, KVCO 0.75, band override, oscillator start phases"
                       f" {', '.join(f'{p:.2f}' for p in phases)}")
@@ -391,7 +694,7 @@ def code_error(fits, folder, ratio, phases=(0.0, 1 / 3, 2 / 3)):
     for index, phase in enumerate(phases):
         case = model.Case(n=n, band=band, stop=1.95e-6, kvco_scale=0.75, start_phase=phase,
                           name=f"{outcome.name}_{index}")
-        result = simulate(fits, case, folder, outcome)
+        result = simulate(fits, case, folder)
         closing = lock_presets(result["steps"])
         if not closing:
             outcome.check(f"trim done (phase {phase:.2f})", False, "the lock preset never started")
@@ -403,60 +706,74 @@ def code_error(fits, folder, ratio, phases=(0.0, 1 / 3, 2 / 3)):
     outcome.figures.update(band=band, vlock_v=round(vlock, 4), kvco_ghz_per_v=round(kvco / 1e9, 4),
                            ideal_code=round(ideal, 2), codes="/".join(map(str, codes)))
     if ratios:
-        worst, inside = worst_ratio(ratios)
+        worst, inside = worst_ratio(ratios, TRIM_TERMS)
         gains = [loop_gain_ratio(fits, code, kvco, n) for code in codes]
         outcome.figures.update(code_error=round(worst, 4), loop_gain="/".join(f"{g:.3f}" for g in gains))
-        outcome.check("code error inside 0.73 to 1.34", inside, f"worst code / ideal {worst:.3f}")
+        outcome.check("code error inside 0.78 to 1.25", inside, f"worst code / ideal {worst:.3f}")
     return outcome
 
 
-def six_steps(fits, folder):
-    """R6: the longest search, KVCO at twice nominal, the target held by band 0 alone."""
+def bottom_band(fits, folder):
+    """R6, P3: KVCO at twice nominal and the target held by band 0 alone, run to LOCKED.
+
+    The six-step case reads the longest search of the run, and the five-step case
+    judges where it ends."""
     n = 8
     bias = fits["bias"]
-    outcome = Outcome("six_steps", "N = 8, KVCO 2, law shifted so that only band 0 holds the target")
+    longest = Outcome("six_steps", "N = 8, KVCO 2, law shifted so that only band 0 holds the target")
+    ending = Outcome("five_steps_band0", "N = 8, KVCO 2, law shifted so that only band 0 holds the target, run to"
+                     " LOCKED")
     surface = model.oscillator(fits, 2.0)
     target = n * model.REFERENCE_HZ
     levels = [row["vband"] for row in surface["bands"]]
     surface = shifted(surface, lock_voltage(surface, levels[1], target) - (bias["vlo"] - 0.03))
-    path, predicted = predicted_search(surface, bias, target)
-    outcome.figures["predicted"] = " ".join(f"{b}{r}" for b, r in path)
-    case = model.Case(n=n, stop=3.45e-6, surface=surface, kvco_scale=2.0, name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    path, _ = predicted_search(surface, bias, target)
+    longest.figures["predicted"] = " ".join(f"{b}{r}" for b, r in path)
+    case = model.Case(n=n, stop=TO_LOCKED + SEARCH_STEP, surface=surface, kvco_scale=2.0, name="bottom_band")
+    result = simulate(fits, case, folder)
+    events = result["events"]
+    end = float(result["time"][-1])
     search = search_steps(result["steps"])
     steps = search[0] if search else []
-    outcome.figures["step_begin_us"] = "/".join(f"{(step['begin'] - result['start']) * 1e6:.3f}" for step in steps)
-    outcome.figures["step_us"] = "/".join(f"{(step['next'] - step['begin']) * 1e6:.3f}" for step in steps)
-    outcome.figures["search"] = "-".join(str(step["band"]) for step in steps)
-    outcome.check("six search steps", len(steps) == 6, f"{len(steps)} steps")
-    done = first_change(result["events"], "cal_done", 1)
-    outcome.check("CAL_DONE", done is not None and not at_end(result, "cal_fail"),
+    bands = [step["band"] for step in steps]
+
+    # ---- the longest search ----
+    longest.figures["step_begin_us"] = "/".join(f"{(step['begin'] - result['start']) * 1e6:.3f}" for step in steps)
+    longest.figures["step_us"] = "/".join(f"{(step['next'] - step['begin']) * 1e6:.3f}" for step in steps)
+    longest.figures["search"] = "-".join(map(str, bands))
+    longest.check("six search steps", len(steps) == 6, f"{len(steps)} steps")
+    done = first_change(events, "cal_done", 1)
+    longest.check("CAL_DONE", done is not None and not at_end(result, "cal_fail"),
                   f"CAL_DONE {'at %.3f us' % (done * 1e6) if done else 'never'}")
-    return outcome
+
+    # ---- where the search ends ----
+    final = word(result, "band", 4, end)
+    ending.figures.update(predicted=longest.figures["predicted"], search="-".join(map(str, bands)), band=final,
+                          code=word(result, "code", 6, end))
+    ending.check("five search steps through bands 8, 4, 2, 1 and 0", bands == [8, 4, 2, 1, 0], f"bands read {bands}")
+    ending.check("search ends in band 0", final == 0, f"band {final}")
+    rise = lock_span(ending, result)
+    if rise is not None:
+        ending.check("LOCKED after CAL_DONE and held", done is not None and done < rise
+                     and held(events, "locked", 1, rise, end))
+        ending.figures["lock_error_ps"] = round(tail_error(result["errors"]) * 1e12, 2)
+    final_status(ending, result, locked=1, cal_done=1, cal_fail=0, state=STATE_CLOSED)
+    return [ending, longest]
 
 
 def reference_alignment(fits, folder, skew):
-    """R8: FB in lock at 0 and +-2 ps from CLK_REF at the logic."""
+    """R8: FB in lock at +-2 ps from CLK_REF at the logic."""
     n = 16
-    name = "fb_align_" + ("0ps" if skew == 0 else f"{'plus' if skew > 0 else 'minus'}{abs(skew) * 1e12:.0f}ps")
-    outcome = Outcome(name, f"N = 16, band override, CLK_REF at the logic {skew * 1e12:+.0f} ps from REF at the detector")
+    name = f"fb_align_{'plus' if skew > 0 else 'minus'}{abs(skew) * 1e12:.0f}ps"
+    outcome = Outcome(name, f"N = 16, band override, CLK_REF at the logic {skew * 1e12:+.0f} ps from REF at the"
+                      " detector")
     band = natural_band(fits, n)
     case = model.Case(n=n, band=band, stop=7.0e-6, skew=skew, name=name)
-    result = simulate(fits, case, folder, outcome)
+    result = simulate(fits, case, folder)
     end = float(result["time"][-1])
     rise = lock_span(outcome, result)
-    if rise is not None:
-        outcome.check("LOCKED stays", held(result["events"], "locked", 1, rise, end) and end - rise >= WINDOW,
-                      f"held {(end - rise) * 1e6:.3f} us to the end")
-
-    # FB against the logic's clock over the last window
-    fb = model.rising(result["events"], "fb")
-    fb = fb[fb > end - WINDOW]
-    clock = model.reference_edges(case, end) + CLOCK_DELAY + max(skew, 0.0)
-    nearest = clock[np.clip(np.searchsorted(clock, fb - T / 2), 0, len(clock) - 1)]
-    offsets = fb - nearest
-    outcome.figures.update(fb_minus_clk_ref_ps=f"{np.mean(offsets) * 1e12:.1f}"
-                                                f" ({np.min(offsets) * 1e12:.1f} to {np.max(offsets) * 1e12:.1f})")
+    alignment_checks(outcome, result, case, rise, end, skew)
+    outcome.figures["lock_error_ps"] = round(tail_error(result["errors"]) * 1e12, 2)
     return outcome
 
 
@@ -471,7 +788,7 @@ def slip_read(fits, folder):
     at_clip = model.frequency(surface, vdd - model.CLIP, level)[0]
     surface = scaled(surface, 0.92 * target / at_clip, bands=[8])
     case = model.Case(n=n, stop=1.25e-6, surface=surface, name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    result = simulate(fits, case, folder)
     search = search_steps(result["steps"])
     steps = search[0] if search else []
     bands = [step["band"] for step in steps]
@@ -502,7 +819,7 @@ def vctrl_drift(fits, folder):
     case = model.Case(n=n, band=band, stop=7.6e-6, surface=surface, law=law,
                       writes=[(AFTER_START, model.CTRL, model.ENABLE | model.AUTO_RELOCK | model.BAND_OVERRIDE)],
                       name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    result = simulate(fits, case, folder)
     events = result["events"]
     end = float(result["time"][-1])
     rise = lock_span(outcome, result)
@@ -529,11 +846,11 @@ def above_top(fits, folder):
     at_clip = model.frequency(surface, fits["vdd"] - model.CLIP, surface["bands"][15]["vband"])[0]
     surface = scaled(surface, 0.9 * n * model.REFERENCE_HZ / at_clip)
     case = model.Case(n=n, stop=1.25e-6, surface=surface, name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    result = simulate(fits, case, folder)
     events = result["events"]
     end = float(result["time"][-1])
     failed = first_change(events, "cal_fail", 1)
-    cause = (rdata(result, end) >> 4) & 7
+    cause = status(result, end)["cause"]
     search = search_steps(result["steps"])
     outcome.figures.update(search="-".join(str(step["band"]) for step in (search[0] if search else [])),
                            fail_cause=cause)
@@ -545,188 +862,186 @@ def above_top(fits, folder):
     return outcome
 
 
-def relock(fits, folder):
-    """Loss of lock and relock with AUTO_RELOCK: the ring runs 15 % slow for 400 ns after lock."""
-    n = 16
-    dip = 6.3e-6
-    outcome = Outcome("relock", "N = 16, band override, AUTO_RELOCK, ring 15 % slow for 400 ns from 6.3 us")
-    band = natural_band(fits, n)
-    law = f"1 - 0.15 * (time > {dip:g}) * (time < {dip + 400e-9:g})"
-    case = model.Case(n=n, band=band, stop=13.4e-6, law=law,
-                      writes=[(AFTER_START, model.CTRL, model.ENABLE | model.AUTO_RELOCK | model.BAND_OVERRIDE)],
-                      name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
-    events = result["events"]
-    end = float(result["time"][-1])
-    rise = lock_span(outcome, result)
-    outcome.check("LOCKED before the dip", rise is not None and rise < dip)
-    lost = first_change(events, "locked", 0, dip)
-    outcome.check("LOCKED clears", lost is not None, f"cleared at {lost * 1e6:.3f} us" if lost else "never cleared")
-    if lost is None:
-        return outcome
-    again = [step for step in result["steps"] if step["begin"] > lost]
-    outcome.check("recalibration starts", bool(again),
-                  f"first preset {(again[0]['begin'] - lost) * 1e9:.0f} ns after loss" if again else "no preset")
-    done = first_change(events, "cal_done", 1, lost)
-    outcome.check("CAL_DONE again", done is not None)
-    back = first_change(events, "locked", 1, lost)
-    outcome.check("LOCKED again", back is not None and at_end(result, "locked"),
-                  f"relocked at {back * 1e6:.3f} us" if back else "no relock")
-    return outcome
-
-
-def shortfall(fits, folder):
-    """L8: 0.3 % short of the target with VCTRL clipped, after lock."""
-    n = 16
-    vdd = fits["vdd"]
-    step = 6.3e-6
-    outcome = Outcome("shortfall_0p3pct", "N = 16, band override, from 6.3 us the ring gives 0.3 % under the target"
-                      " at the op-amp's upper clip")
-    band = natural_band(fits, n)
+def below_bottom(fits, folder):
+    """P3: every band too fast, so that the search runs off the bottom."""
+    n = 8
+    outcome = Outcome("below_bottom_band", "N = 8, every band scaled so that band 0 at the op-amp's lower clip"
+                      " gives 1.1 of the target")
     surface = model.oscillator(fits)
-    at_clip = model.frequency(surface, vdd - model.CLIP, surface["bands"][band]["vband"])[0]
-    factor = 0.997 * n * model.REFERENCE_HZ / at_clip
-    case = model.Case(n=n, band=band, stop=9.2e-6, law=f"1 - {1 - factor:.6f} * (time > {step:g})",
-                      name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
-    events = result["events"]
-    rise = lock_span(outcome, result)
-    outcome.check("LOCKED before the shortfall", rise is not None and rise < step)
-    lost = first_change(events, "locked", 0, step)
-    outcome.check("LOCKED clears", lost is not None,
-                  f"cleared {(lost - step) * 1e6:.3f} us after the shortfall" if lost else "never cleared")
-    clipped = float(np.max(result["waves"]["vctrl"][result["time"] > step]))
-    outcome.figures.update(factor=round(factor, 5), vctrl_max_v=round(clipped, 4))
-    return outcome
-
-
-def divider_refused(fits, folder):
-    """M written to 3 and to 9 after calibration: refused, flagged, nothing else changes."""
-    n = 16
-    first, second = 640, 660
-    outcome = Outcome("divider_refused", "N = 16, band and code override, M written to 3 at REF edge 640 and 9 at 660")
-    band = natural_band(fits, n)
-    case = model.Case(n=n, band=band, code=32, stop=2.25e-6,
-                      writes=[(first, model.DIVIDER, 3), (second, model.DIVIDER, 9)],
-                      reads=[(first - 4, model.STATUS), (first + 1, model.DIVIDER), (second - 4, model.STATUS),
-                             (second + 1, model.DIVIDER), (second + 8, model.STATUS)],
-                      name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    at_clip = model.frequency(surface, model.CLIP, surface["bands"][0]["vband"])[0]
+    surface = scaled(surface, 1.1 * n * model.REFERENCE_HZ / at_clip)
+    path, predicted = predicted_search(surface, fits["bias"], n * model.REFERENCE_HZ)
+    if predicted is not None or [band for band, _ in path] != [8, 4, 2, 1, 0]:
+        raise CaseError(f"the scaled law gives the search {path}, not one that runs off the bottom")
+    case = model.Case(n=n, stop=1.55e-6, surface=surface, name=outcome.name)
+    result = simulate(fits, case, folder)
     events = result["events"]
     end = float(result["time"][-1])
-    before = edge_time(case, first - 2)
-    outcome.check("CAL_DONE before the writes", model.level_at(events, "cal_done", before) == 1)
-    for edge, value in ((first, 3), (second, 9)):
-        shown = rdata(result, edge_time(case, edge + 3))
-        outcome.check(f"M = {value} refused and flagged", shown & 15 == 8 and shown >> REFUSED_BIT & 1,
-                      f"DIVIDER reads 0x{shown:04x}")
-    names = ["pump_en", "pre", "locked", "cal_done", "cal_fail", "enable"] + [f"m{k}" for k in range(4)] \
-        + [f"band{k}" for k in range(4)] + [f"code{k}" for k in range(6)]
-    moved = [name for name in names if not held(events, name, model.level_at(events, name, before), before, end)]
-    outcome.check("nothing else changes", not moved, f"changed: {', '.join(moved)}" if moved else "")
-    state_before = rdata(result, edge_time(case, first - 2)) >> 8 & 15
-    state_after = rdata(result, end) >> 8 & 15
-    outcome.check("STATE unchanged", state_before == state_after, f"STATE {state_before} then {state_after}")
+    failed = first_change(events, "cal_fail", 1)
+    bands = searched(result)
+    outcome.figures.update(search="-".join(map(str, bands)))
+    outcome.check("CAL_FAIL", failed is not None, f"CAL_FAIL at {failed * 1e6:.3f} us" if failed else "no CAL_FAIL")
+    outcome.check("search through bands 8, 4, 2, 1 and 0", bands == [8, 4, 2, 1, 0], f"bands read {bands}")
+    outcome.check("no CAL_DONE", first_change(events, "cal_done", 1) is None)
+    final = word(result, "band", 4, end)
+    outcome.check("loop left closed in band 0", final == 0 and at_end(result, "pump_en"), f"band {final}")
+    found = final_status(outcome, result, cal_fail=1, cal_done=0, cause=CAUSE_OFF_BOTTOM, state=STATE_CLOSED)
+    outcome.figures["fail_cause"] = found["cause"]
     return outcome
 
 
-def divider_rewrite(fits, folder):
-    """L8: M rewritten from 8 to 7 while locked; calibration restarts and locks at N = 14."""
-    old, new = 16, 14
-    write = 1980
-    outcome = Outcome("divider_rewrite", "band override, locked at N = 16, BAND then DIVIDER = 7 written at REF edge"
-                      f" {write}")
-    band_old, band_new = natural_band(fits, old), natural_band(fits, new)
-    case = model.Case(n=new, band=band_old, stop=12.9e-6,
-                      writes=[(AFTER_START, model.DIVIDER, old // 2), (write, model.BAND, band_new << 4),
-                              (write + 1, model.DIVIDER, new // 2)],
-                      name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
-    events = result["events"]
-    written = edge_time(case, write + 1)
-    rise = lock_span(outcome, result)
-    outcome.check("LOCKED at N = 16 before the write", rise is not None and rise < written)
-    again = [step for step in result["steps"] if step["begin"] > written]
-    outcome.check("calibration restarts", bool(again) and again[0]["begin"] - written < 24 * T,
-                  f"first preset {(again[0]['begin'] - written) * 1e9:.0f} ns after the write" if again else "")
-    outcome.check("M = 7 on the divider", word(result, "m", 4, float(result["time"][-1])) == new // 2)
-    back = first_change(events, "locked", 1, written + 4 * T)
-    outcome.check("LOCKED at N = 14", back is not None and at_end(result, "locked"),
-                  f"relocked at {back * 1e6:.3f} us" if back else "no relock")
-    elapsed, inside = settled_within(result["edges"], result["errors"], written)
-    outcome.check("phase error settles at N = 14", inside,
-                  f"settled {elapsed * 1e6:.3f} us after the write" if elapsed is not None else "never settled")
-    return outcome
+RESTARTS = {
+    "vpa": ("start_while_calibrating", "VPA count window"),
+    "vmid": ("restart_vmid_count", "VMID count window"),
+    "division": ("restart_division", "trim's division"),
+}
 
 
-def restart(fits, folder):
-    """START written during the gain count."""
+def restart(fits, folder, kind, reference):
+    """P1, P2: START written again inside a count window or the division, run to LOCKED.
+
+    The VMID and division restarts land mid-way through the spans that the clean
+    cold start at N = 16 showed."""
     n = 16
-    write = 500
-    outcome = Outcome("start_while_calibrating", f"N = 16, START written again at REF edge {write}, during the count")
-    case = model.Case(n=n, stop=2.25e-6, writes=[(write, model.CTRL, model.ENABLE | model.START)],
-                      reads=[(write + 2, model.STATUS)], name=outcome.name)
-    result = simulate(fits, case, folder, outcome)
+    name, where = RESTARTS[kind]
+    if kind == "vpa":
+        edge = VPA_WRITE_EDGE + 1
+    elif f"{kind}_restart" in reference:
+        edge = reference[f"{kind}_restart"]
+    else:
+        raise CaseError(f"the clean cold start gave no span for a restart inside the {where}")
+    write = edge - 1
+    outcome = Outcome(name, f"N = 16, START written again at REF edge {write}, inside the {where}")
+    reads = [(write - 8, model.STATUS)] if kind != "division" else [(write - 12, GAIN), (edge + 1, model.STATUS)]
+    reads += [(edge + 1000, GAIN), (edge + 1010, model.STATUS)]
+    case = model.Case(n=n, writes=[(write, model.CTRL, model.ENABLE | model.START)], reads=reads, name=name)
+    restarted = edge_time(case, edge)
+    case.stop = restarted + TO_LOCKED
+    result = simulate(fits, case, folder)
     events = result["events"]
-    written = edge_time(case, write)
-    counting = [step for step in result["steps"] if step["preset"] in ("vpa", "vpb") and step["begin"] < written]
-    outcome.check("count under way at the write", bool(counting))
-    state = rdata(result, written + 3 * T) >> 8 & 15
+    end = float(result["time"][-1])
+    steps = result["steps"]
+
+    # ---- where the write landed ----
+    if kind == "division":
+        delta = rdata(result, edge_time(case, write) - T) & 0xfff
+        code = word(result, "code", 6, restarted - T / 2)
+        outcome.check("START inside the division", delta != 0 and code == CODE_RESET,
+                      f"COUNT_DELTA {delta} before the write, CODE {code} at the restart")
+    else:
+        window = count_window(steps, kind, restarted)
+        state = status(result, edge_time(case, write) - T)["state"]
+        outcome.check(f"START inside the {where}", window is not None and state == STATE_COUNT,
+                      f"{(restarted - window['end']) / T:.0f} of 128 REF cycles counted, STATE {state}"
+                      if window else f"no {kind.upper()} count window at the restart, STATE {state}")
+
+    # ---- the new pass ----
+    state = status(result, edge_time(case, edge + 2))["state"]
     outcome.check("back to RESET", state == STATE_RESET, f"STATE {state}")
-    again = [step for step in result["steps"] if step["begin"] > written]
+    again = [step for step in steps if step["begin"] > restarted]
     outcome.check("search starts over at band 8", bool(again) and again[0]["preset"] == "vmid" and again[0]["pump"]
                   and again[0]["band"] == 8,
                   f"first preset after the write: {again[0]['preset']} in band {again[0]['band']}" if again else "none")
-    outcome.check("no CAL_DONE from the abandoned pass", first_change(events, "cal_done", 1) is None)
+    closing = [step for step in lock_presets(steps) if step["begin"] > restarted]
+    done = first_change(events, "cal_done", 1)
+    outcome.check("no CAL_DONE from the abandoned pass", done is None or (bool(closing) and done > closing[0]["begin"]),
+                  f"CAL_DONE at {done * 1e6:.3f} us" if done else "")
+    if kind == "division":
+        counted = [step for step in count_presets(steps, "vpb") if step["begin"] > restarted]
+        until = counted[0]["begin"] if counted else end
+        moved = [value for _, value in word_changes(events, "code", 6, restarted, until) if value != CODE_RESET]
+        outcome.check("CODE holds its reset value until the new counts", not moved,
+                      f"CODE became {moved[0]} before the new VPB count" if moved else "")
+    rise = lock_span(outcome, result, restarted)
+    if rise is not None:
+        outcome.check("LOCKED held", held(events, "locked", 1, rise, end))
+        outcome.figures["lock_error_ps"] = round(tail_error(result["errors"]) * 1e12, 2)
+    final_status(outcome, result, locked=1, cal_done=1, cal_fail=0, state=STATE_CLOSED)
+
+    # ---- against the clean cold start ----
+    found = {"band": word(result, "band", 4, end), "code": word(result, "code", 6, end)}
+    differ = calibration_differences(found, reference)
+    outcome.check("band and code of the clean cold start", not differ,
+                  f"band {found['band']}, code {found['code']} against band {reference['band']},"
+                  f" code {reference['code']}")
+    outcome.figures.update(restart_edge=edge, search="-".join(map(str, searched(result, 1))), **found,
+                           count_delta=rdata(result, edge_time(case, edge + 1005)) & 0xfff)
     return outcome
 
 
-CASES = [
-    ("relock", relock, ()),
-    ("divider_rewrite", divider_rewrite, ()),
-    ("shortfall_0p3pct", shortfall, ()),
-    ("cold_start_n16", cold_start, (16,)),
-    ("cold_start_n8", cold_start, (8,)),
-    ("edge_low", window_edge, ("low",)),
-    ("edge_high", window_edge, ("high",)),
-    ("vctrl_drift", vctrl_drift, ()),
-    ("fb_align_0ps", reference_alignment, (0.0,)),
-    ("fb_align_plus2ps", reference_alignment, (2e-12,)),
-    ("fb_align_minus2ps", reference_alignment, (-2e-12,)),
-    ("code_error_m4", code_error, (4,)),
-    ("code_error_m8", code_error, (8,)),
-    ("six_steps", six_steps, ()),
-    ("overlap_10pct", overlap, ()),
-    ("divider_refused", divider_refused, ()),
-    ("start_while_calibrating", restart, ()),
-    ("slip_band", slip_read, ()),
-    ("above_top_band", above_top, ()),
-]
+# Longest first, so that two at a time finish close together. The restarts wait
+# for the clean cold start at N = 16, the first run of the chain.
+RUNS = (
+    Run("cold_chain_n16", cold_chain, (),
+        ("cold_start_n16", "fb_align_0ps", "divider_refused", "relock", "divider_rewrite", "shortfall_0p3pct")),
+    Run("bottom_band", bottom_band, (), ("five_steps_band0", "six_steps")),
+    Run("overlap_10pct", overlap, (), ("overlap_10pct",)),
+    Run("vctrl_drift", vctrl_drift, (), ("vctrl_drift",)),
+    Run("edge_low", window_edge, ("low",), ("edge_low",)),
+    Run("fb_align_plus2ps", reference_alignment, (2e-12,), ("fb_align_plus2ps",)),
+    Run("fb_align_minus2ps", reference_alignment, (-2e-12,), ("fb_align_minus2ps",)),
+    Run("restart_division", restart, ("division",), ("restart_division",), reference=True),
+    Run("restart_vmid_count", restart, ("vmid",), ("restart_vmid_count",), reference=True),
+    Run("start_while_calibrating", restart, ("vpa",), ("start_while_calibrating",), reference=True),
+    Run("cold_start_n8", cold_start, (8,), ("cold_start_n8",)),
+    Run("edge_high", window_edge, ("high",), ("edge_high",)),
+    Run("code_error_m8", code_error, (8,), ("code_error_m8",)),
+    Run("code_error_m4", code_error, (4,), ("code_error_m4",)),
+    Run("slip_band", slip_read, (), ("slip_band",)),
+    Run("below_bottom_band", below_bottom, (), ("below_bottom_band",)),
+    Run("above_top_band", above_top, (), ("above_top_band",)),
+)
+CASES = tuple(name for run in RUNS for name in run.cases)
+REFERENCE_RUN = RUNS[0]
 
 
-def run_case(entry, fits, folder):
-    """One case in a worker process; an error becomes a failed case with its reason."""
-    name, function, arguments = entry
+def run_case(run, fits, folder, reference=None):
+    """One run in a worker process and the outcomes of its cases; an error fails every one with its reason."""
+    arguments = run.arguments + ((reference or {},) if run.reference else ())
+    # A worker runs one simulation at a time, so its children's CPU is that of this run, a failed one included.
+    began = spice.cpu_seconds()
     try:
-        return function(fits, folder, *arguments)
+        found = run.function(fits, folder, *arguments)
+        outcomes = found if isinstance(found, list) else [found]
     except (spice.SimulationFailed, measure.MeasurementError, model.ModelError, CaseError, FileNotFoundError) as exc:
-        outcome = Outcome(name, "", error=str(exc))
-        outcome.cpu = getattr(exc, "cpu", 0.0)
-        return outcome
+        outcomes = [Outcome(name, "", error=str(exc)) for name in run.cases]
+    cpu = spice.cpu_seconds() - began
+    if sorted(outcome.name for outcome in outcomes) != sorted(run.cases):
+        raise CaseError(f"run {run.name} decided {[outcome.name for outcome in outcomes]}, not {list(run.cases)}")
+    for outcome in outcomes:
+        outcome.cpu, outcome.run = cpu, run.name
+        outcome.shared = tuple(name for name in run.cases if name != outcome.name)
+    return outcomes
 
 
 def run_cases(fits, folder, chosen=None, parallel=PARALLEL, report=None):
-    """Every case, PARALLEL at a time, longest first; REPORT sees each outcome as it ends."""
-    entries = [entry for entry in CASES if chosen is None or entry[0] in chosen]
-    outcomes = []
+    """Every run holding a chosen case, PARALLEL at a time in the order of RUNS; REPORT sees each outcome."""
+    runs = [run for run in RUNS if chosen is None or set(run.cases) & set(chosen)]
+    if any(run.reference for run in runs) and REFERENCE_RUN not in runs:
+        runs.insert(0, REFERENCE_RUN)
+    waiting, running, outcomes, reference = list(runs), {}, [], None
     with concurrent.futures.ProcessPoolExecutor(max_workers=parallel) as pool:
-        futures = [pool.submit(run_case, entry, fits, folder) for entry in entries]
-        for future in concurrent.futures.as_completed(futures):
-            outcomes.append(future.result())
-            if report:
-                report(outcomes[-1])
-    order = [entry[0] for entry in entries]
+        while waiting or running:
+            ready = [run for run in waiting if not run.reference or reference is not None]
+            for run in ready[:parallel - len(running)]:
+                waiting.remove(run)
+                running[pool.submit(run_case, run, fits, folder, reference)] = run
+            finished, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in finished:
+                run = running.pop(future)
+                for outcome in future.result():
+                    outcomes.append(outcome)
+                    if report:
+                        report(outcome)
+                if run is REFERENCE_RUN:
+                    reference = next(outcome.reference for outcome in outcomes if outcome.name == run.cases[0])
+    order = [name for run in runs for name in run.cases]
     return sorted(outcomes, key=lambda outcome: order.index(outcome.name))
+
+
+def runs_cpu(outcomes):
+    """CPU of every run once, however many cases it carries."""
+    return sum({outcome.run: outcome.cpu for outcome in outcomes}.values())
 
 
 def describe(outcome):
@@ -735,6 +1050,8 @@ def describe(outcome):
     checks = "; ".join(f"{label}{' (' + detail + ')' if detail else ''}{'' if passed else ' FAILED'}"
                        for label, passed, detail in outcome.checks)
     text = f"case {outcome.name}: {verdict}, {outcome.cpu:.1f} s CPU"
+    if outcome.shared:
+        text += f" (run {outcome.run}, shared with {', '.join(outcome.shared)})"
     if outcome.error:
         text += f", could not run: {outcome.error}"
     if figures:
@@ -781,13 +1098,14 @@ def bench(setup, log=print, figure=None, chosen=None):
         log(f"listed miss {name}: {LISTED_MISSES[name]}")
     for name in passing:
         log(f"listed miss {name} now passes: take it off the list and out of signoff/pending")
-    cases_cpu = sum(outcome.cpu for outcome in outcomes)
+    cases_cpu = runs_cpu(outcomes)
     figure("failures", len(unlisted), "d")
     figure("listed_misses", len(missed), "d")
     figure("cases", len(outcomes), "d")
     figure("reset_unknowns", unknowns, "d")
     figure("cases_cpu_s", cases_cpu, ".4g")
     figure("fits_cpu_s", fits["cpu_s"], ".4g")
+    figure("reset_cpu_s", reset_cpu, ".4g")
     figure("cpu_s", cases_cpu + fits["cpu_s"] + reset_cpu, ".4g")
     broken = [outcome.name for outcome in outcomes if outcome.error]
     if broken:
