@@ -72,7 +72,7 @@ module ulualf_ctrl (
     logic        start;
     logic        status_edge_clear;
     logic [3:0]  state;
-    logic [2:0]  fail_cause;
+    logic [3:0]  fail_cause;
     logic [11:0] count_delta;
     logic        upper_half;
 
@@ -117,11 +117,13 @@ module ulualf_ctrl (
     logic       search_off_bottom;
     logic       count_clear;
     logic       count_window;
+    logic [1:0] count_preset;
     logic       detect_enable;
     logic       trim_done;
     logic       trim_fail;
-    logic [2:0] trim_cause;
+    logic [3:0] trim_cause;
     logic [1:0] trim_preset;
+    logic       counts_complete;
     logic       lock_lost;
 
     ulualf_ctrl_sequencer sequencer (
@@ -138,6 +140,7 @@ module ulualf_ctrl (
         .trim_fail         (trim_fail),
         .trim_cause        (trim_cause),
         .trim_preset       (trim_preset),
+        .counts_complete   (counts_complete),
         .locked            (locked),
         .lock_lost         (lock_lost),
         .calibrate         (calibrate),
@@ -145,6 +148,7 @@ module ulualf_ctrl (
         .search_decide     (search_decide),
         .count_clear       (count_clear),
         .count_window      (count_window),
+        .count_preset      (count_preset),
         .detect_enable     (detect_enable),
         .pump_en           (pump_en),
         .pre               (pre),
@@ -179,6 +183,7 @@ module ulualf_ctrl (
 
     // ---- gain count and trim ------------------------------------------------
     logic [13:0] count;
+    logic [1:0]  count_tag;
     logic        count_valid;
     logic [5:0]  code_trim;
 
@@ -189,27 +194,33 @@ module ulualf_ctrl (
         .reset_div2_n (reset_div2_n),
         .clear        (count_clear),
         .window       (count_window),
+        .tag          (count_preset),
         .count        (count),
+        .count_tag    (count_tag),
         .count_valid  (count_valid)
     );
 
     ulualf_ctrl_gain_trim gain_trim (
-        .clk_ref     (clk_ref),
-        .reset_n     (reset_ref_n),
-        .start       (calibrate),
-        .count       (count),
-        .count_valid (count_valid),
-        .m           (m),
-        .k_trim      (k_trim),
-        .limit_low   (limit_low),
-        .limit_high  (limit_high),
-        .code        (code_trim),
-        .count_delta (count_delta),
-        .upper_half  (upper_half),
-        .preset      (trim_preset),
-        .done        (trim_done),
-        .fail        (trim_fail),
-        .cause       (trim_cause)
+        .clk_ref         (clk_ref),
+        .reset_n         (reset_ref_n),
+        .start           (calibrate),
+        .window          (count_window),
+        .window_preset   (count_preset),
+        .count           (count),
+        .count_tag       (count_tag),
+        .count_valid     (count_valid),
+        .m               (m),
+        .k_trim          (k_trim),
+        .limit_low       (limit_low),
+        .limit_high      (limit_high),
+        .code            (code_trim),
+        .count_delta     (count_delta),
+        .upper_half      (upper_half),
+        .preset          (trim_preset),
+        .counts_complete (counts_complete),
+        .done            (trim_done),
+        .fail            (trim_fail),
+        .cause           (trim_cause)
     );
 
     // ---- lock detector ------------------------------------------------------

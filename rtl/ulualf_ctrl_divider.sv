@@ -12,6 +12,7 @@ module ulualf_ctrl_divider #(
     input  logic                         clock,
     input  logic                         reset_n,
     input  logic                         start,
+    input  logic                         abort,
     input  logic [NUMERATOR_WIDTH-1:0]   numerator,
     input  logic [DENOMINATOR_WIDTH-1:0] denominator,
     output logic [NUMERATOR_WIDTH-1:0]   quotient,
@@ -42,7 +43,9 @@ module ulualf_ctrl_divider #(
             done      <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (abort) begin
+                busy <= 1'b0;
+            end else if (start) begin
                 remainder <= '0;
                 dividend  <= numerator;
                 divisor   <= denominator;

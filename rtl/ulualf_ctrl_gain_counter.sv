@@ -14,7 +14,9 @@ module ulualf_ctrl_gain_counter #(
     input  logic           reset_div2_n,
     input  logic           clear,
     input  logic           window,
+    input  logic [1:0]     tag,
     output logic [WIDTH:0] count,
+    output logic [1:0]     count_tag,
     output logic           count_valid
 );
 
@@ -93,17 +95,24 @@ module ulualf_ctrl_gain_counter #(
     // The sum is read only once the acknowledge has fallen, when both counters
     // have stopped. A clock that never ran leaves the acknowledge low and the
     // cleared counters are read at once; one that stops inside the window is
-    // read after the wait limit.
+    // read after the wait limit. Every result carries the tag that its window
+    // opened with, also for a window that a restart cut short.
+    logic [1:0] window_tag;
+
     always_ff @(posedge clk_ref or negedge reset_ref_n) begin
         if (!reset_ref_n) begin
             window_last <= 1'b0;
+            window_tag  <= '0;
             waiting     <= 1'b0;
             wait_timer  <= '0;
             count       <= '0;
+            count_tag   <= '0;
             count_valid <= 1'b0;
         end else begin
             window_last <= window;
             count_valid <= 1'b0;
+
+            if (window && !window_last) window_tag <= tag;
 
             if (window_last && !window) begin
                 waiting    <= 1'b1;
@@ -113,6 +122,7 @@ module ulualf_ctrl_gain_counter #(
                 if (!acknowledge || wait_timer == 4'(WAIT_LIMIT)) begin
                     waiting     <= 1'b0;
                     count       <= {1'b0, count_rise} + {1'b0, count_fall};
+                    count_tag   <= window_tag;
                     count_valid <= 1'b1;
                 end
             end

@@ -9,7 +9,10 @@ module ulualf_ctrl_gain_trim (
     input  logic        clk_ref,
     input  logic        reset_n,
     input  logic        start,
+    input  logic        window,
+    input  logic [1:0]  window_preset,
     input  logic [13:0] count,
+    input  logic [1:0]  count_tag,
     input  logic        count_valid,
     input  logic [3:0]  m,
     input  logic [9:0]  k_trim,
@@ -19,9 +22,10 @@ module ulualf_ctrl_gain_trim (
     output logic [11:0] count_delta,
     output logic        upper_half,
     output logic [1:0]  preset,
+    output logic        counts_complete,
     output logic        done,
     output logic        fail,
-    output logic [2:0]  cause
+    output logic [3:0]  cause
 );
 
     localparam logic [5:0] CODE_RESET = 6'd32;
@@ -32,37 +36,68 @@ module ulualf_ctrl_gain_trim (
     localparam logic [1:0] PRESET_PA  = 2'd1;
     localparam logic [1:0] PRESET_PB  = 2'd2;
 
-    localparam logic [2:0] CAUSE_DELTA_LOW  = 3'd3;
-    localparam logic [2:0] CAUSE_DELTA_HIGH = 3'd4;
-    localparam logic [2:0] CAUSE_CODE_LOW   = 3'd5;
-    localparam logic [2:0] CAUSE_CODE_HIGH  = 3'd6;
+    localparam logic [3:0] CAUSE_DELTA_LOW  = 4'd3;
+    localparam logic [3:0] CAUSE_DELTA_HIGH = 4'd4;
+    localparam logic [3:0] CAUSE_CODE_LOW   = 4'd5;
+    localparam logic [3:0] CAUSE_CODE_HIGH  = 4'd6;
 
     // ---- counts at VPA, VMID and VPB ----------------------------------------
+    // A count is kept under the preset that its window opened at, and only
+    // for a window that this pass opened. A restart clears the opened set, and
+    // the first window of a pass opens over a hundred cycles later, long after
+    // the result of a window that the restart cut short has come back, so
+    // that result is dropped.
     logic [13:0] count_pa;
     logic [13:0] count_mid;
     logic [13:0] count_pb;
-    logic [1:0]  captured;
+    logic [2:0]  opened;
+    logic [2:0]  stored;
+    logic [2:0]  opening;
+    logic [2:0]  arriving;
+    logic        window_last;
+    logic        accept;
     logic        check;
+
+    function automatic logic [2:0] preset_bit(input logic [1:0] preset_code);
+        case (preset_code)
+            PRESET_MID: return 3'b001;
+            PRESET_PA:  return 3'b010;
+            PRESET_PB:  return 3'b100;
+            default:    return 3'b000;
+        endcase
+    endfunction
+
+    assign opening         = window && !window_last ? preset_bit(window_preset) : 3'b000;
+    assign arriving        = preset_bit(count_tag);
+    assign accept          = count_valid && |(arriving & opened & ~stored);
+    assign counts_complete = &stored;
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            count_pa  <= '0;
-            count_mid <= '0;
-            count_pb  <= '0;
-            captured  <= '0;
-            check     <= 1'b0;
+            count_pa    <= '0;
+            count_mid   <= '0;
+            count_pb    <= '0;
+            opened      <= '0;
+            stored      <= '0;
+            window_last <= 1'b0;
+            check       <= 1'b0;
         end else begin
-            check <= 1'b0;
+            window_last <= window;
+            check       <= 1'b0;
             if (start) begin
-                captured <= '0;
-            end else if (count_valid && captured != 2'd3) begin
-                case (captured)
-                    2'd0:    count_pa  <= count;
-                    2'd1:    count_mid <= count;
-                    default: count_pb  <= count;
-                endcase
-                captured <= captured + 1'b1;
-                check    <= captured == 2'd2;
+                opened <= '0;
+                stored <= '0;
+            end else begin
+                opened <= opened | opening;
+                stored <= stored | (accept ? arriving : 3'b000);
+                check  <= accept && (stored | arriving) == 3'b111;
+                if (accept) begin
+                    case (count_tag)
+                        PRESET_PA: count_pa  <= count;
+                        PRESET_PB: count_pb  <= count;
+                        default:   count_mid <= count;
+                    endcase
+                end
             end
         end
     end
@@ -124,6 +159,7 @@ module ulualf_ctrl_gain_trim (
         .clock       (clk_ref),
         .reset_n     (reset_n),
         .start       (divide_start),
+        .abort       (start),
         .numerator   (numerator),
         .denominator (denominator),
         .quotient    (quotient),
@@ -134,6 +170,8 @@ module ulualf_ctrl_gain_trim (
     // A clamp to 63 fails calibration only when 63 lies more than 3 % under
     // K_TRIM N / COUNT_DELTA, which is 97 K_TRIM M > 3150 COUNT_DELTA. Every
     // clamp to 8 fails, because a quotient under 8 means a ratio under 7.5.
+    // The test is taken with the numerator, so that a K_TRIM write during
+    // the division cannot change it.
     logic [23:0] gain_scaled;
     logic [23:0] delta_scaled;
     logic        beyond_high;
@@ -143,6 +181,10 @@ module ulualf_ctrl_gain_trim (
     assign beyond_high  = gain_scaled > delta_scaled;
 
     // ---- results -------------------------------------------------------------
+    // A restart abandons a division under way, and its quotient never comes.
+    logic dividing;
+    logic clamp_fails;
+
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             code         <= CODE_RESET;
@@ -150,6 +192,8 @@ module ulualf_ctrl_gain_trim (
             upper_half   <= 1'b0;
             preset       <= PRESET_MID;
             divide_start <= 1'b0;
+            dividing     <= 1'b0;
+            clamp_fails  <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
             cause        <= '0;
@@ -157,9 +201,10 @@ module ulualf_ctrl_gain_trim (
             divide_start <= 1'b0;
             done         <= 1'b0;
             if (start) begin
-                code  <= CODE_RESET;
-                fail  <= 1'b0;
-                cause <= '0;
+                code     <= CODE_RESET;
+                dividing <= 1'b0;
+                fail     <= 1'b0;
+                cause    <= '0;
             end else if (check) begin
                 count_delta <= delta > 14'd4095 ? 12'd4095 : delta[11:0];
                 upper_half  <= upper;
@@ -170,16 +215,19 @@ module ulualf_ctrl_gain_trim (
                     done  <= 1'b1;
                 end else begin
                     divide_start <= 1'b1;
+                    dividing     <= 1'b1;
+                    clamp_fails  <= beyond_high;
                 end
-            end else if (divide_done) begin
-                done <= 1'b1;
+            end else if (divide_done && dividing) begin
+                dividing <= 1'b0;
+                done     <= 1'b1;
                 if (quotient < {10'b0, CODE_MIN}) begin
                     code  <= CODE_MIN;
                     fail  <= 1'b1;
                     cause <= CAUSE_CODE_LOW;
                 end else if (quotient > {10'b0, CODE_MAX}) begin
                     code <= CODE_MAX;
-                    if (beyond_high) begin
+                    if (clamp_fails) begin
                         fail  <= 1'b1;
                         cause <= CAUSE_CODE_HIGH;
                     end

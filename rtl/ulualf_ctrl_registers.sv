@@ -19,7 +19,7 @@ module ulualf_ctrl_registers (
     input  logic        vctrl_edge,
     input  logic        cal_done,
     input  logic        cal_fail,
-    input  logic [2:0]  fail_cause,
+    input  logic [3:0]  fail_cause,
     input  logic [3:0]  state,
     input  logic [11:0] count_delta,
     input  logic        upper_half,
@@ -120,7 +120,7 @@ module ulualf_ctrl_registers (
             DIVIDER:      bus_rdata = {divider_refused, 11'b0, m};
             BAND:         bus_rdata = {8'b0, band_override_value, band_in_use};
             CODE:         bus_rdata = {2'b0, code_override_value, 2'b0, code_in_use};
-            STATUS:       bus_rdata = {4'b0, state, 1'b0, fail_cause, cal_fail, cal_done, vctrl_edge, locked};
+            STATUS:       bus_rdata = {4'b0, state, fail_cause, cal_fail, cal_done, vctrl_edge, locked};
             GAIN:         bus_rdata = {upper_half, 3'b0, count_delta};
             K_TRIM:       bus_rdata = {6'b0, k_trim};
             COUNT_LIMITS: bus_rdata = {limit_high, limit_low};

@@ -17,8 +17,9 @@ module ulualf_ctrl_sequencer (
     input  logic       search_off_bottom,
     input  logic       trim_done,
     input  logic       trim_fail,
-    input  logic [2:0] trim_cause,
+    input  logic [3:0] trim_cause,
     input  logic [1:0] trim_preset,
+    input  logic       counts_complete,
     input  logic       locked,
     input  logic       lock_lost,
     output logic       calibrate,
@@ -26,6 +27,7 @@ module ulualf_ctrl_sequencer (
     output logic       search_decide,
     output logic       count_clear,
     output logic       count_window,
+    output logic [1:0] count_preset,
     output logic       detect_enable,
     output logic       pump_en,
     output logic       pre,
@@ -38,7 +40,7 @@ module ulualf_ctrl_sequencer (
     output logic [3:0] state,
     output logic       cal_done,
     output logic       cal_fail,
-    output logic [2:0] fail_cause
+    output logic [3:0] fail_cause
 );
 
     // ---- states, as read in STATUS.STATE ------------------------------------
@@ -64,17 +66,21 @@ module ulualf_ctrl_sequencer (
     localparam logic [7:0] READ_CYCLES    = 8'd8;
     localparam logic [7:0] WINDOW_CYCLES  = 8'd128;
     localparam logic [12:0] LOCK_TIMEOUT  = 13'd4096;
+    localparam logic [9:0]  RESULT_LIMIT  = 10'd1023;
 
     localparam logic [1:0] PRESET_MID = 2'd0;
     localparam logic [1:0] PRESET_PA  = 2'd1;
     localparam logic [1:0] PRESET_PB  = 2'd2;
 
-    localparam logic [2:0] CAUSE_OFF_TOP      = 3'd1;
-    localparam logic [2:0] CAUSE_OFF_BOTTOM   = 3'd2;
-    localparam logic [2:0] CAUSE_LOCK_TIMEOUT = 3'd7;
+    localparam logic [3:0] CAUSE_OFF_TOP       = 4'd1;
+    localparam logic [3:0] CAUSE_OFF_BOTTOM    = 4'd2;
+    localparam logic [3:0] CAUSE_LOCK_TIMEOUT  = 4'd7;
+    localparam logic [3:0] CAUSE_COUNT_TIMEOUT = 4'd8;
+    localparam logic [3:0] CAUSE_TRIM_TIMEOUT  = 4'd9;
 
     logic [7:0] timer;
     logic [1:0] select;
+    logic [9:0] trim_wait;
 
     // ---- next state ---------------------------------------------------------
     logic [3:0] state_next;
@@ -86,12 +92,19 @@ module ulualf_ctrl_sequencer (
     logic [7:0] preset_length;
     logic       charge_next;
     logic       trail;
+    logic       trim_result;
+    logic       trim_timeout;
 
     assign restart       = start || (auto_relock && lock_lost);
     assign search_read   = state == SEARCH_CLOSE && timer >= CLOSE_CYCLES - READ_CYCLES;
     assign search_decide = state == SEARCH_CLOSE && timer == CLOSE_CYCLES - 1'b1;
     assign search_end    = (search_decide && search_found)
                            || (state == RESET && timer == RESET_CYCLES - 1'b1 && band_override);
+
+    // The counts and the code have a bound of their own, so that a result
+    // that never comes ends the pass with a cause rather than a wait.
+    assign trim_result   = state == TRIM && trim_done;
+    assign trim_timeout  = state == TRIM && !trim_done && trim_wait == RESULT_LIMIT;
 
     always_comb begin
         state_next  = state;
@@ -175,9 +188,12 @@ module ulualf_ctrl_sequencer (
 
                 TRIM: begin
                     timer_next = '0;
-                    if (trim_done) begin
+                    if (trim_result) begin
                         state_next  = LOCK_PRESET;
                         select_next = trim_preset;
+                    end else if (trim_timeout) begin
+                        state_next  = LOCK_PRESET;
+                        select_next = PRESET_MID;
                     end
                 end
 
@@ -224,6 +240,8 @@ module ulualf_ctrl_sequencer (
             vpre_pb       <= 1'b0;
             count_clear   <= 1'b0;
             count_window  <= 1'b0;
+            count_preset  <= PRESET_MID;
+            trim_wait     <= '0;
             detect_enable <= 1'b0;
         end else begin
             state         <= state_next;
@@ -241,6 +259,8 @@ module ulualf_ctrl_sequencer (
             end
             count_clear   <= state_next == COUNT_PRESET && timer_next == preset_length - 1'b1;
             count_window  <= state_next == COUNT;
+            count_preset  <= select_next;
+            trim_wait     <= state == TRIM && state_next == TRIM ? trim_wait + 1'b1 : '0;
             detect_enable <= state_next == CLOSED;
         end
     end
@@ -289,9 +309,13 @@ module ulualf_ctrl_sequencer (
 
             // A trim failure is reported at once and the lock timeout is then
             // dropped, so the cause always names the first fault.
-            if (trim_done && trim_fail) begin
+            if (trim_result && trim_fail) begin
                 cal_fail      <= 1'b1;
                 fail_cause    <= trim_cause;
+                timeout_armed <= 1'b0;
+            end else if (trim_timeout) begin
+                cal_fail      <= 1'b1;
+                fail_cause    <= counts_complete ? CAUSE_TRIM_TIMEOUT : CAUSE_COUNT_TIMEOUT;
                 timeout_armed <= 1'b0;
             end
 

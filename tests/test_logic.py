@@ -55,7 +55,7 @@ def test_trim_bench_passes_every_case(tmp_path):
 @pytest.mark.parametrize("rule", ["1'b1", "1'b0"])
 def test_trim_bench_catches_a_wrong_clamp_rule(tmp_path, rule):
     source = (logic.RTL / "ulualf_ctrl_gain_trim.sv").read_text()
-    broken = source.replace("if (beyond_high) begin", f"if ({rule}) begin")
+    broken = source.replace("if (clamp_fails) begin", f"if ({rule}) begin")
     assert broken != source
     (tmp_path / "ulualf_ctrl_gain_trim.sv").write_text(broken)
     vvp = tmp_path / "broken.vvp"

@@ -29,6 +29,7 @@ module ctrl_tb;
     localparam logic [3:0] CODE         = 4'd3;
     localparam logic [3:0] STATUS       = 4'd4;
     localparam logic [3:0] GAIN         = 4'd5;
+    localparam logic [3:0] K_TRIM       = 4'd6;
 
     localparam logic [15:0] ENABLE      = 16'h0001;
     localparam logic [15:0] START       = 16'h0002;
@@ -36,7 +37,16 @@ module ctrl_tb;
     localparam logic [15:0] BAND_OVERRIDE = 16'h0008;
     localparam logic [15:0] CODE_OVERRIDE = 16'h0010;
 
+    localparam int STATE_COUNT  = 6;
     localparam int STATE_CLOSED = 9;
+
+    localparam logic [1:0] PRESET_MID = 2'd0;
+    localparam logic [1:0] PRESET_PA  = 2'd1;
+    localparam logic [1:0] PRESET_PB  = 2'd2;
+
+    localparam logic [3:0] CAUSE_OFF_TOP       = 4'd1;
+    localparam logic [3:0] CAUSE_COUNT_TIMEOUT = 4'd8;
+    localparam logic [3:0] CAUSE_TRIM_TIMEOUT  = 4'd9;
 
     // Reset step, six search steps, three counts with their presets, the trim
     // and the lock preset, in reference cycles.
@@ -329,6 +339,144 @@ module ctrl_tb;
               gain_share, divide, code, ideal));
     endtask
 
+    // ---- restarts inside a pass ---------------------------------------------
+    // Where the pass stood on the cycle that a restart took effect
+    int   landed_state;
+    int   landed_select;
+    bit   landed_waiting;
+    bit   landed_dividing;
+
+    always @(negedge clk_ref) begin
+        if (rst_n && dut.calibrate) begin
+            landed_state    = dut.state;
+            landed_select   = dut.sequencer.select;
+            landed_waiting  = dut.gain_counter.waiting;
+            landed_dividing = dut.gain_trim.divider.busy;
+        end
+    end
+
+    typedef enum {IN_PA_WINDOW, IN_MID_WINDOW, IN_PB_WINDOW, IN_HANDSHAKE, IN_DIVISION} point_t;
+
+    int   reference_band[9];
+    int   reference_code[9];
+    int   reference_delta[9];
+
+    // Waits on a falling edge of CLK_REF until the pass reaches POINT. A write
+    // issued there takes effect two cycles later: in the middle of a window,
+    // on the cycle after the VPB window closes while its result is still on
+    // the way back, or early in the 16-cycle division.
+    task automatic reach(input point_t point, output bit reached);
+        int waited = 0;
+        reached = 1'b0;
+        while (!reached && waited < 4000) begin
+            @(negedge clk_ref);
+            waited++;
+            case (point)
+                IN_PA_WINDOW:  reached = dut.state == STATE_COUNT && dut.sequencer.select == PRESET_PA
+                                         && dut.sequencer.timer == 8'd64;
+                IN_MID_WINDOW: reached = dut.state == STATE_COUNT && dut.sequencer.select == PRESET_MID
+                                         && dut.sequencer.timer == 8'd64;
+                IN_PB_WINDOW:  reached = dut.state == STATE_COUNT && dut.sequencer.select == PRESET_PB
+                                         && dut.sequencer.timer == 8'd64;
+                IN_HANDSHAKE:  reached = dut.state == STATE_COUNT && dut.sequencer.select == PRESET_PB
+                                         && dut.sequencer.timer == 8'd127;
+                default:       reached = dut.gain_trim.divider.busy;
+            endcase
+        end
+    endtask
+
+    function automatic bit landed_at(input point_t point);
+        case (point)
+            IN_PA_WINDOW:  return landed_state == STATE_COUNT && landed_select == PRESET_PA;
+            IN_MID_WINDOW: return landed_state == STATE_COUNT && landed_select == PRESET_MID;
+            IN_PB_WINDOW:  return landed_state == STATE_COUNT && landed_select == PRESET_PB;
+            IN_HANDSHAKE:  return landed_waiting && landed_state != STATE_COUNT;
+            default:       return landed_dividing;
+        endcase
+    endfunction
+
+    // A restart at POINT of a cold start at M = 8: START again, or DIVIDER
+    // written with NEW_M. The pass that follows must end as an uninterrupted
+    // one at its M does. The code may differ by one step, because the counts
+    // start at another phase of the ring and each is exact to one count only.
+    // LOW_TRIM starts the cut pass with K_TRIM at 40, so that its division
+    // ends in a code under 8 and a failure, and writes 188 back before the
+    // restart.
+    task automatic interrupted(input point_t point, input int new_m, input bit low_trim = 1'b0);
+        string       label;
+        bit          reached;
+        int          taken;
+        int          lock_taken;
+        int          divide;
+        logic [15:0] status;
+        logic [15:0] gain_read;
+        int          delta;
+        cases++;
+        if (new_m == 0) begin
+            divide = 8;
+            label  = "START";
+        end else begin
+            divide = new_m;
+            label  = $sformatf("DIVIDER = %0d", new_m);
+        end
+        label = {label, " at ", point.name()};
+        if (low_trim) label = {label, " of a failing trim"};
+        power_on();
+        write(DIVIDER, 16'd8);
+        if (low_trim) write(K_TRIM, 16'd40);
+        write(CTRL, ENABLE | START);
+        reach(point, reached);
+        if (low_trim) write(K_TRIM, 16'd188);
+        if (new_m == 0) write(CTRL, ENABLE | START);
+        else            write(DIVIDER, 16'(new_m));
+        check(reached && landed_at(point), $sformatf("%s: the restart landed in state %0d, preset %0d, handshake %0d, division %0d",
+              label, landed_state, landed_select, landed_waiting, landed_dividing));
+        wait_calibrated(20000, taken);
+        wait_locked(20000, lock_taken);
+        read(STATUS, status);
+        read(GAIN, gain_read);
+        $display("%s: band %0d, code %0d, COUNT_DELTA %0d against %0d, %0d and %0d uninterrupted, STATUS %h, calibrated %0d cycles after the restart, LOCKED %0d later",
+                 label, band, code, gain_read[11:0], reference_band[divide], reference_code[divide],
+                 reference_delta[divide], status, taken, lock_taken);
+        check(cal_done && !cal_fail, $sformatf("%s: CAL_DONE %0d, CAL_FAIL %0d, cause %0d", label, cal_done, cal_fail,
+              status[7:4]));
+        check(locked && dut.state == STATE_CLOSED, $sformatf("%s: LOCKED %0d in state %0d", label, locked, dut.state));
+        check(m == 4'(divide), $sformatf("%s: M = %0d", label, m));
+        check(band == reference_band[divide], $sformatf("%s: band %0d", label, band));
+        check(code >= reference_code[divide] - 1 && code <= reference_code[divide] + 1,
+              $sformatf("%s: code %0d", label, code));
+        delta = gain_read[11:0];
+        check(delta >= reference_delta[divide] - 2 && delta <= reference_delta[divide] + 2,
+              $sformatf("%s: COUNT_DELTA %0d", label, delta));
+    endtask
+
+    // The counts or the code held back for good: the pass must fail with the
+    // cause of its own within 1024 cycles of the last window, and close the loop.
+    task automatic result_lost(input bit count_lost);
+        string       label;
+        int          taken;
+        logic [3:0]  cause;
+        logic [15:0] status;
+        cases++;
+        label = count_lost ? "counts never back" : "code never back";
+        cause = count_lost ? CAUSE_COUNT_TIMEOUT : CAUSE_TRIM_TIMEOUT;
+        power_on();
+        write(DIVIDER, 16'd8);
+        if (count_lost) force dut.gain_counter.count_valid = 1'b0;
+        else            force dut.gain_trim.divider.done = 1'b0;
+        write(CTRL, ENABLE | START);
+        wait_calibrated(20000, taken);
+        cycles(60);
+        read(STATUS, status);
+        $display("%s: STATUS %h, CAL_FAIL after %0d cycles", label, status, taken);
+        check(cal_fail && !cal_done && status[7:4] == cause, $sformatf("%s: CAL_FAIL %0d, cause %0d", label, cal_fail,
+              status[7:4]));
+        check(taken <= CALIBRATION_LIMIT + 1024, $sformatf("%s: failed after %0d cycles", label, taken));
+        check(dut.state == STATE_CLOSED && pump_en, $sformatf("%s: loop not closed, state %0d", label, dut.state));
+        if (count_lost) release dut.gain_counter.count_valid;
+        else            release dut.gain_trim.divider.done;
+    endtask
+
     // ---- cases --------------------------------------------------------------
     logic [15:0] data;
     int   taken;
@@ -340,6 +488,25 @@ module ctrl_tb;
         foreach (follow_lengths[i])
             check(follow_lengths[i] == 32 || follow_lengths[i] == 44,
                   $sformatf("preset of %0d cycles", follow_lengths[i]));
+        read(GAIN, data);
+        reference_band[8]  = band;
+        reference_code[8]  = code;
+        reference_delta[8] = data[11:0];
+        cold_start(7, 10, 10);
+        read(GAIN, data);
+        reference_band[7]  = band;
+        reference_code[7]  = code;
+        reference_delta[7] = data[11:0];
+
+        // ---- restarts inside the pass -------------------------------------------------
+        for (int point = IN_PA_WINDOW; point <= IN_DIVISION; point++) begin
+            interrupted(point_t'(point), 0);
+            interrupted(point_t'(point), 7);
+        end
+        interrupted(IN_DIVISION, 0, 1'b1);
+        result_lost(1'b1);
+        result_lost(1'b0);
+
         cold_start(4, 4, 4);
 
         // ---- refused divider values ---------------------------------------------
@@ -422,7 +589,7 @@ module ctrl_tb;
         cycles(4);
         read(STATUS, data);
         $display("target above the top band: band %0d, STATUS %h", band, data);
-        check(cal_fail && !cal_done && data[6:4] == 3'd1, "no CAL_FAIL with cause 1");
+        check(cal_fail && !cal_done && data[7:4] == CAUSE_OFF_TOP, "no CAL_FAIL with cause 1");
         check(band == 15 && pump_en, "loop not left closed in band 15");
         check(closed_in == "8 12 14 15", $sformatf("search went through bands %s", closed_in));
 

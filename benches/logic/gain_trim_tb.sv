@@ -7,16 +7,23 @@
 
 module gain_trim_tb;
 
-    localparam logic [2:0] NO_CAUSE         = 3'd0;
-    localparam logic [2:0] CAUSE_DELTA_LOW  = 3'd3;
-    localparam logic [2:0] CAUSE_CODE_LOW   = 3'd5;
-    localparam logic [2:0] CAUSE_CODE_HIGH  = 3'd6;
+    localparam logic [3:0] NO_CAUSE         = 4'd0;
+    localparam logic [3:0] CAUSE_DELTA_LOW  = 4'd3;
+    localparam logic [3:0] CAUSE_CODE_LOW   = 4'd5;
+    localparam logic [3:0] CAUSE_CODE_HIGH  = 4'd6;
+
+    localparam logic [1:0] PRESET_MID = 2'd0;
+    localparam logic [1:0] PRESET_PA  = 2'd1;
+    localparam logic [1:0] PRESET_PB  = 2'd2;
 
     // ---- design -------------------------------------------------------------
     logic        clk_ref = 1'b0;
     logic        reset_n = 1'b0;
     logic        start = 1'b0;
+    logic        window = 1'b0;
+    logic [1:0]  window_preset = PRESET_MID;
     logic [13:0] count = '0;
+    logic [1:0]  count_tag = PRESET_MID;
     logic        count_valid = 1'b0;
     logic [3:0]  m = 4'd8;
     logic [9:0]  k_trim = 10'd188;
@@ -26,9 +33,10 @@ module gain_trim_tb;
     logic [11:0] count_delta;
     logic        upper_half;
     logic [1:0]  preset;
+    logic        counts_complete;
     logic        done;
     logic        fail;
-    logic [2:0]  cause;
+    logic [3:0]  cause;
 
     ulualf_ctrl_gain_trim dut (.*);
 
@@ -52,26 +60,55 @@ module gain_trim_tb;
         end
     endtask
 
-    // One trim from the counts at VPA, VMID and VPB, each held valid for a cycle.
+    task automatic open_window(input logic [1:0] which);
+        window_preset = which;
+        window        = 1'b1;
+        repeat (4) @(negedge clk_ref);
+        window = 1'b0;
+        @(negedge clk_ref);
+    endtask
+
+    task automatic result(input logic [1:0] which, input int value);
+        count       = 14'(value);
+        count_tag   = which;
+        count_valid = 1'b1;
+        @(negedge clk_ref);
+        count_valid = 1'b0;
+        repeat (3) @(negedge clk_ref);
+    endtask
+
+    // One trim from the counts at VPA, VMID and VPB. Each window opens and its
+    // result comes back before the next opens, unless SHUFFLED, where the
+    // three windows open first and the results come back as VPB, VPA, VMID.
+    // STALE sends a count tagged VPA before any window of the pass opens.
     task automatic trim(input string label, input int divide, input int constant,
                         input int count_pa, input int count_mid, input int count_pb,
-                        input int want_code, input bit want_fail, input logic [2:0] want_cause);
-        int counts[3];
+                        input int want_code, input bit want_fail, input logic [3:0] want_cause,
+                        input bit shuffled = 1'b0, input bit stale = 1'b0);
         int waited;
         cases++;
-        counts = '{count_pa, count_mid, count_pb};
         @(negedge clk_ref);
         m      = 4'(divide);
         k_trim = 10'(constant);
         start  = 1'b1;
         @(negedge clk_ref);
         start = 1'b0;
-        foreach (counts[i]) begin
-            count       = 14'(counts[i]);
-            count_valid = 1'b1;
-            @(negedge clk_ref);
-            count_valid = 1'b0;
-            repeat (3) @(negedge clk_ref);
+        if (stale) result(PRESET_PA, 5000);
+        if (shuffled) begin
+            open_window(PRESET_PA);
+            open_window(PRESET_MID);
+            open_window(PRESET_PB);
+            result(PRESET_PB, count_pb);
+            result(PRESET_PA, count_pa);
+            check(!counts_complete, $sformatf("%s: counts complete with two of three", label));
+            result(PRESET_MID, count_mid);
+        end else begin
+            open_window(PRESET_PA);
+            result(PRESET_PA, count_pa);
+            open_window(PRESET_MID);
+            result(PRESET_MID, count_mid);
+            open_window(PRESET_PB);
+            result(PRESET_PB, count_pb);
         end
         waited = 0;
         while (!finished && waited < 40) begin
@@ -111,6 +148,13 @@ module gain_trim_tb;
 
         // ---- COUNT_DELTA under its limit ------------------------------------------------
         trim("COUNT_DELTA 20 at M = 8", 8, 188, 2048, 2068, 2088, 32, 1'b1, CAUSE_DELTA_LOW);
+
+        // ---- counts kept under their presets ----------------------------------------------
+        // Unequal steps between the counts, so that a count in the wrong slot
+        // moves the code.
+        trim("results back as VPB, VPA, VMID", 8, 188, 1900, 2000, 2200, 15, 1'b0, NO_CAUSE, 1'b1);
+        trim("upper half, results shuffled", 8, 235, 1800, 1954, 2048, 40, 1'b0, NO_CAUSE, 1'b1);
+        trim("count from a window of no pass", 8, 188, 1900, 2000, 2200, 15, 1'b0, NO_CAUSE, 1'b0, 1'b1);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
