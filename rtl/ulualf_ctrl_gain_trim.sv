@@ -44,9 +44,9 @@ module ulualf_ctrl_gain_trim (
     // ---- counts at VPA, VMID and VPB ----------------------------------------
     // A count is kept under the preset that its window opened at, and only
     // for a window that this pass opened. A restart clears the opened set, and
-    // the first window of a pass opens over a hundred cycles later, long after
-    // the result of a window that the restart cut short has come back, so
-    // that result is dropped.
+    // the first window of a pass opens at least 62 cycles later, well after
+    // the result of a window that the restart cut short has come back (18
+    // cycles at most), so that result is dropped.
     logic [13:0] count_pa;
     logic [13:0] count_mid;
     logic [13:0] count_pb;
