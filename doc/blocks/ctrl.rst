@@ -183,7 +183,7 @@ The registers are written when bus_sel and bus_write are high on a rising edge o
      - Read only. Calibration failed. Never set together with CAL_DONE.
    * -
      -
-     - 6:4 FAIL_CAUSE
+     - 7:4 FAIL_CAUSE
      - 0
      - Read only. First failure of the last calibration (table below).
    * -
@@ -223,6 +223,8 @@ Calibration sequence
 ~~~~~~~~~~~~~~~~~~~~
 
 Calibration starts from START, from an accepted DIVIDER write while ENABLE is set, or from loss of lock with AUTO_RELOCK set. It clears CAL_DONE, CAL_FAIL, FAIL_CAUSE, LOCKED and VCTRL_EDGE and restarts from the reset step whatever state it was in. With ENABLE set and no calibration started yet, the sequencer waits in READY with the pump off.
+
+A restart can come at any point of a pass, and it abandons whatever the pass has in flight. A count window that is open, or whose result has not yet come back, is dropped, and so is a division under way. Each count is stored under the preset that its window opened at, never by its order of arrival. No state waits without a bound: when the counts or the code have not come 1024 cycles after the last count window closed, the pass fails with a cause of its own (8 or 9), presets VMID and closes the loop. The refused-write flag of DIVIDER belongs to the bus, not to a pass, and is cleared only by an accepted DIVIDER write.
 
 Every preset has the same shape. In its first cycle pre, fast and the selected vpre output rise with the pump off. pre_follow and pre_charge are then high for the charge time (32 cycles, 0.102 us, in the band search and 44 cycles, 0.141 us, elsewhere), and pre, fast and the selection stay for one more cycle after they fall. A preset therefore lasts 34 or 46 cycles, and vpre_mid returns as soon as it ends. A restart or ENABLE low that cuts a preset while it charges ends pre_follow and pre_charge at once and holds pre, fast and the selection for one more cycle, so the order is kept. The steps and their lengths in reference cycles are listed in the following table.
 
@@ -305,6 +307,8 @@ Gain count and trim
 
 Each count is made by two counters of 13 bits, one clocked by each edge of CLK_DIV2 through a latch-based clock gate, so that they are clocked only while they count. Each counter is held in 3-bit chunks, and a chunk steps when every chunk below it is full. Whether each chunk is full, one short of full or due to step is kept in registers set one edge ahead, so no carry crosses a chunk within the 312.5 ps of CLK_DIV2 (``rtl/ulualf_ctrl_edge_counter.sv``). Both are cleared in the last cycle of the preset, while their clocks are stopped. The count window (128 cycles of CLK_REF) starts on one CLK_REF edge and passes into the CLK_DIV2 domain through a two-flop synchronizer for each counter, one on the rising and one on the falling edge. The two gated windows are then half a CLK_DIV2 cycle apart, so the sum resolves one edge and each count is exact to one count. A single synchronizer for both counters would make every sum even. The rising-edge window returns to CLK_REF through a third two-flop synchronizer as the acknowledge. Once the window has ended and the acknowledge has fallen, both counters have stopped (the falling-edge window closes at most one CLK_DIV2 cycle later), and their sum is taken into CLK_REF. If the acknowledge stays high (CLK_DIV2 stopped inside the window), the sum is taken 15 cycles after the window. At lock a count reads 128 N.
 
+The gain counter returns each sum with the preset that its window opened at. The trim keeps a sum only under that preset, and only for a window that the pass itself opened. A restart clears the set of opened windows. The first window of a pass opens at least 62 cycles after a restart (the reset step and one count preset, with BAND_OVERRIDE set), and the sum of a window that the restart cut short comes back at most 18 cycles after the window closes, so that sum is always dropped. The trim starts its division when the third count of the pass is stored. A restart aborts the divider, and the trim ignores a quotient that the current pass did not ask for.
+
 With C_PA, C_MID and C_PB the counts at the three presets, the trim takes the lower half (COUNT_DELTA = C_MID - C_PA) when 128 N is at most C_MID, and the upper half (COUNT_DELTA = C_PB - C_MID) otherwise. COUNT_DELTA is compared with the limits times M, without a division. The code is
 
    CODE = round(K_TRIM x N / COUNT_DELTA) = floor((2 K_TRIM N + COUNT_DELTA) / (2 COUNT_DELTA)),
@@ -313,7 +317,7 @@ found by a restoring divider over 16 cycles and clamped to 8 to 63. A limit fail
 
    97 K_TRIM M > 3150 COUNT_DELTA   (63 < 0.97 R, with N = 2 M),
 
-so a quotient of 64 always passes with code 63, one of 66 or more always fails, and 65 passes up to R = 6300 / 97 = 64.95. At the bottom every clamp fails, because a quotient under 8 means R under 7.5, more than 3 % below 8. At half the nominal KVCO (review R4) R is 64.0, and code 63 lowers the loop gain by 1.6 %. After a limit failure the code stays at 32, and after a clamp the clamped code is used. After any failure the lock step is still made, so the loop is left closed from the best preset, and CAL_FAIL is set in place of CAL_DONE. The lock step presets whichever of VPA, VMID and VPB has the count nearest 128 N (VMID on a tie, then VPA).
+so a quotient of 64 always passes with code 63, one of 66 or more always fails, and 65 passes up to R = 6300 / 97 = 64.95. At the bottom every clamp fails, because a quotient under 8 means R under 7.5, more than 3 % below 8. At half the nominal KVCO (review R4) R is 64.0, and code 63 lowers the loop gain by 1.6 %. The clamp test is taken when the division starts, so that a K_TRIM write during the division cannot change it. After a limit failure the code stays at 32, and after a clamp the clamped code is used. After any failure the lock step is still made, so the loop is left closed from the best preset, and CAL_FAIL is set in place of CAL_DONE. The lock step presets whichever of VPA, VMID and VPB has the count nearest 128 N (VMID on a tie, then VPA).
 
 Lock detector
 ~~~~~~~~~~~~~
@@ -347,6 +351,10 @@ FAIL_CAUSE holds the first failure of a calibration, coded as in the following t
      - Trimmed code clamped to 63 from a ratio more than 3 % above it
    * - 7
      - No lock within 16 windows of the end of the band search
+   * - 8
+     - A count of the pass had not come back 1024 cycles after the last count window closed
+   * - 9
+     - The counts had come back, but the code had not 1024 cycles after the last count window closed
 
 Clock domains
 ~~~~~~~~~~~~~
@@ -433,10 +441,24 @@ The unit testbench ``benches/logic/ctrl_tb.sv`` closes the loop around the logic
      - Restart to the reset step, everything off within two cycles, search skipped, code 20 in use (trim found COUNT_DELTA 106), LOCKED, trimmed code back when CODE_OVERRIDE is cleared
    * - Preset rules on every cycle
      - pre_follow equals pre_charge, pre leads and trails them, fast equals pre, pump off in presets, one-hot vpre, charge times of 32 and 44 cycles only, everything off two cycles after ENABLE falls
+   * - Cold start at M = 7, the reference of the restarts to M = 7
+     - Bands 8, 12, 10, code 30 against 30.1, COUNT_DELTA 88 against 87.4, upper half, LOCKED
+   * - START, and DIVIDER = 7, in the middle of the VPA, VMID and VPB count windows (six cases)
+     - CAL_DONE, LOCKED, CLOSED, the band of an uninterrupted pass at its M, code and COUNT_DELTA within one step and two counts of it
+   * - START, and DIVIDER = 7, on the cycle after the VPB window closes, with its sum still in the handshake
+     - As above
+   * - START, and DIVIDER = 7, early in the division
+     - As above
+   * - START early in a division that ends in a code under 8 (K_TRIM 40, then 188 written back before the START)
+     - As above, no CAL_FAIL from the abandoned pass
+   * - Every count held back, and the quotient held back
+     - CAL_FAIL with cause 8, and with cause 9, 1728 cycles after START (1024 after the last window), loop closed
 
-In lock the FB edge lands within a few picoseconds of the CLK_REF edge, so the cold starts also exercise the Gray counter's synchronizer at coincident edges. The whole unit testbench reported 0 failures in 17 cases. The reset testbench ``benches/logic/reset_tb.sv`` holds rst_n low for 64 cycles with all three clocks running and every input driven from a fixed seed, releases it, starts a calibration and checks all 43 output bits on both edges of CLK_REF, during reset and for about 1200 cycles after it. It reported 0 unknown bits in 2547 samples.
+Each restart case checks that the restart took effect where it claims (the sequencer's state and preset, the handshake's wait or the divider's busy flag on that cycle), and runs until LOCKED. An uninterrupted pass and a restarted one count from another phase of the ring, and each count is exact to one count only, so the restarted pass may trim one code step away. At M = 8 the restarted passes gave code 28 or 29 against 28 uninterrupted, with COUNT_DELTA 104 to 106 against 106. The same testbench run on the RTL of the release failed 11 of these 13 cases, as described in the design note on the restart during the gain count.
 
-The gain trim testbench ``benches/logic/gain_trim_tb.sv`` drives ``ulualf_ctrl_gain_trim`` alone with three counts, K_TRIM and M, and checks the code, CAL_FAIL and FAIL_CAUSE of each trim. Its cases sit on both sides of each boundary of the clamp rule, as listed in the following table, and it reported 0 failures in 12 cases. With the former rule, under which every clamp failed, it reports 4 failures.
+In lock the FB edge lands within a few picoseconds of the CLK_REF edge, so the cold starts also exercise the Gray counter's synchronizer at coincident edges. The whole unit testbench reported 0 failures in 31 cases in 33 s of CPU (Icarus 13). The reset testbench ``benches/logic/reset_tb.sv`` holds rst_n low for 64 cycles with all three clocks running and every input driven from a fixed seed, releases it, starts a calibration and checks all 43 output bits on both edges of CLK_REF, during reset and for about 1200 cycles after it. It reported 0 unknown bits in 2547 samples.
+
+The gain trim testbench ``benches/logic/gain_trim_tb.sv`` drives ``ulualf_ctrl_gain_trim`` alone with three counts, K_TRIM and M, and checks the code, CAL_FAIL and FAIL_CAUSE of each trim. Its cases sit on both sides of each boundary of the clamp rule, and three more check that each count is stored under its own preset, as listed in the following table. It reported 0 failures in 15 cases. With the former rule, under which every clamp failed, it reports 4 failures.
 
 .. list-table:: Gain trim testbench cases (Icarus)
    :header-rows: 1
@@ -463,10 +485,18 @@ The gain trim testbench ``benches/logic/gain_trim_tb.sv`` drives ``ulualf_ctrl_g
    * - COUNT_DELTA 20 at M = 8, under 4 M
      - 32
      - CAL_FAIL, cause 3
+   * - 15.04 from counts 1900, 2000 and 2200, which come back as VPB, VPA, VMID, and 40.0 in the upper half, shuffled the same way
+     - 15, 40
+     - No failure
+   * - 15.04, with a count tagged VPA sent before any window of the pass opens
+     - 15
+     - No failure, the early count dropped
 
 ``ulualf.logic.unit_bench()``, ``ulualf.logic.trim_bench()`` and ``ulualf.logic.reset_unknowns()`` run the three testbenches under Icarus (``python3 -m ulualf.logic unit``, ``trim`` and ``reset``, or ``make logic``), and ``tests/test_logic.py`` runs them with the two d_cosim decks.
 
-The logic fault ``tests/faults/band_search_wrong_way.patch`` lowers BAND on CMP_HI as on CMP_LO. With it the unit testbench reports 3 failures: the cold start at M = 8 takes nine search steps (bands 8, 4, 2, 1, 0, 15, 14, 13, 12) and 1348 cycles against the six-step budget of 1108, and the search above the top band passes through bands 8, 4, 2, 1, 0 and 15.
+The logic fault ``tests/faults/band_search_wrong_way.patch`` lowers BAND on CMP_HI as on CMP_LO. With it the unit testbench reports 7 failures in 31 cases: the cold start at M = 8 takes nine search steps (bands 8, 4, 2, 1, 0, 15, 14, 13, 12) and 1348 cycles against the six-step budget of 1108, the cold start at M = 7 takes eleven, both time-out cases fail after 2302 cycles, and the search above the top band passes through bands 8, 4, 2, 1, 0 and 15.
+
+The fault ``tests/faults/counts_in_arrival_order.patch`` stores the counts in their order of arrival again, and takes a count whatever window it came from. With it the unit testbench reports 16 failures in 31 cases: every restart inside a count window or the handshake ends in CAL_FAIL with cause 9, with COUNT_DELTA from 868 to 979 (or 0) after START, and the gain trim testbench reports 3 failures in 15 cases, in the shuffled and early-count cases. It is a fault of the sign-off configuration, aimed at the unit testbench (``python3 -m ulualf.logic unit``).
 
 Lint and synthesis
 ~~~~~~~~~~~~~~~~~~
