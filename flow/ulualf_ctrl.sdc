@@ -7,7 +7,7 @@ current_design ulualf_ctrl
 
 # ---- clocks -------------------------------------------------------------------
 create_clock -name clk_ref  -period 3200  [get_ports clk_ref]
-create_clock -name fb       -period 3200  [get_ports fb]
+create_clock -name fb       -period 700   [get_ports fb]
 create_clock -name clk_div2 -period 312.5 [get_ports clk_div2]
 
 # Every crossing goes through a two-flop synchronizer or a handshake.
