@@ -13,7 +13,7 @@ KIT     := build/kit/asap7_cells.spice
 RTL     := $(sort $(wildcard rtl/*.sv))
 COSIM   := build/rtl/ulualf_ctrl.vvp
 
-.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop loop-model plots crossings start-offset clean lint cosim logic flow layout-png $(addprefix bench-,$(BLOCKS))
+.PHONY: build test tables signoff margins loop cycles model oscillator logic-bench model-loop loop-model plots crossings start-offset clean lint cosim logic flow sta layout-png $(addprefix bench-,$(BLOCKS))
 
 # ---- build ----------------------------------------------------------------------
 build: $(OSDI) $(KIT) $(COSIM)
@@ -100,6 +100,11 @@ flow:
 
 layout-png:
 	$(PYTHON_EXE) flow/layout_png.py $(LAYOUT) doc/ctrl_layout.png
+
+# Synthesis and static timing of the unrouted netlist at the slow and fast
+# corners, under a minute
+sta:
+	$(PYTHON) -m ulualf.sta
 
 # ---- sign-off -------------------------------------------------------------------
 signoff: build
