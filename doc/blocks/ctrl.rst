@@ -363,7 +363,7 @@ The flow needs the three clocks below and these exceptions. The Gray count, the 
      - 3.2 ns
      - both (comparators on the falling edge)
    * - fb
-     - 3.2 ns
+     - 0.7 ns
      - rising
    * - clk_div2
      - 0.3125 ns

@@ -3,6 +3,9 @@ Layout of the logic (flow)
 
 ``ulualf_ctrl`` is placed and routed by the stock OpenROAD flow for asap7 (``$FLOW_HOME``) through ``flow/run``, with the settings of ``flow/config.mk`` and the constraints of ``flow/ulualf_ctrl.sdc`` (ps and fF, as the platform expects). Synthesis maps at the slow library corner, and the flow repairs and reports the slow and fast corners in one run of the timer. The ``flow`` command bench (``python3 -m ulualf.benches flow``, ``ulualf/flow.py``) runs the script into its run folder and prints its figures from the flow's own metrics and final report. A stage that stops, a missing report or metric, or a count that is not a whole number fails the bench. ``make flow`` runs the same script into ``build/flow``, and ``make layout-png`` draws ``doc/ctrl_layout.png`` from its GDS with KLayout (``flow/layout_png.py`` under ``$PYTHON_EXE``).
 
+1. Settings
+~~~~~~~~~~~
+
 The flow's settings are listed in the following table.
 
 .. list-table:: Flow settings
@@ -21,6 +24,9 @@ The flow's settings are listed in the following table.
    * - Repair margins
      - setup 5 ps, hold 15 ps
 
+2. Constraints
+~~~~~~~~~~~~~~
+
 The constraints are listed in the following table. The 5 % derate is set early and late on cells and nets, so every slack below includes it.
 
 .. list-table:: Constraints
@@ -28,8 +34,10 @@ The constraints are listed in the following table. The 5 % derate is set early a
 
    * - Item
      - Constraint
-   * - clk_ref, fb
-     - 3200 ps each
+   * - clk_ref
+     - 3200 ps
+   * - fb
+     - 700 ps, under its shortest cycle of 0.76 ns during a band search at the fast corner (lock detector's Gray counter, and the fractional mode's modulator when it is built)
    * - clk_div2
      - 312.5 ps, both edges used by the gain counters
    * - Clock groups
@@ -47,7 +55,10 @@ The constraints are listed in the following table. The 5 % derate is set early a
    * - Inputs
      - driven by a BUFx4
 
-The results of the flow bench are listed in the following table (sign-off run of commit dca1756, routed layout, figures from the flow's report; a ``signoff sim`` of the flow bench at commit e46ba58 gave the same figures). Power is the flow's vectorless estimate with every clock running, the gain counters included, so it is an upper bound on the logic's power in use, where the counters run only during a count window.
+3. Results
+~~~~~~~~~~
+
+The results of the flow bench are listed in the following table. They come from the routed layout of one whole-flow run of commit 7fe0069 (``flow/run`` on one core), read from the flow's metrics and final report as the flow bench reads them. Power is the flow's vectorless estimate with every clock running, the gain counters included, so it is an upper bound on the logic's power in use, where the counters run only during a count window.
 
 .. list-table:: Routed control logic
    :header-rows: 1
@@ -56,26 +67,78 @@ The results of the flow bench are listed in the following table (sign-off run of
      - Value
      - Limit
    * - Worst setup slack, slow and fast corners, 5 % derate
-     - +39.8 ps
+     - +40.2 ps
      - at least 0 (row flow_setup)
    * - Worst hold slack, slow and fast corners, 5 % derate
-     - +16.1 ps
+     - +11.1 ps
      - at least 0 (row flow_hold)
    * - Detailed-route violations
      - 0
      - 0 (row flow_violations)
    * - Instances (400 tie, 321 tap, 397 sequential)
-     - 4614
+     - 4609
      -
    * - Cell area, die area
      - 519 um2, 1348 um2 (36.7 um square)
      -
    * - Power, slow and fast corner
-     - 2.32 mW, 3.54 mW
+     - 2.35 mW, 3.60 mW
      -
 
-The worst setup path is in the CLK_DIV2 counters, where the chunk steps and the clock gates took three passes to close (note on the gain counter's timing). The routed logic is shown in the following figure, drawn from the GDS of the ``signoff sim`` run by ``flow/layout_png.py`` with the routing metals M1 to M6 only.
+The worst setup path runs at the slow corner in the CLK_DIV2 domain, from the count window's falling-edge synchronizer into the latch of the falling-edge clock gate. The chunk steps of the CLK_DIV2 counters and the clock gates took three passes to close (note on the gain counter's timing). FB's worst path, in the lock detector's binary count, keeps 248.6 ps of setup slack at 700 ps. The worst hold check is the removal of the CLK_REF reset synchronizer's release at the gain counter, at the fast corner. The routed logic is shown in the following figure, drawn by ``flow/layout_png.py`` with the routing metals M1 to M6 only from the GDS of the ``signoff sim`` run of commit e46ba58, made while FB was still timed at 3200 ps.
 
 .. image:: ctrl_layout.png
 
-The flow costs about 23 to 26 minutes of one core by its stage logs, four fifths of it in global and detailed routing, against the plan's 6 minutes. It runs on one thread: with two it took 26 minutes of CPU (17 minutes of wall time), with one 23.5 minutes (24 minutes of wall time), both on a machine shared with other runs, and 21.2 minutes in the sign-off run. Pin access alone takes about 3 minutes of CPU in each of the two routing stages. The layout fault (``tests/faults/clock_period_in_ns.patch``) enters the period of CLK_DIV2 in nanoseconds in the ps constraint file. In the sign-off run of commit dca1756 the flow with it gave a worst setup slack of -242.1 ps, so the row flow_setup fails (23.6 minutes of CPU).
+The whole-flow run of commit 7fe0069 took 553 s of CPU (9.2 minutes, with about the same wall time) on one thread, 393 s of it in detailed routing, against the plan's 6 minutes. Earlier runs took more on a machine shared with other runs: 21.2 minutes in the sign-off run of commit dca1756, and 23.5 minutes with one thread or 26 minutes with two (17 minutes of wall time) before it. The layout fault is aimed at the static timing of section 4.
+
+4. Static timing
+~~~~~~~~~~~~~~~~
+
+``python3 -m ulualf.sta`` (``make sta``, ``ulualf/sta.py``) times the logic in well under a minute, without placement or routing. It clears its work folder (``build/sta``), runs the flow's own synth stage through ``flow/run`` on one core, and times the synthesised netlist with OpenSTA (``flow/sta.tcl``) at the slow and fast library corners. The corners, Liberty files, low-VT choice, design name and constraint file are taken from the flow's settings, so they are those of the flow, and the 5 % derate comes with the constraints. The netlist is unrouted, so the clocks are ideal and every net carries only its pin loads.
+
+The command prints the worst setup and hold slack at each corner and over both corners, in ps, and its own CPU time. It exits 1 and prints ``negative slack`` with the figures concerned when any printed slack is negative, and exits 0 when all are zero or more. A stage that stops, a missing tool or file, a timer log without its time unit of 1 ps or its last line, a corner without a setup or hold line, and a slack line that cannot be read are errors, with exit 2. The timer's log and its path reports stay in ``build/sta/sta.log``.
+
+The figures of the command are listed in the following table, from the unrouted synthesised netlist at commit 844344e, on a clean copy and with the layout fault planted.
+
+.. list-table:: Static timing of the synthesised logic (commit 844344e, unrouted)
+   :header-rows: 1
+
+   * - Figure
+     - Printed as
+     - Clean
+     - With the layout fault
+     - Limit
+   * - Worst setup slack, slow corner
+     - ``setup_slack_slow_ps``
+     - +60.6 ps
+     - -238.1 ps
+     - at least 0
+   * - Worst hold slack, slow corner
+     - ``hold_slack_slow_ps``
+     - +30.8 ps
+     - +26.3 ps
+     - at least 0
+   * - Worst setup slack, fast corner
+     - ``setup_slack_fast_ps``
+     - +96.1 ps
+     - -133.9 ps
+     - at least 0
+   * - Worst hold slack, fast corner
+     - ``hold_slack_fast_ps``
+     - +9.3 ps
+     - +9.3 ps
+     - at least 0
+   * - Worst setup and hold slack, both corners
+     - ``setup_slack_ps``, ``hold_slack_ps``
+     - +60.6 ps, +9.3 ps
+     - -238.1 ps, +9.3 ps
+     - at least 0
+   * - CPU time
+     - ``cpu_s``
+     - 18.5 s
+     - 20.6 s
+     -
+
+On the clean design the worst setup path is the one of the routed layout, and FB's binary count keeps 278.3 ps at the slow corner. The worst hold check is the falling-edge gain counter's lowest bit, which feeds its own input, at the fast corner. Hold reads differently on the routed layout, where the clock tree adds skew and the flow repairs hold with a margin of 15 ps, so the command does not replace the rows of the flow bench.
+
+The layout fault (``tests/faults/clock_period_in_ns.patch``) enters the period of CLK_DIV2 in nanoseconds in the ps constraint file, and the sign-off aims it at this command. With the fault the worst setup path runs through the chunk steps of the rising-edge gain counter, and the command prints ``negative slack`` and exits 1.
