@@ -118,7 +118,8 @@ def test_locked_limits_give_every_binding_row():
         limits = tomllib.load(handle)
     names = [row["name"] for row in margins.binding_rows(limits)]
     assert names == ["range_low", "range_high", "band_overlap", "bandwidth_n8", "bandwidth_n16", "peaking_n8",
-                     "peaking_n16", "cold_start", "jitter", "spur", "static_phase_error", "power"]
+                     "peaking_n16", "cold_start", "jitter", "spur", "static_phase_error", "power", "frac_cold_start",
+                     "frac_spur", "frac_jitter"]
 
 
 def test_rows_table_marks_missed_and_corners_not_run():
