@@ -243,19 +243,28 @@ def test_a_garbled_status_word_fails(word):
         logic_bench.status_fields(word)
 
 
-def test_calibration_against_the_clean_cold_start():
-    reference = {"band": 9, "code": 29, "count_delta": 103}
-    assert logic_bench.calibration_differences({"band": 9, "code": 29}, reference) == []
-    assert logic_bench.calibration_differences({"band": 9, "code": 30}, reference) == ["code"]
-    assert logic_bench.calibration_differences({"band": 10, "code": 29}, reference) == ["band"]
-    assert logic_bench.calibration_differences({"band": 8, "code": 28}, reference) == ["band", "code"]
+@pytest.mark.parametrize("found, differ", [
+    ({"band": 9, "code": 29, "count_delta": 103}, []),
+    ({"band": 9, "code": 30, "count_delta": 101}, []),
+    ({"band": 9, "code": 28, "count_delta": 105}, []),
+    ({"band": 9, "code": 31, "count_delta": 103}, ["code"]),
+    ({"band": 9, "code": 27, "count_delta": 103}, ["code"]),
+    ({"band": 9, "code": 29, "count_delta": 100}, ["count_delta"]),
+    ({"band": 9, "code": 29, "count_delta": 106}, ["count_delta"]),
+    ({"band": 10, "code": 29, "count_delta": 103}, ["band"]),
+    ({"band": 8, "code": 32, "count_delta": 0}, ["band", "code", "count_delta"]),
+])
+def test_calibration_against_the_clean_cold_start(found, differ):
+    reference = {"band": 9, "code": 29, "count_delta": 103, "vmid_restart": 636}
+    assert logic_bench.calibration_differences(found, reference) == differ
 
 
 @pytest.mark.parametrize("found, reference", [
-    ({"band": 9, "code": 29}, {}),
-    ({"band": 9}, {"band": 9, "code": 29}),
-    ({"band": 9, "code": None}, {"band": 9, "code": 29}),
-    ({"band": 9.0, "code": 29}, {"band": 9, "code": 29}),
+    ({"band": 9, "code": 29, "count_delta": 103}, {}),
+    ({"band": 9, "code": 29}, {"band": 9, "code": 29, "count_delta": 103}),
+    ({"band": 9, "code": None, "count_delta": 103}, {"band": 9, "code": 29, "count_delta": 103}),
+    ({"band": 9.0, "code": 29, "count_delta": 103}, {"band": 9, "code": 29, "count_delta": 103}),
+    ({"band": True, "code": 29, "count_delta": 103}, {"band": 9, "code": 29, "count_delta": 103}),
 ])
 def test_a_missing_calibration_fails(found, reference):
     with pytest.raises(measure.MeasurementError):

@@ -246,13 +246,17 @@ def tail_error(errors, count=model.SETTLED_CYCLES):
 
 
 def calibration_differences(found, reference):
-    """The fields of FOUND (band, code) that differ from those of REFERENCE."""
-    fields = ("band", "code")
+    """The fields of FOUND that stray from those of REFERENCE, the clean cold start.
+
+    The band must match, the code within one step and COUNT_DELTA within two counts,
+    because each count is exact to one count and starts at its own phase of the ring."""
+    allowed = {"band": 0, "code": 1, "count_delta": 2}
     for source in (found, reference):
-        absent = [field for field in fields if not isinstance(source.get(field), (int, np.integer))]
+        absent = [field for field in allowed if not isinstance(source.get(field), (int, np.integer))
+                  or isinstance(source.get(field), (bool, np.bool_))]
         if absent:
             raise measure.MeasurementError(f"no {absent[0]} to compare")
-    return [field for field in fields if found[field] != reference[field]]
+    return [field for field, spread in allowed.items() if abs(found[field] - reference[field]) > spread]
 
 
 # ==============================================================================
@@ -959,13 +963,12 @@ def restart(fits, folder, kind, reference):
     final_status(outcome, result, locked=1, cal_done=1, cal_fail=0, state=STATE_CLOSED)
 
     # ---- against the clean cold start ----
-    found = {"band": word(result, "band", 4, end), "code": word(result, "code", 6, end)}
+    found = {"band": word(result, "band", 4, end), "code": word(result, "code", 6, end),
+             "count_delta": rdata(result, edge_time(case, edge + 1005)) & 0xfff}
     differ = calibration_differences(found, reference)
-    outcome.check("band and code of the clean cold start", not differ,
-                  f"band {found['band']}, code {found['code']} against band {reference['band']},"
-                  f" code {reference['code']}")
-    outcome.figures.update(restart_edge=edge, search="-".join(map(str, searched(result, 1))), **found,
-                           count_delta=rdata(result, edge_time(case, edge + 1005)) & 0xfff)
+    outcome.check("band, code and COUNT_DELTA of the clean cold start", not differ,
+                  ", ".join(f"{field} {found[field]} against {reference[field]}" for field in found))
+    outcome.figures.update(restart_edge=edge, search="-".join(map(str, searched(result, 1))), **found)
     return outcome
 
 
