@@ -52,7 +52,7 @@ Laws that a case changes are changed in one of three ways: the whole surface mov
 3. Cases
 ~~~~~~~~
 
-The cases are listed in the following table. N is 16 unless given. The results are those of the run of commit fcaea2e under ``signoff sim signoff/ulualf.toml logic --corner tt`` (model, fitted at tt), with the CPU time of each run.
+The cases are listed in the following table. N is 16 unless given. The results are those of the run of commit 385ddb4 under ``signoff sim signoff/ulualf.toml logic --corner tt`` (model, fitted at tt), with the CPU time of each run.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -65,7 +65,7 @@ The cases are listed in the following table. N is 16 unless given. The results a
    * - cold_start_n16
      - Cold start with no override. The run goes on with the five cases below it, and it is the clean cold start of the restart cases.
      - CAL_DONE without CAL_FAIL, search path as the rule gives it, phase error settled within 5 us of START, LOCKED after CAL_DONE and held until REF edge 2500
-     - Pass. Path 8, 12, 10, 9, band 9, code 29, COUNT_DELTA 103, CAL_DONE 3.02 us, settled 3.48 us after START, LOCKED 7.12 us, lock error 0.25 ps (run of 24.6 us, 74.1 s for the six cases)
+     - Pass. Path 8, 12, 10, 9, band 9, code 29, COUNT_DELTA 103, CAL_DONE 3.02 us, settled 3.48 us after START, LOCKED 7.12 us, lock error 0.25 ps (run of 24.6 us, 86.0 s for the six cases)
    * - fb_align_0ps (review R8)
      - CLK_REF at the logic on REF at the detector, in the window after the cold start's LOCKED
      - LOCKED set and held for a window. FB minus CLK_REF over that window is printed.
@@ -89,39 +89,39 @@ The cases are listed in the following table. N is 16 unless given. The results a
    * - start_while_calibrating (review P1, P2)
      - START written again on REF edge 500, inside the VPA count window, run to LOCKED
      - START inside the window, STATE reads RESET, the next preset is a search step in band 8, no CAL_DONE before the new pass's lock preset, LOCKED set and held, final STATUS with LOCKED, CAL_DONE, no CAL_FAIL and STATE CLOSED, band, code and COUNT_DELTA of the clean cold start
-     - Pass. 103 of 128 cycles counted at the restart, band 9, code 29, COUNT_DELTA 103, LOCKED 8.70 us, lock error 0.01 ps (29.5 s)
+     - Pass. 103 of 128 cycles counted at the restart, band 9, code 29, COUNT_DELTA 103, LOCKED 8.70 us, lock error 0.01 ps (27.1 s)
    * - restart_vmid_count (P1)
      - START written again on REF edge 635, so that the restart lands on edge 636, the middle of the clean cold start's VMID count window, run to LOCKED
      - As start_while_calibrating, inside the VMID count window
-     - Pass. 64 of 128 cycles counted, band 9, code 29, COUNT_DELTA 103, LOCKED 9.13 us, lock error 0.01 ps (28.6 s)
+     - Pass. 64 of 128 cycles counted, band 9, code 29, COUNT_DELTA 103, LOCKED 9.13 us, lock error 0.01 ps (27.5 s)
    * - restart_division (P1)
      - START written again on REF edge 887, so that the restart lands on edge 888, the middle of the clean cold start's division (edges 879 to 897), run to LOCKED
      - As start_while_calibrating, inside the division, and CODE keeps its reset value from the restart until the new pass's VPB count
-     - Pass. COUNT_DELTA 103 shown and CODE 32 at the restart, CODE unchanged until the new counts, band 9, code 29, LOCKED 9.93 us, lock error 0.01 ps (30.8 s)
+     - Pass. COUNT_DELTA 103 shown and CODE 32 at the restart, CODE unchanged until the new counts, band 9, code 29, LOCKED 9.93 us, lock error 0.01 ps (31.9 s)
    * - cold_start_n8
      - Cold start with no override at N = 8
      - As cold_start_n16, to the end of the run
-     - Pass. Path 8, 4, 2, 3, band 3, code 19, settled 3.16 us, LOCKED 7.12 us, lock error 0.41 ps (20.2 s)
+     - Pass. Path 8, 4, 2, 3, band 3, code 19, settled 3.16 us, LOCKED 7.12 us, lock error 0.41 ps (19.9 s)
    * - edge_low (R3)
      - N = 12, surface moved so that band 6 has its settled lock point 15 mV below VLO. Band 6 is reached by a step up from band 4, which leaves VBAND low and VCTRL high at the read.
      - Path 8, 4, 6, 5, search ends in band 5, LOCKED set and held, VCTRL inside the window at the end
-     - Pass. Path 8, 4, 6, 5, LOCKED 7.12 us, VCTRL 0.391 V (17.1 s)
+     - Pass. Path 8, 4, 6, 5, LOCKED 7.12 us, VCTRL 0.391 V (18.4 s)
    * - edge_high (R3)
      - N = 8, band 2 with its settled lock point 15 mV above VHI, reached by a step down from band 4
      - Path 8, 4, 2, 3, search ends in band 3, LOCKED set and held, VCTRL inside the window
-     - Pass. Path 8, 4, 2, 3, LOCKED 7.12 us, VCTRL 0.323 V (20.1 s)
+     - Pass. Path 8, 4, 2, 3, LOCKED 7.12 us, VCTRL 0.323 V (19.4 s)
    * - overlap_10pct (R4, P4)
      - Sixteen straight bands with KVCO at 0.5 x 146 MHz/V x N, each overlapping the next by exactly 10 % of its span. The target lies mid-overlap of bands 8 and 9, and the comparators trip 10 mV inside the window (VHI - 10 mV, VLO + 10 mV). Run to LOCKED.
      - Final STATUS with LOCKED, CAL_DONE and no CAL_FAIL, trimmed code from 8 to 63, loop gain at that code within 0.73 to 1.34
-     - Pass. Path 8, 12, 10, 9, code 63, LOCKED 7.12 us, loop gain 0.992 of nominal against an ideal code of 63.51 (22.5 s)
+     - Pass. Path 8, 12, 10, 9, code 63, LOCKED 7.12 us, loop gain 0.992 of nominal against an ideal code of 63.51 (28.4 s)
    * - code_error_m4, code_error_m8 (R2, L6, P5)
      - KVCO 0.75 times the fitted ring about VMID, band override, oscillator started at 0, 1/3 and 2/3 of a cycle (three count phases), run to the lock preset
      - No CAL_FAIL, code error within 0.78 to 1.25 at every phase
-     - Pass. M = 4: codes 25, 25, 25 against an ideal 22.74, error 1.100. M = 8: codes 39, 40, 39 against 38.52, worst error 1.038 (17.2 s and 18.0 s).
+     - Pass. M = 4: codes 25, 25, 25 against an ideal 22.74, error 1.100. M = 8: codes 39, 40, 39 against 38.52, worst error 1.038 (13.7 s and 17.0 s).
    * - five_steps_band0 (P3)
      - N = 8, KVCO twice the fitted ring, surface moved so that band 1 locks 30 mV below VLO and band 0 alone holds the target, run to LOCKED
      - Search through bands 8, 4, 2, 1 and 0, search ends in band 0, LOCKED after CAL_DONE and held, final STATUS with LOCKED, CAL_DONE, no CAL_FAIL and STATE CLOSED
-     - Pass. Band 0, code 25, LOCKED 7.38 us, lock error 0.33 ps (run of 7.66 us, 20.8 s with six_steps)
+     - Pass. Band 0, code 25, LOCKED 7.38 us, lock error 0.33 ps (run of 7.66 us, 24.5 s with six_steps)
    * - six_steps (R6)
      - The run of five_steps_band0
      - Six search steps, CAL_DONE, time of each step printed
@@ -129,23 +129,23 @@ The cases are listed in the following table. N is 16 unless given. The results a
    * - below_bottom_band (P3)
      - N = 8, every band scaled so that band 0 at the op-amp's lower clip (0.08 V) gives 1.1 of the target
      - CAL_FAIL, path 8, 4, 2, 1, 0, no CAL_DONE, loop left closed in band 0, final STATUS with CAL_FAIL, no CAL_DONE, FAIL_CAUSE 2 and STATE CLOSED
-     - Pass. CAL_FAIL at 1.39 us with FAIL_CAUSE 2 (5.6 s)
+     - Pass. CAL_FAIL at 1.39 us with FAIL_CAUSE 2 (4.1 s)
    * - above_top_band
      - Every band scaled so that band 15 at the upper clip gives 0.9 of the target
      - CAL_FAIL with FAIL_CAUSE 1 (off the top), path 8, 12, 14, 15, no CAL_DONE
-     - Pass. CAL_FAIL at 1.13 us with FAIL_CAUSE 1 (4.3 s)
+     - Pass. CAL_FAIL at 1.13 us with FAIL_CAUSE 1 (3.0 s)
    * - fb_align_plus2ps, fb_align_minus2ps (R8)
      - Band override, CLK_REF at the logic +2 and -2 ps from REF at the detector (a 2 ps buffer on the later one)
      - LOCKED sets and holds for a window to the end. FB minus CLK_REF over the last window is printed.
-     - Pass at both. LOCKED 6.07 us and held to the end. FB minus CLK_REF -2.0 and +2.0 ps (21.5 and 19.4 s).
+     - Pass at both. LOCKED 6.07 us and held to the end. FB minus CLK_REF -2.0 and +2.0 ps (22.0 and 20.7 s).
    * - vctrl_drift (S3)
      - Band override, AUTO_RELOCK, surface moved so that lock sits 25 mV under VHI, ring slowing by 1.2 % a microsecond from 6.3 us
      - LOCKED before the drift and held, VCTRL passes VHI, VCTRL_EDGE sets after it, no preset after the drift begins
-     - Pass. VCTRL over VHI at 7.27 us, VCTRL_EDGE at 7.35 us, VCTRL 0.498 V at the end (22.6 s)
+     - Pass. VCTRL over VHI at 7.27 us, VCTRL_EDGE at 7.35 us, VCTRL 0.498 V at the end (24.7 s)
    * - slip_band (S1)
      - Band 8 scaled so that it runs 8 % slow with VCTRL at the op-amp's upper clip (VDD - 0.08 V)
      - Band 8 read first, search ends, band 8 not accepted
-     - Pass. Path 8, 12, 10, 9, band 9 accepted (3.6 s)
+     - Pass. Path 8, 12, 10, 9, band 9 accepted (3.4 s)
 
 4. Model options
 ~~~~~~~~~~~~~~~~
@@ -180,13 +180,13 @@ The cases use six options of the model's case description, each neutral by defau
 5. Results
 ~~~~~~~~~~
 
-The run of commit fcaea2e under ``signoff sim signoff/ulualf.toml logic --corner tt`` (model fitted at tt, RTL with the restart rule of the plan's section 5) gave the figures in the following table. The bench of commit 8a42f36, with 19 shorter cases at the 50 ps step, took 555 s of CPU on the same machine under the same command. In the sign-off run of commit dca1756, where every bench shared the 8 cores, the bench of that time took 15.1 minutes, so the bench of commit fcaea2e would take about 11.5 minutes there at the same ratio (an estimate).
+The run of commit 385ddb4 under ``signoff sim signoff/ulualf.toml logic --corner tt`` (model fitted at tt, RTL with the restart rule of the plan's section 5) gave the figures in the following table. The run of commit fcaea2e, with the same code, gave the same verdicts and figures apart from CPU (420.9 s in all). The bench of commit 8a42f36, with 19 shorter cases at the 50 ps step, took 555 s of CPU on the same machine under the same command. In the sign-off run of commit dca1756, where every bench shared the 8 cores, the bench of that time took 15.1 minutes, so the bench of commit 385ddb4 would take about 12 minutes there at the same ratio (an estimate).
 
 .. list-table:: Logic bench figures (model)
    :header-rows: 1
 
    * - Figure
-     - Commit fcaea2e
+     - Commit 385ddb4
      - Limit
    * - ``failures``
      - 0
@@ -201,21 +201,21 @@ The run of commit fcaea2e under ``signoff sim signoff/ulualf.toml logic --corner
      - 0
      - at most 0
    * - ``fits_cpu_s``
-     - 44.8
+     - 49.8
      -
    * - ``reset_cpu_s``
      - 0.2
      -
    * - ``cases_cpu_s``
-     - 375.9
+     - 391.7
      -
    * - ``cpu_s``
-     - 420.9
+     - 441.7
      - 780 (budget)
 
 The CPU of each run of that bench is listed in the following table. A run costs about 3 s of CPU a microsecond of the model. A case that needs LOCKED after a band search runs 7.4 us from its last START, because CAL_DONE comes 3.0 us after START and the lock detector needs five windows of 256 REF cycles after that.
 
-.. list-table:: CPU of each run (commit fcaea2e, model)
+.. list-table:: CPU of each run (commit 385ddb4, model)
    :header-rows: 1
 
    * - Run
@@ -225,41 +225,41 @@ The CPU of each run of that bench is listed in the following table. A run costs 
    * - cold_chain_n16
      - cold_start_n16, fb_align_0ps, divider_refused, relock, divider_rewrite, shortfall_0p3pct
      - 24.6 us
-     - 74.1 s
+     - 86.0 s
    * - restart_division, restart_vmid_count, start_while_calibrating
      - one each
      - 10.2, 9.4 and 9.0 us
-     - 30.8, 28.6 and 29.5 s
+     - 31.9, 27.5 and 27.1 s
    * - bottom_band
      - five_steps_band0, six_steps
      - 7.7 us
-     - 20.8 s
+     - 24.5 s
    * - overlap_10pct, vctrl_drift
      - one each
      - 7.4 and 7.6 us
-     - 22.5 and 22.6 s
+     - 28.4 and 24.7 s
    * - cold_start_n8, edge_low, edge_high
      - one each
      - 7.4 us each
-     - 20.2, 17.1 and 20.1 s
+     - 19.9, 18.4 and 19.4 s
    * - fb_align_plus2ps, fb_align_minus2ps
      - one each
      - 7.0 us each
-     - 21.5 and 19.4 s
+     - 22.0 and 20.7 s
    * - code_error_m4, code_error_m8
      - one each, three runs of 1.95 us
      - 5.9 us each
-     - 17.2 and 18.0 s
+     - 13.7 and 17.0 s
    * - below_bottom_band, above_top_band, slip_band
      - one each
      - 1.55, 1.25 and 1.25 us
-     - 5.6, 4.3 and 3.6 s
+     - 4.1, 3.0 and 3.4 s
    * - Total
      - 23
      - 128 us
-     - 375.9 s
+     - 391.7 s
 
-The same cases were run with the fits of that bench at the model's own 50 ps step. Every case kept its verdict, and every band, code, COUNT_DELTA, search path and LOCKED time came out the same. The settling times after START were 3.482 us at both steps at N = 16, and 3.162 and 3.158 us at N = 8 (one REF edge apart). The phase error in lock (``lock_error_ps``) was 0.06 ps at 50 ps in every case but cold_start_n16 (0.59 ps) and fb_align_minus2ps, and 0.01 to 0.41 ps at 200 ps, so the two steps differ by at most 0.35 ps against the 20 ps of the lock criterion. fb_align_minus2ps gave 1.99 ps at both, the 2 ps by which the detector's REF trails the logic's. The cases took 570 s of CPU at 50 ps and 376 s at 200 ps.
+The same cases were run once more at the model's own 50 ps step, with the code and RTL of commit fcaea2e and fits made in the same way from the same blocks. Every case kept its verdict, and every band, code, COUNT_DELTA, search path and LOCKED time came out the same. The settling times after START were 3.482 us at both steps at N = 16, and 3.162 and 3.158 us at N = 8 (one REF edge apart). The phase error in lock (``lock_error_ps``) was 0.06 ps at 50 ps in every case but cold_start_n16 (0.59 ps) and fb_align_minus2ps, and 0.01 to 0.41 ps at 200 ps, so the two steps differ by at most 0.35 ps against the 20 ps of the lock criterion. fb_align_minus2ps gave 1.99 ps at both, the 2 ps by which the detector's REF trails the logic's. The cases took 570 s of CPU at 50 ps and 376 s at 200 ps (run of commit fcaea2e).
 
 The three restart cases were first run on the RTL of the release (the bench of commit a7abf04, before the restart rule reached the logic). Each write landed where it claims. start_while_calibrating and restart_vmid_count never set LOCKED, and each run ended with STATE 7 (TRIM), no CAL_DONE and no CAL_FAIL. That is the stranding that finding P1 of the design review describes: the count of the cut window was stored as the new pass's VPA count, the trim finished during the VPB preset, and the sequencer waited for a result that never came. restart_division reached LOCKED with the band and code of the clean cold start, but the quotient of the abandoned division set CODE to 29 during the new pass's band search, which the check on CODE caught. With the RTL of the restart rule all three pass.
 
