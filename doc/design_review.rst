@@ -293,3 +293,82 @@ following table with the test or run that covers each.
      - vpre bench at ss: 0.14 us presets into 44 pF leave at most 0.034 mV
        (0.021 % of the step) with a path of at most 354 Ohm. The model
        bench prints each step's time at every corner.
+
+4. Review of the release
+========================
+
+The release, with every binding row met, was read as a designer reads it at a
+design review: the netlists of every block, the control logic and its
+constraints, the model, its fits and every figure that the Python code
+computes, and one clean-clone CI run. The findings that the control logic and
+its benches cover so far are listed in the following table. Findings P6 to P12
+and P14, on the model's agreement, the rows at the trim's worst and the
+junction areas, are not built yet and stand in the pending list.
+
+.. list-table:: Findings on the release
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - START, or an accepted DIVIDER write while enabled, lands inside a count
+       window. The cut count comes back and is stored as the first count of
+       the new pass, the trim runs during the VPB preset where the sequencer
+       ignores it, and the sequencer waits in TRIM with the pump off until
+       the lock time-out. A restart during the division leaves the abandoned
+       pass's code and failure flag in the new pass.
+     - Blocks lock after START or a DIVIDER write
+     - Each count is stored under the preset its window opened at, and only
+       for a window the pass itself opened. A restart aborts the division
+       and the trim ignores a quotient it did not ask for. Failure flags are
+       cleared when a pass starts. The counts and the code fail with causes
+       8 and 9 after 1024 cycles.
+     - Unit testbench: START and DIVIDER = 7 inside each count window, in the
+       VPB handshake and in the division, a division that would fail, and
+       both results held back (13 cases, each run to LOCKED or to its final
+       STATUS). Run on the release's RTL, 11 of them fail (design note on the
+       restart during the gain count). Logic bench: restart_vmid_count and
+       restart_division, run to LOCKED. The fault counts_in_arrival_order,
+       aimed at the unit testbench.
+   * - P2
+     - start_while_calibrating stopped 200 cycles after its write, so its
+       check held even if START were ignored.
+     - A check that cannot fail
+     - The case runs to LOCKED and compares CAL_DONE, the final state, the
+       band and the code with a clean cold start.
+     - Logic bench case start_while_calibrating.
+   * - P3
+     - No case reached band 0 or the off-the-bottom failure, except the
+       six-step case, which is a listed miss.
+     - A check that cannot fail
+     - A five-step search that ends in band 0 with CAL_DONE and LOCKED, and a
+       target below band 0 that must end in CAL_FAIL with cause 2. The
+       six-step case stays a listed miss.
+     - Logic bench cases five_steps_band0 and below_bottom_band.
+   * - P4
+     - overlap_10pct was judged at CAL_DONE, before LOCKED could rise.
+     - A check that stops early
+     - The case runs to LOCKED and is judged on the final STATUS.
+     - Logic bench case overlap_10pct.
+   * - P5
+     - The code error was judged against the whole loop-gain allowance, 0.73
+       to 1.34, which passes a trim error of 1.30.
+     - A check too loose to fail
+     - The code error is judged against the trim's own terms, 0.78 to 1.25.
+     - Logic bench cases code_error_m4 and code_error_m8.
+   * - P13
+     - The clean-clone CI of the release took 63 minutes of wall time on 8
+       cores, led by the loop at tt and by the layout fault, which reran the
+       whole flow in the fault phase.
+     - Loses margin
+     - The layout fault runs synthesis and static timing of the unrouted
+       netlist at the slow and fast corners (``make sta``, under a minute).
+       The logic bench keeps inside its 13 minutes of CPU with shared runs
+       and a step of its own. The loop run ending 64 reference cycles after
+       the step is not built yet.
+     - The sign-off run's CPU table in the datasheet (section 4.6) and the
+       printed CPU of every bench.
