@@ -136,12 +136,16 @@ chosen by VPRE_PA, VPRE_MID and VPRE_PB from the control logic.
 ==========
 
 The figures of this section come from one run of ``.ci/run`` on a clean clone
-of commit dca1756 (the sign-off run), whose ``signoff run signoff/ulualf.toml``
+of commit be978f3 (the sign-off run), whose ``signoff run signoff/ulualf.toml``
 ran every bench at every corner and left its table in
-``build/signoff/ulualf/spec/table.md``. It met all 23 binding rows and every
-stretch row. Every transistor figure of that run equals the one of the earlier
-sign-off run of commit 85bd0bd, and only the model's side of the phase step,
-the flow and the faults changed between the two. Transistor figures are
+``build/signoff/ulualf/spec/table.md``. It met all 23 binding rows of the
+integer mode and every stretch row that has a figure, and the four rows of the
+fractional mode had no figure, because that mode is not built yet (section 9).
+Every transistor and model figure of that run equals the one of the sign-off
+run of commit dca1756. Only the logic bench, the flow and the faults changed
+between the two, with the restart rule of the control logic and FB timed at
+0.7 ns. Where a table below names the run of commit dca1756, its figures are
+those of that run. Transistor figures are
 schematic results. Figures of the model (the model and logic benches, the
 settling run at ff and the model side of the agreement) are marked as model
 results, and the flow's figures come from the routed layout of the logic.
@@ -407,12 +411,12 @@ runs were not repeated with that model.
 4.6 CPU budget
 --------------
 
-The CPU time of every bench run of the sign-off run of commit dca1756 is listed
-in the following table, in minutes of one core, against the plan's budget
-(architecture of the plan, section 8). Each bench prints its own CPU time, and
-the flow's fault and the two faults that run a test command of their own are
-timed from their logs. The pump and logic faults are aimed at the shortest test
-that shows them (section 4.7).
+The CPU time of every bench run of the sign-off run of commit be978f3 is listed
+in the following table, in minutes of one core, against the budget of the plan
+(architecture of the plan, section 8). Each bench prints its own CPU time. The
+four faults that run a test command of their own are timed from the wall time
+of their logs, because each runs on one core. The pump, logic and layout faults
+are aimed at the shortest test that shows them (section 4.7).
 
 .. list-table:: CPU of the sign-off run (minutes of one core)
    :header-rows: 1
@@ -423,84 +427,81 @@ that shows them (section 4.7).
      - Budget
    * - loop
      - tt, ss (whole transistor loop), ff (settling run)
-     - 33.0, 32.3, 23.6 (88.9)
-     - 31, 29, 20 (80)
+     - 16.3, 15.4, 12.4 (44.1)
+     - 18, 17, 12 (47)
    * - cycles
      - tt, ss, ff, tt with wire = 2
-     - 3.6, 3.3, 4.5, 2.6 (13.9)
-     - 5 each
-   * - pump fault (offset bench)
-     - tt, on a clean copy and with the fault
-     - about 2
-     - 5 each at three corners (15)
+     - 1.5, 1.4, 1.8, 1.5 (6.2)
+     - 4 each (16)
    * - oscillator
      - tt, ss, ff, and each with wire = 2
-     - 2.6, 2.4, 2.4, 2.4, 2.2, 2.2 (14.2)
-     - 3 each (18)
+     - 1.2, 1.1, 1.1, 0.9, 0.9, 0.9 (6.0)
+     - 2.5 each (15)
    * - pump
      - tt, ss, ff, and each with wire = 2
-     - 0.6, 0.8, 0.4, 0.8, 1.0, 0.6 (4.2)
-     - 1.5 each (9)
+     - 0.2, 0.3, 0.3, 0.3, 0.4, 0.2 (1.7)
+     - 2 each (12)
    * - mismatch
      - tt, ss, ff, and each with wire = 2
-     - 2.3, 3.1, 2.9, 3.1, 3.0, 2.5 (16.9)
-     - 3 each (18)
+     - 1.1, 1.2, 1.2, 1.2, 1.4, 1.1 (7.2)
+     - 3.3 each (20)
    * - model
      - tt, ss, ff, and each with wire = 2
-     - 3.3, 4.0, 3.2, 2.7, 3.6, 2.6 (19.4)
-     - 5 each
+     - 1.5, 1.9, 1.6, 1.3, 1.9, 1.5 (9.8)
+     - 5.3 each (32)
    * - model, bias fault
      - tt, ss, ff
-     - 2.8, 3.9, 2.8 (9.6)
-     - 5 each
+     - 1.8, 2.0, 1.7 (5.5)
+     - 5.3 each (16)
    * - jitter
      - ss, ss with wire = 2
-     - 5.2, 4.9 (10.0)
+     - 2.6, 2.5 (5.1)
      - 6 each (12)
    * - logic
      - one run, no corners
-     - 15.1
-     - 8
-   * - logic, search fault (unit testbench)
-     - on a clean copy and with the fault
-     - about 1
-     - 8
+     - 6.9
+     - 13
+   * - unit testbench, search and arrival-order faults
+     - a clean copy and each fault
+     - 0.6, 0.7, 0.6 (1.9)
+     - 1 each (2)
+   * - pump fault (offset bench)
+     - tt, on a clean copy and with the fault
+     - 0.5, 0.4 (0.9)
+     - 1 each (2)
    * - flow
      - one run, no corners
-     - 21.2
-     - 6
-   * - flow, layout fault
-     - one run
-     - 23.6
-     - 6
+     - 10.5
+     - 21
+   * - static timing, layout fault
+     - a clean copy and the fault
+     - 0.4, 0.3 (0.7)
+     - 3
    * - Total
      -
-     - about 240
-     - 245
+     - about 106
+     - 220, or 190 without the fractional mode
 
-The sum stays inside the 245 core-minutes, on a machine where every bench of
-the run shared the 8 cores with the others. The flow is the largest excess over
-its line. It spends four fifths of its time in global and detailed routing of
-about 4600 instances, 400 of them tie cells that the stock flow places one to
-each constant pin, and it runs on one thread (section 8). The pump and logic
-faults were moved from the cycles bench at three corners (17.7 minutes in the
-second run of commit 76d66e3) and from the whole logic bench (15.7 minutes in
-the run of commit 85bd0bd) to the offset bench and the unit testbench, which
-show the same faults in about a minute each. The logic bench is over its line,
-because every case that needs LOCKED runs at least 6 us of the model at about
-6 s of CPU a microsecond with the logic (section 8). The loop bench is 2 to 4
-minutes over its lines at each corner. It ran at 16.3 to 17.1 ms a time point
-against 14.7 to 15.8 ms in the run of commit 85bd0bd, and its model part now
-fits the pump's enable transient as well (85 s at ss, where that fit needs its
-fallback). The loop at tt took 33 minutes of its 45-minute time-out.
+The budget column is the plan's table of section 8, whose lines for the cycles
+and model benches include their fractional runs, which are not spent yet. The
+fractional mode is budgeted at 30 core-minutes, so the integer mode has 190. Every bench stays
+inside its line. The whole ``.ci/run`` of the run (build, lint, tests and the
+sign-off) used 104 minutes of user CPU and took 25 minutes of wall time on 8
+cores, against 63 minutes for the release, because the layout fault now runs
+the static timing of the synthesised logic (about 20 s) in place of the whole
+flow and the logic bench shares its runs (section 8). The machine of this run
+was faster than that of the release: the loop at tt ran at 8.5 ms a time point
+where the release's run took 17.1 ms, and the flow took 10.5 minutes where it
+had taken 21.2, so the figures of the two runs are not comparable bench by
+bench.
 
 4.7 Faults
 ----------
 
-Four faults are planted in copies of the project by the sign-off, each a slip
+Five faults are planted in copies of the project by the sign-off, each a slip
 that a designer could make, and each must turn a passing check or test into a
 failing one. They are listed in the following table with what caught them in
-the sign-off run of commit dca1756.
+the sign-off run of commit be978f3.
 
 .. list-table:: Faults
    :header-rows: 1
@@ -516,10 +517,13 @@ the sign-off run of commit dca1756.
      - row bandwidth_n16 of the model bench: 17.21 to 18.98 MHz at the three corners, against at most 14
    * - band_search_wrong_way
      - the band search steps down on CMP_HI as on CMP_LO
-     - the logic's unit testbench in Icarus: 3 failures in 17 cases, against 0 on a clean copy
+     - the logic's unit testbench in Icarus: 7 failures in 31 cases, against 0 on a clean copy
+   * - counts_in_arrival_order
+     - the gain trim stores the counts in their order of arrival, from whatever window they came
+     - the logic's unit testbench in Icarus: 16 failures in 31 cases, every restart inside a count window or its handshake
    * - clock_period_in_ns
      - the period of CLK_DIV2 entered in ns in the ps constraint file
-     - row flow_setup of the flow bench: worst setup slack -242.1 ps (hold +3.8 ps, no route violation)
+     - ``python3 -m ulualf.sta`` (static timing of the synthesised logic): worst setup slack -238.1 ps at the slow corner and -133.9 ps at the fast one, against +25.8 and +96.1 ps on a clean copy
 
 5. Range, spur, static phase error and jitter
 =============================================
@@ -602,10 +606,18 @@ The lean model above serves everything else.
 9. Open items
 =============
 
-Every row, bench, cell and fault of the specification is built, and the
-sign-off run of commit dca1756 met every binding row at every corner and every
-stretch row. ``signoff/pending``, which CI prints, holds three items of the
-project's own, none of them a row of the specification.
+The integer mode is built, and the sign-off run of commit be978f3 met every
+binding row of it at every corner and every stretch row that has a figure. The
+fractional-N mode (architecture of the plan, section 10) is not built yet, so
+its four binding rows (frac_cycles, frac_cold_start, frac_spur and
+frac_jitter) had no figure, and they stand in ``signoff/pending`` with that
+reason, as do its four stretch rows and its modulator fault. The review of the
+release also found parts that are not built yet: junction areas on every
+transistor (review P10, with the range at the crossings and the loaded bias
+and alf benches), the rows judged at the trim's worst (P7, P9, P14) and the
+loop bench compared with the model of the other rows (P6). Each stands in the
+pending list as an item of the project's own. The other items of the project's
+own are listed in the following table.
 
 .. list-table:: Items in signoff/pending
    :header-rows: 1

@@ -33,7 +33,7 @@ simulations (`ulualf/fits.py`).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (the
-sign-off run, commit dca1756), whose `signoff run signoff/ulualf.toml` leaves
+sign-off run, commit be978f3), whose `signoff run signoff/ulualf.toml` leaves
 its table in `build/signoff/ulualf/spec/table.md`. Transistor figures are
 schematic results (ngspice 45, BSIM-CMG through OSDI, estimated wire loads).
 Model results come from the behavioural loop fitted at the corner to that
@@ -54,21 +54,27 @@ corner's block simulations, with the logic through d_cosim.
 | lock_phase_error: last 32 reference cycles | 0.85 ps | 3.47 ps | 2.79 ps (settling run) | at most 20 ps | loop | schematic; ff model |
 | model_agreement: model against transistors on the step | 3.18 % | 2.52 % | 4.68 % (against the settling run) | at most 20 % | loop | model and schematic |
 | lock_cycles: ten cycles from lock, count and sign | 1 | 1 | 1 | 1 | cycles | schematic |
-| logic_bench, logic_cases, logic_reset | 0 failures (one listed miss), 19 cases, 0 unknowns | | | 0, at least 8, 0 | logic | model; Icarus |
-| flow_setup, flow_hold: worst slack, slow and fast corners, 5 % derate | +39.8 ps, +16.1 ps | | | at least 0 | flow | routed layout |
+| logic_bench, logic_cases, logic_reset | 0 failures (one listed miss), 23 cases, 0 unknowns | | | 0, at least 8, 0 | logic | model; Icarus |
+| flow_setup, flow_hold: worst slack, slow and fast corners, 5 % derate | +40.5 ps, +15.9 ps | | | at least 0 | flow | routed layout |
 | flow_violations: detailed-route violations | 0 | | | 0 | flow | routed layout |
 
-All 23 binding rows are met at every corner, and every binding row also holds
-with every wire load doubled (the stretch rows): the static phase error at ss
-is the closest at 12.99 ps, and the spur meets the stretch -45 dBc everywhere.
-The whole transistor loop takes about 33 minutes of one core at tt in that run
-(17.1 ms a time point), and the routed control logic 36.7 um square with 4614
-instances (the `flow` bench, about 21 minutes of one core).
+All 23 binding rows of the integer mode are met at every corner, and every one
+of them also holds with every wire load doubled (the stretch rows): the static
+phase error at ss is the closest at 12.99 ps, and the spur meets the stretch
+-45 dBc everywhere. The whole transistor loop takes about 16 minutes of one
+core at tt in that run (8.5 ms a time point), and the routed control logic
+37.0 um square with 4639 instances (the `flow` bench, about 10.5 minutes of one
+core). The whole `.ci/run` took 25 minutes of wall time on 8 cores and 104
+minutes of CPU.
 
-`signoff/pending`, which CI prints, holds three items of the project's own and
-no row of the specification: the ring's gain linearity against the plan's 20 %
-(three recorded attempts), the listed miss of the logic bench (six_steps), and
-the pump's enable kick. The datasheet (`doc/datasheet.rst`) gives every row at
+The fractional-N mode (N = NI + F / 2^16) is the work now. Its four rows
+(frac_cycles, frac_cold_start, frac_spur, frac_jitter) have no figure yet and
+stand in `signoff/pending`, which CI prints, so the sign-off ends in SIGNOFF
+OPEN. The list also holds the project's own items: the fractional mode's
+stretch rows and fault, the junction areas, the rows at the trim's worst and
+the loop bench's own model (found in the review of the release), the ring's
+gain linearity against the plan's 20 % (three recorded attempts), the listed
+miss of the logic bench (six_steps), and the pump's enable kick. The datasheet (`doc/datasheet.rst`) gives every row at
 every corner with its run and its margin at wire = 1 and 2, the figures of
 every block and of each crossing of the specification's ranges, the model and
 its fits, the control logic, its register map and its layout, and the CPU of
@@ -83,13 +89,15 @@ make build
 make lint
 make test
 make model CORNER=ss        # fits and cold starts, about 3 minutes of one core
-make logic-bench            # the logic's cases around the model, about 16 minutes of CPU
-make loop CORNER=tt         # the whole transistor loop, about 35 minutes of one core
+make logic-bench            # the logic's cases around the model, about 7 minutes of CPU
+make logic                  # the unit, gain trim and reset testbenches in Icarus, about a minute
+make loop CORNER=tt         # the whole transistor loop, about 16 minutes of one core
 make oscillator CORNER=ff   # 16 bands at five VCTRL points and the latched start, about 2 minutes
 make crossings              # every block bench at the four crossing points, two at once
 make margins RUN="sign-off run of commit X"   # rows and wire-load margins from the last sign-off
 make start-offset           # the loop at ss from its lock voltage and 3 mV above it (review R7)
-make flow                   # the control logic through the OpenROAD flow, about 24 minutes on one core
+make sta                    # synthesis and static timing of the logic at both corners, under a minute
+make flow                   # the control logic through the OpenROAD flow, about 11 minutes on one core
 make layout-png             # doc/ctrl_layout.png from the routed GDS, with KLayout
 ```
 
@@ -105,7 +113,7 @@ lints, runs `make test` and the whole sign-off, and prints the pending list.
 | OpenVAF | compiles the model's Verilog-A oscillator and op-amp (`make build`) |
 | Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng for d_cosim) | the logic in the model, its reset test and unit testbench |
 | Verilator 5 and Yosys with read_slang | the logic's lint and synthesis check (`make lint`) |
-| OpenROAD and its flow scripts for asap7 (`$FLOW_HOME`), KLayout | place and route of the control logic (`flow/run`), its picture |
+| OpenROAD and its flow scripts for asap7 (`$FLOW_HOME`), OpenSTA (`sta`), KLayout | place and route of the control logic (`flow/run`), static timing of its synthesised netlist (`make sta`), its picture |
 | Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`) | benches, measurements, tests, plots |
 | `signoff` | the project's sign-off command |
 
