@@ -58,7 +58,7 @@ The constraints are listed in the following table. The 5 % derate is set early a
 3. Results
 ~~~~~~~~~~
 
-The results of the flow bench are listed in the following table. They come from the routed layout of one whole-flow run of commit 7fe0069 (``flow/run`` on one core), read from the flow's metrics and final report as the flow bench reads them. Power is the flow's vectorless estimate with every clock running, the gain counters included, so it is an upper bound on the logic's power in use, where the counters run only during a count window.
+The results of the flow bench are listed in the following table. They come from the routed layout of the flow bench in the sign-off run of commit be978f3 (``.ci/run`` on a clean clone, ``flow/run`` on one core), read from the flow's metrics and final report, with the restart rule in the logic and FB timed at 700 ps. Power is the flow's vectorless estimate with every clock running, the gain counters included, so it is an upper bound on the logic's power in use, where the counters run only during a count window.
 
 .. list-table:: Routed control logic
    :header-rows: 1
@@ -67,29 +67,31 @@ The results of the flow bench are listed in the following table. They come from 
      - Value
      - Limit
    * - Worst setup slack, slow and fast corners, 5 % derate
-     - +40.2 ps
+     - +40.5 ps
      - at least 0 (row flow_setup)
    * - Worst hold slack, slow and fast corners, 5 % derate
-     - +11.1 ps
+     - +15.9 ps
      - at least 0 (row flow_hold)
    * - Detailed-route violations
      - 0
      - 0 (row flow_violations)
-   * - Instances (400 tie, 321 tap, 397 sequential)
-     - 4609
+   * - Instances
+     - 4639
      -
    * - Cell area, die area
-     - 519 um2, 1348 um2 (36.7 um square)
+     - 527 um2, 1367 um2 (37.0 um square)
      -
    * - Power, slow and fast corner
-     - 2.35 mW, 3.60 mW
+     - 1.84 mW, 2.81 mW
      -
 
-The worst setup path runs at the slow corner in the CLK_DIV2 domain, from the count window's falling-edge synchronizer into the latch of the falling-edge clock gate. The chunk steps of the CLK_DIV2 counters and the clock gates took three passes to close (note on the gain counter's timing). FB's worst path, in the lock detector's binary count, keeps 248.6 ps of setup slack at 700 ps. The worst hold check is the removal of the CLK_REF reset synchronizer's release at the gain counter, at the fast corner. The routed logic is shown in the following figure, drawn by ``flow/layout_png.py`` with the routing metals M1 to M6 only from the GDS of the ``signoff sim`` run of commit e46ba58, made while FB was still timed at 3200 ps.
+The whole-flow run of commit 7fe0069, the first with FB at 700 ps and before the restart rule, gave +40.2 ps, +11.1 ps, no violation and 4609 instances.
+
+The worst setup path runs at the slow corner in the CLK_DIV2 domain, from the count window's falling-edge synchronizer into the latch of the falling-edge clock gate. The chunk steps of the CLK_DIV2 counters and the clock gates took three passes to close (note on the gain counter's timing). FB's worst path, in the lock detector's binary count, keeps 250.3 ps of setup slack at 700 ps. The worst hold check is at the fast corner in the CLK_DIV2 counters, between the pre-decoded registers of a chunk. The routed logic is shown in the following figure, drawn by ``flow/layout_png.py`` with the routing metals M1 to M6 only from the GDS of the same sign-off run.
 
 .. image:: ctrl_layout.png
 
-The whole-flow run of commit 7fe0069 took 553 s of CPU (9.2 minutes, with about the same wall time) on one thread, 393 s of it in detailed routing, against the plan's 6 minutes. Earlier runs took more on a machine shared with other runs: 21.2 minutes in the sign-off run of commit dca1756, and 23.5 minutes with one thread or 26 minutes with two (17 minutes of wall time) before it. The layout fault is aimed at the static timing of section 4.
+The flow bench of the sign-off run took 628 s of CPU (10.5 minutes) on one thread, and the whole-flow run of commit 7fe0069 553 s, 393 s of it in detailed routing, against the plan's 21 minutes. Earlier runs took more on a machine shared with other runs: 21.2 minutes in the sign-off run of commit dca1756, and 23.5 minutes with one thread or 26 minutes with two (17 minutes of wall time) before it. The layout fault is aimed at the static timing of section 4.
 
 4. Static timing
 ~~~~~~~~~~~~~~~~
@@ -138,6 +140,8 @@ The figures of the command are listed in the following table, from the unrouted 
      - 18.5 s
      - 20.6 s
      -
+
+With the restart rule in the logic, the sign-off run of commit be978f3 gave +25.8 ps of setup slack at the slow corner on the clean copy, on the recovery check of the CLK_REF reset synchronizer's release at the falling-edge comparator flops, whose net has no buffer tree before placement, and +9.3 ps of hold at the fast corner. With the layout fault it gave -238.1 ps at the slow corner and -133.9 ps at the fast one, and the command exited 1 with ``negative slack``.
 
 On the clean design the worst setup path is the one of the routed layout, and FB's binary count keeps 278.3 ps at the slow corner. The worst hold check is the falling-edge gain counter's lowest bit, which feeds its own input, at the fast corner. Hold reads differently on the routed layout, where the clock tree adds skew and the flow repairs hold with a margin of 15 ps, so the command does not replace the rows of the flow bench.
 

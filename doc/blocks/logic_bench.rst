@@ -180,37 +180,46 @@ The cases use six options of the model's case description, each neutral by defau
 5. Results
 ~~~~~~~~~~
 
-The run of commit 385ddb4 under ``signoff sim signoff/ulualf.toml logic --corner tt`` (model fitted at tt, RTL with the restart rule of the plan's section 5) gave the figures in the following table. The run of commit fcaea2e, with the same code, gave the same verdicts and figures apart from CPU (420.9 s in all). The bench of commit 8a42f36, with 19 shorter cases at the 50 ps step, took 555 s of CPU on the same machine under the same command. In the sign-off run of commit dca1756, where every bench shared the 8 cores, the bench of that time took 15.1 minutes, so the bench of commit 385ddb4 would take about 12 minutes there at the same ratio (an estimate).
+The run of commit 385ddb4 under ``signoff sim signoff/ulualf.toml logic --corner tt`` (model fitted at tt, RTL with the restart rule of the plan's section 5) gave the figures in the following table. The run of commit fcaea2e, with the same code, gave the same verdicts and figures apart from CPU (420.9 s in all). The bench of commit 8a42f36, with 19 shorter cases at the 50 ps step, took 555 s of CPU on the same machine under the same command. In the sign-off run of commit dca1756, where every bench shared the 8 cores, the bench of that time took 15.1 minutes. The sign-off run of commit be978f3 (``.ci/run`` on a clean clone, the same cases and code) gave the second column, with every verdict as in the first.
 
 .. list-table:: Logic bench figures (model)
    :header-rows: 1
 
    * - Figure
      - Commit 385ddb4
+     - Sign-off run of commit be978f3
      - Limit
    * - ``failures``
+     - 0
      - 0
      - at most 0
    * - ``listed_misses``
      - 1 (six_steps)
+     - 1 (six_steps)
      -
    * - ``cases``
+     - 23
      - 23
      - at least 8
    * - ``reset_unknowns``
      - 0
+     - 0
      - at most 0
    * - ``fits_cpu_s``
      - 49.8
+     - 47.3
      -
    * - ``reset_cpu_s``
+     - 0.2
      - 0.2
      -
    * - ``cases_cpu_s``
      - 391.7
+     - 364.3
      -
    * - ``cpu_s``
      - 441.7
+     - 411.8
      - 780 (budget)
 
 The CPU of each run of that bench is listed in the following table. A run costs about 3 s of CPU a microsecond of the model. A case that needs LOCKED after a band search runs 7.4 us from its last START, because CAL_DONE comes 3.0 us after START and the lock detector needs five windows of 256 REF cycles after that.
@@ -265,4 +274,4 @@ The three restart cases were first run on the RTL of the release (the bench of c
 
 One case, six_steps, is a listed miss. It runs and prints like every other case, stands in ``signoff/pending`` with its reason, and is left out of ``failures`` (``LISTED_MISSES`` in ``ulualf/logic_bench.py``). A listed case that passes is reported, so that the list is kept up to date. The search never takes a sixth step: after its three strides a single step always reaches a band next to one that read the other way, so the HI-LO rule ends it, and only the path to band 0 needs a fifth step. Every one of the 3^8 sequences of step reads, put through the search rule as the bench models it, ends within five steps, and a test of the bench holds that. The six-step case therefore cannot pass with the rule as it stands, and its longest search is printed instead. five_steps_band0 judges where that search ends.
 
-With the band search fault (BAND lowered on CMP_HI as well) patched into a copy of the project, the sign-off run of the fault at commit 85bd0bd gave 7 failures besides the two listed misses of that run, so the row logic_bench fails with it. That fault is now aimed at the shortest test that shows it, the unit testbench in Icarus (``python3 -m ulualf.logic unit``, under a minute), which reports 3 failures in 17 cases with it and exits non-zero, where the whole logic bench with the fault cost 15.7 minutes of CPU. The search wraps from band 0 to 15 and walks down to the right band, so the cold starts and both edge cases miss their path and their LOCKED, above_top_band and slip_band run down to band 0 instead of up and reach no verdict within their runs, and start_while_calibrating finds no count under way at its write.
+With the band search fault (BAND lowered on CMP_HI as well) patched into a copy of the project, the sign-off run of the fault at commit 85bd0bd gave 7 failures besides the two listed misses of that run, so the row logic_bench fails with it. That fault is now aimed at the shortest test that shows it, the unit testbench in Icarus (``python3 -m ulualf.logic unit``, under a minute), which reports 7 failures in 31 cases with it in the sign-off run of commit be978f3 and exits non-zero, where the whole logic bench with the fault cost 15.7 minutes of CPU. The search wraps from band 0 to 15 and walks down to the right band, so the cold starts and both edge cases miss their path and their LOCKED, above_top_band and slip_band run down to band 0 instead of up and reach no verdict within their runs, and start_while_calibrating finds no count under way at its write.
