@@ -14,12 +14,12 @@ import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
 
 from . import flow
+from .benches import figure, log, process_cpu
 from .corners import BUILD, ROOT
 
 SCRIPT = ROOT / "flow" / "sta.tcl"
@@ -35,20 +35,6 @@ WORST = re.compile(r"worst (?P<corner>\S+) (?P<check>\S+) (?P<slack>\S+)(?: from
 
 class StaError(Exception):
     pass
-
-
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
-def figure(name, value, fmt=".6g"):
-    print(f"{name} = {value:{fmt}}", flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ---- flow ------------------------------------------------------------------------
@@ -156,7 +142,7 @@ def main():
     parser = argparse.ArgumentParser(description="Static timing of the synthesised control logic")
     parser.add_argument("--work", type=pathlib.Path, default=WORK, help="work folder, emptied first")
     args = parser.parse_args()
-    began = cpu_seconds()
+    began = process_cpu()
     work = args.work.resolve()
     try:
         # The flow's make skips stages that look up to date, so every run starts from nothing.
@@ -175,7 +161,7 @@ def main():
     values = figures(slacks)
     for name, value in values.items():
         figure(name, value)
-    figure("cpu_s", cpu_seconds() - began, ".4g")
+    figure("cpu_s", process_cpu() - began, ".4g")
     failed = judge(values)
     if failed:
         print(f"{PHRASE}: {', '.join(failed)}")
