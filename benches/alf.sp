@@ -89,7 +89,7 @@ Xalf       vcp vref vpre pre_follow pre_charge ibias vctrl vdd 0 ulualf_alf
 * does not exist yet, and the comparators' two input filters of 40 kOhm into
 * 250 fF. The comparator file is left out because its transient does not run yet.
 Cw_vctrl   vctrl      0           {2f * wire * cscale}
-Nring_standin vdd_load vctrl 0 0 nmos_lvt l=21n nfin=4 nf=28
+Nring_standin vdd_load vctrl 0 0 nmos_lvt l=21n nfin=4 nf=28 asej=4.331e-14 adej=4.043e-14 psej=3.615e-06 pdej=3.374e-06
 Rcmp_hi    vctrl      cmp_hi_in   {40k * rscale}
 Ccmp_hi    cmp_hi_in  0           {250f * cscale}
 Rcmp_lo    vctrl      cmp_lo_in   {40k * rscale}

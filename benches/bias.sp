@@ -37,8 +37,8 @@ Xbias en pre ibias_cp ibias_alf vlo vmid vhi vpa vpb vdd_bias 0 ulualf_bias
 * the currents and can shift the pin voltage for the output-resistance reading.
 Vmeter_cp  ibias_cp   cp_in    DC 0
 Vmeter_alf ibias_alf  alf_in   DC 0
-Ncp_diode  cp_in      cp_in    0 0 nmos_lvt l=84n nfin=10
-Nalf_diode alf_in     alf_in   0 0 nmos_lvt l=63n nfin=8
+Ncp_diode  cp_in      cp_in    0 0 nmos_lvt l=84n nfin=10 asej=8.234e-15 adej=8.234e-15 psej=5.65e-07 pdej=5.65e-07
+Nalf_diode alf_in     alf_in   0 0 nmos_lvt l=63n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
 
 * ---- inter-block wire loads --------------------------------------------------
 Cw_ibias_cp  ibias_cp   0  {1f * wire * cscale}

@@ -30,12 +30,12 @@ Cclk_ref  clk_ref    0          {1f * wire * cscale}
 * ---- logic inputs (stand-in) ---------------------------------------------------
 * Input stage of BUFx2_ASAP7_75t_R on CLK_REF, CMP_HI and CMP_LO. The kit cell
 * itself is left out because its extracted netlist costs more CPU than the block.
-Nlogic_clk_n  logic_clk  clk_ref  0    0    nmos_rvt l=20n nfin=2
-Nlogic_clk_p  logic_clk  clk_ref  vdd  vdd  pmos_rvt l=20n nfin=2
-Nlogic_hi_n   logic_hi   cmp_hi   0    0    nmos_rvt l=20n nfin=2
-Nlogic_hi_p   logic_hi   cmp_hi   vdd  vdd  pmos_rvt l=20n nfin=2
-Nlogic_lo_n   logic_lo   cmp_lo   0    0    nmos_rvt l=20n nfin=2
-Nlogic_lo_p   logic_lo   cmp_lo   vdd  vdd  pmos_rvt l=20n nfin=2
+Nlogic_clk_n  logic_clk  clk_ref  0    0    nmos_rvt l=20n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nlogic_clk_p  logic_clk  clk_ref  vdd  vdd  pmos_rvt l=20n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nlogic_hi_n   logic_hi   cmp_hi   0    0    nmos_rvt l=20n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nlogic_hi_p   logic_hi   cmp_hi   vdd  vdd  pmos_rvt l=20n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nlogic_lo_n   logic_lo   cmp_lo   0    0    nmos_rvt l=20n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nlogic_lo_p   logic_lo   cmp_lo   vdd  vdd  pmos_rvt l=20n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Clogic_clk    logic_clk  0        0.5f
 Clogic_hi     logic_hi   0        0.5f
 Clogic_lo     logic_lo   0        0.5f

@@ -104,7 +104,7 @@ Rhold     hold        vcp_alf     1Meg
 Xalf  vcp_alf vref vpre pre_follow pre_charge ibias_alf vctrl vdd 0  ulualf_alf
 
 * Stand-in for the ring's control gates, about 5 fF of nMOS gate.
-Nring_standin  vdd  vctrl  0  0  nmos_lvt l=21n nfin=4 nf=28
+Nring_standin  vdd  vctrl  0  0  nmos_lvt l=21n nfin=4 nf=28 asej=4.331e-14 adej=4.043e-14 psej=3.615e-06 pdej=3.374e-06
 Cw_vctrl  vctrl  0  {2f * wire * cscale}
 
 .options method=trap itl1=500 itl2=500

@@ -69,10 +69,10 @@ Xdiv       DIV_IN M3 M2 M1 M0 FB CLK_DIV2 vdd_div 0 ulualf_div
 * ---- FB and CLK_DIV2 loads -------------------------------------------------------
 * Stand-in for the pfd FB input: its two 2-fin input inverters. The pfd itself
 * is left out because its operating point fails at ff from some divider states.
-Nfb1n      fb_b      FB        0     0     nmos_lvt l=21n nfin=2
-Nfb1p      fb_b      FB        vdd   vdd   pmos_lvt l=21n nfin=2
-Nfb2n      fb_clk    fb_b      0     0     nmos_lvt l=21n nfin=2
-Nfb2p      fb_clk    fb_b      vdd   vdd   pmos_lvt l=21n nfin=2
+Nfb1n      fb_b      FB        0     0     nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nfb1p      fb_b      FB        vdd   vdd   pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nfb2n      fb_clk    fb_b      0     0     nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nfb2p      fb_clk    fb_b      vdd   vdd   pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Cw_fb      FB        0         {1f * wire * cscale}
 Cw_fb_b    fb_b      0         {0.15f * wire * cscale}
 Cfb_clk    fb_clk    0         {0.5f * cscale}

@@ -35,15 +35,15 @@ Vfb_src   fb_src      0           PWL(0 {vdd}
 + {rise(1,d1)} {vdd} {rise(1,d1)+20p} 0 {fall(1,d1)} 0 {fall(1,d1)+20p} {vdd}
 + {rise(2,d2)} {vdd} {rise(2,d2)+20p} 0 {fall(2,d2)} 0 {fall(2,d2)+20p} {vdd}
 + {rise(3,d3)} {vdd} {rise(3,d3)+20p} 0 {fall(3,d3)} 0 {fall(3,d3)+20p} {vdd})
-Nfb_p     FB          fb_src      vdd   vdd   pmos_lvt l=21n nfin=2
-Nfb_n     FB          fb_src      0     0     nmos_lvt l=21n nfin=2
+Nfb_p     FB          fb_src      vdd   vdd   pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nfb_n     FB          fb_src      0     0     nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Cw_fb     FB          0           {1f * wire * cscale}
 
 * ---- detector and its CLK_REF load --------------------------------------------
 Xpfd      REF_IN FB UP UPB DN DNB CLK_REF vdd 0 ulualf_pfd
 Xlogic    0 vdd CLK_REF logic_clk BUFx2_ASAP7_75t_R
-Nstrobe_n strobe      CLK_REF     0     0     nmos_lvt l=21n nfin=3
-Nstrobe_p strobe      CLK_REF     vdd   vdd   pmos_lvt l=21n nfin=3
+Nstrobe_n strobe      CLK_REF     0     0     nmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07
+Nstrobe_p strobe      CLK_REF     vdd   vdd   pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07
 Cclk_ref  CLK_REF     0           {1f * wire * cscale}
 Clogic    logic_clk   0           {1f * wire * cscale}
 Cstrobe   strobe      0           {0.5f * cscale}
@@ -93,7 +93,7 @@ Rhold     hold        vcp         10k
 Xalf      vcp vref vpre pre_follow pre_charge ibias_alf vctrl vdd 0 ulualf_alf
 
 * Stand-in for the ring's control gates, about 5 fF of nMOS gate.
-Nring_standin  vdd  vctrl  0  0  nmos_lvt l=21n nfin=4 nf=28
+Nring_standin  vdd  vctrl  0  0  nmos_lvt l=21n nfin=4 nf=28 asej=4.331e-14 adej=4.043e-14 psej=3.615e-06 pdej=3.374e-06
 Cw_vctrl  vctrl       0           {2f * wire * cscale}
 
 .options method=trap itl1=500 itl2=500

@@ -59,8 +59,8 @@ Rm0        m_low     M0        1k
 Xdiv       DIV_IN M3 M2 M1 M0 FB CLK_DIV2 vdd 0 ulualf_div
 
 * Stand-ins for the pfd FB input inverter and the logic clock buffer.
-Nfbn       fb_b      FB        0     0     nmos_lvt l=21n nfin=2
-Nfbp       fb_b      FB        vdd   vdd   pmos_lvt l=21n nfin=2
+Nfbn       fb_b      FB        0     0     nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nfbp       fb_b      FB        vdd   vdd   pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Cfb_b      fb_b      0         {0.5f * cscale}
 Cw_fb      FB        0         {1f * wire * cscale}
 Xlogic     0 vddl CLK_DIV2 logic_clk BUFx2_ASAP7_75t_R
@@ -109,8 +109,8 @@ Cw_ring_t3   ring_tree3  0     {1f * wire * cscale}
 Cw_ring_t4   ring_tree4  0     {1f * wire * cscale}
 Cw_ring_div  ring_div_in 0     {1f * wire * cscale}
 Xring_div    ring_div_in M3 M2 M1 M0 ring_fb ring_div2 vdd 0 ulualf_div
-Nring_fbn    ring_fb_b   ring_fb  0    0    nmos_lvt l=21n nfin=2
-Nring_fbp    ring_fb_b   ring_fb  vdd  vdd  pmos_lvt l=21n nfin=2
+Nring_fbn    ring_fb_b   ring_fb  0    0    nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nring_fbp    ring_fb_b   ring_fb  vdd  vdd  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Cring_fb_b   ring_fb_b   0     {0.5f * cscale}
 Cw_ring_fb   ring_fb     0     {1f * wire * cscale}
 Xring_logic  0 vddl ring_div2 ring_logic_clk BUFx2_ASAP7_75t_R

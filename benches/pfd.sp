@@ -73,8 +73,8 @@ Rvcp      vcp_copy    vcp         1
 * ---- CLK_REF load ------------------------------------------------------------
 * The comparator strobe is a stand-in of the 3-fin clock inverter at the cmp input.
 Xlogic    0 vdd CLK_REF logic_clk BUFx2_ASAP7_75t_R
-Nstrobe_n strobe      CLK_REF     0     0     nmos_lvt l=21n nfin=3
-Nstrobe_p strobe      CLK_REF     vdd   vdd   pmos_lvt l=21n nfin=3
+Nstrobe_n strobe      CLK_REF     0     0     nmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07
+Nstrobe_p strobe      CLK_REF     vdd   vdd   pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07
 Cclk_ref  CLK_REF     0           {1f * wire * cscale}
 Clogic    logic_clk   0           {1f * wire * cscale}
 Cstrobe   strobe      0           {0.5f * cscale}

@@ -45,8 +45,8 @@ Xtree4    0 vdd CLK_OUT tree4 BUFx4_ASAP7_75t_R
 
 * The divider is replaced by its input stage: the start-up is decided in the
 * ring, and the buffer isolates it from what follows.
-Ndiv_n    div_y       DIV_IN      0     0     nmos_lvt l=21n nfin=2
-Ndiv_p    div_y       DIV_IN      vdd   vdd   pmos_lvt l=21n nfin=3
+Ndiv_n    div_y       DIV_IN      0     0     nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndiv_p    div_y       DIV_IN      vdd   vdd   pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07
 * A stand-in's output with no capacitor of its own stalls the run at ff.
 Cw_div_y  div_y       0           {0.15f * wire * cscale}
 

@@ -80,7 +80,7 @@ Xalf       vcp vref vpre pre_follow pre_charge ibias_alf vctrl vdd 0 ulualf_alf
 * bench). 1 MOhm from VCTRL back to VCP holds VCTRL at VHI for the operating
 * point and opens at 1 ns.
 Vref       vref       0           {vref_replica}
-Ncp_diode  ibias_cp   ibias_cp    0 0 nmos_lvt l=84n nfin=10
+Ncp_diode  ibias_cp   ibias_cp    0 0 nmos_lvt l=84n nfin=10 asej=8.234e-15 adej=8.234e-15 psej=5.65e-07 pdej=5.65e-07
 Vhold      hold       vcp         DC {0.70 * vdd - vref_replica}
 Rhold      hold_sw    hold        1Meg
 Shold      vctrl      hold_sw     hold_on 0 hold_switch
@@ -97,7 +97,7 @@ Iprobe     0          vctrl       PWL(0 0 {t1 + 0.4 * preset_time} 0 {t1 + 0.4 *
 * Stand-ins, as in the alf bench: nMOS gate for the ring's control gates and
 * the comparators' two input filters. The ring itself would set a 4 ps time
 * step for a run that is about microseconds long.
-Nring_standin vdd_load vctrl 0 0 nmos_lvt l=21n nfin=4 nf=28
+Nring_standin vdd_load vctrl 0 0 nmos_lvt l=21n nfin=4 nf=28 asej=4.331e-14 adej=4.043e-14 psej=3.615e-06 pdej=3.374e-06
 Rcmp_hi    vctrl      cmp_hi_in   {40k * rscale}
 Ccmp_hi    cmp_hi_in  0           {250f * cscale}
 Rcmp_lo    vctrl      cmp_lo_in   {40k * rscale}

@@ -29,16 +29,16 @@ R14      tap14  tap13  {225.0 * rscale}    $ tap14 0.8846 VDD
 R15      VDD    tap14  {346.2 * rscale}
 
 * ---- code complements --------------------------------------------------------
-Nband0_p band0b BAND0 VDD VDD pmos_lvt l=21n nfin=8
-Nband0_n band0b BAND0 VSS VSS nmos_lvt l=21n nfin=8
-Nband1_p band1b BAND1 VDD VDD pmos_lvt l=21n nfin=8
-Nband1_n band1b BAND1 VSS VSS nmos_lvt l=21n nfin=8
-Nband2_p band2b BAND2 VDD VDD pmos_lvt l=21n nfin=8
-Nband2_n band2b BAND2 VSS VSS nmos_lvt l=21n nfin=8
-Nband3_p band3b BAND3 VDD VDD pmos_lvt l=21n nfin=8
-Nband3_n band3b BAND3 VSS VSS nmos_lvt l=21n nfin=8
-Nfast_p  fastb  FAST  VDD VDD pmos_lvt l=21n nfin=8
-Nfast_n  fastb  FAST  VSS VSS nmos_lvt l=21n nfin=8
+Nband0_p band0b BAND0 VDD VDD pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nband0_n band0b BAND0 VSS VSS nmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nband1_p band1b BAND1 VDD VDD pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nband1_n band1b BAND1 VSS VSS nmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nband2_p band2b BAND2 VDD VDD pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nband2_n band2b BAND2 VSS VSS nmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nband3_p band3b BAND3 VDD VDD pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nband3_n band3b BAND3 VSS VSS nmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nfast_p  fastb  FAST  VDD VDD pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nfast_n  fastb  FAST  VSS VSS nmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
 
 * ---- selection tree ----------------------------------------------------------
 * Each switch is a single device of the type that conducts best at its own
@@ -48,51 +48,51 @@ Nfast_n  fastb  FAST  VSS VSS nmos_lvt l=21n nfin=8
 * keep each switch near 70 Ohm.
 
 * BAND0
-Nt0      a0     band0b tap0   VSS  nmos_lvt l=21n nfin=200
-Nt1      a0     BAND0  tap1   VSS  nmos_lvt l=21n nfin=200
-Nt2      a1     band0b tap2   VSS  nmos_lvt l=21n nfin=240
-Nt3      a1     BAND0  tap3   VSS  nmos_lvt l=21n nfin=240
-Nt4      a2     band0b tap4   VSS  nmos_lvt l=21n nfin=320
-Nt5      a2     BAND0  tap5   VSS  nmos_lvt l=21n nfin=320
-Nt6      a3     BAND0  tap6   VDD  pmos_lvt l=21n nfin=400
-Nt7      a3     band0b tap7   VDD  pmos_lvt l=21n nfin=320
-Nt8      a4     BAND0  tap8   VDD  pmos_lvt l=21n nfin=320
-Nt9      a4     band0b tap9   VDD  pmos_lvt l=21n nfin=320
-Nt10     a5     BAND0  tap10  VDD  pmos_lvt l=21n nfin=240
-Nt11     a5     band0b tap11  VDD  pmos_lvt l=21n nfin=240
-Nt12     a6     BAND0  tap12  VDD  pmos_lvt l=21n nfin=200
-Nt13     a6     band0b tap13  VDD  pmos_lvt l=21n nfin=200
-Nt14     a7     BAND0  tap14  VDD  pmos_lvt l=21n nfin=160
-Nt15     a7     band0b VDD    VDD  pmos_lvt l=21n nfin=160
+Nt0      a0     band0b tap0   VSS  nmos_lvt l=21n nfin=200 asej=1.775e-13 adej=1.775e-13 psej=1.083e-05 pdej=1.083e-05
+Nt1      a0     BAND0  tap1   VSS  nmos_lvt l=21n nfin=200 asej=1.775e-13 adej=1.775e-13 psej=1.083e-05 pdej=1.083e-05
+Nt2      a1     band0b tap2   VSS  nmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Nt3      a1     BAND0  tap3   VSS  nmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Nt4      a2     band0b tap4   VSS  nmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Nt5      a2     BAND0  tap5   VSS  nmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Nt6      a3     BAND0  tap6   VDD  pmos_lvt l=21n nfin=400 asej=3.557e-13 adej=3.557e-13 psej=2.163e-05 pdej=2.163e-05
+Nt7      a3     band0b tap7   VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Nt8      a4     BAND0  tap8   VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Nt9      a4     band0b tap9   VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Nt10     a5     BAND0  tap10  VDD  pmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Nt11     a5     band0b tap11  VDD  pmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Nt12     a6     BAND0  tap12  VDD  pmos_lvt l=21n nfin=200 asej=1.775e-13 adej=1.775e-13 psej=1.083e-05 pdej=1.083e-05
+Nt13     a6     band0b tap13  VDD  pmos_lvt l=21n nfin=200 asej=1.775e-13 adej=1.775e-13 psej=1.083e-05 pdej=1.083e-05
+Nt14     a7     BAND0  tap14  VDD  pmos_lvt l=21n nfin=160 asej=1.419e-13 adej=1.419e-13 psej=8.665e-06 pdej=8.665e-06
+Nt15     a7     band0b VDD    VDD  pmos_lvt l=21n nfin=160 asej=1.419e-13 adej=1.419e-13 psej=8.665e-06 pdej=8.665e-06
 
 * BAND1
-Na0      b0     band1b a0     VSS  nmos_lvt l=21n nfin=200
-Na1      b0     BAND1  a1     VSS  nmos_lvt l=21n nfin=240
-Na2      b1     band1b a2     VSS  nmos_lvt l=21n nfin=320
-Na3      b1     band1b a3     VDD  pmos_lvt l=21n nfin=400
-Na4      b2     BAND1  a4     VDD  pmos_lvt l=21n nfin=320
-Na5      b2     band1b a5     VDD  pmos_lvt l=21n nfin=240
-Na6      b3     BAND1  a6     VDD  pmos_lvt l=21n nfin=200
-Na7      b3     band1b a7     VDD  pmos_lvt l=21n nfin=160
+Na0      b0     band1b a0     VSS  nmos_lvt l=21n nfin=200 asej=1.775e-13 adej=1.775e-13 psej=1.083e-05 pdej=1.083e-05
+Na1      b0     BAND1  a1     VSS  nmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Na2      b1     band1b a2     VSS  nmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Na3      b1     band1b a3     VDD  pmos_lvt l=21n nfin=400 asej=3.557e-13 adej=3.557e-13 psej=2.163e-05 pdej=2.163e-05
+Na4      b2     BAND1  a4     VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Na5      b2     band1b a5     VDD  pmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Na6      b3     BAND1  a6     VDD  pmos_lvt l=21n nfin=200 asej=1.775e-13 adej=1.775e-13 psej=1.083e-05 pdej=1.083e-05
+Na7      b3     band1b a7     VDD  pmos_lvt l=21n nfin=160 asej=1.419e-13 adej=1.419e-13 psej=8.665e-06 pdej=8.665e-06
 
 * BAND2
-Nb0      c0     band2b b0     VSS  nmos_lvt l=21n nfin=240
-Nb1      c0     band2b b1     VDD  pmos_lvt l=21n nfin=400
-Nb2      c1     BAND2  b2     VDD  pmos_lvt l=21n nfin=320
-Nb3      c1     band2b b3     VDD  pmos_lvt l=21n nfin=200
+Nb0      c0     band2b b0     VSS  nmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Nb1      c0     band2b b1     VDD  pmos_lvt l=21n nfin=400 asej=3.557e-13 adej=3.557e-13 psej=2.163e-05 pdej=2.163e-05
+Nb2      c1     BAND2  b2     VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Nb3      c1     band2b b3     VDD  pmos_lvt l=21n nfin=200 asej=1.775e-13 adej=1.775e-13 psej=1.083e-05 pdej=1.083e-05
 
 * BAND3
-Nc0_n    vsel   band3b c0     VSS  nmos_lvt l=21n nfin=240
-Nc0_p    vsel   BAND3  c0     VDD  pmos_lvt l=21n nfin=240
-Nc1      vsel   band3b c1     VDD  pmos_lvt l=21n nfin=320
+Nc0_n    vsel   band3b c0     VSS  nmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Nc0_p    vsel   BAND3  c0     VDD  pmos_lvt l=21n nfin=240 asej=2.132e-13 adej=2.132e-13 psej=1.299e-05 pdej=1.299e-05
+Nc1      vsel   band3b c1     VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
 
 * ---- output filter -----------------------------------------------------------
 * RF and CF put the pole near 0.5 MHz (under 2 MHz at ff). FAST shorts RF for
 * every preset so that VBAND follows a new code within about 13 ns.
 Rf       vsel   VBAND  {30k * rscale}
 Cf       VBAND  VSS    {10p * cscale}
-Nfast_bn vsel   FAST   VBAND  VSS  nmos_lvt l=21n nfin=320
-Nfast_bp vsel   fastb  VBAND  VDD  pmos_lvt l=21n nfin=320
+Nfast_bn vsel   FAST   VBAND  VSS  nmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
+Nfast_bp vsel   fastb  VBAND  VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
 
 * ---- wire loads --------------------------------------------------------------
 Cw_tap0   tap0   VSS {0.15f * wire * cscale}

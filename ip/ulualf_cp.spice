@@ -7,27 +7,27 @@
 + VCP VREF VDD VSS
 
 * ---- bias input ----------------------------------------------------------------
-Nbias             IBIAS          IBIAS  VSS             VSS  nmos_lvt l=84n nfin=10  $ 5 units, 1 uA/fin, VGS 0.31 V at tt
+Nbias             IBIAS          IBIAS  VSS             VSS  nmos_lvt l=84n nfin=10 asej=8.234e-15 adej=8.234e-15 psej=5.65e-07 pdej=5.65e-07   $ 5 units, 1 uA/fin, VGS 0.31 V at tt
 
 * ---- replica leg ---------------------------------------------------------------
 * The replica pMOS is diode-connected through its always-on switch. VREF is then
 * the pMOS bias of the DAC as well, and moves with mismatch by dI/gm only, where
 * a replica with a fixed pMOS bias would move by dI/gds.
-Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=32  $ 16 units, 32 uA
-Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=12  $ half of Nup_switch
-Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=16  $ half of Ndn_switch
-Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=32  $ 1 uA/fin, VSG 0.33 V at tt
+Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 16 units, 32 uA
+Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=12 asej=1.002e-14 adej=1.002e-14 psej=6.73e-07 pdej=6.73e-07   $ half of Nup_switch
+Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07   $ half of Ndn_switch
+Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 1 uA/fin, VSG 0.33 V at tt
 Cref              VREF           VSS    {2p * cscale}
 
 * ---- enable --------------------------------------------------------------------
 * The pass switches carry the off-state leakage of the unused select switches
 * into VREF and IBIAS, and are wide so that it drops 0.1 mV at 125 C.
-Nenable_ninv      enable_b   EN        VSS    VSS  nmos_lvt l=21n nfin=1   $ static, minimum
-Nenable_pinv      enable_b   EN        VDD    VDD  pmos_lvt l=21n nfin=1
-Nenable_npass     nbias_on   EN        IBIAS  VSS  nmos_lvt l=21n nfin=16
-Nenable_noff      nbias_on   enable_b  VSS    VSS  nmos_lvt l=21n nfin=1
-Nenable_ppass     pbias_on   enable_b  VREF   VDD  pmos_lvt l=21n nfin=16
-Nenable_poff      pbias_on   EN        VDD    VDD  pmos_lvt l=21n nfin=1
+Nenable_ninv      enable_b   EN        VSS    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ static, minimum
+Nenable_pinv      enable_b   EN        VDD    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nenable_npass     nbias_on   EN        IBIAS  VSS  nmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nenable_noff      nbias_on   enable_b  VSS    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nenable_ppass     pbias_on   enable_b  VREF   VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nenable_poff      pbias_on   EN        VDD    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 
 * ---- DAC gate select -----------------------------------------------------------
 Xselect5  CODE5  nbias_on  pbias_on  gate_n5  gate_p5  VDD VSS  ulualf_cp_select
@@ -38,20 +38,20 @@ Xselect1  CODE1  nbias_on  pbias_on  gate_n1  gate_p1  VDD VSS  ulualf_cp_select
 Xselect0  CODE0  nbias_on  pbias_on  gate_n0  gate_p0  VDD VSS  ulualf_cp_select
 
 * ---- DAC sinks, 2 uA per fin pair ------------------------------------------------
-Nsink5    sink_drain    gate_n5  VSS  VSS  nmos_lvt l=84n nfin=64  $ 1 uA/fin, gm/ID 21 at tt, l=84n for rout
-Nsink4    sink_drain    gate_n4  VSS  VSS  nmos_lvt l=84n nfin=32
-Nsink3    sink_drain    gate_n3  VSS  VSS  nmos_lvt l=84n nfin=16
-Nsink2    sink_drain    gate_n2  VSS  VSS  nmos_lvt l=84n nfin=8
-Nsink1    sink_drain    gate_n1  VSS  VSS  nmos_lvt l=84n nfin=4
-Nsink0    sink_drain    gate_n0  VSS  VSS  nmos_lvt l=84n nfin=2
+Nsink5    sink_drain    gate_n5  VSS  VSS  nmos_lvt l=84n nfin=64 asej=5.635e-14 adej=5.635e-14 psej=3.481e-06 pdej=3.481e-06   $ 1 uA/fin, gm/ID 21 at tt, l=84n for rout
+Nsink4    sink_drain    gate_n4  VSS  VSS  nmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06
+Nsink3    sink_drain    gate_n3  VSS  VSS  nmos_lvt l=84n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nsink2    sink_drain    gate_n2  VSS  VSS  nmos_lvt l=84n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nsink1    sink_drain    gate_n1  VSS  VSS  nmos_lvt l=84n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Nsink0    sink_drain    gate_n0  VSS  VSS  nmos_lvt l=84n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- DAC sources ---------------------------------------------------------------
-Nsource5  source_drain  gate_p5  VDD  VDD  pmos_lvt l=84n nfin=64  $ 1 uA/fin, gm/ID 20 at tt
-Nsource4  source_drain  gate_p4  VDD  VDD  pmos_lvt l=84n nfin=32
-Nsource3  source_drain  gate_p3  VDD  VDD  pmos_lvt l=84n nfin=16
-Nsource2  source_drain  gate_p2  VDD  VDD  pmos_lvt l=84n nfin=8
-Nsource1  source_drain  gate_p1  VDD  VDD  pmos_lvt l=84n nfin=4
-Nsource0  source_drain  gate_p0  VDD  VDD  pmos_lvt l=84n nfin=2
+Nsource5  source_drain  gate_p5  VDD  VDD  pmos_lvt l=84n nfin=64 asej=5.635e-14 adej=5.635e-14 psej=3.481e-06 pdej=3.481e-06   $ 1 uA/fin, gm/ID 20 at tt
+Nsource4  source_drain  gate_p4  VDD  VDD  pmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06
+Nsource3  source_drain  gate_p3  VDD  VDD  pmos_lvt l=84n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nsource2  source_drain  gate_p2  VDD  VDD  pmos_lvt l=84n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+Nsource1  source_drain  gate_p1  VDD  VDD  pmos_lvt l=84n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Nsource0  source_drain  gate_p0  VDD  VDD  pmos_lvt l=84n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- DAC gate decoupling -------------------------------------------------------
 * 0.25 fF per fin of the DAC device. Without them the switching edges kick the
@@ -76,28 +76,28 @@ Cgate_p0  gate_p0  VDD  {0.5f * cscale}
 * DNB, the pMOS side saw DN run 4 ps ahead of DNB at each edge, its pulse started
 * early and ended late, and the loop settled 6.6 ps off at tt. UPB and DNB only
 * load inverters like those on UP and DN, so the detector's outputs stay matched.
-Nup_inv1n   up_steer_gate   UP              VSS  VSS  nmos_lvt l=21n nfin=2   $ steering gate and the second stage
-Nup_inv1p   up_steer_gate   UP              VDD  VDD  pmos_lvt l=21n nfin=2
-Nup_inv2n   up_switch_gate  up_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4   $ turns the switch off, 24 fins
-Nup_inv2p   up_switch_gate  up_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=4
-Ndn_inv1n   dn_inverted     DN              VSS  VSS  nmos_lvt l=21n nfin=2   $ the extra stage keeps the polarities
-Ndn_inv1p   dn_inverted     DN              VDD  VDD  pmos_lvt l=21n nfin=2
-Ndn_inv2n   dn_steer_gate   dn_inverted     VSS  VSS  nmos_lvt l=21n nfin=2
-Ndn_inv2p   dn_steer_gate   dn_inverted     VDD  VDD  pmos_lvt l=21n nfin=3   $ steering off as fast as the nMOS side's
-Ndn_inv3n   dn_switch_gate  dn_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4
-Ndn_inv3p   dn_switch_gate  dn_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=7   $ turns 32 pMOS fins off as fast as Nup_inv2n turns 24 off
-Nupb_loadn  upb_load        UPB             VSS  VSS  nmos_lvt l=21n nfin=2   $ same load as on UP
-Nupb_loadp  upb_load        UPB             VDD  VDD  pmos_lvt l=21n nfin=2
-Ndnb_loadn  dnb_load        DNB             VSS  VSS  nmos_lvt l=21n nfin=2   $ same load as on DN
-Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=2
+Nup_inv1n   up_steer_gate   UP              VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ steering gate and the second stage
+Nup_inv1p   up_steer_gate   UP              VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Nup_inv2n   up_switch_gate  up_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ turns the switch off, 24 fins
+Nup_inv2p   up_switch_gate  up_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Ndn_inv1n   dn_inverted     DN              VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ the extra stage keeps the polarities
+Ndn_inv1p   dn_inverted     DN              VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndn_inv2n   dn_steer_gate   dn_inverted     VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndn_inv2p   dn_steer_gate   dn_inverted     VDD  VDD  pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ steering off as fast as the nMOS side's
+Ndn_inv3n   dn_switch_gate  dn_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Ndn_inv3p   dn_switch_gate  dn_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=7 asej=5.561e-15 adej=5.561e-15 psej=4.03e-07 pdej=4.03e-07   $ turns 32 pMOS fins off as fast as Nup_inv2n turns 24 off
+Nupb_loadn  upb_load        UPB             VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ same load as on UP
+Nupb_loadp  upb_load        UPB             VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndnb_loadn  dnb_load        DNB             VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ same load as on DN
+Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- switches and steering -----------------------------------------------------
 * The idle current is steered to the opposite rail, so that the DAC drains stay
 * near VREF and the pulses start at full current.
-Nup_switch  VCP  up_switch_gate  sink_drain    VSS  nmos_lvt l=21n nfin=24  $ 35 mV drop at 64 uA, tt
-Nup_steer   VDD  up_steer_gate   sink_drain    VSS  nmos_lvt l=21n nfin=10  $ idle drain level near the switched one
-Ndn_switch  VCP  dn_switch_gate  source_drain  VDD  pmos_lvt l=21n nfin=32  $ 35 mV drop at 64 uA, tt
-Ndn_steer   VSS  dn_steer_gate   source_drain  VDD  pmos_lvt l=21n nfin=8   $ idle drain level near the switched one
+Nup_switch  VCP  up_switch_gate  sink_drain    VSS  nmos_lvt l=21n nfin=24 asej=2.071e-14 adej=2.071e-14 psej=1.321e-06 pdej=1.321e-06   $ 35 mV drop at 64 uA, tt
+Nup_steer   VDD  up_steer_gate   sink_drain    VSS  nmos_lvt l=21n nfin=10 asej=8.234e-15 adej=8.234e-15 psej=5.65e-07 pdej=5.65e-07   $ idle drain level near the switched one
+Ndn_switch  VCP  dn_switch_gate  source_drain  VDD  pmos_lvt l=21n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 35 mV drop at 64 uA, tt
+Ndn_steer   VSS  dn_steer_gate   source_drain  VDD  pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07   $ idle drain level near the switched one
 
 * ---- wire loads ----------------------------------------------------------------
 Cw_replica_sink    replica_sink    VSS  {0.15f * wire * cscale}
@@ -133,11 +133,11 @@ Cw_dnb_load        dnb_load        VSS  {0.15f * wire * cscale}
 * l=42n on the pass switches cuts their leakage into the bias lines when the bit
 * is off, which at 125 C and l=21n upset the matching at VREF by 0.76 %.
 .subckt ulualf_cp_select CODE NBIAS PBIAS GATE_N GATE_P VDD VSS
-Ninv_n     code_b  CODE    VSS    VSS  nmos_lvt l=21n nfin=1  $ static, minimum
-Ninv_p     code_b  CODE    VDD    VDD  pmos_lvt l=21n nfin=1
-Npass_n    GATE_N  CODE    NBIAS  VSS  nmos_lvt l=42n nfin=4
-Noff_n     GATE_N  code_b  VSS    VSS  nmos_lvt l=21n nfin=1
-Npass_p    GATE_P  code_b  PBIAS  VDD  pmos_lvt l=42n nfin=4
-Noff_p     GATE_P  CODE    VDD    VDD  pmos_lvt l=21n nfin=1
+Ninv_n     code_b  CODE    VSS    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ static, minimum
+Ninv_p     code_b  CODE    VDD    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npass_n    GATE_N  CODE    NBIAS  VSS  nmos_lvt l=42n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Noff_n     GATE_N  code_b  VSS    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npass_p    GATE_P  code_b  PBIAS  VDD  pmos_lvt l=42n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Noff_p     GATE_P  CODE    VDD    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 Cw_code_b  code_b  VSS     {0.15f * wire * cscale}
 .ends ulualf_cp_select

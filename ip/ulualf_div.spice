@@ -8,60 +8,60 @@
 * ---- divide by 2 ----------------------------------------------------------------
 * e1 and e2 are ratioed stages. Their nMOS must win over the pMOS at every
 * corner, so it has twice the fins.
-Ne1p      e1      e3    VDD     VDD  pmos_lvt l=21n nfin=1   $ 30 uA against 75 uA, l21n tables
-Ne1n      e1      IN    VSS     VSS  nmos_lvt l=21n nfin=2
-Ne2p      e2      IN    VDD     VDD  pmos_lvt l=21n nfin=1   $ same ratio, e2 low level near 0.13 V
-Ne2n      e2      e1    VSS     VSS  nmos_lvt l=21n nfin=2
-Ne3p      e3      e2    VDD     VDD  pmos_lvt l=21n nfin=2   $ matches the two-high pull-down
-Ne3n      e3      IN    e3_mid  VSS  nmos_lvt l=21n nfin=2
-Ne4n      e3_mid  e2    VSS     VSS  nmos_lvt l=21n nfin=2
+Ne1p      e1      e3    VDD     VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ 30 uA against 75 uA, l21n tables
+Ne1n      e1      IN    VSS     VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ne2p      e2      IN    VDD     VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ same ratio, e2 low level near 0.13 V
+Ne2n      e2      e1    VSS     VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ne3p      e3      e2    VDD     VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ matches the two-high pull-down
+Ne3n      e3      IN    e3_mid  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ne4n      e3_mid  e2    VSS     VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- clocks --------------------------------------------------------------------
-Nclkp     clk       e2   VDD  VDD  pmos_lvt l=21n nfin=2   $ 20 gate fins, about 1.4 fF
-Nclkn     clk       e2   VSS  VSS  nmos_lvt l=21n nfin=2
-Ndiv2p    CLK_DIV2  clk  VDD  VDD  pmos_lvt l=21n nfin=2   $ BUFx2 input and 1 fF, 8-12 ps
-Ndiv2n    CLK_DIV2  clk  VSS  VSS  nmos_lvt l=21n nfin=2
+Nclkp     clk       e2   VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ 20 gate fins, about 1.4 fF
+Nclkn     clk       e2   VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndiv2p    CLK_DIV2  clk  VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ BUFx2 input and 1 fF, 8-12 ps
+Ndiv2n    CLK_DIV2  clk  VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- feedback flop: pull-down --------------------------------------------------
 * The counter is a four-flop shift register whose first flop computes the
 * feedback from the state and M. Each legal M gives one cycle of length M with
 * a single run of ones, and every M code, legal or not, reaches its cycle from
 * any state within five clocks.
-Npd1      pre1  state2    pd_a  VSS  nmos_lvt l=21n nfin=1   $ one fin each, still counts at a 12 GHz clock at ss
-Npd2      pre1  state1_n  pd_b  VSS  nmos_lvt l=21n nfin=1
-Npd3      pre1  M0        pd_b  VSS  nmos_lvt l=21n nfin=1
-Npd4      pd_b  M1        pd_c  VSS  nmos_lvt l=21n nfin=1
-Npd5      pd_b  M3        pd_c  VSS  nmos_lvt l=21n nfin=1
-Npd6      pd_c  state4    pd_a  VSS  nmos_lvt l=21n nfin=1
-Npd7      pd_a  state4    pd_d  VSS  nmos_lvt l=21n nfin=1
-Npd8      pd_a  M2        pd_d  VSS  nmos_lvt l=21n nfin=1
-Npd9      pd_d  state3_n  VSS   VSS  nmos_lvt l=21n nfin=1
-Npd10     pd_d  state1_n  VSS   VSS  nmos_lvt l=21n nfin=1
-Npd11     pd_d  m0_n      pd_e  VSS  nmos_lvt l=21n nfin=1
-Npd12     pd_e  M2        VSS   VSS  nmos_lvt l=21n nfin=1
+Npd1      pre1  state2    pd_a  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ one fin each, still counts at a 12 GHz clock at ss
+Npd2      pre1  state1_n  pd_b  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd3      pre1  M0        pd_b  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd4      pd_b  M1        pd_c  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd5      pd_b  M3        pd_c  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd6      pd_c  state4    pd_a  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd7      pd_a  state4    pd_d  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd8      pd_a  M2        pd_d  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd9      pd_d  state3_n  VSS   VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd10     pd_d  state1_n  VSS   VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd11     pd_d  m0_n      pd_e  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npd12     pd_e  M2        VSS   VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 
 * ---- feedback flop: pull-up ----------------------------------------------------
-Npu1      pu_a    state2    VDD     VDD  pmos_lvt l=21n nfin=1
-Npu2      pu_a    state1_n  pu_b    VDD  pmos_lvt l=21n nfin=1
-Npu3      pu_b    M0        pu_out  VDD  pmos_lvt l=21n nfin=1
-Npu4      pu_a    M1        pu_c    VDD  pmos_lvt l=21n nfin=1
-Npu5      pu_c    M3        pu_out  VDD  pmos_lvt l=21n nfin=1
-Npu6      pu_a    state4    pu_out  VDD  pmos_lvt l=21n nfin=1
-Npu7      pu_d    state4    VDD     VDD  pmos_lvt l=21n nfin=1
-Npu8      pu_out  M2        pu_d    VDD  pmos_lvt l=21n nfin=1
-Npu9      pu_e    state3_n  VDD     VDD  pmos_lvt l=21n nfin=1
-Npu10     pu_f    state1_n  pu_e    VDD  pmos_lvt l=21n nfin=1
-Npu11     pu_out  m0_n      pu_f    VDD  pmos_lvt l=21n nfin=1
-Npu12     pu_out  M2        pu_f    VDD  pmos_lvt l=21n nfin=1
-Npu13     pre1    clk       pu_out  VDD  pmos_lvt l=21n nfin=1   $ next to pre1 to keep the stack off it while clk is high
+Npu1      pu_a    state2    VDD     VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu2      pu_a    state1_n  pu_b    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu3      pu_b    M0        pu_out  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu4      pu_a    M1        pu_c    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu5      pu_c    M3        pu_out  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu6      pu_a    state4    pu_out  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu7      pu_d    state4    VDD     VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu8      pu_out  M2        pu_d    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu9      pu_e    state3_n  VDD     VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu10     pu_f    state1_n  pu_e    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu11     pu_out  m0_n      pu_f    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu12     pu_out  M2        pu_f    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npu13     pre1    clk       pu_out  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ next to pre1 to keep the stack off it while clk is high
 
 * ---- feedback flop: evaluate and output ----------------------------------------
-Nev1p     eval1     clk    VDD        VDD  pmos_lvt l=21n nfin=1
-Nev1n     eval1     pre1   eval1_mid  VSS  nmos_lvt l=21n nfin=1
-Nev2n     eval1_mid clk    VSS        VSS  nmos_lvt l=21n nfin=1
-Nst1p     state1    eval1  VDD        VDD  pmos_lvt l=21n nfin=1
-Nst1n     state1    clk    state1_mid VSS  nmos_lvt l=21n nfin=1
-Nst2n     state1_mid eval1 VSS        VSS  nmos_lvt l=21n nfin=1
+Nev1p     eval1     clk    VDD        VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nev1n     eval1     pre1   eval1_mid  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nev2n     eval1_mid clk    VSS        VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nst1p     state1    eval1  VDD        VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nst1n     state1    clk    state1_mid VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nst2n     state1_mid eval1 VSS        VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 
 * ---- shift flops ---------------------------------------------------------------
 * Each flop inverts, so the register alternates polarity. FB comes from the
@@ -71,14 +71,14 @@ Xflop3    state2    state3  clk  VDD  VSS  ulualf_div_flop
 Xflop4    state3    state4  clk  VDD  VSS  ulualf_div_flop
 
 * ---- inverters -----------------------------------------------------------------
-Ninv1p    state1_n  state1  VDD  VDD  pmos_lvt l=21n nfin=1
-Ninv1n    state1_n  state1  VSS  VSS  nmos_lvt l=21n nfin=1
-Ninv3p    state3_n  state3  VDD  VDD  pmos_lvt l=21n nfin=1
-Ninv3n    state3_n  state3  VSS  VSS  nmos_lvt l=21n nfin=1
-Ninvmp    m0_n      M0      VDD  VDD  pmos_lvt l=21n nfin=1
-Ninvmn    m0_n      M0      VSS  VSS  nmos_lvt l=21n nfin=1
-Nfbp      FB        state4  VDD  VDD  pmos_lvt l=21n nfin=2   $ pfd input of 4 fins and 1 fF, 9 ps at tt
-Nfbn      FB        state4  VSS  VSS  nmos_lvt l=21n nfin=2
+Ninv1p    state1_n  state1  VDD  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Ninv1n    state1_n  state1  VSS  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Ninv3p    state3_n  state3  VDD  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Ninv3n    state3_n  state3  VSS  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Ninvmp    m0_n      M0      VDD  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Ninvmn    m0_n      M0      VSS  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nfbp      FB        state4  VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ pfd input of 4 fins and 1 fF, 9 ps at tt
+Nfbn      FB        state4  VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- leakers -------------------------------------------------------------------
 * Every internal node has 100 MOhm to VSS. The OSDI FinFET model adds no gmin,
@@ -147,15 +147,15 @@ Cw_m0_n        m0_n        VSS  {0.15f * wire * cscale}
 
 * ---- positive-edge TSPC flop, inverting ---------------------------------------
 .subckt ulualf_div_flop D QB CLK VDD VSS
-Npre1p    up_mid    D     VDD       VDD  pmos_lvt l=21n nfin=1
-Npre2p    pre       CLK   up_mid    VDD  pmos_lvt l=21n nfin=1
-Npren     pre       D     VSS       VSS  nmos_lvt l=21n nfin=1
-Nevalp    eval      CLK   VDD       VDD  pmos_lvt l=21n nfin=1
-Neval1n   eval      pre   eval_mid  VSS  nmos_lvt l=21n nfin=1
-Neval2n   eval_mid  CLK   VSS       VSS  nmos_lvt l=21n nfin=1
-Noutp     QB        eval  VDD       VDD  pmos_lvt l=21n nfin=1   $ 7-10 ps into 0.5 fF, inverter tables
-Nout1n    QB        CLK   out_mid   VSS  nmos_lvt l=21n nfin=1
-Nout2n    out_mid   eval  VSS       VSS  nmos_lvt l=21n nfin=1
+Npre1p    up_mid    D     VDD       VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npre2p    pre       CLK   up_mid    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npren     pre       D     VSS       VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nevalp    eval      CLK   VDD       VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Neval1n   eval      pre   eval_mid  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Neval2n   eval_mid  CLK   VSS       VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Noutp     QB        eval  VDD       VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ 7-10 ps into 0.5 fF, inverter tables
+Nout1n    QB        CLK   out_mid   VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nout2n    out_mid   eval  VSS       VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 
 * leakers
 Rl_up_mid    up_mid    VSS  {100meg * rscale}

@@ -10,21 +10,21 @@
 .subckt ulualf_ring_cell INA INB OUTA OUTB VCTRL VBAND VDD VSS
 
 * inverters
-Npa    OUTA  INA    VDD  VDD  pmos_lvt  l=42n nfin=32   $ 21 uA/fin at VSG 0.7 V, pmos_lvt l=42n table
-Nna    OUTA  INA    ta   VSS  nmos_lvt  l=42n nfin=48   $ 1.5 times the pull-up, so the tail sets the fall
-Npb    OUTB  INB    VDD  VDD  pmos_lvt  l=42n nfin=32
-Nnb    OUTB  INB    tb   VSS  nmos_lvt  l=42n nfin=48
+Npa    OUTA  INA    VDD  VDD  pmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 21 uA/fin at VSG 0.7 V, pmos_lvt l=42n table
+Nna    OUTA  INA    ta   VSS  nmos_lvt  l=42n nfin=48 asej=4.209e-14 adej=4.209e-14 psej=2.617e-06 pdej=2.617e-06   $ 1.5 times the pull-up, so the tail sets the fall
+Npb    OUTB  INB    VDD  VDD  pmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06
+Nnb    OUTB  INB    tb   VSS  nmos_lvt  l=42n nfin=48 asej=4.209e-14 adej=4.209e-14 psej=2.617e-06 pdej=2.617e-06
 
 * cross-coupled feedback
 * Unstarved and as strong as the pull-up, so that two high outputs are pulled
 * toward mid-rail, where the pair resolves them. This breaks the common-mode
 * latch at power-up.
-Nxa    OUTA  OUTB   VSS  VSS  nmos_lvt  l=42n nfin=32   $ 30 uA/fin at VGS 0.7 V, nmos_lvt l=42n table
-Nxb    OUTB  OUTA   VSS  VSS  nmos_lvt  l=42n nfin=32
+Nxa    OUTA  OUTB   VSS  VSS  nmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 30 uA/fin at VGS 0.7 V, nmos_lvt l=42n table
+Nxb    OUTB  OUTA   VSS  VSS  nmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06
 
 * band starving
-Nba    ta    VBAND  u    VSS  nmos_lvt  l=42n nfin=16   $ 1.5 to 14 uA/fin at VGS 0.3 to 0.49 V, moderate inversion
-Nbb    tb    VBAND  u    VSS  nmos_lvt  l=42n nfin=16
+Nba    ta    VBAND  u    VSS  nmos_lvt  l=42n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07   $ 1.5 to 14 uA/fin at VGS 0.3 to 0.49 V, moderate inversion
+Nbb    tb    VBAND  u    VSS  nmos_lvt  l=42n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
 
 * fine tuning
 * Ns and Npc set the degeneration of the band devices at u, so that their part
@@ -32,13 +32,13 @@ Nbb    tb    VBAND  u    VSS  nmos_lvt  l=42n nfin=16
 * at the top of the window, where the degeneration alone compresses. Nt2
 * limits that current in the low bands, where it would dominate. Ns is slvt
 * because an lvt device is in weak inversion at the bottom of the window.
-Ns     u     VCTRL  VSS  VSS  nmos_slvt l=42n nfin=20   $ 0.9 to 21 uA/fin at VGS 0.21 to 0.49 V
-Nf     u     VDD    VSS  VSS  nmos_lvt  l=42n nfin=15   $ fixed part of the degeneration, sets the span
-Npc    u     VCTRL  VDD  VDD  pmos_lvt  l=84n nfin=1    $ a few uA into u, lifts the gain at low VCTRL
-Nta    ta    VCTRL  wa   VSS  nmos_lvt  l=42n nfin=1
-Ntb    tb    VCTRL  wb   VSS  nmos_lvt  l=42n nfin=1
-Nt2a   wa    VBAND  VSS  VSS  nmos_lvt  l=42n nfin=6
-Nt2b   wb    VBAND  VSS  VSS  nmos_lvt  l=42n nfin=6
+Ns     u     VCTRL  VSS  VSS  nmos_slvt l=42n nfin=20 asej=1.714e-14 adej=1.714e-14 psej=1.105e-06 pdej=1.105e-06   $ 0.9 to 21 uA/fin at VGS 0.21 to 0.49 V
+Nf     u     VDD    VSS  VSS  nmos_lvt  l=42n nfin=15 asej=1.269e-14 adej=1.269e-14 psej=8.35e-07 pdej=8.35e-07   $ fixed part of the degeneration, sets the span
+Npc    u     VCTRL  VDD  VDD  pmos_lvt  l=84n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08    $ a few uA into u, lifts the gain at low VCTRL
+Nta    ta    VCTRL  wa   VSS  nmos_lvt  l=42n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Ntb    tb    VCTRL  wb   VSS  nmos_lvt  l=42n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nt2a   wa    VBAND  VSS  VSS  nmos_lvt  l=42n nfin=6 asej=4.67e-15 adej=4.67e-15 psej=3.49e-07 pdej=3.49e-07
+Nt2b   wb    VBAND  VSS  VSS  nmos_lvt  l=42n nfin=6 asej=4.67e-15 adej=4.67e-15 psej=3.49e-07 pdej=3.49e-07
 
 * wire loads
 Cw_ta  ta    VSS  {0.15f * wire * cscale}

@@ -9,6 +9,8 @@ import tomllib
 
 import pytest
 
+from ulualf import junction
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "ulualf.toml"
 MODELS = {"nmos_lvt", "pmos_lvt", "nmos_rvt", "pmos_rvt", "nmos_slvt", "pmos_slvt"}
@@ -143,3 +145,40 @@ def test_checker_refuses_a_garbled_netlist(tmp_path):
     path.write_text(".subckt ulualf_open A VSS\nR1 A VSS {1k * rscale}\n")
     with pytest.raises(ValueError):
         subcircuits(statements(path))
+
+
+# ---- junction geometry -------------------------------------------------------------
+def test_every_transistor_carries_its_junction_geometry():
+    faults = []
+    for path in junction.paths():
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            reason = junction.stale(line)
+            if reason:
+                faults.append(f"{path.name}:{number}: {reason}")
+    assert junction.paths(), "no netlists found"
+    assert faults == []
+
+
+def test_junction_geometry_of_known_devices():
+    one = junction.geometry(1)
+    assert one["asej"] == pytest.approx(6.5e-9 * 33e-9)
+    assert one["psej"] == pytest.approx(2 * (6.5e-9 + 33e-9))
+    wide = junction.geometry(4, fingers=2, length=42e-9)
+    strip = (3 * 27e-9 + 6.5e-9) * 33e-9
+    assert wide["asej"] == pytest.approx(2 * strip)
+    assert wide["adej"] == pytest.approx(strip)
+    assert junction.geometry(4, fingers=3)["adej"] == pytest.approx(2 * strip)
+
+
+def test_junction_check_catches_missing_and_stale_lines():
+    bare = "Nx d g s b nmos_lvt l=21n nfin=4   $ comment"
+    assert junction.stale(bare) == "asej missing"
+    written = junction.annotate(bare)
+    assert junction.stale(written) is None
+    assert written.endswith("$ comment")
+    assert junction.stale(written.replace("nfin=4", "nfin=8")).startswith("asej=")
+    assert junction.stale("Cw a b 1f") is None
+    with pytest.raises(ValueError):
+        junction.stale("Nx d g s b nmos_lvt l=21n")
+    with pytest.raises(ValueError):
+        junction.geometry(2, length=14e-9)

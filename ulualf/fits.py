@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-from . import corners, kitcells, loop, measure, spice
+from . import corners, junction, kitcells, loop, measure, spice
 from .corners import BUILD, ROOT
 
 BLOCKS = ("pfd", "cp", "alf", "ring", "band_dac", "outbuf", "div", "cmp", "bias")
@@ -427,8 +427,8 @@ def run_bias(corner):
         "Xbias en pre ibias_cp ibias_alf vlo vmid vhi vpa vpb vdd 0 ulualf_bias",
         "Vmeter_cp ibias_cp cp_in 0",
         "Vmeter_alf ibias_alf alf_in 0",
-        "Ncp_diode cp_in cp_in 0 0 nmos_lvt l=84n nfin=10",
-        "Nalf_diode alf_in alf_in 0 0 nmos_lvt l=42n nfin=8 nf=8",
+        junction.annotate("Ncp_diode cp_in cp_in 0 0 nmos_lvt l=84n nfin=10"),
+        junction.annotate("Nalf_diode alf_in alf_in 0 0 nmos_lvt l=42n nfin=8 nf=8"),
         "Iprobe_vmid 0 vmid 0",
         "Iprobe_vpa 0 vpa 0",
         "Iprobe_vpb 0 vpb 0",
@@ -711,8 +711,8 @@ def ring_instance(index, vctrl, vband="vband", divider=False):
         loads += [("fb", 1), ("clk_div2_", 1), ("logic_clk", 1)]
     else:
         # The divider's input inverter stands in for the divider, as in the ring bands bench
-        lines += [f"Ndiv_n{k} div_y{k} div_in{k} 0 0 nmos_lvt l=21n nfin=2",
-                  f"Ndiv_p{k} div_y{k} div_in{k} vdd vdd pmos_lvt l=21n nfin=3",
+        lines += [junction.annotate(f"Ndiv_n{k} div_y{k} div_in{k} 0 0 nmos_lvt l=21n nfin=2"),
+                  junction.annotate(f"Ndiv_p{k} div_y{k} div_in{k} vdd vdd pmos_lvt l=21n nfin=3"),
                   f"Cw_div_y{k} div_y{k} 0 {{0.15f * wire * cscale}}"]
     loads += [(f"tree{t}_", 1) for t in range(1, 5)]
     loads += [(f"{side}{stage}_", 0.15) for side in "pn" for stage in (1, 2, 3)]
@@ -883,8 +883,8 @@ def run_pfd(corner, ibias):
         "Ehold vcp_copy 0 vref 0 1",
         "Rhold vcp_copy vcp 1",
         "Xlogic 0 vdd clk_ref logic_clk BUFx2_ASAP7_75t_R",
-        "Nstrobe_n strobe clk_ref 0 0 nmos_lvt l=21n nfin=3",
-        "Nstrobe_p strobe clk_ref vdd vdd pmos_lvt l=21n nfin=3",
+        junction.annotate("Nstrobe_n strobe clk_ref 0 0 nmos_lvt l=21n nfin=3"),
+        junction.annotate("Nstrobe_p strobe clk_ref vdd vdd pmos_lvt l=21n nfin=3"),
     ]
     for net, load in (("up", 1), ("upb", 1), ("dn", 1), ("dnb", 1), ("vref", 2), ("vcp", 1), ("clk_ref", 1),
                       ("logic_clk", 1), ("strobe", 0.15)):
