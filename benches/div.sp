@@ -244,8 +244,9 @@ end
 echo div_fmax_ghz = $&fastest
 
 * ---- lowest frequency ----------------------------------------------------------
-* At 1 GHz each dynamic node is held longest. The step stays at 4 ps, since
-* 20 ps steps stop the run with a time step too small.
+* At 1 GHz each dynamic node is held longest. The step is 2 ps, since 20 ps
+* steps stop the run with a time step too small, and so did 4 ps at ss once
+* every device carried its junctions.
 alterparam m3 = 0
 alterparam m2 = 1
 alterparam m1 = 0
@@ -254,7 +255,7 @@ alterparam fin = 1e9
 reset
 let frequency = 1e9
 let stop = 68 / frequency
-let step = 4e-12
+let step = 2e-12
 tran $&step $&stop 0 $&step
 let end_time = 0.999 * stop
 meas tran end_check find v(FB) at=$&end_time > /dev/null

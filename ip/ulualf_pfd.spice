@@ -19,14 +19,15 @@ Nclk2p    CLK_REF  clk_b   VDD   VDD  pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=
 
 * ---- reset -------------------------------------------------------------------
 * The reset pulse is the delay around the loop from the state nodes back to
-* themselves. The l=84n inverter pads it to 34-62 ps over corners, and its three
-* fins keep the wire share of its load small.
-Nnor1p    nor_mid  state_ref  VDD      VDD  pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ series pair, 14 ps
-Nnor2p    rst_a    state_fb   nor_mid  VDD  pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07
+* themselves, 33 ps at ff to 78 ps at ss with wire = 2. The junction loads of
+* the flops took the l=84n pad inverter of the first cut past 80 ps at ss, so
+* both inverters are now minimum and the NOR's series pMOS pair is wider.
+Nnor1p    nor_mid  state_ref  VDD      VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ series pair, 14 ps
+Nnor2p    rst_a    state_fb   nor_mid  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
 Nnor1n    rst_a    state_ref  VSS      VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ ends the reset once either state clears
 Nnor2n    rst_a    state_fb   VSS      VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
-Ndelayn   rst_b    rst_a      VSS      VSS  nmos_lvt l=84n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ 9 ps of a 45 ps loop at tt
-Ndelayp   rst_b    rst_a      VDD      VDD  pmos_lvt l=84n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07
+Ndelayn   rst_b    rst_a      VSS      VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   
+Ndelayp   rst_b    rst_a      VDD      VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Nrstn     rst      rst_b      VSS      VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ four flop gates, 6 ps
 Nrstp     rst      rst_b      VDD      VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 

@@ -10,17 +10,19 @@
 .subckt ulualf_ring_cell INA INB OUTA OUTB VCTRL VBAND VDD VSS
 
 * inverters
-Npa    OUTA  INA    VDD  VDD  pmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 21 uA/fin at VSG 0.7 V, pmos_lvt l=42n table
-Nna    OUTA  INA    ta   VSS  nmos_lvt  l=42n nfin=48 asej=4.209e-14 adej=4.209e-14 psej=2.617e-06 pdej=2.617e-06   $ 1.5 times the pull-up, so the tail sets the fall
-Npb    OUTB  INB    VDD  VDD  pmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06
-Nnb    OUTB  INB    tb   VSS  nmos_lvt  l=42n nfin=48 asej=4.209e-14 adej=4.209e-14 psej=2.617e-06 pdej=2.617e-06
+* Every device on a phase node has two fingers, so that its drain is the one
+* inner strip and the node carries half the junction of a single finger.
+Npa    OUTA  INA    VDD  VDD  pmos_lvt  l=42n nfin=16 nf=2 asej=2.716e-14 adej=1.358e-14 psej=1.778e-06 pdej=8.89e-07   $ 21 uA/fin at VSG 0.7 V, pmos_lvt l=42n table
+Nna    OUTA  INA    ta   VSS  nmos_lvt  l=42n nfin=24 nf=2 asej=4.141e-14 adej=2.071e-14 psej=2.642e-06 pdej=1.321e-06   $ 1.5 times the pull-up, so the tail sets the fall
+Npb    OUTB  INB    VDD  VDD  pmos_lvt  l=42n nfin=16 nf=2 asej=2.716e-14 adej=1.358e-14 psej=1.778e-06 pdej=8.89e-07
+Nnb    OUTB  INB    tb   VSS  nmos_lvt  l=42n nfin=24 nf=2 asej=4.141e-14 adej=2.071e-14 psej=2.642e-06 pdej=1.321e-06
 
 * cross-coupled feedback
 * Unstarved and as strong as the pull-up, so that two high outputs are pulled
 * toward mid-rail, where the pair resolves them. This breaks the common-mode
 * latch at power-up.
-Nxa    OUTA  OUTB   VSS  VSS  nmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 30 uA/fin at VGS 0.7 V, nmos_lvt l=42n table
-Nxb    OUTB  OUTA   VSS  VSS  nmos_lvt  l=42n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06
+Nxa    OUTA  OUTB   VSS  VSS  nmos_lvt  l=42n nfin=16 nf=2 asej=2.716e-14 adej=1.358e-14 psej=1.778e-06 pdej=8.89e-07   $ 30 uA/fin at VGS 0.7 V, nmos_lvt l=42n table
+Nxb    OUTB  OUTA   VSS  VSS  nmos_lvt  l=42n nfin=16 nf=2 asej=2.716e-14 adej=1.358e-14 psej=1.778e-06 pdej=8.89e-07
 
 * band starving
 Nba    ta    VBAND  u    VSS  nmos_lvt  l=42n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07   $ 1.5 to 14 uA/fin at VGS 0.3 to 0.49 V, moderate inversion
