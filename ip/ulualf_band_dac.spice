@@ -8,26 +8,27 @@
 * ---- ladder ------------------------------------------------------------------
 * Taps sit at fixed shares of VDD, and tap15 is VDD itself. The steps widen
 * toward the top because the ring gains less per volt there, and give every
-* pair of bands about the same overlap. tap0 is low enough to hold band 0 at
-* VLO near 2.2 GHz at fast devices, 125 C and 0.665 V. The total of 3 kOhm is
+* pair of bands about the same overlap. tap0 holds band 0 at VLO near 2.3 GHz
+* at fast devices, 125 C and 0.665 V, and the taps put 5 GHz inside the
+* window, away from its edges, at tt, ss and ff. The total of 3 kOhm is
 * set by the FAST settling: at the middle taps the ladder source resistance
 * is 0.75 kOhm, and with the switches and CF it must stay under 15 ns at ss.
-Rbottom  tap0   VSS    {1140.0 * rscale}   $ tap0  0.3800 VDD
-R01      tap1   tap0   {55.5 * rscale}     $ tap1  0.3985 VDD
-R02      tap2   tap1   {57.9 * rscale}     $ tap2  0.4178 VDD
-R03      tap3   tap2   {65.1 * rscale}     $ tap3  0.4395 VDD
-R04      tap4   tap3   {69.3 * rscale}     $ tap4  0.4626 VDD
-R05      tap5   tap4   {74.1 * rscale}     $ tap5  0.4873 VDD
-R06      tap6   tap5   {78.0 * rscale}     $ tap6  0.5133 VDD
-R07      tap7   tap6   {82.8 * rscale}     $ tap7  0.5409 VDD
-R08      tap8   tap7   {89.4 * rscale}     $ tap8  0.5707 VDD
-R09      tap9   tap8   {98.4 * rscale}     $ tap9  0.6035 VDD
-R10      tap10  tap9   {110.1 * rscale}    $ tap10 0.6402 VDD
-R11      tap11  tap10  {124.5 * rscale}    $ tap11 0.6817 VDD
-R12      tap12  tap11  {146.4 * rscale}    $ tap12 0.7305 VDD
-R13      tap13  tap12  {178.2 * rscale}    $ tap13 0.7899 VDD
-R14      tap14  tap13  {235.5 * rscale}    $ tap14 0.8684 VDD
-R15      VDD    tap14  {394.8 * rscale}
+Rbottom  tap0   VSS    {1167.9 * rscale}   $ tap0  0.3893 VDD
+R01      tap1   tap0   {58.5 * rscale}     $ tap1  0.4088 VDD
+R02      tap2   tap1   {63.0 * rscale}     $ tap2  0.4298 VDD
+R03      tap3   tap2   {67.2 * rscale}     $ tap3  0.4522 VDD
+R04      tap4   tap3   {74.7 * rscale}     $ tap4  0.4771 VDD
+R05      tap5   tap4   {80.1 * rscale}     $ tap5  0.5038 VDD
+R06      tap6   tap5   {76.5 * rscale}     $ tap6  0.5293 VDD
+R07      tap7   tap6   {81.0 * rscale}     $ tap7  0.5563 VDD
+R08      tap8   tap7   {87.3 * rscale}     $ tap8  0.5854 VDD
+R09      tap9   tap8   {95.7 * rscale}     $ tap9  0.6173 VDD
+R10      tap10  tap9   {106.2 * rscale}    $ tap10 0.6527 VDD
+R11      tap11  tap10  {121.5 * rscale}    $ tap11 0.6932 VDD
+R12      tap12  tap11  {143.1 * rscale}    $ tap12 0.7409 VDD
+R13      tap13  tap12  {173.4 * rscale}    $ tap13 0.7987 VDD
+R14      tap14  tap13  {227.7 * rscale}    $ tap14 0.8746 VDD
+R15      VDD    tap14  {376.2 * rscale}
 
 * ---- code complements --------------------------------------------------------
 Nband0_p band0b BAND0 VDD VDD pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
@@ -43,7 +44,7 @@ Nfast_n  fastb  FAST  VSS VSS nmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-1
 
 * ---- selection tree ----------------------------------------------------------
 * Each switch is a single device of the type that conducts best at its own
-* voltages at every corner: nMOS up to tap5 (0.341 V at tt), pMOS above. Only
+* voltages at every corner: nMOS up to tap5 (0.353 V at tt), pMOS above. Only
 * the lower half at the last level spans both and takes a transmission gate.
 * Sizes come from the worst on-resistance per fin at ss, 14 to 31 kOhm, and
 * keep each switch near 70 Ohm.

@@ -26,9 +26,9 @@ from . import corners, fits as block_fits, flow, jitter, logic, logic_bench, loo
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
-# Band and VCTRL guess at which the ring gives N x 312.5 MHz: the band from the ring
-# bands bench, the voltage from earlier bracketing runs of the whole loop, which sit
-# about 18 mV below the ring bench's figure at tt. The loop bench brackets the exact
+# Band and VCTRL guess at which the ring gives N x 312.5 MHz: the band in which the
+# band search ends on the oscillator bench's tuning curves, and the voltage 18 mV
+# below that bench's lock point, as the whole loop sat in earlier bracketing runs. The loop bench brackets the exact
 # start voltage on transistors around the guess. The cycles bench starts at the
 # voltage that its own free-running start found last for the corner's wire load,
 # with the loop bench's KVCO, and corrects it on transistors whenever its start
@@ -37,9 +37,9 @@ from .corners import BUILD, ROOT
 # (26 s of CPU at tt, against 3 s), and the other way round at ff, where source
 # stepping alone fails after 10 s and gmin stepping succeeds in 7 s.
 LOCK_POINTS = {
-    "tt": {"band": 9, "vctrl": 0.31, "start": {1: 0.3105, 2: 0.34381}, "kvco": 2.607e9, "source_stepping": True},
-    "ss": {"band": 12, "vctrl": 0.363, "start": {1: 0.36417}, "kvco": 1.871e9, "source_stepping": True},
-    "ff": {"band": 6, "vctrl": 0.34, "start": {1: 0.33692}, "kvco": 2.802e9, "source_stepping": False},
+    "tt": {"band": 9, "vctrl": 0.358, "start": {1: 0.358, 2: 0.391}, "kvco": 1.85e9, "source_stepping": True},
+    "ss": {"band": 13, "vctrl": 0.36, "start": {1: 0.36}, "kvco": 1.42e9, "source_stepping": True},
+    "ff": {"band": 6, "vctrl": 0.35, "start": {1: 0.35}, "kvco": 2.21e9, "source_stepping": False},
 }
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 6  # reference cycles in lock before the step, where the pump's enable kick settles

@@ -21,8 +21,9 @@ SHORTEST    = 20e-9    # the kit's own cells
 # section empty
 CJ          = 5e-4     # F/m^2
 CJSW        = 5e-10    # F/m
-PB          = 1.0      # V
+PB          = 1.0      # V, bottom and sidewall alike
 MJ          = 0.5
+MJSW        = 0.33
 
 FILES = ("ip/*.spice", "benches/*.sp")
 NAMES = ("asej", "adej", "psej", "pdej")
@@ -62,9 +63,12 @@ def geometry(nfin, fingers=1, length=MIN_LENGTH):
 
 
 def capacitance(nfin, reverse=0.0):
-    """Junction capacitance of one merged strip at a reverse bias, in farads."""
+    """Junction capacitance of one merged strip at a reverse bias, in farads.
+
+    The defaults carry no temperature coefficient, so only the bias differs
+    between corners."""
     area, perimeter = region(nfin)
-    return (CJ * area + CJSW * perimeter) / (1 + reverse / PB) ** MJ
+    return CJ * area / (1 + reverse / PB) ** MJ + CJSW * perimeter / (1 + reverse / PB) ** MJSW
 
 
 # ---- netlist lines -----------------------------------------------------------------
@@ -143,9 +147,11 @@ def main(argv=None):
     parser.add_argument("--per-fin", action="store_true", help="print the capacitance per fin")
     args = parser.parse_args(argv)
     if args.per_fin:
+        supplies = {"ss": 0.665, "tt": 0.70, "ff": 0.735}
+        print("nfin  aF/fin at 0 V  " + "  ".join(f"at VDD {name} ({vdd:.3f} V)" for name, vdd in supplies.items()))
         for nfin in (1, 2, 4, 8, 16, 32, 64):
-            zero, biased = capacitance(nfin), capacitance(nfin, 0.7)
-            print(f"nfin {nfin:3d}  {zero / nfin * 1e18:6.2f} aF/fin at 0 V  {biased / nfin * 1e18:6.2f} aF/fin at 0.7 V")
+            row = [capacitance(nfin)] + [capacitance(nfin, vdd) for vdd in supplies.values()]
+            print(f"{nfin:4d}  " + "  ".join(f"{value / nfin * 1e18:13.2f}" for value in row))
         return 0
     faults = []
     for path in paths():
