@@ -60,6 +60,79 @@ cscale.
      - 0.8
      - 0.9
 
+Junction areas
+--------------
+
+The kit's model cards leave the junction section empty, so a transistor without
+junction geometry has no drain or source junction at all. Every transistor of
+the blocks and of the benches' own stand-in circuits therefore carries ASEJ,
+ADEJ, PSEJ and PDEJ, and BSIM-CMG applies its default junction parameters (CJS
+0.5 fF/um2, CJSWS 0.5 fF/um, PBS 1 V, MJS 0.5, MJSWS 0.33, no temperature
+coefficients). The figures in the following table are an estimate of the
+kit's missing junction model, not a kit figure.
+
+.. list-table:: Junction geometry
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Fin pitch, fin width, gate pitch (nm)
+     - 27, 6.5, 54
+   * - Diffusion between two gates (nm)
+     - 33, the gate pitch less the 21 nm minimum length, whatever the drawn length
+   * - Width of one merged strip of n fins (nm)
+     - (n - 1) x 27 + 6.5
+   * - Strips of a device of nf fingers
+     - nf + 1, the drain taking (nf + 1) / 2 rounded down and the source the rest
+   * - Perimeter of a strip
+     - all four sides, the gate side included, because BSIM-CMG's own gate-edge term is zero
+
+The geometry of each device line is written by ``python3 -m ulualf.junction
+--update`` from its nfin, nf and l, and the test suite fails when a line's
+geometry is missing or does not match its sizes. Diffusion shared by series
+devices is counted on both, which overstates those nodes slightly. The kit's
+own cell netlists (the four BUFx4_ASAP7_75t_R clock-tree loads on CLK_OUT, and
+the BUFx2_ASAP7_75t_R and INVx1_ASAP7_75t_R cells through which the benches
+drive codes and clocks) are simulated as the kit gives them, without junction
+geometry.
+
+The capacitance of one strip per fin, from ``python3 -m ulualf.junction
+--per-fin``, is listed in the following table. It depends on the reverse bias
+only, so the supply of each corner is given.
+
+.. list-table:: Junction capacitance per fin of one strip (aF)
+   :header-rows: 1
+
+   * - Fins in the strip
+     - 0 V
+     - 0.665 V (ss)
+     - 0.700 V (tt)
+     - 0.735 V (ff)
+   * - 1
+     - 39.61
+     - 33.47
+     - 33.24
+     - 33.01
+   * - 4
+     - 30.49
+     - 25.74
+     - 25.56
+     - 25.39
+   * - 16
+     - 28.21
+     - 23.81
+     - 23.64
+     - 23.48
+   * - 64
+     - 27.64
+     - 23.33
+     - 23.16
+     - 23.01
+
+A drain of many fins therefore adds about 23 to 28 aF a fin. The devices on
+the ring's phase nodes are drawn in two fingers, so that each drain is one
+inner strip and carries half the junction of a single finger.
+
 3. Top-level ports
 ==================
 

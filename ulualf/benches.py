@@ -26,21 +26,25 @@ from . import corners, fits as block_fits, flow, jitter, logic, logic_bench, loo
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
-# Band and VCTRL guess at which the ring gives N x 312.5 MHz: the band in which the
-# band search ends on the oscillator bench's tuning curves, and the voltage 18 mV
-# below that bench's lock point, as the whole loop sat in earlier bracketing runs. The loop bench brackets the exact
-# start voltage on transistors around the guess. The cycles bench starts at the
-# voltage that its own free-running start found last for the corner's wire load,
-# with the loop bench's KVCO, and corrects it on transistors whenever its start
-# error exceeds the tolerance.
-# Its operating point goes straight to source stepping where gmin stepping fails
+# Band, VCTRL guess and KVCO at which the ring gives N x 312.5 MHz, for each wire
+# load: the band in which the band search ends on the oscillator bench's tuning
+# curves, and the voltage at which the cycles bench's free-running start last
+# came within tolerance. With wire = 2 the ring runs about 3 % slower, so the
+# search can end one band higher. The loop bench brackets the exact start
+# voltage on transistors around the guess, and the cycles bench corrects its
+# start on transistors whenever its start error exceeds the tolerance.
+LOCK_POINTS = {
+    "tt": {1: {"band": 9,  "vctrl": 0.3719, "kvco": 1.85e9},
+           2: {"band": 10, "vctrl": 0.222,  "kvco": 2.0e9}},
+    "ss": {1: {"band": 13, "vctrl": 0.36,   "kvco": 1.42e9},
+           2: {"band": 14, "vctrl": 0.278,  "kvco": 1.66e9}},
+    "ff": {1: {"band": 6,  "vctrl": 0.35,   "kvco": 2.21e9},
+           2: {"band": 6,  "vctrl": 0.39,   "kvco": 2.14e9}},
+}
+# The operating point goes straight to source stepping where gmin stepping fails
 # (26 s of CPU at tt, against 3 s), and the other way round at ff, where source
 # stepping alone fails after 10 s and gmin stepping succeeds in 7 s.
-LOCK_POINTS = {
-    "tt": {"band": 9, "vctrl": 0.358, "start": {1: 0.358, 2: 0.391}, "kvco": 1.85e9, "source_stepping": True},
-    "ss": {"band": 13, "vctrl": 0.36, "start": {1: 0.36}, "kvco": 1.42e9, "source_stepping": True},
-    "ff": {"band": 6, "vctrl": 0.35, "start": {1: 0.35}, "kvco": 2.21e9, "source_stepping": False},
-}
+SOURCE_STEPPING = {"tt": True, "ss": True, "ff": False}
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 6  # reference cycles in lock before the step, where the pump's enable kick settles
 AFTER_STEP = 390e-9
@@ -84,9 +88,10 @@ def setup_from_arguments(args):
             raise FileNotFoundError(f"{path} is missing")
     # A crossing point takes the lock point of the locked corner with its devices
     locked = corners.locked_corner(point["name"])
-    lock = LOCK_POINTS.get(locked)
+    lock = LOCK_POINTS.get(locked, {}).get(point["wire"])
     if lock is None:
-        raise KeyError(f"no lock point for corner {point['name']}")
+        raise KeyError(f"no lock point for corner {point['name']} with wire = {point['wire']:g}")
+    lock = dict(lock, source_stepping=SOURCE_STEPPING[locked])
     setup = loop.Setup(header=header, cells=cells, folder=folder, vdd=point["vdd"], corner=point["name"],
                        cscale=point["cscale"],
                        max_step=loop.MAX_STEP[locked], band=lock["band"], code=32, ratio=8,
@@ -361,7 +366,7 @@ def bench_cycles(setup, lock):
     timed = loop.Cycles(kvco=lock["kvco"], offset=CYCLE_OFFSET, half=CYCLES_HALF)
 
     # Free-running start within tolerance
-    folder, found, vstart, runs, spent = timed_start(setup, timed, lock["start"].get(lock["wire"], lock["start"][1]),
+    folder, found, vstart, runs, spent = timed_start(setup, timed, lock["vctrl"],
                                                      vsum, "cycles")
     cpu += spent
 
