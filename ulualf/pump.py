@@ -29,6 +29,7 @@ RING_SETTLE  = 0.25e-9
 # on CP at the window's ends does not count. A cycle after a change of 18 ps of
 # offset then reads within 0.001 fC of the next one at that offset.
 SEARCH_SHIFTS = (-12e-12, 0.0, 12e-12)
+SEARCH_RETRIES = 2  # re-centred runs where the zero falls outside the points
 SPUR_SETTLE   = 3
 SPUR_CYCLES   = 4
 PERIODIC_DB   = 3.0  # largest change of the worst sideband between the two halves of the spur run
@@ -447,21 +448,26 @@ def search_points(path, name, shifts, state, logic):
 def search(path, name, shifts, state, logic):
     """The zero-charge offset at the pins, and the source shift that gives it.
 
-    Where the zero falls outside the points, the run is repeated once about the
-    zero of the line through them, with the same spacing."""
+    Where the zero falls outside the points, the run is repeated about the zero
+    of the line through them, with the same spacing, up to SEARCH_RETRIES times.
+    The charge grows a little faster than the offset, so a zero just outside the
+    points (seen at ss with wire = 2) can need a second retry."""
     found = search_points(path, name, shifts, state, logic)
-    try:
-        zero, slope = zero_charge(found["offsets"], found["charges"])
-    except PumpError as exc:
-        if "bracketed" not in str(exc):
-            raise
+    cpu = 0.0
+    for attempt in range(SEARCH_RETRIES + 1):
+        try:
+            zero, slope = zero_charge(found["offsets"], found["charges"])
+            break
+        except PumpError as exc:
+            if "bracketed" not in str(exc) or attempt == SEARCH_RETRIES:
+                raise
         slope = float(np.polyfit(found["offsets"], found["charges"], 1)[0])
         guess = float(np.mean(found["offsets"]) - np.mean(found["charges"]) / slope) - found["delay"]
         centre = float(np.mean(shifts))
-        cpu = found["cpu"]
-        found = search_points(path, f"{name}_again", [guess + shift - centre for shift in shifts], state, logic)
-        found["cpu"] += cpu
-        zero, slope = zero_charge(found["offsets"], found["charges"])
+        cpu += found["cpu"]
+        found = search_points(path, f"{name}_again{attempt + 1}", [guess + shift - centre for shift in shifts],
+                              state, logic)
+    found["cpu"] += cpu
     return dict(found, zero=zero, slope=slope, shift=zero - found["delay"])
 
 
