@@ -53,9 +53,10 @@ loop-model: build
 	$(PYTHON) -m ulualf.benches loop --corner $(CORNER) --model-only
 
 # ---- crossings of the ranges, outside sign-off -----------------------------------
-# Every block bench at each crossing point, two at once; failures are kept in the table.
+# Every block bench and the oscillator bench at each crossing point, two at once;
+# failures are kept in the table.
 crossings: build
-	$(PYTHON) -m ulualf.crossings --jobs 2
+	$(PYTHON) -m ulualf.crossings --jobs 2 --command oscillator
 
 # Review R7: the loop at ss from its lock voltage and 3 mV above it, about an hour
 # of CPU in all; the move of the residual phase error against the model's.

@@ -123,6 +123,13 @@ def test_specification_rows_follow_the_locked_corner_of_the_same_devices():
     assert crossings.spec_targets("cycles", SS_COLD)[0].figure == "correct"
 
 
+@pytest.mark.parametrize("point", list(corners.CROSSINGS))
+def test_range_rows_stand_at_every_crossing_point(point):
+    found = {target.figure: (target.low, target.high) for target in
+             crossings.spec_targets("oscillator", corners.corner(point))}
+    assert found == {"f_low_ghz": (-math.inf, 2.5), "f_high_ghz": (5.0, math.inf), "overlap_min_pct": (10, math.inf)}
+
+
 # ---- table update ---------------------------------------------------------------------
 def row(point, bench, figure, value):
     return dict(point=point, block=bench, bench=bench, figure=figure, value=value, min="", max="", result="pass",

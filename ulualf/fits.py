@@ -691,19 +691,20 @@ def read_ac(path, names):
 
 
 # ---- ring ------------------------------------------------------------------------
-def ring_instance(index, vctrl, vband="vband", divider=False):
+def ring_instance(index, vctrl, vband="vband", divider=False, load_supply="vdd"):
     """One ring at its own VCTRL, with the outbuf and its loads on P0 and N0 as in the loop.
 
     With DIVIDER the ulualf_div takes DIV_IN, counting at the M set on the shared
     nets m3 to m0, and its outputs carry the loads of the ring bench (FB its wire,
-    CLK_DIV2 a BUFx2_ASAP7_75t_R). Without it the divider's input inverter stands in."""
+    CLK_DIV2 a BUFx2_ASAP7_75t_R). Without it the divider's input inverter stands in.
+    The clock tree's buffers on CLK_OUT take LOAD_SUPPLY."""
     k = index
     lines = [
         f"Vctrl{k} vctrl{k} 0 {vctrl:.6f}",
         f"Xring{k} vctrl{k} {vband} p3_{k} p2_{k} p1_{k} p0_{k} n3_{k} n2_{k} n1_{k} n0_{k} vdd 0 ulualf_ring",
         f"Xout{k} p0_{k} n0_{k} clk_out{k} div_in{k} vdd 0 ulualf_outbuf",
     ]
-    lines += [f"Xtree{t}_{k} 0 vdd clk_out{k} tree{t}_{k} BUFx4_ASAP7_75t_R" for t in range(1, 5)]
+    lines += [f"Xtree{t}_{k} 0 {load_supply} clk_out{k} tree{t}_{k} BUFx4_ASAP7_75t_R" for t in range(1, 5)]
     loads = [("vctrl", 2), ("p0_", 1), ("n0_", 1), ("clk_out", 5), ("div_in", 1)]
     if divider:
         lines += [f"Xdiv{k} div_in{k} m3 m2 m1 m0 fb{k} clk_div2_{k} vdd 0 ulualf_div",
