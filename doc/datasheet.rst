@@ -60,6 +60,11 @@ cscale.
      - 0.8
      - 0.9
 
+The analog blocks of the PLL share one VDD, and no row of the specification is
+set on its ripple. The ring's supply pushing and the ripple on VDD that the
+jitter row allows from 10 kHz to 100 MHz are given with the oscillator bench in
+section 5.
+
 3. Top-level ports
 ==================
 
@@ -644,3 +649,14 @@ own are listed in the following table.
        and 2.7 mV but moved other figures, so it is not adopted.
        The model carries the kick in the loop bench's runs, not in the
        logic's sequences.
+   * - band_overlap_ss_cold
+     - 9.14 % (bands 3 and 4 at the crossing point ss_cold, oscillator bench), against 10 %
+     - Not attempted here. The ring's junctions take about 4 points of it,
+       and a fix needs smaller ladder steps in the low codes or a fine path
+       whose span grows with the band step (note on the band overlap at
+       ss_cold).
+   * - range_high_ss
+     - 5.123 GHz at ss, 4.985 GHz at ss with wire = 2 (stretch row missed), oscillator bench
+     - Not attempted here. The ring's own junctions took band 15 down from
+       6.27 GHz, and the fix is the ring with its wide devices folded (note
+       on the highest frequency at ss).

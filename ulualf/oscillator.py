@@ -32,14 +32,14 @@ GUESS_MARGIN     = 1.02
 # A run that leaves a ring short of a settled period is run again, longer: to
 # where the missing crossings fall due from the ring's last half period, or 2.5
 # times as long where the ring has not crossed twice. The first half period from
-# the .ic phases runs up to 19 % short, hence the margin.
+# the .ic phases runs about 16 % short, hence the margin.
 RUN_TRIES        = 4
 ESTIMATE_MARGIN  = 1.25
 EXTEND           = 2.5
 # Band 0 from VLO to VHI at each corner (ring bench), widened for the wire loads.
 # The crossing points start from the generic guess and extend the run as needed.
 FIRST_BAND_HZ = {"tt": (1.22e9, 1.85e9), "ss": (1.25e9, 1.80e9), "ff": (1.75e9, 2.60e9)}
-# The trapezoidal rule shortens the period with the step, by up to 0.7 % in band 0
+# The trapezoidal rule shortens the period with the step, by up to 0.9 % in band 0
 # at the capped step. The rings that give the range rows run again at half the step,
 # and the two runs give their frequency at a zero step.
 RANGE_RINGS = ((0, 0), (BANDS - 1, POINTS - 1))  # (band, VCTRL point)
@@ -58,8 +58,8 @@ START_CYCLES = 1.2  # after the window: a whole swing each way at the slowest ri
 # ---- supply pushing ----------------------------------------------------------------
 # The band that the search picks for 5 GHz, at the VCTRL of 5 GHz, with VDD 1 %
 # either side of the corner's. Single half periods scatter by up to 0.1 % at this
-# step, so each run holds four settled periods, which read the pushing within
-# about 1 % of a run twice as long.
+# step, and one period a run moved the pushing by up to 1 % against four, so each
+# run holds four settled periods.
 PUSH_HZ      = OUTPUT_HZ[1]
 PUSH_SHARES  = (-0.01, 0.01)  # of VDD
 PUSH_CYCLES  = 4.6

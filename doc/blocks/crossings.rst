@@ -45,13 +45,16 @@ of the locked corner with the same devices.
      - 0.8
      - 0.9
 
-``make crossings`` runs ``python3 -m ulualf.crossings``, which runs each bench
-below as a process of its own, two at a time, keeps its output in
-``build/crossings``, judges its figures against the block's targets and writes
-``doc/tables/crossings.csv``. A bench that stops, or a figure that is not
-printed, is a failed row. The command benches can be added with ``--command``
-(for example ``--command oscillator,pump``), and are then judged against the
-specification's rows for the locked corner with the same devices.
+``make crossings`` runs ``python3 -m ulualf.crossings --command oscillator``,
+which runs each block bench below and the oscillator bench as processes of
+their own, two at a time, keeps their output in ``build/crossings``, judges
+their figures and writes ``doc/tables/crossings.csv``. A bench that stops, or a
+figure that is not printed, is a failed row. The block benches are judged
+against the block's targets. A command bench is judged against the
+specification's rows for the locked corner with the same devices, which for
+the oscillator bench are range_low, range_high and band_overlap. Other command
+benches can be added with ``--command`` (for example ``--command
+oscillator,pump``).
 
 The bench and the targets judged for each block are listed in the following
 table. For the ring the ring start bench was chosen, because it is the shortest
@@ -230,3 +233,79 @@ whose supply it shares (0.368 V at 0.665 V, 0.380 V at 0.735 V), not at the valu
 of the crossing point. The cp bench gives a replica value of 0.313, 0.372, 0.399
 and 0.333 V at ss_cold, ff_hot_low, ff_slow_passives and ss_fast_passives, and
 the vpre figures do not include that shift.
+
+The oscillator bench at the four points is listed in the following table
+(schematic, ``python3 -m ulualf.crossings --benches "" --command oscillator``
+at commit 8ad5b2f, which runs the bench alone as ``make crossings`` runs it).
+Its CPU times are those of two runs at once on a shared machine.
+
+.. list-table:: Oscillator bench at the crossing points (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ff_slow_passives
+     - ss_fast_passives
+     - Limit
+   * - VLO / VHI (V)
+     - 0.1995 / 0.4655
+     - 0.1995 / 0.4655
+     - 0.2205 / 0.5145
+     - 0.1995 / 0.4655
+     -
+   * - range_low: band 0 at VLO (GHz)
+     - 0.666
+     - 2.363
+     - 2.314
+     - 1.554
+     - at most 2.5
+   * - range_high: band 15 at VHI (GHz)
+     - 6.610
+     - 6.602
+     - 9.080
+     - 5.148
+     - at least 5.0
+   * - band_overlap: least overlap (%), pair
+     - 9.14 (missed), bands 3-4
+     - 29.7, bands 6-7
+     - 29.6, bands 3-4
+     - 27.4, bands 6-7
+     - at least 10
+   * - Most runs of one band
+     - 2 (band 0)
+     - 2 (band 1)
+     - 1
+     - 1
+     -
+   * - Supply pushing (MHz/mV), band and VCTRL (V)
+     - 11.61, band 12, 0.2756
+     - 8.58, band 10, 0.4193
+     - 13.02, band 6, 0.4355
+     - 6.80, band 15, 0.3436
+     -
+   * - Started from the latched state, slowest start (ps)
+     - 9 of 9, 394
+     - 9 of 9, 243
+     - 9 of 9, 235
+     - 9 of 9, 255
+     -
+   * - CPU time (s)
+     - 99.3
+     - 75.8
+     - 71.3
+     - 80.3
+     -
+
+Before the bench's runs followed the rings they measure, it stopped at
+ss_cold with no whole period in its window, because band 0 runs at 0.67 to
+0.91 GHz there, far under the guess of 1.25 GHz that it took from ss. Band 0
+now takes a second run there, and so does band 1 at ff_hot_low, which is
+slower than its guess from band 0.
+
+range_low and range_high are met at every point, and band_overlap is missed at
+ss_cold, where bands 3 and 4 overlap by 9.14 % and every pair up to bands 7
+and 8 by under 11.3 %. The cause and the fix are in the note on the band
+overlap at ss_cold. The row stays listed there with its figure until the ring
+or the ladder is changed.
+

@@ -1,7 +1,7 @@
 Oscillator bench (oscillator)
 -----------------------------
 
-The oscillator bench gives the rows range_low, range_high and band_overlap and their stretch twins at wire = 2. It runs the ring in all 16 bands at five control voltages inside the comparator window, with VBAND from the band_dac and each ring driving the outbuf, the clock tree's inputs and the div as in the top level. It also starts the ring from the common-mode latched state (second review, case S2). It is the ``oscillator`` command bench of the sign-off configuration (``python3 -m ulualf.benches oscillator``), and its code is ``ulualf/oscillator.py``. Every figure below is a schematic result.
+The oscillator bench gives the rows range_low, range_high and band_overlap and their stretch twins at wire = 2. It runs the ring in all 16 bands at five control voltages inside the comparator window, with VBAND from the band_dac and each ring driving the outbuf, the clock tree's inputs and the div as in the top level. It also starts the ring from the common-mode latched state (second review, case S2), and measures the supply pushing in the band that holds 5 GHz. It is the ``oscillator`` command bench of the sign-off configuration (``python3 -m ulualf.benches oscillator``), and its code is ``ulualf/oscillator.py``. Every figure below is a schematic result.
 
 1. Operation
 ~~~~~~~~~~~~
@@ -10,18 +10,22 @@ The window comes from the bias block at the corner, from the operating point of 
 
 Each band then has one deck of five rings, one at each point, with VCTRL from a source. The rings share one band_dac at the band's code, whose output and filter input start at their DC levels, so the 0.3 us filter has nothing left to settle. VBAND is static and carries gate load only, and each ring has its own 2 fF route on it. P0 and N0 of each ring drive an outbuf. CLK_OUT carries 5 fF of route and four BUFx4_ASAP7_75t_R inputs, and DIV_IN carries 1 fF into a ulualf_div at M = 8 (through 1 kOhm), whose FB carries 1 fF and whose CLK_DIV2 drives a BUFx2_ASAP7_75t_R. Every wire load is the corner's, times wire and cscale.
 
-The transient uses trap with KLU and starts with ``uic`` from the phases at the rails, high and low alternating around the ring, with no operating point. The step is 50 points a cycle of the deck's fastest ring, capped at the loop's own step at the corner (3.95 ps at tt and ss, 3.3 ps at ff), because band 0 stopped with a time step too small at 7 ps. Each run lasts 1.6 cycles of the band's slowest ring, from a guess taken from the two bands below (band 0 from a table for each corner). A guess that leaves fewer than 50 points a cycle or no whole period is corrected from the run and the run repeated once. Every run must reach its stop time.
+The transient uses trap with KLU and starts with ``uic`` from the phases at the rails, high and low alternating around the ring, with no operating point. The step is 50 points a cycle of the deck's fastest ring, capped at the loop's own step at the corner (3.95 ps at tt and ss, 3.3 ps at ff, and at a crossing point that of the locked corner with the same devices), because band 0 stopped with a time step too small at 7 ps. Every run must reach its stop time.
 
-The frequency comes from the whole periods of P0 - N0 between its first zero crossing after 0.3 cycles and the last crossing of the same kind. Each crossing is the root of the cubic through the four points around it. The trapezoidal rule shortens the period with the step, by 0.3 to 0.7 % in band 0 at the capped step. The two rings of the range rows (band 0 at VLO, band 15 at VHI) therefore run again at half the step, and their frequencies at a zero step are extrapolated from both runs on the square of the step. range_low and range_high are those. The other figures come from the runs at their own step. The note on the oscillator bench's time step gives the convergence runs.
+The length of each run follows the rings it measures. The first run of a band lasts 1.6 cycles of the band's slowest ring, from a guess taken from the two bands below (band 0 from a table for each sign-off corner, and from 1.1 to 2.6 GHz at a crossing point). A ring needs four zero crossings, its second and the whole period after it. Where a ring has fewer, the band runs again, up to the time at which the missing crossings fall due from the ring's last half period with 25 % to spare, or 2.5 times as long where the ring has not crossed twice. A run whose fastest ring proves to have fewer than 50 points a cycle runs again at a finer step. A band gets four runs at most, and the bench stops when the fourth still leaves a ring short. At the sign-off corners the first run of every band holds its periods. At ss_cold band 0 runs at 0.67 to 0.91 GHz, where the first run, 1.45 ns long, holds three crossings of the slowest ring, and the second, 2.32 ns long, holds the period.
+
+The frequency comes from the whole periods of P0 - N0 between its second zero crossing and the last crossing of the same kind. The first crossing comes within about 10 ps of the start from the .ic phases, and the half periods are settled to 0.02 % from the second crossing on. In band 0 at ss_cold, run for 12 ns, the first whole period from the second crossing lay within 0.015 % of the mean of all the periods that followed. Each crossing is the root of the cubic through the four points around it. The trapezoidal rule shortens the period with the step, by 0.3 to 0.9 % in band 0 at the capped step. The two rings of the range rows (band 0 at VLO, band 15 at VHI) therefore run again at half the step, and their frequencies at a zero step are extrapolated from both runs on the square of the step. range_low and range_high are those. The other figures come from the runs at their own step. The note on the oscillator bench's time step gives the convergence runs.
 
 For the start case, bands 0, 8 and 15 run at VLO, the middle point and VHI in one deck for each band. The phases are held with P = N in every cell, high in the first cell and alternating around the ring, while the operating point is solved, and are released at time zero. The start time is the first time at which the magnitude of P0 - N0 reaches 0.8 VDD. A case counts as started when P0 - N0 then swings past -0.8 VDD and back past +0.8 VDD before the run ends, 0.4 ns plus 1.2 cycles of the band's slowest ring. A case that does not start is printed as such and does not stop the bench.
+
+For the supply pushing the bench picks the band that the band search would end in for a 5 GHz output at the corner, with each band read high where its frequency at VHI is below 5 GHz, low where its frequency at VLO is above, and inside otherwise. The VCTRL of 5 GHz in that band comes from the polynomial through its five points. One ring of that band at that VCTRL then runs twice, with VDD 1 % below and 1 % above the corner's. VDD moves the ring, the band_dac, the outbuf and the div, which share the analog supply of the top level. VBAND comes from the band_dac's own operating point on the moved supply, so the ladder follows VDD as it does on the chip. The band code, M and FAST come from the logic at the corner's VDD, and the four clock-tree buffers stay on VDD_LOAD at the corner's VDD. VCTRL is held by its source. Both runs take the same step, 50 points a cycle at 5.25 GHz within the cap, and last 4.6 cycles, so each frequency comes from four settled periods. Single half periods of these runs scatter by up to 0.1 %, and one period instead of four moved the pushing by 1 %. The pushing is the frequency difference of the two runs over the 2 % of VDD between them. The step error of the trapezoidal rule is common to both runs and cancels.
 
 2. Measurements
 ~~~~~~~~~~~~~~~
 
 The overlap of bands b and b + 1 is f_b(VHI) - f_b+1(VLO) as a share of the narrower of the two spans from VLO to VHI, negative for a gap. The local gain of a band is the slope between neighbouring points, and its departure is the signed largest difference of a local gain from the secant from VLO to VHI, as a share of the secant. A band holds an output frequency when its range from VLO to VHI meets 2.5 to 5.0 GHz. A departure rests on differences of neighbouring frequencies only 2 to 9 % apart, so reading errors of 0.05 % in two neighbours move it by up to about 5 points in the high bands. Two runs at tt whose steps in band 8 differed by 1 % gave -11.7 and -9.5 % there.
 
-The bench prints the figures in the following table on stdout, and one line for each band and each start deck on stderr with its frequencies, step and CPU time.
+The bench prints the figures in the following table on stdout, and one line for each band, start deck and pushing pair on stderr with its frequencies, step, length, runs and CPU time.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -56,16 +60,34 @@ The bench prints the figures in the following table on stdout, and one line for 
    * - ``start_count``, ``start_worst_ps``
      - Cases started out of the nine, and the slowest start
      - all nine
-   * - ``vlo_v``, ``vhi_v``, ``points_per_cycle_min``, ``step_max_ps``, ``cpu_s``
-     - Window, densest and longest step, and the bench's CPU time with its ngspice runs
-     - 180 s (budget)
+   * - ``pushing_measured``
+     - 1 when a band holds 5 GHz, so the pushing figures below are printed
+     -
+   * - ``pushing_band``, ``pushing_vctrl_v``
+     - Band that the band search ends in for 5 GHz, and the VCTRL of 5 GHz in it
+     -
+   * - ``pushing_f_low_ghz``, ``pushing_f_high_ghz``
+     - That ring with VDD 1 % below and 1 % above the corner's
+     -
+   * - ``pushing_mhz_per_mv``
+     - Supply pushing at fixed VCTRL
+     - no row
+   * - ``pushing_kvco_mhz_per_mv``, ``pushing_over_kvco``
+     - The band's gain at that VCTRL, from the polynomial through its points, and the pushing over it
+     -
+   * - ``vlo_v``, ``vhi_v``, ``points_per_cycle_min``, ``step_max_ps``, ``band_runs_max``
+     - Window, densest and longest step, and the most runs that a band took
+     -
+   * - ``cpu_s``
+     - The bench's CPU time with its ngspice runs
+     - 150 s (plan)
 
 3. Results
 ~~~~~~~~~~
 
-The figures at wire = 1 are listed in the following table. They come from the sign-off configuration's runs of the bench alone (``signoff sim signoff/ulualf.toml oscillator --corner CORNER``, commit ed47c6f), schematic. The sign-off run (``.ci/run`` on a clean clone of commit 85bd0bd) gave the same range and overlap figures to the digits shown, in 98 to 116 s of CPU a run.
+The figures at wire = 1 are listed in the following table. They come from the sign-off configuration's runs of the bench alone (``signoff sim signoff/ulualf.toml oscillator --corner CORNER``, commit 8ad5b2f), schematic. Each corner ran beside its wire = 2 twin on a shared machine, so the CPU times are those of two runs at once. The bench at the parent commit, run beside this one at each corner, took 62 to 63 s, and the pushing adds 2.0 to 2.6 s of it.
 
-.. list-table:: Oscillator bench, wire = 1 (signoff sim, commit ed47c6f)
+.. list-table:: Oscillator bench, wire = 1 (signoff sim, commit 8ad5b2f)
    :header-rows: 1
 
    * - Figure
@@ -79,49 +101,59 @@ The figures at wire = 1 are listed in the following table. They come from the si
      - 0.2205 / 0.5145
      -
    * - range_low: band 0 at VLO (GHz)
-     - 1.358
-     - 1.392
-     - 1.945
+     - 1.648
+     - 1.553
+     - 2.313
      - at most 2.5
    * - range_high: band 15 at VHI (GHz)
-     - 8.348
-     - 6.271
-     - 10.481
+     - 7.027
+     - 5.123
+     - 9.113
      - at least 5.0
    * - band_overlap: least overlap (%), pair
-     - 31.2, bands 4-5
-     - 26.0, bands 6-7
-     - 30.7, bands 0-1
+     - 29.2, bands 4-5
+     - 24.9, bands 6-7
+     - 29.0, bands 3-4
      - at least 10
    * - Step error of band 0 at VLO / band 15 at VHI at the run's step (%)
-     - 0.33 / 0.09
-     - 0.36 / 0.02
-     - 0.68 / 0.16
+     - 0.64 / -0.02
+     - 0.34 / -0.07
+     - 0.85 / 0.06
      -
    * - Largest gain departure in the bands holding an output frequency (%)
-     - 20.1 (band 3)
-     - 23.2 (band 13)
-     - 20.2 (band 1)
+     - 22.1 (band 2)
+     - 27.2 (band 15)
+     - 26.4 (band 0)
      - 20 (plan)
    * - Largest gain departure in any band (%)
-     - 33.0 (band 15)
-     - 28.4 (band 15)
-     - 40.8 (band 15)
+     - 32.2 (band 15)
+     - 27.2 (band 15)
+     - 39.7 (band 15)
      -
    * - Started from the latched state, slowest start (ps)
-     - 9 of 9, 208
-     - 9 of 9, 190
-     - 9 of 9, 195
+     - 9 of 9, 270
+     - 9 of 9, 258
+     - 9 of 9, 230
      - all nine
+   * - Supply pushing (MHz/mV), band and VCTRL (V)
+     - 9.51, band 10, 0.3651
+     - 6.81, band 15, 0.3607
+     - 13.09, band 6, 0.4287
+     -
+   * - Most runs of one band
+     - 1
+     - 1
+     - 1
+     -
    * - CPU time (s)
-     - 169.5
-     - 168.2
-     - 165.3
-     - 180
+     - 67.7
+     - 68.1
+     - 72.2
+     - 150
 
-The same runs give the stretch twins at wire = 2, listed in the following table. At wire = 2 the low bands run up to 1.3 % faster and the high bands up to 3.2 % slower. Band 0 then reaches 2.51 GHz at ff and holds an output frequency there.
+The same runs give the stretch twins at wire = 2, listed in the following table. At wire = 2 the low bands run up to 0.6 % faster and the high bands up to 2.7 % slower.
 
-.. list-table:: Oscillator bench, wire = 2 (signoff sim, commit ed47c6f)
+.. list-table:: Oscillator bench, wire = 2 (signoff sim, commit 8ad5b2f)
    :header-rows: 1
 
    * - Figure
@@ -130,47 +162,52 @@ The same runs give the stretch twins at wire = 2, listed in the following table.
      - ff
      - Limit
    * - range_low_wire2 (GHz)
-     - 1.374
-     - 1.397
-     - 1.969
+     - 1.658
+     - 1.546
+     - 2.323
      - at most 2.5
    * - range_high_wire2 (GHz)
-     - 8.138
-     - 6.069
-     - 10.288
+     - 6.876
+     - 4.985 (missed)
+     - 8.965
      - at least 5.0
    * - band_overlap_wire2 (%), pair
-     - 31.8, bands 4-5
-     - 26.1, bands 6-7
-     - 31.3, bands 3-4
+     - 29.1, bands 4-5
+     - 25.2, bands 6-7
+     - 29.7, bands 3-4
      - at least 10
    * - Step error, band 0 at VLO / band 15 at VHI (%)
-     - 0.45 / 0.08
-     - 0.36 / 0.02
-     - 0.61 / 0.15
+     - 0.62 / -0.02
+     - 0.33 / -0.07
+     - 0.81 / 0.05
      -
    * - Largest gain departure in the bands holding an output frequency (%)
-     - 20.1 (band 3)
-     - 22.3 (band 13)
-     - 30.4 (band 0)
+     - 22.0 (band 11)
+     - 26.9 (band 15)
+     - 23.4 (band 0)
      - 20 (plan)
    * - Largest gain departure in any band (%)
-     - 32.8 (band 15)
-     - 27.8 (band 15)
-     - 41.2 (band 15)
+     - 31.8 (band 15)
+     - 26.9 (band 15)
+     - 39.4 (band 15)
      -
    * - Started from the latched state, slowest start (ps)
-     - 9 of 9, 287
-     - 9 of 9, 220
-     - 9 of 9, 220
+     - 9 of 9, 303
+     - 9 of 9, 282
+     - 9 of 9, 254
      - all nine
+   * - Supply pushing (MHz/mV), band and VCTRL (V)
+     - 9.43, band 10, 0.4192
+     - not measured, no band holds 5 GHz
+     - 12.80, band 6, 0.4588
+     -
    * - CPU time (s)
-     - 162.4
-     - 168.2
-     - 157.8
-     - 180
+     - 67.2
+     - 65.2
+     - 70.8
+     - 150
 
-Every range and overlap row is met at every corner and at wire = 2. The gain departure of each band at wire = 1 is listed in the following table, where an asterisk marks a band that holds an output frequency at that corner. Bands 1 to 13 hold one at some corner, and among them the departure reaches 36.2 % (band 13 at ff), so the plan's 20 % is not met and the item ring_kvco_linearity stays open. The figures agree with the ring bands bench to within a point in band 13.
+Every binding range and overlap row is met at every corner. The stretch row range_high_wire2 is missed at ss, where band 15 reaches 4.985 GHz at VHI, and range_high itself keeps only 0.12 GHz at ss with wire = 1. Band 15 at ss fell from 6.27 GHz (commit ed47c6f) when every transistor took its junction areas, and the note on the oscillator's range at ss gives the cause and the fix. The gain departure of each band at wire = 1 is listed in the following table, where an asterisk marks a band that holds an output frequency at that corner. Every band from 0 to 15 now holds one at some corner, and among them the departure reaches 39.7 % (band 15 at ff), so the plan's 20 % is not met and the item ring_kvco_linearity stays open.
 
 .. list-table:: Gain departure from the secant over the window, wire = 1 (%)
    :header-rows: 1
@@ -180,70 +217,87 @@ Every range and overlap row is met at every corner and at wire = 2. The gain dep
      - ss
      - ff
    * - 0
-     - 20.5
-     - -21.0
-     - -34.9
+     - -21.7
+     - -20.2
+     - -26.4 *
    * - 1
-     - -24.0
-     - -21.2
-     - -20.2 *
+     - -22.8
+     - -19.7
+     - 16.0 *
    * - 2
-     - -23.4
-     - -19.6
-     - -17.7 *
+     - -22.1 *
+     - -18.3
+     - -17.1 *
    * - 3
-     - -20.1 *
-     - -16.9
-     - -9.8 *
-   * - 4
-     - -13.3 *
-     - -13.6 *
-     - -6.5 *
-   * - 5
-     - -10.6 *
+     - -18.8 *
+     - -15.8
      - -10.1 *
-     - -6.7 *
+   * - 4
+     - -14.0 *
+     - -12.9 *
+     - -7.9 *
+   * - 5
+     - -9.8 *
+     - -9.6 *
+     - 5.4 *
    * - 6
-     - -3.8 *
-     - -6.5 *
-     - -13.7 *
+     - 4.0 *
+     - -6.3 *
+     - -12.6 *
    * - 7
-     - 4.7 *
-     - -4.0 *
-     - -15.6
+     - 7.5 *
+     - -4.7 *
+     - -16.3 *
    * - 8
-     - -9.5 *
-     - -7.2 *
-     - -19.4
+     - -10.8 *
+     - -7.3 *
+     - -18.6
    * - 9
-     - -13.9 *
-     - -10.4 *
-     - -22.7
+     - -12.5 *
+     - -10.3 *
+     - -22.2
    * - 10
-     - -17.5
-     - -14.4 *
-     - -26.7
+     - -16.5 *
+     - -13.2 *
+     - -25.5
    * - 11
-     - -20.6
-     - -17.7 *
-     - -30.1
+     - -19.7
+     - -16.5 *
+     - -29.6
    * - 12
-     - -24.8
-     - -19.7 *
-     - -34.4
+     - -23.5
+     - -19.6 *
+     - -32.3
    * - 13
-     - -27.4
-     - -23.2 *
-     - -36.2
+     - -27.2
+     - -22.1 *
+     - -36.3
    * - 14
-     - -30.4
-     - -25.4
-     - -38.7
+     - -30.0
+     - -24.7 *
+     - -38.2
    * - 15
-     - -33.0
-     - -28.4
-     - -40.8
+     - -32.2
+     - -27.2 *
+     - -39.7
 
 The tuning curves at tt are plotted below from the bench's table (``tuning.txt`` in its run folder) by ``python3 -m ulualf.plots --tuning``.
 
 .. image:: tuning_curves.png
+
+4. Supply pushing and ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply pushing is the ring's frequency change per volt of VDD at fixed VCTRL, in the band that the band search picks for 5 GHz. It is 6.8 to 13.1 MHz/mV at the three corners, 4.9 to 6.6 times the band's own gain at that VCTRL, so a millivolt on VDD moves the output as far as 5 to 7 mV on VCTRL would. The analog blocks of the PLL share one VDD, so on a many-core die the ring sees the ripple that the cores leave on it. No row of the specification is set on the pushing or on the ripple.
+
+A sine of peak amplitude a at frequency f on VDD moves the ring's frequency by K_push a and its phase by K_push a / f radians peak. The loop passes a disturbance at the oscillator to the output through 1 - H(f), where H is the closed loop of the model at the corner (the fitted filter with the ICP and KVCO that the model bench's cold start leaves at N = 16), as in the jitter bench. The sine's rms timing at the output is::
+
+   t_rms = K_push a |1 - H(f)| / (sqrt(2) 2 pi f0 f), with f0 = 5 GHz,
+
+and it adds in power to the random jitter. The ripple that the jitter row allows at f is the amplitude that brings the total to the row's 5 ps. The random jitter is the jitter bench's figure at ss, the only corner at which the row stands, and it is taken at every corner. Only the ring's pushing is counted, and the ripple's paths through the pump, filter, bias and comparators are not. Below the loop's zero near 0.8 MHz the loop removes more of the ring's phase the lower the frequency, and above its crossover the ring's own integration divides the phase by the frequency, so the least ripple lies between, at 2 to 3 MHz, and stays within a factor of 1.5 of it from 1 to 10 MHz.
+
+The inputs and the ripple are listed in the following tables. They come from ``signoff sim signoff/ulualf.toml BENCH --corner CORNER`` for the oscillator and model benches at tt, ss and ff and for the jitter bench at ss, all at commit 8ad5b2f and wire = 1. A sim run keeps its last corner alone, so each corner's run folder was copied to ``build/runs/spec/BENCH/CORNER`` before the next, and ``python3 -m ulualf.ripple --run "signoff sim runs of commit 8ad5b2f" --spec build/runs/spec`` wrote the tables. After a sign-off run the command reads ``build/signoff/ulualf/spec`` by default. The pushing is a schematic result, the loop a model result, and the random jitter (1.93 ps) an estimate from the model and the noise budget. At ss with wire = 2 no band holds 5 GHz, so the pushing there is not measured.
+
+.. include:: ../tables/ripple.rst
+
+At ss a ripple of 0.23 mV peak near 2.3 MHz already brings the jitter to 5 ps, and at ff 0.11 mV near 3 MHz does so. To keep the jitter row with the present random jitter, the ripple on the PLL's VDD must stay under about 0.5 mV peak from 0.3 to 30 MHz, and under the table's figures between, which calls for a supply filtered or regulated apart from the cores'.

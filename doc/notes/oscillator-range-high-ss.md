@@ -1,0 +1,7 @@
+# oscillator: highest frequency at ss after the junction areas
+
+With junction areas on every transistor (commit 1dc1476) band 15 at VHI at ss fell from 6.27 GHz (commit ed47c6f) to 5.123 GHz at wire = 1 and 4.985 GHz at wire = 2 (schematic, `signoff sim signoff/ulualf.toml oscillator --corner ss`, commit 8ad5b2f). The row range_high keeps 0.12 GHz at ss, and its stretch twin range_high_wire2 is missed. At ss with wire = 2 no band holds 5 GHz, so the band search would run off the top of the bands there and the supply pushing is not measured.
+
+The ring's own junctions cause it. With the junction areas taken out of a scratch copy of the ring cell alone, the oscillator bench's decks give 6.27 GHz for band 15 at VHI and 1.40 GHz for band 0 at VLO at ss, against 5.12 and 1.56 GHz with them. Each output of a cell carries the drains of a 32-fin pMOS, a 48-fin nMOS and a 32-fin cross-coupled nMOS, about 50 fF of junction at zero bias with the fins of each device taken as one merged region.
+
+The fix is a ring whose wide devices are folded into fingers so that their drains share diffusion, or whose currents rise with its capacitance. The oscillator bench at ss with wire = 2 is the check, and it runs again on the resized ring.
