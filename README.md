@@ -92,9 +92,10 @@ make model CORNER=ss        # fits and cold starts, about 3 minutes of one core
 make logic-bench            # the logic's cases around the model, about 7 minutes of CPU
 make logic                  # the unit, gain trim and reset testbenches in Icarus, about a minute
 make loop CORNER=tt         # the whole transistor loop, about 16 minutes of one core
-make oscillator CORNER=ff   # 16 bands at five VCTRL points and the latched start, about 2 minutes
-make crossings              # every block bench at the four crossing points, two at once
+make oscillator CORNER=ff   # 16 bands at five VCTRL points, the latched start and the supply pushing, about a minute
+make crossings              # every block bench and the oscillator bench at the four crossing points, two at once
 make margins RUN="sign-off run of commit X"   # rows and wire-load margins from the last sign-off
+python3 -m ulualf.ripple --run "sign-off run of commit X"   # supply ripple that the jitter row allows, from the last sign-off
 make start-offset           # the loop at ss from its lock voltage and 3 mV above it (review R7)
 make sta                    # synthesis and static timing of the logic at both corners, under a minute
 make flow                   # the control logic through the OpenROAD flow, about 11 minutes on one core
