@@ -652,11 +652,7 @@ own are listed in the following table.
    * - band_overlap_ss_cold
      - 9.14 % (bands 3 and 4 at the crossing point ss_cold, oscillator bench), against 10 %
      - Not attempted here. The ring's junctions take about 4 points of it,
-       and a fix needs smaller ladder steps in the low codes or a fine path
-       whose span grows with the band step (note on the band overlap at
-       ss_cold).
-   * - range_high_ss
-     - 5.123 GHz at ss, 4.985 GHz at ss with wire = 2 (stretch row missed), oscillator bench
-     - Not attempted here. The ring's own junctions took band 15 down from
-       6.27 GHz, and the fix is the ring with its wide devices folded (note
-       on the highest frequency at ss).
+       and the ring and ladder of commit b50ae43 leave gaps between the low
+       bands there. A fix needs smaller ladder steps in the low codes or a
+       fine path whose span grows with the band step (note on the band
+       overlap at ss_cold).

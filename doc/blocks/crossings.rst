@@ -305,7 +305,9 @@ slower than its guess from band 0.
 
 range_low and range_high are met at every point, and band_overlap is missed at
 ss_cold, where bands 3 and 4 overlap by 9.14 % and every pair up to bands 7
-and 8 by under 11.3 %. The cause and the fix are in the note on the band
-overlap at ss_cold. The row stays listed there with its figure until the ring
-or the ladder is changed.
+and 8 by under 11.3 %. The ring in two fingers with the ladder of commit
+b50ae43 leaves gaps of up to 8.9 % between the low bands there. The cause,
+those runs and the fix are in the note on the band overlap at ss_cold, and
+the row stands in the pending list with its figure until the ring or the
+ladder is changed.
 

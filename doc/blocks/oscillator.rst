@@ -207,7 +207,7 @@ The same runs give the stretch twins at wire = 2, listed in the following table.
      - 70.8
      - 150
 
-Every binding range and overlap row is met at every corner. The stretch row range_high_wire2 is missed at ss, where band 15 reaches 4.985 GHz at VHI, and range_high itself keeps only 0.12 GHz at ss with wire = 1. Band 15 at ss fell from 6.27 GHz (commit ed47c6f) when every transistor took its junction areas, and the note on the oscillator's range at ss gives the cause and the fix. The gain departure of each band at wire = 1 is listed in the following table, where an asterisk marks a band that holds an output frequency at that corner. Every band from 0 to 15 now holds one at some corner, and among them the departure reaches 39.7 % (band 15 at ff), so the plan's 20 % is not met and the item ring_kvco_linearity stays open.
+Every binding range and overlap row is met at every corner. The stretch row range_high_wire2 is missed at ss, where band 15 reaches 4.985 GHz at VHI, and range_high itself keeps only 0.12 GHz at ss with wire = 1. Band 15 at ss fell from 6.27 GHz (commit ed47c6f) when every transistor took its junction areas, and the note on the highest frequency at ss gives the cause and the fix. The gain departure of each band at wire = 1 is listed in the following table, where an asterisk marks a band that holds an output frequency at that corner. Every band from 0 to 15 now holds one at some corner, and among them the departure reaches 39.7 % (band 15 at ff), so the plan's 20 % is not met and the item ring_kvco_linearity stays open.
 
 .. list-table:: Gain departure from the secant over the window, wire = 1 (%)
    :header-rows: 1

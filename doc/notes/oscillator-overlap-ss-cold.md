@@ -14,6 +14,8 @@ The low bands run slowest there, 0.67 to 0.91 GHz in band 0, and their tuning st
 
 At ss the step is 0.55 to 0.75 of the span, and at ss_cold 0.87 to 0.93. The band step grows more than the span, as it does when the band devices run nearer weak inversion (VBAND 0.277 V in band 0 at -40 C and 0.665 V). The ladder's taps are fixed shares of VDD, 12 to 16 mV apart in codes 0 to 5 at 0.665 V, and each of them raises the frequency by up to 33 % there.
 
-The ring's junction areas take part of the overlap. With them taken out of a scratch copy of the ring cell alone (as in the note on the highest frequency at ss), bands 3 and 4 overlap by 12.8 % at ss_cold, against 8.9 % with them in the same decks at a 2.2 ps step. Folding the ring's devices will therefore help, but the overlap at -40 C stays far under the 30 % that the bands are designed for.
+The ring's junction areas take part of the overlap. With them taken out of a scratch copy of the ring cell alone (as in the note on the highest frequency at ss), bands 3 and 4 overlap by 12.8 % at ss_cold, against 8.9 % with them in the same decks at a 2.2 ps step. The overlap at -40 C stays far under the 30 % that the bands are designed for either way.
 
-Bands 5 to 12 hold the output frequencies at ss_cold, and the pair of bands 4 and 5 below the lowest of them overlaps by 9.62 %. The fix belongs to the ring and the band_dac: smaller ladder steps in the low codes, or a fine path whose span in the low bands grows with the band step. It was not made here, and the row stays missed at ss_cold until the ring or the ladder is changed.
+The ring with its phase-node devices in two fingers and the ladder lowered at the bottom (commit b50ae43) do not mend it. Run with this bench in a scratch copy of commit 488e346 that takes ip/, ulualf/benches.py and ulualf/junction.py from commit b50ae43 (`python3 -m ulualf.crossings --benches "" --command oscillator`), ss_cold gives gaps of 0.6 to 8.9 % between bands 0 to 5 and overlaps of 1.5 to 10.9 % from the pair of bands 5 and 6 up, where tt, ss and ff give at least 15.8 %.
+
+At commit 8ad5b2f bands 5 to 12 hold the output frequencies at ss_cold, and the pair of bands 4 and 5 below the lowest of them overlaps by 9.62 %. The fix belongs to the ring and the band_dac: smaller ladder steps in the low codes, or a fine path whose span in the low bands grows with the band step. It was not made here, and the row stays missed at ss_cold until the ring or the ladder is changed.
