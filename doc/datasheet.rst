@@ -133,6 +133,14 @@ A drain of many fins therefore adds about 23 to 28 aF a fin. The devices on
 the ring's phase nodes are drawn in two fingers, so that each drain is one
 inner strip and carries half the junction of a single finger.
 
+Supply
+------
+
+The analog blocks of the PLL share one VDD, and no row of the specification is
+set on its ripple. The ring's supply pushing and the ripple on VDD that the
+jitter row allows from 10 kHz to 100 MHz are given with the oscillator bench in
+section 5.
+
 3. Top-level ports
 ==================
 
@@ -717,3 +725,10 @@ own are listed in the following table.
        and 2.7 mV but moved other figures, so it is not adopted.
        The model carries the kick in the loop bench's runs, not in the
        logic's sequences.
+   * - band_overlap_ss_cold
+     - 9.14 % (bands 3 and 4 at the crossing point ss_cold, oscillator bench), against 10 %
+     - Not attempted here. The ring's junctions take about 4 points of it,
+       and the ring and ladder of commit b50ae43 leave gaps between the low
+       bands there. A fix needs smaller ladder steps in the low codes or a
+       fine path whose span grows with the band step (note on the band
+       overlap at ss_cold).
