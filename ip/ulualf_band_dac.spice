@@ -6,29 +6,32 @@
 .subckt ulualf_band_dac BAND3 BAND2 BAND1 BAND0 FAST VBAND VDD VSS
 
 * ---- ladder ------------------------------------------------------------------
-* Taps sit at fixed shares of VDD, and tap15 is VDD itself. The steps widen
-* toward the top because the ring gains less per volt there, and give every
-* pair of bands about the same overlap. tap0 holds band 0 at VLO near 2.3 GHz
-* at fast devices, 125 C and 0.665 V, and the taps put 5 GHz inside the
-* window, away from its edges, at tt, ss and ff. The total of 3 kOhm is
-* set by the FAST settling: at the middle taps the ladder source resistance
-* is 0.75 kOhm, and with the switches and CF it must stay under 15 ns at ss.
-Rbottom  tap0   VSS    {1167.9 * rscale}   $ tap0  0.3893 VDD
-R01      tap1   tap0   {58.5 * rscale}     $ tap1  0.4088 VDD
-R02      tap2   tap1   {63.0 * rscale}     $ tap2  0.4298 VDD
-R03      tap3   tap2   {67.2 * rscale}     $ tap3  0.4522 VDD
-R04      tap4   tap3   {74.7 * rscale}     $ tap4  0.4771 VDD
-R05      tap5   tap4   {80.1 * rscale}     $ tap5  0.5038 VDD
-R06      tap6   tap5   {76.5 * rscale}     $ tap6  0.5293 VDD
-R07      tap7   tap6   {81.0 * rscale}     $ tap7  0.5563 VDD
-R08      tap8   tap7   {87.3 * rscale}     $ tap8  0.5854 VDD
-R09      tap9   tap8   {95.7 * rscale}     $ tap9  0.6173 VDD
-R10      tap10  tap9   {106.2 * rscale}    $ tap10 0.6527 VDD
-R11      tap11  tap10  {121.5 * rscale}    $ tap11 0.6932 VDD
-R12      tap12  tap11  {143.1 * rscale}    $ tap12 0.7409 VDD
-R13      tap13  tap12  {173.4 * rscale}    $ tap13 0.7987 VDD
-R14      tap14  tap13  {227.7 * rscale}    $ tap14 0.8746 VDD
-R15      VDD    tap14  {376.2 * rscale}
+* The ladder stands on a diode of the ring's band-device type, so every tap
+* moves with that device's threshold. Tap k sits at VBASE + x (VDD - VBASE),
+* with x in the comments. A ladder of plain shares of VDD put its steps in the
+* band devices' subthreshold region at ss and -40 C, where they opened gaps
+* between bands, and put band 0 too high at ff and 125 C. The steps give
+* every pair of bands about the same overlap at the corners and crossings,
+* and put 5 GHz inside the window at tt, ss and ff. The total of 1.9 kOhm
+* sets 220 uA through the ladder at tt and keeps the FAST settling under
+* 15 ns at ss.
+Nbase    base   base   VSS    VSS  nmos_lvt l=42n nfin=32 nf=8 asej=1.392e-13 adej=1.113e-13 psej=8.765e-06 pdej=7.012e-06   $ 0.9 uA/fin at tt, the band devices' type and length
+Rbase    tap0   base   {38.0 * rscale}     $ tap0  0.0200
+R01      tap1   tap0   {56.2 * rscale}     $ tap1  0.0496
+R02      tap2   tap1   {60.2 * rscale}     $ tap2  0.0813
+R03      tap3   tap2   {63.3 * rscale}     $ tap3  0.1146
+R04      tap4   tap3   {71.8 * rscale}     $ tap4  0.1524
+R05      tap5   tap4   {73.7 * rscale}     $ tap5  0.1912
+R06      tap6   tap5   {76.6 * rscale}     $ tap6  0.2315
+R07      tap7   tap6   {82.5 * rscale}     $ tap7  0.2749
+R08      tap8   tap7   {92.2 * rscale}     $ tap8  0.3234
+R09      tap9   tap8   {101.1 * rscale}    $ tap9  0.3766
+R10      tap10  tap9   {111.1 * rscale}    $ tap10 0.4351
+R11      tap11  tap10  {124.1 * rscale}    $ tap11 0.5004
+R12      tap12  tap11  {147.1 * rscale}    $ tap12 0.5778
+R13      tap13  tap12  {178.6 * rscale}    $ tap13 0.6718
+R14      tap14  tap13  {234.3 * rscale}    $ tap14 0.7951
+R15      VDD    tap14  {389.3 * rscale}
 
 * ---- code complements --------------------------------------------------------
 Nband0_p band0b BAND0 VDD VDD pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
@@ -44,7 +47,7 @@ Nfast_n  fastb  FAST  VSS VSS nmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-1
 
 * ---- selection tree ----------------------------------------------------------
 * Each switch is a single device of the type that conducts best at its own
-* voltages at every corner: nMOS up to tap5 (0.353 V at tt), pMOS above. Only
+* voltages at every corner: nMOS up to tap5 (0.359 V at tt), pMOS above. Only
 * the lower half at the last level spans both and takes a transmission gate.
 * Sizes come from the worst on-resistance per fin at ss, 14 to 31 kOhm, and
 * keep each switch near 70 Ohm.
@@ -97,6 +100,7 @@ Nfast_bn vsel   FAST   VBAND  VSS  nmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2
 Nfast_bp vsel   fastb  VBAND  VDD  pmos_lvt l=21n nfin=320 asej=2.844e-13 adej=2.844e-13 psej=1.731e-05 pdej=1.731e-05
 
 * ---- wire loads --------------------------------------------------------------
+Cw_base   base   VSS {0.15f * wire * cscale}
 Cw_tap0   tap0   VSS {0.15f * wire * cscale}
 Cw_tap1   tap1   VSS {0.15f * wire * cscale}
 Cw_tap2   tap2   VSS {0.15f * wire * cscale}
