@@ -227,7 +227,7 @@ alter voffset dc = 0
 
 * ---- pump disabled ------------------------------------------------------------------------
 * EN is swept down from high, because an op from scratch with EN low can fail
-* to converge at the cold corners.
+* to converge at the cold corners. The supply current is read at its end.
 let enable_step = -v(vdd) / 25
 set enable_step = "$&enable_step"
 
@@ -239,7 +239,9 @@ if last <> 25
   echo "error: EN sweep stopped short"
 end
 let up_off_na = 1e9 * i(vpin)[last]
+let idd_off_ua = -1e6 * i(vdd_cp)[last]
 echo "icp_off_up_na = $&up_off_na"
+echo "idd_cp_off_code32_ua = $&idd_off_ua"
 alter vup_level dc = 0
 alter vupb_level dc = 0
 
