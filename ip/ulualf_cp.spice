@@ -19,15 +19,53 @@ Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin
 Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 1 uA/fin, VSG 0.33 V at tt
 Cref              VREF           VSS    {2p * cscale}
 
+* ---- enable --------------------------------------------------------------------
+* The pass switches carry the off-state leakage of the unused select switches
+* into VREF and IBIAS, and are wide so that it drops 0.1 mV at 125 C.
+Nenable_ninv      enable_b   EN         VSS       VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ static, minimum
+Nenable_pinv      enable_b   EN         VDD       VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nenable_npass     nbias_on   join_n     IBIAS     VSS  nmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nenable_noff      nbias_on   noff_gate  VSS       VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nenable_ppass     pbias_on   join_p     VREF      VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nenable_poff      pbias_on   poff_gate  VDD       VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+
+* ---- join ramps ------------------------------------------------------------------
+* A rising EN ramps the pass gates at about 2 mV/ns from currents set by IBIAS
+* and VREF. Each pass then follows its gate, so the DAC gates charge slowly
+* enough for the replica to carry their charge. A falling EN opens the passes at
+* once.
+Njoin_nlimit      join_n_src  VREF       VDD         VDD  pmos_lvt l=420n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Njoin_nup         join_n      enable_b   join_n_src  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Njoin_ndown       join_n      enable_b   VSS         VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Cjoin_n           join_n      VSS        {100f * cscale}
+Njoin_plimit      join_p_src  IBIAS      VSS         VSS  nmos_lvt l=420n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Njoin_pdown       join_p      EN         join_p_src  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Njoin_pup         join_p      EN         VDD         VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Cjoin_p           join_p      VDD        {100f * cscale}
+
+* ---- pull-offs -------------------------------------------------------------------
+* Each pull-off closes only once EN is low and its pass is off, because a pull-off
+* that closed beside a pass still on would drain IBIAS or lift VREF. The keepers
+* hold the stacks' middle nodes, which both stack devices leave floating while the
+* pump is on, and without which no operating point was found at ff.
+Nnoff_p1          noff_mid    EN         VDD         VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ NOR of EN and join_n
+Nnoff_p2          noff_gate   join_n     noff_mid    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nnoff_n1          noff_gate   EN         VSS         VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nnoff_n2          noff_gate   join_n     VSS         VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nnoff_keep        noff_mid    VSS        VDD         VDD  pmos_lvt l=210n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npoff_n1          poff_mid    enable_b   VSS         VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ NAND of enable_b and join_p
+Npoff_n2          poff_gate   join_p     poff_mid    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npoff_p1          poff_gate   enable_b   VDD         VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npoff_p2          poff_gate   join_p     VDD         VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Npoff_keep        poff_mid    VDD        VSS         VSS  nmos_lvt l=210n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+
 * ---- DAC gate select -----------------------------------------------------------
-* The selected gates sit on IBIAS and VREF whether or not the pump is enabled,
-* so that EN moves no gate charge onto the bias lines.
-Xselect5  CODE5  IBIAS  VREF  gate_n5  gate_p5  VDD VSS  ulualf_cp_select
-Xselect4  CODE4  IBIAS  VREF  gate_n4  gate_p4  VDD VSS  ulualf_cp_select
-Xselect3  CODE3  IBIAS  VREF  gate_n3  gate_p3  VDD VSS  ulualf_cp_select
-Xselect2  CODE2  IBIAS  VREF  gate_n2  gate_p2  VDD VSS  ulualf_cp_select
-Xselect1  CODE1  IBIAS  VREF  gate_n1  gate_p1  VDD VSS  ulualf_cp_select
-Xselect0  CODE0  IBIAS  VREF  gate_n0  gate_p0  VDD VSS  ulualf_cp_select
+Xselect5  CODE5  nbias_on  pbias_on  gate_n5  gate_p5  VDD VSS  ulualf_cp_select
+Xselect4  CODE4  nbias_on  pbias_on  gate_n4  gate_p4  VDD VSS  ulualf_cp_select
+Xselect3  CODE3  nbias_on  pbias_on  gate_n3  gate_p3  VDD VSS  ulualf_cp_select
+Xselect2  CODE2  nbias_on  pbias_on  gate_n2  gate_p2  VDD VSS  ulualf_cp_select
+Xselect1  CODE1  nbias_on  pbias_on  gate_n1  gate_p1  VDD VSS  ulualf_cp_select
+Xselect0  CODE0  nbias_on  pbias_on  gate_n0  gate_p0  VDD VSS  ulualf_cp_select
 
 * ---- DAC sinks, 2 uA per fin pair ------------------------------------------------
 Nsink5    sink_drain    gate_n5  VSS  VSS  nmos_lvt l=84n nfin=64 asej=5.635e-14 adej=5.635e-14 psej=3.481e-06 pdej=3.481e-06   $ 1 uA/fin, gm/ID 21 at tt, l=84n for rout
@@ -68,25 +106,19 @@ Cgate_p0  gate_p0  VDD  {0.5f * cscale}
 * DNB, the pMOS side saw DN run 4 ps ahead of DNB at each edge, its pulse started
 * early and ended late, and the loop settled 6.6 ps off at tt. UPB and DNB only
 * load inverters like those on UP and DN, so the detector's outputs stay matched.
-* The first stage of each side is a NAND with EN. While EN is low both switches
-* are off and the DAC's current runs on the steering paths.
-Nup_inv1n   up_steer_gate   UP              up_enable  VSS  nmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ steering gate and the second stage
-Nup_en_n    up_enable       EN              VSS  VSS  nmos_lvt l=21n nfin=6 asej=4.67e-15 adej=4.67e-15 psej=3.49e-07 pdej=3.49e-07   $ 3 and 6 fins keep the offset charge of the 2-fin inverter
+Nup_inv1n   up_steer_gate   UP              VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ steering gate and the second stage
 Nup_inv1p   up_steer_gate   UP              VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
-Nup_en_p    up_steer_gate   EN              VDD  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 Nup_inv2n   up_switch_gate  up_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ turns the switch off, 24 fins
 Nup_inv2p   up_switch_gate  up_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
-Ndn_inv1n   dn_inverted     DN              dn_enable  VSS  nmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ the extra stage keeps the polarities
-Ndn_en_n    dn_enable       EN              VSS  VSS  nmos_lvt l=21n nfin=6 asej=4.67e-15 adej=4.67e-15 psej=3.49e-07 pdej=3.49e-07
+Ndn_inv1n   dn_inverted     DN              VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ the extra stage keeps the polarities
 Ndn_inv1p   dn_inverted     DN              VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
-Ndn_en_p    dn_inverted     EN              VDD  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 Ndn_inv2n   dn_steer_gate   dn_inverted     VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Ndn_inv2p   dn_steer_gate   dn_inverted     VDD  VDD  pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ steering off as fast as the nMOS side's
 Ndn_inv3n   dn_switch_gate  dn_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
 Ndn_inv3p   dn_switch_gate  dn_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=7 asej=5.561e-15 adej=5.561e-15 psej=4.03e-07 pdej=4.03e-07   $ turns 32 pMOS fins off as fast as Nup_inv2n turns 24 off
-Nupb_loadn  upb_load        UPB             VSS  VSS  nmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ same load as on UP
+Nupb_loadn  upb_load        UPB             VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ same load as on UP
 Nupb_loadp  upb_load        UPB             VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
-Ndnb_loadn  dnb_load        DNB             VSS  VSS  nmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ same load as on DN
+Ndnb_loadn  dnb_load        DNB             VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ same load as on DN
 Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- switches and steering -----------------------------------------------------
@@ -100,8 +132,17 @@ Ndn_steer   VSS  dn_steer_gate   source_drain  VDD  pmos_lvt l=21n nfin=8 asej=6
 * ---- wire loads ----------------------------------------------------------------
 Cw_replica_sink    replica_sink    VSS  {0.15f * wire * cscale}
 Cw_replica_source  replica_source  VSS  {0.15f * wire * cscale}
-Cw_up_enable       up_enable       VSS  {0.15f * wire * cscale}
-Cw_dn_enable       dn_enable       VSS  {0.15f * wire * cscale}
+Cw_enable_b        enable_b        VSS  {0.15f * wire * cscale}
+Cw_nbias_on        nbias_on        VSS  {0.15f * wire * cscale}
+Cw_pbias_on        pbias_on        VSS  {0.15f * wire * cscale}
+Cw_join_n          join_n          VSS  {0.15f * wire * cscale}
+Cw_join_p          join_p          VSS  {0.15f * wire * cscale}
+Cw_join_n_src      join_n_src      VSS  {0.15f * wire * cscale}
+Cw_join_p_src      join_p_src      VSS  {0.15f * wire * cscale}
+Cw_noff_gate       noff_gate       VSS  {0.15f * wire * cscale}
+Cw_noff_mid        noff_mid        VSS  {0.15f * wire * cscale}
+Cw_poff_gate       poff_gate       VSS  {0.15f * wire * cscale}
+Cw_poff_mid        poff_mid        VSS  {0.15f * wire * cscale}
 Cw_gate_n5         gate_n5         VSS  {0.15f * wire * cscale}
 Cw_gate_n4         gate_n4         VSS  {0.15f * wire * cscale}
 Cw_gate_n3         gate_n3         VSS  {0.15f * wire * cscale}
