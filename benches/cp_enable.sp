@@ -11,9 +11,8 @@ cp_enable bench: VREF and VCTRL at the edges of PUMP_EN
 
 * ---- timing --------------------------------------------------------------------
 * PUMP_EN falls at t_off and rises at t_on. The 38 ns between them are about
-* ten time constants of VREF against its replica, and the 400 ns after t_on
-* cover the pump's join ramps.
-.param edge=30p t_off=2n t_on=40n t_stop=440n
+* ten time constants of VREF against its replica.
+.param edge=30p t_off=2n t_on=40n t_stop=80n
 .csparam t_off = {t_off}
 .csparam t_on = {t_on}
 .csparam t_stop = {t_stop}
@@ -118,7 +117,7 @@ Cw_vctrl      vctrl      0  {2f * wire * cscale}
 let before_off = t_off - 0.1n
 let before_on = t_on - 0.1n
 let end_off = t_off + 36n
-let end_on = t_on + 396n
+let end_on = t_on + 36n
 let drift_from = t_on - 10.1n
 let settled_on = t_on + 30n
 
@@ -126,16 +125,15 @@ foreach code 32 63
   alterparam code = $code
   reset
 
-  save v(vref) v(vctrl) v(vcp) v(ibias_cp) v(pump_en) v(xcp.gate_n5) v(xcp.gate_p5)
+  save v(vref) v(vctrl) v(vcp) v(ibias_cp) v(pump_en)
   tran 1p $&t_stop 0 5p
   let last = length(time) - 1
   if time[last] < t_stop * 0.999999
     echo "error: transient stopped at $&time[$&last] s"
   end
 
-* Moves against the level 0.1 ns before each edge, over 36 ns after the fall
-* and 396 ns after the rise. The drift of VCTRL over the 10 ns before the rise
-* is printed beside them.
+* Moves against the level 0.1 ns before each edge, over 36 ns after it. The
+* drift of VCTRL over the 10 ns before the rise is printed beside them.
   meas tran vref_off_start find v(vref) at=$&before_off > /dev/null
   meas tran vref_off_max max v(vref) from=$&t_off to=$&end_off > /dev/null
   meas tran vref_off_min min v(vref) from=$&t_off to=$&end_off > /dev/null
@@ -153,19 +151,6 @@ foreach code 32 63
   meas tran vctrl_drift_start find v(vctrl) at=$&drift_from > /dev/null
   meas tran ibias_on_start find v(ibias_cp) at=$&before_on > /dev/null
   meas tran ibias_on_min min v(ibias_cp) from=$&t_on to=$&end_on > /dev/null
-
-* How far the DAC's bit 5 gates still lie from IBIAS and VREF after the rise
-  foreach after 10 32 128 300
-    let at_time = t_on + $after * 1n
-    meas tran gate_n find v(xcp.gate_n5) at=$&at_time > /dev/null
-    meas tran bias_n find v(ibias_cp) at=$&at_time > /dev/null
-    meas tran gate_p find v(xcp.gate_p5) at=$&at_time > /dev/null
-    meas tran bias_p find v(vref) at=$&at_time > /dev/null
-    let value = 1000 * (gate_n - bias_n)
-    echo "gate_n5_after_{$after}ns_code{$code}_mv = $&value"
-    let value = 1000 * (gate_p - bias_p)
-    echo "gate_p5_after_{$after}ns_code{$code}_mv = $&value"
-  end
 
   let value = vref_on_start
   echo "vref_code{$code}_v = $&value"
@@ -195,7 +180,7 @@ foreach code 32 63
   echo "vctrl_off_fall_code{$code}_mv = $&value"
 
   set wr_singlescale
-  wrdata waves_code{$code}.txt v(vref) v(vctrl) v(vcp) v(ibias_cp) v(pump_en) v(xcp.gate_n5) v(xcp.gate_p5)
+  wrdata waves_code{$code}.txt v(vref) v(vctrl) v(vcp) v(ibias_cp) v(pump_en)
 end
 
 .endc

@@ -22,42 +22,12 @@ Cref              VREF           VSS    {2p * cscale}
 * ---- enable --------------------------------------------------------------------
 * The pass switches carry the off-state leakage of the unused select switches
 * into VREF and IBIAS, and are wide so that it drops 0.1 mV at 125 C.
-Nenable_ninv      enable_b   EN         VSS       VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ static, minimum
-Nenable_pinv      enable_b   EN         VDD       VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Nenable_npass     nbias_on   join_n     IBIAS     VSS  nmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
-Nenable_noff      nbias_on   noff_gate  VSS       VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Nenable_ppass     pbias_on   join_p     VREF      VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
-Nenable_poff      pbias_on   poff_gate  VDD       VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-
-* ---- join ramps ------------------------------------------------------------------
-* A rising EN ramps the pass gates at about 2 mV/ns from currents set by IBIAS
-* and VREF. Each pass then follows its gate, so the DAC gates charge slowly
-* enough for the replica to carry their charge. A falling EN opens the passes at
-* once.
-Njoin_nlimit      join_n_src  VREF       VDD         VDD  pmos_lvt l=420n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Njoin_nup         join_n      enable_b   join_n_src  VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Njoin_ndown       join_n      enable_b   VSS         VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
-Cjoin_n           join_n      VSS        {100f * cscale}
-Njoin_plimit      join_p_src  IBIAS      VSS         VSS  nmos_lvt l=420n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Njoin_pdown       join_p      EN         join_p_src  VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Njoin_pup         join_p      EN         VDD         VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
-Cjoin_p           join_p      VDD        {100f * cscale}
-
-* ---- pull-offs -------------------------------------------------------------------
-* Each pull-off closes only once EN is low and its pass is off, because a pull-off
-* that closed beside a pass still on would drain IBIAS or lift VREF. The keepers
-* hold the stacks' middle nodes, which both stack devices leave floating while the
-* pump is on, and without which no operating point was found at ff.
-Nnoff_p1          noff_mid    EN         VDD         VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ NOR of EN and join_n
-Nnoff_p2          noff_gate   join_n     noff_mid    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Nnoff_n1          noff_gate   EN         VSS         VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Nnoff_n2          noff_gate   join_n     VSS         VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Nnoff_keep        noff_mid    VSS        VDD         VDD  pmos_lvt l=210n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Npoff_n1          poff_mid    enable_b   VSS         VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ NAND of enable_b and join_p
-Npoff_n2          poff_gate   join_p     poff_mid    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Npoff_p1          poff_gate   enable_b   VDD         VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Npoff_p2          poff_gate   join_p     VDD         VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
-Npoff_keep        poff_mid    VDD        VSS         VSS  nmos_lvt l=210n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nenable_ninv      enable_b   EN        VSS    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08   $ static, minimum
+Nenable_pinv      enable_b   EN        VDD    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nenable_npass     nbias_on   EN        IBIAS  VSS  nmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nenable_noff      nbias_on   enable_b  VSS    VSS  nmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
+Nenable_ppass     pbias_on   enable_b  VREF   VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07
+Nenable_poff      pbias_on   EN        VDD    VDD  pmos_lvt l=21n nfin=1 asej=2.145e-16 adej=2.145e-16 psej=7.9e-08 pdej=7.9e-08
 
 * ---- DAC gate select -----------------------------------------------------------
 Xselect5  CODE5  nbias_on  pbias_on  gate_n5  gate_p5  VDD VSS  ulualf_cp_select
@@ -135,14 +105,6 @@ Cw_replica_source  replica_source  VSS  {0.15f * wire * cscale}
 Cw_enable_b        enable_b        VSS  {0.15f * wire * cscale}
 Cw_nbias_on        nbias_on        VSS  {0.15f * wire * cscale}
 Cw_pbias_on        pbias_on        VSS  {0.15f * wire * cscale}
-Cw_join_n          join_n          VSS  {0.15f * wire * cscale}
-Cw_join_p          join_p          VSS  {0.15f * wire * cscale}
-Cw_join_n_src      join_n_src      VSS  {0.15f * wire * cscale}
-Cw_join_p_src      join_p_src      VSS  {0.15f * wire * cscale}
-Cw_noff_gate       noff_gate       VSS  {0.15f * wire * cscale}
-Cw_noff_mid        noff_mid        VSS  {0.15f * wire * cscale}
-Cw_poff_gate       poff_gate       VSS  {0.15f * wire * cscale}
-Cw_poff_mid        poff_mid        VSS  {0.15f * wire * cscale}
 Cw_gate_n5         gate_n5         VSS  {0.15f * wire * cscale}
 Cw_gate_n4         gate_n4         VSS  {0.15f * wire * cscale}
 Cw_gate_n3         gate_n3         VSS  {0.15f * wire * cscale}
