@@ -28,18 +28,19 @@ from .corners import BUILD, ROOT
 # ---- lock points -----------------------------------------------------------------
 # Band, VCTRL guess and KVCO at which the ring gives N x 312.5 MHz, for each wire
 # load: the band in which the band search ends on the oscillator bench's tuning
-# curves, and the voltage at which the cycles bench's free-running start last
-# came within tolerance. With wire = 2 the ring runs about 3 % slower, so the
-# search can end one band higher. The loop bench brackets the exact start
-# voltage on transistors around the guess, and the cycles bench corrects its
-# start on transistors whenever its start error exceeds the tolerance.
+# curves, and a voltage 5 mV below that bench's lock point, near where the
+# cycles bench's free-running start comes within tolerance. With wire = 2 the
+# ring runs about 3 % slower, so the search can end one band higher. The loop
+# bench brackets the exact start voltage on transistors around the guess, and
+# the cycles bench corrects its start on transistors whenever its start error
+# exceeds the tolerance.
 LOCK_POINTS = {
-    "tt": {1: {"band": 9,  "vctrl": 0.3719, "kvco": 1.85e9},
-           2: {"band": 10, "vctrl": 0.222,  "kvco": 2.0e9}},
-    "ss": {1: {"band": 13, "vctrl": 0.36,   "kvco": 1.42e9},
-           2: {"band": 14, "vctrl": 0.278,  "kvco": 1.66e9}},
-    "ff": {1: {"band": 6,  "vctrl": 0.35,   "kvco": 2.21e9},
-           2: {"band": 6,  "vctrl": 0.39,   "kvco": 2.14e9}},
+    "tt": {1: {"band": 9,  "vctrl": 0.338, "kvco": 2.01e9},
+           2: {"band": 9,  "vctrl": 0.390, "kvco": 1.77e9}},
+    "ss": {1: {"band": 13, "vctrl": 0.381, "kvco": 1.42e9},
+           2: {"band": 14, "vctrl": 0.280, "kvco": 1.66e9}},
+    "ff": {1: {"band": 6,  "vctrl": 0.316, "kvco": 2.26e9},
+           2: {"band": 6,  "vctrl": 0.341, "kvco": 2.22e9}},
 }
 # The operating point goes straight to source stepping where gmin stepping fails
 # (26 s of CPU at tt, against 3 s), and the other way round at ff, where source
