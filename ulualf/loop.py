@@ -133,7 +133,7 @@ def reference_source(pulses, vdd):
 
 
 def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False, klu=True, timed=None,
-         source_stepping=False):
+         source_stepping=False, guesses=None):
     """One run of the whole loop.
 
     pulses: REF's (rising edge, high time) pairs.
@@ -141,7 +141,8 @@ def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False,
     initial: node voltages for .ic.
     timed: a Cycles run, which times REF and PUMP_EN itself from its own free-running start
     (pulses and pump_on are then unused).
-    source_stepping: go straight to source stepping for the operating point."""
+    source_stepping: go straight to source stepping for the operating point.
+    guesses: node voltages for .nodeset, in place of the setup's own."""
     includes = [setup.header, *setup.cells, setup.folder / "kit_cells.spice"]
     if setup.behavioural:
         includes.append(ROOT / "model" / "ulualf_behavioural.spice")
@@ -173,9 +174,11 @@ def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False,
     ]
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
-    if setup.nodeset and not operating_point:
-        guesses = [f"v({node})={value:.6f}" for node, value in setup.nodeset.items() if node not in (initial or {})]
-        lines += [".nodeset " + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
+    if guesses is None and not operating_point:
+        guesses = setup.nodeset
+    if guesses:
+        written = [f"v({node})={value:.6f}" for node, value in guesses.items() if node not in (initial or {})]
+        lines += [".nodeset " + " ".join(written[k:k + 8]) for k in range(0, len(written), 8)]
     lines.append(".control")
     if operating_point:
         # The start state's operating point: a transient of one step applies the .ic.
@@ -223,19 +226,33 @@ def operating_point(setup, guess, source_stepping=False):
 
     At tt and ss gmin stepping fails on this deck and takes most of its CPU before
     source stepping finds the point. With SOURCE_STEPPING the run starts there, and
-    falls back to the full sequence if it fails."""
+    falls back to the full sequence if it fails. Where that fails too, the point
+    is solved once with the ring free and then again with its first stage forced
+    apart, from the free point's node voltages: at tt in band 9 with junction
+    loads, no stepping reached the forced point from scratch."""
     middle = setup.vdd / 2
     initial = start_state(setup, guess, middle, middle)
     # The default solver: KLU's operating point failed here at ff.
-    try:
-        folder, found, cpu = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
-                                      initial=initial, source_stepping=source_stepping)
-    except spice.SimulationFailed as failure:
-        if not source_stepping:
-            raise
-        folder, found, cpu = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
-                                      initial=initial)
-        cpu += failure.cpu
+    attempts = [dict(source_stepping=True)] if source_stepping else []
+    attempts.append(dict(source_stepping=False))
+    cpu = 0.0
+    for options in attempts:
+        try:
+            folder, found, spent = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
+                                            initial=initial, **options)
+            cpu += spent
+            break
+        except spice.SimulationFailed as failure:
+            cpu += failure.cpu
+    else:
+        free = {node: value for node, value in initial.items() if node not in ("xdut.p0", "xdut.n0")}
+        folder, found, spent = run_deck(setup, "op_free", stop=0, pulses=[], operating_point=True, klu=False,
+                                        initial=free, source_stepping=source_stepping)
+        cpu += spent
+        guesses = node_voltages(folder / "state.txt")
+        folder, found, spent = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
+                                        initial=initial, guesses=guesses)
+        cpu += spent
     if "vref_start" not in found:
         raise spice.SimulationFailed("the operating point did not print VREF")
     setup.nodeset = node_voltages(folder / "state.txt")

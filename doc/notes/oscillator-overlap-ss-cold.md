@@ -18,4 +18,13 @@ The ring's junction areas take part of the overlap. With them taken out of a scr
 
 The ring with its phase-node devices in two fingers and the ladder lowered at the bottom (commit b50ae43) do not mend it. Run with this bench in a scratch copy of commit 488e346 that takes ip/, ulualf/benches.py and ulualf/junction.py from commit b50ae43 (`python3 -m ulualf.crossings --benches "" --command oscillator`), ss_cold gives gaps of 0.6 to 8.9 % between bands 0 to 5 and overlaps of 1.5 to 10.9 % from the pair of bands 5 and 6 up, where tt, ss and ff give at least 15.8 %.
 
-At commit 8ad5b2f bands 5 to 12 hold the output frequencies at ss_cold, and the pair of bands 4 and 5 below the lowest of them overlaps by 9.62 %. The fix belongs to the ring and the band_dac: smaller ladder steps in the low codes, or a fine path whose span in the low bands grows with the band step. It was not made here, and the row stays missed at ss_cold until the ring or the ladder is changed.
+## Fix
+
+The band ladder now stands on a diode-connected device of the band devices' own
+type and length, so that its taps rise with their threshold at -40 C and the
+steps no longer fall deep in weak inversion (note on the ring's range with
+junction loads). With it, the oscillator bench gives a least overlap of 20.56 %
+at ss_cold (bands 3 and 4), with band 0 from 1.40 GHz, and 18.05 % at ss,
+23.4 % at tt and 25.67 % at ff (`python3 -m ulualf.benches oscillator --corner
+ss_cold` and `signoff sim signoff/ulualf.toml oscillator --corner tt|ss|ff`,
+schematic, commit d54f7fe).
