@@ -174,10 +174,15 @@ def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False,
     ]
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
-    if guesses is None and not operating_point:
+    # Given guesses keep the nodes of .ic and six significant digits: the forced
+    # point at tt was reached from the free point only so, and not with the
+    # values rounded to microvolts.
+    explicit = guesses is not None
+    if not explicit and not operating_point:
         guesses = setup.nodeset
     if guesses:
-        written = [f"v({node})={value:.6f}" for node, value in guesses.items() if node not in (initial or {})]
+        written = [f"v({node})={value:.6g}" if explicit else f"v({node})={value:.6f}"
+                   for node, value in guesses.items() if explicit or node not in (initial or {})]
         lines += [".nodeset " + " ".join(written[k:k + 8]) for k in range(0, len(written), 8)]
     lines.append(".control")
     if operating_point:

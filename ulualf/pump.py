@@ -445,7 +445,7 @@ def search_points(path, name, shifts, state, logic):
             "delay": float(np.mean(offsets - np.asarray(timing.shifts))), "cpu": cpu}
 
 
-def search(path, name, shifts, state, logic):
+def search(path, name, shifts, state, logic, log=None):
     """The zero-charge offset at the pins, and the source shift that gives it.
 
     Where the zero falls outside the points, the run is repeated about the zero
@@ -455,6 +455,9 @@ def search(path, name, shifts, state, logic):
     found = search_points(path, name, shifts, state, logic)
     cpu = 0.0
     for attempt in range(SEARCH_RETRIES + 1):
+        if log:
+            log(f"{name} try {attempt + 1}, offset (ps), charge (fC): " + "; ".join(
+                f"{o * 1e12:.2f} {q * 1e15:.4f}" for o, q in zip(found["offsets"], found["charges"])))
         try:
             zero, slope = zero_charge(found["offsets"], found["charges"])
             break
@@ -556,7 +559,7 @@ def bench(setup, lock, log, figure, cpu_seconds):
     path = Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin)
     state, balance_cpu = balance(path)
     logic, logic_cpu = idle_logic(corner, state)
-    found = search(path, "search", SEARCH_SHIFTS, state, logic)
+    found = search(path, "search", SEARCH_SHIFTS, state, logic, log)
     log("offset (ps), charge (fC): " + "; ".join(
         f"{o * 1e12:.2f} {q * 1e15:.4f}" for o, q in zip(found["offsets"], found["charges"]))
         + f"; settling cycle {found['settling'] * 1e15:.4f} fC")
