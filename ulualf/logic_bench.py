@@ -54,8 +54,8 @@ RELOCK_EDGE    = 2484  # AUTO_RELOCK set
 DIP_EDGE       = 2500
 DIP_CYCLES     = 125
 REWRITE_EDGE   = 5100  # AUTO_RELOCK cleared ten edges before
-SHORTFALL_EDGE = 7180
-CHAIN_STOP     = 24.6e-6
+SHORTFALL_EDGE = 7680  # the N = 14 pass locks about 7.4 us after the rewrite
+CHAIN_STOP     = 26.2e-6
 
 # ---- restarts --------------------------------------------------------------------
 VPA_WRITE_EDGE   = 500
@@ -603,8 +603,13 @@ def cold_chain(fits, folder):
     # ---- short of the target at N = 14 ----
     shortfall = outcomes["shortfall_0p3pct"]
     in_use = word(result, "band", 4, short)
-    shortfall.check("band in use is the one the shortfall is set for", in_use == band_new,
-                    f"band {in_use}, set for band {band_new}")
+    # The law scales every band alike, so it is set for the band the rule gives
+    # and must hold for the band in use, which can be one lower where the rule's
+    # lock point lies within a few mV of VLO.
+    short_of = model.frequency(surface, vdd - model.CLIP, surface["bands"][in_use]["vband"])[0] * factor
+    shortfall.check("band in use falls short of the target at the clip", short_of < new * model.REFERENCE_HZ,
+                    f"band {in_use} gives {short_of / (new * model.REFERENCE_HZ):.4f} of the target,"
+                    f" law set for band {band_new}")
     shortfall.check("LOCKED before the shortfall", model.level_at(events, "locked", short) == 1)
     cleared = first_change(events, "locked", 0, short)
     shortfall.check("LOCKED clears", cleared is not None,

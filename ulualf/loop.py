@@ -251,8 +251,11 @@ def operating_point(setup, guess, source_stepping=False):
             cpu += failure.cpu
     else:
         free = {node: value for node, value in initial.items() if node not in ("xdut.p0", "xdut.n0")}
+        # The full sequence, not source stepping alone: at tt the two reach free
+        # points with CLK_OUT at opposite rails, and only the one with CLK_OUT low
+        # led Newton on to the forced point.
         folder, found, spent = run_deck(setup, "op_free", stop=0, pulses=[], operating_point=True, klu=False,
-                                        initial=free, source_stepping=source_stepping)
+                                        initial=free)
         cpu += spent
         guesses = node_voltages(folder / "state.txt")
         folder, found, spent = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
