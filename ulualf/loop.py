@@ -232,9 +232,9 @@ def operating_point(setup, guess, source_stepping=False):
     At tt and ss gmin stepping fails on this deck and takes most of its CPU before
     source stepping finds the point. With SOURCE_STEPPING the run starts there, and
     falls back to the full sequence if it fails. Where that fails too, the point
-    is solved once with the ring free and then again with its first stage forced
-    apart, from the free point's node voltages: at tt in band 9 with junction
-    loads, no stepping reached the forced point from scratch."""
+    is solved with the ring free, and its first stage is then pulled apart from
+    there in KICK_SHARES steps: at tt in band 9 with junction loads, no stepping
+    reached the forced point from scratch."""
     middle = setup.vdd / 2
     initial = start_state(setup, guess, middle, middle)
     # The default solver: KLU's operating point failed here at ff.
@@ -250,17 +250,23 @@ def operating_point(setup, guess, source_stepping=False):
         except spice.SimulationFailed as failure:
             cpu += failure.cpu
     else:
-        free = {node: value for node, value in initial.items() if node not in ("xdut.p0", "xdut.n0")}
-        # The full sequence, not source stepping alone: at tt the two reach free
-        # points with CLK_OUT at opposite rails, and only the one with CLK_OUT low
-        # led Newton on to the forced point.
+        # The ring free, then its first stage pulled apart in steps, each point
+        # the next one's first guess.
+        if not all(node in initial for node in RING_KICK):
+            raise spice.SimulationFailed("no operating point of the loop with its behavioural ring", cpu)
+        free = {node: value for node, value in initial.items() if node not in RING_KICK}
         folder, found, spent = run_deck(setup, "op_free", stop=0, pulses=[], operating_point=True, klu=False,
                                         initial=free)
         cpu += spent
         guesses = node_voltages(folder / "state.txt")
-        folder, found, spent = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
-                                        initial=initial, guesses=guesses)
-        cpu += spent
+        metastable = {node: guesses[node] for node in RING_KICK}
+        for share in KICK_SHARES:
+            step = dict(free, **{node: metastable[node] + share * (initial[node] - metastable[node])
+                                 for node in RING_KICK})
+            folder, found, spent = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
+                                            initial=step, guesses=guesses)
+            cpu += spent
+            guesses = node_voltages(folder / "state.txt")
     if "vref_start" not in found:
         raise spice.SimulationFailed("the operating point did not print VREF")
     setup.nodeset = node_voltages(folder / "state.txt")
@@ -277,6 +283,10 @@ def node_voltages(path):
         raise spice.SimulationFailed(f"{path}: {len(names)} names against {len(values)} values")
     return {name: float(value) for name, value in zip(names, values)
             if name not in ("time", "vref_start") and "#" not in name and re.fullmatch(r"[a-z0-9_.]+", name)}
+
+
+RING_KICK   = ("xdut.p0", "xdut.n0")
+KICK_SHARES = (0.25, 0.5, 0.75, 1.0)
 
 
 def start_state(setup, vstart, vsum, vcp):
