@@ -5,7 +5,7 @@ The band_dac sets VBAND from BAND3..BAND0. A ladder of 1.9 kOhm stands on a diod
 
 The ladder current is the price of the FAST settling: with CF at 10 pF, a 15 ns time constant at ss needs a source resistance of about 1 kOhm at the middle taps, so the ladder draws about 220 uA at tt.
 
-The first-cut figures below are schematic results of the band_dac bench. BAND3..BAND0 and FAST come through BUFx2_ASAP7_75t_R cells with 30 ps edges, and VBAND drives the ring, running at VCTRL = VDD / 2 into the outbuf. The static VBAND of each code is read with FAST low. The pole is the 3 dB point of VBAND against the DAC's own supply at code 8. The settling run steps the code 8 to 12 at 5 ns and 12 to 10 at 110 ns with FAST high, releases FAST at 212 ns, and compares VBAND, averaged over 1 ns against the ring's kickback, with the static value of the new code 100 ns after each step. The time constant comes from the error 10 and 30 ns after the first step.
+The figures below are schematic results of the band_dac bench (``python3 -m ulualf.crossings --points tt,ss,ff --table doc/tables/blocks.csv`` on commit d54f7fe's band_dac, with junction areas on every transistor). BAND3..BAND0 and FAST come through BUFx2_ASAP7_75t_R cells with 30 ps edges, and VBAND drives the ring, running at VCTRL = VDD / 2 into the outbuf. The static VBAND of each code is read with FAST low. The pole is the 3 dB point of VBAND against the DAC's own supply at code 8. The settling run steps the code 8 to 12 at 5 ns and 12 to 10 at 110 ns with FAST high, releases FAST at 212 ns, and compares VBAND, averaged over 1 ns against the ring's kickback, with the static value of the new code 100 ns after each step. The time constant comes from the error 10 and 30 ns after the first step.
 
 .. list-table::
    :header-rows: 1
@@ -16,41 +16,40 @@ The first-cut figures below are schematic results of the band_dac bench. BAND3..
      - ff
      - Requirement
    * - VBAND at code 0 / 8 / 15 (V)
-     - 0.2912 / 0.4201 / 0.6999
-     - 0.2767 / 0.3992 / 0.6643
-     - 0.3057 / 0.4411 / 0.7349
-     -
-   * - Ladder current at code 8 (uA)
-     - 233
-     - 185
-     - 306
-     -
+     - 0.2846 / 0.4132 / 0.6999
+     - 0.2602 / 0.3856 / 0.6643
+     - 0.2991 / 0.4340 / 0.7349
+     - -
+   * - Ladder and tree current at code 8 (uA)
+     - 223
+     - 181
+     - 293
+     - -
    * - Filter pole, FAST low (MHz)
-     - 0.514
-     - 0.389
-     - 0.714
+     - 0.517
+     - 0.391
+     - 0.718
      - at most 2
    * - Time constant with FAST high (ns)
-     - 7.77
-     - 11.23
-     - 5.16
+     - 7.17
+     - 10.61
+     - 4.60
      - under 15
    * - Error 100 ns after the step 8 to 12 / 12 to 10, FAST high (mV)
-     - 0.074 / 0.064
-     - 0.063 / 0.081
+     - 0.072 / 0.058
+     - 0.065 / 0.065
      - 0.070 / 0.056
      - within 0.5
    * - Shift of VBAND when FAST falls (mV)
-     - 0.068
-     - 0.067
-     - 0.106
-     -
+     - 0.037
+     - 0.034
+     - 0.066
+     - -
    * - Bench CPU time (s)
-     - 632
-     - 603
-     - 753
-     -
+     - 281
+     - 267
+     - 314
+     - -
 
-VBAND at every code at tt, in volts: 0.2912, 0.3039, 0.3174, 0.3321, 0.3479, 0.3645, 0.3818, 0.4002, 0.4201, 0.4419, 0.4663, 0.4939, 0.5268, 0.5666, 0.6191 and 0.6999 for codes 0 to 15 (band_dac bench).
+VBAND at every code at tt, in volts: 0.2846, 0.2971, 0.3105, 0.3247, 0.3407, 0.3571, 0.3742, 0.3926, 0.4132, 0.4357, 0.4605, 0.4882, 0.5210, 0.5608, 0.6131 and 0.6999 for codes 0 to 15 (same run).
 
-The runs at ss and ff had a 0.15 fF wire load on the internal net of each kit buffer cell, and the run at tt was made just before that load was added (see the note on time-step stalls at ff). The buffers only drive the static code inputs and FAST.
