@@ -133,7 +133,7 @@ def reference_source(pulses, vdd):
 
 
 def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False, klu=True, timed=None,
-         source_stepping=False, guesses=None):
+         source_stepping=False):
     """One run of the whole loop.
 
     pulses: REF's (rising edge, high time) pairs.
@@ -141,8 +141,7 @@ def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False,
     initial: node voltages for .ic.
     timed: a Cycles run, which times REF and PUMP_EN itself from its own free-running start
     (pulses and pump_on are then unused).
-    source_stepping: go straight to source stepping for the operating point.
-    guesses: node voltages for .nodeset, in place of the setup's own."""
+    source_stepping: go straight to source stepping for the operating point."""
     includes = [setup.header, *setup.cells, setup.folder / "kit_cells.spice"]
     if setup.behavioural:
         includes.append(ROOT / "model" / "ulualf_behavioural.spice")
@@ -174,16 +173,9 @@ def deck(setup, stop, pulses, pump_on=None, initial=None, operating_point=False,
     ]
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
-    # Given guesses keep the nodes of .ic and six significant digits: the forced
-    # point at tt was reached from the free point only so, and not with the
-    # values rounded to microvolts.
-    explicit = guesses is not None
-    if not explicit and not operating_point:
-        guesses = setup.nodeset
-    if guesses:
-        written = [f"v({node})={value:.6g}" if explicit else f"v({node})={value:.6f}"
-                   for node, value in guesses.items() if explicit or node not in (initial or {})]
-        lines += [".nodeset " + " ".join(written[k:k + 8]) for k in range(0, len(written), 8)]
+    if setup.nodeset and not operating_point:
+        guesses = [f"v({node})={value:.6f}" for node, value in setup.nodeset.items() if node not in (initial or {})]
+        lines += [".nodeset " + " ".join(guesses[k:k + 8]) for k in range(0, len(guesses), 8)]
     lines.append(".control")
     if operating_point:
         # The start state's operating point: a transient of one step applies the .ic.
@@ -231,42 +223,19 @@ def operating_point(setup, guess, source_stepping=False):
 
     At tt and ss gmin stepping fails on this deck and takes most of its CPU before
     source stepping finds the point. With SOURCE_STEPPING the run starts there, and
-    falls back to the full sequence if it fails. Where that fails too, the point
-    is solved with the ring free, and its first stage is then pulled apart from
-    there in KICK_SHARES steps: at tt in band 9 with junction loads, no stepping
-    reached the forced point from scratch."""
+    falls back to the full sequence if it fails."""
     middle = setup.vdd / 2
     initial = start_state(setup, guess, middle, middle)
     # The default solver: KLU's operating point failed here at ff.
-    attempts = [dict(source_stepping=True)] if source_stepping else []
-    attempts.append(dict(source_stepping=False))
-    cpu = 0.0
-    for options in attempts:
-        try:
-            folder, found, spent = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
-                                            initial=initial, **options)
-            cpu += spent
-            break
-        except spice.SimulationFailed as failure:
-            cpu += failure.cpu
-    else:
-        # The ring free, then its first stage pulled apart in steps, each point
-        # the next one's first guess.
-        if not all(node in initial for node in RING_KICK):
-            raise spice.SimulationFailed("no operating point of the loop with its behavioural ring", cpu)
-        free = {node: value for node, value in initial.items() if node not in RING_KICK}
-        folder, found, spent = run_deck(setup, "op_free", stop=0, pulses=[], operating_point=True, klu=False,
-                                        initial=free)
-        cpu += spent
-        guesses = node_voltages(folder / "state.txt")
-        metastable = {node: guesses[node] for node in RING_KICK}
-        for share in KICK_SHARES:
-            step = dict(free, **{node: metastable[node] + share * (initial[node] - metastable[node])
-                                 for node in RING_KICK})
-            folder, found, spent = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
-                                            initial=step, guesses=guesses)
-            cpu += spent
-            guesses = node_voltages(folder / "state.txt")
+    try:
+        folder, found, cpu = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
+                                      initial=initial, source_stepping=source_stepping)
+    except spice.SimulationFailed as failure:
+        if not source_stepping:
+            raise
+        folder, found, cpu = run_deck(setup, "op", stop=0, pulses=[], operating_point=True, klu=False,
+                                      initial=initial)
+        cpu += failure.cpu
     if "vref_start" not in found:
         raise spice.SimulationFailed("the operating point did not print VREF")
     setup.nodeset = node_voltages(folder / "state.txt")
@@ -285,10 +254,6 @@ def node_voltages(path):
             if name not in ("time", "vref_start") and "#" not in name and re.fullmatch(r"[a-z0-9_.]+", name)}
 
 
-RING_KICK   = ("xdut.p0", "xdut.n0")
-KICK_SHARES = (0.25, 0.5, 0.75, 1.0)
-
-
 def start_state(setup, vstart, vsum, vcp):
     state = {
         "xdut.xalf.rc1": vstart,
@@ -301,6 +266,10 @@ def start_state(setup, vstart, vsum, vcp):
         # One stage forced apart, so the ring leaves its metastable point at once.
         state["xdut.p0"] = setup.vdd
         state["xdut.n0"] = 0.0
+    # FB low, as REF is, so that the detector's FB flop idles. With FB high at
+    # the operating point its reset loop has no settled state, and Newton failed
+    # there at tt once every device carried its junctions.
+    state["fb"] = 0.0
     return state
 
 
