@@ -80,7 +80,10 @@ Xlogic     0 vddl CLK_DIV2 logic_clk BUFx2_ASAP7_75t_R
 Cw_div2    CLK_DIV2  0         {1f * wire * cscale}
 Cw_logic   logic_clk 0         {1f * wire * cscale}
 
-.options method=trap
+* 10 GOhm node shunts: with junction areas the operating point of the CLK_DIV2
+* run failed at ff, -40 C and 0.735 V with slow passives, and the 1 GHz run
+* miscounted there, both without them.
+.options method=trap rshunt=1e10
 
 .control
 save v(FB) v(CLK_DIV2) v(vdd) i(Vmeter)

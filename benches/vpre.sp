@@ -123,8 +123,10 @@ Cw_vcp        vcp         0  {1f * wire * cscale}
 Cw_vref       vref        0  {2f * wire * cscale}
 Cw_vctrl      vctrl       0  {2f * wire * cscale}
 
-* reltol is tightened because the settling error is read to a few uV.
-.options method=trap reltol=1e-4 rshunt=1e12
+* reltol is tightened because the settling error is read to a few uV. The
+* shunts are 10 GOhm: with junction areas the operating point failed at ss and
+* -40 C with 1 TOhm, and 10 GOhm moves the release errors by under 0.1 uV.
+.options method=trap reltol=1e-4 rshunt=1e10
 
 .control
 

@@ -22,8 +22,9 @@ from cold around a behavioural model fitted at each corner to that corner's
 block simulations.
 
 Every figure names the bench that made it and is a schematic result (ngspice 45,
-BSIM-CMG through OSDI, ideal resistors and capacitors scaled by the corner,
-estimated wire loads), unless it is marked as a model result.
+BSIM-CMG through OSDI, junction areas from the kit's geometry, ideal resistors
+and capacitors scaled by the corner, estimated wire loads), unless it is marked
+as a model result.
 
 2. Operating conditions
 =======================
@@ -630,6 +631,15 @@ The blocks were sized from the device tables below and checked one by
 one with their own benches, each loaded by its next stage. Each bench is a plain
 ngspice deck in ``benches/`` run by ``python3 -m ulualf.blockbench NAME --corner
 CORNER`` (``make bench-NAME CORNER=...``).
+
+Every block bench was run again at tt, ss and ff with junction areas on every
+transistor, by ``python3 -m ulualf.crossings --points tt,ss,ff --table
+doc/tables/blocks.csv``, which judges each block's targets (the targets of the
+crossings table) and keeps every figure in ``doc/tables/blocks.csv``. BLOCKS_RESULT
+The tables of the pfd, band_dac, alf and bias below come from those runs. The
+tables of the cp, ring, outbuf, div, cmp and vpre come from their runs before
+junction areas were added, and are kept for the figures that the targets do
+not cover.
 
 .. include:: blocks/tables.rst
 

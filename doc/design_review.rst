@@ -301,9 +301,9 @@ The release, with every binding row met, was read as a designer reads it at a
 design review: the netlists of every block, the control logic and its
 constraints, the model, its fits and every figure that the Python code
 computes, and one clean-clone CI run. The findings that the control logic and
-its benches cover so far are listed in the following table. Findings P6 to P12
-and P14, on the model's agreement, the rows at the trim's worst and the
-junction areas, are not built yet and stand in the pending list.
+its benches and the junction areas cover so far are listed in the following
+table. Findings P6 to P9 and P14, on the model's agreement and the rows at the
+trim's worst, are not built yet and stand in the pending list.
 
 .. list-table:: Findings on the release
    :header-rows: 1
@@ -360,6 +360,39 @@ junction areas, are not built yet and stand in the pending list.
      - A check too loose to fail
      - The code error is judged against the trim's own terms, 0.78 to 1.25.
      - Logic bench cases code_error_m4 and code_error_m8.
+   * - P10
+     - No transistor carried junction areas, and the kit's cards add none,
+       so every drain carried its overlap capacitance alone. With them, the
+       ring's top band at ss fell from 6.27 to 5.12 GHz (4.99 GHz with wire
+       = 2), its low bands ran faster, and the pfd's reset pulse at ss grew
+       past 80 ps.
+     - A requirement of the specification not met
+     - Every device line of the blocks and of the benches' stand-ins carries
+       ASEJ, ADEJ, PSEJ and PDEJ from the kit's pitches and fin width
+       (section 2 of the datasheet), written and checked from its sizes. The
+       ring's phase-node devices are drawn in two fingers, the band ladder
+       stands on a diode of the band devices' type, the pfd's reset loop has
+       two minimum inverters, the loop's start state holds FB low, and the
+       div bench runs 1 GHz at a 2 ps step (design notes on the ring's range
+       with junction loads, the pfd reset pulse, the loop's operating point
+       and the div bench's time step).
+     - The test suite's junction check on every device line. Every block
+       bench at tt, ss and ff (block targets table) and the sign-off run
+       (RUN_HERE).
+   * - P11
+     - The range rows had never run at the crossing points, and the
+       oscillator bench stopped at ss and -40 C for want of a whole period
+       in band 0. Run there, band_overlap was 9.14 %.
+     - A row not judged where the specification's ranges reach
+     - The bench's runs follow the rings they measure, and ``make
+       crossings`` runs it at the four crossing points. The ladder on a
+       diode keeps the bands' overlap at low temperature (CROSS_OVERLAP).
+     - The crossings table (``make crossings``).
+   * - P12
+     - P12_CASE
+     - Misstates the alf's gain, GBW and phase margin
+     - P12_FIX
+     - The bias and alf benches at tt, ss, ff and the four crossing points.
    * - P13
      - The clean-clone CI of the release took 63 minutes of wall time on 8
        cores, led by the loop at tt and by the layout fault, which reran the

@@ -35,7 +35,8 @@ simulations (`ulualf/fits.py`).
 The figures below come from one run of `.ci/run` on a clean clone (the
 sign-off run, commit be978f3), whose `signoff run signoff/ulualf.toml` leaves
 its table in `build/signoff/ulualf/spec/table.md`. Transistor figures are
-schematic results (ngspice 45, BSIM-CMG through OSDI, estimated wire loads).
+schematic results (ngspice 45, BSIM-CMG through OSDI, junction areas from the
+kit's geometry, estimated wire loads).
 Model results come from the behavioural loop fitted at the corner to that
 corner's block simulations, with the logic through d_cosim.
 
