@@ -127,20 +127,20 @@ figure and each bench's CPU time.
      - ff_slow_passives
      - ss_fast_passives
    * - pfd reset pulse (ps)
-     - 52.5
-     - 47.0
-     - 36.7
-     - 61.0
+     - 55.1
+     - 43.3
+     - 34.6
+     - 62.4
    * - cp ICP error, codes 8 / 32 / 63 (%)
      - -0.64 / -1.37 / -2.22
      - 3.01 / 1.40 / 0.20
      - 2.49 / 2.12 / 1.67
      - 0.64 / -1.41 / -3.78
    * - cp net charge of a pulse pair over ICP (ps)
-     - -2.18
-     - 1.28
-     - 1.06
-     - -0.45
+     - -8.06
+     - 2.02
+     - 2.01
+     - -2.64
    * - alf unity-gain frequency (MHz), gain at VMID (dB)
      - 721, 75.7
      - 777, 64.3
@@ -157,40 +157,40 @@ figure and each bench's CPU time.
      - 0.056
      - 0.112
    * - ring start from the latched state, slowest of nine (ps)
-     - 204
-     - 161
-     - 201
-     - 183
+     - 234
+     - 193
+     - 225
+     - 220
    * - band_dac pole (MHz), time constant with FAST high (ns)
-     - 0.389, 10.3
-     - 0.713, 5.80
-     - 0.390, 9.03
-     - 0.710, 7.05
+     - 0.392, 9.37
+     - 0.716, 5.47
+     - 0.393, 8.12
+     - 0.714, 6.72
    * - band_dac error 100 ns after a step (mV)
-     - 0.070
-     - 0.065
-     - 0.103
-     - 0.052
+     - 0.072
+     - 0.059
+     - 0.102
+     - 0.051
    * - outbuf CLK_OUT duty cycle, all six cases (%)
-     - 50.03 to 51.10
-     - 50.15 to 51.04
-     - 50.09 to 50.77
-     - 50.11 to 51.41
+     - 50.11 to 51.07
+     - 50.07 to 51.06
+     - 50.06 to 50.80
+     - 50.10 to 51.34
    * - outbuf power at 5 GHz (uW)
-     - 24.9
-     - 25.5
-     - 34.3
-     - 22.7
+     - 27.6
+     - 28.4
+     - 37.7
+     - 25.4
    * - div ratio at M = 4 to 8 and at 1 GHz, highest input (GHz)
+     - correct, 19
      - correct, 24 or more
      - correct, 24 or more
-     - correct, 24 or more
-     - correct, 24 or more
+     - correct, 19
    * - div power at 5 GHz (uW)
-     - 15.0
-     - 19.5
-     - 29.0
-     - 13.4
+     - 16.2
+     - 20.9
+     - 30.5
+     - 14.7
    * - cmp correct decisions
      - 56 of 56
      - 56 of 56
@@ -202,10 +202,10 @@ figure and each bench's CPU time.
      - 8.90, +1.68
      - 11.81, -0.52
    * - vpre largest preset path (Ohm), largest C1 error (mV)
-     - 341, 0.021
-     - 234, 0.0002
-     - 304, 0.011
-     - 267, 0.0002
+     - 341, 0.0219
+     - 234, 0.0006
+     - 304, 0.0116
+     - 267, 0.0009
 
 Every block holds its targets at every crossing point. In the first run the
 alf bench and the ring start bench stopped at ss_cold, and both were faults of
@@ -235,9 +235,10 @@ and 0.333 V at ss_cold, ff_hot_low, ff_slow_passives and ss_fast_passives, and
 the vpre figures do not include that shift.
 
 The oscillator bench at the four points is listed in the following table
-(schematic, ``python3 -m ulualf.crossings --benches "" --command oscillator``
-at commit 8ad5b2f, which runs the bench alone as ``make crossings`` runs it).
-Its CPU times are those of two runs at once on a shared machine.
+(schematic, ``python3 -m ulualf.crossings --command oscillator`` at commit
+0e76c10, as ``make crossings`` runs it, with junction areas on every
+transistor, the ring in two fingers and the band ladder on a diode). Its CPU
+times are those of three runs at once on a shared machine.
 
 .. list-table:: Oscillator bench at the crossing points (schematic)
    :header-rows: 1
@@ -253,61 +254,59 @@ Its CPU times are those of two runs at once on a shared machine.
      - 0.1995 / 0.4655
      - 0.2205 / 0.5145
      - 0.1995 / 0.4655
-     -
+     - -
    * - range_low: band 0 at VLO (GHz)
-     - 0.666
-     - 2.363
-     - 2.314
-     - 1.554
+     - 1.402
+     - 2.150
+     - 2.069
+     - 1.779
      - at most 2.5
    * - range_high: band 15 at VHI (GHz)
-     - 6.610
-     - 6.602
-     - 9.080
-     - 5.148
+     - 7.431
+     - 7.198
+     - 9.870
+     - 5.779
      - at least 5.0
    * - band_overlap: least overlap (%), pair
-     - 9.14 (missed), bands 3-4
-     - 29.7, bands 6-7
-     - 29.6, bands 3-4
-     - 27.4, bands 6-7
+     - 20.56, bands 3-4
+     - 20.49, bands 6-7
+     - 20.51, bands 3-4
+     - 22.60, bands 14-15
      - at least 10
    * - Most runs of one band
-     - 2 (band 0)
-     - 2 (band 1)
      - 1
+     - 2
      - 1
-     -
+     - 2
+     - -
    * - Supply pushing (MHz/mV), band and VCTRL (V)
-     - 11.61, band 12, 0.2756
-     - 8.58, band 10, 0.4193
-     - 13.02, band 6, 0.4355
-     - 6.80, band 15, 0.3436
-     -
+     - 9.85, band 10, 0.2849
+     - 7.05, band 10, 0.3000
+     - 8.29, band 6, 0.4310
+     - 6.89, band 13, 0.3385
+     - -
    * - Started from the latched state, slowest start (ps)
-     - 9 of 9, 394
-     - 9 of 9, 243
-     - 9 of 9, 235
-     - 9 of 9, 255
-     -
+     - 9 of 9, 281
+     - 9 of 9, 192
+     - 9 of 9, 226
+     - 9 of 9, 221
+     - -
    * - CPU time (s)
-     - 99.3
-     - 75.8
-     - 71.3
-     - 80.3
-     -
+     - 95.9
+     - 109.7
+     - 102.7
+     - 91.2
+     - -
 
 Before the bench's runs followed the rings they measure, it stopped at
-ss_cold with no whole period in its window, because band 0 runs at 0.67 to
-0.91 GHz there, far under the guess of 1.25 GHz that it took from ss. Band 0
-now takes a second run there, and so does band 1 at ff_hot_low, which is
-slower than its guess from band 0.
+ss_cold with no whole period in its window, because band 0 ran at 0.67 to
+0.91 GHz there with the first ring and ladder, far under the guess of 1.25 GHz
+that it took from ss. A band that leaves too few crossings now takes a second
+run, as band 1 does at ff_hot_low and ss_fast_passives.
 
-range_low and range_high are met at every point, and band_overlap is missed at
-ss_cold, where bands 3 and 4 overlap by 9.14 % and every pair up to bands 7
-and 8 by under 11.3 %. The ring in two fingers with the ladder of commit
-b50ae43 leaves gaps of up to 8.9 % between the low bands there. The cause,
-those runs and the fix are in the note on the band overlap at ss_cold, and
-the row stands in the pending list with its figure until the ring or the
-ladder is changed.
-
+range_low, range_high and band_overlap are met at every point. The closest is
+range_low at ff_hot_low, 2.150 GHz against 2.5 GHz. With the ring's junction
+areas and the first ladder of fixed shares of VDD, band_overlap was 9.14 % at
+ss_cold (bands 3 and 4), and a second ladder of fixed shares left gaps between
+the low bands there. The ladder on a diode of the band devices' type gives
+20.56 % there (note on the band overlap at ss_cold).
