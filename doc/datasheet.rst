@@ -697,18 +697,16 @@ The lean model above serves everything else.
 9. Open items
 =============
 
-The integer mode is built, and the sign-off run of commit be978f3 met every
-binding row of it at every corner and every stretch row that has a figure. The
-fractional-N mode (architecture of the plan, section 10) is not built yet, so
-its four binding rows (frac_cycles, frac_cold_start, frac_spur and
+The integer mode is built, and the sign-off run of commit CI_COMMIT met every
+binding row of it at every corner, with junction areas on every transistor.
+The fractional-N mode (architecture of the plan, section 10) is not built yet,
+so its four binding rows (frac_cycles, frac_cold_start, frac_spur and
 frac_jitter) had no figure, and they stand in ``signoff/pending`` with that
 reason, as do its four stretch rows and its modulator fault. The review of the
-release also found parts that are not built yet: junction areas on every
-transistor (review P10, with the range at the crossings and the loaded bias
-and alf benches), the rows judged at the trim's worst (P7, P9, P14) and the
-loop bench compared with the model of the other rows (P6). Each stands in the
-pending list as an item of the project's own. The other items of the project's
-own are listed in the following table.
+release also found parts that are not built yet: the rows judged at the trim's
+worst (P7, P9, P14) and the loop bench compared with the model of the other
+rows (P6). Each stands in the pending list as an item of the project's own.
+The other items of the project's own are listed in the following table.
 
 .. list-table:: Items in signoff/pending
    :header-rows: 1
@@ -717,28 +715,26 @@ own are listed in the following table.
      - Best figure
      - Attempts and reason
    * - ring_kvco_linearity
-     - 36.2 % from the secant (band 13 at ff, oscillator bench), against the plan's 20 %
+     - 31.3 % from the secant in a band that holds an output frequency (band 0 at ff, oscillator bench), 37.2 % at ss and -40 C (crossings), against the plan's 20 %
      - Three attempts in the note on the ring's gain linearity. A fix needs a
-       control path whose current scales with the band current. The
+       control path whose current scales with the band current. The two
+       fingers and the ladder on a diode left the topology as it was. The
        bandwidth and peaking rows, which the gain's departure reaches through
        the trim, are met at every corner (model).
    * - logic_miss_six_steps
-     - five steps, the longest search (1.31 us at tt, model)
+     - five steps, the longest search (model, logic bench)
      - A listed miss of the logic bench (review R6). The search rule ends
        every search within five steps, which a test of every sequence of reads
        holds, so the six-step case cannot pass with the rule as it stands. The
        cold start stays inside its row with the longest search.
    * - cp_enable_kick
-     - VREF +9.7 to +20.7 mV, VCTRL +24.5 to +59.3 mV for a few ns (cp_enable bench)
-     - One approach, park nodes for the DAC gates, in six recorded variants
-       (note on the pump enable). The last (commit c9fbf65) brought it to 1.2
-       and 2.7 mV but moved other figures, so it is not adopted.
-       The model carries the kick in the loop bench's runs, not in the
-       logic's sequences.
-   * - band_overlap_ss_cold
-     - 9.14 % (bands 3 and 4 at the crossing point ss_cold, oscillator bench), against 10 %
-     - Not attempted here. The ring's junctions take about 4 points of it,
-       and the ring and ladder of commit b50ae43 leave gaps between the low
-       bands there. A fix needs smaller ladder steps in the low codes or a
-       fine path whose span grows with the band step (note on the band
-       overlap at ss_cold).
+     - VREF +9.7 to +20.7 mV, VCTRL +24.5 to +59.3 mV for a few ns (cp_enable bench, first cut)
+     - Three approaches in the note on the pump enable, none adopted: park
+       nodes for the DAC gates (1.2 and 2.7 mV, commit c9fbf65), which moved
+       other figures; a DAC left biased with EN steering its current to the
+       dump path (under 4 uV, commit be8c59e), which moved the DN current at
+       ss by 0.127 % against the 0.1 % allowed and draws 129 uA more while
+       the pump is off; and a ramped join (under 1.3 mV, commit be46b76),
+       which brings the pump to its current 155 to 293 ns after PUMP_EN,
+       after the band search has started reading. The model carries the kick
+       in the loop bench's runs, not in the logic's sequences.
