@@ -218,16 +218,18 @@ chosen by VPRE_PA, VPRE_MID and VPRE_PB from the control logic.
 ==========
 
 The figures of this section come from one run of ``.ci/run`` on a clean clone
-of commit be978f3 (the sign-off run), whose ``signoff run signoff/ulualf.toml``
-ran every bench at every corner and left its table in
-``build/signoff/ulualf/spec/table.md``. It met all 23 binding rows of the
-integer mode and every stretch row that has a figure, and the four rows of the
-fractional mode had no figure, because that mode is not built yet (section 9).
-Every transistor and model figure of that run equals the one of the sign-off
-run of commit dca1756. Only the logic bench, the flow and the faults changed
-between the two, with the restart rule of the control logic and FB timed at
-0.7 ns. Where a table below names the run of commit dca1756, its figures are
-those of that run. Transistor figures are
+of commit 53eddd3 (the sign-off run), with junction areas on every transistor,
+whose ``signoff run signoff/ulualf.toml`` ran every bench at every corner and
+left its table in ``build/signoff/ulualf/spec/table.md``. It met all 23
+binding rows of the integer mode and every stretch row that has a figure, and
+the four rows of the fractional mode had no figure, because that mode is not
+built yet (section 9). The stretch rows spur_wire2 and static_phase_error_wire2
+had no figure at ss, where the pump bench's zero-charge search found charges
+that do not rise with the offset (section 9). Its fault phase failed because
+two fault patches did not apply to the device lines with their junction
+geometry. The patches were written again, and the fault phase was run again
+on its own (section 4.7). Where a table below names an earlier run, its figures
+are those of that run. Transistor figures are
 schematic results. Figures of the model (the model and logic benches, the
 settling run at ff and the model side of the agreement) are marked as model
 results, and the flow's figures come from the routed layout of the logic.
@@ -259,14 +261,14 @@ the row is missed.
 
 .. include:: tables/margins.rst
 
-Every binding row holds with the wire loads doubled, at every corner. The
-largest moves are in the static phase error at ss, whose margin falls from
-4.0 to 2.0 ps as the mismatch spread grows from 3.18 to 3.45 ps and the nominal
-offset from -0.98 to -2.56 ps, in the cold start at ss (margin 1.86 to 1.28 us),
-in the highest frequency at ss (margin 1.27 to 1.07 GHz) and in the spur at ff
-(margin 40.2 to 36.8 dB). The bandwidth and peaking move by at most 0.3 MHz
-and 0.03 dB, and the jitter estimate falls from 2.78 to 2.70 ps, with the cold
-start at wire = 2 ending in band 13 rather than band 12.
+Every binding row that has a figure at wire = 2 holds with the wire loads
+doubled, at every corner. At ss with wire = 2 the band search ends in band 14,
+one above band 13 at wire = 1, and the pump and mismatch benches found no
+zero-charge offset there, so spur_wire2 and static_phase_error_wire2 have no
+figure at ss (section 9). The largest move with a figure is in the highest
+frequency at ss, whose margin falls from 0.75 to 0.57 GHz. The bandwidth and
+peaking move by at most 0.35 MHz and 0.02 dB, and the jitter estimate falls
+from 2.31 to 2.24 ps.
 
 
 4.3 Whole loop on transistors
@@ -303,7 +305,7 @@ cycles and the charge on C1 over each half has the sign that corrects the
 offset. It reads the power of all analog blocks from VDD (the four clock-tree
 buffers on CLK_OUT have a supply of their own).
 
-.. list-table:: Loop and cycles benches (sign-off run of commit dca1756)
+.. list-table:: Loop and cycles benches (sign-off run of commit 53eddd3)
    :header-rows: 1
 
    * - Figure
@@ -313,38 +315,38 @@ buffers on CLK_OUT have a supply of their own).
      - Requirement
    * - Band, pump code
      - 9, 32
-     - 12, 32
+     - 13, 32
      - 6, 32
-     -
+     - -
    * - Maximum time step (ps)
      - 3.95
      - 3.95
      - 3.3
-     -
+     - -
    * - Start VCTRL (V), KVCO there (GHz/V), start runs
-     - 0.31037, 2.591, 1
-     - 0.36420, 1.848, 1
-     - 0.33575, 2.758, 2 (settling run)
-     -
+     - 0.33862, 1.944, 1
+     - 0.38138, 1.334, 1
+     - 0.32051, 2.229, 3 (settling run)
+     - -
    * - Start error (mV)
-     - 0.065
-     - -0.027
-     - 0.172 (settling run)
+     - -0.491
+     - -0.482
+     - -0.472 (settling run)
      - at most 0.5
    * - Largest phase error in the six cycles in lock (ps)
-     - 26.0
      - 19.8
-     - 14.7 (settling run)
-     -
+     - 12.6
+     - 12.1 (settling run)
+     - -
    * - First phase error after the step, FB minus REF (ps)
-     - 97.3
-     - 99.2
-     - 106.2 (settling run)
+     - 99.0
+     - 102.6
+     - 114.7 (settling run)
      - about 100 (the step)
    * - Residual phase error, last 32 reference cycles (ps)
-     - 0.85
-     - 3.47
-     - 2.79 (settling run)
+     - 0.77
+     - 3.33
+     - 5.30 (settling run)
      - at most 20
    * - Locked (under 20 ps and 16 ring cycles in each of the last 32)
      - 1
@@ -352,24 +354,24 @@ buffers on CLK_OUT have a supply of their own).
      - 1 (settling run)
      - 1
    * - Model against the run from the step: largest gap (% of the first error)
-     - 3.18
-     - 2.52
-     - 4.68 (against the settling run)
+     - 2.77
+     - 2.68
+     - 4.39 (against the settling run)
      - at most 20
    * - Model's start above its lock voltage, from the run (mV)
-     - 0.516
-     - 2.007
-     - 1.081
-     -
+     - 0.894
+     - 2.752
+     - 2.702
+     - -
    * - Time points of the loop run, CPU a time point (ms)
-     - 106774, 17.12
-     - 106784, 16.27
-     - 148511, 6.94 (settling run)
-     -
+     - 106777, 9.50
+     - 106786, 9.07
+     - 148538, 4.33 (settling run)
+     - -
    * - CPU of the loop bench: loop run, model part, all (s)
-     - 1828, 24, 1980
-     - 1737, 85, 1938
-     - 1031, 19, 1414
+     - 1014, 20, 1104
+     - 969, 23, 1058
+     - 643, 21, 860
      - 45 minutes (2700 s)
    * - Cycles bench: correct (count and sign)
      - 1
@@ -377,34 +379,35 @@ buffers on CLK_OUT have a supply of their own).
      - 1
      - 1
    * - Cycles bench: charge on C1 with REF behind / ahead of FB (fC)
-     - -9.16 / +4.77
-     - -5.01 / +2.81
-     - -10.40 / +7.55
+     - -9.86 / +4.45
+     - -4.96 / +3.48
+     - -11.37 / +7.74
      - negative / positive
    * - Cycles bench: start error (mV)
-     - 0.16
-     - -0.061
-     - -0.002
+     - 0.020
+     - -0.034
+     - 0.009
      - at most 0.5
    * - Power of all analog blocks in lock at 5 GHz (mW)
-     - 0.946
-     - 0.655
-     - 1.464
+     - 0.936
+     - 0.664
+     - 1.446
      - at most 13 (tt)
    * - Power with wire = 2 (mW)
-     - 0.966
+     - 0.957
      -
      -
      - at most 13 (tt, stretch)
    * - CPU of the cycles bench (s)
-     - 213 (153 with wire = 2)
-     - 197
-     - 268
+     - 152 (108 with wire = 2)
+     - 147
+     - 171
      - 5 minutes (300 s, plan)
 
 With each pump side driven from UP or DN alone (note on the static phase offset) the
-transistor loop settles to within 0.85 ps at tt and 3.5 ps at ss by the end of
-the run, against 5.8 and 11.2 ps before. The model meets the agreement row at
+transistor loop settles to within 0.77 ps at tt and 3.3 ps at ss by the end of
+the run (sign-off run of commit 53eddd3), against 5.8 and 11.2 ps before that
+change. The model meets the agreement row at
 every corner since it starts from the run's own lock offset and carries the
 pump's enable transient (attempt 3 of the note on the model's agreement). At
 ss the model missed it before with 21.95 % (sign-off run of commit 85bd0bd).
@@ -412,7 +415,7 @@ ss the model missed it before with 21.95 % (sign-off run of commit 85bd0bd).
 .. image:: lock_transient.png
 
 The lock transient above is the phase error of the loop bench at tt in the
-sign-off run of commit dca1756, from the pump's enable through the six cycles
+sign-off run of commit 53eddd3, from the pump's enable through the six cycles
 in lock and the step, plotted by ``python3 -m ulualf.plots --run
 build/signoff/ulualf/spec/loop/tt``. The phase-step response below is the same
 run against the model from the same start, plotted by ``python3 -m ulualf.plots
@@ -493,12 +496,14 @@ runs were not repeated with that model.
 4.6 CPU budget
 --------------
 
-The CPU time of every bench run of the sign-off run of commit be978f3 is listed
+The CPU time of every bench run of the sign-off run of commit 53eddd3 is listed
 in the following table, in minutes of one core, against the budget of the plan
 (architecture of the plan, section 8). Each bench prints its own CPU time. The
-four faults that run a test command of their own are timed from the wall time
-of their logs, because each runs on one core. The pump, logic and layout faults
-are aimed at the shortest test that shows them (section 4.7).
+faults come from the fault phase run again on its own after the patches were
+written again (section 4.7), and the four faults that run a test command of
+their own are timed from the wall time of their logs, because each runs on one
+core. The pump, logic and layout faults are aimed at the shortest test that
+shows them.
 
 .. list-table:: CPU of the sign-off run (minutes of one core)
    :header-rows: 1
@@ -509,39 +514,39 @@ are aimed at the shortest test that shows them (section 4.7).
      - Budget
    * - loop
      - tt, ss (whole transistor loop), ff (settling run)
-     - 16.3, 15.4, 12.4 (44.1)
+     - 18.4, 17.6, 14.3 (50.3)
      - 18, 17, 12 (47)
    * - cycles
      - tt, ss, ff, tt with wire = 2
-     - 1.5, 1.4, 1.8, 1.5 (6.2)
+     - 2.5, 2.4, 2.9, 1.8 (9.6)
      - 4 each (16)
    * - oscillator
      - tt, ss, ff, and each with wire = 2
-     - 1.2, 1.1, 1.1, 0.9, 0.9, 0.9 (6.0)
+     - 1.5, 1.6, 1.4, 1.2, 1.4, 1.3 (8.4)
      - 2.5 each (15)
    * - pump
-     - tt, ss, ff, and each with wire = 2
-     - 0.2, 0.3, 0.3, 0.3, 0.4, 0.2 (1.7)
+     - tt, ss, ff, and each with wire = 2 (ss with wire = 2 stopped)
+     - 0.3, 0.4, 0.4, 0.3, no figure, 0.3 (1.8 and the stopped run)
      - 2 each (12)
    * - mismatch
-     - tt, ss, ff, and each with wire = 2
-     - 1.1, 1.2, 1.2, 1.2, 1.4, 1.1 (7.2)
+     - tt, ss, ff, and each with wire = 2 (ss with wire = 2 stopped)
+     - 1.7, 1.7, 1.5, 1.3, no figure, 1.2 (7.4 and the stopped run)
      - 3.3 each (20)
    * - model
      - tt, ss, ff, and each with wire = 2
-     - 1.5, 1.9, 1.6, 1.3, 1.9, 1.5 (9.8)
+     - 1.9, 2.0, 2.0, 1.7, 1.8, 1.6 (11.0)
      - 5.3 each (32)
    * - model, bias fault
      - tt, ss, ff
-     - 1.8, 2.0, 1.7 (5.5)
+     - 5.0 for the three (302 s)
      - 5.3 each (16)
    * - jitter
      - ss, ss with wire = 2
-     - 2.6, 2.5 (5.1)
+     - 2.6, 2.0 (4.6)
      - 6 each (12)
    * - logic
      - one run, no corners
-     - 6.9
+     - 8.2
      - 13
    * - unit testbench, search and arrival-order faults
      - a clean copy and each fault
@@ -549,33 +554,33 @@ are aimed at the shortest test that shows them (section 4.7).
      - 1 each (2)
    * - pump fault (offset bench)
      - tt, on a clean copy and with the fault
-     - 0.5, 0.4 (0.9)
+     - 0.6, 0.5 (1.1)
      - 1 each (2)
    * - flow
      - one run, no corners
-     - 10.5
+     - 11.4
      - 21
    * - static timing, layout fault
      - a clean copy and the fault
-     - 0.4, 0.3 (0.7)
+     - 0.4, 0.4 (0.8)
      - 3
    * - Total
      -
-     - about 106
+     - about 123
      - 220, or 190 without the fractional mode
 
 The budget column is the plan's table of section 8, whose lines for the cycles
 and model benches include their fractional runs, which are not spent yet. The
-fractional mode is budgeted at 30 core-minutes, so the integer mode has 190. Every bench stays
-inside its line. The whole ``.ci/run`` of the run (build, lint, tests and the
-sign-off) used 104 minutes of user CPU and took 25 minutes of wall time on 8
-cores, against 63 minutes for the release, because the layout fault now runs
-the static timing of the synthesised logic (about 20 s) in place of the whole
-flow and the logic bench shares its runs (section 8). The machine of this run
-was faster than that of the release: the loop at tt ran at 8.5 ms a time point
-where the release's run took 17.1 ms, and the flow took 10.5 minutes where it
-had taken 21.2, so the figures of the two runs are not comparable bench by
-bench.
+fractional mode is budgeted at 30 core-minutes, so the integer mode has 190,
+and the run stays inside it. The loop bench exceeds its line at every corner
+(50.3 against 47 core-minutes), most at ff, where the settling run needed three
+start runs, and every other bench stays inside its line. The whole ``.ci/run``
+of the run (build, lint, tests and the sign-off) used 118 minutes of CPU and
+took 26 minutes of wall time on 8 cores, with two single-threaded block-bench
+runs of another worktree on the same machine for part of it. The machine is
+faster than that of the release (the loop at tt ran at 9.5 ms a time point,
+against 17.1 ms in the release's run), so the figures are not comparable with
+the release's bench by bench.
 
 4.7 Faults
 ----------
@@ -583,7 +588,9 @@ bench.
 Five faults are planted in copies of the project by the sign-off, each a slip
 that a designer could make, and each must turn a passing check or test into a
 failing one. They are listed in the following table with what caught them in
-the sign-off run of commit be978f3.
+the fault phase run again on its own (``signoff run signoff/ulualf.toml --only
+faults``) at commit 7cd6436, after the sign-off run of commit 53eddd3 found that two
+patches no longer applied to the device lines with their junction geometry.
 
 .. list-table:: Faults
    :header-rows: 1
@@ -593,10 +600,10 @@ the sign-off run of commit be978f3.
      - Caught by
    * - up_on_source
      - the pump's source switch driven by UP and the sink by DN, so the pump corrects with the wrong sign
-     - ``python3 -m ulualf.pump_sign`` (offset bench at tt): charge slope -0.066 fC/ps and pump current -63.9 uA, against +0.068 and +65.3 on a clean copy
+     - ``python3 -m ulualf.pump_sign`` (offset bench at tt): charge slope -0.074 fC/ps and pump current -63.8 uA, against +0.074 and +63.8 on a clean copy
    * - bias_reference_halved
      - the bias reference resistor entered at half its value
-     - row bandwidth_n16 of the model bench: 17.21 to 18.98 MHz at the three corners, against at most 14
+     - row bandwidth_n16 of the model bench: 18.0 to 18.58 MHz at the three corners, against at most 14
    * - band_search_wrong_way
      - the band search steps down on CMP_HI as on CMP_LO
      - the logic's unit testbench in Icarus: 7 failures in 31 cases, against 0 on a clean copy
@@ -635,7 +642,7 @@ CORNER`` (``make bench-NAME CORNER=...``).
 Every block bench was run again at tt, ss and ff with junction areas on every
 transistor, by ``python3 -m ulualf.crossings --points tt,ss,ff --table
 doc/tables/blocks.csv``, which judges each block's targets (the targets of the
-crossings table) and keeps every figure in ``doc/tables/blocks.csv``. BLOCKS_RESULT
+crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, and of commit 860a875 for the div and vpre benches with their node shunts), and at the four crossing points (section 6, crossings).
 The tables of the pfd, band_dac, alf and bias below come from those runs. The
 tables of the cp, ring, outbuf, div, cmp and vpre come from their runs before
 junction areas were added, and are kept for the figures that the targets do
@@ -697,7 +704,7 @@ The lean model above serves everything else.
 9. Open items
 =============
 
-The integer mode is built, and the sign-off run of commit CI_COMMIT met every
+The integer mode is built, and the sign-off run of commit 53eddd3 met every
 binding row of it at every corner, with junction areas on every transistor.
 The fractional-N mode (architecture of the plan, section 10) is not built yet,
 so its four binding rows (frac_cycles, frac_cold_start, frac_spur and
@@ -738,3 +745,11 @@ The other items of the project's own are listed in the following table.
        which brings the pump to its current 155 to 293 ns after PUMP_EN,
        after the band search has started reading. The model carries the kick
        in the loop bench's runs, not in the logic's sequences.
+   * - pump_search_ss_wire2
+     - no figure for spur_wire2 and static_phase_error_wire2 at ss (pump and mismatch benches, sign-off run of commit 53eddd3)
+     - The zero-charge search finds net charges that do not rise with the
+       offset at ss with wire = 2, where the lock lies in band 14 with VCTRL
+       near 0.28 V. VCP stays 0.3 to 0.5 mV from the summing node a reference
+       period after each pulse, and the pulse-width difference grows 1.8 ps
+       a ps there against 1.15 in the pfd bench. The cause is not found yet.
+       Both rows are stretch rows and have their figures at tt and ff.

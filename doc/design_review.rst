@@ -378,7 +378,7 @@ trim's worst, are not built yet and stand in the pending list.
        and the div bench's time step).
      - The test suite's junction check on every device line. Every block
        bench at tt, ss and ff (block targets table) and the sign-off run
-       (RUN_HERE).
+       (commit 53eddd3).
    * - P11
      - The range rows had never run at the crossing points, and the
        oscillator bench stopped at ss and -40 C for want of a whole period
@@ -386,7 +386,7 @@ trim's worst, are not built yet and stand in the pending list.
      - A row not judged where the specification's ranges reach
      - The bench's runs follow the rings they measure, and ``make
        crossings`` runs it at the four crossing points. The ladder on a
-       diode keeps the bands' overlap at low temperature (CROSS_OVERLAP).
+       diode keeps the bands' overlap at low temperature (20.56 % at ss and -40 C, commit 0e76c10).
      - The crossings table (``make crossings``).
    * - P12
      - P12_CASE

@@ -33,7 +33,7 @@ simulations (`ulualf/fits.py`).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (the
-sign-off run, commit be978f3), whose `signoff run signoff/ulualf.toml` leaves
+sign-off run, commit 53eddd3), whose `signoff run signoff/ulualf.toml` leaves
 its table in `build/signoff/ulualf/spec/table.md`. Transistor figures are
 schematic results (ngspice 45, BSIM-CMG through OSDI, junction areas from the
 kit's geometry, estimated wire loads).
@@ -42,37 +42,41 @@ corner's block simulations, with the logic through d_cosim.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
-| range_low, range_high: output range inside the window | 1.36, 8.35 GHz | 1.39, 6.27 GHz | 1.94, 10.48 GHz | at most 2.5, at least 5.0 GHz | oscillator | schematic |
-| band_overlap: least overlap of adjacent bands | 31.2 % | 26.0 % | 30.7 % | at least 10 % | oscillator | schematic |
-| bandwidth_n16, bandwidth_n8 after trim | 8.99, 10.13 MHz | 9.56, 9.45 MHz | 8.94, 9.37 MHz | 6 to 14 MHz | model | model |
-| peaking_n16, peaking_n8 after trim | 0.69, 0.63 dB | 0.54, 0.54 dB | 0.90, 0.87 dB | at most 1.5 dB | model | model |
-| cold_start with band search and gain trim | 3.48 us | 3.14 us | 3.46 us | at most 5 us | model | model |
-| jitter: 10 kHz to 100 MHz at 5 GHz, estimate | | 2.78 ps | | at most 5 ps (ss) | jitter | model and noise budget |
-| spur: reference spur at 5 GHz | -74.3 dBc | -81.4 dBc | -75.2 dBc | at most -35 dBc | pump | schematic |
-| static_phase_error: mean and 3 sigma over 20 seeds | 8.45 ps | 11.03 ps | 7.77 ps | at most 15 ps | mismatch | schematic |
-| power: all analog blocks in lock at 5 GHz | 0.946 mW | | | at most 13 mW | cycles | schematic |
+| range_low, range_high: output range inside the window | 1.69, 7.77 GHz | 1.54, 5.75 GHz | 2.34, 9.91 GHz | at most 2.5, at least 5.0 GHz | oscillator | schematic |
+| band_overlap: least overlap of adjacent bands | 23.4 % | 18.1 % | 25.7 % | at least 10 % | oscillator | schematic |
+| bandwidth_n16, bandwidth_n8 after trim | 9.09, 9.48 MHz | 9.24, 9.24 MHz | 9.36, 9.26 MHz | 6 to 14 MHz | model | model |
+| peaking_n16, peaking_n8 after trim | 0.68, 0.66 dB | 0.55, 0.55 dB | 0.87, 0.88 dB | at most 1.5 dB | model | model |
+| cold_start with band search and gain trim | 3.49 us | 3.33 us | 3.73 us | at most 5 us | model | model |
+| jitter: 10 kHz to 100 MHz at 5 GHz, estimate | | 2.31 ps | | at most 5 ps (ss) | jitter | model and noise budget |
+| spur: reference spur at 5 GHz | -77.4 dBc | -84.6 dBc | -72.0 dBc | at most -35 dBc | pump | schematic |
+| static_phase_error: mean and 3 sigma over 20 seeds | 11.15 ps | 14.15 ps | 9.99 ps | at most 15 ps | mismatch | schematic |
+| power: all analog blocks in lock at 5 GHz | 0.936 mW | | | at most 13 mW | cycles | schematic |
 | lock_typical, lock_corners: locked after a 100 ps step from lock | 1 | 1 | 1 (settling run) | 1 | loop | schematic; ff model |
-| lock_phase_error: last 32 reference cycles | 0.85 ps | 3.47 ps | 2.79 ps (settling run) | at most 20 ps | loop | schematic; ff model |
-| model_agreement: model against transistors on the step | 3.18 % | 2.52 % | 4.68 % (against the settling run) | at most 20 % | loop | model and schematic |
+| lock_phase_error: last 32 reference cycles | 0.77 ps | 3.33 ps | 5.30 ps (settling run) | at most 20 ps | loop | schematic; ff model |
+| model_agreement: model against transistors on the step | 2.77 % | 2.68 % | 4.39 % (against the settling run) | at most 20 % | loop | model and schematic |
 | lock_cycles: ten cycles from lock, count and sign | 1 | 1 | 1 | 1 | cycles | schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures (one listed miss), 23 cases, 0 unknowns | | | 0, at least 8, 0 | logic | model; Icarus |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5 % derate | +40.5 ps, +15.9 ps | | | at least 0 | flow | routed layout |
 | flow_violations: detailed-route violations | 0 | | | 0 | flow | routed layout |
 
-All 23 binding rows of the integer mode are met at every corner, and every one
-of them also holds with every wire load doubled (the stretch rows): the static
-phase error at ss is the closest at 12.99 ps, and the spur meets the stretch
--45 dBc everywhere. The whole transistor loop takes about 16 minutes of one
-core at tt in that run (8.5 ms a time point), and the routed control logic
-37.0 um square with 4639 instances (the `flow` bench, about 10.5 minutes of one
-core). The whole `.ci/run` took 25 minutes of wall time on 8 cores and 104
-minutes of CPU.
+All 23 binding rows of the integer mode are met at every corner with junction
+areas on every transistor (section 2 of the datasheet), and every stretch row
+that has a figure holds with every wire load doubled. The closest binding row is
+the static phase error at ss, 14.15 ps against 15 ps. At ss with wire = 2 the
+pump and mismatch benches found no zero-charge offset, so spur_wire2 and
+static_phase_error_wire2 have no figure there (signoff/pending). The whole
+transistor loop takes about 17 minutes of one core at tt in that run (9.5 ms a
+time point), and the routed control logic 37.0 um square with 4639 instances
+(the `flow` bench, about 11.5 minutes of one core). The whole `.ci/run` took 26
+minutes of wall time on 8 cores and 118 minutes of CPU. The oscillator bench
+also runs at the four crossing points of the specification's ranges (`make
+crossings`), where the range and overlap rows hold (datasheet, section 6).
 
 The fractional-N mode (N = NI + F / 2^16) is the work now. Its four rows
 (frac_cycles, frac_cold_start, frac_spur, frac_jitter) have no figure yet and
 stand in `signoff/pending`, which CI prints, so the sign-off ends in SIGNOFF
 OPEN. The list also holds the project's own items: the fractional mode's
-stretch rows and fault, the junction areas, the rows at the trim's worst and
+stretch rows and fault, the pump bench's search at ss with wire = 2, the rows at the trim's worst and
 the loop bench's own model (found in the review of the release), the ring's
 gain linearity against the plan's 20 % (three recorded attempts), the listed
 miss of the logic bench (six_steps), and the pump's enable kick. The datasheet (`doc/datasheet.rst`) gives every row at
