@@ -85,9 +85,9 @@ The bench prints the figures in the following table on stdout, and one line for 
 3. Results
 ~~~~~~~~~~
 
-The figures at wire = 1 are listed in the following table. They come from the sign-off configuration's runs of the bench alone (``signoff sim signoff/ulualf.toml oscillator --corner CORNER``, commit 8ad5b2f), schematic. Each corner ran beside its wire = 2 twin on a shared machine, so the CPU times are those of two runs at once. The bench at the parent commit, run beside this one at each corner, took 62 to 63 s, and the pushing adds 2.0 to 2.6 s of it.
+The figures at wire = 1 are listed in the following table. They come from the sign-off run of commit 53eddd3 (``.ci/run`` on a clean clone), schematic, with junction areas on every transistor, the ring's phase-node devices in two fingers and the band ladder on a diode.
 
-.. list-table:: Oscillator bench, wire = 1 (signoff sim, commit 8ad5b2f)
+.. list-table:: Oscillator bench, wire = 1 (sign-off run of commit 53eddd3)
    :header-rows: 1
 
    * - Figure
@@ -101,44 +101,44 @@ The figures at wire = 1 are listed in the following table. They come from the si
      - 0.2205 / 0.5145
      -
    * - range_low: band 0 at VLO (GHz)
-     - 1.648
-     - 1.553
-     - 2.313
+     - 1.693
+     - 1.539
+     - 2.337
      - at most 2.5
    * - range_high: band 15 at VHI (GHz)
-     - 7.027
-     - 5.123
-     - 9.113
+     - 7.773
+     - 5.747
+     - 9.909
      - at least 5.0
    * - band_overlap: least overlap (%), pair
-     - 29.2, bands 4-5
-     - 24.9, bands 6-7
-     - 29.0, bands 3-4
+     - 23.4, bands 7-8
+     - 18.1, bands 14-15
+     - 25.7, bands 3-4
      - at least 10
    * - Step error of band 0 at VLO / band 15 at VHI at the run's step (%)
-     - 0.64 / -0.02
-     - 0.34 / -0.07
-     - 0.85 / 0.06
+     - 0.74 / 0.00
+     - 0.44 / -0.06
+     - 0.98 / 0.08
      -
    * - Largest gain departure in the bands holding an output frequency (%)
-     - 22.1 (band 2)
-     - 27.2 (band 15)
-     - 26.4 (band 0)
+     - 23.3 (band 2)
+     - 21.3 (band 13)
+     - 31.2 (band 0)
      - 20 (plan)
    * - Largest gain departure in any band (%)
-     - 32.2 (band 15)
-     - 27.2 (band 15)
-     - 39.7 (band 15)
+     - 31.1 (band 15)
+     - 26.5 (band 15)
+     - 38.6 (band 15)
      -
    * - Started from the latched state, slowest start (ps)
-     - 9 of 9, 270
-     - 9 of 9, 258
-     - 9 of 9, 230
+     - 9 of 9, 265
+     - 9 of 9, 226
+     - 9 of 9, 218
      - all nine
    * - Supply pushing (MHz/mV), band and VCTRL (V)
-     - 9.51, band 10, 0.3651
-     - 6.81, band 15, 0.3607
-     - 13.09, band 6, 0.4287
+     - 7.26, band 9, 0.3429
+     - 6.94, band 13, 0.3850
+     - 8.25, band 6, 0.3214
      -
    * - Most runs of one band
      - 1
@@ -146,14 +146,14 @@ The figures at wire = 1 are listed in the following table. They come from the si
      - 1
      -
    * - CPU time (s)
-     - 67.7
-     - 68.1
-     - 72.2
+     - 88.5
+     - 95.5
+     - 85.7
      - 150
 
 The same runs give the stretch twins at wire = 2, listed in the following table. At wire = 2 the low bands run up to 0.6 % faster and the high bands up to 2.7 % slower.
 
-.. list-table:: Oscillator bench, wire = 2 (signoff sim, commit 8ad5b2f)
+.. list-table:: Oscillator bench, wire = 2 (sign-off run of commit 53eddd3)
    :header-rows: 1
 
    * - Figure
@@ -162,52 +162,52 @@ The same runs give the stretch twins at wire = 2, listed in the following table.
      - ff
      - Limit
    * - range_low_wire2 (GHz)
-     - 1.658
-     - 1.546
-     - 2.323
+     - 1.708
+     - 1.537
+     - 2.352
      - at most 2.5
    * - range_high_wire2 (GHz)
-     - 6.876
-     - 4.985 (missed)
-     - 8.965
+     - 7.588
+     - 5.573
+     - 9.734
      - at least 5.0
    * - band_overlap_wire2 (%), pair
-     - 29.1, bands 4-5
-     - 25.2, bands 6-7
-     - 29.7, bands 3-4
+     - 24.3, bands 7-8
+     - 18.4, bands 14-15
+     - 25.9, bands 3-4
      - at least 10
    * - Step error, band 0 at VLO / band 15 at VHI (%)
-     - 0.62 / -0.02
-     - 0.33 / -0.07
-     - 0.81 / 0.05
+     - 0.68 / -0.01
+     - 0.41 / -0.07
+     - 0.92 / 0.05
      -
    * - Largest gain departure in the bands holding an output frequency (%)
-     - 22.0 (band 11)
-     - 26.9 (band 15)
-     - 23.4 (band 0)
+     - 22.3 (band 2)
+     - 23.6 (band 14)
+     - 27.9 (band 0)
      - 20 (plan)
    * - Largest gain departure in any band (%)
-     - 31.8 (band 15)
-     - 26.9 (band 15)
-     - 39.4 (band 15)
+     - 31.4 (band 15)
+     - 26.5 (band 15)
+     - 39.0 (band 15)
      -
    * - Started from the latched state, slowest start (ps)
-     - 9 of 9, 303
-     - 9 of 9, 282
-     - 9 of 9, 254
+     - 9 of 9, 288
+     - 9 of 9, 252
+     - 9 of 9, 241
      - all nine
    * - Supply pushing (MHz/mV), band and VCTRL (V)
-     - 9.43, band 10, 0.4192
-     - not measured, no band holds 5 GHz
-     - 12.80, band 6, 0.4588
+     - 7.24, band 9, 0.3937
+     - 6.89, band 14, 0.2843
+     - 8.11, band 6, 0.3460
      -
    * - CPU time (s)
-     - 67.2
-     - 65.2
-     - 70.8
+     - 73.2
+     - 81.2
+     - 78.0
      - 150
 
-Every binding range and overlap row is met at every corner. The stretch row range_high_wire2 is missed at ss, where band 15 reaches 4.985 GHz at VHI, and range_high itself keeps only 0.12 GHz at ss with wire = 1. Band 15 at ss fell from 6.27 GHz (commit ed47c6f) when every transistor took its junction areas, and the note on the highest frequency at ss gives the cause and the fix. The gain departure of each band at wire = 1 is listed in the following table, where an asterisk marks a band that holds an output frequency at that corner. Every band from 0 to 15 now holds one at some corner, and among them the departure reaches 39.7 % (band 15 at ff), so the plan's 20 % is not met and the item ring_kvco_linearity stays open.
+Every binding range and overlap row is met at every corner, and so is every stretch row at wire = 2. The closest is range_high at ss, 5.747 GHz (5.573 GHz with wire = 2). Band 15 at ss fell from 6.27 GHz (commit ed47c6f) to 5.12 GHz when every transistor took its junction areas, and the two fingers on the phase nodes brought it back (note on the highest frequency at ss). The gain departure of each band at wire = 1 is listed in the following table, where an asterisk marks a band that holds an output frequency at that corner. Among them the departure reaches 31.3 % (band 0 at ff), so the plan's 20 % is not met and the item ring_kvco_linearity stays open.
 
 .. list-table:: Gain departure from the secant over the window, wire = 1 (%)
    :header-rows: 1
@@ -217,69 +217,69 @@ Every binding range and overlap row is met at every corner. The stretch row rang
      - ss
      - ff
    * - 0
-     - -21.7
-     - -20.2
-     - -26.4 *
+     - -21.2
+     - -19.5
+     - -31.2 *
    * - 1
-     - -22.8
-     - -19.7
-     - 16.0 *
+     - -24.3
+     - -20.8
+     - 19.3 *
    * - 2
-     - -22.1 *
-     - -18.3
-     - -17.1 *
+     - -23.3 *
+     - -20.6
+     - -18.6 *
    * - 3
-     - -18.8 *
-     - -15.8
-     - -10.1 *
+     - -23.1 *
+     - -19.4
+     - -15.5 *
    * - 4
-     - -14.0 *
-     - -12.9 *
-     - -7.9 *
-   * - 5
-     - -9.8 *
-     - -9.6 *
-     - 5.4 *
-   * - 6
-     - 4.0 *
-     - -6.3 *
-     - -12.6 *
-   * - 7
-     - 7.5 *
-     - -4.7 *
-     - -16.3 *
-   * - 8
-     - -10.8 *
-     - -7.3 *
-     - -18.6
-   * - 9
-     - -12.5 *
+     - -17.4 *
+     - -16.9 *
      - -10.3 *
-     - -22.2
+   * - 5
+     - -13.5 *
+     - -13.7 *
+     - -5.4 *
+   * - 6
+     - -8.8 *
+     - -10.4 *
+     - -8.2 *
+   * - 7
+     - 6.2 *
+     - -6.3 *
+     - -12.8
+   * - 8
+     - -7.8 *
+     - 4.5 *
+     - -17.7
+   * - 9
+     - -13.1 *
+     - -7.5 *
+     - -22.5
    * - 10
-     - -16.5 *
-     - -13.2 *
-     - -25.5
+     - -17.2
+     - -10.4 *
+     - -26.4
    * - 11
-     - -19.7
-     - -16.5 *
-     - -29.6
+     - -20.5
+     - -14.1 *
+     - -29.4
    * - 12
-     - -23.5
-     - -19.6 *
-     - -32.3
+     - -23.7
+     - -17.9 *
+     - -32.7
    * - 13
-     - -27.2
-     - -22.1 *
-     - -36.3
+     - -25.8
+     - -21.3 *
+     - -34.3
    * - 14
-     - -30.0
-     - -24.7 *
-     - -38.2
+     - -28.3
+     - -23.5
+     - -36.0
    * - 15
-     - -32.2
-     - -27.2 *
-     - -39.7
+     - -31.1
+     - -26.5
+     - -38.6
 
 The tuning curves at tt are plotted below from the bench's table (``tuning.txt`` in its run folder) by ``python3 -m ulualf.plots --tuning``.
 
@@ -288,7 +288,7 @@ The tuning curves at tt are plotted below from the bench's table (``tuning.txt``
 4. Supply pushing and ripple
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply pushing is the ring's frequency change per volt of VDD at fixed VCTRL, in the band that the band search picks for 5 GHz. It is 6.8 to 13.1 MHz/mV at the three corners, 4.9 to 6.6 times the band's own gain at that VCTRL, so a millivolt on VDD moves the output as far as 5 to 7 mV on VCTRL would. The analog blocks of the PLL share one VDD, so on a many-core die the ring sees the ripple that the cores leave on it. No row of the specification is set on the pushing or on the ripple.
+The supply pushing is the ring's frequency change per volt of VDD at fixed VCTRL, in the band that the band search picks for 5 GHz. It is 6.9 to 8.3 MHz/mV at the three corners (sign-off run of commit 53eddd3), 3.6 to 5.2 times the band's own gain at that VCTRL. The ladder on a diode lowered it from 10.6, 7.6 and 14.5 MHz/mV with the ladder of fixed shares of VDD (tt, ss, ff), because its taps follow VDD less. The analog blocks of the PLL share one VDD, so on a many-core die the ring sees the ripple that the cores leave on it. No row of the specification is set on the pushing or on the ripple.
 
 A sine of peak amplitude a at frequency f on VDD moves the ring's frequency by K_push a and its phase by K_push a / f radians peak. The loop passes a disturbance at the oscillator to the output through 1 - H(f), where H is the closed loop of the model at the corner (the fitted filter with the ICP and KVCO that the model bench's cold start leaves at N = 16), as in the jitter bench. The sine's rms timing at the output is::
 
@@ -296,7 +296,7 @@ A sine of peak amplitude a at frequency f on VDD moves the ring's frequency by K
 
 and it adds in power to the random jitter. The ripple that the jitter row allows at f is the amplitude that brings the total to the row's 5 ps. The random jitter is the jitter bench's figure at ss, the only corner at which the row stands, and it is taken at every corner. Only the ring's pushing is counted, and the ripple's paths through the pump, filter, bias and comparators are not. Below the loop's zero near 0.8 MHz the loop removes more of the ring's phase the lower the frequency, and above its crossover the ring's own integration divides the phase by the frequency, so the least ripple lies between, at 2 to 3 MHz, and stays within a factor of 1.5 of it from 1 to 10 MHz.
 
-The inputs and the ripple are listed in the following tables. They come from ``signoff sim signoff/ulualf.toml BENCH --corner CORNER`` for the oscillator and model benches at tt, ss and ff and for the jitter bench at ss, all at commit 8ad5b2f and wire = 1. A sim run keeps its last corner alone, so each corner's run folder was copied to ``build/runs/spec/BENCH/CORNER`` before the next, and ``python3 -m ulualf.ripple --run "signoff sim runs of commit 8ad5b2f" --spec build/runs/spec`` wrote the tables. After a sign-off run the command reads ``build/signoff/ulualf/spec`` by default. The pushing is a schematic result, the loop a model result, and the random jitter (1.93 ps) an estimate from the model and the noise budget. At ss with wire = 2 no band holds 5 GHz, so the pushing there is not measured.
+The inputs and the ripple are listed in the following tables. They come from the oscillator and model benches at tt, ss and ff and the jitter bench at ss of the sign-off run of commit 53eddd3, at wire = 1, and ``python3 -m ulualf.ripple --run "sign-off run of commit 53eddd3"`` wrote the tables from that run's folder. The pushing is a schematic result, the loop a model result, and the random jitter (2.31 ps) an estimate from the model and the noise budget. The least ripple that the row allows is 0.18 to 0.20 mV peak, at 2.3 to 3.0 MHz.
 
 .. include:: ../tables/ripple.rst
 
