@@ -288,7 +288,7 @@ The tuning curves at tt are plotted below from the bench's table (``tuning.txt``
 4. Supply pushing and ripple
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply pushing is the ring's frequency change per volt of VDD at fixed VCTRL, in the band that the band search picks for 5 GHz. It is 6.9 to 8.3 MHz/mV at the three corners (sign-off run of commit 53eddd3), 3.6 to 5.2 times the band's own gain at that VCTRL. The ladder on a diode lowered it from 10.6, 7.6 and 14.5 MHz/mV with the ladder of fixed shares of VDD (tt, ss, ff), because its taps follow VDD less. The analog blocks of the PLL share one VDD, so on a many-core die the ring sees the ripple that the cores leave on it. No row of the specification is set on the pushing or on the ripple.
+The supply pushing is the ring's frequency change per volt of VDD at fixed VCTRL, in the band that the band search picks for 5 GHz. It is 6.9 to 8.3 MHz/mV at the three corners (sign-off run of commit 53eddd3), 3.6 to 5.2 times the band's own gain at that VCTRL. The ladder on a diode lowered it from 10.6, 7.6 and 14.5 MHz/mV with the ladder of fixed shares of VDD (tt, ss, ff, oscillator bench on the tree of commit b50ae43), because its taps follow VDD less. The analog blocks of the PLL share one VDD, so on a many-core die the ring sees the ripple that the cores leave on it. No row of the specification is set on the pushing or on the ripple.
 
 A sine of peak amplitude a at frequency f on VDD moves the ring's frequency by K_push a and its phase by K_push a / f radians peak. The loop passes a disturbance at the oscillator to the output through 1 - H(f), where H is the closed loop of the model at the corner (the fitted filter with the ICP and KVCO that the model bench's cold start leaves at N = 16), as in the jitter bench. The sine's rms timing at the output is::
 
