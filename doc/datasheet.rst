@@ -591,6 +591,11 @@ failing one. They are listed in the following table with what caught them in
 the fault phase run again on its own (``signoff run signoff/ulualf.toml --only
 faults``) at commit 7cd6436, after the sign-off run of commit 53eddd3 found that two
 patches no longer applied to the device lines with their junction geometry.
+Every fault's test had failed with the fault and every clean copy's test had
+passed when that run went on to simulate the whole specification on a clean
+copy on one core, and it was stopped there. The clean figure of bandwidth_n16
+is therefore the sign-off run's (9.09 to 9.36 MHz), and the verdict of the
+fault phase is left to the next whole run.
 
 .. list-table:: Faults
    :header-rows: 1

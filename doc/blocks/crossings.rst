@@ -108,15 +108,14 @@ VDD - 0.08 V. The outbuf bench also runs the ring in bands 0 and 15.
      - Preset path at most 450 Ohm, C1 error at release at most 0.2 mV and
        0.1 % of the step
 
-The results are given in the following table (schematic, ``make crossings`` at
-commit 0431a10, with the ring start bench run again at every point after the
-change described below, and the alf bench run again at every point at commit
-94208fd with ``python3 -m ulualf.crossings --benches alf --update``, which
-replaces only the alf rows of the table, and the pfd and cp benches run again
-the same way at commit 76d66e3, after the pump driver change of the note on the
-static phase offset). Every figure is the worst of its bench's cases unless
-the row says otherwise, and ``doc/tables/crossings.csv`` holds each judged
-figure and each bench's CPU time.
+The results are given in the following table (schematic, with junction areas
+on every transistor: ``make crossings`` at commit 0e76c10, the div and vpre
+benches run again at commit 860a875 with their node shunts, and the alf and
+bias benches at commit P12_COMMIT with their real loads, each with ``python3 -m
+ulualf.crossings --benches NAMES --update``, which replaces only those rows of
+the table). Every figure is the worst of its bench's cases unless the row says
+otherwise, and ``doc/tables/crossings.csv`` holds each judged figure and each
+bench's CPU time.
 
 .. list-table:: Block benches at the crossing points (schematic)
    :header-rows: 1
@@ -207,9 +206,10 @@ figure and each bench's CPU time.
      - 304, 0.0116
      - 267, 0.0009
 
-Every block holds its targets at every crossing point. In the first run the
-alf bench and the ring start bench stopped at ss_cold, and both were faults of
-the benches.
+Every block holds its targets at every crossing point. The closest is the cp's
+net charge of a pulse pair at ss_cold, -8.06 ps of ICP against +-10 ps (-2.18
+ps before junction areas); the cause of that move was not studied. In the runs before junction areas, the alf bench and the
+ring start bench stopped at ss_cold, and both were faults of the benches.
 
 The ring start bench failed at ss_cold in the three band 0 cases. The ring left
 the latched state within 182 ps, but band 0 runs at 0.55 GHz there with VCTRL at
