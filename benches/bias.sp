@@ -59,7 +59,9 @@ Iprobe_pb  0  vpb    DC 0
 * The iteration limits and rshunt let the operating points and the restart at
 * EN converge at ff. A point that ngspice still falls back on is reached through
 * a transient from the supply's zero start, so every point checks its supply.
-.options method=trap reltol=1e-4 itl1=1000 itl4=100 rshunt=1e12
+* The shunts are 10 GOhm: with junction areas the operating point failed at ss
+* and -40 C with 1 TOhm.
+.options method=trap reltol=1e-4 itl1=1000 itl4=100 rshunt=1e10
 
 .control
 set vdd = $&vdd_nominal

@@ -648,9 +648,9 @@ Every block bench was run again at tt, ss and ff with junction areas on every
 transistor, by ``python3 -m ulualf.crossings --points tt,ss,ff --table
 doc/tables/blocks.csv``, which judges each block's targets (the targets of the
 crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, and of commit 860a875 for the div and vpre benches with their node shunts), and at the four crossing points (section 6, crossings).
-The tables of the pfd, band_dac, alf and bias below come from those runs. The
-tables of the cp, ring, outbuf, div, cmp and vpre come from their runs before
-junction areas were added, and are kept for the figures that the targets do
+The tables of the pfd and band_dac below come from those runs. The
+tables of the cp, alf, ring, outbuf, div, cmp, bias and vpre come from their
+runs before junction areas were added, and are kept for the figures that the targets do
 not cover.
 
 .. include:: blocks/tables.rst
@@ -716,8 +716,8 @@ so its four binding rows (frac_cycles, frac_cold_start, frac_spur and
 frac_jitter) had no figure, and they stand in ``signoff/pending`` with that
 reason, as do its four stretch rows and its modulator fault. The review of the
 release also found parts that are not built yet: the rows judged at the trim's
-worst (P7, P9, P14) and the loop bench compared with the model of the other
-rows (P6). Each stands in the pending list as an item of the project's own.
+worst (P7, P9, P14), the loop bench compared with the model of the other rows
+(P6), and the bias and alf benches loaded by their real next stage (P12). Each stands in the pending list as an item of the project's own.
 The other items of the project's own are listed in the following table.
 
 .. list-table:: Items in signoff/pending

@@ -303,7 +303,8 @@ constraints, the model, its fits and every figure that the Python code
 computes, and one clean-clone CI run. The findings that the control logic and
 its benches and the junction areas cover so far are listed in the following
 table. Findings P6 to P9 and P14, on the model's agreement and the rows at the
-trim's worst, are not built yet and stand in the pending list.
+trim's worst, and the fix of P12 are not built yet and stand in the pending
+list.
 
 .. list-table:: Findings on the release
    :header-rows: 1
@@ -389,10 +390,15 @@ trim's worst, are not built yet and stand in the pending list.
        diode keeps the bands' overlap at low temperature (20.56 % at ss and -40 C, commit 0e76c10).
      - The crossings table (``make crossings``).
    * - P12
-     - P12_CASE
+     - The bias bench loads IBIAS_ALF with an 8-fin diode of l = 63 nm where
+       the alf's input has 8 fins by 8 fingers at l = 42 nm, and the alf
+       bench holds VREF at 0.35 V at every corner and loads VCTRL with a
+       112-fin stand-in for the ring.
      - Misstates the alf's gain, GBW and phase margin
-     - P12_FIX
-     - The bias and alf benches at tt, ss, ff and the four crossing points.
+     - Not built yet: the benches loaded by the whole cp, alf, ring,
+       outbuf, divider and comparators, with VREF from the cp's replica, are
+       written but not yet run at every corner and crossing point.
+     - Stands in the pending list (bench_real_loads).
    * - P13
      - The clean-clone CI of the release took 63 minutes of wall time on 8
        cores, led by the loop at tt and by the layout fault, which reran the

@@ -110,10 +110,10 @@ VDD - 0.08 V. The outbuf bench also runs the ring in bands 0 and 15.
 
 The results are given in the following table (schematic, with junction areas
 on every transistor: ``make crossings`` at commit 0e76c10, the div and vpre
-benches run again at commit 860a875 with their node shunts, and the alf and
-bias benches at commit P12_COMMIT with their real loads, each with ``python3 -m
-ulualf.crossings --benches NAMES --update``, which replaces only those rows of
-the table). Every figure is the worst of its bench's cases unless the row says
+benches run again at commit 860a875 with their node shunts, with ``python3 -m
+ulualf.crossings --benches div,vpre --update``, which replaces only those rows
+of the table). The alf and bias benches still load their block with stand-ins
+(review P12, in the pending list). Every figure is the worst of its bench's cases unless the row says
 otherwise, and ``doc/tables/crossings.csv`` holds each judged figure and each
 bench's CPU time.
 
@@ -141,20 +141,20 @@ bench's CPU time.
      - 2.01
      - -2.64
    * - alf unity-gain frequency (MHz), gain at VMID (dB)
-     - 721, 75.7
-     - 777, 64.3
-     - 878, 75.2
-     - 757, 65.7
+     - 630, 75.7
+     - 661, 64.3
+     - 755, 75.2
+     - 651, 65.7
    * - alf gain at VCTRL = 0.08 V and VDD - 0.08 V (dB)
      - 65.0, 65.9
      - 43.8, 44.3
      - 65.2, 66.9
      - 46.4, 45.0
    * - alf VCTRL error after a preset (mV)
-     - 0.059
-     - 0.128
-     - 0.056
-     - 0.112
+     - 0.066
+     - 0.108
+     - 0.062
+     - 0.093
    * - ring start from the latched state, slowest of nine (ps)
      - 234
      - 193
@@ -197,7 +197,7 @@ bench's CPU time.
      - 56 of 56
    * - bias IBIAS_CP (uA) and its error against 0.5 VDD / RB (%)
      - 7.90, -0.23
-     - 12.07, +1.62
+     - 12.07, +1.61
      - 8.90, +1.68
      - 11.81, -0.52
    * - vpre largest preset path (Ohm), largest C1 error (mV)

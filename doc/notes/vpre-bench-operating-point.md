@@ -14,3 +14,9 @@ against -0.0130, 0.0210 and -0.0083 mV), because a 10 GOhm shunt takes about
 30 pA from C1's nodes, which moves them by well under a microvolt in the 200 ns
 of a preset (`python3 -m ulualf.blockbench vpre --corner ss_cold`, schematic,
 on a copy of commit 0e76c10 with the shunt changed).
+
+The bias bench stopped the same way at ss_cold ("the operating point did not
+solve at the set supply"), and with its shunts at 10 GOhm it passes there, with
+IBIAS_CP at 7.898 uA, as in the release's crossing run (7.90 uA), and the same
+currents as before at tt (10.082 uA) (`python3 -m ulualf.blockbench bias
+--corner ss_cold|tt|ss|ff` on a copy of commit fd27989 with the shunts).
