@@ -112,8 +112,9 @@ The results are given in the following table (schematic, with junction areas
 on every transistor: ``make crossings`` at commit 0e76c10, the div and vpre
 benches run again at commit 860a875 with their node shunts, with ``python3 -m
 ulualf.crossings --benches div,vpre --update``, which replaces only those rows
-of the table). The alf and bias benches still load their block with stand-ins
-(review P12, in the pending list). Every figure is the worst of its bench's cases unless the row says
+of the table, and the alf and bias benches the same way at commit 4be69d0, the bias
+bench with its node shunts). The alf and bias benches still load their block
+with stand-ins (review P12, in the pending list). Every figure is the worst of its bench's cases unless the row says
 otherwise, and ``doc/tables/crossings.csv`` holds each judged figure and each
 bench's CPU time.
 
