@@ -6,6 +6,9 @@ bias block bench: currents, ladders, start-up and tracking
 
 .include corner.spice
 .include ip/ulualf_bias.spice
+.include ip/ulualf_cp.spice
+.include ip/ulualf_alf.spice
+.include ip/ulualf_vpre.spice
 
 .csparam vdd_nominal = {vdd}
 .csparam rscale_nominal = {rscale}
@@ -30,15 +33,39 @@ Cw_pre     pre       0  {1f * wire * cscale}
 * ---- block under test --------------------------------------------------------
 Xbias en pre ibias_cp ibias_alf vlo vmid vhi vpa vpb vdd_bias 0 ulualf_bias
 
-* ---- receiving diodes --------------------------------------------------------
-* Stand-ins: the IBIAS input diodes of the cp (nmos_lvt l=84n, 10 fins) and of
-* the alf (nmos_lvt l=63n, 8 fins) alone. With the whole cp or alf attached the
-* operating points do not converge at every corner. The series sources read
-* the currents and can shift the pin voltage for the output-resistance reading.
-Vmeter_cp  ibias_cp   cp_in    DC 0
-Vmeter_alf ibias_alf  alf_in   DC 0
-Ncp_diode  cp_in      cp_in    0 0 nmos_lvt l=84n nfin=10 asej=8.234e-15 adej=8.234e-15 psej=5.65e-07 pdej=5.65e-07
-Nalf_diode alf_in     alf_in   0 0 nmos_lvt l=63n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07
+* ---- receiving blocks --------------------------------------------------------
+* The cp and the alf take IBIAS_CP and IBIAS_ALF as in the PLL. The cp runs at
+* code 32 with EN high and its switches idle, as the detector leaves them, and
+* its replica sets VREF for the alf. The series sources read the currents and
+* can shift the pin voltage for the output-resistance reading.
+Vmeter_cp    ibias_cp   cp_in       DC 0
+Vmeter_alf   ibias_alf  alf_in      DC 0
+Vhigh        high_src   0           DC {vdd} PWL(0 0 20n {vdd})
+Xup_buf      0 vdd 0        up         BUFx2_ASAP7_75t_R
+Xupb_buf     0 vdd high_src upb        BUFx2_ASAP7_75t_R
+Xdn_buf      0 vdd 0        dn         BUFx2_ASAP7_75t_R
+Xdnb_buf     0 vdd high_src dnb        BUFx2_ASAP7_75t_R
+Xpump_buf    0 vdd high_src pump_en    BUFx2_ASAP7_75t_R
+Rcode5       high_src   code5       1k
+Rcode4       0          code4       1k
+Rcode3       0          code3       1k
+Rcode2       0          code2       1k
+Rcode1       0          code1       1k
+Rcode0       0          code0       1k
+Xcp          up upb dn dnb code5 code4 code3 code2 code1 code0 pump_en cp_in vcp vref
++            vdd 0 ulualf_cp
+
+* The alf runs with its presets off and VPRE on the VMID tap through the
+* preset selection. Its integrator has no DC operating point of its own, so
+* 1 MOhm from VCTRL back to VCP holds VCTRL at VREF.
+Xfollow_buf  0 vdd 0        pre_follow BUFx2_ASAP7_75t_R
+Xcharge_buf  0 vdd 0        pre_charge BUFx2_ASAP7_75t_R
+Xsel_pa_buf  0 vdd 0        sel_pa     BUFx2_ASAP7_75t_R
+Xsel_mid_buf 0 vdd high_src sel_mid    BUFx2_ASAP7_75t_R
+Xsel_pb_buf  0 vdd 0        sel_pb     BUFx2_ASAP7_75t_R
+Xvpre        vpa vmid vpb sel_pa sel_mid sel_pb vpre vdd 0 ulualf_vpre
+Xalf         vcp vref vpre pre_follow pre_charge alf_in vctrl vdd 0 ulualf_alf
+Rhold        vctrl      vcp         1Meg
 
 * ---- inter-block wire loads --------------------------------------------------
 Cw_ibias_cp  ibias_cp   0  {1f * wire * cscale}
@@ -48,6 +75,26 @@ Cw_vhi       vhi        0  {1f * wire * cscale}
 Cw_vmid      vmid       0  {1f * wire * cscale}
 Cw_vpa       vpa        0  {1f * wire * cscale}
 Cw_vpb       vpb        0  {1f * wire * cscale}
+Cw_up        up         0  {1f * wire * cscale}
+Cw_upb       upb        0  {1f * wire * cscale}
+Cw_dn        dn         0  {1f * wire * cscale}
+Cw_dnb       dnb        0  {1f * wire * cscale}
+Cw_pump_en   pump_en    0  {1f * wire * cscale}
+Cw_code5     code5      0  {1f * wire * cscale}
+Cw_code4     code4      0  {1f * wire * cscale}
+Cw_code3     code3      0  {1f * wire * cscale}
+Cw_code2     code2      0  {1f * wire * cscale}
+Cw_code1     code1      0  {1f * wire * cscale}
+Cw_code0     code0      0  {1f * wire * cscale}
+Cw_vcp       vcp        0  {1f * wire * cscale}
+Cw_vref      vref       0  {2f * wire * cscale}
+Cw_vctrl     vctrl      0  {2f * wire * cscale}
+Cw_vpre      vpre       0  {1f * wire * cscale}
+Cw_follow    pre_follow 0  {1f * wire * cscale}
+Cw_charge    pre_charge 0  {1f * wire * cscale}
+Cw_sel_pa    sel_pa     0  {1f * wire * cscale}
+Cw_sel_mid   sel_mid    0  {1f * wire * cscale}
+Cw_sel_pb    sel_pb     0  {1f * wire * cscale}
 
 * ---- tap probes --------------------------------------------------------------
 * Comparator inputs draw no DC current and are left out. These sources inject
@@ -56,10 +103,13 @@ Iprobe_mid 0  vmid   DC 0
 Iprobe_pa  0  vpa    DC 0
 Iprobe_pb  0  vpb    DC 0
 
-* The iteration limits and rshunt let the operating points and the restart at
-* EN converge at ff. A point that ngspice still falls back on is reached through
-* a transient from the supply's zero start, so every point checks its supply.
-.options method=trap reltol=1e-4 itl1=1000 itl4=100 rshunt=1e12
+* The iteration limits let the operating points and the restart at EN converge
+* at ff. rshunt is 1 GOhm because at 1 TOhm, with the cp and the alf attached,
+* two operating points failed in gmin and source stepping (ff with PRE high,
+* ss_cold at 1.25 times its rscale). A point that ngspice still falls back on
+* is reached through a transient from the supply's zero start, so every point
+* checks its supply.
+.options method=trap reltol=1e-4 itl1=1000 itl4=100 rshunt=1e9
 
 .control
 set vdd = $&vdd_nominal
@@ -81,6 +131,8 @@ let value = v(ibias_cp)
 echo "ibias_cp_pin_v = $&value"
 let value = v(ibias_alf)
 echo "ibias_alf_pin_v = $&value"
+let value = v(vref)
+echo "vref_v = $&value"
 let value = v(vlo) / $vdd
 echo "vlo_ratio = $&value"
 let value = v(vhi) / $vdd

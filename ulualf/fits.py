@@ -418,9 +418,9 @@ def state_rows(path, names, count):
 def run_bias(corner):
     """Taps with PRE high, the preset taps' source resistance and both bias currents.
 
-    IBIAS_CP and IBIAS_ALF feed the input diodes of the cp and alf alone, because
-    the operating point with the whole blocks attached did not converge at every
-    corner (bias bench)."""
+    IBIAS_CP and IBIAS_ALF feed the input diodes of the cp and alf alone, which
+    carry nearly the whole DC current of each pin. The bias bench runs the whole
+    blocks."""
     lines = corner.includes("ulualf bias fit")
     lines += ["VDD vdd 0 {vdd}", *logic("en", 1, corner.vdd), *logic("pre", 1, corner.vdd)]
     lines += [
