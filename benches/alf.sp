@@ -183,8 +183,11 @@ Cw_lo_logic  lo_logic    0  {1f * wire * cscale}
 .ic v(p0)=0 v(n0)={vdd} v(p1)={vdd} v(n1)=0 v(p2)=0 v(n2)={vdd} v(p3)={vdd} v(n3)=0
 
 * reltol is tightened because the preset error is read to 10 uV. The ring's
-* tails lie between devices that are off at DC and need rshunt.
-.options method=trap reltol=1e-4 rshunt=1e9
+* tails lie between devices that are off at DC and need rshunt. With the DC
+* iteration limit at its default of 100, operating points near VCTRL = 0.08 V
+* failed in gmin and source stepping at some hold voltages and passed at others
+* (ff), so it is raised to 1000.
+.options method=trap reltol=1e-4 itl1=1000 rshunt=1e9
 
 .control
 

@@ -47,8 +47,8 @@ BLOCK_BENCHES = {
     "vpre":       "vpre",
 }
 # Block bench CPU at ss in seconds, to start the longest runs first
-CPU_AT_SS = {"band_dac": 603, "cmp": 303, "div": 296, "ring_start": 124, "outbuf": 97, "vpre": 96, "pfd": 92,
-             "cp": 55, "alf": 11, "bias": 9}
+CPU_AT_SS = {"alf": 1120, "band_dac": 603, "cmp": 303, "div": 296, "ring_start": 124, "outbuf": 97, "vpre": 96,
+             "pfd": 92, "cp": 55, "bias": 34}
 
 
 @dataclasses.dataclass(frozen=True)
