@@ -111,7 +111,11 @@ change described below, and the alf bench run again at every point at commit
 94208fd with ``python3 -m ulualf.crossings --benches alf --update``, which
 replaces only the alf rows of the table, and the pfd and cp benches run again
 the same way at commit 76d66e3, after the pump driver change of the note on the
-static phase offset). Every figure is the worst of its bench's cases unless
+static phase offset). The alf and bias rows come from
+``python3 -m ulualf.blockbench alf --corner POINT`` at commit 83c31f5 and
+``python3 -m ulualf.blockbench bias --corner POINT`` at commit be8e366, after
+both benches took their real next stages (VREF from the cp's replica, the ring
+and the comparators on VCTRL, the whole cp and alf on the bias outputs). Every figure is the worst of its bench's cases unless
 the row says otherwise, and ``doc/tables/crossings.csv`` holds each judged
 figure and each bench's CPU time.
 
@@ -139,20 +143,25 @@ figure and each bench's CPU time.
      - 1.06
      - -0.45
    * - alf unity-gain frequency (MHz), gain at VMID (dB)
-     - 721, 75.7
-     - 777, 64.3
-     - 878, 75.2
-     - 757, 65.7
+     - 664, 77.1
+     - 679, 63.6
+     - 767, 74.7
+     - 669, 66.0
    * - alf gain at VCTRL = 0.08 V and VDD - 0.08 V (dB)
-     - 65.0, 65.9
-     - 43.8, 44.3
-     - 65.2, 66.9
-     - 46.4, 45.0
+     - 66.4, 67.3
+     - 43.4, 43.5
+     - 64.7, 66.3
+     - 46.7, 45.5
+   * - alf phase margin of the op-amp loop in the filter (deg)
+     - 60.8
+     - 54.7
+     - 56.7
+     - 57.2
    * - alf VCTRL error after a preset (mV)
-     - 0.059
-     - 0.128
-     - 0.056
-     - 0.112
+     - 0.082
+     - 0.126
+     - 0.101
+     - 0.114
    * - ring start from the latched state, slowest of nine (ps)
      - 204
      - 161
@@ -194,10 +203,15 @@ figure and each bench's CPU time.
      - 56 of 56
      - 56 of 56
    * - bias IBIAS_CP (uA) and its error against 0.5 VDD / RB (%)
-     - 7.90, -0.23
+     - 7.90, -0.24
      - 12.07, +1.62
      - 8.90, +1.68
      - 11.81, -0.52
+   * - bias IBIAS_ALF (uA) and its error against 0.5 VDD / RB (%)
+     - 8.01, +1.18
+     - 12.32, +3.77
+     - 9.01, +2.99
+     - 12.19, +2.67
    * - vpre largest preset path (Ohm), largest C1 error (mV)
      - 341, 0.021
      - 234, 0.0002
@@ -223,7 +237,9 @@ nodesets of its last step (note on the alf bench's operating points at the ends
 of the range). Its figures at tt, ss and ff and at the other three points did
 not change. At ss_cold the gain is 65.0 dB at 0.08 V and 65.9 dB at
 VDD - 0.08 V, and the preset errors are -0.059, +0.058 and -0.057 mV for VHI,
-VPA and VPB.
+VPA and VPB. With VREF from the replica and the ring on VCTRL the nodesets were
+dropped, and the bench's DC iteration limit was raised to 1000 instead (note on
+the alf bench's real load).
 
 The vpre bench holds VREF at the replica value of the cp bench at the corner
 whose supply it shares (0.368 V at 0.665 V, 0.380 V at 0.735 V), not at the value
