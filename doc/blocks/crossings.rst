@@ -112,11 +112,12 @@ The results are given in the following table (schematic, with junction areas
 on every transistor: ``make crossings`` at commit 0e76c10, the div and vpre
 benches run again at commit 860a875 with their node shunts, with ``python3 -m
 ulualf.crossings --benches div,vpre --update``, which replaces only those rows
-of the table, and the alf and bias benches the same way at commit 4be69d0, the bias
-bench with its node shunts). The alf and bias benches still load their block
-with stand-ins (review P12, in the pending list). Every figure is the worst of its bench's cases unless the row says
-otherwise, and ``doc/tables/crossings.csv`` holds each judged figure and each
-bench's CPU time.
+of the table, and the alf and bias benches with their real next stages (VREF
+from the cp's replica, the ring and the comparators on VCTRL, the whole cp and
+alf on the bias outputs) the same way at commit MERGE_COMMIT). Every figure is
+the worst of its bench's cases unless the row says otherwise, and
+``doc/tables/crossings.csv`` holds each judged figure and each bench's CPU
+time.
 
 .. list-table:: Block benches at the crossing points (schematic)
    :header-rows: 1
@@ -142,20 +143,25 @@ bench's CPU time.
      - 2.01
      - -2.64
    * - alf unity-gain frequency (MHz), gain at VMID (dB)
-     - 630, 75.7
-     - 661, 64.3
-     - 755, 75.2
-     - 651, 65.7
+     - 664, 77.1
+     - 679, 63.6
+     - 767, 74.7
+     - 669, 66.0
    * - alf gain at VCTRL = 0.08 V and VDD - 0.08 V (dB)
-     - 65.0, 65.9
-     - 43.8, 44.3
-     - 65.2, 66.9
-     - 46.4, 45.0
+     - 66.4, 67.3
+     - 43.4, 43.5
+     - 64.7, 66.3
+     - 46.7, 45.5
+   * - alf phase margin of the op-amp loop in the filter (deg)
+     - 60.8
+     - 54.7
+     - 56.7
+     - 57.2
    * - alf VCTRL error after a preset (mV)
-     - 0.066
-     - 0.108
-     - 0.062
-     - 0.093
+     - 0.082
+     - 0.126
+     - 0.101
+     - 0.114
    * - ring start from the latched state, slowest of nine (ps)
      - 234
      - 193
@@ -197,10 +203,15 @@ bench's CPU time.
      - 56 of 56
      - 56 of 56
    * - bias IBIAS_CP (uA) and its error against 0.5 VDD / RB (%)
-     - 7.90, -0.23
-     - 12.07, +1.61
+     - 7.90, -0.24
+     - 12.07, +1.62
      - 8.90, +1.68
      - 11.81, -0.52
+   * - bias IBIAS_ALF (uA) and its error against 0.5 VDD / RB (%)
+     - 8.01, +1.18
+     - 12.32, +3.77
+     - 9.01, +2.99
+     - 12.19, +2.67
    * - vpre largest preset path (Ohm), largest C1 error (mV)
      - 341, 0.0219
      - 234, 0.0006
@@ -227,7 +238,9 @@ nodesets of its last step (note on the alf bench's operating points at the ends
 of the range). Its figures at tt, ss and ff and at the other three points did
 not change. At ss_cold the gain is 65.0 dB at 0.08 V and 65.9 dB at
 VDD - 0.08 V, and the preset errors are -0.059, +0.058 and -0.057 mV for VHI,
-VPA and VPB.
+VPA and VPB. With VREF from the replica and the ring on VCTRL the nodesets were
+dropped, and the bench's DC iteration limit was raised to 1000 instead (note on
+the alf bench's real load).
 
 The vpre bench holds VREF at the replica value of the cp bench at the corner
 whose supply it shares (0.368 V at 0.665 V, 0.380 V at 0.735 V), not at the value
