@@ -716,8 +716,10 @@ so its four binding rows (frac_cycles, frac_cold_start, frac_spur and
 frac_jitter) had no figure, and they stand in ``signoff/pending`` with that
 reason, as do its four stretch rows and its modulator fault. The review of the
 release also found parts that are not built yet: the rows judged at the trim's
-worst (P7, P9, P14), the loop bench compared with the model of the other rows
-(P6), and the bias and alf benches loaded by their real next stage (P12). Each stands in the pending list as an item of the project's own.
+worst (P7, P9, P14) and the loop bench compared with the model of the other rows
+(P6). The bias and alf benches loaded by their real next stage (P12) were run
+before the last ring, ladder and pfd changes and wait for a run on the present
+tree. Each stands in the pending list as an item of the project's own.
 The other items of the project's own are listed in the following table.
 
 .. list-table:: Items in signoff/pending

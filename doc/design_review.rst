@@ -303,8 +303,7 @@ constraints, the model, its fits and every figure that the Python code
 computes, and one clean-clone CI run. The findings that the control logic and
 its benches and the junction areas cover so far are listed in the following
 table. Findings P6 to P9 and P14, on the model's agreement and the rows at the
-trim's worst, and the fix of P12 are not built yet and stand in the pending
-list.
+trim's worst, are not built yet and stand in the pending list.
 
 .. list-table:: Findings on the release
    :header-rows: 1
@@ -395,10 +394,12 @@ list.
        bench holds VREF at 0.35 V at every corner and loads VCTRL with a
        112-fin stand-in for the ring.
      - Misstates the alf's gain, GBW and phase margin
-     - Not built yet: the benches loaded by the whole cp, alf, ring,
-       outbuf, divider and comparators, with VREF from the cp's replica, are
-       written but not yet run at every corner and crossing point.
-     - Stands in the pending list (bench_real_loads).
+     - The bias bench loads its outputs with the whole cp and alf, and the
+       alf bench takes VREF from the cp's replica and drives the ring, the
+       outbuf and the comparators (the divider in its transient only).
+     - The bias and alf benches at tt, ss, ff and the four crossing points,
+       run before the last ring, ladder and pfd changes (pending list:
+       alf_bias_rerun).
    * - P13
      - The clean-clone CI of the release took 63 minutes of wall time on 8
        cores, led by the loop at tt and by the layout fault, which reran the

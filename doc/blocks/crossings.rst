@@ -112,9 +112,12 @@ The results are given in the following table (schematic, with junction areas
 on every transistor: ``make crossings`` at commit 0e76c10, the div and vpre
 benches run again at commit 860a875 with their node shunts, with ``python3 -m
 ulualf.crossings --benches div,vpre --update``, which replaces only those rows
-of the table, and the alf and bias benches with their real next stages (VREF
-from the cp's replica, the ring and the comparators on VCTRL, the whole cp and
-alf on the bias outputs) the same way at commit MERGE_COMMIT). Every figure is
+of the table). The alf and bias rows come from ``python3 -m ulualf.blockbench
+alf|bias --corner POINT`` at commits 83c31f5 and be8e366, with their real next
+stages (VREF from the cp's replica, the ring and the comparators on VCTRL, the
+whole cp and alf on the bias outputs), on a tree with junction areas but the
+first ring, ladder and pfd; ``doc/tables/crossings.csv`` still holds the
+stand-in benches' alf and bias figures of commit 4be69d0 (pending list). Every figure is
 the worst of its bench's cases unless the row says otherwise, and
 ``doc/tables/crossings.csv`` holds each judged figure and each bench's CPU
 time.
