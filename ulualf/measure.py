@@ -189,3 +189,18 @@ def residual(errors, window=32):
     if not np.all(np.isfinite(errors[-window:])):
         raise MeasurementError("a phase error in the window is not finite")
     return float(np.max(np.abs(errors[-window:])))
+
+
+def worst_of(figures, low=-np.inf, high=np.inf):
+    """(label, value) of the figure in FIGURES ({label: value}) nearest to or furthest past
+    the limits LOW and HIGH, by its distance to the nearer one in the figure's own unit."""
+    if not figures:
+        raise MeasurementError("no figure to choose the worst of")
+    if not low < high:
+        raise MeasurementError("the lower limit must lie below the upper one")
+    values = {label: float(value) for label, value in figures.items()}
+    bad = [label for label, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise MeasurementError(f"figures that are not finite: {', '.join(bad)}")
+    label = min(values, key=lambda name: min(values[name] - low, high - values[name]))
+    return label, values[label]
