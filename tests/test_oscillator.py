@@ -394,7 +394,7 @@ def test_ripple_limit_refuses_garbled_inputs(garble):
 
 MODEL_FIGURES = {"fit_alf_a0": 3000.0, "fit_alf_gbw_hz": 600e6, "fit_alf_p2_hz": 2e9, "fit_alf_rp": 2000.0,
                  "fit_alf_cp": 1e-12, "fit_alf_r1": 4900.0, "fit_alf_c1": 40e-12, "icp_n16_ua": 64.0,
-                 "kvco_n16_ghz_per_v": 2.34, "bw_n16_mhz": 9.0}
+                 "kvco_n16_ghz_per_v": 2.34, "bw_n16_lock_mhz": 9.0}
 
 
 def test_the_model_loop_passes_the_ripple_above_its_bandwidth():

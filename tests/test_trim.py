@@ -112,3 +112,33 @@ def test_worst_of_fails_on_nothing_or_garbage():
         measure.worst_of({"a": math.nan, "b": 1.0}, high=2)
     with pytest.raises(measure.MeasurementError):
         measure.worst_of({"a": 1.0}, low=2, high=1)
+
+
+def test_model_bench_codes_at_the_window_edges():
+    from ulualf import benches, model
+    fits = {"band_dac": {"vband_v": [0.0]},
+            "bias": {"vlo": 0.25, "vpa": 0.275, "vmid": 0.35, "vpb": 0.425, "vhi": 0.45}}
+    surface = model.linear_oscillator(5e9, 0.35, 3.125e9, low=0.0, high=0.7)
+    counts, trims = benches.edge_trims(fits, surface, 0, 16)
+    assert counts == {"vpa": 1952, "vmid": 2048, "vpb": 2144}
+    assert [(label, t.code, t.upper) for label, t in trims.items()] == \
+        [("lock", 31, False), ("vlo", 31, False), ("vhi", 31, True)]
+    # Half the gain doubles every code; a missing preset fails
+    _, trims = benches.edge_trims(fits, model.linear_oscillator(5e9, 0.35, 1.5625e9, high=0.7), 0, 16)
+    assert {t.code for t in trims.values()} == {63}
+    del fits["bias"]["vpb"]
+    with pytest.raises(trim.TrimError):
+        benches.edge_trims(fits, surface, 0, 16)
+
+
+def test_row_limits_come_from_the_limits_file(tmp_path):
+    from ulualf import corners
+    assert corners.row_limits("bandwidth_n16") == (6.0, 14.0)
+    low, high = corners.row_limits("peaking_n8")
+    assert low == -math.inf and high == 1.5
+    with pytest.raises(KeyError):
+        corners.row_limits("nokit_row")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text('[[spec]]\nname = "bare"\nfigure = "model.x"\n')
+    with pytest.raises(KeyError):
+        corners.row_limits("bare", limits=garbled)

@@ -22,7 +22,7 @@ import time
 
 import numpy as np
 
-from . import corners, fits as block_fits, flow, jitter, logic, logic_bench, loop, measure, mismatch, model, oscillator, pump, spice
+from . import corners, fits as block_fits, flow, jitter, logic, logic_bench, loop, measure, mismatch, model, oscillator, pump, spice, trim
 from .corners import BUILD, ROOT
 
 # ---- lock points -----------------------------------------------------------------
@@ -403,29 +403,55 @@ COLD_START_RATIOS = (16, 8)
 CODE_SCALES = ((0.75, "code075"), (1.33, "code133"))
 
 
+def edge_trims(fits, surface, band, n):
+    """Counts and Trims of the corner at N in BAND: the calibration's own lock, and locks at VLO and VHI."""
+    vband = fits["band_dac"]["vband_v"][band]
+    bias = fits["bias"]
+    return trim.codes_at_locks(lambda volts: model.frequency(surface, volts, vband)[0], bias, n,
+                               {"lock": None, "vlo": bias["vlo"], "vhi": bias["vhi"]})
+
+
 def cold_start_figures(fits, result, n, surface):
-    """Figures of one cold start at N, and the linearised loop at what it left."""
+    """Figures of one cold start at N, and the linearised loop at what it left and at each window edge."""
     suffix = f"_n{n}"
-    response = model.loop_response(fits, surface, result["band"], result["code"], result["vlock"], n)
     figure(f"cold_start{suffix}_us", result["cold_start"] * 1e6, ".4g")
-    figure(f"bw{suffix}_mhz", response["bandwidth"] / 1e6, ".4g")
-    figure(f"peaking{suffix}_db", response["peaking"], ".3g")
     figure(f"band{suffix}", result["band"], "d")
     figure(f"code{suffix}", result["code"], "d")
     figure(f"vlock{suffix}_v", result["vlock"], ".4f")
-    figure(f"kvco{suffix}_ghz_per_v", response["kvco"] / 1e9, ".4g")
-    figure(f"icp{suffix}_ua", response["icp"] * 1e6, ".4g")
     figure(f"cal_done{suffix}", result["cal_done"], "d")
     figure(f"cal_fail{suffix}", result["cal_fail"], "d")
     figure(f"residual_error{suffix}_ps", float(np.max(np.abs(result["errors"][-model.SETTLED_CYCLES:]))) * 1e12,
            ".3g")
 
-    # Lock forced to each window edge, then the code scaled, at the band that the start left
-    for label, vlock in (("vlo", fits["bias"]["vlo"]), ("vhi", fits["bias"]["vhi"])):
-        edge = model.loop_response(fits, surface, result["band"], result["code"], vlock, n)
-        figure(f"bw{suffix}_{label}_mhz", edge["bandwidth"] / 1e6, ".4g")
-        figure(f"peaking{suffix}_{label}_db", edge["peaking"], ".3g")
-        figure(f"kvco{suffix}_{label}_ghz_per_v", edge["kvco"] / 1e9, ".4g")
+    # The as-trimmed lock, and a lock at each window edge with the code the trim computes there
+    counts, trims = edge_trims(fits, surface, result["band"], n)
+    for preset, value in counts.items():
+        figure(f"count_{preset}{suffix}", value, "d")
+    figure(f"trim_code{suffix}_lock", trims["lock"].code, "d")
+    locks = {"lock": (result["code"], result["vlock"]),
+             "vlo": (trims["vlo"].code, fits["bias"]["vlo"]), "vhi": (trims["vhi"].code, fits["bias"]["vhi"])}
+    bandwidths, peakings = {}, {}
+    for label, (code, vlock) in locks.items():
+        if trims[label].cause:
+            raise measure.MeasurementError(f"N = {n}: the trim fails for a lock at {label} ({trims[label].cause})")
+        response = model.loop_response(fits, surface, result["band"], code, vlock, n)
+        bandwidths[label], peakings[label] = response["bandwidth"] / 1e6, response["peaking"]
+        figure(f"code{suffix}_{label}", code, "d")
+        figure(f"bw{suffix}_{label}_mhz", bandwidths[label], ".4g")
+        figure(f"peaking{suffix}_{label}_db", peakings[label], ".3g")
+        figure(f"kvco{suffix}_{label}_ghz_per_v", response["kvco"] / 1e9, ".4g")
+        figure(f"icp{suffix}_{label}_ua", response["icp"] * 1e6, ".4g")
+        if label == "lock":
+            figure(f"kvco{suffix}_ghz_per_v", response["kvco"] / 1e9, ".4g")
+            figure(f"icp{suffix}_ua", response["icp"] * 1e6, ".4g")
+    worst_bandwidth, bandwidth = measure.worst_of(bandwidths, *corners.row_limits(f"bandwidth{suffix}"))
+    worst_peaking, peaking = measure.worst_of(peakings, *corners.row_limits(f"peaking{suffix}"))
+    figure(f"bw{suffix}_mhz", bandwidth, ".4g")
+    figure(f"peaking{suffix}_db", peaking, ".3g")
+    log(f"N = {n}: bandwidth {', '.join(f'{k} {v:.3f}' for k, v in bandwidths.items())} MHz, worst at {worst_bandwidth};"
+        f" peaking {', '.join(f'{k} {v:.3f}' for k, v in peakings.items())} dB, worst at {worst_peaking}")
+
+    # The code scaled at the as-trimmed lock
     for scale, label in CODE_SCALES:
         code = int(round(scale * result["code"]))
         scaled = model.loop_response(fits, surface, result["band"], code, result["vlock"], n)

@@ -44,6 +44,18 @@ def corners():
     return found
 
 
+def row_limits(name, limits=LIMITS):
+    """(min, max) of the specification's row NAME, infinite where the row has no bound."""
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    for row in table.get("spec", []):
+        if row["name"] == name:
+            if "min" not in row and "max" not in row:
+                raise KeyError(f"row {name!r} has no limit")
+            return float(row.get("min", float("-inf"))), float(row.get("max", float("inf")))
+    raise KeyError(f"no row {name!r} in {pathlib.Path(limits).name}")
+
+
 def corner(name):
     """A locked corner or a crossing point, by name."""
     table = corners()

@@ -99,7 +99,7 @@ def corner_limits(oscillator_figures, model_figures, rj, limit):
     listed = oscillator.ripple_limit(np.array(OFFSETS), push, closed_loop(loop, OFFSETS), rj, limit)
     return {"push": push, "band": int(need(oscillator_figures, "pushing_band", "the oscillator bench")),
             "vctrl": need(oscillator_figures, "pushing_vctrl_v", "the oscillator bench"),
-            "bandwidth": need(model_figures, f"bw_n{N}_mhz", "the model bench") * 1e6,
+            "bandwidth": need(model_figures, f"bw_n{N}_lock_mhz", "the model bench") * 1e6,
             "icp": loop["icp"], "kvco": loop["kvco"], "allowed": listed,
             "least": float(allowed[least]), "least_at": float(grid[least])}
 
