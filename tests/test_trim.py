@@ -137,7 +137,7 @@ def test_row_limits_come_from_the_limits_file(tmp_path):
     low, high = corners.row_limits("peaking_n8")
     assert low == -math.inf and high == 1.5
     with pytest.raises(KeyError):
-        corners.row_limits("nokit_row")
+        corners.row_limits("no_such_row")
     garbled = tmp_path / "limits.toml"
     garbled.write_text('[[spec]]\nname = "bare"\nfigure = "model.x"\n')
     with pytest.raises(KeyError):
