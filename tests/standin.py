@@ -14,7 +14,7 @@ VBAND_TT = [0.2912, 0.3039, 0.3174, 0.3321, 0.3479, 0.3645, 0.3818, 0.4002,
 def ring_points(vdd=0.7):
     """Bands 0, 8 and 15 at 0.3 and 0.7 VDD as the ring bench gives them at tt, the rest interpolated."""
     anchors = {0: (1.357e9, 1.770e9), 8: (4.266e9, 4.904e9), 15: (7.568e9, 8.353e9)}
-    shares = np.array([0.30, 0.40, 0.60, 0.70])
+    shares = np.array(block_fits.RING_SHARES)
     points = []
     for band in range(16):
         low_band, high_band = (0, 8) if band <= 8 else (8, 15)

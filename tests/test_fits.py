@@ -110,7 +110,7 @@ CENTRE = 0.35
 def known_coefficients(vband):
     """Coefficients that vary linearly in VBAND, which linear interpolation follows exactly."""
     return (1.4e9 + 15e9 * (vband - 0.29), 1.5e9 + 3e9 * (vband - 0.29), -2e9 + 4e9 * (vband - 0.29),
-            -8e9 + 10e9 * (vband - 0.29))
+            -8e9 + 10e9 * (vband - 0.29), 30e9 - 40e9 * (vband - 0.29), -200e9 + 100e9 * (vband - 0.29))
 
 
 def known_frequency(vctrl, vband):
@@ -118,7 +118,7 @@ def known_frequency(vctrl, vband):
     return sum(c * offset ** power for power, c in enumerate(known_coefficients(vband)))
 
 
-def surface_points(shares=(0.21, 0.28, 0.42, 0.49)):
+def surface_points(shares=(0.21, 0.238, 0.28, 0.42, 0.462, 0.49)):
     return [(band, vband, vctrl, known_frequency(vctrl, vband)) for band, vband in enumerate(VBAND)
             for vctrl in shares]
 
@@ -146,21 +146,21 @@ def test_surface_rises_with_vctrl_and_falls_below_the_centre():
     assert above > surface["c0_hz"][8] > below
 
 
-def test_surface_with_five_points_reports_the_cubic_misfit():
-    rows = surface_points((0.21, 0.28, 0.35, 0.42, 0.49))
-    band, vband, vctrl, frequency = rows[5 * 5 + 2]
-    rows[5 * 5 + 2] = (band, vband, vctrl, frequency + 4e6)
+def test_surface_with_seven_points_reports_the_misfit():
+    rows = surface_points((0.21, 0.238, 0.28, 0.35, 0.42, 0.462, 0.49))
+    band, vband, vctrl, frequency = rows[5 * 7 + 3]
+    rows[5 * 7 + 3] = (band, vband, vctrl, frequency + 4e6)
     _, misfit = fits.fit_band_surface(rows, VBAND, CENTRE)
-    assert 1e6 < misfit < 4e6
+    assert 0.5e6 < misfit < 4e6
 
 
-@pytest.mark.parametrize("garble", ["missing band", "three points", "wrong vband", "nan", "falling vband", "columns"])
+@pytest.mark.parametrize("garble", ["missing band", "five points", "wrong vband", "nan", "falling vband", "columns"])
 def test_surface_refuses_garbled_points(garble):
     rows = surface_points()
     vband = VBAND.copy()
     if garble == "missing band":
         rows = [row for row in rows if row[0] != 9]
-    elif garble == "three points":
+    elif garble == "five points":
         rows = [row for row in rows if not (row[0] == 3 and row[2] == 0.49)]
     elif garble == "wrong vband":
         rows[10] = (rows[10][0], rows[10][1] + 0.01, rows[10][2], rows[10][3])

@@ -26,11 +26,12 @@ EDGE = 30e-12
 REF_SOURCE_OHM = 200
 
 # ---- ring runs ---------------------------------------------------------------------
-# Four VCTRL points a band fix its cubic. A quadratic through three points missed
-# the ring by up to 1.4 % at 0.4 and 0.6 VDD, a fifth or more of the count
-# difference over half the window. Rings at VPA, VMID and VPB in three bands, and
+# Six VCTRL points a band fix its quintic. The gain falls toward both window
+# edges, and a cubic through 0.3, 0.4, 0.6 and 0.7 VDD put KVCO at VHI at half
+# the ring's in band 0 at ff (0.43 against 0.84 GHz/V); the points at 0.34 and
+# 0.66 VDD hold the end slopes within about 10 %. Rings at VPA, VMID and VPB in three bands, and
 # halfway in VBAND between neighbouring bands, check the surface between points.
-RING_SHARES = (0.30, 0.40, 0.60, 0.70)
+RING_SHARES = (0.30, 0.34, 0.40, 0.60, 0.66, 0.70)
 RING_CENTRE = 0.5
 SHARE_CHECKS = {0: (0.36, 0.50, 0.64), 8: (0.36, 0.50, 0.64), 15: (0.36, 0.50, 0.64)}
 VBAND_CHECKS = (1, 7, 13)  # lower band of each pair checked halfway, at VMID
@@ -44,7 +45,7 @@ RETRY_STEP = 2e-12
 # Band 0 from 0.3 to 0.7 VDD lies inside these at every corner (ring bands bench)
 FIRST_BAND_HZ = (1.1e9, 2.6e9)
 CIN_BAND = 8
-SURFACE_KEYS = ("c0_hz", "c1_hz_per_v", "c2_hz_per_v2", "c3_hz_per_v3")
+SURFACE_KEYS = ("c0_hz", "c1_hz_per_v", "c2_hz_per_v2", "c3_hz_per_v3", "c4_hz_per_v4", "c5_hz_per_v5")
 
 # ---- band_dac runs -----------------------------------------------------------------
 LEVEL_HOLD = 100e-9  # nine time constants with FAST high at ss
@@ -215,12 +216,12 @@ def fit_step(time, value, start):
 
 
 def fit_band_surface(points, vband, centre):
-    """Per-band cubic in VCTRL about CENTRE, coefficients against each band's VBAND.
+    """Per-band quintic in VCTRL about CENTRE, coefficients against each band's VBAND.
 
-    points: (band, vband, vctrl, frequency) rows, four VCTRL values or more in
+    points: (band, vband, vctrl, frequency) rows, six VCTRL values or more in
     every band; vband: the DC VBAND of each band. Returns the surface and the
-    worst misfit of the cubics at their own points in hertz (zero where a band
-    has just four)."""
+    worst misfit of the polynomials at their own points in hertz (zero where a
+    band has just six)."""
     vband = np.asarray(vband, dtype=float)
     if vband.ndim != 1 or len(vband) < 2:
         raise FitError("the surface needs the VBAND of two bands or more")
@@ -234,14 +235,15 @@ def fit_band_surface(points, vband, centre):
     coefficients, misfit = [], 0.0
     for band in range(len(vband)):
         chosen = rows[rows[:, 0] == band]
-        if len(np.unique(chosen[:, 2])) < 4:
-            raise FitError(f"band {band} has {len(np.unique(chosen[:, 2]))} VCTRL points, not four or more")
+        if len(np.unique(chosen[:, 2])) < len(SURFACE_KEYS):
+            raise FitError(f"band {band} has {len(np.unique(chosen[:, 2]))} VCTRL points,"
+                           f" not {len(SURFACE_KEYS)} or more")
         if np.any(np.abs(chosen[:, 1] - vband[band]) > 1e-6):
             raise FitError(f"the points of band {band} were not run at its VBAND")
         if np.any(chosen[:, 3] <= 0):
             raise FitError(f"band {band} holds a frequency that is not positive")
         offset = chosen[:, 2] - centre
-        basis = np.column_stack([offset ** power for power in range(4)])
+        basis = np.column_stack([offset ** power for power in range(len(SURFACE_KEYS))])
         solution, *_ = np.linalg.lstsq(basis, chosen[:, 3], rcond=None)
         misfit = max(misfit, float(np.max(np.abs(basis @ solution - chosen[:, 3]))))
         coefficients.append(solution)
@@ -262,7 +264,7 @@ def _along_vband(values, vband, at):
 def ring_frequency(surface, vctrl, vband):
     """The fitted ring frequency in hertz at VCTRL and VBAND (volts, scalars or arrays).
 
-    f = c0 + c1 x + c2 x^2 + c3 x^3 with x = VCTRL - vc0, each coefficient linear in
+    f = c0 + c1 x + ... + c5 x^5 with x = VCTRL - vc0, each coefficient linear in
     VBAND between the DC VBAND of neighbouring bands and carried on past the end bands."""
     nodes = np.asarray(surface["vband_v"], dtype=float)
     vband = np.asarray(vband, dtype=float)

@@ -80,8 +80,9 @@ def oscillator(fits, kvco_scale=1.0):
     levels = list(surface["vband_v"])
     if len(levels) != 16 or np.any(np.diff(levels) <= 0):
         raise ModelError("the ring surface needs 16 band levels that rise with the code")
-    columns = [surface["c0_hz"], surface["c1_hz_per_v"], surface["c2_hz_per_v2"], surface.get("c3_hz_per_v3")]
-    columns[3] = columns[3] or [0.0] * 16
+    from .fits import SURFACE_KEYS
+
+    columns = [surface.get(key) or [0.0] * 16 for key in SURFACE_KEYS]
     if any(len(column) != 16 for column in columns):
         raise ModelError("the ring surface does not hold 16 bands")
     bands = []
@@ -124,8 +125,10 @@ def frequency(surface, vctrl, vband):
     weights = band_weights([band["vband"] for band in surface["bands"]], vband)
     total = np.zeros_like(vctrl)
     for weight, band in zip(weights, surface["bands"]):
-        a0, a1, a2, a3 = band["coefficients"]
-        total += weight * (a0 + a1 * u + a2 * u ** 2 + a3 * u ** 3 + (a1 + 2 * a2 * u + 3 * a3 * u ** 2) * w)
+        coefficients = band["coefficients"]
+        value = sum(a * u ** k for k, a in enumerate(coefficients))
+        gain = sum(k * a * u ** (k - 1) for k, a in enumerate(coefficients) if k)
+        total += weight * (value + gain * w)
     return np.maximum(total, 0.2e9)
 
 
@@ -135,13 +138,14 @@ def slope(surface, vctrl, vband, delta=1e-4):
 
 
 def surface_lines(surface, law=""):
-    """Deck lines of the frequency in GHz: each cubic coefficient piecewise linear in VBAND.
+    """Deck lines of the frequency in GHz: each polynomial coefficient piecewise linear in VBAND.
 
     LAW, an expression of time, multiplies the frequency where a case drifts or steps the ring."""
     levels = [band["vband"] for band in surface["bands"]]
     lines = []
-    for k in range(4):
-        values = [band["coefficients"][k] / 1e9 for band in surface["bands"]]
+    degree = max(len(band["coefficients"]) for band in surface["bands"]) - 1
+    for k in range(degree + 1):
+        values = [(band["coefficients"] + [0.0] * degree)[k] / 1e9 for band in surface["bands"]]
         if len(levels) == 1:
             lines.append(f"Vcoef{k} coef{k} 0 {values[0]:.9g}")
             continue
@@ -153,11 +157,17 @@ def surface_lines(surface, law=""):
             f".model coef{k}_table pwl (x_array=[{' '.join(f'{x:.6f}' for x in xs)}]",
             f"+ y_array=[{' '.join(f'{y:.9g}' for y in ys)}] input_domain=1e-5 fraction=FALSE)",
         ]
+    # Horner forms of the polynomial and of its slope, which carries a clipped VCTRL on
+    value = f"V(coef{degree})"
+    for k in range(degree - 1, -1, -1):
+        value = f"V(coef{k}) + V(u) * ({value})"
+    gain = f"{degree} * V(coef{degree})"
+    for k in range(degree - 1, 0, -1):
+        gain = f"{k} * V(coef{k}) + V(u) * ({gain})"
     lines += [
         f"Bheld u 0 V = min(max(V(vctrl), {surface['low']:.6f}), {surface['high']:.6f}) - {surface['centre']:.6f}",
-        f"Bfreq freq 0 V = {f'({law}) * ' if law else ''}max(V(coef0) + V(u) * (V(coef1) + V(u) * (V(coef2) + V(u) * V(coef3)))",
-        f"+ + (V(vctrl) - {surface['centre']:.6f} - V(u)) * (V(coef1) + V(u) * (2 * V(coef2) + 3 * V(u) * V(coef3))),"
-        " 0.2)",
+        f"Bfreq freq 0 V = {f'({law}) * ' if law else ''}max({value}",
+        f"+ + (V(vctrl) - {surface['centre']:.6f} - V(u)) * ({gain}), 0.2)",
     ]
     return lines
 
