@@ -186,8 +186,10 @@ Cw_lo_logic  lo_logic    0  {1f * wire * cscale}
 * tails lie between devices that are off at DC and need rshunt. With the DC
 * iteration limit at its default of 100, operating points near VCTRL = 0.08 V
 * failed in gmin and source stepping at some hold voltages and passed at others
-* (ff), so it is raised to 1000.
-.options method=trap reltol=1e-4 itl1=1000 rshunt=1e9
+* (ff), so it is raised to 1000. At ff, -40 C and 0.735 V with slow passives
+* every operating point failed with 1 GOhm shunts (a floating node inside the
+* UPB buffer cell) and passed with 10 GOhm.
+.options method=trap reltol=1e-4 itl1=1000 rshunt=1e10
 
 .control
 
