@@ -1,12 +1,12 @@
 # ==============================================================================
 #  test_pump.py
-#  Spur, charge and zero-charge measurement on known signals
+#  Spur, charge, zero-charge and trimmed codes on known signals
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from ulualf import pump
+from ulualf import measure, pump, trim
 
 T = pump.T
 KVCO = 2.6e9
@@ -196,3 +196,107 @@ def test_tighter_charge_touches_only_the_options_line():
     deck = ["title", ".options method=trap rshunt=1e12", "tran 1p 10n 0 40p"]
     assert pump.tighter_charge(deck) == ["title", ".options method=trap rshunt=1e12 chgtol=1e-16",
                                                 "tran 1p 10n 0 40p"]
+
+
+# ---- codes that the trim leaves --------------------------------------------------
+PRESETS = {"vlo": 0.21, "vpa": 0.25, "vmid": 0.35, "vpb": 0.45, "vhi": 0.49}
+BANDS = {8: 2, 16: 9}
+
+# Counts at VLO, VPA, VMID, VPB and VHI. At N = 16, 2048 lies in the lower half
+# (delta 81: 3008 / 81 = 37.1 -> 37) and VHI in the upper one (delta 72: 41.8 -> 42).
+# At N = 8, 1024 and VLO lie in the lower half (delta 50: 1504 / 50 = 30.1 -> 30)
+# and VHI in the upper one (delta 60: 25.1 -> 25).
+COUNTS = {9: (1940, 1975, 2056, 2128, 2156), 2: (990, 1000, 1050, 1110, 1130), 3: (1051, 1073, 1141, 1218, 1247)}
+
+
+def ring(counts=COUNTS):
+    """A stub ring whose frequency at each preset sits half a count above the count in COUNTS."""
+    def frequency_of(band, volts):
+        index = [PRESETS[name] for name in pump.TRIM_PRESETS].index(volts)
+        return (counts[band][index] + 0.5) * trim.REFERENCE_HZ / trim.WINDOW_CYCLES
+    return frequency_of
+
+
+def test_a_known_ring_gives_its_known_codes():
+    codes = pump.trimmed_codes(ring(), PRESETS, BANDS)
+    assert (codes.low, codes.high) == (25, 42)
+    assert {label: found.code for label, found in codes.trims.items()} == {
+        "n8_lock": 30, "n8_vlo": 30, "n8_vhi": 25, "n16_lock": 37, "n16_vlo": 37, "n16_vhi": 42}
+    assert [found.upper for found in codes.trims.values()] == [False, False, True, False, False, True]
+    assert codes.counts[8] == dict(zip(("vpa", "vmid", "vpb"), (1000, 1050, 1110))) | {"vlo": 990, "vhi": 1130}
+    assert codes.counts[16]["vmid"] == 2056
+
+
+def test_the_codes_follow_the_bands_given():
+    # Band 2 and band 9 swapped round: neither holds its 128 N, so both orders fail
+    with pytest.raises(pump.PumpError, match="stale"):
+        pump.trimmed_codes(ring(), PRESETS, {8: 9, 16: 2})
+
+
+def test_a_band_that_does_not_hold_128_n_fails():
+    # Band 3 counts 1051 already at VLO, above 1024
+    with pytest.raises(pump.PumpError, match="band 3 counts 1051 at VLO"):
+        pump.trimmed_codes(ring(), PRESETS, {8: 3, 16: 9})
+
+
+def test_a_failed_trim_fails():
+    # COUNT_DELTA of 10 in the lower half at N = 8 lies under COUNT_LIMITS' 4 x M = 16
+    narrow = COUNTS | {2: (990, 1015, 1025, 1110, 1130)}
+    with pytest.raises(trim.TrimError, match="delta_low"):
+        pump.trimmed_codes(ring(narrow), PRESETS, BANDS)
+
+
+def test_a_ring_that_falls_with_vctrl_fails():
+    falling = COUNTS | {2: (1130, 1110, 1050, 1000, 990)}
+    with pytest.raises((trim.TrimError, pump.PumpError)):
+        pump.trimmed_codes(ring(falling), PRESETS, BANDS)
+
+
+@pytest.mark.parametrize("lock", [{"band": 9, "vctrl": 0.338}, {"band": 9, "vctrl": 0.338, "n8": {"vctrl": 0.37}},
+                                  {"band": 9, "n8": {"band": "2"}}, {"band": 9, "n8": {"band": 16}},
+                                  {"band": None, "n8": {"band": 2}}])
+def test_a_missing_or_garbled_lock_point_fails(lock):
+    with pytest.raises(pump.PumpError):
+        pump.trim_bands(lock)
+
+
+def test_the_lock_points_give_both_bands():
+    assert pump.trim_bands({"band": 9, "vctrl": 0.338, "n8": {"band": 2, "vctrl": 0.367}}) == {16: 9, 8: 2}
+
+
+def test_missing_inputs_to_the_codes_fail():
+    with pytest.raises(pump.PumpError):
+        pump.trimmed_codes(ring(), PRESETS, {16: 9})
+    with pytest.raises(pump.PumpError):
+        pump.trimmed_codes(ring(), {name: PRESETS[name] for name in ("vpa", "vmid", "vpb")}, BANDS)
+    with pytest.raises(pump.PumpError, match="no ring run"):
+        pump.lookup({(9, 0.35): 5e9})(9, 0.45)
+
+
+def test_a_ring_run_that_gives_no_frequency_fails():
+    def broken(band, volts):
+        return np.nan if volts == PRESETS["vmid"] else ring()(band, volts)
+    with pytest.raises(trim.TrimError):
+        pump.trimmed_codes(broken, PRESETS, BANDS)
+
+
+@pytest.mark.parametrize("spurs", [{"low": -71.5, "high": -64.2}, {"high": -64.2, "low": -71.5}])
+def test_the_worse_spur_is_picked_in_either_order(spurs):
+    assert pump.worse_spur(spurs) == ("high", -64.2)
+    assert pump.worse_spur({"low": spurs["high"], "high": spurs["low"]}) == ("low", -64.2)
+
+
+def test_a_missing_spur_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.worse_spur({})
+    with pytest.raises(measure.MeasurementError):
+        pump.worse_spur({"low": -70.0, "high": np.nan})
+
+
+def test_the_code_bits_follow_the_code():
+    levels = pump.static_levels(25)
+    assert [levels[f"code{bit}"] for bit in range(5, -1, -1)] == [0, 1, 1, 0, 0, 1]
+    assert list(pump.static_levels(32))[:6] == ["code5", "code4", "code3", "code2", "code1", "code0"]
+    for bad in (7, 64, 25.0, None):
+        with pytest.raises(pump.PumpError):
+            pump.static_levels(bad)

@@ -34,13 +34,24 @@ from .corners import BUILD, ROOT
 # bench brackets the exact start voltage on transistors around the guess, and
 # the cycles bench corrects its start on transistors whenever its start error
 # exceeds the tolerance.
+#
+# Under n8, the band where the search ends at N = 8 (2.5 GHz) and the lock voltage
+# there, from the model bench's cold start at N = 8 (band_n8 and vlock_n8_v of
+# signoff sim at commit 7fdc57c). The pump and mismatch benches take the trimmed
+# codes there and check on their own ring runs that the band holds 128 N.
 LOCK_POINTS = {
-    "tt": {1: {"band": 9,  "vctrl": 0.338, "kvco": 2.01e9},
-           2: {"band": 9,  "vctrl": 0.390, "kvco": 1.77e9}},
-    "ss": {1: {"band": 13, "vctrl": 0.381, "kvco": 1.42e9},
-           2: {"band": 14, "vctrl": 0.280, "kvco": 1.66e9}},
-    "ff": {1: {"band": 6,  "vctrl": 0.316, "kvco": 2.26e9},
-           2: {"band": 6,  "vctrl": 0.341, "kvco": 2.22e9}},
+    "tt": {1: {"band": 9,  "vctrl": 0.338, "kvco": 2.01e9,
+               "n8": {"band": 2, "vctrl": 0.367}},
+           2: {"band": 9,  "vctrl": 0.390, "kvco": 1.77e9,
+               "n8": {"band": 2, "vctrl": 0.370}}},
+    "ss": {1: {"band": 13, "vctrl": 0.381, "kvco": 1.42e9,
+               "n8": {"band": 4, "vctrl": 0.362}},
+           2: {"band": 14, "vctrl": 0.280, "kvco": 1.66e9,
+               "n8": {"band": 4, "vctrl": 0.392}}},
+    "ff": {1: {"band": 6,  "vctrl": 0.316, "kvco": 2.26e9,
+               "n8": {"band": 0, "vctrl": 0.320}},
+           2: {"band": 6,  "vctrl": 0.341, "kvco": 2.22e9,
+               "n8": {"band": 0, "vctrl": 0.314}}},
 }
 # The operating point goes straight to source stepping where gmin stepping fails
 # (26 s of CPU at tt, against 3 s), and the other way round at ff, where source

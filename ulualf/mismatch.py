@@ -156,14 +156,14 @@ def write_sample(cells, seed, path):
 # ==============================================================================
 #  Bench
 # ==============================================================================
-def seed_run(corner, cells, ring_cin, vstart, seed, shifts, guess, logic):
+def seed_run(corner, cells, ring_cin, vstart, code, seed, shifts, guess, logic):
     """Zero-charge offset of one seed, its balance started from the nominal one in GUESS.
 
     Returns (seed, result, message), the message empty unless the search failed."""
     path_file = corner.folder / f"sample_s{seed}.spice"
     names, draws = write_sample(cells, seed, path_file)
-    path = pump.Path(corner=corner, vstart=vstart, ring_cin=ring_cin, cells=names, extra_includes=[path_file],
-                     label=f"_s{seed}")
+    path = pump.Path(corner=corner, vstart=vstart, ring_cin=ring_cin, code=code, cells=names,
+                     extra_includes=[path_file], label=f"_s{seed}")
     state, cpu = pump.balance(path, guess)
     try:
         found = pump.search(path, f"search_s{seed}", shifts, state, logic)
@@ -175,12 +175,17 @@ def seed_run(corner, cells, ring_cin, vstart, seed, shifts, guess, logic):
 def bench(setup, lock, log, figure, cpu_seconds):
     began = cpu_seconds()
     corner = pump.corner_of(setup, pathlib.Path(setup.folder) / "mismatch")
+
+    # The lowest code that the trim leaves, where fixed charges and the DAC's mismatch weigh most
+    codes, _, ring_cpu = pump.find_codes(corner, lock, log, figure)
+    code = codes.low
     cin, vband, _ = pump.ring_load(corner, lock)
     log(f"sigma {SIGMA_ONE_FIN * 1e3:g} mV / sqrt(nfin x nf) on every transistor of {', '.join(BLOCKS)};"
-        f" seeds {SEEDS[0]} to {SEEDS[-1]} of numpy default_rng; ring load {cin * 1e15:.2f} fF")
+        f" seeds {SEEDS[0]} to {SEEDS[-1]} of numpy default_rng; code {code}; ring load {cin * 1e15:.2f} fF;"
+        f" rings and bias {ring_cpu:.1f} s CPU")
 
     # Nominal
-    nominal_path = pump.Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin)
+    nominal_path = pump.Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin, code=code)
     state, _ = pump.balance(nominal_path)
     logic, _ = pump.idle_logic(corner, state)
     nominal = pump.search(nominal_path, "search_nominal", pump.SEARCH_SHIFTS, state, logic)
@@ -191,7 +196,7 @@ def bench(setup, lock, log, figure, cpu_seconds):
     shifts = (nominal["shift"] - SEED_SPAN, nominal["shift"] + SEED_SPAN)
     results, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = [pool.submit(seed_run, corner, setup.cells, cin, lock["vctrl"], seed, shifts, state, logic)
+        jobs = [pool.submit(seed_run, corner, setup.cells, cin, lock["vctrl"], code, seed, shifts, state, logic)
                 for seed in SEEDS]
         for seed, job in zip(SEEDS, jobs):
             try:
@@ -210,6 +215,7 @@ def bench(setup, lock, log, figure, cpu_seconds):
             log(f"seed {seed}: zero-charge offset {found['zero'] * 1e12:.3f} ps ({points}), {found['devices']}"
                 f" devices, {found['cpu']:.1f} s CPU")
 
+    figure("code", code, "d")
     figure("failed_seeds", len(failed), "d")
     figure("nominal_offset_ps", nominal["zero"] * 1e12, ".4g")
     figure("seeds", len(results), "d")

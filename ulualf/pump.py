@@ -8,7 +8,7 @@ import pathlib
 
 import numpy as np
 
-from . import fits, kitcells, loop, measure, spice
+from . import fits, kitcells, loop, measure, spice, trim
 
 T            = loop.REFERENCE_PERIOD
 F_REF        = loop.REFERENCE_HZ
@@ -33,9 +33,21 @@ SEARCH_RETRIES = 2  # re-centred runs where the zero falls outside the points
 SPUR_SETTLE   = 3
 SPUR_CYCLES   = 4
 PERIODIC_DB   = 3.0  # largest change of the worst sideband between the two halves of the spur run
+SPUR_MAX      = -35  # dBc, the spur row's limit, against which the worse code is chosen
 
-STATIC = {"code5": 1, "code4": 0, "code3": 0, "code2": 0, "code1": 0, "code0": 0, "pump_en": 1, "enable": 1,
-          "pre": 0, "pre_follow": 0, "pre_charge": 0, "vpre_pa": 0, "vpre_mid": 1, "vpre_pb": 0}
+# Static inputs; the code bits CODE5 to CODE0 join them from the code of each run
+STATIC = {"pump_en": 1, "enable": 1, "pre": 0, "pre_follow": 0, "pre_charge": 0, "vpre_pa": 0, "vpre_mid": 1,
+          "vpre_pb": 0}
+CODE_BITS = 6
+
+# ---- trimmed codes -----------------------------------------------------------
+# Each band where the search ends runs at VLO, VPA, VMID, VPB and VHI in one deck.
+# A window from 0.5 to 2 ns read the counts within one count of a window from 1 to
+# 4 ns (tt, bands 3 and 9).
+TRIM_RATIOS  = (8, 16)
+TRIM_PRESETS = ("vlo", "vpa", "vmid", "vpb", "vhi")
+TRIM_STOP    = 2.0e-9
+TRIM_SETTLE  = 0.5e-9
 
 # Wire loads of the top level on the nets of the pump path
 WIRES = {"ref_in": 5, "fb": 1, "up": 1, "upb": 1, "dn": 1, "dnb": 1, "vcp": 1, "vref": 2, "vctrl": 2,
@@ -257,9 +269,16 @@ class Timing:
         return {"rise": rises, "fall": rises + T / 2}
 
 
-def static_lines():
+def static_levels(code):
+    """Levels of the static inputs with the pump at CODE."""
+    if not (isinstance(code, int) and trim.CODE_MIN <= code <= trim.CODE_MAX):
+        raise PumpError(f"code {code!r} lies outside the trim's {trim.CODE_MIN} to {trim.CODE_MAX}")
+    return {f"code{bit}": (code >> bit) & 1 for bit in reversed(range(CODE_BITS))} | STATIC
+
+
+def static_lines(code):
     lines = []
-    for net, level in STATIC.items():
+    for net, level in static_levels(code).items():
         lines += [f"V{net} {net}_source 0 {{{level} * vdd}}", f"R{net} {net}_source {net} {loop.CODE_SOURCE_OHM}",
                   f"Cw_{net} {net} 0 {{1f * wire * cscale}}"]
     return lines
@@ -313,6 +332,7 @@ class Path:
     corner: fits.Corner
     vstart: float
     ring_cin: float
+    code: int = trim.CODE_RESET
     cells: dict = dataclasses.field(default_factory=dict)
     extra_includes: list = dataclasses.field(default_factory=list)
     label: str = ""
@@ -369,7 +389,7 @@ def balance(path, guess=None):
     name = f"balance{path.label}"
     lines = path.includes(f"ulualf pump path balance {path.label}".rstrip())
     lines += ["VDD vdd 0 {vdd}"]
-    lines += static_lines()
+    lines += static_lines(path.code)
     lines += path_lines(path.ring_cin, cells=path.cells, held=True)
     if guess:
         lines += nodeset_lines(guess)
@@ -408,7 +428,7 @@ def transient(path, name, timing, state, logic):
     lines += ["VDD vdd 0 {vdd}",
               pulse_source("ref", "ref_source", timing.ref_rises(), T / 2, vdd, breaks=breaks),
               pulse_source("fb", "fb_source", timing.fb_rises(), T / 2, vdd, inverted=True, breaks=breaks)]
-    lines += static_lines()
+    lines += static_lines(path.code)
     lines += path_lines(path.ring_cin, cells=path.cells)
     lines += nodeset_lines(state | logic)
     lines.append(".ic " + " ".join(f"v({node})={state[node]:.9g}" for node in ("xalf.rc1", "xalf.sum", "vctrl")))
@@ -475,7 +495,7 @@ def search(path, name, shifts, state, logic, log=None):
 
 
 # ==============================================================================
-#  Ring gain
+#  Rings and trimmed codes
 # ==============================================================================
 def band_voltage(corner, band):
     """VBAND of BAND at DC, FAST low, the held ring as its load."""
@@ -487,35 +507,142 @@ def band_voltage(corner, band):
     return vband, cpu
 
 
-def ring_gain(corner, band, vlock):
-    """KVCO at the lock voltage: two free-running rings, each with its outbuf and loads, on the real band_dac.
+def free_rings(corner, name, bands, stop=RING_STOP):
+    """Free-running rings, each with its outbuf and loads, on a band_dac of its own for each band.
 
-    The rings start from their .ic phases. The operating point holds them there, so
-    that VBAND starts at its DC level."""
+    BANDS maps a band to the VCTRL of each of its rings. The rings start from their
+    .ic phases, which the operating point holds, so that each VBAND starts at its DC
+    level. Returns the time, P0 - N0 of each ring in order, the VBAND of each band
+    and the CPU."""
     vdd = corner.vdd
-    vctrls = (vlock - KVCO_SPAN, vlock + KVCO_SPAN)
-    lines = corner.includes(f"ulualf pump bench ring gain, band {band}")
+    lines = corner.includes(f"ulualf pump bench free-running rings, {name}")
     lines += ["VDD vdd 0 {vdd}"]
-    for index in range(4):
-        lines += fits.logic(f"band{index}", (band >> index) & 1, vdd)
     lines += fits.logic("fast", 0, vdd)
-    lines += ["Xdac band3 band2 band1 band0 fast vband vdd 0 ulualf_band_dac", "Cw_vband vband 0 {2f * wire * cscale}"]
-    for index, vctrl in enumerate(vctrls):
-        lines += fits.ring_instance(index, vctrl)
-        lines.append(fits.start_state(index, vdd))
+    index = 0
+    for band, vctrls in bands.items():
+        bits = [f"band{bit}_{band}" for bit in range(4)]
+        for bit, net in enumerate(bits):
+            lines += fits.logic(net, (band >> bit) & 1, vdd)
+        lines += [f"Xdac{band} {' '.join(reversed(bits))} fast vband{band} vdd 0 ulualf_band_dac",
+                  f"Cw_vband{band} vband{band} 0 {{2f * wire * cscale}}"]
+        for vctrl in vctrls:
+            lines += fits.ring_instance(index, vctrl, vband=f"vband{band}")
+            lines.append(fits.start_state(index, vdd))
+            index += 1
     step = loop.MAX_STEP.get(corner.name, fits.RING_STEP_CAP)
-    lines += [".options method=trap rshunt=1e9", ".control", f"tran {step / 4:.4g} {RING_STOP:.6e} 0 {step:.4g}",
+    lines += [".options method=trap rshunt=1e9", ".control", f"tran {step / 4:.4g} {stop:.6e} 0 {step:.4g}",
               "set wr_singlescale",
-              "wrdata rings.txt " + " ".join(f"v(p0_{k})-v(n0_{k})" for k in range(len(vctrls))) + " v(vband)",
+              "wrdata rings.txt " + " ".join(f"v(p0_{k})-v(n0_{k})" for k in range(index))
+              + "".join(f" v(vband{band})" for band in bands),
               ".endc", ".end"]
-    _, cpu = corner.run("ring_gain", lines)
-    time, waves = spice.read_wrdata(corner.folder / "ring_gain" / "rings.txt", ["0", "1", "vband"])
-    spice.require_stop(time, RING_STOP, "ring_gain")
-    low, high = (fits.ring_frequency_of(time, waves[str(k)], RING_SETTLE) for k in range(2))
-    kvco = (high - low) / (vctrls[1] - vctrls[0])
-    if not kvco > 0:
-        raise PumpError("the ring's frequency does not rise with VCTRL")
-    return {"kvco": kvco, "f_low": low, "f_high": high, "vband": float(np.mean(waves["vband"]))}, cpu
+    _, cpu = corner.run(name, lines)
+    names = [str(k) for k in range(index)] + [f"vband{band}" for band in bands]
+    time, waves = spice.read_wrdata(corner.folder / name / "rings.txt", names)
+    spice.require_stop(time, stop, name)
+    return time, [waves[str(k)] for k in range(index)], {band: waves[f"vband{band}"] for band in bands}, cpu
+
+
+def ring_frequencies(corner, name, bands, stop=TRIM_STOP, settle=TRIM_SETTLE):
+    """{(band, volts): Hz} of free-running rings at each VCTRL of BANDS ({band: [volts]}), one deck."""
+    bands = {band: list(dict.fromkeys(volts)) for band, volts in bands.items()}
+    time, waves, vband, cpu = free_rings(corner, name, bands, stop)
+    placed = [(band, volts) for band, voltages in bands.items() for volts in voltages]
+    found = {key: fits.ring_frequency_of(time, wave, settle) for key, wave in zip(placed, waves)}
+    return found, {band: float(np.mean(wave)) for band, wave in vband.items()}, cpu
+
+
+def lookup(frequencies):
+    """FREQUENCY_OF(band, volts) over the ring runs in FREQUENCIES; a point that was not run fails."""
+    def frequency_of(band, volts):
+        if (band, volts) not in frequencies:
+            raise PumpError(f"no ring run in band {band} at {volts:.4f} V")
+        return frequencies[(band, volts)]
+    return frequency_of
+
+
+def trim_bands(lock):
+    """{N: band where the band search ends} of TRIM_RATIOS, from the lock point of the bench."""
+    points = {16: lock.get("band"), 8: (lock.get("n8") or {}).get("band")}
+    for n, band in points.items():
+        if not (isinstance(band, int) and 0 <= band <= 15):
+            raise PumpError(f"the lock point holds no band at N = {n} (found {band!r})")
+    return points
+
+
+@dataclasses.dataclass(frozen=True)
+class TrimmedCodes:
+    low: int
+    high: int
+    counts: dict     # {N: {preset: count}}
+    trims: dict      # {"n8_lock": Trim, "n8_vlo": ..., "n16_vhi": ...}
+
+
+def trimmed_codes(frequency_of, presets, bands):
+    """The lowest and the highest code that the trim leaves, from FREQUENCY_OF(band, volts).
+
+    For each N in BANDS ({N: band}) the counts at VPA, VMID and VPB give the code of
+    the calibration's own lock at 128 N and of a lock forced to VLO and to VHI, each
+    on the half that holds it. The band search ends only where 128 N lies between
+    the counts at VLO and VHI, so a band that does not hold it fails rather than
+    give a code."""
+    if sorted(bands) != sorted(TRIM_RATIOS):
+        raise PumpError(f"the codes need the bands at N = {' and '.join(map(str, TRIM_RATIOS))}, not {sorted(bands)}")
+    missing = [name for name in TRIM_PRESETS if name not in presets]
+    if missing:
+        raise PumpError(f"the preset voltages lack {', '.join(missing)}")
+    counts, trims = {}, {}
+    for n in TRIM_RATIOS:
+        def ring(volts, band=bands[n]):
+            return frequency_of(band, volts)
+
+        found, codes = trim.codes_at_locks(ring, presets, n, {"lock": None, "vlo": presets["vlo"],
+                                                              "vhi": presets["vhi"]})
+        found |= {edge: trim.count(float(ring(presets[edge]))) for edge in ("vlo", "vhi")}
+        target = trim.WINDOW_CYCLES * n
+        if not found["vlo"] <= target <= found["vhi"]:
+            raise PumpError(f"band {bands[n]} counts {found['vlo']} at VLO and {found['vhi']} at VHI, which do not"
+                            f" hold 128 N = {target} at N = {n}: the lock point there is stale")
+        counts[n] = found
+        trims |= {f"n{n}_{label}": value for label, value in codes.items()}
+    low, high = trim.lowest_and_highest(trims)
+    return TrimmedCodes(low, high, counts, trims)
+
+
+def trim_figures(codes, bands, figure, log):
+    log("trimmed codes (N, lock, half, COUNT_DELTA, code): " + "; ".join(
+        f"{label.split('_')[0][1:]} {label.split('_')[1]} {'upper' if found.upper else 'lower'} {found.delta}"
+        f" {found.code}" for label, found in codes.trims.items()))
+    for n, found in codes.counts.items():
+        figure(f"band_n{n}", bands[n], "d")
+        for name in TRIM_PRESETS:
+            figure(f"count_n{n}_{name}", found[name], "d")
+    for label, found in codes.trims.items():
+        figure(f"code_{label}", found.code, "d")
+    figure("code_low", codes.low, "d")
+    figure("code_high", codes.high, "d")
+
+
+def find_codes(corner, lock, log, figure, extra=None):
+    """The codes that the trim leaves at the corner, from the bias block's presets and one ring deck.
+
+    EXTRA ({band: [volts]}) adds rings of the bench's own to the deck. Returns the
+    TrimmedCodes, the frequency of every ring run, and the CPU."""
+    bands = trim_bands(lock)
+    bias, bias_cpu = fits.run_bias(corner)
+    presets = {name: bias[name] for name in TRIM_PRESETS}
+    voltages = {band: [] for band in sorted(set(bands.values()))}
+    for band in bands.values():
+        voltages[band] += [presets[name] for name in TRIM_PRESETS]
+    for band, volts in (extra or {}).items():
+        voltages.setdefault(band, []).extend(volts)
+    frequencies, vband, ring_cpu = ring_frequencies(corner, "trim_rings", voltages)
+    log("presets (V): " + ", ".join(f"{name.upper()} {presets[name]:.4f}" for name in TRIM_PRESETS))
+    for band, volts in voltages.items():
+        log(f"band {band}, VBAND {vband[band]:.4f} V (VCTRL V, GHz): "
+            + ", ".join(f"{v:.4f} {frequencies[(band, v)] / 1e9:.5f}" for v in dict.fromkeys(volts)))
+    codes = trimmed_codes(lookup(frequencies), presets, bands)
+    trim_figures(codes, bands, figure, log)
+    return codes, frequencies, bias_cpu + ring_cpu
 
 
 # ==============================================================================
@@ -544,61 +671,105 @@ def ring_load(corner, lock):
 # ==============================================================================
 #  Bench
 # ==============================================================================
+def spur_at(path, state, logic, log):
+    """Zero-charge search and spur run of PATH; returns the search, the spur run's waves and the CPU."""
+    name = f"code{path.code}"
+    found = search(path, f"search_{name}", SEARCH_SHIFTS, state, logic, log)
+    log(f"code {path.code}, offset (ps), charge (fC): " + "; ".join(
+        f"{o * 1e12:.2f} {q * 1e15:.4f}" for o, q in zip(found["offsets"], found["charges"]))
+        + f"; settling cycle {found['settling'] * 1e15:.4f} fC")
+    timing = Timing(shifts=[found["shift"]] * (SPUR_SETTLE + SPUR_CYCLES))
+    time, waves, passives, cpu = transient(path, f"spur_{name}", timing, state, logic)
+    return found, timing, time, waves, passives, found["cpu"] + cpu
+
+
+def spur_figures(corner, kvco, found, timing, time, waves, passives):
+    """Sidebands, ripple and the spur run's residual at one code."""
+    start = timing.marks()[SPUR_SETTLE]
+    amplitudes, ripple = harmonics(time, waves["vctrl"], start, SPUR_CYCLES)
+    dbc = sidebands_dbc(amplitudes, kvco)
+    spur, worst = worst_sideband(dbc)
+    half = SPUR_CYCLES // 2
+    halves = [worst_sideband(sidebands_dbc(harmonics(time, waves["vctrl"], start + k * half * T, half)[0], kvco))[0]
+              for k in range(2)]
+    residual = charges_of(time, waves, passives, timing)[SPUR_SETTLE:]
+    offsets = pin_offsets(time, waves["ref_in"], waves["fb"], corner.vdd / 2, timing.ref_rises())
+    return {"spur": spur, "harmonic": worst, "dbc": dbc, "amplitudes": amplitudes, "ripple": ripple,
+            "halves": halves, "residual": residual, "offsets": offsets, "found": found}
+
+
+def code_figures(result, suffix, figure):
+    found = result["found"]
+    figure(f"spur_harmonic{suffix}", result["harmonic"], "d")
+    figure(f"ripple_mv{suffix}", result["ripple"] * 1e3, ".4g")
+    figure(f"zero_charge_offset_ps{suffix}", found["zero"] * 1e12, ".4g")
+    figure(f"charge_slope_ua{suffix}", found["slope"] * 1e6, ".4g")
+    figure(f"spur_run_offset_ps{suffix}", float(np.mean(result["offsets"])) * 1e12, ".4g")
+    figure(f"spur_run_charge_fc{suffix}", float(np.mean(result["residual"])) * 1e15, ".4g")
+    figure(f"spur_run_error_ps{suffix}", float(np.mean(result["residual"])) / found["slope"] * 1e12, ".3g")
+    figure(f"periodic_spread_db{suffix}", abs(result["halves"][0] - result["halves"][1]), ".3g")
+
+
+def worse_spur(spurs):
+    """(label, dBc) of the worse of SPURS ({label: dBc}), nearer to or further past the row's limit."""
+    return measure.worst_of(spurs, high=SPUR_MAX)
+
+
 def bench(setup, lock, log, figure, cpu_seconds):
     began = cpu_seconds()
     corner = corner_of(setup, pathlib.Path(setup.folder) / "pump")
 
-    # Ring gain and load
-    ring, ring_cpu = ring_gain(corner, lock["band"], lock["vctrl"])
+    # Trimmed codes and the ring's gain at the lock point, one ring deck
+    span = (lock["vctrl"] - KVCO_SPAN, lock["vctrl"] + KVCO_SPAN)
+    codes, frequencies, ring_cpu = find_codes(corner, lock, log, figure, extra={lock["band"]: list(span)})
+    low, high = (frequencies[(lock["band"], volts)] for volts in span)
+    kvco = (high - low) / (span[1] - span[0])
+    if not kvco > 0:
+        raise PumpError("the ring's frequency does not rise with VCTRL")
     cin, vband, load_cpu = ring_load(corner, lock)
-    log(f"ring in band {lock['band']}: {ring['f_low'] / 1e9:.4f} and {ring['f_high'] / 1e9:.4f} GHz at"
-        f" {lock['vctrl'] - KVCO_SPAN:.3f} and {lock['vctrl'] + KVCO_SPAN:.3f} V, VBAND {vband:.4f} V,"
-        f" load on VCTRL {cin * 1e15:.2f} fF")
+    log(f"ring in band {lock['band']}: {low / 1e9:.4f} and {high / 1e9:.4f} GHz at {span[0]:.3f} and {span[1]:.3f} V,"
+        f" VBAND {vband:.4f} V, load on VCTRL {cin * 1e15:.2f} fF")
 
-    # Zero-charge offset
-    path = Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin)
-    state, balance_cpu = balance(path)
-    logic, logic_cpu = idle_logic(corner, state)
-    found = search(path, "search", SEARCH_SHIFTS, state, logic, log)
-    log("offset (ps), charge (fC): " + "; ".join(
-        f"{o * 1e12:.2f} {q * 1e15:.4f}" for o, q in zip(found["offsets"], found["charges"]))
-        + f"; settling cycle {found['settling'] * 1e15:.4f} fC")
+    # Zero-charge offset and spur at the lowest and the highest code
+    results, spent = {}, {}
+    logic = None
+    for label, code in (("low", codes.low), ("high", codes.high)):
+        if code in (result["code"] for result in results.values()):
+            results[label] = next(result for result in results.values() if result["code"] == code)
+            continue
+        path = Path(corner=corner, vstart=lock["vctrl"], ring_cin=cin, code=code)
+        state, balance_cpu = balance(path)
+        if logic is None:
+            logic, spent["idle logic"] = idle_logic(corner, state)
+        found, timing, time, waves, passives, run_cpu = spur_at(path, state, logic, log)
+        spent[f"balance at code {code}"] = balance_cpu
+        spent[f"search and spur run at code {code}"] = run_cpu
+        results[label] = spur_figures(corner, kvco, found, timing, time, waves, passives) | {"code": code}
+        result = results[label]
+        log(f"spur run at code {code}: offsets {', '.join(f'{o * 1e12:.2f}' for o in result['offsets'])} ps, charge"
+            f" of the measured cycles {', '.join(f'{q * 1e15:.4f}' for q in result['residual'])} fC, worst sideband"
+            f" of each half {result['halves'][0]:.2f} and {result['halves'][1]:.2f} dBc")
+    log(f"CPU (s): rings and bias {ring_cpu:.1f}, ring load {load_cpu:.1f}, "
+        + ", ".join(f"{name} {cpu:.1f}" for name, cpu in spent.items()))
 
-    # Ripple at the zero
-    timing = Timing(shifts=[found["shift"]] * (SPUR_SETTLE + SPUR_CYCLES))
-    time, waves, passives, spur_cpu = transient(path, "spur", timing, state, logic)
-    log(f"CPU (s): ring gain {ring_cpu:.1f}, ring load {load_cpu:.1f}, idle logic {logic_cpu:.1f},"
-        f" balance {balance_cpu:.1f},"
-        f" search {found['cpu']:.1f}, spur run {spur_cpu:.1f}")
-    start = timing.marks()[SPUR_SETTLE]
-    amplitudes, ripple = harmonics(time, waves["vctrl"], start, SPUR_CYCLES)
-    dbc = sidebands_dbc(amplitudes, ring["kvco"])
-    spur, worst = worst_sideband(dbc)
-    half = SPUR_CYCLES // 2
-    halves = [worst_sideband(sidebands_dbc(harmonics(time, waves["vctrl"], start + k * half * T, half)[0],
-                                           ring["kvco"]))[0] for k in range(2)]
-    residual = charges_of(time, waves, passives, timing)[SPUR_SETTLE:]
-    offsets = pin_offsets(time, waves["ref_in"], waves["fb"], corner.vdd / 2, timing.ref_rises())
-    log(f"spur run: offsets {', '.join(f'{o * 1e12:.2f}' for o in offsets)} ps, charge of the measured cycles"
-        f" {', '.join(f'{q * 1e15:.4f}' for q in residual)} fC, worst sideband of each half"
-        f" {halves[0]:.2f} and {halves[1]:.2f} dBc")
-
+    # The worse code gives the row
+    worse, spur = worse_spur({label: result["spur"] for label, result in results.items()})
+    row = results[worse]
+    for label, result in results.items():
+        figure(f"spur_dbc_code_{label}", result["spur"], ".4g")
+        code_figures(result, f"_code_{label}", figure)
     figure("spur_dbc", spur, ".4g")
-    figure("spur_harmonic", worst, "d")
-    for k, value in enumerate(dbc, start=1):
+    figure("spur_code", row["code"], "d")
+    code_figures(row, "", figure)
+    for k, value in enumerate(row["dbc"], start=1):
         figure(f"spur_h{k}_dbc", value, ".4g")
-        figure(f"ripple_h{k}_uv", amplitudes[k - 1] * 1e6, ".4g")
-    figure("ripple_mv", ripple * 1e3, ".4g")
-    figure("kvco_ghz_per_v", ring["kvco"] / 1e9, ".4g")
-    figure("zero_charge_offset_ps", found["zero"] * 1e12, ".4g")
-    figure("charge_slope_ua", found["slope"] * 1e6, ".4g")
-    figure("spur_run_offset_ps", float(np.mean(offsets)) * 1e12, ".4g")
-    figure("spur_run_charge_fc", float(np.mean(residual)) * 1e15, ".4g")
-    figure("spur_run_error_ps", float(np.mean(residual)) / found["slope"] * 1e12, ".3g")
-    figure("periodic_spread_db", abs(halves[0] - halves[1]), ".3g")
+        figure(f"ripple_h{k}_uv", row["amplitudes"][k - 1] * 1e6, ".4g")
+    figure("kvco_ghz_per_v", kvco / 1e9, ".4g")
     figure("ring_cin_ff", cin * 1e15, ".4g")
     figure("vband_v", vband, ".4f")
     figure("cpu_s", cpu_seconds() - began, ".4g")
-    if abs(halves[0] - halves[1]) > PERIODIC_DB:
-        raise PumpError(f"the worst sideband moves by {abs(halves[0] - halves[1]):.2f} dB between the halves of"
-                        " the spur run, so the ripple is not yet periodic")
+    unsettled = [f"code {result['code']} ({abs(result['halves'][0] - result['halves'][1]):.2f} dB)"
+                 for result in results.values() if abs(result["halves"][0] - result["halves"][1]) > PERIODIC_DB]
+    if unsettled:
+        raise PumpError(f"the worst sideband moves by more than {PERIODIC_DB:g} dB between the halves of the spur run"
+                        f" at {', '.join(unsettled)}, so the ripple is not yet periodic")
