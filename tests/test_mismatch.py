@@ -1,15 +1,16 @@
 # ==============================================================================
 #  test_mismatch.py
-#  Mismatch statistics and sample netlists
+#  Mismatch statistics, sample netlists and the bench's code
 # ==============================================================================
 
 import concurrent.futures
 import os
+import types
 
 import numpy as np
 import pytest
 
-from ulualf import mismatch, spice
+from ulualf import mismatch, pump, spice
 from ulualf.corners import ROOT
 
 
@@ -131,3 +132,29 @@ def test_a_failed_run_keeps_its_cpu(stand_in):
     with pytest.raises(spice.SimulationFailed) as failure:
         spice.run("* 0.1 1\n", stand_in / "run", "deck")
     assert 0.1 <= failure.value.cpu < 0.25
+
+
+# ---- the bench at the lowest code, around stand-in runs ------------------------------
+def test_the_seeds_run_at_the_lowest_code(monkeypatch):
+    codes = pump.TrimmedCodes(17, 44, {}, {})
+    seen = []
+    monkeypatch.setattr(pump, "corner_of", lambda setup, folder: None)
+    monkeypatch.setattr(pump, "find_codes", lambda corner, lock, log, figure, extra=None: (codes, {}, 1.0))
+    monkeypatch.setattr(pump, "ring_load", lambda corner, lock: (8e-15, 0.43, 0.0))
+    monkeypatch.setattr(pump, "balance", lambda path, guess=None: (seen.append(path.code) or {"vctrl": 0.3}, 0.0))
+    monkeypatch.setattr(pump, "idle_logic", lambda corner, state: ({}, 0.0))
+    monkeypatch.setattr(pump, "search", lambda path, *args, **kwargs: (seen.append(path.code) or
+                                                                       {"zero": 1e-12, "slope": 40e-6, "shift": 0.0}))
+
+    def seed_run(corner, cells, ring_cin, vstart, code, seed, shifts, guess, logic):
+        seen.append(code)
+        return seed, {"zero": (seed - 10) * 1e-13, "offsets": [], "charges": [], "cpu": 0.0, "devices": 1}, ""
+
+    monkeypatch.setattr(mismatch, "seed_run", seed_run)
+    printed = {}
+    mismatch.bench(types.SimpleNamespace(folder="unused", cells=[]), {"band": 9, "vctrl": 0.338},
+                   lambda message: None, lambda name, value, fmt="": printed.__setitem__(name, value), lambda: 0.0)
+    assert set(seen) == {17} and len(seen) == 2 + len(mismatch.SEEDS)
+    assert printed["code"] == 17 and printed["seeds"] == len(mismatch.SEEDS)
+    offsets = [(seed - 10) * 1e-13 for seed in mismatch.SEEDS]
+    assert printed["phase_error_ps"] == pytest.approx(mismatch.phase_error(offsets)[0] * 1e12)

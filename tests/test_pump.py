@@ -3,6 +3,8 @@
 #  Spur, charge, zero-charge and trimmed codes on known signals
 # ==============================================================================
 
+import types
+
 import numpy as np
 import pytest
 
@@ -300,3 +302,59 @@ def test_the_code_bits_follow_the_code():
     for bad in (7, 64, 25.0, None):
         with pytest.raises(pump.PumpError):
             pump.static_levels(bad)
+
+
+# ---- the bench at both codes, around stand-in runs -------------------------------
+LOCK = {"band": 9, "vctrl": 0.338, "n8": {"band": 2, "vctrl": 0.367}}
+
+
+def stand_in_bench(monkeypatch, spurs, low=20, high=42):
+    """The pump bench with every simulation stood in for; SPURS maps a code to its spur."""
+    codes = pump.TrimmedCodes(low, high, {}, {})
+    span = (LOCK["vctrl"] - pump.KVCO_SPAN, LOCK["vctrl"] + pump.KVCO_SPAN)
+    frequencies = {(9, span[0]): 4.97e9, (9, span[1]): 5.03e9}
+    runs = []
+    monkeypatch.setattr(pump, "corner_of", lambda setup, folder: None)
+    monkeypatch.setattr(pump, "find_codes", lambda corner, lock, log, figure, extra=None: (codes, frequencies, 1.0))
+    monkeypatch.setattr(pump, "ring_load", lambda corner, lock: (8e-15, 0.43, 0.0))
+    monkeypatch.setattr(pump, "balance", lambda path, guess=None: ({"vctrl": path.vstart}, 0.0))
+    monkeypatch.setattr(pump, "idle_logic", lambda corner, state: ({}, 0.0))
+
+    def spur_at(path, state, logic, log):
+        runs.append(path.code)
+        return {"zero": 1e-12, "slope": 50e-6, "code": path.code}, None, None, None, None, 0.0
+
+    def spur_figures(corner, kvco, found, timing, time, waves, passives):
+        return {"spur": spurs[found["code"]], "harmonic": 1, "dbc": [spurs[found["code"]]], "amplitudes": [50e-6],
+                "ripple": 1e-4, "halves": [0.0, 0.0], "residual": [0.0], "offsets": [1e-12], "found": found}
+
+    monkeypatch.setattr(pump, "spur_at", spur_at)
+    monkeypatch.setattr(pump, "spur_figures", spur_figures)
+    printed = {}
+
+    def figure(name, value, fmt=""):
+        assert name not in printed, f"{name} printed twice"
+        printed[name] = value
+
+    pump.bench(types.SimpleNamespace(folder="unused"), LOCK, lambda message: None, figure, lambda: 0.0)
+    return printed, runs
+
+
+@pytest.mark.parametrize("spurs, worse", [({20: -80.2, 42: -75.6}, 42), ({20: -62.0, 42: -75.6}, 20)])
+def test_the_bench_runs_both_codes_and_gives_the_worse(monkeypatch, spurs, worse):
+    printed, runs = stand_in_bench(monkeypatch, spurs)
+    assert runs == [20, 42]
+    assert printed["spur_dbc"] == spurs[worse] and printed["spur_code"] == worse
+    assert printed["spur_dbc_code_low"] == spurs[20] and printed["spur_dbc_code_high"] == spurs[42]
+
+
+def test_one_code_runs_once(monkeypatch):
+    printed, runs = stand_in_bench(monkeypatch, {30: -70.0}, low=30, high=30)
+    assert runs == [30]
+    assert printed["spur_dbc"] == printed["spur_dbc_code_low"] == printed["spur_dbc_code_high"] == -70.0
+
+
+def test_the_bench_without_a_lock_point_at_n8_fails(monkeypatch):
+    monkeypatch.setattr(pump, "corner_of", lambda setup, folder: None)
+    with pytest.raises(pump.PumpError):
+        pump.find_codes(None, {"band": 9, "vctrl": 0.338}, print, print)

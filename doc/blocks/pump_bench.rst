@@ -1,12 +1,12 @@
 Pump and mismatch benches (pump, mismatch)
 ------------------------------------------
 
-Both benches run one deck of the pump path in lock-equivalent timing, written once in ``ulualf/pump.py``. The ``pump`` bench gives the reference spur and the ``mismatch`` bench the static phase error (``python3 -m ulualf.benches pump`` and ``... mismatch``). The mismatch code is ``ulualf/mismatch.py``.
+Both benches run one deck of the pump path in lock-equivalent timing, written once in ``ulualf/pump.py``. The ``pump`` bench gives the reference spur and the ``mismatch`` bench the static phase error (``python3 -m ulualf.benches pump`` and ``... mismatch``). The mismatch code is ``ulualf/mismatch.py``. Both run the pump at the codes that the gain trim leaves at the corner, which each bench finds from ring runs of its own.
 
 1. Pump path deck
 ~~~~~~~~~~~~~~~~~
 
-The deck holds the pfd, cp, alf, bias, vpre and cmp as transistors, wired as in the top level with its wire loads. REF_IN is driven from 0 to VDD with 30 ps linear edges through 200 Ohm and its 5 fF route. FB is driven at 312.5 MHz through a kit inverter (INVx1), whose output stage is about that of the divider, at an offset from REF that the bench sets cycle by cycle. The cp runs at code 32 with PUMP_EN high, the alf has PRE_FOLLOW and PRE_CHARGE low, VPRE_MID is selected, and the bias block feeds IBIAS_CP, IBIAS_ALF, VLO and VHI. The cmp is clocked by CLK_REF and loads VCTRL through its input filters, as in the loop.
+The deck holds the pfd, cp, alf, bias, vpre and cmp as transistors, wired as in the top level with its wire loads. REF_IN is driven from 0 to VDD with 30 ps linear edges through 200 Ohm and its 5 fF route. FB is driven at 312.5 MHz through a kit inverter (INVx1), whose output stage is about that of the divider, at an offset from REF that the bench sets cycle by cycle. The cp runs at the code of the run (section 2) with PUMP_EN high, the alf has PRE_FOLLOW and PRE_CHARGE low, VPRE_MID is selected, and the bias block feeds IBIAS_CP, IBIAS_ALF, VLO and VHI. The cmp is clocked by CLK_REF and loads VCTRL through its input filters, as in the loop.
 
 The ring's gate load on VCTRL is a capacitor of the ring's measured input capacitance (``loop.ring_input_capacitance`` at the corner's lock voltage and the VBAND of its lock band, from an operating point of the band_dac). A running ring would hold the whole run at the ring's time step for a load whose own ripple lies far above the reference harmonics.
 
@@ -16,91 +16,151 @@ The measured deck sets C1's nodes and VCTRL by ``.ic`` to the balance and takes 
 
 Steps of 10 ps or more across a REF or FB edge stop the deck with a time step too small. Both sources therefore carry extra PWL points on one shared grid of 5 ps, for 160 ps after every rising edge of either source and 80 ps after every falling one. These leave the waves unchanged but set breakpoints. ngspice cuts its step to a tenth of the spacing after every breakpoint, so no grid point lies within 1.5 ps of an edge's corner. The run between edges takes steps of up to 40 ps.
 
-2. Zero-charge offset
+2. Trimmed codes
+~~~~~~~~~~~~~~~~
+
+The trim's code depends on the corner, on N and on where in the window the loop locks, so each bench finds the codes at its corner before it runs the pump path. The bias block's operating point with PRE high (the bias fit of ``ulualf/fits.py``) gives VLO, VPA, VMID, VPB and VHI. One deck then holds free-running rings, each with its outbuf, clock-tree load and the divider's input inverter, on a band_dac of its own for each band. The bands are those where the band search ends at N = 8 (2.5 GHz) and N = 16 (5 GHz), and each runs at the five preset voltages. The pump bench adds its two KVCO rings (section 4) to the same deck. A ring's frequency is read from its zero crossings between 0.5 and 2 ns, which gave the same counts as a window from 1 to 4 ns, within one count (tt, bands 3 and 9).
+
+The codes come from the trim's own integer arithmetic (``ulualf/trim.py``, the steps of the gain trim in the logic). A count is the ring's whole cycles in 128 reference cycles, so a lock reads 128 N. For each N the trim gives the code at the calibration's own lock and at a lock forced to VLO and to VHI, each from the half of the window that holds it, as the bandwidth and peaking rows take the window edges. The lowest and the highest of these six codes are the bench's codes. The pump bench runs at both, and the mismatch bench at the lowest, where fixed charges and the DAC's mismatch weigh most.
+
+The bands come from the lock points in ``ulualf/benches.py``, which give the band at N = 8 from the model bench's cold start. The search ends only in a band whose counts at VLO and VHI hold 128 N, so the bench fails, naming the stale lock point, where its own ring runs do not put 128 N between them. A trim that fails (COUNT_DELTA outside COUNT_LIMITS, or a clamped code) also fails the bench, since no lock follows it. The bench prints the band, the five counts and the three codes at each N (``band_n8``, ``count_n8_vpa``, ``code_n8_lock``, ``code_n8_vlo``, ``code_n8_vhi`` and so on) and the chosen ``code_low`` and ``code_high``.
+
+3. Zero-charge offset
 ~~~~~~~~~~~~~~~~~~~~~
 
 The offset is FB minus REF at the detector's pins, where both cross VDD / 2, and is positive when FB is late. The net charge of a cycle is read over one whole reference cycle between idle points a quarter period before consecutive REF edges, as C1's charge change less CP's. The pump's charge lands on CP and passes into C1 through RP with a time constant of about 2 ns, so C1 alone would count the share of a pulse still in transit. The leakage of the pump and of everything on the summing node flows for the whole cycle and is counted.
 
 One transient holds a settling cycle and then one measured cycle at each of three offsets (source shifts of -12, 0 and +12 ps). A cycle read right after an 18 ps change of offset agrees with the next cycle at that offset to 0.001 fC (tt, seed 1). The zero is read where the charge changes sign, on the parabola through the two neighbouring points and the nearest third one, because the charge grows a little faster than the offset. FB late must raise VCTRL (architecture, loop polarity), so the charge must rise with the offset from each point to the next and must change sign between two of them. A wrong sign, or a zero outside the points, is a failed measurement.
 
-3. Reference spur
+4. Reference spur
 ~~~~~~~~~~~~~~~~~
 
-The pump bench runs the deck at the zero-charge offset for three settling cycles and four measured ones. VCTRL's ripple is taken over the four cycles, less the line through its values at both ends, and its Fourier amplitude A_k is read at k x 312.5 MHz for k = 1 to 8. The ring's gain KVCO is measured in the same bench. Two free-running rings, each with its outbuf, clock-tree load and the divider's input inverter, run on the real band_dac at the lock band, at the lock voltage plus and minus 15 mV. Each harmonic gives a narrow-band FM sideband of 20 log10(KVCO A_k / (2 k f_ref)), and ``spur_dbc`` is the worst of them. The bench fails when the worst sideband of the first and second halves of the run differ by more than 3 dB, since the ripple is then not yet periodic. It also prints the residual charge of the spur run's cycles, which shows how close the zero was.
+At each of the two codes the pump bench searches the zero-charge offset and runs the deck at the zero-charge offset for three settling cycles and four measured ones. VCTRL's ripple is taken over the four cycles, less the line through its values at both ends, and its Fourier amplitude A_k is read at k x 312.5 MHz for k = 1 to 8. The ring's gain KVCO is measured in the same bench, by two rings of the ring deck (section 2) in the 5 GHz lock band at the lock voltage plus and minus 15 mV. Each harmonic gives a narrow-band FM sideband of 20 log10(KVCO A_k / (2 k f_ref)), and the worst of them is the spur of that code. ``spur_dbc`` is the worse of the two codes' spurs, the one nearer to or further past -35 dBc (``measure.worst_of``), and ``spur_code`` names its code. The figures of each code are printed with the suffix ``_code_low`` or ``_code_high`` (``spur_dbc_code_low``, ``zero_charge_offset_ps_code_high`` and so on), and the other figures without a suffix belong to ``spur_code``. Where the trim leaves one code alone, it runs once. The bench fails when the worst sideband of the first and second halves of either code's run differ by more than 3 dB, since the ripple is then not yet periodic. It also prints the residual charge of the spur run's cycles, which shows how close the zero was.
 
-4. Mismatch
+5. Mismatch
 ~~~~~~~~~~~
 
-Every transistor of the pfd, cp, alf and bias takes a threshold shift ``delvtrand`` on its own device line, drawn with sigma = 10 mV / sqrt(nfin x nf) (nf is 1 where the line gives none) from numpy ``default_rng(seed)`` for seeds 1 to 20. The draws follow the netlist order. The sample netlists are written from the cell netlists of the run, and every subcircuit placed more than once (the detector's channel, the pump's bit select) gets a copy for each instance, so that no two transistors share a draw. The nominal run has no mismatch and uses the three offsets of the pump bench. Each seed runs its own balance, with the nominal balance as Newton's first guess, and a transient of three cycles: a settling cycle and one cycle at each of the nominal zero's source shift minus and plus 9 ps. The zero is read on the line through the seed's own two points. Where the zero falls outside them, the seed runs once more centred on the zero that its two points give. A seed that finds no operating point, or whose charge has the wrong sign, fails the bench, and no seed is dropped or replaced.
+Every transistor of the pfd, cp, alf and bias takes a threshold shift ``delvtrand`` on its own device line, drawn with sigma = 10 mV / sqrt(nfin x nf) (nf is 1 where the line gives none) from numpy ``default_rng(seed)`` for seeds 1 to 20. The draws follow the netlist order. The sample netlists are written from the cell netlists of the run, and every subcircuit placed more than once (the detector's channel, the pump's bit select) gets a copy for each instance, so that no two transistors share a draw. Every run is at the lowest trimmed code (section 2), printed as ``code``. The nominal run has no mismatch and uses the three offsets of the pump bench. Each seed runs its own balance, with the nominal balance as Newton's first guess, and a transient of three cycles: a settling cycle and one cycle at each of the nominal zero's source shift minus and plus 9 ps. The zero is read on the line through the seed's own two points. Where the zero falls outside them, the seed runs once more centred on the zero that its two points give. A seed that finds no operating point, or whose charge has the wrong sign, fails the bench, and no seed is dropped or replaced.
 
 The static phase error is the magnitude of the mean plus 3 sigma of the 20 zero-charge offsets, with sigma the sample deviation. The figures are ``phase_error_ps``, ``nominal_offset_ps``, ``mean_ps``, ``sigma_ps``, ``worst_seed`` and its offset, and ``failed_seeds``.
 
-5. Results
+6. Results
 ~~~~~~~~~~
 
-The results below are schematic results of the sign-off run (``.ci/run`` on a clean clone of commit 85bd0bd), with the pump driven from UP and DN alone (note on the static phase offset). The pump bench's figures are listed in the following table. The spur is at the first harmonic in every run.
+The results below are schematic results of ``signoff sim signoff/ulualf.toml pump`` and ``... mismatch`` at commit 05e830f, each at tt, ss and ff with wire = 1 and 2. The codes that the trim leaves are listed in the following table. Both benches found the same counts and codes in every run, and the rows give them as ``code_n8_lock``, ``code_n8_vlo``, ``code_n8_vhi`` and the same at N = 16.
 
-.. list-table:: Pump bench (schematic, sign-off run)
+.. list-table:: Trimmed codes (schematic ring runs, signoff sim at commit 05e830f)
+   :header-rows: 1
+
+   * - Run
+     - Band at N = 8, 16
+     - Codes at N = 8 (lock, VLO, VHI)
+     - Codes at N = 16 (lock, VLO, VHI)
+     - Lowest
+     - Highest
+   * - tt
+     - 2, 9
+     - 20, 22, 20
+     - 37, 37, 42
+     - 20
+     - 42
+   * - ss
+     - 4, 13
+     - 29, 33, 29
+     - 59, 47, 59
+     - 29
+     - 59
+   * - ff
+     - 0, 6
+     - 19, 19, 21
+     - 31, 31, 33
+     - 19
+     - 33
+   * - tt, wire = 2
+     - 2, 9
+     - 20, 23, 20
+     - 43, 39, 43
+     - 20
+     - 43
+   * - ss, wire = 2
+     - 4, 14
+     - 31, 35, 31
+     - 47, 47, 60
+     - 31
+     - 60
+   * - ff, wire = 2
+     - 0, 6
+     - 19, 19, 21
+     - 32, 32, 34
+     - 19
+     - 34
+
+In every run 128 N lies between the counts at VPA and VPB, not only inside the window. The model bench's cold starts trimmed codes 20, 29 and 18 at N = 8 and 38, 57 and 32 at N = 16 (tt, ss, ff, model, signoff sim at commit 7fdc57c), within two codes of the calibration's own lock here. The lowest code is 19, at ff. No code under 16 occurs, so the code-step term of the trim's allowance holds as stated, and rounding at code 19 leaves at most half a code in 19 (2.6 %).
+
+The pump bench's figures are listed in the following table. The spur is at the first harmonic in every run.
+
+.. list-table:: Pump bench (schematic, signoff sim at commit 05e830f)
    :header-rows: 1
 
    * - Run
      - spur_dbc
-     - Ripple (mV)
+     - Spur at the lowest, highest code (dBc)
+     - Zero-charge offset at the lowest, highest code (ps)
+     - Spur run residual at the lowest, highest code (ps)
      - KVCO (GHz/V)
-     - Zero-charge offset (ps)
-     - Spur run residual (ps)
      - CPU (s)
    * - tt
-     - -74.3
-     - 0.118
-     - 2.64
-     - 1.07
-     - 0.33
-     - 20
+     - -75.6 (code 42)
+     - -80.2, -75.6
+     - 1.16, 2.77
+     - 0.11, 0.00
+     - 1.97
+     - 50
    * - ss
-     - -81.4
-     - 0.094
-     - 1.86
-     - -0.98
-     - -0.03
-     - 26
-   * - ff
-     - -75.2
-     - 0.152
-     - 2.64
-     - 1.27
-     - 0.03
-     - 21
-   * - tt, wire = 2
-     - -73.3
-     - 0.148
-     - 2.48
-     - 0.52
-     - 0.11
-     - 29
-   * - ss, wire = 2
-     - -78.9
-     - 0.131
-     - 1.78
-     - -2.56
-     - 0.14
-     - 37
-   * - ff, wire = 2
-     - -71.8
-     - 0.197
-     - 2.73
+     - -80.6 (code 59)
+     - -85.2, -80.6
+     - -2.10, -0.18
+     - 0.09, 0.00
      - 1.35
-     - 0.27
-     - 25
+     - 82
+   * - ff
+     - -70.8 (code 33)
+     - -74.9, -70.8
+     - 2.51, 3.07
+     - 0.57, 0.56
+     - 2.29
+     - 51
+   * - tt, wire = 2
+     - -75.4 (code 43)
+     - -81.7, -75.4
+     - -0.21, 1.70
+     - -0.14, 0.19
+     - 1.75
+     - 59
+   * - ss, wire = 2
+     - -68.6 (code 31)
+     - -68.6, -70.2
+     - 1.72, -1.35
+     - 8.87, -1.08
+     - 1.72
+     - 76
+   * - ff, wire = 2
+     - -72.8 (code 34)
+     - -76.8, -72.8
+     - 1.98, 2.60
+     - -0.17, 0.06
+     - 2.25
+     - 52
 
-The spur meets the specification's -35 dBc and the stretch -45 dBc by more than 26 dB in every run. The residual is the spur run's own net charge over the local slope, so it shows how far the search's zero lies from the zero at the spur run's offset.
+The spur meets the specification's -35 dBc by at least 33 dB and the stretch -45 dBc by at least 23 dB in every run, and the highest code gives the row everywhere except at ss with wire = 2. There the search again finds charges that do not follow one line from one run to the next (at code 31, +0.85 fC at +9.3 ps in the first run and +0.04 fC at +2.8 ps in the second), and the spur run's cycles hold 0.21 to 0.44 fC against a few thousandths at the other corners, so that figure is not a settled ripple (listed as pump_search_ss_wire2). The bench takes 50 to 82 s of CPU, 22 to 33 s of it in the ring deck and the bias run, against its budget of 2 minutes.
 
 The mismatch bench's figures are listed in the following table.
 
-.. list-table:: Mismatch bench (schematic, 20 seeds, sign-off run)
+.. list-table:: Mismatch bench (schematic, 20 seeds at the lowest code, signoff sim at commit 05e830f)
    :header-rows: 1
 
    * - Run
+     - Code
      - phase_error_ps
      - Nominal (ps)
      - Mean (ps)
@@ -108,48 +168,54 @@ The mismatch bench's figures are listed in the following table.
      - Worst seed
      - CPU (s)
    * - tt
-     - 8.45
-     - 1.07
-     - 0.29
-     - 2.72
-     - 7 (5.23 ps)
-     - 100
+     - 20
+     - 11.65
+     - 1.16
+     - -0.23
+     - 3.81
+     - 19 (-6.99 ps)
+     - 101
    * - ss
-     - 11.03
-     - -0.98
-     - -1.47
-     - 3.18
-     - 9 (-7.37 ps)
-     - 128
+     - 29
+     - 15.72
+     - -2.10
+     - -3.57
+     - 4.05
+     - 5 (-9.53 ps)
+     - 112
    * - ff
-     - 7.77
-     - 1.27
-     - 0.97
-     - 2.27
-     - 7 (4.86 ps)
-     - 121
+     - 19
+     - 11.52
+     - 2.51
+     - 1.12
+     - 3.47
+     - 13 (6.02 ps)
+     - 108
    * - tt, wire = 2
-     - 9.43
-     - 0.52
-     - 0.05
-     - 3.13
-     - 9 (-5.91 ps)
-     - 153
+     - 20
+     - 14.43
+     - -0.21
+     - -1.75
+     - 4.23
+     - 19 (-8.99 ps)
+     - 91
    * - ss, wire = 2
-     - 12.99
-     - -2.56
-     - -2.65
-     - 3.45
-     - 9 (-8.50 ps)
-     - 181
+     - 31
+     - no figure
+     -
+     -
+     -
+     -
+     -
    * - ff, wire = 2
-     - 8.85
-     - 1.35
-     - 0.97
-     - 2.63
-     - 7 (5.67 ps)
-     - 143
+     - 19
+     - 11.71
+     - 1.98
+     - 0.69
+     - 3.68
+     - 13 (5.94 ps)
+     - 115
 
-The static phase error meets the specification's 15 ps in every run, the stretch runs with doubled wire loads included, with 4.0 ps to spare at ss and 2.0 ps at ss with wire = 2. No seed failed its measurement or its sign check. The bench takes 100 to 181 s of CPU against its 3-minute budget, of which each seed takes 5 to 8 s.
+The static phase error misses the specification's 15 ps at ss, with 15.72 ps at code 29. The same bench with its code held at 32 gives 14.15 ps there (mean -2.45 ps, sigma 3.90 ps, nominal -1.64 ps), as the sign-off run of commit 53eddd3 did, so the lower code costs 1.57 ps: the mean moves by 1.1 ps and sigma grows by 4 %, about the square root of 32 / 29 (note on the static phase error at the lowest code). At ss with wire = 2 the nominal search rests on the charges described above, and a seed's re-centred run asked for FB more than 0.9 ns ahead of REF, which the deck refuses, so the bench stopped without a figure. No seed failed its measurement or its sign check in the other runs. The bench takes 91 to 115 s of CPU, 18 to 27 s of it in the ring deck and the bias run, against its budget of 3.3 minutes.
 
-Before the pump driver change the nominal offset was 6.96, 6.70 and 5.99 ps at tt, ss and ff, and the static phase error 13.55, 14.59 and 12.10 ps (15.27 ps at ss with wire = 2, which missed the stretch row), in runs of the same benches at commit 628555b. A seed's zero moves by under 0.12 ps against a run at a 5 ps maximum step and a 2.5 ps breakpoint grid (tt, seeds 8, 10, 12 and 17, at that commit). The seeds' zeros are read on the line through two points 18 ps apart, which can read a zero some tenths of a picosecond off where the charge is curved.
+A seed's zero moves by under 0.12 ps against a run at a 5 ps maximum step and a 2.5 ps breakpoint grid (tt, seeds 8, 10, 12 and 17, at commit 628555b). The seeds' zeros are read on the line through two points 18 ps apart, which can read a zero some tenths of a picosecond off where the charge is curved.
