@@ -20,8 +20,6 @@ MAX_STEP     = 40e-12
 MARK         = T / 4  # charge windows open this far before a REF edge, with the pump idle
 HARMONICS    = 8
 KVCO_SPAN    = 0.015  # V each side of the lock voltage
-RING_STOP    = 1.2e-9
-RING_SETTLE  = 0.25e-9
 
 # ---- zero-charge search ------------------------------------------------------
 # A settling cycle at the first offset, then one measured cycle at each. The charge
@@ -507,7 +505,7 @@ def band_voltage(corner, band):
     return vband, cpu
 
 
-def free_rings(corner, name, bands, stop=RING_STOP):
+def free_rings(corner, name, bands, stop):
     """Free-running rings, each with its outbuf and loads, on a band_dac of its own for each band.
 
     BANDS maps a band to the VCTRL of each of its rings. The rings start from their
