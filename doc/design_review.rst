@@ -360,6 +360,24 @@ trim's worst, are not built yet and stand in the pending list.
      - A check too loose to fail
      - The code error is judged against the trim's own terms, 0.78 to 1.25.
      - Logic bench cases code_error_m4 and code_error_m8.
+   * - P9
+     - The spur and the static phase error were measured at code 32 alone,
+       while the trimmed loops run at codes from 15 to 42. A fixed charge a
+       cycle becomes a larger time offset at a low code, and the DAC's
+       mismatch rests on fewer units.
+     - Loses margin unseen
+     - The pump and mismatch benches find the codes that the trim leaves at
+       the corner from ring runs of their own and the trim's integer
+       arithmetic (``ulualf/trim.py``), at N = 8 and 16 with the lock at the
+       calibration's own point and at each window edge. The pump bench runs
+       at the lowest and the highest of them and the mismatch bench at the
+       lowest. The lowest code that occurs is 19 (ff), so the code-step term
+       of the trim's allowance holds as stated.
+     - Pump and mismatch benches at tt, ss and ff with wire = 1 and 2
+       (signoff sim at commit 05e830f). The spur is met everywhere. The
+       static phase error misses at ss with 15.72 ps at code 29 (pending
+       list, note on the static phase error at the lowest code), and ss
+       with wire = 2 has no figure (pending list: pump_search_ss_wire2).
    * - P10
      - No transistor carried junction areas, and the kit's cards add none,
        so every drain carried its overlap capacitance alone. With them, the
@@ -412,3 +430,20 @@ trim's worst, are not built yet and stand in the pending list.
        the step is not built yet.
      - The sign-off run's CPU table in the datasheet (section 4.6) and the
        printed CPU of every bench.
+   * - P14
+     - The bandwidth and peaking rows were judged at the cold start's own
+       lock alone, while a band search can leave the lock anywhere in the
+       window, where the ring's gain differs from the half secant that the
+       trim measures between VPA and VPB.
+     - Blocks bandwidth and peaking
+     - The model bench computes the code that the trim would choose for a
+       lock at VLO and at VHI from the corner's own counts, and judges the
+       rows at the worst of the three loops. The ring surface is a quintic
+       through six points a band, so that its slope at the edges follows the
+       transistors within about 10 %. A parabola through the three counts
+       does not follow a gain that falls toward both edges (note on the
+       bandwidth with lock at a window edge).
+     - Model bench at every corner and at wire = 2. At N = 8 the worst is
+       5.65 MHz at tt and 5.48 MHz at ff, at N = 16 5.68 MHz at ss, each at
+       a window edge, model (pending list, three attempts in the note on the
+       bandwidth with lock at a window edge).

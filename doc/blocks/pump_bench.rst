@@ -95,7 +95,34 @@ The results below are schematic results of ``signoff sim signoff/ulualf.toml pum
      - 19
      - 34
 
-In every run 128 N lies between the counts at VPA and VPB, not only inside the window. The model bench's cold starts trimmed codes 20, 29 and 18 at N = 8 and 38, 57 and 32 at N = 16 (tt, ss, ff, model, signoff sim at commit 7fdc57c), within two codes of the calibration's own lock here. The lowest code is 19, at ff. No code under 16 occurs, so the code-step term of the trim's allowance holds as stated, and rounding at code 19 leaves at most half a code in 19 (2.6 %).
+In every run 128 N lies between the counts at VPA and VPB, not only inside the window. The model bench's cold starts trimmed codes 20, 29 and 18 at N = 8 and 38, 57 and 32 at N = 16 (tt, ss, ff, model, signoff sim at commit 7fdc57c), within two codes of the calibration's own lock here.
+
+The lowest code that occurs is 18 (model bench, ff, N = 8), and 19 in these ring runs. The plan's allowance for the gain trim (architecture of the plan, section 4) took its code-step term for a code of at least 16, and no code under 16 occurs. The allowance is restated in the following table with the lowest code found. Rounding leaves at most half a code, 2.8 % at code 18, so the product stays at 0.73 to 1.34.
+
+.. list-table:: Allowance of the gain trim on the loop gain
+   :header-rows: 1
+
+   * - Term
+     - Allowance
+     - Basis
+   * - Count quantization
+     - +-4.3 %
+     - two counts in 46 at N = 8 at ss
+   * - KVCO at the lock voltage against the counted secant
+     - +-15 %
+     - plan, section 4 (a lock at a window edge exceeds it, see the model bench)
+   * - Code step
+     - +-2.8 %
+     - half a code at code 18, the lowest code found (plan: +-3 % for a code of at least 16)
+   * - Bias and mirror
+     - +-7 %
+     - bias bench, IBIAS against 0.5 VDD / RB
+   * - Preset residue
+     - +-1 %
+     - vpre and alf benches
+   * - Product
+     - 0.73 to 1.34
+     -
 
 The pump bench's figures are listed in the following table. The spur is at the first harmonic in every run.
 
