@@ -251,3 +251,97 @@ def test_garbled_spectra_tables_are_refused(tmp_path, text):
 def test_missing_spectra_table_is_refused(tmp_path):
     with pytest.raises(FileNotFoundError):
         jitter.read_spectra(tmp_path / "phase_noise.txt")
+
+
+# ---- trim's allowance ---------------------------------------------------------------
+ICP, KVCO, CUTOFF = 64e-6, 2e9, 9e6
+
+
+def allowance_inputs(white=1e4, opamp=0.0):
+    """A first-order loop at CUTOFF, a ring of white L = WHITE / f^2 and a flat op-amp density at VCTRL."""
+    resistance = 2 * np.pi * CUTOFF * jitter.N / (ICP * KVCO)
+    impedance = np.full(len(GRID), resistance + 0j)
+    ring = {"frequencies": GRID, "white": white / GRID ** 2, "flicker": np.zeros(len(GRID))}
+    vctrl = (GRID, {name: np.full(len(GRID), opamp if name == "opamp" else 0.0)
+                    for name in ("opamp", "r1", "rp", "cmp", "pump", "replica", "bias")})
+    vband = (GRID, np.zeros(len(GRID)))
+    return impedance, ring, vctrl, vband
+
+
+def lorentzian_jitter(scale, cutoff):
+    """Jitter of L = SCALE / (f^2 + cutoff^2) over the band, in closed form."""
+    integral = scale / cutoff * (np.arctan(1e8 / cutoff) - np.arctan(1e4 / cutoff))
+    return np.sqrt(2 * integral) / (2 * np.pi * jitter.CARRIER)
+
+
+def test_the_allowance_moves_the_ring_part_with_the_loop_gain():
+    impedance, ring, vctrl, vband = allowance_inputs()
+    budgets = jitter.allowance(GRID, impedance, ICP, KVCO, ring, vctrl, vband, 5e9)
+    assert sorted(budgets) == ["gain_0p73_icp", "gain_0p73_kvco", "gain_1p34_icp", "gain_1p34_kvco", "trimmed"]
+    for name, entry in budgets.items():
+        cutoff = entry["factor"] * CUTOFF
+        assert abs(entry["response"][np.argmin(abs(GRID - cutoff))]) ** 2 == pytest.approx(0.5, rel=0.05)
+        assert entry["jitters"]["ring_white"] == pytest.approx(lorentzian_jitter(1e4, cutoff), rel=2e-3)
+        assert entry["jitters"]["pfd_divider"] == pytest.approx(0.5e-12, rel=1e-9)
+    trimmed = budgets["trimmed"]["total"]
+    assert budgets["gain_1p34_kvco"]["total"] < 0.95 * trimmed < 0.95 ** 2 * budgets["gain_0p73_kvco"]["total"]
+    assert jitter.worst_loop(budgets, (-np.inf, 5)) in ("gain_0p73_kvco", "gain_0p73_icp")
+
+
+def test_a_weak_pump_leaves_the_filter_noise_less_suppressed():
+    density = 1e-16
+    impedance, ring, vctrl, vband = allowance_inputs(white=0.0, opamp=density)
+    budgets = jitter.allowance(GRID, impedance, ICP, KVCO, ring, vctrl, vband, 5e9)
+    for factor, label in ((0.73, "gain_0p73"), (1.34, "gain_1p34")):
+        scale = KVCO ** 2 * density / 2
+        on_kvco = budgets[f"{label}_kvco"]["jitters"]["opamp"]
+        on_icp = budgets[f"{label}_icp"]["jitters"]["opamp"]
+        assert on_kvco == pytest.approx(lorentzian_jitter(factor ** 2 * scale, factor * CUTOFF), rel=2e-3)
+        assert on_icp == pytest.approx(lorentzian_jitter(scale, factor * CUTOFF), rel=2e-3)
+    assert budgets["gain_0p73_icp"]["total"] > budgets["gain_0p73_kvco"]["total"]
+    assert budgets["gain_1p34_kvco"]["total"] > budgets["gain_1p34_icp"]["total"]
+    assert jitter.worst_loop(budgets, (-np.inf, 5)) == "gain_0p73_icp"
+
+
+@pytest.mark.parametrize("factor, carrier, weight", [(1.34, "icp", 1.34 ** 2), (0.73, "icp", 1.0),
+                                                     (1.34, "kvco", 1.0), (0.73, "kvco", 1.0)])
+def test_the_pump_row_grows_with_a_strong_pump_only(factor, carrier, weight):
+    densities = {name: np.ones(3) for name in ("opamp", "pump", "replica", "bias", "r1")}
+    _, scaled = jitter.scaled_densities((np.arange(1.0, 4.0), densities), factor, carrier)
+    for name in ("pump", "replica", "bias"):
+        assert scaled[name] == pytest.approx(np.full(3, weight))
+    assert scaled["opamp"] == pytest.approx(np.ones(3)) and scaled["r1"] == pytest.approx(np.ones(3))
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 4.0), (4.0, 3.0)])
+def test_the_worst_loop_is_picked_in_both_orders(first, second):
+    budgets = {"trimmed": {"total": first * 1e-12}, "gain_0p73_kvco": {"total": second * 1e-12}}
+    expected = "gain_0p73_kvco" if second > first else "trimmed"
+    assert jitter.worst_loop(budgets, (-np.inf, 5e-12)) == expected
+    assert jitter.worst_loop({name: {"total": entry["total"] * 2} for name, entry in budgets.items()},
+                             (-np.inf, 5e-12)) == expected
+
+
+@pytest.mark.parametrize("budgets", [{}, {"trimmed": {}}, {"trimmed": {"total": np.nan}},
+                                     {"trimmed": {"total": 3e-12}, "gain_1p34_icp": {"total": np.inf}}])
+def test_the_worst_loop_refuses_missing_or_garbled_totals(budgets):
+    with pytest.raises((jitter.JitterError, MeasurementError)):
+        jitter.worst_loop(budgets, (-np.inf, 5e-12))
+
+
+@pytest.mark.parametrize("factors", [{"gain_0p73": 0.73, "gain_1p34": 1.34}, {"trimmed": 1.1},
+                                     {"trimmed": 1.0, "gain_0p73": np.nan}, {"trimmed": 1.0, "gain_1p34": -1.34},
+                                     {"trimmed": 1.0, "gain_0p73": 0.0}])
+def test_the_allowance_refuses_garbled_factors(factors):
+    impedance, ring, vctrl, vband = allowance_inputs()
+    with pytest.raises((jitter.JitterError, MeasurementError)):
+        jitter.allowance(GRID, impedance, ICP, KVCO, ring, vctrl, vband, 5e9, factors)
+
+
+def test_the_allowance_refuses_a_garbled_density():
+    impedance, ring, vctrl, vband = allowance_inputs(opamp=1e-16)
+    vctrl[1]["opamp"][5] = np.nan
+    with pytest.raises(MeasurementError):
+        jitter.allowance(GRID, impedance, ICP, KVCO, ring, vctrl, vband, 5e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.scaled_densities(vctrl, 1.34, "code")

@@ -95,6 +95,29 @@ def test_type_two_loop_bandwidth(n):
     assert result["bandwidth"] == pytest.approx(expected, rel=5e-3)
 
 
+@pytest.mark.parametrize("scale", [0.73, 1.34])
+def test_loop_gain_scaled_on_kvco_moves_the_bandwidth(scale):
+    fits = standin.fits()
+    fits["alf"] = ideal_alf()
+    surface = model.linear_oscillator(5e9, 0.35, 2.5e9)
+    trimmed = model.loop_response(fits, surface, band=8, code=32, vlock=0.35, n=16)
+    result = model.loop_response(fits, surface, band=8, code=32, vlock=0.35, n=16, kvco_scale=scale)
+    wn = np.sqrt(64e-6 * scale * 2.5e9 / (16 * 40e-12))
+    zeta = 4.9e3 * 40e-12 * wn / 2
+    a = 1 + 2 * zeta ** 2
+    assert result["kvco"] == pytest.approx(scale * 2.5e9, rel=1e-6)
+    assert result["bandwidth"] == pytest.approx(wn * np.sqrt(a + np.sqrt(a ** 2 + 1)) / (2 * np.pi), rel=5e-3)
+    assert (result["bandwidth"] > 1.1 * trimmed["bandwidth"]) == (scale > 1)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.34, float("nan")])
+def test_loop_gain_scale_must_be_positive(scale):
+    fits = standin.fits()
+    surface = model.linear_oscillator(5e9, 0.35, 2.5e9)
+    with pytest.raises(measure.MeasurementError):
+        model.loop_response(fits, surface, band=8, code=32, vlock=0.35, n=16, kvco_scale=scale)
+
+
 def test_surface_follows_the_fit_inside_and_its_end_slope_outside():
     fits = standin.fits()
     surface = model.oscillator(fits)

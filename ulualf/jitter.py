@@ -49,6 +49,18 @@ ROWS = {
 }
 ROW_BUDGET_PS = {"ring": 2.5, "filter": 2.0, "band_dac": 1.0, "pump": 1.0, "pfd_divider": 0.5}
 
+# ---- trim's allowance --------------------------------------------------------------
+# Loop gain ICP KVCO / N against the trimmed loop's, at both ends of the gain
+# trim's allowance (architecture of the plan, section 4)
+ALLOWANCE = {"gain_0p73": 0.73, "trimmed": 1.0, "gain_1p34": 1.34}
+TRIMMED = "trimmed"
+
+# The factor is put on KVCO, as a ring gain that the trim misjudges, which also
+# scales how VCTRL noise becomes phase noise. The code-step, bias and mirror
+# terms act on ICP instead, and a weak pump leaves the filter's noise at full
+# KVCO under a slower loop, so both are budgeted and the worse is kept.
+CARRIERS = ("kvco", "icp")
+
 
 class JitterError(RuntimeError):
     pass
@@ -435,13 +447,66 @@ def budget(grid, response, ring, vctrl, vband, kvco, kband):
     return shaped
 
 
-def write_spectra(path, grid, shaped, free_running):
+def scaled_densities(vctrl, factor, carrier):
+    """VCTRL densities of a loop whose gain is off by FACTOR on CARRIER.
+
+    A pump current off by the factor carries a noise power that grows with the
+    current by at most its square and need not fall with it, so the pump row is
+    scaled by the larger of 1 and the factor squared."""
+    frequencies, densities = vctrl
+    if carrier not in CARRIERS:
+        raise JitterError(f"no gain carrier {carrier!r}")
+    if carrier == "kvco":
+        return frequencies, dict(densities)
+    weight = max(1.0, factor ** 2)
+    return frequencies, {name: density * (weight if name in ROWS["pump"] else 1.0)
+                         for name, density in densities.items()}
+
+
+def allowance(grid, impedance, icp, kvco, ring, vctrl, vband, kband, factors=ALLOWANCE):
+    """Budget of the trimmed loop and of each loop gain of FACTORS on each carrier, by name.
+
+    Each entry holds the closed loop, the shaped sources, their jitters and the
+    total. The trimmed loop is named TRIMMED, the others LABEL_CARRIER."""
+    if TRIMMED not in factors or factors[TRIMMED] != 1.0:
+        raise JitterError("the loop gains of the allowance hold no trimmed loop at 1.0")
+    budgets = {}
+    for label, factor in factors.items():
+        if not (np.isfinite(factor) and factor > 0):
+            raise JitterError(f"the loop gain factor of {label} is {factor!r}, not a positive number")
+        for carrier in (("kvco",) if label == TRIMMED else CARRIERS):
+            scaled_kvco = kvco * (factor if carrier == "kvco" else 1.0)
+            scaled_icp = icp * (factor if carrier == "icp" else 1.0)
+            response = noise.closed_loop(grid, impedance, scaled_icp, scaled_kvco, N)
+            shaped = budget(grid, response, ring, scaled_densities(vctrl, factor, carrier), vband, scaled_kvco, kband)
+            jitters = {name: noise.rms_jitter(grid, shaped[name], CARRIER) for name in SOURCES}
+            name = label if label == TRIMMED else f"{label}_{carrier}"
+            budgets[name] = {"label": label, "carrier": carrier, "factor": factor, "response": response,
+                             "shaped": shaped, "jitters": jitters,
+                             "total": float(np.sqrt(sum(value ** 2 for value in jitters.values())))}
+    return budgets
+
+
+def worst_loop(budgets, limits):
+    """Name of the budget whose total lies nearest to or furthest past LIMITS (low, high)."""
+    if not budgets:
+        raise JitterError("no loop budget to choose the worst of")
+    totals = {}
+    for name, entry in budgets.items():
+        if "total" not in entry:
+            raise JitterError(f"the budget of {name} holds no total")
+        totals[name] = entry["total"]
+    name, _ = measure.worst_of(totals, *limits)
+    return name
+
+
+def write_spectra(path, grid, shaped, free_running, loop="the trimmed loop"):
     names = list(SOURCES)
     total = sum(shaped[name] for name in names)
     columns = [grid] + [shaped[name] for name in names] + [total, free_running]
     np.savetxt(path, np.column_stack(columns), fmt="%.6e",
                header="offset_hz " + " ".join(names) + " total free_running_ring"
-                      + "\nsingle-sideband phase noise at 5 GHz in 1/Hz, each source at the output of the closed loop")
+                      + "\nsingle-sideband phase noise at 5 GHz in 1/Hz, each source at the output of " + loop)
 
 
 def read_spectra(path):
@@ -503,16 +568,21 @@ def bench(setup, lock, log, figure):
     duty = fits["pfd"]["reset_delay_s"] / model.REFERENCE_PERIOD
     frequencies, vctrl, band_frequencies, vband_density = loop_densities(loop_runs, duty)
 
-    # Budget at the trimmed loop
+    # Budget at the trimmed loop and at each end of the trim's allowance
     grid = noise.offsets()
-    response = noise.closed_loop(grid, model.filter_impedance(fits["alf"], grid), loop["icp"], loop["kvco"], N)
-    shaped = budget(grid, response, ring, (frequencies, vctrl), (band_frequencies, vband_density), loop["kvco"],
-                    gains["kband"])
+    budgets = allowance(grid, model.filter_impedance(fits["alf"], grid), loop["icp"], loop["kvco"], ring,
+                        (frequencies, vctrl), (band_frequencies, vband_density), gains["kband"])
+    loops = {label: model.loop_response(fits, surface, band, code, vlock, N, kvco_scale=factor)
+             for label, factor in ALLOWANCE.items()}
+    worst = worst_loop(budgets, corners.row_limits("jitter"))
+    chosen = budgets[worst]
+    described = ("the trimmed loop" if chosen["label"] == TRIMMED
+                 else f"{chosen['factor']:g} times the trimmed loop gain, carried by {chosen['carrier'].upper()}")
     free = noise.resample(ring["frequencies"], ring["white"] + ring["flicker"], grid)
-    write_spectra(folder / "phase_noise.txt", grid, shaped, free)
-    jitters = {name: noise.rms_jitter(grid, shaped[name], CARRIER) for name in SOURCES}
+    write_spectra(folder / "phase_noise.txt", grid, chosen["shaped"], free, described)
+    jitters = chosen["jitters"]
     percent = noise.shares(jitters)
-    total = float(np.sqrt(sum(value ** 2 for value in jitters.values())))
+    total = chosen["total"]
     at_1mhz = float(noise.resample(ring["frequencies"], ring["white"] + ring["flicker"], [1e6, 1e6 * 1.0001])[0])
 
     log("random jitter is an estimate: ring sensitivity from charge kicks and device noise from .noise at held"
@@ -521,7 +591,24 @@ def bench(setup, lock, log, figure):
     log(f"reference buffer, PFD and divider: not simulated, the plan's {BUDGET_PFD_DIVIDER * 1e12:g} ps"
         " taken as white timing noise at the detector")
     log(f"CLK_OUT buffer: not in the budget; duty of the pump's switched noise {duty:.4f}")
+    for label, factor in ALLOWANCE.items():
+        totals = ", ".join(f"{entry['carrier'].upper()} {entry['total'] * 1e12:.3f} ps"
+                           for entry in budgets.values() if entry["label"] == label)
+        log(f"loop gain {factor:g} of the trimmed ({label}): bandwidth {loops[label]['bandwidth'] / 1e6:.3f} MHz,"
+            f" peaking {loops[label]['peaking']:.3f} dB, random jitter with the factor on {totals}")
+    log(f"worst loop {worst}: rj_rms_ps, the per-source figures, shares, rows and phase_noise.txt belong to"
+        f" {described}")
     figure("rj_rms_ps", total * 1e12, ".4g")
+    for label in ALLOWANCE:
+        entries = {name: entry["total"] for name, entry in budgets.items() if entry["label"] == label}
+        for name, value in entries.items():
+            if name != label:
+                figure(f"rj_rms_{name}_ps", value * 1e12, ".4g")
+        _, value = measure.worst_of(entries, *corners.row_limits("jitter"))
+        figure(f"rj_rms_{label}_ps", value * 1e12, ".4g")
+        figure(f"bw_{label}_mhz", loops[label]["bandwidth"] / 1e6, ".4g")
+        figure(f"peaking_{label}_db", loops[label]["peaking"], ".3g")
+    figure(f"worst_{worst}", 1, "d")
     for name in SOURCES:
         figure(f"rj_{name}_ps", jitters[name] * 1e12, ".4g")
     for name in SOURCES:
@@ -549,4 +636,4 @@ def bench(setup, lock, log, figure):
     figure("vlock_v", vlock, ".4f")
     for name, value in cpu.items():
         figure(f"{name}_cpu_s", value, ".4g")
-    return {"jitters": jitters, "total": total}
+    return {"jitters": jitters, "total": total, "worst": worst}

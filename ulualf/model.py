@@ -227,10 +227,12 @@ def bandwidth_and_peaking(frequencies, response):
     return float(bandwidth), float(max(np.max(gain_db), 0.0))
 
 
-def loop_response(fits, surface, band, code, vlock, n, points=1500):
-    """Linearised continuous-time loop at one band, code and lock voltage."""
+def loop_response(fits, surface, band, code, vlock, n, points=1500, kvco_scale=1.0):
+    """Linearised continuous-time loop at one band, code and lock voltage, with KVCO scaled by KVCO_SCALE."""
+    if not kvco_scale > 0:
+        raise measure.MeasurementError(f"the scale of KVCO must be positive, not {kvco_scale!r}")
     vband = fits["band_dac"]["vband_v"][band]
-    kvco = slope(surface, vlock, vband)
+    kvco = kvco_scale * slope(surface, vlock, vband)
     icp = pump_current(fits, code)
     frequencies = np.logspace(4, 9.3, points)
     s = 2j * np.pi * frequencies
