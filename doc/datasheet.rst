@@ -628,7 +628,9 @@ from the jitter bench. Each is a command bench of the sign-off configuration and
 runs at every corner where its row applies, and again with the wire loads
 doubled. Their figures in the sign-off run are those of section 4. The sections
 below give each bench's method and the figures of the runs made while it was
-built, each named.
+built, each named. The jitter row's figure is the worst of the trimmed loop and
+0.73 and 1.34 times its loop gain since commit b271480, whereas the sign-off run
+of section 4 budgeted the trimmed loop alone.
 
 .. include:: blocks/oscillator.rst
 

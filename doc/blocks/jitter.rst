@@ -1,7 +1,7 @@
 Random jitter estimate (jitter)
 -------------------------------
 
-The jitter bench estimates the integrated random jitter at 5 GHz (N = 16) from 10 kHz to 100 MHz. ngspice has no periodic noise analysis and its devices are silent in a transient, so the figure is an estimate built from simulated sensitivities and device noise, and it is printed as one. The ring's phase noise comes from its impulse sensitivity, measured with charge kicks, and from the noise currents of its nodes, found with .noise at held points of its cycle. The loop's sources come from .noise of the transistor blocks at their operating point. Every source is then shaped by the closed loop that the model's trim leaves at the corner. The bench is ``ulualf/jitter.py`` and the budget arithmetic is ``ulualf/noise.py``.
+The jitter bench estimates the integrated random jitter at 5 GHz (N = 16) from 10 kHz to 100 MHz. ngspice has no periodic noise analysis and its devices are silent in a transient, so the figure is an estimate built from simulated sensitivities and device noise, and it is printed as one. The ring's phase noise comes from its impulse sensitivity, measured with charge kicks, and from the noise currents of its nodes, found with .noise at held points of its cycle. The loop's sources come from .noise of the transistor blocks at their operating point. Every source is then shaped by the closed loop that the model's trim leaves at the corner, and by the same loop at both ends of the gain trim's allowance, and the worst of these budgets is the row's figure. The bench is ``ulualf/jitter.py`` and the budget arithmetic is ``ulualf/noise.py``.
 
 1. Lock point and loop
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -11,6 +11,13 @@ The bench runs the model's block fits at the corner and a cold start at N = 16 w
    H(f) = G / (1 + G), with G = ICP / (2 pi) x Z(f) x 2 pi KVCO / (s N),
 
 where Z is the fitted filter's transfer impedance, KVCO the slope of the fitted ring surface at the lock voltage and ICP the fitted pump current at the code, as in the model's linearised loop. Its bandwidth is printed and agrees with the model bench's. The ring, band_dac and loop decks below all run at that band and lock voltage, with VBAND at the fitted DC level of the band.
+
+The gain trim can leave the loop gain ICP KVCO / N anywhere from 0.73 to 1.34 times the value it aims at. Its five terms (count quantization, KVCO against the counted secant, code steps, bias and mirror, preset residue) multiply to these two factors in the architecture of the plan, section 4, and the logic bench of section 8 judges the overlap case's loop gain against the same range. The budget is therefore made at the trimmed loop and at 0.73 and 1.34 times its loop gain, and the largest total is ``rj_rms_ps``, chosen with ``measure.worst_of`` against the row's limit. A factor can sit on either part of the loop gain, and each end is budgeted both ways:
+
+- On KVCO it stands for a ring gain that the trim misjudges. It also scales how VCTRL noise turns into phase noise, so the VCTRL sources rise by the factor squared above the bandwidth.
+- On ICP it stands for the code-step, bias and mirror terms. KVCO then stays as it is, so at 0.73 the VCTRL sources are converted at full gain and suppressed by a weaker loop. The pump, replica and bias densities are multiplied by the larger of 1 and the factor squared, because a pump current off by the factor carries a noise power that grows with the current by at most its square.
+
+At each end the larger of the two totals is that loop gain's figure. Only the closed loop changes between the budgets, so every deck is run once, and the five budgets add well under a second of CPU. The bandwidth and peaking printed for each loop come from the model's linearised loop with KVCO scaled by the factor, which gives the same loop as ICP scaled.
 
 2. Ring sensitivity
 ~~~~~~~~~~~~~~~~~~~
@@ -58,7 +65,7 @@ The random jitter is
 
    rj = sqrt(2 x integral of L(f) df from 10 kHz to 100 MHz) / (2 pi x 5 GHz),
 
-integrated exactly for a power law between the points of a grid of 50 points a decade. The sources add in power. The bench writes the phase noise of every source at the output, the total and the free-running ring to ``phase_noise.txt`` in its run folder, from which ``python3 -m ulualf.plots --phase-noise --run RUN`` draws the figure below (generated from the ss run listed under Results below). The figures of the bench are listed in the following table.
+integrated exactly for a power law between the points of a grid of 50 points a decade. The sources add in power. The bench writes the phase noise of every source at the output, the total and the free-running ring to ``phase_noise.txt`` in its run folder, for the worst of the budgets, which the file's second header line names, from which ``python3 -m ulualf.plots --phase-noise --run RUN`` draws the figure below (generated from the ss run listed under Results below). The figures of the bench are listed in the following table.
 
 .. list-table:: Figures of the jitter bench
    :header-rows: 1
@@ -66,11 +73,19 @@ integrated exactly for a power law between the points of a grid of 50 points a d
    * - Figure
      - Meaning
    * - rj_rms_ps
-     - Estimated random jitter, all sources (the specification's row)
+     - Estimated random jitter, all sources, at the worst loop gain (the specification's row)
+   * - rj_rms_LOOP_ps
+     - Total at each loop gain (LOOP is gain_0p73, trimmed or gain_1p34), the worse of KVCO and ICP at either end
+   * - rj_rms_LOOP_kvco_ps, rj_rms_LOOP_icp_ps
+     - Total at 0.73 and 1.34 times the loop gain, with the factor on KVCO or on ICP
+   * - bw_LOOP_mhz, peaking_LOOP_db
+     - Bandwidth and peaking of each loop
+   * - worst_NAME
+     - The budget that gives rj_rms_ps (for example worst_gain_0p73_icp)
    * - rj_SOURCE_ps, share_SOURCE_pct
-     - Jitter of each source and its share of the total power
+     - Jitter of each source and its share of the total power, in the worst budget
    * - rj_row_ROW_ps
-     - The sources of each budget row of the plan together
+     - The sources of each budget row of the plan together, in the worst budget
    * - ring_free_running_1mhz_dbc
      - Free-running ring phase noise at 1 MHz, white and flicker
    * - ring_white_constant_s, ring_symmetry_pct
@@ -91,9 +106,43 @@ integrated exactly for a power law between the points of a grid of 50 points a d
 6. Results
 ~~~~~~~~~~
 
-The figures below are estimates from the schematic blocks and the model's loop, run by ``signoff sim signoff/ulualf.toml jitter --corner ss``, which runs the bench at ss and at ss with wire = 2 (run folders ``build/signoff/jitter_ss/spec/jitter/ss`` and ``ss_wire_2``). A second run with ``--at wire=2`` alone gave the same figures. Each source's jitter and share are given in the following table, against the plan's budget (architecture of the plan, section 7).
+The figures below are estimates from the schematic blocks and the model's loop. They were made by ``signoff sim signoff/ulualf.toml jitter --corner ss -j 2`` at commit b271480, which runs the bench at ss and at ss with wire = 2 (run folders ``spec/jitter/ss`` and ``ss_wire_2`` under ``build/signoff/jitter_ss``). The total at each loop gain is given in the following table.
 
-.. list-table:: Random jitter by source at 5 GHz, 10 kHz to 100 MHz (estimate, schematic and model)
+.. list-table:: Random jitter at 5 GHz, 10 kHz to 100 MHz, at each loop gain (estimate, schematic and model, commit b271480)
+   :header-rows: 1
+
+   * - Loop gain against the trimmed loop
+     - ss (ps)
+     - ss, wire = 2 (ps)
+     - Bandwidth (MHz), peaking (dB), ss / ss, wire = 2
+   * - 0.73, factor on KVCO
+     - 2.593
+     - 2.457
+     - 6.60, 0.71 / 6.84, 0.69
+   * - 0.73, factor on ICP
+     - 2.675
+     - 2.593
+     - as above
+   * - 1.0, the trimmed loop
+     - 2.315
+     - 2.260
+     - 9.21, 0.55 / 9.57, 0.54
+   * - 1.34, factor on KVCO
+     - 2.155
+     - 2.186
+     - 12.89, 0.44 / 13.43, 0.42
+   * - 1.34, factor on ICP
+     - 2.106
+     - 2.106
+     - as above
+   * - Worst, rj_rms_ps
+     - 2.675 (0.73 on ICP)
+     - 2.593 (0.73 on ICP)
+     - limit 5
+
+The row is met at every loop gain at both loads. The lowest loop gain is the worst, because the ring's white noise, the largest source, is suppressed over a narrower band. At 0.73 the factor on ICP gives the larger total, because the VCTRL sources keep their full conversion gain under the weaker loop. At 1.34 the factor on KVCO does, because it raises those sources above the bandwidth. Each source's jitter and share in the worst budget (0.73 times the loop gain on ICP at both loads) are given in the following table, against the plan's budget (architecture of the plan, section 7).
+
+.. list-table:: Random jitter by source at 5 GHz, 10 kHz to 100 MHz, at 0.73 times the trimmed loop gain on ICP (estimate, schematic and model, commit b271480)
    :header-rows: 1
 
    * - Source
@@ -101,116 +150,117 @@ The figures below are estimates from the schematic blocks and the model's loop, 
      - ss, wire = 2 (ps, % of power)
      - Budget (ps)
    * - Ring, thermal and flicker
-     - 2.41, 75.1 %
-     - 2.27, 71.0 %
+     - 2.37, 78.4 %
+     - 2.20, 72.1 %
      - 2.5
    * - of which white
-     - 2.39, 73.9 %
-     - 2.25, 69.8 %
+     - 2.34, 76.6 %
+     - 2.18, 70.4 %
      -
    * - of which flicker
-     - 0.30, 1.2 %
-     - 0.30, 1.2 %
+     - 0.36, 1.8 %
+     - 0.34, 1.7 %
      -
    * - Op-amp, R1 and RP
-     - 0.74, 7.2 %
-     - 0.83, 9.5 %
+     - 0.59, 4.9 %
+     - 0.75, 8.4 %
      - 2
    * - of which op-amp
-     - 0.64, 5.3 %
-     - 0.72, 7.1 %
+     - 0.51, 3.6 %
+     - 0.64, 6.2 %
      -
    * - of which R1
-     - 0.34, 1.5 %
-     - 0.38, 2.0 %
+     - 0.29, 1.1 %
+     - 0.36, 1.9 %
      -
    * - of which RP
-     - 0.16, 0.3 %
-     - 0.18, 0.4 %
+     - 0.11, 0.2 %
+     - 0.15, 0.3 %
      -
    * - of which comparator load
      - 0.02, 0.0 %
      - 0.02, 0.0 %
      -
    * - band_dac and its ladder
-     - 0.62, 5.0 %
-     - 0.47, 3.1 %
+     - 0.60, 5.1 %
+     - 0.40, 2.3 %
      - 1
    * - Pump, replica and bias
-     - 0.86, 9.5 %
-     - 0.97, 13.0 %
+     - 0.76, 8.1 %
+     - 0.95, 13.4 %
      - 1
    * - of which pump, duty-weighted
-     - 0.54, 3.8 %
-     - 0.63, 5.4 %
+     - 0.49, 3.3 %
+     - 0.62, 5.6 %
      -
    * - of which replica
-     - 0.37, 1.7 %
-     - 0.41, 2.3 %
+     - 0.34, 1.6 %
+     - 0.42, 2.6 %
      -
    * - of which bias
-     - 0.55, 4.0 %
-     - 0.62, 5.2 %
+     - 0.47, 3.1 %
+     - 0.59, 5.2 %
      -
    * - Reference buffer, PFD and divider (budget, not simulated)
-     - 0.50, 3.2 %
-     - 0.50, 3.4 %
+     - 0.50, 3.5 %
+     - 0.50, 3.7 %
      - 0.5
    * - Total, rj_rms_ps
-     - 2.78
-     - 2.69
+     - 2.675
+     - 2.593
      - 3.5 (limit 5)
+
+Every row stays within its budget in the worst loop. The ring's white part reaches 2.34 ps at ss, against 2.03 ps in the trimmed loop. The same command at commit 6ef7d2c, before the bench budgeted the allowance, gave 2.315 and 2.260 ps for the trimmed loop, as above, with the ring's white part at 2.03 and 1.88 ps. With wire = 2 the pump row reaches 0.95 ps of its 1 ps, since the pump's densities keep their full value under a pump current cut to 0.73.
 
 The lock point and loop used are listed in the following table.
 
-.. list-table:: Lock point and loop of the jitter runs
+.. list-table:: Lock point and trimmed loop of the jitter runs (commit b271480)
    :header-rows: 1
 
    * - Figure
      - ss
      - ss, wire = 2
    * - Band, code
-     - 12, 42
-     - 13, 38
+     - 13, 57
+     - 14, 46
    * - Lock VCTRL (V)
-     - 0.3680
-     - 0.2658
-   * - Bandwidth (MHz), peaking (dB)
-     - 9.56, 0.54
-     - 9.74, 0.53
+     - 0.3849
+     - 0.2820
    * - KVCO, model / transistor ring (GHz/V)
-     - 1.924 / 1.818
-     - 2.160 / 2.357
+     - 1.372 / 1.317
+     - 1.756 / 1.738
    * - Coarse gain of VBAND (GHz/V)
-     - 10.60
-     - 8.11
+     - 7.25
+     - 4.82
    * - ICP (uA)
-     - 67.0
-     - 60.7
+     - 90.7
+     - 73.4
    * - Pump duty
-     - 0.0193
-     - 0.0239
+     - 0.0203
+     - 0.0243
    * - Kicked ring frequency (GHz)
-     - 4.9891
-     - 4.9901
+     - 4.9980
+     - 4.9979
    * - Half kicks' largest gap (% of largest h)
-     - 4.5
-     - 2.0
+     - 3.3
+     - 1.8
    * - Free-running ring at 1 MHz (dBc/Hz)
-     - -78.9
-     - -79.3
+     - -80.4
+     - -80.9
    * - P1 against P0 shifted, white constant (%)
-     - 3.9
-     - 7.7
-   * - CPU: fits, cold start, kicks, ring noise (s)
-     - 120, 39, 103, 16
-     - 122, 40, 105, 17
+     - 2.2
+     - 4.3
+   * - CPU: fits, cold start, kicks, ring noise, loop noise (s)
+     - 145, 34, 64, 9, 4
+     - 156, 36, 87, 12, 5
    * - CPU of the bench, cpu_s (s)
-     - 289
-     - 294
+     - 259
+     - 301
 
-Both runs take under the plan's 6 minutes of CPU a run (architecture of the plan, section 8), fits and cold start included. The model's full fits are kept, because the cold start needs the ring surface of every band. The ring's part of the fits and the kicked rings take about 100 s each.
+Both runs take under the plan's 6 minutes of CPU a run (architecture of the plan, section 8), fits and cold start included, against 284 and 307 s in that run at commit 6ef7d2c, so the CPU is unchanged to within the spread between runs. The model's full fits are kept, because the cold start needs the ring surface of every band, and they take about half of the bench.
 
-The sign-off run (``.ci/run`` on a clean clone of commit 85bd0bd, after the pump driver change of the note on the static phase offset) gave 2.78 ps at ss and 2.70 ps at ss with wire = 2, in 216 and 259 s of CPU. Every run stays under the 5 ps of the specification. The ring's white noise is the largest part at both loads and is within its 2.5 ps budget with little margin. For information, the same bench at tt (``signoff sim signoff/ulualf.toml jitter --corner tt``, run folder ``build/signoff/jitter_tt/spec/jitter/tt``, band 9, code 29, 8.99 MHz) gives 3.70 ps, of which the ring's white noise is 3.34 ps (81 %) and its flicker 0.32 ps, with the free-running ring at -76.1 dBc/Hz at 1 MHz and 305 s of CPU. The ring is noisier at tt than at ss, so its part exceeds the plan's 2.5 ps there, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises.
+The sign-off run of commit 53eddd3 (section 4) judged the trimmed loop alone and gave 2.31 ps at ss and 2.24 ps with wire = 2.
+
+For information, the same command with ``--corner tt`` at commit b271480 (band 9, code 38, VCTRL 0.3444 V) gives 3.15 ps in the trimmed loop (9.01 MHz), 3.70 ps at 0.73 times its loop gain on ICP (6.61 MHz) and 2.80 ps at 1.34 times it (12.26 MHz), in 280 s of CPU. In the worst budget the ring's white noise gives 3.30 ps (79 %) and the band_dac 1.27 ps (12 %), over the plan's 2.5 and 1 ps, with the free-running ring at -77.4 dBc/Hz at 1 MHz. The ring is noisier at tt than at ss, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises. The run at tt with wire = 2 of the same command stopped in the charge kicks, because the kicked and the reference ring held 72 and 73 falling crossings, and it gave no figure.
 
 .. image:: phase_noise.png
