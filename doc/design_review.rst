@@ -300,10 +300,8 @@ following table with the test or run that covers each.
 The release, with every binding row met, was read as a designer reads it at a
 design review: the netlists of every block, the control logic and its
 constraints, the model, its fits and every figure that the Python code
-computes, and one clean-clone CI run. The findings that the control logic and
-its benches and the junction areas cover so far are listed in the following
-table. Findings P6 to P9 and P14, on the model's agreement and the rows at the
-trim's worst, are not built yet and stand in the pending list.
+computes, and one clean-clone CI run. Its findings are listed in the
+following table with the fix and the run that covers each.
 
 .. list-table:: Findings on the release
    :header-rows: 1
@@ -360,6 +358,19 @@ trim's worst, are not built yet and stand in the pending list.
      - A check too loose to fail
      - The code error is judged against the trim's own terms, 0.78 to 1.25.
      - Logic bench cases code_error_m4 and code_error_m8.
+   * - P7
+     - The jitter was stated at the cold start's own loop, while the trim can
+       leave the loop gain anywhere from 0.73 to 1.34 times nominal, and a
+       slower loop lets more of the ring's noise through.
+     - Loses margin unseen
+     - The jitter bench budgets every source at the trimmed loop and at 0.73
+       and 1.34 times its loop gain, each with the factor on KVCO and on
+       ICP, and the worst is the row's figure. The phase-noise table and the
+       figures by source belong to that worst loop.
+     - Jitter bench at ss and at ss with wire = 2 (signoff sim at commit
+       b271480, model and schematic): worst 2.675 and 2.593 ps, both at 0.73
+       times the loop gain on ICP, against 2.315 and 2.260 ps at the trimmed
+       loop.
    * - P9
      - The spur and the static phase error were measured at code 32 alone,
        while the trimmed loops run at codes from 15 to 42. A fixed charge a
