@@ -73,7 +73,7 @@ Bandwidth and peaking come from the linearised loop of the fitted model at the b
 
 where KVCO is the slope of the fitted f at the lock voltage and the band's VBAND, ICP is the mean of the UP and DN currents at the code, and Z(s) is the transfer impedance of the fitted filter with its two-pole op-amp. The detector gain is ICP / (2 pi) per radian. The reference period's sampling is left out, so the figures are those of a continuous-time loop. The closed-loop response is N G / (1 + G). Bandwidth is its -3 dB frequency normalised to the low-frequency value N, and peaking its maximum in dB.
 
-The bench also gives the linearised loop with lock forced to each window edge (VCTRL at VLO and at VHI, with the band and trimmed code of the cold start) and with the trimmed code scaled by 0.75 and 1.33 at the lock voltage. Note that a lock forced to an edge keeps the trimmed code, so it shows the spread of the gain across the window and not what the trim would choose for a lock there.
+A band search can end with the lock anywhere in the window, so the bench also gives the linearised loop with the lock at each window edge (VCTRL at VLO and at VHI, in the band of the cold start). Each edge takes the code that the trim would compute for a lock there. The counts at VPA, VMID and VPB come from the fitted surface in the cold start's band, as whole ring cycles in 128 reference periods, and ``ulualf/trim.py`` applies the logic's own integer steps to them, with the half of the window that holds the lock. The bandwidth and peaking rows take the worst of the as-trimmed lock and the two edges, the one nearest to or furthest past the row's limits (``measure.worst_of``). The bench also gives the loop with the trimmed code scaled by 0.75 and 1.33 at the lock voltage.
 
 4. Model bench
 ~~~~~~~~~~~~~~
@@ -87,12 +87,20 @@ The model bench (``python3 -m ulualf.benches model``) reruns every block fit at 
      - Meaning
    * - cold_start_us
      - Later of the two cold-start times
-   * - cold_start, bw, peaking
-     - Cold-start time (us), bandwidth (MHz) and peaking (dB) at the band, code and lock voltage that the start left
+   * - cold_start
+     - Cold-start time (us)
    * - band, code, vlock, kvco, icp
      - What the start left, and the KVCO and ICP of the linearised loop there
-   * - bw_vlo, bw_vhi, peaking_vlo, peaking_vhi
-     - The linearised loop with lock forced to VLO and to VHI
+   * - bw, peaking
+     - Worst of the as-trimmed lock and the two window edges, the rows' figures
+   * - count_vpa, count_vmid, count_vpb, trim_code_lock
+     - The counts of the fitted surface in the cold start's band, and the code that the trim's arithmetic gives from them
+   * - code_lock, code_vlo, code_vhi
+     - The code of the as-trimmed lock, and the code that the trim computes for a lock at VLO and at VHI
+   * - bw_lock, bw_vlo, bw_vhi, peaking_lock, peaking_vlo, peaking_vhi
+     - The linearised loop at each of the three locks, each at its own code
+   * - kvco_vlo, kvco_vhi, icp_vlo, icp_vhi
+     - The surface's KVCO and the pump's ICP at each window edge
    * - bw_code075, bw_code133, peaking_code075, peaking_code133
      - The linearised loop with the trimmed code scaled by 0.75 and 1.33
    * - search_steps, searchK_band
