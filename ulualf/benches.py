@@ -59,7 +59,7 @@ LOCK_POINTS = {
 SOURCE_STEPPING = {"tt": True, "ss": True, "ff": False}
 PHASE_STEP = 100e-12
 LOCK_CYCLES = 6  # reference cycles in lock before the step, where the pump's enable kick settles
-AFTER_STEP = 390e-9
+AFTER_STEP = 64 * loop.REFERENCE_PERIOD  # the run ends 64 reference cycles after the step
 CYCLES_HALF = 5
 CYCLE_OFFSET = 20e-12
 START_TRIES = 3
@@ -139,11 +139,12 @@ def timed_start(setup, timed, vstart, vsum, label):
         folder, found, spent = loop.timed_run(setup, f"{label}_{attempt}", vstart, vsum, timed)
         cpu += spent
         tried.append((vstart, found["free_hz"]))
+        held = f", held VCTRL {found['held_error_v'] * 1e3:.3f} mV from lock" if "held_error_v" in found else ""
         log(f"start VCTRL {vstart:.5f} V: free-running {found['free_hz'] / 1e9:.5f} GHz,"
-            f" start error {found['start_error_v'] * 1e3:.3f} mV")
+            f" start error {found['start_error_v'] * 1e3:.3f} mV{held}")
         if "start_retry" not in found:
             return folder, found, vstart, len(tried), cpu
-        vstart = loop.next_start(tried, setup.target_hz + timed.aim * timed.kvco, timed.kvco)
+        vstart = timed.corrected(tried, found, setup.target_hz)
     raise measure.MeasurementError(f"no start within {timed.tolerance * 1e3:g} mV in {START_TRIES} runs")
 
 

@@ -554,9 +554,18 @@ class Cycles:
     split: bool = False  # end at the free-running start, for a second run that starts over with REF placed
     placed: tuple | None = None  # (REF anchor, PUMP_EN) in ns, fixed from time zero
 
+    judged = "start_error_v"  # the printed figure held within tolerance of AIM
+
     @property
     def cycles(self):
         return 2 * self.half
+
+    def held_lines(self):
+        return []
+
+    def corrected(self, tried, found, target_hz):
+        """The next start VCTRL after the (VCTRL, free-running frequency) pairs TRIED, the last of which printed FOUND."""
+        return next_start(tried, target_hz + self.aim * self.kvco, self.kvco)
 
     def earliest_anchor(self):
         return self.check_stop + PARK_MARGIN + CLEAR_RISE * REFERENCE_PERIOD
@@ -643,7 +652,8 @@ class Cycles:
             f"let pump_at_ns = ref_anchor_ns - {PUMP_LEAD * period * 1e9:.6f}",
             f"let finish = ref_anchor_ns * 1e-9 + {self.finish():.6e}",
             "print ring_cycles free_hz start_error_v fb_period fb_anchor ref_anchor_ns pump_at_ns finish",
-            f"if abs(start_error_v - {self.aim:.6g}) > {self.tolerance:g}",
+            *self.held_lines(),
+            f"if abs({self.judged} - {self.aim:.6g}) > {self.tolerance:g}",
             "  let start_retry = 1",
             "  print start_retry",
             *(["else", *closed] if closed else []),
@@ -662,7 +672,35 @@ class LockStep(Cycles):
     offset: float = 0.0
     lock: int = 6
     step: float = 100e-12
-    after: float = 390e-9  # from the stepped train's first edge to the end of the run
+    after: float = 64 * REFERENCE_PERIOD  # from the stepped train's first edge to the end of the run
+
+    judged = "held_error_v"
+
+    def held_lines(self):
+        """How far the VCTRL that C1 will hold at PUMP_EN lies from the ring's lock voltage.
+
+        The ring's start pulls VCTRL down through its gates, and the filter is still
+        recovering over the free-running window, so the ring's frequency there does not
+        show where C1 leaves VCTRL. The lock voltage is the window's mean VCTRL less the
+        start error. Once no current flows in R1, VCTRL rests at the summing node plus
+        the voltage across C1, taken at the end of the window."""
+        at = self.check_stop - 10e-12
+        return [
+            "meas tran vctrl_mean avg v(xdut.vctrl) from=$&ring_first to=$&ring_last",
+            "meas tran sum_mean avg v(xdut.xalf.sum) from=$&ring_first to=$&ring_last",
+            f"meas tran rc1_held find v(xdut.xalf.rc1) at={at:.6e}",
+            f"meas tran sum_held find v(xdut.xalf.sum) at={at:.6e}",
+            "let lock_vctrl_v = vctrl_mean - start_error_v",
+            "let held_vctrl_v = sum_mean + rc1_held - sum_held",
+            "let held_error_v = held_vctrl_v - lock_vctrl_v",
+            "print lock_vctrl_v held_vctrl_v held_error_v",
+        ]
+
+    def corrected(self, tried, found, target_hz):
+        """C1's preset moved by the held VCTRL's error: the ring's pull on VCTRL does not depend on it."""
+        if "held_error_v" not in found:
+            raise measure.MeasurementError("the run printed no held_error_v, so its start cannot be corrected")
+        return float(tried[-1][0] - (found["held_error_v"] - self.aim))
 
     def step_time(self, anchor):
         """Nominal rise of the first REF edge of the step."""
@@ -726,9 +764,10 @@ def timed_run(setup, name, vstart, vsum, timed):
     split = bool(setup.behavioural)
     folder, found, cpu = run_deck(setup, name, stop=None, pulses=[], timed=dataclasses.replace(timed, split=split),
                                   initial=initial)
-    missing = [key for key in ("free_hz", "start_error_v", "ref_anchor_ns", "pump_at_ns") if key not in found]
+    missing = [key for key in ("free_hz", "start_error_v", timed.judged, "ref_anchor_ns", "pump_at_ns")
+               if key not in found]
     if missing:
-        raise spice.SimulationFailed(f"the {name} run did not print {', '.join(missing)}", cpu)
+        raise spice.SimulationFailed(f"the {name} run did not print {', '.join(dict.fromkeys(missing))}", cpu)
     if split and "start_retry" not in found:
         placed = dataclasses.replace(timed, placed=(found["ref_anchor_ns"], found["pump_at_ns"]))
         folder, _, spent = run_deck(setup, f"{name}_placed", stop=None, pulses=[], timed=placed, initial=initial)
