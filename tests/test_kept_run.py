@@ -75,25 +75,53 @@ def test_an_odd_or_broken_set_of_bracketing_runs_fails(tmp_path):
         benches.kept_start(run)
 
 
-def loop_attempt(folder, vctrl, free_hz, retry):
+def loop_attempt(folder, vctrl, free_hz, retry, held_error=0.0):
     write_deck(folder, vctrl)
     lines = [f"free_hz = {free_hz:.10e}", f"start_error_v = {(free_hz - TARGET) / 2e9:.10e}",
-             "ref_anchor_ns = 1.374560123e+01", "pump_at_ns = 1.310560123e+01"]
+             f"lock_vctrl_v = {0.365:.10e}", f"held_vctrl_v = {0.365 + held_error:.10e}",
+             f"held_error_v = {held_error:.10e}", "ref_anchor_ns = 1.374560123e+01", "pump_at_ns = 1.310560123e+01"]
     (folder / f"{folder.name}.log").write_text("\n".join(lines + (["start_retry = 1"] if retry else [])) + "\n")
 
 
-def test_the_run_that_went_on_is_found_after_a_corrected_start(tmp_path):
+def timing(aim=0.0):
+    return loop.LockStep(kvco=2e9, aim=aim)
+
+
+def test_the_run_that_went_on_is_found_after_a_corrected_preset(tmp_path):
+    # C1 held VCTRL 2 mV under the lock voltage, so the preset moves up by 2 mV
     start = {"vstart": 0.36, "kvco": 2e9}
-    loop_attempt(tmp_path / "loop_1", 0.36, TARGET + 4e6, True)
-    corrected = loop.next_start([(0.36, TARGET + 4e6)], TARGET, 2e9)
-    assert corrected == pytest.approx(0.358)
-    loop_attempt(tmp_path / "loop_2", corrected, TARGET + 1e5, False)
-    folder, found, vstart = benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, 0.0)
+    loop_attempt(tmp_path / "loop_1", 0.36, TARGET, True, held_error=-2e-3)
+    loop_attempt(tmp_path / "loop_2", 0.362, TARGET + 4e6, False, held_error=0.1e-3)
+    folder, found, vstart = benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, timing())
     assert folder == tmp_path / "loop_2"
-    assert vstart == pytest.approx(0.358, abs=1e-9)
+    assert vstart == pytest.approx(0.362, abs=1e-9)
     assert found["ref_anchor_ns"] == pytest.approx(13.7456012)
-    folder, _, _ = benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, 0.0, split=True)
+    folder, _, _ = benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, timing(), split=True)
     assert folder == tmp_path / "loop_2_placed"
+
+
+def test_the_preset_is_corrected_by_the_held_error_not_the_frequency():
+    timed = timing()
+    assert timed.corrected([(0.36, TARGET)], {"held_error_v": -2e-3}, TARGET) == pytest.approx(0.362)
+    assert timed.corrected([(0.36, TARGET + 4e6)], {"held_error_v": 0.5e-3}, TARGET) == pytest.approx(0.3595)
+    assert timing(1e-3).corrected([(0.36, TARGET)], {"held_error_v": 0.0}, TARGET) == pytest.approx(0.361)
+    with pytest.raises(measure.MeasurementError):
+        timed.corrected([(0.36, TARGET)], {"start_error_v": 0.0}, TARGET)
+
+
+def test_the_cycles_run_still_corrects_its_start_by_frequency():
+    cycles = loop.Cycles(kvco=2e9)
+    assert cycles.judged == "start_error_v"
+    assert cycles.corrected([(0.36, TARGET + 4e6)], {}, TARGET) == pytest.approx(0.358)
+
+
+def test_the_loop_run_judges_its_held_vctrl():
+    setup = dataclasses.replace(SETUP, max_step=4e-12)
+    lines = timing().control(setup)
+    judged = [line for line in lines if line.startswith("if abs(")]
+    assert judged == ["if abs(held_error_v - 0) > 0.0005"]
+    assert "let held_error_v = held_vctrl_v - lock_vctrl_v" in lines
+    assert not any("held" in line for line in loop.Cycles(kvco=2e9).control(setup))
 
 
 def test_a_start_off_the_corrections_or_a_missing_figure_fails(tmp_path):
@@ -101,57 +129,47 @@ def test_a_start_off_the_corrections_or_a_missing_figure_fails(tmp_path):
     run = dataclasses.replace(SETUP, folder=tmp_path)
     loop_attempt(tmp_path / "loop_1", 0.3605, TARGET, False)
     with pytest.raises(measure.MeasurementError):
-        benches.kept_loop_run(run, start, 0.0)
+        benches.kept_loop_run(run, start, timing())
     loop_attempt(tmp_path / "loop_1", 0.36, TARGET, True)
     with pytest.raises(measure.MeasurementError):
-        benches.kept_loop_run(run, start, 0.0)
+        benches.kept_loop_run(run, start, timing())
+    loop_attempt(tmp_path / "loop_1", 0.36, TARGET, False)
+    text = (tmp_path / "loop_1" / "loop_1.log").read_text()
+    (tmp_path / "loop_1" / "loop_1.log").write_text(
+        "\n".join(line for line in text.splitlines() if not line.startswith("held_error_v")) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        benches.kept_loop_run(run, start, timing())
     (tmp_path / "loop_1" / "loop_1.log").write_text("free_hz = 5e9\n")
     with pytest.raises(measure.MeasurementError):
-        benches.kept_loop_run(run, start, 0.0)
+        benches.kept_loop_run(run, start, timing())
 
 
 def test_a_start_offset_moves_the_first_start_and_the_aim(tmp_path):
     start = {"vstart": 0.36, "kvco": 2e9}
-    loop_attempt(tmp_path / "loop_1", 0.363, TARGET + 6e6, False)
-    _, _, vstart = benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, 3e-3)
+    loop_attempt(tmp_path / "loop_1", 0.363, TARGET + 6e6, False, held_error=3e-3)
+    _, _, vstart = benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, timing(3e-3))
     assert vstart == pytest.approx(0.363)
     with pytest.raises(measure.MeasurementError):
-        benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, 0.0)
+        benches.kept_loop_run(dataclasses.replace(SETUP, folder=tmp_path), start, timing())
 
 
-# ---- start offset of the model -----------------------------------------------------
-def start_waves(vctrl_window, rc1, sum_window, sum_at_pump, pump_on=12e-9, frequency=5e9):
-    """VCTRL at VCTRL_WINDOW from 6 ns on, sum at SUM_WINDOW there and SUM_AT_PUMP from 11 ns, rc1 - sum fixed."""
-    time = np.arange(0, 14e-9, 1e-12)
-    vctrl = np.where(time < 6e-9, 0.30, vctrl_window)
-    summing = np.where(time < 11e-9, sum_window, sum_at_pump)
-    ring = np.arange(0.05e-9, time[-1], 1 / frequency)
-    waves = {"vctrl": vctrl, "sum": summing, "rc1": summing + (rc1 - sum_window),
-             "clk_out": square(time, ring, 0.4 / frequency)}
-    return time, waves, pump_on
+# ---- figures of the bench ----------------------------------------------------------
+def test_cpu_is_printed_beside_the_line_of_its_corner(capsys):
+    benches.cpu_figures(dataclasses.replace(SETUP, corner="ss"), 1234.0)
+    printed = capsys.readouterr().out
+    assert "cpu_s = 1234\n" in printed and "cpu_budget_s = 1020" in printed
+    assert benches.LOOP_CPU_BUDGET == {"tt": 1080.0, "ss": 1020.0, "ff": 720.0}
 
 
-def test_start_offset_is_the_lock_voltage_above_the_held_vctrl():
-    time, waves, pump_on = start_waves(0.3655, 0.3633, 0.3664, 0.3670)
-    offset = loop.start_offset(time, waves, VDD, (7e-9, 10e-9), -0.2e-3, pump_on)
-    assert offset == pytest.approx(0.3655 + 0.2e-3 - 0.3633, abs=2e-6)
+def test_a_corner_without_a_line_prints_no_budget_and_says_so(capsys):
+    benches.cpu_figures(dataclasses.replace(SETUP, corner="ss_cold_low"), 900.0)
+    captured = capsys.readouterr()
+    assert "cpu_budget_s" not in captured.out and "no loop line" in captured.err
 
 
-@pytest.mark.parametrize("lock, held", [(0.3655, 0.3633), (0.3633, 0.3655)])
-def test_start_offset_keeps_its_sign(lock, held):
-    time, waves, pump_on = start_waves(lock, held, 0.3664, 0.3664)
-    offset = loop.start_offset(time, waves, VDD, (7e-9, 10e-9), 0.0, pump_on)
-    assert offset == pytest.approx(lock - held, abs=2e-6)
-
-
-def test_start_offset_refuses_a_window_after_the_pump_or_garbled_waves():
-    time, waves, pump_on = start_waves(0.3655, 0.3633, 0.3664, 0.3664)
-    with pytest.raises(measure.MeasurementError):
-        loop.start_offset(time, waves, VDD, (7e-9, 13e-9), 0.0, pump_on)
-    with pytest.raises(measure.MeasurementError):
-        loop.start_offset(time, waves, VDD, (7e-9, 7.3e-9), 0.0, pump_on)
-    broken = dict(waves, rc1=np.where(time > 5e-9, np.nan, waves["rc1"]))
-    with pytest.raises(measure.MeasurementError):
-        loop.start_offset(time, broken, VDD, (7e-9, 10e-9), 0.0, pump_on)
+def test_held_figures_need_every_figure_of_the_run(capsys):
+    found = {"lock_vctrl_v": 0.3654, "held_vctrl_v": 0.3652, "held_error_v": -0.2e-3}
+    benches.held_figures(found)
+    assert "held_error_mv = -0.2" in capsys.readouterr().out
     with pytest.raises(KeyError):
-        loop.start_offset(time, {k: v for k, v in waves.items() if k != "sum"}, VDD, (7e-9, 10e-9), 0.0, pump_on)
+        benches.held_figures({k: v for k, v in found.items() if k != "lock_vctrl_v"})

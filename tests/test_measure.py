@@ -244,6 +244,7 @@ def test_quadratic_fit_refuses_garbled_points():
 
 # ---- step agreement ------------------------------------------------------------
 PERIOD_REF = 3.2e-9
+STEP = 100e-12
 
 
 def step_trace(count=100, start=11e-9, first=90e-12, jitter_seed=None):
@@ -256,26 +257,26 @@ def step_trace(count=100, start=11e-9, first=90e-12, jitter_seed=None):
 def test_agreement_of_equal_traces_on_different_grids_is_zero():
     times, errors = step_trace()
     model_times, model_errors = step_trace(start=7.3e-9, jitter_seed=3)
-    result = measure.step_agreement(times, errors, model_times, model_errors, PERIOD_REF)
+    result = measure.step_agreement(times, errors, model_times, model_errors, PERIOD_REF, STEP)
     assert result["share"] == pytest.approx(0.0, abs=1e-12)
     assert result["compared"] == 100
 
 
 @pytest.mark.parametrize("order", [(7, 30), (30, 7)])
-def test_agreement_is_the_largest_gap_over_the_first_error_in_either_order(order):
+def test_agreement_is_the_largest_gap_over_the_step_in_either_order(order):
     times, errors = step_trace()
     model = errors.copy()
     model[order[0]] += 9e-12
     model[order[1]] -= 18e-12
-    result = measure.step_agreement(times, errors, times + 0.5e-9, model, PERIOD_REF)
-    assert result["share"] == pytest.approx(0.2, rel=1e-9)
+    result = measure.step_agreement(times, errors, times + 0.5e-9, model, PERIOD_REF, STEP)
+    assert result["share"] == pytest.approx(0.18, rel=1e-9)
     assert result["worst_time"] == pytest.approx(times[order[1]])
 
 
 def test_agreement_catches_a_model_of_the_wrong_sign():
     times, errors = step_trace()
-    result = measure.step_agreement(times, errors, times, -errors, PERIOD_REF)
-    assert result["share"] == pytest.approx(2.0, rel=1e-9)
+    result = measure.step_agreement(times, errors, times, -errors, PERIOD_REF, STEP)
+    assert result["share"] == pytest.approx(1.8, rel=1e-9)
 
 
 def test_agreement_over_traces_of_unequal_length():
@@ -284,11 +285,11 @@ def test_agreement_over_traces_of_unequal_length():
     errors = errors.copy()
     errors[90] += 40e-12
     errors[50] += 4.5e-12
-    result = measure.step_agreement(times, errors, model_times, model_errors, PERIOD_REF)
+    result = measure.step_agreement(times, errors, model_times, model_errors, PERIOD_REF, STEP)
     assert result["compared"] == 80
-    assert result["share"] == pytest.approx(0.05, rel=1e-9)
-    swapped = measure.step_agreement(model_times, model_errors, times, errors, PERIOD_REF)
-    assert swapped["compared"] == 80 and swapped["share"] == pytest.approx(0.05, rel=1e-9)
+    assert result["share"] == pytest.approx(0.045, rel=1e-9)
+    swapped = measure.step_agreement(model_times, model_errors, times, errors, PERIOD_REF, STEP)
+    assert swapped["compared"] == 80 and swapped["share"] == pytest.approx(0.045, rel=1e-9)
 
 
 def test_agreement_stays_aligned_across_a_missing_edge():
@@ -296,18 +297,36 @@ def test_agreement_stays_aligned_across_a_missing_edge():
     model = errors.copy()
     model[60] += 9e-12
     keep = np.arange(100) != 20
-    result = measure.step_agreement(times, errors, times[keep], model[keep], PERIOD_REF)
+    result = measure.step_agreement(times, errors, times[keep], model[keep], PERIOD_REF, STEP)
     assert result["compared"] == 99
-    assert result["share"] == pytest.approx(0.1, rel=1e-9)
+    assert result["share"] == pytest.approx(0.09, rel=1e-9)
+
+
+@pytest.mark.parametrize("first", [50e-12, 100e-12, 140e-12])
+def test_agreement_is_a_share_of_the_step_whatever_the_first_error(first):
+    # A loop that moves in the cycle of the step reads a first error far from 100 ps;
+    # the row divides by the 100 ps step, never by that error.
+    times, errors = step_trace(first=first)
+    model = errors.copy()
+    model[12] += 10e-12
+    result = measure.step_agreement(times, errors, times, model, PERIOD_REF, STEP)
+    assert result["share"] == pytest.approx(0.10, rel=1e-9)
+
+
+@pytest.mark.parametrize("step", [0.0, -100e-12, np.nan, PERIOD_REF])
+def test_agreement_refuses_a_step_out_of_range(step):
+    times, errors = step_trace()
+    with pytest.raises(measure.MeasurementError):
+        measure.step_agreement(times, errors, times, errors, PERIOD_REF, step)
 
 
 def test_agreement_needs_enough_shared_edges():
     times, errors = step_trace()
     with pytest.raises(measure.MeasurementError):
-        measure.step_agreement(times, errors, times[:50], errors[:50], PERIOD_REF, minimum=90)
+        measure.step_agreement(times, errors, times[:50], errors[:50], PERIOD_REF, STEP, minimum=90)
 
 
-@pytest.mark.parametrize("garble", ["empty", "nan", "lengths", "falling", "off_grid", "zero_first"])
+@pytest.mark.parametrize("garble", ["empty", "nan", "lengths", "falling", "off_grid"])
 def test_garbled_or_empty_trace_fails(garble):
     times, errors = step_trace()
     model_times, model_errors = times.copy(), errors.copy()
@@ -321,10 +340,8 @@ def test_garbled_or_empty_trace_fails(garble):
         model_times[[10, 11]] = model_times[[11, 10]]
     elif garble == "off_grid":
         model_times[10:] += PERIOD_REF / 2
-    elif garble == "zero_first":
-        errors[0] = 0.0
     with pytest.raises(measure.MeasurementError):
-        measure.step_agreement(times, errors, model_times, model_errors, PERIOD_REF)
+        measure.step_agreement(times, errors, model_times, model_errors, PERIOD_REF, STEP)
 
 
 # ---- residual phase error --------------------------------------------------------

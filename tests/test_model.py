@@ -276,13 +276,16 @@ def test_an_odd_division_ratio_is_refused():
 
 
 # ---- a short run of the loop ------------------------------------------------------
+def step_run(tmp_path, **options):
+    if shutil.which("ngspice") is None or not (model.BUILD / "osdi" / "ulualf_model.osdi").is_file():
+        pytest.fail("ngspice or build/osdi/ulualf_model.osdi is missing: run make build")
+    fits = standin.fits()
+    return model.step_response(fits, model.oscillator(fits), tmp_path, band=9, code=32, ratio=8,
+                               **dict(dict(phase_step=100e-12, stop=70e-9, pump_on=20e-9), **options))
+
+
 def test_reference_ahead_of_feedback_is_pulled_in(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    if not (model.BUILD / "osdi" / "ulualf_model.osdi").is_file():
-        pytest.fail("build/osdi/ulualf_model.osdi is missing: run make build")
-    result = model.step_response(standin.fits(), tmp_path, band=9, code=32, ratio=8, vstart=0.33, kvco=2.5e9,
-                                 phase_step=100e-12, stop=70e-9, pump_on=20e-9)
+    result = step_run(tmp_path)
     errors = result["errors"]
     assert errors[0] == pytest.approx(100e-12, abs=3e-12)
     assert 0 < errors[5] < 0.5 * errors[0]
@@ -290,13 +293,9 @@ def test_reference_ahead_of_feedback_is_pulled_in(tmp_path):
     assert result["times"][0] == pytest.approx(20e-9 + T / 2 - 100e-12, abs=1e-12)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_reference_held_on_feedback_then_stepped_is_pulled_in(tmp_path):
-    if not (model.BUILD / "osdi" / "ulualf_model.osdi").is_file():
-        pytest.fail("build/osdi/ulualf_model.osdi is missing: run make build")
     fb_delay = 0.2 * T
-    result = model.step_response(standin.fits(), tmp_path, band=9, code=32, ratio=8, vstart=0.33, kvco=2.5e9,
-                                 phase_step=100e-12, stop=80e-9, pump_on=20e-9, fb_delay=fb_delay, lock_cycles=6)
+    result = step_run(tmp_path, stop=80e-9, fb_delay=fb_delay, lock_cycles=6)
     times, errors = result["times"], result["errors"]
     assert times[0] == pytest.approx(20e-9 + fb_delay, abs=1e-12)
     assert np.all(np.abs(errors[:6]) < 2e-12)
@@ -306,18 +305,65 @@ def test_reference_held_on_feedback_then_stepped_is_pulled_in(tmp_path):
     assert 0 < errors[11] < 0.5 * errors[6]
 
 
+def test_the_step_starts_from_the_surface_own_lock_point(tmp_path):
+    fits = standin.fits()
+    surface = model.oscillator(fits)
+    vband = fits["band_dac"]["vband_v"][9]
+    result = step_run(tmp_path, stop=45e-9, fb_delay=0.2 * T, lock_cycles=6)
+    assert result["vlock"] == pytest.approx(model.lock_point(surface, vband, 5e9), abs=1e-9)
+    assert model.frequency(surface, result["vlock"], vband)[0] == pytest.approx(5e9, rel=1e-9)
+    assert result["kvco"] == pytest.approx(model.slope(surface, result["vlock"], vband), rel=1e-9)
+    deck = (tmp_path / "step.sp").read_text() if (tmp_path / "step.sp").is_file() else ""
+    assert f"v(vctrl)={result['vlock']:.6f}" in deck
+
+
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
 def test_start_above_the_lock_voltage_runs_fast_until_the_loop_pulls_it_in(tmp_path, offset):
-    if shutil.which("ngspice") is None or not (model.BUILD / "osdi" / "ulualf_model.osdi").is_file():
-        pytest.fail("ngspice or build/osdi/ulualf_model.osdi is missing: run make build")
-    result = model.step_response(standin.fits(), tmp_path, band=9, code=32, ratio=8, vstart=0.33 + offset,
-                                 kvco=2.5e9, phase_step=100e-12, stop=80e-9, pump_on=20e-9, fb_delay=0.2 * T,
-                                 lock_cycles=6, centre=0.33)
+    result = step_run(tmp_path, stop=80e-9, fb_delay=0.2 * T, lock_cycles=6, start_offset=offset)
     drift = np.diff(result["errors"][:3])
-    # 3 mV at 2.5 GHz/V is 7.5 MHz at 5 GHz, so a free-running FB would gain 9.6 ps
-    # in two reference cycles; the loop takes back part of it in those cycles.
+    # A free-running FB would move by the offset's share of the rate over two
+    # reference cycles; the loop takes back part of it in those cycles.
+    free = abs(offset) * result["kvco"] / 5e9 * 2 * T
     assert np.all(np.sign(drift) == -np.sign(offset))
-    assert 3.6e-12 < abs(drift.sum()) < 6.4e-12
+    assert 0.375 * free < abs(drift.sum()) < 0.667 * free
+
+
+# ---- lock point of the surface -----------------------------------------------------
+def test_lock_point_of_a_straight_line():
+    line = model.linear_oscillator(5e9, 0.35, 2.5e9, low=0.2, high=0.5)
+    assert model.lock_point(line, 0.0, 5.1e9) == pytest.approx(0.39, abs=1e-9)
+    assert model.lock_point(line, 0.0, 5e9) == pytest.approx(0.35, abs=1e-9)
+
+
+def test_lock_point_of_a_curved_band_between_two_levels():
+    # f = 4 GHz + 6 GHz/V u + 4 GHz/V^2 u^2 in one band and 1 GHz higher in the next;
+    # halfway between their levels the frequency is the mean of the two.
+    bands = [{"vband": 0.3, "coefficients": [4e9, 6e9, 4e9]}, {"vband": 0.4, "coefficients": [5e9, 6e9, 4e9]}]
+    surface = {"centre": 0.3, "low": 0.2, "high": 0.5, "bands": bands}
+    vctrl = model.lock_point(surface, 0.35, 5e9)
+    u = vctrl - 0.3
+    assert 4.5e9 + 6e9 * u + 4e9 * u ** 2 == pytest.approx(5e9, rel=1e-10)
+    assert u == pytest.approx((-6 + np.sqrt(36 + 16 * 0.5)) / 8, abs=1e-9)
+
+
+@pytest.mark.parametrize("surface", [
+    {"centre": 0.35, "low": 0.2, "high": 0.5, "bands": [{"vband": 0.0, "coefficients": [6e9, 2.5e9]}]},
+    {"centre": 0.35, "low": 0.2, "high": 0.5, "bands": [{"vband": 0.0, "coefficients": [5e9, 0.0, -2e11]}]},
+    {"centre": 0.35, "low": 0.2, "high": 0.5, "bands": [{"vband": 0.0, "coefficients": [4.9e9, 0.0, 2e11]}]},
+    {"centre": 0.35, "low": 0.5, "high": 0.2, "bands": [{"vband": 0.0, "coefficients": [5e9, 2.5e9]}]},
+    {"centre": 0.35, "low": 0.2, "high": np.nan, "bands": [{"vband": 0.0, "coefficients": [5e9, 2.5e9]}]},
+    {"centre": 0.35, "low": 0.2, "high": 0.5, "bands": [{"vband": 0.0, "coefficients": [np.nan, 2.5e9]}]},
+])
+def test_lock_point_refuses_a_surface_that_misses_the_target_or_meets_it_twice(surface):
+    with pytest.raises(model.ModelError):
+        model.lock_point(surface, 0.0, 5e9)
+
+
+def test_the_step_refuses_a_band_outside_the_dac_fit(tmp_path):
+    fits = standin.fits()
+    with pytest.raises(model.ModelError):
+        model.step_response(fits, model.oscillator(fits), tmp_path, band=16, code=32, ratio=8, phase_step=100e-12,
+                            stop=80e-9, pump_on=20e-9)
 
 
 def test_stepped_reference_edges_and_source():
@@ -371,9 +417,10 @@ def test_the_enable_transient_needs_a_held_run():
 
 @pytest.mark.parametrize("fb_delay, lock_cycles", [(0.0, 6), (T, 6), (0.2 * T, -1)])
 def test_step_response_refuses_its_timing_out_of_range(tmp_path, fb_delay, lock_cycles):
+    fits = standin.fits()
     with pytest.raises(model.ModelError):
-        model.step_response(standin.fits(), tmp_path, band=9, code=32, ratio=8, vstart=0.33, kvco=2.5e9,
-                            phase_step=100e-12, stop=80e-9, pump_on=20e-9, fb_delay=fb_delay, lock_cycles=lock_cycles)
+        model.step_response(fits, model.oscillator(fits), tmp_path, band=9, code=32, ratio=8, phase_step=100e-12,
+                            stop=80e-9, pump_on=20e-9, fb_delay=fb_delay, lock_cycles=lock_cycles)
 
 
 # ---- cold-start sequence ------------------------------------------------------------

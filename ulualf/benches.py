@@ -63,6 +63,8 @@ AFTER_STEP = 64 * loop.REFERENCE_PERIOD  # the run ends 64 reference cycles afte
 CYCLES_HALF = 5
 CYCLE_OFFSET = 20e-12
 START_TRIES = 3
+# CPU of a loop run at each corner, from the sign-off's budget; ff is the settling run
+LOOP_CPU_BUDGET = {"tt": 18 * 60.0, "ss": 17 * 60.0, "ff": 12 * 60.0}
 
 
 def log(message):
@@ -148,23 +150,30 @@ def timed_start(setup, timed, vstart, vsum, label):
     raise measure.MeasurementError(f"no start within {timed.tolerance * 1e3:g} mV in {START_TRIES} runs")
 
 
-def model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre=None):
-    """The lean model from the loop run's start and timing, and its largest gap to the run after the step."""
-    fits = model.fit_corner(setup, surface=False, enable=True)
+def model_agreement(setup, run, result, pump_on, fb_delay, stop, offset=0.0):
+    """The model of the model bench at the corner, from its own lock point with the loop run's REF timing,
+    and its largest gap to the run after the step.
+
+    The model takes the run's band, code and divider, its REF timing and PUMP_EN, and
+    nothing that the run measured."""
+    fits = model.fit_corner(setup)
+    surface = model.oscillator(fits)
     folder = pathlib.Path(setup.folder) / "model_step"
-    response = model.step_response(fits, folder, run.band, run.code, run.ratio, vstart, kvco, PHASE_STEP, stop,
-                                   pump_on, fb_delay=fb_delay, lock_cycles=LOCK_CYCLES, centre=centre)
+    response = model.step_response(fits, surface, folder, run.band, run.code, run.ratio, PHASE_STEP, stop, pump_on,
+                                   fb_delay=fb_delay, lock_cycles=LOCK_CYCLES, start_offset=offset)
     np.savetxt(folder / "phase_error.txt", np.column_stack([response["times"], response["errors"]]),
                header="reference edge (s), FB minus REF (s)")
 
-    # From the step on, as a share of the first error after it
+    # From the step on, as a share of the step
     first = result["step_index"]
     stepped = response["times"] > response["step_time"] - loop.REFERENCE_PERIOD / 2
     times, errors = result["times"][first:], result["errors"][first:]
     agreement = measure.step_agreement(times, errors, response["times"][stepped], response["errors"][stepped],
-                                       loop.REFERENCE_PERIOD, minimum=len(errors) - 1)
+                                       loop.REFERENCE_PERIOD, PHASE_STEP, minimum=len(errors) - 1)
     agreement.update(first_error=float(response["errors"][stepped][0]), fit_cpu=fits["cpu_s"],
-                     run_cpu=response["cpu"], residual=measure.residual(response["errors"]))
+                     run_cpu=response["cpu"], residual=measure.residual(response["errors"]),
+                     vlock=response["vlock"], kvco=response["kvco"],
+                     lock_error=float(np.max(np.abs(response["errors"][~stepped]))) if np.any(~stepped) else 0.0)
     return agreement
 
 
@@ -172,6 +181,13 @@ def lock_step(start, offset):
     """Timing of the loop run from its bracketed start: cycles in lock, then the step."""
     return loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
                          step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
+
+
+def held_figures(found):
+    """The run's lock voltage and the VCTRL that C1 held, from its free-running start."""
+    figure("lock_vctrl_v", found["lock_vctrl_v"], ".5f")
+    figure("held_vctrl_v", found["held_vctrl_v"], ".5f")
+    figure("held_error_mv", found["held_error_v"] * 1e3, ".4g")
 
 
 def analyse_loop_run(run, timed, found, folder):
@@ -232,6 +248,7 @@ def bench_loop(setup, lock):
     if offset is not None:
         figure("start_offset_mv", offset * 1e3, ".4g")
     figure("start_vctrl_v", vstart, ".5f")
+    held_figures(found)
     figure("start_runs", runs, "d")
     figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
     figure("band", run.band, "d")
@@ -245,35 +262,43 @@ def bench_loop(setup, lock):
     figure("max_step_ps", run.max_step * 1e12, ".3g")
     cpu += loop_cpu
 
-    # Model from the same start and timing. Its oscillator meets the target as far
-    # above its start as the run's lock voltage lies above the VCTRL that C1 held at
-    # PUMP_EN. The ring's start pulls VCTRL down and the filter is still recovering
-    # when the free-running frequency is read, so at ss the two differ by about 2 mV.
+    # The model of the model bench, from its own lock point
     if not setup.behavioural:
-        centre = vstart + loop.start_offset(time_points, waves, run.vdd, (timed.check_settle, timed.check_stop),
-                                            found["start_error_v"], pump_on)
-        cpu += agreement_figures(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on,
-                                 stop, centre, settling)
+        cpu += agreement_figures(setup, run, result, pump_on, anchor - timed.offset - pump_on, stop, offset, settling)
 
-    figure("cpu_s", cpu, ".4g")
+    cpu_figures(setup, cpu)
     solver_fallbacks(setup, run)
 
 
-def agreement_figures(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre, settling):
+def agreement_figures(setup, run, result, pump_on, fb_delay, stop, offset, settling):
     """The model's part of the loop bench; returns its CPU."""
-    agreement = model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre)
+    agreement = model_agreement(setup, run, result, pump_on, fb_delay, stop, offset or 0.0)
     model_cpu = agreement["fit_cpu"] + agreement["run_cpu"]
     log(f"model against the {'settling' if settling else 'transistor'} run from the step: largest gap"
-        f" {agreement['share'] * 100:.3g} % of the first error, at {agreement['worst_time'] * 1e9:.1f} ns")
+        f" {agreement['share'] * 100:.3g} % of the step, at {agreement['worst_time'] * 1e9:.1f} ns")
     figure("step_agreement_pct", agreement["share"] * 100, ".4g")
     figure("agreement_against_settling_run", int(settling), "d")
     figure("agreement_edges", agreement["compared"], "d")
-    figure("model_start_offset_mv", (centre - vstart) * 1e3, ".4g")
+    figure("agreement_worst_ns", agreement["worst_time"] * 1e9, ".4g")
+    figure("model_vlock_v", agreement["vlock"], ".5f")
+    figure("model_kvco_ghz_per_v", agreement["kvco"] / 1e9, ".4g")
     figure("model_first_phase_error_ps", agreement["first_error"] * 1e12, ".4g")
+    figure("model_lock_phase_error_ps", agreement["lock_error"] * 1e12, ".4g")
     figure("model_residual_phase_error_ps", agreement["residual"] * 1e12, ".4g")
     figure("model_fit_cpu_s", agreement["fit_cpu"], ".4g")
     figure("model_cpu_s", model_cpu, ".4g")
     return model_cpu
+
+
+def cpu_figures(setup, cpu):
+    """The bench's CPU beside its line of the CPU budget, where the corner has one."""
+    figure("cpu_s", cpu, ".4g")
+    budget = LOOP_CPU_BUDGET.get(setup.corner)
+    if budget is None:
+        log(f"the CPU budget has no loop line for corner {setup.corner}, so none is printed")
+        return
+    figure("cpu_budget_s", budget, ".4g")
+    log(f"CPU {cpu:.0f} s against the {budget:.0f} s of the loop's line at {setup.corner}")
 
 
 # ---- model against a kept loop run ---------------------------------------------------
@@ -323,18 +348,19 @@ def kept_start(run):
             "ref_delay": delay}
 
 
-def kept_loop_run(run, start, aim, split=False):
+def kept_loop_run(run, start, timed, split=False):
     """The loop run that went on, its printed start figures and its start VCTRL, as timed_start found them.
 
     A SPLIT run (the settling run) keeps its waves in the placed run that follows it."""
     attempts = numbered(run.folder, "loop")
     if not attempts:
         raise measure.MeasurementError(f"no loop run in {run.folder}")
-    vstart, tried = start["vstart"] + aim, []
+    vstart, tried = start["vstart"] + timed.aim, []
     for index, folder in enumerate(attempts):
         found = spice.figures((folder / f"{folder.name}.log").read_text()) \
             if (folder / f"{folder.name}.log").is_file() else {}
-        missing = [key for key in ("free_hz", "start_error_v", "ref_anchor_ns", "pump_at_ns") if key not in found]
+        missing = [key for key in dict.fromkeys(("free_hz", "start_error_v", timed.judged, "ref_anchor_ns",
+                                                 "pump_at_ns")) if key not in found]
         if missing:
             raise measure.MeasurementError(f"the {folder.name} run printed no {', '.join(missing)}")
         if abs(kept_vctrl(folder / f"{folder.name}.sp") - vstart) > 2e-6:
@@ -346,7 +372,7 @@ def kept_loop_run(run, start, aim, split=False):
             placed = folder.with_name(f"{folder.name}_placed")
             return (placed if split else folder), found, vstart
         tried.append((vstart, found["free_hz"]))
-        vstart = loop.next_start(tried, run.target_hz + aim * start["kvco"], start["kvco"])
+        vstart = timed.corrected(tried, found, run.target_hz)
 
 
 def bench_loop_model(setup, lock):
@@ -357,19 +383,20 @@ def bench_loop_model(setup, lock):
     run = dataclasses.replace(setup, folder=pathlib.Path(setup.folder) / "settling") if settling else setup
     offset = lock.get("start_offset")
     start = kept_start(run)
-    folder, found, vstart = kept_loop_run(run, start, offset or 0.0, split=settling)
     timed = lock_step(start, offset)
+    folder, found, vstart = kept_loop_run(run, start, timed, split=settling)
     anchor, pump_on, stop, time_points, waves, result = analyse_loop_run(run, timed, found, folder)
     log(f"kept {'settling' if settling else 'transistor'} run {folder}: start VCTRL {vstart:.5f} V,"
         f" KVCO {start['kvco'] / 1e9:.4g} GHz/V, first error {result['first_error'] * 1e12:.4g} ps")
-    figure("start_vctrl_v", vstart, ".5f")
-    figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
-    figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
+    figure("locked", result["locked"], "d")
     figure("residual_phase_error_ps", result["residual"] * 1e12, ".4g")
-    centre = vstart + loop.start_offset(time_points, waves, run.vdd, (timed.check_settle, timed.check_stop),
-                                        found["start_error_v"], pump_on)
-    cpu = agreement_figures(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on, stop,
-                            centre, settling)
+    figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
+    figure("lock_phase_error_ps", float(np.max(np.abs(result["errors"][:result["step_index"]]))) * 1e12, ".4g")
+    figure("start_vctrl_v", vstart, ".5f")
+    held_figures(found)
+    figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
+    figure("after_step_ns", (stop - timed.step_time(anchor)) * 1e9, ".4g")
+    cpu = agreement_figures(setup, run, result, pump_on, anchor - timed.offset - pump_on, stop, offset, settling)
     figure("cpu_s", cpu, ".4g")
 
 

@@ -490,37 +490,6 @@ def lock_analysis(time, waves, vdd, n, pump_on, step_at=None, window=32):
     }
 
 
-def start_offset(time, waves, vdd, window, start_error, pump_on):
-    """How far the loop's lock voltage lies above the VCTRL that C1 holds when PUMP_EN rises.
-
-    The free-running ring ran START_ERROR (in volts of VCTRL) off the target over WINDOW,
-    while VCTRL was still recovering from the ring's start. The lock voltage is the mean
-    VCTRL between the ring's first and last rising edges there, less START_ERROR. Once no
-    current flows in R1, VCTRL rests at the summing node plus the voltage across C1. The
-    held VCTRL takes the summing node's mean over the window and C1's voltage at PUMP_EN,
-    because the detector's clearing pulse moves the summing node just before PUMP_EN."""
-    time = np.asarray(time, dtype=float)
-    names = ("vctrl", "rc1", "sum")
-    values = {name: np.asarray(waves[name], dtype=float) for name in names}
-    if any(value.shape != time.shape or not np.all(np.isfinite(value)) for value in values.values()):
-        raise measure.MeasurementError("VCTRL, rc1 and sum must be finite waveforms on the run's time points")
-    if not (time[0] <= window[0] < window[1] < pump_on <= time[-1]):
-        raise measure.MeasurementError("the free-running window must lie inside the run, before PUMP_EN")
-    edges = measure.crossings(time, waves["clk_out"], vdd / 2)
-    edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    if len(edges) < 3:
-        raise measure.MeasurementError(f"{len(edges)} ring edges in the free-running window, too few")
-    inside = time[(time > edges[0]) & (time < edges[-1])]
-    grid = np.concatenate([[edges[0]], inside, [edges[-1]]])
-
-    def mean(name):
-        return np.trapezoid(np.interp(grid, time, values[name]), grid) / (edges[-1] - edges[0])
-
-    lock = mean("vctrl") - start_error
-    across = np.interp(pump_on, time, values["rc1"] - values["sum"])
-    return float(lock - (mean("sum") + across))
-
-
 # ---- cycles run --------------------------------------------------------------------
 # One run serves the cycles bench. The loop runs free with REF and PUMP_EN parked,
 # then the run stops and reads its own ring frequency and last FB edge. When the start

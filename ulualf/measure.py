@@ -155,27 +155,26 @@ def _edge_trace(times, errors, period, name):
     return index, errors
 
 
-def step_agreement(reference_times, reference_errors, model_times, model_errors, period, minimum=2):
-    """Largest gap between two phase-error traces, as a share of the reference trace's first error.
+def step_agreement(reference_times, reference_errors, model_times, model_errors, period, step, minimum=2):
+    """Largest gap between two phase-error traces, as a share of the phase STEP that both were given.
 
     Each trace is FB minus REF at its REF edges, on its own time grid. The traces are
     aligned by REF edge, counted in whole periods from each trace's first edge, and
     compared at the edges that both hold, which must number at least MINIMUM.
     Returns the share, the reference time of the worst edge and the number compared."""
-    if period <= 0:
+    if not period > 0:
         raise MeasurementError("the period must be positive")
+    if not 0 < step < period:
+        raise MeasurementError("the phase step must be positive and under one period")
     reference_index, reference_errors = _edge_trace(reference_times, reference_errors, period, "reference")
     model_index, model_errors = _edge_trace(model_times, model_errors, period, "model")
-    first = reference_errors[0]
-    if first == 0:
-        raise MeasurementError("the reference trace's first error is zero, so no share can be taken of it")
     common, in_reference, in_model = np.intersect1d(reference_index, model_index, return_indices=True)
     if len(common) < max(minimum, 2):
         raise MeasurementError(f"the traces share {len(common)} REF edges, fewer than {max(minimum, 2)}")
     gaps = np.abs(model_errors[in_model] - reference_errors[in_reference])
     worst = int(np.argmax(gaps))
     return {
-        "share": float(gaps[worst] / abs(first)),
+        "share": float(gaps[worst] / step),
         "worst_time": float(np.asarray(reference_times, dtype=float)[in_reference[worst]]),
         "compared": len(common),
     }

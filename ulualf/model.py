@@ -833,17 +833,45 @@ def fit_corner(setup, surface=True, enable=False):
                                  setup.corner, surface=surface, enable=enable)
 
 
-def step_response(fits, folder, band, code, ratio, vstart, kvco, phase_step, stop, pump_on,
-                  fb_delay=REFERENCE_PERIOD / 2, lock_cycles=0, centre=None):
-    """The lean loop from a start in lock at VSTART, REF ahead of FB by PHASE_STEP.
+def lock_point(surface, vband, target_hz, points=400):
+    """The VCTRL at which SURFACE gives TARGET_HZ at VBAND, inside the span of the fit's own points.
 
-    The oscillator is a straight line through N x 312.5 MHz at VSTART with slope KVCO,
-    or at CENTRE where given, for a start off the lock voltage. Where the fits hold the
-    cp's enable transient, VREF follows it from pump_on.
+    The frequency must cross the target once on the way up, so that the loop has one
+    lock point there. The crossing is found on a grid and refined by bisection."""
+    low, high = float(surface["low"]), float(surface["high"])
+    if not (np.isfinite(low) and np.isfinite(high) and low < high) or not target_hz > 0:
+        raise ModelError("the surface needs a VCTRL span that rises, and the target a positive frequency")
+    grid = np.linspace(low, high, points)
+    above = frequency(surface, grid, vband) - target_hz
+    if not np.all(np.isfinite(above)):
+        raise ModelError("the surface gives a frequency that is not finite")
+    rising = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    falling = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
+    if len(rising) != 1 or len(falling):
+        raise ModelError(f"the surface meets {target_hz / 1e9:.4f} GHz {len(rising)} times on the way up and"
+                         f" {len(falling)} on the way down between {low:.3f} and {high:.3f} V, not once going up")
+    below, over = grid[rising[0]], grid[rising[0] + 1]
+    for _ in range(60):
+        middle = 0.5 * (below + over)
+        if frequency(surface, middle, vband)[0] < target_hz:
+            below = middle
+        else:
+            over = middle
+    return float(0.5 * (below + over))
+
+
+def step_response(fits, surface, folder, band, code, ratio, phase_step, stop, pump_on,
+                  fb_delay=REFERENCE_PERIOD / 2, lock_cycles=0, start_offset=0.0):
+    """The lean loop from its own lock point at BAND and CODE, REF ahead of FB by PHASE_STEP.
+
+    The oscillator is SURFACE. The loop starts settled at the VCTRL where SURFACE meets
+    N x 312.5 MHz at the band's VBAND, or START_OFFSET above it. Where the fits hold
+    the cp's enable transient, VREF follows it from pump_on.
     The run is shifted in time so that its FB edge FB_DELAY after pump_on falls where the
     caller's does. With LOCK_CYCLES, REF stays on FB for that many edges from there
     and steps ahead afterwards. Without, it is ahead from the start. The first REF
-    edge of the step is returned as step_time."""
+    edge of the step is returned as step_time, with the lock point and the surface's
+    KVCO there."""
     n = 2 * ratio
     rate = n * REFERENCE_HZ
     start_phase = 0.25
@@ -851,19 +879,24 @@ def step_response(fits, folder, band, code, ratio, vstart, kvco, phase_step, sto
         raise ModelError("the phase step must lie between zero and half a reference period")
     if lock_cycles < 0 or not 0 < fb_delay < REFERENCE_PERIOD:
         raise ModelError("the FB delay must lie within one period and the cycles in lock must not be negative")
+    levels = fits["band_dac"]["vband_v"]
+    if not 0 <= band < len(levels):
+        raise ModelError(f"band {band} is not one of the {len(levels)} bands of the DAC fit")
+    vband = float(levels[band])
+    vlock = lock_point(surface, vband, rate)
 
     # FB rises at the whole cycles 1 + N j of a phase that starts at START_PHASE.
     fb_first = (1 - start_phase) / rate
     own_pump_on = fb_first + 3 * REFERENCE_PERIOD - fb_delay
     shift = pump_on - own_pump_on
-    surface = linear_oscillator(rate, vstart if centre is None else centre, kvco)
     timing = dict(first_reference=fb_first + REFERENCE_PERIOD - phase_step)
     if lock_cycles:
         timing = dict(first_reference=fb_first + REFERENCE_PERIOD, advance_from=2 + lock_cycles, advance=phase_step)
-    case = Case(n=n, logic=False, band=band, code=code, stop=stop - shift, vstart=vstart, pump_on=own_pump_on,
-                start_phase=start_phase, surface=surface, vref_on_enable=fits.get("cp_enable"), name="step", **timing)
+    case = Case(n=n, logic=False, band=band, code=code, stop=stop - shift, vstart=vlock + start_offset,
+                pump_on=own_pump_on, start_phase=start_phase, surface=surface, vref_on_enable=fits.get("cp_enable"),
+                name="step", **timing)
     result = run(fits, case, folder)
     after = result["edges"] > own_pump_on
     step_time = fb_first + (3 + lock_cycles) * REFERENCE_PERIOD - phase_step
     return {"times": result["edges"][after] + shift, "errors": result["errors"][after], "cpu": result["cpu"],
-            "step_time": step_time + shift}
+            "step_time": step_time + shift, "vlock": vlock, "kvco": slope(surface, vlock, vband), "vband": vband}
