@@ -173,3 +173,16 @@ def test_held_figures_need_every_figure_of_the_run(capsys):
     assert "held_error_mv = -0.2" in capsys.readouterr().out
     with pytest.raises(KeyError):
         benches.held_figures({k: v for k, v in found.items() if k != "lock_vctrl_v"})
+
+
+@pytest.mark.parametrize("first, fails", [(94e-12, False), (-8e-12, True), (160e-12, True)])
+def test_a_run_whose_step_is_not_where_its_timing_puts_it_fails(monkeypatch, first, fails):
+    # A kept run made with another count of cycles in lock reads a lock error at the step's edge
+    monkeypatch.setattr(loop, "read_waves", lambda folder, stop: (np.zeros(2), {}))
+    monkeypatch.setattr(loop, "lock_analysis", lambda *args, **options: {"first_error": first})
+    found = {"ref_anchor_ns": 12.5, "pump_at_ns": 11.86}
+    if fails:
+        with pytest.raises(measure.MeasurementError):
+            benches.analyse_loop_run(SETUP, timing(), found, pathlib.Path("."))
+    else:
+        assert benches.analyse_loop_run(SETUP, timing(), found, pathlib.Path("."))[-1]["first_error"] == first

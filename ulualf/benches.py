@@ -58,7 +58,10 @@ LOCK_POINTS = {
 # stepping alone fails after 10 s and gmin stepping succeeds in 7 s.
 SOURCE_STEPPING = {"tt": True, "ss": True, "ff": False}
 PHASE_STEP = 100e-12
-LOCK_CYCLES = 6  # reference cycles in lock before the step, where the pump's enable kick settles
+# Reference cycles in lock before the step. The pump's enable kick leaves the loop
+# 4 to 5 ps off its settled error after six cycles at tt and ss, which the model,
+# with VREF fixed, does not carry; after twelve about 1 ps is left.
+LOCK_CYCLES = 12
 AFTER_STEP = 64 * loop.REFERENCE_PERIOD  # the run ends 64 reference cycles after the step
 CYCLES_HALF = 5
 CYCLE_OFFSET = 20e-12
@@ -198,6 +201,10 @@ def analyse_loop_run(run, timed, found, folder):
     time_points, waves = loop.read_waves(folder, stop)
     result = loop.lock_analysis(time_points, waves, run.vdd, run.n, pump_on,
                                 step_at=timed.step_time(anchor) - loop.REFERENCE_PERIOD / 2)
+    if not 0.5 * timed.step < result["first_error"] < 1.5 * timed.step:
+        raise measure.MeasurementError(f"the first error after the step reads {result['first_error'] * 1e12:.1f} ps,"
+                                       f" so the run's step is not where the timing of {timed.lock} cycles in lock"
+                                       " puts it")
     return anchor, pump_on, stop, time_points, waves, result
 
 

@@ -252,7 +252,7 @@ def main():
         print(tuning_curves(run, args.out or ROOT / "doc" / "tuning_curves.png", label))
     elif args.step:
         run = pathlib.Path(args.run or BUILD / "benches" / "loop" / "tt")
-        label = args.label or f"100 ps phase step after six cycles in lock, N = 16 (loop bench, {relative(run)})"
+        label = args.label or f"100 ps phase step after twelve cycles in lock, N = 16 (loop bench, {relative(run)})"
         print(step_response(run, args.out or ROOT / "doc" / "step_response.png", label,
                             settling=(run / "settling").is_dir()))
     elif args.phase_noise:
