@@ -277,27 +277,38 @@ from 2.31 to 2.24 ps.
 The whole loop on transistors is run by two command benches, ``loop`` and
 ``cycles`` (``python3 -m ulualf.benches``), at N = 16 (M = 8) in the band that
 holds 5 GHz at the corner, with the pump at code 32. Both runs start free with
-the pump disabled. ngspice reads the ring's frequency from 7 to 10 ns, after
-VCTRL has recovered from the ring's start, and goes on only when the start
-error (the frequency error over the bracketed KVCO) is within 0.5 mV.
-Otherwise the run is repeated from the corrected start, at most three times.
-The loop bench first brackets the start VCTRL with two free runs of the whole
-loop 20 mV apart, and the cycles bench starts from the voltage recorded in an
-earlier sign-off run.
+the pump disabled, and ngspice reads the ring's frequency from 7 to 10 ns,
+after VCTRL has recovered from the ring's start. The loop bench first brackets
+the start VCTRL with two free runs of the whole loop 20 mV apart, and the
+cycles bench starts from the voltage recorded in an earlier sign-off run.
+
+The cycles bench goes on when its start error (the frequency error over the
+bracketed KVCO) is within 0.5 mV. The loop bench goes on when the VCTRL that C1
+holds lies within 0.5 mV of the lock voltage. The lock voltage is the mean
+VCTRL over the window less the start error, and the held VCTRL is the summing
+node's mean there plus the voltage across C1 at the end of the window. The two
+differ because the ring's start pulls VCTRL down through its gates while the
+filter recovers. Otherwise either run is repeated from a corrected start, at
+most three times, and the loop bench moves C1's preset by the held error.
 
 The loop bench then places REF on the FB edges, enables the pump and holds the
-loop in lock for six reference cycles, so that the pump's enable kick settles
+loop in lock for twelve reference cycles, so that the pump's enable kick settles
 (the note on the pump enable), and steps REF 100 ps ahead for the remaining
-390 ns. It counts the loop locked when the phase error, FB minus REF at
-interpolated mid-rail crossings, stays under 20 ps over the last 32 reference
-cycles and each of them holds exactly 16 ring cycles. The lean model then
-runs from the same start with the same timing, and step_agreement_pct is the
-largest gap between the two phase errors from the step on, as a share of the
-transistors' first error after the step. The model's oscillator meets the
-target as far above its start as the run's lock voltage lies above the VCTRL
-that C1 holds at PUMP_EN, and its VREF follows the cp's own enable transient
-(attempt 3 of the note on the model's agreement). At ff the loop bench makes the
-settling run of section 4.4 in place of the whole transistor loop.
+64 reference cycles (204.8 ns). It counts the loop locked when the phase
+error, FB minus REF at interpolated mid-rail crossings, stays under 20 ps over
+the last 32 reference cycles and each of them holds exactly 16 ring cycles.
+
+The model of the model bench at the corner (block fits, ring surface, VREF
+fixed at its fit) is then run with the run's band, code, divider, REF timing
+and PUMP_EN time. It starts settled at its own lock point, the VCTRL where the
+surface meets 5 GHz at the run's band, and takes nothing that the run
+measured. step_agreement_pct is the largest gap between the two phase errors
+from the step on, as a share of the 100 ps step. The bench prints the model's
+lock VCTRL and the surface's KVCO there beside the transistor run's lock
+voltage and bracketed KVCO, and its CPU beside the loop's line of the CPU
+budget (section 4.6). At ff the loop bench makes the settling run of section
+4.4 in place of the whole transistor loop. The attempts at the agreement are
+recorded in the note on the model's agreement.
 
 The cycles bench places REF 20 ps behind FB for five reference cycles and
 20 ps ahead of it for five more. It is correct when every cycle holds 16 ring
@@ -305,13 +316,19 @@ cycles and the charge on C1 over each half has the sign that corrects the
 offset. It reads the power of all analog blocks from VDD (the four clock-tree
 buffers on CLK_OUT have a supply of their own).
 
-.. list-table:: Loop and cycles benches (sign-off run of commit 53eddd3)
+The loop bench's figures are listed in the following table. They come from
+``python3 -m ulualf.benches loop --corner tt|ss|ff`` at commit a6a3c60, run
+side by side on a shared machine (schematic at tt and ss, the settling run of
+section 4.4 at ff, and the model for the model's columns). The sign-off was not
+run again on that commit.
+
+.. list-table:: Loop bench (runs of commit a6a3c60)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
-     - ff
+     - ff (settling run)
      - Requirement
    * - Band, pump code
      - 9, 32
@@ -323,67 +340,97 @@ buffers on CLK_OUT have a supply of their own).
      - 3.95
      - 3.3
      - -
-   * - Start VCTRL (V), KVCO there (GHz/V), start runs
-     - 0.33862, 1.944, 1
-     - 0.38138, 1.334, 1
-     - 0.32051, 2.229, 3 (settling run)
+   * - Bracketed KVCO on transistors (GHz/V)
+     - 1.944
+     - 1.334
+     - 2.229
      - -
-   * - Start error (mV)
-     - -0.491
-     - -0.482
-     - -0.472 (settling run)
-     - at most 0.5
-   * - Largest phase error in the six cycles in lock (ps)
-     - 19.8
-     - 12.6
-     - 12.1 (settling run)
+   * - C1's preset (V), start runs
+     - 0.33950, 2
+     - 0.38412, 2
+     - 0.32362, 2
      - -
-   * - First phase error after the step, FB minus REF (ps)
-     - 99.0
-     - 102.6
-     - 114.7 (settling run)
+   * - Lock voltage of the run, VCTRL held by C1 (V)
+     - 0.33910, 0.33905
+     - 0.38343, 0.38349
+     - 0.32301, 0.32338
+     - within 0.5 mV
+   * - Model's lock VCTRL (V), surface's KVCO there (GHz/V)
+     - 0.34441, 1.948
+     - 0.38490, 1.372
+     - 0.32274, 2.234
+     - -
+   * - Largest phase error in the twelve cycles in lock (ps)
+     - 21.2
+     - 17.0
+     - 15.7
+     - -
+   * - First phase error after the step, transistors and model (ps)
+     - 100.2, 100.1
+     - 97.9, 100.0
+     - 99.6, 100.1
      - about 100 (the step)
    * - Residual phase error, last 32 reference cycles (ps)
-     - 0.77
-     - 3.33
-     - 5.30 (settling run)
+     - 4.89
+     - 6.78
+     - 7.03
      - at most 20
    * - Locked (under 20 ps and 16 ring cycles in each of the last 32)
      - 1
      - 1
-     - 1 (settling run)
      - 1
-   * - Model against the run from the step: largest gap (% of the first error)
-     - 2.77
-     - 2.68
-     - 4.39 (against the settling run)
+     - 1
+   * - Model against the run from the step: largest gap (% of the step), at (ns)
+     - 3.98, 178.9
+     - 3.96, 127.7
+     - 4.34, 172.7 (against the settling run)
      - at most 20
-   * - Model's start above its lock voltage, from the run (mV)
-     - 0.894
-     - 2.752
-     - 2.702
+   * - Residual phase error of the model (ps)
+     - 8.69
+     - 9.77
+     - 9.28
      - -
    * - Time points of the loop run, CPU a time point (ms)
-     - 106777, 9.50
-     - 106786, 9.07
-     - 148538, 4.33 (settling run)
+     - 64750, 16.8
+     - 64758, 18.2
+     - 90122, 8.33 (settling run)
      - -
-   * - CPU of the loop bench: loop run, model part, all (s)
-     - 1014, 20, 1104
-     - 969, 23, 1058
-     - 643, 21, 860
-     - 45 minutes (2700 s)
-   * - Cycles bench: correct (count and sign)
+   * - CPU of the loop bench: loop runs, model's part, all (s)
+     - 1089, 131, 1329
+     - 1178, 128, 1407
+     - 751, 154, 1259
+     - 1080, 1020, 720 (the loop's line)
+
+The residual phase errors are larger than the 0.77 and 3.3 ps at tt and ss of
+the sign-off run of commit 53eddd3, whose run went on for 390 ns after the
+step. The run now ends 64 reference cycles after it, while the loop is still
+returning from its undershoot of about -5 ps at tt and -7 ps at ss. The bench
+exceeds its CPU line at every corner on the shared machine, where a time point
+cost 16.8 to 18.2 ms at tt and ss against 9.5 and 9.1 ms in the sign-off run,
+and the model's part now fits the whole ring surface. The CPU on the machine
+that runs CI is not known, and the loop's line stays in the pending list.
+
+The cycles bench's figures are listed in the following table.
+
+.. list-table:: Cycles bench (sign-off run of commit 53eddd3)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Requirement
+   * - Correct (count and sign)
      - 1
      - 1
      - 1
      - 1
-   * - Cycles bench: charge on C1 with REF behind / ahead of FB (fC)
+   * - Charge on C1 with REF behind / ahead of FB (fC)
      - -9.86 / +4.45
      - -4.96 / +3.48
      - -11.37 / +7.74
      - negative / positive
-   * - Cycles bench: start error (mV)
+   * - Start error (mV)
      - 0.020
      - -0.034
      - 0.009
@@ -404,22 +451,14 @@ buffers on CLK_OUT have a supply of their own).
      - 171
      - 5 minutes (300 s, plan)
 
-With each pump side driven from UP or DN alone (note on the static phase offset) the
-transistor loop settles to within 0.77 ps at tt and 3.3 ps at ss by the end of
-the run (sign-off run of commit 53eddd3), against 5.8 and 11.2 ps before that
-change. The model meets the agreement row at
-every corner since it starts from the run's own lock offset and carries the
-pump's enable transient (attempt 3 of the note on the model's agreement). At
-ss the model missed it before with 21.95 % (sign-off run of commit 85bd0bd).
-
 .. image:: lock_transient.png
 
-The lock transient above is the phase error of the loop bench at tt in the
-sign-off run of commit 53eddd3, from the pump's enable through the six cycles
-in lock and the step, plotted by ``python3 -m ulualf.plots --run
-build/signoff/ulualf/spec/loop/tt``. The phase-step response below is the same
-run against the model from the same start, plotted by ``python3 -m ulualf.plots
---step`` with the same run folder.
+The lock transient above is the phase error of the loop bench at tt in its run
+of commit a6a3c60, from the pump's enable through the twelve cycles in lock and
+the step, plotted by ``python3 -m ulualf.plots --run build/benches/loop/tt``.
+The phase-step response below is the same run against the model from its own
+lock point, plotted by ``python3 -m ulualf.plots --step`` with the same run
+folder.
 
 .. image:: step_response.png
 
@@ -443,9 +482,9 @@ before it: its frequency against VCTRL is a quadratic through four free runs
 of the whole transistor loop with the pump disabled (the two that bracket
 5 GHz and two more 40 mV either side of the start), the ring's gate load on
 VCTRL comes from an .ac run of the transistor ring at the start voltage, and
-VBAND from the transistor operating point. In the sign-off run of commit
-85bd0bd the fit gave 2.785 GHz/V and -1.143 GHz/V^2 about 0.33674 V, a worst
-misfit of 0.29 MHz, 10.9 fF of gate load and VBAND 0.4009 V. The run then follows the loop bench's
+VBAND from the transistor operating point. In the loop bench's run of commit
+a6a3c60 the fit gave 2.264 GHz/V and 0.205 GHz/V^2 about 0.32291 V, a worst
+misfit of 0.065 MHz, 10.6 fF of gate load and VBAND 0.3932 V. The run then follows the loop bench's
 own steps on that loop, with the free-running start and the closed loop as two
 runs (the note on the behavioural resume). Its figures are in the ff column
 of the table above, marked as the settling run (model).
@@ -456,10 +495,11 @@ of the table above, marked as the settling run (model).
 Review R7 asks for the loop at ss started at its lock voltage and 3 mV above
 it, with the move of the residual phase error against the predicted move.
 ``make start-offset`` runs the loop bench at ss twice, each started in its own
-free-running start (the second aimed 3 mV above the lock voltage), and the lean
-model from the same two starts, centred on the transistor lock voltage. The
-model's move is the prediction. The runs at commit 85bd0bd gave the figures in
-the following table (schematic, and model for the prediction).
+free-running start (the second aimed 3 mV above the lock voltage), and the
+model from its own lock point and 3 mV above it. The model's move is the
+prediction. The runs at commit 85bd0bd, whose model was the straight line of
+attempt 2 of the note on the model's agreement, gave the figures in the
+following table (schematic, and model for the prediction).
 
 .. list-table:: Start offset at ss (make start-offset, commit 85bd0bd)
    :header-rows: 1
@@ -485,13 +525,12 @@ The transistor loop absorbs the 3 mV start far better than the model predicts:
 its residual moves by 3.2 ps against the model's 10.5 ps, a gap of 69 % of the
 prediction, and the plan's estimate of 16 ps for a 3 mV start is not reached
 either. Both runs stay locked and under 20 ps. Part of the model's larger move
-came from its start. The model then began exactly at its own lock voltage,
-while the transistor loop settles about 2 mV above the VCTRL that C1 holds when
-the pump is enabled, because VCTRL is still recovering from the ring's start
-while the free-running frequency is read. The model now takes that offset from
-the run itself (attempt 3 of the note on the model's agreement), which brought
-its agreement on the phase step at ss from 21.95 to 2.52 %. The start-offset
-runs were not repeated with that model.
+came from the transistor run's start. C1 then held VCTRL about 2 mV below the
+lock voltage at ss, because VCTRL is still recovering from the ring's start
+while the free-running frequency is read. The loop bench now corrects C1's
+preset until the held VCTRL meets the lock voltage (section 4.3), and the
+offset option aims the held VCTRL 3 mV above it. The start-offset runs were not
+repeated with the present bench and model.
 
 4.6 CPU budget
 --------------
@@ -718,8 +757,9 @@ so its four binding rows (frac_cycles, frac_cold_start, frac_spur and
 frac_jitter) had no figure, and they stand in ``signoff/pending`` with that
 reason, as do its four stretch rows and its modulator fault. The review of the
 release also found parts that are not built yet: the rows judged at the trim's
-worst (P7, P9, P14) and the loop bench compared with the model of the other rows
-(P6). The bias and alf benches loaded by their real next stage (P12) were run
+worst (P7, P9, P14). The loop bench compared with the model of the other rows
+(P6) is built, and its figures in section 4.3 come from its own runs, not from
+a sign-off run. The bias and alf benches loaded by their real next stage (P12) were run
 before the last ring, ladder and pfd changes and wait for a run on the present
 tree. Each stands in the pending list as an item of the project's own.
 The other items of the project's own are listed in the following table.
@@ -752,8 +792,15 @@ The other items of the project's own are listed in the following table.
        ss by 0.127 % against the 0.1 % allowed and draws 129 uA more while
        the pump is off; and a ramped join (under 1.3 mV, commit be46b76),
        which brings the pump to its current 155 to 293 ns after PUMP_EN,
-       after the band search has started reading. The model carries the kick
-       in the loop bench's runs, not in the logic's sequences.
+       after the band search has started reading. The model does not carry
+       the kick, and the loop bench holds the loop in lock for twelve
+       reference cycles so that it settles before the step.
+   * - loop_cpu_line
+     - 1329, 1407 and 1259 s at tt, ss and ff against 1080, 1020 and 720 s (loop bench, runs of commit a6a3c60)
+     - The runs shared the machine and cost 16.8 to 18.2 ms a time point at
+       tt and ss, against 9.5 ms in the sign-off run of commit 53eddd3. The
+       model's part fits the whole ring surface, and the settling run at ff
+       spends about 350 s before its loop run. The sign-off was not run again.
    * - pump_search_ss_wire2
      - no figure for spur_wire2 and static_phase_error_wire2 at ss (pump and mismatch benches, sign-off run of commit 53eddd3)
      - The zero-charge search finds net charges that do not rise with the

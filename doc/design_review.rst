@@ -94,20 +94,18 @@ and the item stands in the pending list of the sign-off configuration.
      - The start voltage is bracketed on transistors in the same netlist and
        step and interpolated to 0.5 mV. The run is 400 ns and is judged on
        phase error and cycle counts.
-     - loop bench (prints its start error). It reads the start from 7 to
-       10 ns of its own run, after VCTRL has recovered from the ring's start,
-       and steps REF from a loop held in lock for six reference cycles. In the
-       sign-off run the start errors were 0.065, -0.027 and 0.172 mV (the
-       last in the settling run at ff). The ss runs at 0 and +3 mV are
+     - loop bench (prints its start error and the VCTRL that C1 holds
+       against the lock voltage). It reads both from 7 to 10 ns of its own
+       run, corrects C1's preset until the held VCTRL is within 0.5 mV of the
+       lock voltage, and steps REF from a loop held in lock for twelve
+       reference cycles (datasheet section 4.3). The ss runs at 0 and +3 mV are
        ``make start-offset``, which prints the move of the residual phase
        error beside the lean model's from the same two starts: at commit
        85bd0bd the transistor residual moved from 3.47 to 6.70 ps, against a
        predicted move of 10.5 ps, so the transistor loop absorbs the offset
-       better than both the model and the plan's 16 ps estimate. The model
-       now starts from the run's own lock offset and follows the pump's
-       enable on VREF, and model_agreement is met at every corner (2.52 % at
-       ss, sign-off run of commit dca1756). The start-offset runs were not
-       repeated with that model.
+       better than both the model and the plan's 16 ps estimate. The
+       start-offset runs were not repeated with the present bench, whose
+       model starts from its own lock point (finding P6).
    * - R8
      - In lock FB sampled by CLK_REF reads constant, so the lock detector
        counts no edges.
@@ -302,8 +300,8 @@ design review: the netlists of every block, the control logic and its
 constraints, the model, its fits and every figure that the Python code
 computes, and one clean-clone CI run. The findings that the control logic and
 its benches and the junction areas cover so far are listed in the following
-table. Findings P6 to P9 and P14, on the model's agreement and the rows at the
-trim's worst, are not built yet and stand in the pending list.
+table. Findings P7 to P9 and P14, on the rows at the trim's worst, are not built
+yet and stand in the pending list.
 
 .. list-table:: Findings on the release
    :header-rows: 1
@@ -360,6 +358,20 @@ trim's worst, are not built yet and stand in the pending list.
      - A check too loose to fail
      - The code error is judged against the trim's own terms, 0.78 to 1.25.
      - Logic bench cases code_error_m4 and code_error_m8.
+   * - P6
+     - The loop bench's model replaced the fitted ring surface with a straight
+       line of the bracketed KVCO, centred on an offset read from the
+       transistor run's own waves, and carried the pump's enable kick only
+       there.
+     - A row that cannot fail honestly
+     - The step runs on the model of the model bench from its own lock point
+       at the run's band and code, with the run's REF timing and nothing that
+       the run measured. The transistor run corrects C1's preset until the
+       VCTRL it holds meets the lock voltage, and holds the loop in lock for
+       twelve reference cycles. The gap is a share of the 100 ps step.
+     - Loop bench at tt, ss and ff (datasheet section 4.3), which prints the
+       model's lock VCTRL and the surface's KVCO there beside the transistor
+       run's lock voltage and bracketed KVCO.
    * - P10
      - No transistor carried junction areas, and the kit's cards add none,
        so every drain carried its overlap capacitance alone. With them, the
@@ -408,7 +420,9 @@ trim's worst, are not built yet and stand in the pending list.
      - The layout fault runs synthesis and static timing of the unrouted
        netlist at the slow and fast corners (``make sta``, under a minute).
        The logic bench keeps inside its 13 minutes of CPU with shared runs
-       and a step of its own. The loop run ending 64 reference cycles after
-       the step is not built yet.
+       and a step of its own. The loop run ends 64 reference cycles after
+       the step.
      - The sign-off run's CPU table in the datasheet (section 4.6) and the
-       printed CPU of every bench.
+       printed CPU of every bench. The loop bench prints its CPU beside its
+       line of the budget, and its runs of section 4.3 exceed the line at
+       every corner on a shared machine. The sign-off was not run again.

@@ -138,7 +138,8 @@ SETTLING_RUN = {
 def timed_start(setup, timed, vstart, vsum, label):
     """Self-timed runs from VSTART, each from the start that the one before corrected, until one goes on.
 
-    A run goes on when its start error is within tolerance of timed.aim."""
+    A run goes on when the figure that timed judges (the start error, or the held
+    VCTRL's error in the loop run) is within tolerance of timed.aim."""
     tried, cpu = [], 0.0
     for attempt in range(1, START_TRIES + 1):
         folder, found, spent = loop.timed_run(setup, f"{label}_{attempt}", vstart, vsum, timed)
@@ -236,8 +237,8 @@ def bench_loop(setup, lock):
         cpu += start["cpu"]
         log(f"settling run: start VCTRL {start['vstart']:.5f} V after {start['bracket_runs']} bracketing runs")
 
-    # Lock, then the step. A start offset (review R7) is sought in the run's own
-    # free-running start, and the model then starts as far from its lock voltage.
+    # Lock, then the step. A start offset (review R7) aims the VCTRL that C1 holds
+    # that far above the run's lock voltage, and the model starts as far above its own.
     offset = lock.get("start_offset")
     timed = lock_step(start, offset)
     folder, found, vstart, runs, loop_cpu = timed_start(run, timed, start["vstart"] + (offset or 0.0), start["vsum"],

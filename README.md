@@ -59,6 +59,13 @@ corner's block simulations, with the logic through d_cosim.
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5 % derate | +40.5 ps, +15.9 ps | | | at least 0 | flow | routed layout |
 | flow_violations: detailed-route violations | 0 | | | 0 | flow | routed layout |
 
+The loop bench has changed since that run. Its model is now that of the model
+bench from its own lock point, the agreement is a share of the 100 ps step, and
+the run ends 64 reference cycles after the step. Its own runs of commit
+a6a3c60 gave model_agreement 3.98, 3.96 and 4.34 % and a residual of 4.89,
+6.78 and 7.03 ps at tt, ss and ff (schematic, and the settling run at ff),
+locked at every corner (datasheet, section 4.3).
+
 All 23 binding rows of the integer mode are met at every corner with junction
 areas on every transistor (section 2 of the datasheet), and every stretch row
 that has a figure holds with every wire load doubled. The closest binding row is
@@ -76,8 +83,8 @@ The fractional-N mode (N = NI + F / 2^16) is the work now. Its four rows
 (frac_cycles, frac_cold_start, frac_spur, frac_jitter) have no figure yet and
 stand in `signoff/pending`, which CI prints, so the sign-off ends in SIGNOFF
 OPEN. The list also holds the project's own items: the fractional mode's
-stretch rows and fault, the pump bench's search at ss with wire = 2, the rows at the trim's worst and
-the loop bench's own model (found in the review of the release), the ring's
+stretch rows and fault, the pump bench's search at ss with wire = 2, the rows at the trim's worst
+(found in the review of the release), the loop bench's CPU against its line, the ring's
 gain linearity against the plan's 20 % (three recorded attempts), the listed
 miss of the logic bench (six_steps), and the pump's enable kick. The datasheet (`doc/datasheet.rst`) gives every row at
 every corner with its run and its margin at wire = 1 and 2, the figures of
@@ -96,7 +103,7 @@ make test
 make model CORNER=ss        # fits and cold starts, about 3 minutes of one core
 make logic-bench            # the logic's cases around the model, about 7 minutes of CPU
 make logic                  # the unit, gain trim and reset testbenches in Icarus, about a minute
-make loop CORNER=tt         # the whole transistor loop, about 16 minutes of one core
+make loop CORNER=tt         # the whole transistor loop and its model, about 22 minutes of one core
 make oscillator CORNER=ff   # 16 bands at five VCTRL points, the latched start and the supply pushing, about a minute
 make crossings              # every block bench and the oscillator bench at the four crossing points, two at once
 make margins RUN="sign-off run of commit X"   # rows and wire-load margins from the last sign-off

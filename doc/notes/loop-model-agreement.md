@@ -1,10 +1,12 @@
 # loop: model and transistors on the phase step
 
-The loop bench runs the lean model from the loop run's start and prints the
-largest gap between the two phase-error traces as a share of the transistor
-run's first error after the step (row model_agreement, at most 20 %). Three
-attempts at the bench and the model are recorded below, each with its change,
-its figures and why it fell short.
+The loop bench runs the model of the model bench at the corner from its own
+lock point, with the loop run's REF timing, and prints the largest gap between
+the two phase-error traces after the step as a share of the 100 ps step (row
+model_agreement, at most 20 %). Attempts 1 to 3 compared the run with a model
+that took its oscillator and its start from the transistors. Attempt 4 is the
+present bench. Each attempt is recorded below with its change, its figures and
+what was left.
 
 ## Attempt 1: step at the pump's enable
 
@@ -209,3 +211,108 @@ Their model now takes the start offset from its own run as above, so the
 model's residual in them will move. The pump's enable kick itself stays as it
 is, and the model carries it only in the loop bench's held runs, not in the
 logic's sequences.
+
+## Attempt 4: the model of the other rows from its own lock point
+
+### Cause
+
+Attempt 3 met the row only with a model built for it. Its oscillator was a
+straight line with the KVCO bracketed on the transistor loop, centred on an
+offset read from the transistor run's own free-running window, and its VREF
+followed the cp enable fit. The bandwidth, peaking, cold-start and jitter rows
+use the fitted ring surface with VREF fixed, and that surface was never
+compared on the step. The offset that attempt 3 copied was a fault of the
+transistor run, not of the model: C1 held VCTRL about 2 mV below the lock
+voltage at ss, so the loop was not in lock when the step came.
+
+### Change
+
+- The transistor run corrects C1's preset, not the free-running frequency.
+  ngspice reads in the free-running window the lock voltage (mean VCTRL between
+  the ring's first and last edges there, less the start error) and the VCTRL
+  that C1 will hold (the summing node's mean there plus the voltage across C1
+  at 9.99 ns), and prints their difference as held_error_v. Outside 0.5 mV the
+  run ends and starts again with C1's preset moved by that difference. The
+  ring's pull on VCTRL at its start does not depend on the preset, so one
+  correction was enough at every corner.
+- The model is that of the model bench (`model.fit_corner` with the ring
+  surface, `model.oscillator`, VREF fixed at its fit). It starts settled at
+  the VCTRL where the surface meets 5 GHz at the run's band (`model.lock_point`)
+  and takes from the run its band, code, divider, REF timing and PUMP_EN time,
+  nothing that the run measured. `loop.start_offset` and the enable fit are no
+  longer used by the bench.
+- `measure.step_agreement` divides the largest gap by the step. Before, it
+  divided by the transistor trace's first error after the step (90.8 to
+  96.6 ps in these runs), so a loop with an error left at the step's edge
+  moved its own normaliser.
+- The run ends 64 reference cycles (204.8 ns) after the step.
+
+### Figures, six cycles in lock
+
+The transistor runs came from the loop bench at commit 6097ad6
+(`python3 -m ulualf.benches loop --corner tt|ss|ff`, schematic at tt and ss,
+the settling run at ff, run side by side on the shared machine), and the model
+from `--model-only` at commit baa243c against those runs. Their figures are
+listed in the following table.
+
+| Figure | tt | ss | ff (settling run) |
+|---|---|---|---|
+| step_agreement_pct | 5.689 | 9.170 | 4.776 |
+| worst edge (ns) | 31.71 (the step's edge) | 31.74 (the step's edge) | 217.5 (the last) |
+| locked | 1 | 1 | 1 |
+| residual phase error, last 32 cycles, transistors and model (ps) | 4.844, 8.674 | 6.365, 9.793 | 6.606, 9.284 |
+| first phase error after the step, transistors and model (ps) | 94.40, 100.1 | 90.84, 100.0 | 96.62, 100.1 |
+| phase error at the last edge before the step, transistors (ps) | -7.6 | -10.9 | -4.5 |
+| C1's preset, start runs | 0.33950 V, 2 | 0.38412 V, 2 | 0.32362 V, 2 |
+| lock voltage and held VCTRL, transistors (V) | 0.33910, 0.33905 | 0.38343, 0.38349 | 0.32301, 0.32338 |
+| model's lock VCTRL (V) | 0.34441 | 0.38490 | 0.32274 |
+| KVCO, bracketed on transistors and surface at the model's lock (GHz/V) | 1.944, 1.948 | 1.334, 1.372 | 2.229, 2.234 |
+| CPU of the loop runs, of the model's part (s) | 1140, 128 | 1117, 122 | 809, 124 |
+
+The first runs of the corrected bench held VCTRL 0.885, 2.746 and 0.746 mV
+below the lock voltage at tt, ss and ff. The second runs came within 0.05,
+0.05 and 0.37 mV.
+
+The surface puts lock 5.3 mV above the transistor loop at tt and 1.5 mV above
+it at ss, and its KVCO there is 0.2 % and 2.8 % over the bracketed one. The
+row is met at every corner. The largest gap at tt and ss lies at the step's
+first edge, where the transistor loop still carried the pump's enable kick
+(-7.6 and -10.9 ps, against a settled error of about -4 and -6 ps), which the
+model with VREF fixed does not have. The loop bench now holds the loop in lock
+for twelve reference cycles.
+
+### Figures, twelve cycles in lock
+
+The whole loop bench was run again at commit a6a3c60 with twelve cycles in
+lock (`python3 -m ulualf.benches loop --corner tt|ss|ff`, schematic at tt and
+ss, the settling run at ff, side by side on the shared machine). Its figures
+are listed in the following table. The start runs gave the same presets,
+held VCTRL and KVCO as before, and the model the same lock point.
+
+| Figure | tt | ss | ff (settling run) |
+|---|---|---|---|
+| step_agreement_pct | 3.981 | 3.957 | 4.344 |
+| worst edge (ns) | 178.9 | 127.7 | 172.7 |
+| locked | 1 | 1 | 1 |
+| residual phase error, last 32 cycles, transistors and model (ps) | 4.888, 8.685 | 6.778, 9.769 | 7.027, 9.282 |
+| first phase error after the step, transistors and model (ps) | 100.2, 100.1 | 97.89, 100.0 | 99.62, 100.1 |
+| phase error at the last edge before the step, transistors (ps) | -0.3 | -3.0 | 1.1 |
+| model's lock VCTRL (V), and the run's lock voltage | 0.34441, 0.33910 | 0.38490, 0.38343 | 0.32274, 0.32301 |
+| KVCO, surface at the model's lock and bracketed (GHz/V) | 1.948, 1.944 | 1.372, 1.334 | 2.234, 2.229 |
+| loop run: time points, CPU a point (ms) | 64750, 16.81 | 64758, 18.20 | 90122, 8.33 |
+| CPU of the loop runs, of the model's part, of the bench (s) | 1089, 131, 1329 | 1178, 128, 1407 | 751, 154, 1259 |
+| CPU budget of the loop's line (s) | 1080 | 1020 | 720 |
+
+With the kick settled, the largest gap moved from the step's edge to the
+undershoot. The model falls to -8.7 ps at tt and -9.8 ps at ss, where the
+transistor loop falls to -4.9 and -6.8 ps, and it returns more slowly. The row
+is met at every corner with at least 15 points to spare.
+
+The bench exceeds its CPU line at every corner. The loop runs took 16.8 and
+18.2 ms a time point at tt and ss with 7 to 9 processes on the 8 cores,
+against 9.5 ms in the sign-off run of commit 53eddd3. The model's part now
+fits the whole ring surface (121 to 153 s), against 17 to 26 s for the load
+alone in attempt 3. At ff the operating point, bracketing and oscillator-fit
+runs of the settling run take another 354 s. The sign-off was not run again, so the CPU
+on the machine that runs CI is not known.
+
