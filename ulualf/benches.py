@@ -58,9 +58,9 @@ LOCK_POINTS = {
 # stepping alone fails after 10 s and gmin stepping succeeds in 7 s.
 SOURCE_STEPPING = {"tt": True, "ss": True, "ff": False}
 PHASE_STEP = 100e-12
-# Reference cycles in lock before the step. The pump's enable kick leaves the loop
-# 4 to 5 ps off its settled error after six cycles at tt and ss, which the model,
-# with VREF fixed, does not carry; after twelve about 1 ps is left.
+# Reference cycles in lock before the step. The pump's enable kick, which the model
+# with VREF fixed does not carry, left the transistor loop at -7.6 and -10.9 ps
+# after six cycles at tt and ss, and at -0.3 and -3.0 ps after twelve.
 LOCK_CYCLES = 12
 AFTER_STEP = 64 * loop.REFERENCE_PERIOD  # the run ends 64 reference cycles after the step
 CYCLES_HALF = 5
@@ -310,7 +310,7 @@ def cpu_figures(setup, cpu):
 
 
 # ---- model against a kept loop run ---------------------------------------------------
-# The model's part alone costs 20 to 100 s, against over 30 minutes for the whole
+# The model's part alone costs 120 to 160 s, against over 20 minutes for the whole
 # bench. It takes the start, KVCO and timing again from the decks, logs and waves
 # that the loop bench left in its run folder, and repeats the bench's arithmetic.
 KEPT_VCTRL = re.compile(r"v\(xdut\.xalf\.rc1\)=([-+0-9.eE]+)")
