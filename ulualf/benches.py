@@ -58,11 +58,16 @@ LOCK_POINTS = {
 # stepping alone fails after 10 s and gmin stepping succeeds in 7 s.
 SOURCE_STEPPING = {"tt": True, "ss": True, "ff": False}
 PHASE_STEP = 100e-12
-LOCK_CYCLES = 6  # reference cycles in lock before the step, where the pump's enable kick settles
-AFTER_STEP = 390e-9
+# Reference cycles in lock before the step. The pump's enable kick, which the model
+# with VREF fixed does not carry, left the transistor loop at -7.6 and -10.9 ps
+# after six cycles at tt and ss, and at -0.3 and -3.0 ps after twelve.
+LOCK_CYCLES = 12
+AFTER_STEP = 64 * loop.REFERENCE_PERIOD  # the run ends 64 reference cycles after the step
 CYCLES_HALF = 5
 CYCLE_OFFSET = 20e-12
 START_TRIES = 3
+# CPU of a loop run at each corner, from the sign-off's budget; ff is the settling run
+LOOP_CPU_BUDGET = {"tt": 18 * 60.0, "ss": 17 * 60.0, "ff": 12 * 60.0}
 
 
 def log(message):
@@ -133,37 +138,46 @@ SETTLING_RUN = {
 def timed_start(setup, timed, vstart, vsum, label):
     """Self-timed runs from VSTART, each from the start that the one before corrected, until one goes on.
 
-    A run goes on when its start error is within tolerance of timed.aim."""
+    A run goes on when the figure that timed judges (the start error, or the held
+    VCTRL's error in the loop run) is within tolerance of timed.aim."""
     tried, cpu = [], 0.0
     for attempt in range(1, START_TRIES + 1):
         folder, found, spent = loop.timed_run(setup, f"{label}_{attempt}", vstart, vsum, timed)
         cpu += spent
         tried.append((vstart, found["free_hz"]))
+        held = f", held VCTRL {found['held_error_v'] * 1e3:.3f} mV from lock" if "held_error_v" in found else ""
         log(f"start VCTRL {vstart:.5f} V: free-running {found['free_hz'] / 1e9:.5f} GHz,"
-            f" start error {found['start_error_v'] * 1e3:.3f} mV")
+            f" start error {found['start_error_v'] * 1e3:.3f} mV{held}")
         if "start_retry" not in found:
             return folder, found, vstart, len(tried), cpu
-        vstart = loop.next_start(tried, setup.target_hz + timed.aim * timed.kvco, timed.kvco)
+        vstart = timed.corrected(tried, found, setup.target_hz)
     raise measure.MeasurementError(f"no start within {timed.tolerance * 1e3:g} mV in {START_TRIES} runs")
 
 
-def model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre=None):
-    """The lean model from the loop run's start and timing, and its largest gap to the run after the step."""
-    fits = model.fit_corner(setup, surface=False, enable=True)
+def model_agreement(setup, run, result, pump_on, fb_delay, stop, offset=0.0):
+    """The model of the model bench at the corner, from its own lock point with the loop run's REF timing,
+    and its largest gap to the run after the step.
+
+    The model takes the run's band, code and divider, its REF timing and PUMP_EN, and
+    nothing that the run measured."""
+    fits = model.fit_corner(setup)
+    surface = model.oscillator(fits)
     folder = pathlib.Path(setup.folder) / "model_step"
-    response = model.step_response(fits, folder, run.band, run.code, run.ratio, vstart, kvco, PHASE_STEP, stop,
-                                   pump_on, fb_delay=fb_delay, lock_cycles=LOCK_CYCLES, centre=centre)
+    response = model.step_response(fits, surface, folder, run.band, run.code, run.ratio, PHASE_STEP, stop, pump_on,
+                                   fb_delay=fb_delay, lock_cycles=LOCK_CYCLES, start_offset=offset)
     np.savetxt(folder / "phase_error.txt", np.column_stack([response["times"], response["errors"]]),
                header="reference edge (s), FB minus REF (s)")
 
-    # From the step on, as a share of the first error after it
+    # From the step on, as a share of the step
     first = result["step_index"]
     stepped = response["times"] > response["step_time"] - loop.REFERENCE_PERIOD / 2
     times, errors = result["times"][first:], result["errors"][first:]
     agreement = measure.step_agreement(times, errors, response["times"][stepped], response["errors"][stepped],
-                                       loop.REFERENCE_PERIOD, minimum=len(errors) - 1)
+                                       loop.REFERENCE_PERIOD, PHASE_STEP, minimum=len(errors) - 1)
     agreement.update(first_error=float(response["errors"][stepped][0]), fit_cpu=fits["cpu_s"],
-                     run_cpu=response["cpu"], residual=measure.residual(response["errors"]))
+                     run_cpu=response["cpu"], residual=measure.residual(response["errors"]),
+                     vlock=response["vlock"], kvco=response["kvco"],
+                     lock_error=float(np.max(np.abs(response["errors"][~stepped]))) if np.any(~stepped) else 0.0)
     return agreement
 
 
@@ -171,6 +185,13 @@ def lock_step(start, offset):
     """Timing of the loop run from its bracketed start: cycles in lock, then the step."""
     return loop.LockStep(kvco=start["kvco"], offset=loop.REF_EDGE / 2 - start["ref_delay"], lock=LOCK_CYCLES,
                          step=PHASE_STEP, after=AFTER_STEP, aim=offset or 0.0)
+
+
+def held_figures(found):
+    """The run's lock voltage and the VCTRL that C1 held, from its free-running start."""
+    figure("lock_vctrl_v", found["lock_vctrl_v"], ".5f")
+    figure("held_vctrl_v", found["held_vctrl_v"], ".5f")
+    figure("held_error_mv", found["held_error_v"] * 1e3, ".4g")
 
 
 def analyse_loop_run(run, timed, found, folder):
@@ -181,6 +202,10 @@ def analyse_loop_run(run, timed, found, folder):
     time_points, waves = loop.read_waves(folder, stop)
     result = loop.lock_analysis(time_points, waves, run.vdd, run.n, pump_on,
                                 step_at=timed.step_time(anchor) - loop.REFERENCE_PERIOD / 2)
+    if not 0.5 * timed.step < result["first_error"] < 1.5 * timed.step:
+        raise measure.MeasurementError(f"the first error after the step reads {result['first_error'] * 1e12:.1f} ps,"
+                                       f" so the run's step is not where the timing of {timed.lock} cycles in lock"
+                                       " puts it")
     return anchor, pump_on, stop, time_points, waves, result
 
 
@@ -212,8 +237,8 @@ def bench_loop(setup, lock):
         cpu += start["cpu"]
         log(f"settling run: start VCTRL {start['vstart']:.5f} V after {start['bracket_runs']} bracketing runs")
 
-    # Lock, then the step. A start offset (review R7) is sought in the run's own
-    # free-running start, and the model then starts as far from its lock voltage.
+    # Lock, then the step. A start offset (review R7) aims the VCTRL that C1 holds
+    # that far above the run's lock voltage, and the model starts as far above its own.
     offset = lock.get("start_offset")
     timed = lock_step(start, offset)
     folder, found, vstart, runs, loop_cpu = timed_start(run, timed, start["vstart"] + (offset or 0.0), start["vsum"],
@@ -231,6 +256,7 @@ def bench_loop(setup, lock):
     if offset is not None:
         figure("start_offset_mv", offset * 1e3, ".4g")
     figure("start_vctrl_v", vstart, ".5f")
+    held_figures(found)
     figure("start_runs", runs, "d")
     figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
     figure("band", run.band, "d")
@@ -244,39 +270,47 @@ def bench_loop(setup, lock):
     figure("max_step_ps", run.max_step * 1e12, ".3g")
     cpu += loop_cpu
 
-    # Model from the same start and timing. Its oscillator meets the target as far
-    # above its start as the run's lock voltage lies above the VCTRL that C1 held at
-    # PUMP_EN. The ring's start pulls VCTRL down and the filter is still recovering
-    # when the free-running frequency is read, so at ss the two differ by about 2 mV.
+    # The model of the model bench, from its own lock point
     if not setup.behavioural:
-        centre = vstart + loop.start_offset(time_points, waves, run.vdd, (timed.check_settle, timed.check_stop),
-                                            found["start_error_v"], pump_on)
-        cpu += agreement_figures(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on,
-                                 stop, centre, settling)
+        cpu += agreement_figures(setup, run, result, pump_on, anchor - timed.offset - pump_on, stop, offset, settling)
 
-    figure("cpu_s", cpu, ".4g")
+    cpu_figures(setup, cpu)
     solver_fallbacks(setup, run)
 
 
-def agreement_figures(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre, settling):
+def agreement_figures(setup, run, result, pump_on, fb_delay, stop, offset, settling):
     """The model's part of the loop bench; returns its CPU."""
-    agreement = model_agreement(setup, run, vstart, kvco, result, pump_on, fb_delay, stop, centre)
+    agreement = model_agreement(setup, run, result, pump_on, fb_delay, stop, offset or 0.0)
     model_cpu = agreement["fit_cpu"] + agreement["run_cpu"]
     log(f"model against the {'settling' if settling else 'transistor'} run from the step: largest gap"
-        f" {agreement['share'] * 100:.3g} % of the first error, at {agreement['worst_time'] * 1e9:.1f} ns")
+        f" {agreement['share'] * 100:.3g} % of the step, at {agreement['worst_time'] * 1e9:.1f} ns")
     figure("step_agreement_pct", agreement["share"] * 100, ".4g")
     figure("agreement_against_settling_run", int(settling), "d")
     figure("agreement_edges", agreement["compared"], "d")
-    figure("model_start_offset_mv", (centre - vstart) * 1e3, ".4g")
+    figure("agreement_worst_ns", agreement["worst_time"] * 1e9, ".4g")
+    figure("model_vlock_v", agreement["vlock"], ".5f")
+    figure("model_kvco_ghz_per_v", agreement["kvco"] / 1e9, ".4g")
     figure("model_first_phase_error_ps", agreement["first_error"] * 1e12, ".4g")
+    figure("model_lock_phase_error_ps", agreement["lock_error"] * 1e12, ".4g")
     figure("model_residual_phase_error_ps", agreement["residual"] * 1e12, ".4g")
     figure("model_fit_cpu_s", agreement["fit_cpu"], ".4g")
     figure("model_cpu_s", model_cpu, ".4g")
     return model_cpu
 
 
+def cpu_figures(setup, cpu):
+    """The bench's CPU beside its line of the CPU budget, where the corner has one."""
+    figure("cpu_s", cpu, ".4g")
+    budget = LOOP_CPU_BUDGET.get(setup.corner)
+    if budget is None:
+        log(f"the CPU budget has no loop line for corner {setup.corner}, so none is printed")
+        return
+    figure("cpu_budget_s", budget, ".4g")
+    log(f"CPU {cpu:.0f} s against the {budget:.0f} s of the loop's line at {setup.corner}")
+
+
 # ---- model against a kept loop run ---------------------------------------------------
-# The model's part alone costs 20 to 100 s, against over 30 minutes for the whole
+# The model's part alone costs 120 to 160 s, against over 20 minutes for the whole
 # bench. It takes the start, KVCO and timing again from the decks, logs and waves
 # that the loop bench left in its run folder, and repeats the bench's arithmetic.
 KEPT_VCTRL = re.compile(r"v\(xdut\.xalf\.rc1\)=([-+0-9.eE]+)")
@@ -322,18 +356,19 @@ def kept_start(run):
             "ref_delay": delay}
 
 
-def kept_loop_run(run, start, aim, split=False):
+def kept_loop_run(run, start, timed, split=False):
     """The loop run that went on, its printed start figures and its start VCTRL, as timed_start found them.
 
     A SPLIT run (the settling run) keeps its waves in the placed run that follows it."""
     attempts = numbered(run.folder, "loop")
     if not attempts:
         raise measure.MeasurementError(f"no loop run in {run.folder}")
-    vstart, tried = start["vstart"] + aim, []
+    vstart, tried = start["vstart"] + timed.aim, []
     for index, folder in enumerate(attempts):
         found = spice.figures((folder / f"{folder.name}.log").read_text()) \
             if (folder / f"{folder.name}.log").is_file() else {}
-        missing = [key for key in ("free_hz", "start_error_v", "ref_anchor_ns", "pump_at_ns") if key not in found]
+        missing = [key for key in dict.fromkeys(("free_hz", "start_error_v", timed.judged, "ref_anchor_ns",
+                                                 "pump_at_ns")) if key not in found]
         if missing:
             raise measure.MeasurementError(f"the {folder.name} run printed no {', '.join(missing)}")
         if abs(kept_vctrl(folder / f"{folder.name}.sp") - vstart) > 2e-6:
@@ -345,7 +380,7 @@ def kept_loop_run(run, start, aim, split=False):
             placed = folder.with_name(f"{folder.name}_placed")
             return (placed if split else folder), found, vstart
         tried.append((vstart, found["free_hz"]))
-        vstart = loop.next_start(tried, run.target_hz + aim * start["kvco"], start["kvco"])
+        vstart = timed.corrected(tried, found, run.target_hz)
 
 
 def bench_loop_model(setup, lock):
@@ -356,19 +391,20 @@ def bench_loop_model(setup, lock):
     run = dataclasses.replace(setup, folder=pathlib.Path(setup.folder) / "settling") if settling else setup
     offset = lock.get("start_offset")
     start = kept_start(run)
-    folder, found, vstart = kept_loop_run(run, start, offset or 0.0, split=settling)
     timed = lock_step(start, offset)
+    folder, found, vstart = kept_loop_run(run, start, timed, split=settling)
     anchor, pump_on, stop, time_points, waves, result = analyse_loop_run(run, timed, found, folder)
     log(f"kept {'settling' if settling else 'transistor'} run {folder}: start VCTRL {vstart:.5f} V,"
         f" KVCO {start['kvco'] / 1e9:.4g} GHz/V, first error {result['first_error'] * 1e12:.4g} ps")
-    figure("start_vctrl_v", vstart, ".5f")
-    figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
-    figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
+    figure("locked", result["locked"], "d")
     figure("residual_phase_error_ps", result["residual"] * 1e12, ".4g")
-    centre = vstart + loop.start_offset(time_points, waves, run.vdd, (timed.check_settle, timed.check_stop),
-                                        found["start_error_v"], pump_on)
-    cpu = agreement_figures(setup, run, vstart, start["kvco"], result, pump_on, anchor - timed.offset - pump_on, stop,
-                            centre, settling)
+    figure("first_phase_error_ps", result["first_error"] * 1e12, ".4g")
+    figure("lock_phase_error_ps", float(np.max(np.abs(result["errors"][:result["step_index"]]))) * 1e12, ".4g")
+    figure("start_vctrl_v", vstart, ".5f")
+    held_figures(found)
+    figure("kvco_ghz_per_v", start["kvco"] / 1e9, ".4g")
+    figure("after_step_ns", (stop - timed.step_time(anchor)) * 1e9, ".4g")
+    cpu = agreement_figures(setup, run, result, pump_on, anchor - timed.offset - pump_on, stop, offset, settling)
     figure("cpu_s", cpu, ".4g")
 
 

@@ -490,37 +490,6 @@ def lock_analysis(time, waves, vdd, n, pump_on, step_at=None, window=32):
     }
 
 
-def start_offset(time, waves, vdd, window, start_error, pump_on):
-    """How far the loop's lock voltage lies above the VCTRL that C1 holds when PUMP_EN rises.
-
-    The free-running ring ran START_ERROR (in volts of VCTRL) off the target over WINDOW,
-    while VCTRL was still recovering from the ring's start. The lock voltage is the mean
-    VCTRL between the ring's first and last rising edges there, less START_ERROR. Once no
-    current flows in R1, VCTRL rests at the summing node plus the voltage across C1. The
-    held VCTRL takes the summing node's mean over the window and C1's voltage at PUMP_EN,
-    because the detector's clearing pulse moves the summing node just before PUMP_EN."""
-    time = np.asarray(time, dtype=float)
-    names = ("vctrl", "rc1", "sum")
-    values = {name: np.asarray(waves[name], dtype=float) for name in names}
-    if any(value.shape != time.shape or not np.all(np.isfinite(value)) for value in values.values()):
-        raise measure.MeasurementError("VCTRL, rc1 and sum must be finite waveforms on the run's time points")
-    if not (time[0] <= window[0] < window[1] < pump_on <= time[-1]):
-        raise measure.MeasurementError("the free-running window must lie inside the run, before PUMP_EN")
-    edges = measure.crossings(time, waves["clk_out"], vdd / 2)
-    edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    if len(edges) < 3:
-        raise measure.MeasurementError(f"{len(edges)} ring edges in the free-running window, too few")
-    inside = time[(time > edges[0]) & (time < edges[-1])]
-    grid = np.concatenate([[edges[0]], inside, [edges[-1]]])
-
-    def mean(name):
-        return np.trapezoid(np.interp(grid, time, values[name]), grid) / (edges[-1] - edges[0])
-
-    lock = mean("vctrl") - start_error
-    across = np.interp(pump_on, time, values["rc1"] - values["sum"])
-    return float(lock - (mean("sum") + across))
-
-
 # ---- cycles run --------------------------------------------------------------------
 # One run serves the cycles bench. The loop runs free with REF and PUMP_EN parked,
 # then the run stops and reads its own ring frequency and last FB edge. When the start
@@ -554,9 +523,18 @@ class Cycles:
     split: bool = False  # end at the free-running start, for a second run that starts over with REF placed
     placed: tuple | None = None  # (REF anchor, PUMP_EN) in ns, fixed from time zero
 
+    judged = "start_error_v"  # the printed figure held within tolerance of AIM
+
     @property
     def cycles(self):
         return 2 * self.half
+
+    def held_lines(self):
+        return []
+
+    def corrected(self, tried, found, target_hz):
+        """The next start VCTRL after the (VCTRL, free-running frequency) pairs TRIED, the last of which printed FOUND."""
+        return next_start(tried, target_hz + self.aim * self.kvco, self.kvco)
 
     def earliest_anchor(self):
         return self.check_stop + PARK_MARGIN + CLEAR_RISE * REFERENCE_PERIOD
@@ -643,7 +621,8 @@ class Cycles:
             f"let pump_at_ns = ref_anchor_ns - {PUMP_LEAD * period * 1e9:.6f}",
             f"let finish = ref_anchor_ns * 1e-9 + {self.finish():.6e}",
             "print ring_cycles free_hz start_error_v fb_period fb_anchor ref_anchor_ns pump_at_ns finish",
-            f"if abs(start_error_v - {self.aim:.6g}) > {self.tolerance:g}",
+            *self.held_lines(),
+            f"if abs({self.judged} - {self.aim:.6g}) > {self.tolerance:g}",
             "  let start_retry = 1",
             "  print start_retry",
             *(["else", *closed] if closed else []),
@@ -662,7 +641,35 @@ class LockStep(Cycles):
     offset: float = 0.0
     lock: int = 6
     step: float = 100e-12
-    after: float = 390e-9  # from the stepped train's first edge to the end of the run
+    after: float = 64 * REFERENCE_PERIOD  # from the stepped train's first edge to the end of the run
+
+    judged = "held_error_v"
+
+    def held_lines(self):
+        """How far the VCTRL that C1 will hold at PUMP_EN lies from the ring's lock voltage.
+
+        The ring's start pulls VCTRL down through its gates, and the filter is still
+        recovering over the free-running window, so the ring's frequency there does not
+        show where C1 leaves VCTRL. The lock voltage is the window's mean VCTRL less the
+        start error. Once no current flows in R1, VCTRL rests at the summing node plus
+        the voltage across C1, taken at the end of the window."""
+        at = self.check_stop - 10e-12
+        return [
+            "meas tran vctrl_mean avg v(xdut.vctrl) from=$&ring_first to=$&ring_last",
+            "meas tran sum_mean avg v(xdut.xalf.sum) from=$&ring_first to=$&ring_last",
+            f"meas tran rc1_held find v(xdut.xalf.rc1) at={at:.6e}",
+            f"meas tran sum_held find v(xdut.xalf.sum) at={at:.6e}",
+            "let lock_vctrl_v = vctrl_mean - start_error_v",
+            "let held_vctrl_v = sum_mean + rc1_held - sum_held",
+            "let held_error_v = held_vctrl_v - lock_vctrl_v",
+            "print lock_vctrl_v held_vctrl_v held_error_v",
+        ]
+
+    def corrected(self, tried, found, target_hz):
+        """C1's preset moved by the held VCTRL's error: the ring's pull on VCTRL does not depend on it."""
+        if "held_error_v" not in found:
+            raise measure.MeasurementError("the run printed no held_error_v, so its start cannot be corrected")
+        return float(tried[-1][0] - (found["held_error_v"] - self.aim))
 
     def step_time(self, anchor):
         """Nominal rise of the first REF edge of the step."""
@@ -726,9 +733,10 @@ def timed_run(setup, name, vstart, vsum, timed):
     split = bool(setup.behavioural)
     folder, found, cpu = run_deck(setup, name, stop=None, pulses=[], timed=dataclasses.replace(timed, split=split),
                                   initial=initial)
-    missing = [key for key in ("free_hz", "start_error_v", "ref_anchor_ns", "pump_at_ns") if key not in found]
+    missing = [key for key in ("free_hz", "start_error_v", timed.judged, "ref_anchor_ns", "pump_at_ns")
+               if key not in found]
     if missing:
-        raise spice.SimulationFailed(f"the {name} run did not print {', '.join(missing)}", cpu)
+        raise spice.SimulationFailed(f"the {name} run did not print {', '.join(dict.fromkeys(missing))}", cpu)
     if split and "start_retry" not in found:
         placed = dataclasses.replace(timed, placed=(found["ref_anchor_ns"], found["pump_at_ns"]))
         folder, _, spent = run_deck(setup, f"{name}_placed", stop=None, pulses=[], timed=placed, initial=initial)
