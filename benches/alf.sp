@@ -188,8 +188,12 @@ Cw_lo_logic  lo_logic    0  {1f * wire * cscale}
 * failed in gmin and source stepping at some hold voltages and passed at others
 * (ff), so it is raised to 1000. At ff, -40 C and 0.735 V with slow passives
 * every operating point failed with 1 GOhm shunts (a floating node inside the
-* UPB buffer cell) and passed with 10 GOhm.
+* UPB buffer cell) and passed with 10 GOhm, while at tt the operating point at
+* VCTRL = VDD - 0.08 V fails with 10 GOhm and passes with 1 GOhm. The bench runs
+* again with the fallback options where the first run fails, and prints
+* fallback_options.
 .options method=trap reltol=1e-4 itl1=1000 rshunt=1e10
+* fallback options: .options method=trap reltol=1e-4 itl1=1000 rshunt=1e9
 
 .control
 

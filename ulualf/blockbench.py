@@ -15,6 +15,28 @@ from . import kitcells, spice
 from .corners import BUILD, ROOT, header
 
 
+FALLBACK = "* fallback options:"
+
+
+def fallback_deck(text):
+    """The deck with its .options line replaced by the one its fallback comment names, or None.
+
+    A deck may carry one line '* fallback options: .options ...', for operating points
+    that converge with one set of options at some corners and only with another at
+    others. The bench then runs once more with those options after a failed run."""
+    lines = text.splitlines()
+    fallbacks = [line[len(FALLBACK):].strip() for line in lines if line.startswith(FALLBACK)]
+    if not fallbacks:
+        return None
+    if len(fallbacks) > 1 or not fallbacks[0].startswith(".options "):
+        raise ValueError(f"a deck names one '{FALLBACK} .options ...' line at most")
+    options = [index for index, line in enumerate(lines) if line.startswith(".options ")]
+    if len(options) != 1:
+        raise ValueError(f"a deck with a fallback holds one .options line, not {len(options)}")
+    lines[options[0]] = fallbacks[0]
+    return "\n".join(lines) + "\n"
+
+
 def run(name, corner="tt", wire=None, quiet=False):
     deck = ROOT / "benches" / f"{name}.sp"
     if not deck.is_file():
@@ -23,7 +45,18 @@ def run(name, corner="tt", wire=None, quiet=False):
     folder.mkdir(parents=True, exist_ok=True)
     cells = kitcells.write(folder / "kit_cells.spice")
     (folder / "corner.spice").write_text(header(corner, wire) + f".include {cells}\n")
-    found, log, cpu = spice.run(deck.read_text(), folder, name=name)
+    text = deck.read_text()
+    fallback = fallback_deck(text)
+    try:
+        found, log, cpu = spice.run(text, folder, name=name)
+        found["fallback_options"] = 0
+    except spice.SimulationFailed as failed:
+        if fallback is None:
+            raise
+        print(f"first run failed, run again with the fallback options: {failed}", file=sys.stderr)
+        found, log, cpu = spice.run(fallback, folder, name=name)
+        found["fallback_options"] = 1
+        cpu += failed.cpu
     if not quiet:
         for key, value in found.items():
             print(f"{key} = {value:.6g}")
