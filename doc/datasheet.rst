@@ -688,10 +688,8 @@ CORNER`` (``make bench-NAME CORNER=...``).
 Every block bench was run again at tt, ss and ff with junction areas on every
 transistor, by ``python3 -m ulualf.crossings --points tt,ss,ff --table
 doc/tables/blocks.csv``, which judges each block's targets (the targets of the
-crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, of commit 860a875 for the div and vpre benches with their node shunts, and of commit 4be69d0 for the alf and bias benches, the bias bench with its shunts), and at the four crossing points (section 6, crossings).
-The tables of the pfd and band_dac below come from those runs. The
-tables of the alf and bias come from their benches with their real next stage,
-run with junction areas before the last ring, ladder and pfd changes. The
+crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, of commit 860a875 for the div and vpre benches with their node shunts, and with the netlists of commit 74f47c0 for the alf and bias benches with their real next stage), and at the four crossing points (section 6, crossings).
+The tables of the pfd, band_dac, alf and bias below come from those runs. The
 tables of the cp, ring, outbuf, div, cmp and vpre come from their runs before
 junction areas were added, and are kept for the figures that the targets do
 not cover.

@@ -438,9 +438,11 @@ following table with the fix and the run that covers each.
      - The bias bench loads its outputs with the whole cp and alf, and the
        alf bench takes VREF from the cp's replica and drives the ring, the
        outbuf and the comparators (the divider in its transient only).
-     - The bias and alf benches at tt, ss, ff and the four crossing points,
-       run before the last ring, ladder and pfd changes (pending list:
-       alf_bias_rerun).
+     - The bias and alf benches at tt, ss, ff and the four crossing points
+       with the netlists of commit 74f47c0 (block targets and crossings
+       tables). The alf's unity-gain frequency is 413 MHz at ss against the
+       400 MHz of the plan, and its phase margin in the filter 53.8 to
+       60.8 deg.
    * - P13
      - The clean-clone CI of the release took 63 minutes of wall time on 8
        cores, led by the loop at tt and by the layout fault, which reran the

@@ -16,9 +16,9 @@ The bias bench loads each output with the block that receives it in the PLL. IBI
 3. Results
 ~~~~~~~~~~
 
-The figures in the following table are schematic results of ``python3 -m ulualf.blockbench bias --corner C`` at commit be8e366, at the sign-off corners and at the crossing points of the crossings page.
+The figures in the following table are schematic results of the bias bench with the netlists of commit 74f47c0, run by ``python3 -m ulualf.crossings --benches alf,bias --update`` at the sign-off corners (with ``--table doc/tables/blocks.csv``) and at the crossing points of the crossings page, with other runs on the same machine. The runs of commit be8e366, on the ring, ladder and pfd before their last change, gave the same figures to the digits shown.
 
-.. list-table:: Bias bench at the corners and crossing points (schematic, commit be8e366)
+.. list-table:: Bias bench at the corners and crossing points (schematic, netlists of commit 74f47c0)
    :header-rows: 1
 
    * - Figure (bias bench, schematic)
@@ -256,13 +256,13 @@ The figures in the following table are schematic results of ``python3 -m ulualf.
      - 15.8
      -
    * - Bench CPU time (s)
-     - 44
-     - 34
-     - 44
-     - 43
-     - 31
+     - 49
+     - 57
      - 54
      - 46
+     - 44
+     - 47
+     - 64
      -
 
 Both currents lie between -0.5 % and +3.8 % of 0.5 VDD / RB at every point, inside the +-7 % that the gain trim allows for the bias and the mirror. IBIAS_ALF reads 1.3 to 3.2 % above IBIAS_CP, because the alf's input (8 fins by 8 fingers at l = 42 nm) holds its pin 67 to 116 mV below the cp's (10 fins at l = 84 nm), and each output gains about 2 % a 100 mV of drain voltage. A diode of 8 fins at l = 63 nm in place of the alf holds that pin as high as the cp's and reads IBIAS_ALF 1.5 % low at tt (10.08 uA against 10.24 uA, bias bench of commit d167c9b). IBIAS_CP with EN low includes the 1 GOhm shunt's current, which sets its sign at ff.

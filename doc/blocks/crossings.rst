@@ -112,12 +112,10 @@ The results are given in the following table (schematic, with junction areas
 on every transistor: ``make crossings`` at commit 0e76c10, the div and vpre
 benches run again at commit 860a875 with their node shunts, with ``python3 -m
 ulualf.crossings --benches div,vpre --update``, which replaces only those rows
-of the table). The alf and bias rows come from ``python3 -m ulualf.blockbench
-alf|bias --corner POINT`` at commits 83c31f5 and be8e366, with their real next
-stages (VREF from the cp's replica, the ring and the comparators on VCTRL, the
-whole cp and alf on the bias outputs), on a tree with junction areas but the
-first ring, ladder and pfd; ``doc/tables/crossings.csv`` still holds the
-stand-in benches' alf and bias figures of commit 4be69d0 (pending list). Every figure is
+of the table). The alf and bias rows come from ``python3 -m ulualf.crossings
+--benches alf,bias --update`` with the netlists of commit 74f47c0, with their
+real next stages (VREF from the cp's replica, the ring and the comparators on
+VCTRL, the whole cp and alf on the bias outputs). Every figure is
 the worst of its bench's cases unless the row says otherwise, and
 ``doc/tables/crossings.csv`` holds each judged figure and each bench's CPU
 time.
@@ -161,10 +159,10 @@ time.
      - 56.7
      - 57.2
    * - alf VCTRL error after a preset (mV)
-     - 0.082
-     - 0.126
-     - 0.101
-     - 0.114
+     - 0.068
+     - 0.129
+     - 0.084
+     - 0.120
    * - ring start from the latched state, slowest of nine (ps)
      - 234
      - 193
