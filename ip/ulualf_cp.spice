@@ -13,10 +13,14 @@ Nbias             IBIAS          IBIAS  VSS             VSS  nmos_lvt l=84n nfin
 * The replica pMOS is diode-connected through its always-on switch. VREF is then
 * the pMOS bias of the DAC as well, and moves with mismatch by dI/gm only, where
 * a replica with a fixed pMOS bias would move by dI/gds.
-Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 16 units, 32 uA
-Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=12 asej=1.002e-14 adej=1.002e-14 psej=6.73e-07 pdej=6.73e-07   $ half of Nup_switch
-Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07   $ half of Ndn_switch
-Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 1 uA/fin, VSG 0.33 V at tt
+* The pMOS DAC copies the nMOS one through this leg, so the leg's own threshold
+* mismatch sets UP against DN. It carries 64 units on four times the fins of the
+* first cut, which halves its share of the static phase error (16 units gave
+* 2.7 ps of the 4.05 ps sigma at ss, code 29).
+Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=64 nf=2 asej=1.127e-13 adej=5.635e-14 psej=6.962e-06 pdej=3.481e-06   $ 64 units, 128 uA
+Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=48 asej=4.209e-14 adej=4.209e-14 psej=2.617e-06 pdej=2.617e-06   $ twice Nup_switch
+Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=64 asej=5.635e-14 adej=5.635e-14 psej=3.481e-06 pdej=3.481e-06   $ twice Ndn_switch
+Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=64 nf=2 asej=1.127e-13 adej=5.635e-14 psej=6.962e-06 pdej=3.481e-06   $ 1 uA/fin, VSG 0.33 V at tt
 Cref              VREF           VSS    {2p * cscale}
 
 * ---- enable --------------------------------------------------------------------
