@@ -13,14 +13,10 @@ Nbias             IBIAS          IBIAS  VSS             VSS  nmos_lvt l=84n nfin
 * The replica pMOS is diode-connected through its always-on switch. VREF is then
 * the pMOS bias of the DAC as well, and moves with mismatch by dI/gm only, where
 * a replica with a fixed pMOS bias would move by dI/gds.
-* The pMOS DAC copies the nMOS one through this leg, so the leg's own threshold
-* mismatch sets UP against DN. It carries 64 units on four times the fins of the
-* first cut, which halves its share of the static phase error (16 units gave
-* 2.7 ps of the 4.05 ps sigma at ss, code 29).
-Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=64 nf=2 asej=1.127e-13 adej=5.635e-14 psej=6.962e-06 pdej=3.481e-06   $ 64 units, 128 uA
-Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=48 asej=4.209e-14 adej=4.209e-14 psej=2.617e-06 pdej=2.617e-06   $ twice Nup_switch
-Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=64 asej=5.635e-14 adej=5.635e-14 psej=3.481e-06 pdej=3.481e-06   $ twice Ndn_switch
-Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=64 nf=2 asej=1.127e-13 adej=5.635e-14 psej=6.962e-06 pdej=3.481e-06   $ 1 uA/fin, VSG 0.33 V at tt
+Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 16 units, 32 uA
+Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=12 asej=1.002e-14 adej=1.002e-14 psej=6.73e-07 pdej=6.73e-07   $ half of Nup_switch
+Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07   $ half of Ndn_switch
+Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 1 uA/fin, VSG 0.33 V at tt
 Cref              VREF           VSS    {2p * cscale}
 
 * ---- enable --------------------------------------------------------------------
@@ -103,7 +99,8 @@ Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=4 asej
 * devices' thresholds instead, 5 and 15 mV off the switched levels at ss, and
 * every pulse carried a charge that did not scale with the code (-2.1 ps at code
 * 29 and -9.7 ps at code 16, ss). Between pulses the pMOS DAC's current meets the
-* nMOS DAC's at VREF, so VREF also sets the pMOS DAC against the nMOS one.
+* nMOS DAC's at VREF, so VREF also sets the pMOS DAC against the nMOS one, and the
+* replica's own mismatch counts only by its share of the current into VREF.
 Nup_switch  VCP  up_switch_gate  sink_drain    VSS  nmos_lvt l=21n nfin=24 asej=2.071e-14 adej=2.071e-14 psej=1.321e-06 pdej=1.321e-06   $ 35 mV drop at 64 uA, tt
 Nup_steer   VREF up_steer_gate   sink_drain    VSS  nmos_lvt l=21n nfin=24 asej=2.071e-14 adej=2.071e-14 psej=1.321e-06 pdej=1.321e-06   $ same as Nup_switch, so the idle drain level is the switched one
 Ndn_switch  VCP  dn_switch_gate  source_drain  VDD  pmos_lvt l=21n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 35 mV drop at 64 uA, tt
