@@ -13,10 +13,14 @@ Nbias             IBIAS          IBIAS  VSS             VSS  nmos_lvt l=84n nfin
 * The replica pMOS is diode-connected through its always-on switch. VREF is then
 * the pMOS bias of the DAC as well, and moves with mismatch by dI/gm only, where
 * a replica with a fixed pMOS bias would move by dI/gds.
-Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 16 units, 32 uA
-Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=12 asej=1.002e-14 adej=1.002e-14 psej=6.73e-07 pdej=6.73e-07   $ half of Nup_switch
-Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=16 asej=1.358e-14 adej=1.358e-14 psej=8.89e-07 pdej=8.89e-07   $ half of Ndn_switch
-Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 1 uA/fin, VSG 0.33 V at tt
+* The pMOS DAC copies the nMOS one through this leg, so the leg's own threshold
+* mismatch sets UP against DN. It carries 64 units on four times the fins of the
+* first cut, which halves its share of the static phase error (16 units gave
+* 2.7 ps of the 4.05 ps sigma at ss, code 29).
+Nreplica_sink     replica_sink   IBIAS  VSS             VSS  nmos_lvt l=84n nfin=64 nf=2 asej=1.127e-13 adej=5.635e-14 psej=6.962e-06 pdej=3.481e-06   $ 64 units, 128 uA
+Nreplica_nswitch  VREF           VDD    replica_sink    VSS  nmos_lvt l=21n nfin=48 asej=4.209e-14 adej=4.209e-14 psej=2.617e-06 pdej=2.617e-06   $ twice Nup_switch
+Nreplica_pswitch  VREF           VSS    replica_source  VDD  pmos_lvt l=21n nfin=64 asej=5.635e-14 adej=5.635e-14 psej=3.481e-06 pdej=3.481e-06   $ twice Ndn_switch
+Nreplica_source   replica_source VREF   VDD             VDD  pmos_lvt l=84n nfin=64 nf=2 asej=1.127e-13 adej=5.635e-14 psej=6.962e-06 pdej=3.481e-06   $ 1 uA/fin, VSG 0.33 V at tt
 Cref              VREF           VSS    {2p * cscale}
 
 * ---- enable --------------------------------------------------------------------
@@ -76,35 +80,28 @@ Cgate_p0  gate_p0  VDD  {0.5f * cscale}
 * DNB, the pMOS side saw DN run 4 ps ahead of DNB at each edge, its pulse started
 * early and ended late, and the loop settled 6.6 ps off at tt. UPB and DNB only
 * load inverters like those on UP and DN, so the detector's outputs stay matched.
-Nup_inv1n   up_steer_gate   UP              VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ steering gate, 24 fins, and the second stage
-Nup_inv1p   up_steer_gate   UP              VDD  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Nup_inv1n   up_steer_gate   UP              VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ steering gate and the second stage
+Nup_inv1p   up_steer_gate   UP              VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 Nup_inv2n   up_switch_gate  up_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ turns the switch off, 24 fins
 Nup_inv2p   up_switch_gate  up_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
-Ndn_inv1n   dn_inverted     DN              VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ the extra stage keeps the polarities, and loads DN as Nup_inv1 loads UP
-Ndn_inv1p   dn_inverted     DN              VDD  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
-Ndn_inv2n   dn_steer_gate   dn_inverted     VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
-Ndn_inv2p   dn_steer_gate   dn_inverted     VDD  VDD  pmos_lvt l=21n nfin=7 asej=5.561e-15 adej=5.561e-15 psej=4.03e-07 pdej=4.03e-07   $ as Ndn_inv3p, since the steering device matches the switch
+Ndn_inv1n   dn_inverted     DN              VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ the extra stage keeps the polarities
+Ndn_inv1p   dn_inverted     DN              VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndn_inv2n   dn_steer_gate   dn_inverted     VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndn_inv2p   dn_steer_gate   dn_inverted     VDD  VDD  pmos_lvt l=21n nfin=3 asej=1.997e-15 adej=1.997e-15 psej=1.87e-07 pdej=1.87e-07   $ steering off as fast as the nMOS side's
 Ndn_inv3n   dn_switch_gate  dn_steer_gate   VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
 Ndn_inv3p   dn_switch_gate  dn_steer_gate   VDD  VDD  pmos_lvt l=21n nfin=7 asej=5.561e-15 adej=5.561e-15 psej=4.03e-07 pdej=4.03e-07   $ turns 32 pMOS fins off as fast as Nup_inv2n turns 24 off
-Nupb_loadn  upb_load        UPB             VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ same load as on UP
-Nupb_loadp  upb_load        UPB             VDD  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
-Ndnb_loadn  dnb_load        DNB             VSS  VSS  nmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07   $ same load as on DN
-Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=4 asej=2.888e-15 adej=2.888e-15 psej=2.41e-07 pdej=2.41e-07
+Nupb_loadn  upb_load        UPB             VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ same load as on UP
+Nupb_loadp  upb_load        UPB             VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
+Ndnb_loadn  dnb_load        DNB             VSS  VSS  nmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07   $ same load as on DN
+Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=2 asej=1.106e-15 adej=1.106e-15 psej=1.33e-07 pdej=1.33e-07
 
 * ---- switches and steering -----------------------------------------------------
-* The idle current is steered into VREF, which the op-amp copies onto VCP, through
-* a device of the switch's size and gate drive. A DAC drain then sits at one level
-* whether switched or idle, at every code and corner, and the pulses start at full
-* current. Steered to the rails, the idle levels followed VDD and the steering
-* devices' thresholds instead, 5 and 15 mV off the switched levels at ss, and
-* every pulse carried a charge that did not scale with the code (-2.1 ps at code
-* 29 and -9.7 ps at code 16, ss). Between pulses the pMOS DAC's current meets the
-* nMOS DAC's at VREF, so VREF also sets the pMOS DAC against the nMOS one, and the
-* replica's own mismatch counts only by its share of the current into VREF.
+* The idle current is steered to the opposite rail, so that the DAC drains stay
+* near VREF and the pulses start at full current.
 Nup_switch  VCP  up_switch_gate  sink_drain    VSS  nmos_lvt l=21n nfin=24 asej=2.071e-14 adej=2.071e-14 psej=1.321e-06 pdej=1.321e-06   $ 35 mV drop at 64 uA, tt
-Nup_steer   VREF up_steer_gate   sink_drain    VSS  nmos_lvt l=21n nfin=24 asej=2.071e-14 adej=2.071e-14 psej=1.321e-06 pdej=1.321e-06   $ same as Nup_switch, so the idle drain level is the switched one
+Nup_steer   VDD  up_steer_gate   sink_drain    VSS  nmos_lvt l=21n nfin=10 asej=8.234e-15 adej=8.234e-15 psej=5.65e-07 pdej=5.65e-07   $ idle drain level near the switched one
 Ndn_switch  VCP  dn_switch_gate  source_drain  VDD  pmos_lvt l=21n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ 35 mV drop at 64 uA, tt
-Ndn_steer   VREF dn_steer_gate   source_drain  VDD  pmos_lvt l=21n nfin=32 asej=2.784e-14 adej=2.784e-14 psej=1.753e-06 pdej=1.753e-06   $ same as Ndn_switch
+Ndn_steer   VSS  dn_steer_gate   source_drain  VDD  pmos_lvt l=21n nfin=8 asej=6.452e-15 adej=6.452e-15 psej=4.57e-07 pdej=4.57e-07   $ idle drain level near the switched one
 
 * ---- wire loads ----------------------------------------------------------------
 Cw_replica_sink    replica_sink    VSS  {0.15f * wire * cscale}
