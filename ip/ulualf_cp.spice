@@ -99,7 +99,7 @@ Ndnb_loadp  dnb_load        DNB             VDD  VDD  pmos_lvt l=21n nfin=2 asej
 * The idle current is steered to the opposite rail, so that the DAC drains stay
 * near VREF and the pulses start at full current. Steering it into VREF instead
 * kept the drains at their switched level, but VREF then took the idle side's
-* current whenever one side stayed on, and the DN current at code 32 rose from 52
+* current whenever one side stayed on, and the DN current at code 32 rose from 51
 * to 147 uA with DN held on (cp bench, ss).
 Nup_switch  VCP  up_switch_gate  sink_drain    VSS  nmos_lvt l=21n nfin=24 asej=2.071e-14 adej=2.071e-14 psej=1.321e-06 pdej=1.321e-06   $ 35 mV drop at 64 uA, tt
 Nup_steer   VDD  up_steer_gate   sink_drain    VSS  nmos_lvt l=21n nfin=10 asej=8.234e-15 adej=8.234e-15 psej=5.65e-07 pdej=5.65e-07   $ idle drain level near the switched one
