@@ -647,13 +647,13 @@ CORNER`` (``make bench-NAME CORNER=...``).
 Every block bench was run again at tt, ss and ff with junction areas on every
 transistor, by ``python3 -m ulualf.crossings --points tt,ss,ff --table
 doc/tables/blocks.csv``, which judges each block's targets (the targets of the
-crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, of commit 860a875 for the div and vpre benches with their node shunts, and of commit 4be69d0 for the alf and bias benches, the bias bench with its shunts), and at the four crossing points (section 6, crossings).
+crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, of commit 860a875 for the div and vpre benches with their node shunts, of commit 4be69d0 for the alf and bias benches, the bias bench with its shunts, and of commit 3d51a50 for the cp bench with the replica of 64 units), and at the four crossing points (section 6, crossings), where the cp was run with the replica of 16 units and not again.
 The tables of the pfd and band_dac below come from those runs. The
 tables of the alf and bias come from their benches with their real next stage,
-run with junction areas before the last ring, ladder and pfd changes. The
-tables of the cp, ring, outbuf, div, cmp and vpre come from their runs before
-junction areas were added, and are kept for the figures that the targets do
-not cover.
+run with junction areas before the last ring, ladder and pfd changes. The table of
+the cp comes from its runs of commit 3d51a50. The tables of the ring, outbuf,
+div, cmp and vpre come from their runs before junction areas were added, and
+are kept for the figures that the targets do not cover.
 
 .. include:: blocks/tables.rst
 

@@ -47,9 +47,9 @@ The static phase error is the magnitude of the mean plus 3 sigma of the 20 zero-
 6. Results
 ~~~~~~~~~~
 
-The results below are schematic results of ``signoff sim signoff/ulualf.toml pump`` and ``... mismatch`` at commit 05e830f, each at tt, ss and ff with wire = 1 and 2. The codes that the trim leaves are listed in the following table. Both benches found the same counts and codes in every run, and the rows give them as ``code_n8_lock``, ``code_n8_vlo``, ``code_n8_vhi`` and the same at N = 16.
+The results with wire = 1 are schematic results of ``python3 -m ulualf.benches pump --corner C`` and ``... mismatch --corner C`` on the pump whose replica leg carries 64 units (Charge pump (cp)), the pump bench at commit 3d51a50 and the mismatch bench at commit ee64515, whose netlists are the same. The results with wire = 2 are schematic results of ``signoff sim signoff/ulualf.toml pump`` and ``... mismatch`` at commit 05e830f, with the first-cut replica of 16 units, and were not run again. The codes that the trim leaves are listed in the following table. Both benches found the same codes in every run, and the rows give them as ``code_n8_lock``, ``code_n8_vlo``, ``code_n8_vhi`` and the same at N = 16. At ff the runs with wire = 1 gave 32 for the lock and VLO codes at N = 16, where the sign-off run at commit 05e830f gave 31, with the same lowest and highest codes. That difference was not studied.
 
-.. list-table:: Trimmed codes (schematic ring runs, signoff sim at commit 05e830f)
+.. list-table:: Trimmed codes (schematic ring runs)
    :header-rows: 1
 
    * - Run
@@ -58,37 +58,37 @@ The results below are schematic results of ``signoff sim signoff/ulualf.toml pum
      - Codes at N = 16 (lock, VLO, VHI)
      - Lowest
      - Highest
-   * - tt
+   * - tt (ee64515)
      - 2, 9
      - 20, 22, 20
      - 37, 37, 42
      - 20
      - 42
-   * - ss
+   * - ss (ee64515)
      - 4, 13
      - 29, 33, 29
      - 59, 47, 59
      - 29
      - 59
-   * - ff
+   * - ff (ee64515)
      - 0, 6
      - 19, 19, 21
-     - 31, 31, 33
+     - 32, 32, 33
      - 19
      - 33
-   * - tt, wire = 2
+   * - tt, wire = 2 (05e830f)
      - 2, 9
      - 20, 23, 20
      - 43, 39, 43
      - 20
      - 43
-   * - ss, wire = 2
+   * - ss, wire = 2 (05e830f)
      - 4, 14
      - 31, 35, 31
      - 47, 47, 60
      - 31
      - 60
-   * - ff, wire = 2
+   * - ff, wire = 2 (05e830f)
      - 0, 6
      - 19, 19, 21
      - 32, 32, 34
@@ -99,7 +99,7 @@ In every run 128 N lies between the counts at VPA and VPB, not only inside the w
 
 The pump bench's figures are listed in the following table. The spur is at the first harmonic in every run.
 
-.. list-table:: Pump bench (schematic, signoff sim at commit 05e830f)
+.. list-table:: Pump bench (schematic)
    :header-rows: 1
 
    * - Run
@@ -109,42 +109,42 @@ The pump bench's figures are listed in the following table. The spur is at the f
      - Spur run residual at the lowest, highest code (ps)
      - KVCO (GHz/V)
      - CPU (s)
-   * - tt
-     - -75.6 (code 42)
-     - -80.2, -75.6
-     - 1.16, 2.77
-     - 0.11, 0.00
+   * - tt (3d51a50)
+     - -73.1 (code 42)
+     - -77.7, -73.1
+     - 1.11, 2.73
+     - 0.11, -0.05
      - 1.97
-     - 50
-   * - ss
-     - -80.6 (code 59)
-     - -85.2, -80.6
-     - -2.10, -0.18
-     - 0.09, 0.00
+     - 87
+   * - ss (3d51a50)
+     - -78.9 (code 59)
+     - -82.6, -78.9
+     - -2.06, -0.15
+     - 0.08, -0.01
      - 1.35
-     - 82
-   * - ff
-     - -70.8 (code 33)
-     - -74.9, -70.8
-     - 2.51, 3.07
-     - 0.57, 0.56
+     - 89
+   * - ff (3d51a50)
+     - -69.8 (code 33)
+     - -74.2, -69.8
+     - 2.45, 3.02
+     - 0.64, 0.67
      - 2.29
-     - 51
-   * - tt, wire = 2
+     - 74
+   * - tt, wire = 2 (05e830f)
      - -75.4 (code 43)
      - -81.7, -75.4
      - -0.21, 1.70
      - -0.14, 0.19
      - 1.75
      - 59
-   * - ss, wire = 2
+   * - ss, wire = 2 (05e830f)
      - -68.6 (code 31)
      - -68.6, -70.2
      - 1.72, -1.35
      - 8.87, -1.08
      - 1.72
      - 76
-   * - ff, wire = 2
+   * - ff, wire = 2 (05e830f)
      - -72.8 (code 34)
      - -76.8, -72.8
      - 1.98, 2.60
@@ -152,11 +152,11 @@ The pump bench's figures are listed in the following table. The spur is at the f
      - 2.25
      - 52
 
-The spur meets the specification's -35 dBc by at least 33 dB and the stretch -45 dBc by at least 23 dB in every run, and the highest code gives the row everywhere except at ss with wire = 2. There the search again finds charges that do not follow one line from one run to the next (at code 31, +0.85 fC at +9.3 ps in the first run and +0.04 fC at +2.8 ps in the second), and the spur run's cycles hold 0.21 to 0.44 fC against a few thousandths at the other corners, so that figure is not a settled ripple (listed as pump_search_ss_wire2). The bench takes 50 to 82 s of CPU, 22 to 33 s of it in the ring deck and the bias run, against its budget of 2 minutes.
+The spur meets the specification's -35 dBc by at least 33 dB and the stretch -45 dBc by at least 23 dB in every run, and the highest code gives the row everywhere except at ss with wire = 2. There the search again finds charges that do not follow one line from one run to the next (at code 31, +0.85 fC at +9.3 ps in the first run and +0.04 fC at +2.8 ps in the second), and the spur run's cycles hold 0.21 to 0.44 fC against a few thousandths at the other corners, so that figure is not a settled ripple (listed as pump_search_ss_wire2). The spur at wire = 1 lies 1.0 to 2.5 dB above the sign-off run of the first cut (-75.6, -80.6 and -70.8 dBc at tt, ss and ff at commit 05e830f), whose pump bench was not run on the machine of these runs, so the wider replica's share of that change was not separated. The zero-charge offsets moved by under 0.1 ps. The bench takes 74 to 89 s of CPU with wire = 1, on a machine where the first-cut mismatch bench took 215 s at ss against 112 s in the sign-off run, and 50 to 82 s in the sign-off runs, against its budget of 2 minutes.
 
 The mismatch bench's figures are listed in the following table.
 
-.. list-table:: Mismatch bench (schematic, 20 seeds at the lowest code, signoff sim at commit 05e830f)
+.. list-table:: Mismatch bench (schematic, 20 seeds at the lowest code)
    :header-rows: 1
 
    * - Run
@@ -167,31 +167,31 @@ The mismatch bench's figures are listed in the following table.
      - Sigma (ps)
      - Worst seed
      - CPU (s)
-   * - tt
+   * - tt (ee64515)
      - 20
-     - 11.65
-     - 1.16
-     - -0.23
-     - 3.81
-     - 19 (-6.99 ps)
-     - 101
-   * - ss
+     - 9.48
+     - 1.11
+     - 0.39
+     - 3.03
+     - 2 (5.84 ps)
+     - 172
+   * - ss (ee64515)
      - 29
-     - 15.72
-     - -2.10
-     - -3.57
-     - 4.05
-     - 5 (-9.53 ps)
-     - 112
-   * - ff
+     - 12.05
+     - -2.06
+     - -2.86
+     - 3.07
+     - 19 (-7.30 ps)
+     - 229
+   * - ff (ee64515)
      - 19
-     - 11.52
-     - 2.51
-     - 1.12
-     - 3.47
-     - 13 (6.02 ps)
-     - 108
-   * - tt, wire = 2
+     - 9.76
+     - 2.45
+     - 1.72
+     - 2.68
+     - 13 (5.12 ps)
+     - 215
+   * - tt, wire = 2 (05e830f)
      - 20
      - 14.43
      - -0.21
@@ -199,7 +199,7 @@ The mismatch bench's figures are listed in the following table.
      - 4.23
      - 19 (-8.99 ps)
      - 91
-   * - ss, wire = 2
+   * - ss, wire = 2 (05e830f)
      - 31
      - no figure
      -
@@ -207,7 +207,7 @@ The mismatch bench's figures are listed in the following table.
      -
      -
      -
-   * - ff, wire = 2
+   * - ff, wire = 2 (05e830f)
      - 19
      - 11.71
      - 1.98
@@ -216,6 +216,6 @@ The mismatch bench's figures are listed in the following table.
      - 13 (5.94 ps)
      - 115
 
-The static phase error misses the specification's 15 ps at ss, with 15.72 ps at code 29. The same bench with its code held at 32 gives 14.15 ps there (mean -2.45 ps, sigma 3.90 ps, nominal -1.64 ps), as the sign-off run of commit 53eddd3 did, so the lower code costs 1.57 ps: the mean moves by 1.1 ps and sigma grows by 4 %, about the square root of 32 / 29 (note on the static phase error at the lowest code). At ss with wire = 2 the nominal search rests on the charges described above, and a seed's re-centred run asked for FB more than 0.9 ns ahead of REF, which the deck refuses, so the bench stopped without a figure. No seed failed its measurement or its sign check in the other runs. The bench takes 91 to 115 s of CPU, 18 to 27 s of it in the ring deck and the bias run, against its budget of 3.3 minutes.
+The static phase error meets the specification's 15 ps at every corner with wire = 1, with 2.95 ps to spare at ss. The first-cut replica of 16 units gave 11.65, 15.72 and 11.52 ps at tt, ss and ff (signoff sim at commit 05e830f). Its spread came mostly from the replica leg, whose mismatch sets the pMOS DAC against the nMOS one, and the nominal offset at ss from the idle level of the DAC drains, which does not scale with the code (note on the static phase error at the lowest code). The nominal offset is unchanged. At ss with wire = 2 the first-cut bench's nominal search rested on the charges described above, and a seed's re-centred run asked for FB more than 0.9 ns ahead of REF, which the deck refuses, so the bench stopped without a figure. No seed failed its measurement or its sign check in the other runs. The bench takes 172 to 229 s of CPU with wire = 1, on the machine described above, and 91 to 115 s in the sign-off runs, against its budget of 3.3 minutes.
 
 A seed's zero moves by under 0.12 ps against a run at a 5 ps maximum step and a 2.5 ps breakpoint grid (tt, seeds 8, 10, 12 and 17, at commit 628555b). The seeds' zeros are read on the line through two points 18 ps apart, which can read a zero some tenths of a picosecond off where the charge is curved.
