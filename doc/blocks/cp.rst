@@ -81,6 +81,6 @@ The figures below are schematic results of the cp bench (``python3 -m ulualf.blo
      - 42
      - 68
 
-The steering doubles the pump's own supply current, because each side draws ICP whether it is switched or idle, and the replica adds 128 uA at tt whether EN is high or low. The mismatch at VREF at ss comes from the off-state leakage of the unused select switches at 125 C, which lifts the DAC pMOS gates above VREF. It was 0.21 % with the replica of 16 units and falls with the replica's larger gm. With both pulses driven alike, the net charge is -0.100, 0.112 and -0.212 fC at tt, ss and ff (-1.55, 2.20 and -2.50 ps of ICP at code 32, against -1.58, 2.30 and -2.57 ps with the replica of 16 units in the crossings table of the tree with junction areas), because the two switch drivers differ by one inverter stage. In lock timing, driven by the pfd, the pump's share of the static phase offset is -0.04, -1.50 and +0.76 ps at tt, ss and ff (offset bench). The readings with EN low hold one switch on against a disabled DAC and do not flow in lock. Between pulses, with EN high, the pin carries under 0.05 nA.
+The steering doubles the pump's own supply current, because each side draws ICP whether it is switched or idle, and the replica adds 128 uA at tt whether EN is high or low. The mismatch at VREF at ss comes from the off-state leakage of the unused select switches at 125 C, which lifts the DAC pMOS gates above VREF. It was 0.21 % with the replica of 16 units and falls with the replica's larger gm. With both pulses driven alike, the net charge is -0.100, 0.112 and -0.212 fC at tt, ss and ff (-1.55, 2.20 and -2.50 ps of ICP at code 32, against -1.58, 2.30 and -2.57 ps with the replica of 16 units in the crossings table of the tree with junction areas), because the two switch drivers differ by one inverter stage. In lock timing, driven by the pfd, the pump's share of the static phase offset was -0.04, -1.50 and +0.76 ps at tt, ss and ff (offset bench, replica of 16 units, not rerun). The readings with EN low hold one switch on against a disabled DAC and do not flow in lock. Between pulses, with EN high, the pin carries under 0.05 nA. Enabling the pump lifts VREF by 25 to 44 mV and VCTRL by 61 to 134 mV for a few ns at codes 32 and 63, about twice the figures with the replica of 16 units, because the IBIAS dip at the PUMP_EN rise cuts the replica's sink current (note on enabling the pump).
 
-Run once at crossings outside the sign-off set, the pump holds its currents but loses some accuracy. At ss, -40 C and 0.665 V with the fast passives (IBIAS 11.9 uA), VREF falls to 0.290 V, the ICP error is -3.0 % at code 32 and -4.3 % at code 63, and the net charge is -0.12 fC. At ff, 125 C and 0.735 V with the slow passives, VREF rises to 0.463 V, the ICP error is +4.3 % at code 32 and +5.7 % at code 8, and the net charge is +0.30 fC (about 5 ps). There the idle level of the source drain, set by the steering pMOS, lies 0.13 V below its switched level, which follows VREF. With EN low at 125 C the pump leaks up to 200 nA into VCP while DN is held. The mismatch share of the static phase error has not been simulated.
+Run once at crossings outside the sign-off set with the replica of 16 units, the pump holds its currents but loses some accuracy. At ss, -40 C and 0.665 V with the fast passives (IBIAS 11.9 uA), VREF falls to 0.290 V, the ICP error is -3.0 % at code 32 and -4.3 % at code 63, and the net charge is -0.12 fC. At ff, 125 C and 0.735 V with the slow passives, VREF rises to 0.463 V, the ICP error is +4.3 % at code 32 and +5.7 % at code 8, and the net charge is +0.30 fC (about 5 ps). There the idle level of the source drain, set by the steering pMOS, lies 0.13 V below its switched level, which follows VREF. With EN low at 125 C the pump leaks up to 200 nA into VCP while DN is held. The mismatch share of the static phase error has not been simulated.

@@ -257,6 +257,29 @@ Charge cancelling at the join was not tried, because a complementary charge
 that matches the DAC gates' nonlinear charge to 5 % at every code and corner
 needs a copy of the DAC's gates for each bit.
 
+## Replica of 64 units
+
+The replica leg now carries 64 units on four times the fins, for the static phase
+error (note on the static phase error at the lowest code). The IBIAS dip at the
+PUMP_EN rise now cuts four times the replica's sink current while its pMOS keeps
+charging Cref, so the kick grew. The figures at ss and tt before and after are
+listed in the following table, from `python3 -m ulualf.blockbench cp_enable
+--corner C` on commit 6ef7d2c (16 units) and commit 3d51a50 (64 units), schematic.
+
+| cp_enable bench | tt, 16 units | tt, 64 units | ss, 16 units | ss, 64 units | ff, 64 units |
+|---|---|---|---|---|---|
+| VREF, largest rise, code 32 / 63 (mV) | 11.14 / 20.58 | 26.14 / 43.65 | 10.25 / 19.12 | 25.22 / 43.02 | 26.08 / 42.97 |
+| VCTRL, largest rise, code 32 / 63 (mV) | 32.82 / 60.22 | 70.45 / 125.4 | 27.38 / 51.60 | 60.70 / 111.0 | 77.90 / 134.0 |
+| VCTRL, largest fall below its start, code 32 / 63 (mV) | -2.41 / -4.48 | -18.51 / -36.36 | -1.55 / -2.72 | -16.03 / -31.04 | -20.54 / -40.77 |
+| IBIAS, largest dip, code 32 / 63 (mV) | -208 / -253 | -172 / -231 | -194 / -237 | -163 / -218 | -168 / -232 |
+| VREF / VCTRL at the PUMP_EN fall, code 32 (mV) | 0.38 / 1.00 | 1.01 / 2.17 | 0.32 / 0.74 | 0.83 / 1.57 | 1.24 / 2.98 |
+| Bench CPU time (s) | 67 | 77 | 71 | 65 | 72 |
+
+With 64 units VREF and VCTRL are back within 0.19 mV of their levels 30 ns
+after the rise in every run (0.47 mV at ss and code 63 with 16 units). The run at ff with 16 units was not made on the present tree. The
+cycles bench, whose first half depends on the kick, is given in the note on the
+static phase error at the lowest code.
+
 ## Runs
 
 The first-cut figures come from `python3 -m ulualf.blockbench cp_enable --corner

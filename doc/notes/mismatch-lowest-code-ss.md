@@ -106,9 +106,16 @@ and the same happens, more slowly against Cref, for every long pulse of the band
 of acquisition. A dump node driven to VCP by an amplifier of its own would keep both
 benefits without that, and is not built.
 
+The wider replica doubles the kick of enabling the pump. The IBIAS dip at the PUMP_EN rise
+cuts four times the replica's sink current while its pMOS keeps charging Cref, and VCTRL
+now rises by 60.7 to 134.0 mV for a few ns against 27.4 to 60.2 mV before (cp_enable bench,
+note on enabling the pump). VCTRL is back within 0.19 mV 30 ns after the rise. The model's
+cp enable fit comes from the cp, so the loop and model benches must run again on this pump.
+CYCLES_TEXT
+
 Not rerun on the kept pump: the wire = 2 runs of the pump and mismatch benches, the model,
-jitter, cycles and loop benches, the alf and bias benches (which load the cp), the
-cp_enable and offset benches, the crossing points and the sign-off run.
+jitter and loop benches, the alf and bias benches (which load the cp), the offset bench,
+the crossing points and the sign-off run.
 
 ## Attempts
 
