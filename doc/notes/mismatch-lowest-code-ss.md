@@ -67,8 +67,9 @@ the pump's current, and the switched levels follow VCP, so the charge does not s
 the code, and it grows faster than the inverse of the code. The nominal offset at ss was
 -9.74, -2.10, -1.64 and -0.19 ps at codes 16, 29, 32 and 58 (scratch runs of the nominal
 alone at codes 16 and 58, the bench at 29 and 32). The steering widths had been chosen to
-close this gap at tt (note on the idle level of the DAC drains), and it changes sign between
-the corners because the sink's idle level follows VDD.
+close this gap at tt (note on the idle level of the DAC drains). The nominal offset changes
+sign between the corners (-2.10, +1.16 and +2.51 ps at ss, tt and ff), as a gap that
+follows VDD would, but the drain levels were probed at ss alone.
 
 ## Fix
 
@@ -77,8 +78,7 @@ The replica leg now carries 64 units, 128 uA on four times the fins of the first
 twice the pump's switches so that its drops stay those of the pump's path. Its threshold
 mismatch then weighs half as much on UP against DN. VREF and the DAC's currents are
 unchanged in the cp bench, and the pump draws 96 uA more from the supply at tt (77 uA at
-ss), also while disabled, about 67 uW at tt against the 0.95 mW of the whole PLL in the
-cycles bench at tt (note on enabling the pump, not rerun). The figures of the kept pump are listed in the following table, from
+ss), also while disabled (cycles bench below). The figures of the kept pump are listed in the following table, from
 `python3 -m ulualf.benches mismatch --corner C` (schematic).
 
 | Mismatch bench (schematic) | tt | ss | ff |
@@ -108,10 +108,23 @@ benefits without that, and is not built.
 
 The wider replica doubles the kick of enabling the pump. The IBIAS dip at the PUMP_EN rise
 cuts four times the replica's sink current while its pMOS keeps charging Cref, and VCTRL
-now rises by 60.7 to 134.0 mV for a few ns against 27.4 to 60.2 mV before (cp_enable bench,
-note on enabling the pump). VCTRL is back within 0.19 mV 30 ns after the rise. The model's
+now rises by 60.7 to 134.0 mV for a few ns at codes 32 and 63, against 27.4 to 60.2 mV
+before at tt and ss (cp_enable bench, note on enabling the pump). VCTRL is back within 0.19 mV 30 ns after the rise. The model's
 cp enable fit comes from the cp, so the loop and model benches must run again on this pump.
-CYCLES_TEXT
+The cycles bench (`python3 -m ulualf.benches cycles --corner C`, schematic) still reads a
+correction of the right sign at every corner. Its runs are listed in the following table,
+the run of commit 6ef7d2c made in an exported copy of that commit.
+
+| Cycles bench (schematic) | tt, 16 units (6ef7d2c) | tt, 64 units (3d51a50) | ss, 64 units (3d51a50) | ff, 64 units (3d51a50) |
+|---|---|---|---|---|
+| correct | 1 | 1 | 1 | 1 |
+| Phase error at the first five REF edges (ps) | -20.1, -39.8, -34.4, -27.0, -21.0 | -21.2, -51.3, -28.0, -20.0, -15.8 | -18.8, -48.1, -38.4, -21.7, -13.4 | -24.4, -34.8, -24.1, -18.8, -14.8 |
+| Charge behind, ahead (fC) | -9.86, 4.45 | -10.12, 6.10 | -8.20, 7.37 | -10.47, 7.97 |
+| power_mw | 0.936 | 1.003 | 0.715 | 1.539 |
+| CPU (s) | 237 | 205 | 196 | 278 |
+
+The kick takes FB 11.5 ps further ahead at the second REF edge at tt. The power at tt rises
+by 67 uW, against the specification's 13 mW.
 
 Not rerun on the kept pump: the wire = 2 runs of the pump and mismatch benches, the model,
 jitter and loop benches, the alf and bias benches (which load the cp), the offset bench,
