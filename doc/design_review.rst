@@ -383,6 +383,18 @@ following table with the fix and the run that covers each.
        b271480, model and schematic): worst 2.675 and 2.593 ps, both at 0.73
        times the loop gain on ICP, against 2.315 and 2.260 ps at the trimmed
        loop.
+   * - P8
+     - Figures of the model section named no run, and some contradicted the
+       sign-off run (a bandwidth of 6.74 MHz, a cold start of 3.16 us and
+       lock in band 12 at ss with wire = 2, from a run before the model's
+       comparators read VCTRL through the cmp block's filter).
+     - Misstates the design
+     - Every figure of the datasheet names its run and whether it is a
+       model, schematic or layout result. The rows, the loop and cycles
+       benches, the model bench, the pump and mismatch benches, the jitter
+       and the CPU are restated from one sign-off run, and figures of
+       superseded runs are removed.
+     - Reading the datasheet against the sign-off run of commit a403c1b.
    * - P9
      - The spur and the static phase error were measured at code 32 alone,
        while the trimmed loops run at codes from 15 to 42. A fixed charge a

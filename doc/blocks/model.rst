@@ -117,9 +117,9 @@ The model bench (``python3 -m ulualf.benches model``) reruns every block fit at 
 5. Results
 ~~~~~~~~~~
 
-The figures below are model results of the model bench, run by ``signoff sim signoff/ulualf.toml model`` at each corner on the schematic blocks (run folders ``build/signoff/ulualf.sim.model/spec/model/CORNER``), before the model's comparators read VCTRL through the cmp block's input filter. In the sign-off run, with the filter, the N = 8 cold starts took 3.162, 3.142 and 3.459 us at tt, ss and ff, and the bandwidth and peaking at lock were the same to the digits shown (section 4.1). Every cold start ended with CAL_DONE set and CAL_FAIL clear.
+The figures below are model results of the model bench in the sign-off run of commit a403c1b (``signoff run signoff/ulualf.toml`` in a clean clone, run folders ``build/signoff/ulualf/spec/model/CORNER``), on the blocks' schematic fits. Every cold start ended with CAL_DONE set and CAL_FAIL clear. The bandwidth and peaking of the rows are the worst of the three locks of section 3, and each lock is listed with its code in the second table.
 
-.. list-table:: Model bench at each corner (model)
+.. list-table:: Model bench at each corner (model, sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Figure
@@ -128,64 +128,100 @@ The figures below are model results of the model bench, run by ``signoff sim sig
      - ff
      - Requirement
    * - Cold start, N = 16 / N = 8 (us)
-     - 3.482 / 3.146
-     - 2.963 / 3.155
-     - 2.838 / 3.456
+     - 3.491 / 3.325
+     - 3.299 / 3.066
+     - 2.925 / 3.725
      - under 5
-   * - Bandwidth, N = 16 / N = 8 (MHz)
-     - 8.99 / 10.13
-     - 9.56 / 9.45
-     - 8.94 / 9.37
+   * - Bandwidth, worst of three locks, N = 16 / N = 8 (MHz)
+     - 6.41 / 5.65
+     - 5.68 / 6.78
+     - 6.85 / 5.48
      - 6 to 14
-   * - Peaking, N = 16 / N = 8 (dB)
-     - 0.69 / 0.63
-     - 0.54 / 0.54
-     - 0.90 / 0.87
+   * - Peaking, worst of three locks, N = 16 / N = 8 (dB)
+     - 0.91 / 1.01
+     - 0.80 / 0.70
+     - 1.13 / 1.37
      - under 1.5
    * - Band, code and lock VCTRL (V), N = 16
-     - 9, 29, 0.315
-     - 12, 42, 0.368
-     - 6, 25, 0.336
+     - 9, 38, 0.344
+     - 13, 57, 0.385
+     - 6, 32, 0.323
      -
    * - Band, code and lock VCTRL (V), N = 8
-     - 3, 19, 0.341
-     - 4, 24, 0.371
-     - 1, 15, 0.319
+     - 2, 20, 0.367
+     - 4, 30, 0.362
+     - 0, 19, 0.320
      -
    * - KVCO (GHz/V) and ICP (uA) at lock, N = 16
-     - 2.54, 58.7
-     - 1.92, 67.0
-     - 2.76, 66.9
+     - 1.95, 76.8
+     - 1.37, 90.8
+     - 2.23, 85.5
      -
    * - KVCO (GHz/V) and ICP (uA) at lock, N = 8
-     - 2.17, 38.6
-     - 1.65, 38.6
-     - 2.41, 40.3
+     - 1.96, 40.6
+     - 1.35, 48.1
+     - 2.02, 51.0
      -
    * - Largest error over the last 32 REF edges, N = 16 / N = 8 (ps)
-     - 0.10 / 0.06
-     - 0.05 / 0.08
+     - 0.12 / 0.06
+     - 0.42 / 0.10
      - 0.06 / 0.06
      -
    * - CPU of each cold start, N = 16 / N = 8 (s)
-     - 48 / 35
-     - 32 / 26
-     - 34 / 33
+     - 39 / 40
+     - 39 / 38
+     - 41 / 40
      - under 60
    * - CPU of the fits (s)
-     - 122
-     - 123
-     - 127
+     - 125
+     - 130
+     - 136
      -
    * - CPU of the bench (s)
      - 205
-     - 181
-     - 195
-     - 300
+     - 207
+     - 217
+     - 318 (the plan's 5.3 minutes)
 
-The sequence's measured step times are listed in the following table, from the REF edge that samples START. The search preset is 0.109 us, each count preset 0.147 us and each count 128 REF periods. The VPB count's time includes the computation of the code.
+The linearised loop at the as-trimmed lock and at each window edge, each with the code that the trim computes there, is given in the following table (same run).
 
-.. list-table:: Cold-start sequence (model)
+.. list-table:: Linearised loop at the as-trimmed lock and at the window edges (model, sign-off run of commit a403c1b): code, bandwidth (MHz), peaking (dB) and the surface's KVCO (GHz/V)
+   :header-rows: 1
+
+   * - Lock
+     - tt
+     - ss
+     - ff
+   * - N = 16, as trimmed
+     - 38, 9.01, 0.69, 1.95
+     - 57, 9.22, 0.55, 1.37
+     - 32, 9.22, 0.88, 2.23
+   * - N = 16, at VLO
+     - 38, 8.54, 0.72, 1.85
+     - 48, 7.96, 0.62, 1.42
+     - 32, 8.71, 0.92, 2.10
+   * - N = 16, at VHI
+     - 41, 6.41, 0.91, 1.28
+     - 57, 5.68, 0.80, 0.86
+     - 33, 6.85, 1.13, 1.57
+   * - N = 8, as trimmed
+     - 20, 9.60, 0.66, 1.96
+     - 30, 9.61, 0.54, 1.35
+     - 19, 9.89, 0.83, 2.02
+   * - N = 8, at VLO
+     - 22, 5.65, 1.01, 1.03
+     - 33, 6.78, 0.70, 0.88
+     - 19, 5.59, 1.35, 1.08
+   * - N = 8, at VHI
+     - 20, 7.04, 0.84, 1.44
+     - 29, 8.35, 0.59, 1.22
+     - 21, 5.48, 1.37, 0.95
+
+Every as-trimmed lock lies between 9.0 and 9.9 MHz, and the rows are missed at the window edges: at N = 8 at tt (VLO) and ff (both edges), and at N = 16 at ss (VHI). There the surface's gain falls to 0.4 to 0.6 times its gain at the as-trimmed lock, while the half secant that the trim counts between VPA and VPB sees the gain near mid-window, so the trimmed code hardly moves. The note on the bandwidth with lock at a window edge records three attempts, and the rows stand in the pending list.
+
+The search steps and times of the cold starts are listed in the following table, from the REF edge that samples START. The search preset is 0.109 us, each count preset 0.147 us and each count 128 REF periods. The VPB count's time includes the computation of the code.
+
+.. list-table:: Cold-start sequence (model, sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Step
@@ -198,65 +234,29 @@ The sequence's measured step times are listed in the following table, from the R
      - 0.054
    * - Search steps and bands, N = 16
      - 4: 8, 12, 10, 9
-     - 2: 8, 12
+     - 4: 8, 12, 14, 13
      - 3: 8, 4, 6
    * - Search steps and bands, N = 8
-     - 4: 8, 4, 2, 3
+     - 3: 8, 4, 2
      - 2: 8, 4
-     - 4: 8, 4, 2, 1
+     - 5: 8, 4, 2, 1, 0
    * - Search, N = 16 / N = 8 (us)
-     - 1.050 / 1.050
-     - 0.525 / 0.525
-     - 0.787 / 1.050
+     - 1.050 / 0.787
+     - 1.050 / 0.525
+     - 0.787 / 1.312
    * - Counts at VPA, VMID and VPB (us)
      - 0.557, 0.557, 0.634
      - 0.557, 0.557, 0.634
      - 0.557, 0.557, 0.634
    * - Lock preset, N = 16 / N = 8
      - VMID / VMID
-     - VMID / VMID
+     - VPB / VMID
      - VMID / VPA
    * - Lock, from its preset, N = 16 / N = 8 (us)
-     - 0.630 / 0.294
-     - 0.637 / 0.829
-     - 0.250 / 0.605
+     - 0.640 / 0.736
+     - 0.448 / 0.739
+     - 0.336 / 0.611
 
-The linearised loop with lock forced to each window edge and with the code scaled is given in the following table, at the band and trimmed code of each cold start.
+With every wire load doubled (same run) the cold starts take at most 3.70 us, the as-trimmed locks give 9.2 to 9.6 MHz, and the worst of the three locks is 5.47, 6.76 and 5.19 MHz at N = 8 and 6.93, 6.91 and 8.01 MHz at N = 16 at tt, ss and ff, with at most 1.44 dB of peaking (ff, N = 8, lock at VLO).
 
-.. list-table:: Linearised loop at the window edges and scaled codes (model), bandwidth in MHz and peaking in dB
-   :header-rows: 1
-
-   * - Case
-     - tt
-     - ss
-     - ff
-   * - N = 16, lock at VLO
-     - 9.08, 0.68
-     - 10.65, 0.50
-     - 9.14, 0.88
-   * - N = 16, lock at VHI
-     - 6.35, 0.91
-     - 6.58, 0.71
-     - 7.11, 1.09
-   * - N = 8, lock at VLO
-     - 6.20, 0.93
-     - 6.37, 0.73
-     - 4.94, 1.50
-   * - N = 8, lock at VHI
-     - 8.96, 0.69
-     - 8.66, 0.58
-     - 4.86, 1.52
-   * - N = 16, code x 0.75 / x 1.33
-     - 6.86, 0.86 / 12.25, 0.54
-     - 7.17, 0.67 / 13.28, 0.42
-     - 6.95, 1.11 / 11.69, 0.72
-   * - N = 8, code x 0.75 / x 1.33
-     - 7.47, 0.80 / 13.56, 0.50
-     - 7.00, 0.68 / 13.08, 0.43
-     - 7.05, 1.10 / 12.40, 0.69
-
-Note that at ff with N = 8 the loop locks in band 1, where the fitted gain falls from 2.41 GHz/V at the lock voltage to 1.18 GHz/V at VLO and 1.15 GHz/V at VHI. A loop that drifts to either edge after trim then runs at 4.9 MHz with 1.5 dB of peaking. This is the ring's curvature (ring linearity in the open items), not a fault of the trim, which counts at the lock voltage.
-
-With every wire load doubled the model bench gives a cold start of 3.42, 3.16 and 3.48 us, a bandwidth of 8.67, 6.74 and 9.16 MHz at N = 16 and 9.89, 9.42 and 9.67 MHz at N = 8, and at most 0.88 dB of peaking, at tt, ss and ff. At ss the lock at N = 16 then lands at 0.456 V, 10 mV inside VHI, where KVCO is 1.29 GHz/V.
-
-Each cold start takes about 180 000 to 220 000 time points and 26 to 48 s of CPU on the shared machine. Note that d_cosim hands over to Icarus at every accepted time point. Declared reversible (irreversible=0) it would not, but then the logic's outputs never leave their initial zeros.
+Each cold start takes about 180 000 to 220 000 time points and 35 to 47 s of CPU in that run. Note that d_cosim hands over to Icarus at every accepted time point. Declared reversible (irreversible=0) it would not, but then the logic's outputs never leave their initial zeros.

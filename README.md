@@ -33,64 +33,64 @@ simulations (`ulualf/fits.py`).
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone (the
-sign-off run, commit 53eddd3), whose `signoff run signoff/ulualf.toml` leaves
+sign-off run, commit a403c1b), whose `signoff run signoff/ulualf.toml` leaves
 its table in `build/signoff/ulualf/spec/table.md`. Transistor figures are
 schematic results (ngspice 45, BSIM-CMG through OSDI, junction areas from the
 kit's geometry, estimated wire loads).
 Model results come from the behavioural loop fitted at the corner to that
-corner's block simulations, with the logic through d_cosim.
+corner's block simulations, with the logic through d_cosim. The bandwidth,
+peaking, spur, static phase error and jitter rows are judged where the gain
+trim can leave the loop at its worst.
 
 | Row | tt | ss | ff | Limit | Bench | Source |
 |---|---|---|---|---|---|---|
 | range_low, range_high: output range inside the window | 1.69, 7.77 GHz | 1.54, 5.75 GHz | 2.34, 9.91 GHz | at most 2.5, at least 5.0 GHz | oscillator | schematic |
 | band_overlap: least overlap of adjacent bands | 23.4 % | 18.1 % | 25.7 % | at least 10 % | oscillator | schematic |
-| bandwidth_n16, bandwidth_n8 after trim | 9.09, 9.48 MHz | 9.24, 9.24 MHz | 9.36, 9.26 MHz | 6 to 14 MHz | model | model |
-| peaking_n16, peaking_n8 after trim | 0.68, 0.66 dB | 0.55, 0.55 dB | 0.87, 0.88 dB | at most 1.5 dB | model | model |
-| cold_start with band search and gain trim | 3.49 us | 3.33 us | 3.73 us | at most 5 us | model | model |
-| jitter: 10 kHz to 100 MHz at 5 GHz, estimate | | 2.31 ps | | at most 5 ps (ss) | jitter | model and noise budget |
-| spur: reference spur at 5 GHz | -77.4 dBc | -84.6 dBc | -72.0 dBc | at most -35 dBc | pump | schematic |
-| static_phase_error: mean and 3 sigma over 20 seeds | 11.15 ps | 14.15 ps | 9.99 ps | at most 15 ps | mismatch | schematic |
-| power: all analog blocks in lock at 5 GHz | 0.936 mW | | | at most 13 mW | cycles | schematic |
+| bandwidth_n16, bandwidth_n8: worst of the as-trimmed lock and a lock at each window edge | 6.41, **5.65** MHz | **5.68**, 6.78 MHz | 6.85, **5.48** MHz | 6 to 14 MHz | model | model |
+| peaking_n16, peaking_n8, same three locks | 0.91, 1.01 dB | 0.80, 0.70 dB | 1.13, 1.37 dB | at most 1.5 dB | model | model |
+| cold_start with band search and gain trim | 3.49 us | 3.30 us | 3.73 us | at most 5 us | model | model |
+| jitter: 10 kHz to 100 MHz at 5 GHz, worst of 0.73, 1 and 1.34 times the loop gain, estimate | | 2.68 ps | | at most 5 ps (ss) | jitter | model and noise budget |
+| spur: reference spur at 5 GHz, worse of the lowest and highest trimmed code | -73.1 dBc | -78.9 dBc | -69.8 dBc | at most -35 dBc | pump | schematic |
+| static_phase_error: mean and 3 sigma over 20 seeds at the lowest trimmed code | 9.48 ps | 12.05 ps | 9.76 ps | at most 15 ps | mismatch | schematic |
+| power: all analog blocks in lock at 5 GHz | 1.003 mW | | | at most 13 mW | cycles | schematic |
 | lock_typical, lock_corners: locked after a 100 ps step from lock | 1 | 1 | 1 (settling run) | 1 | loop | schematic; ff model |
-| lock_phase_error: last 32 reference cycles | 0.77 ps | 3.33 ps | 5.30 ps (settling run) | at most 20 ps | loop | schematic; ff model |
-| model_agreement: model against transistors on the step | 2.77 % | 2.68 % | 4.39 % (against the settling run) | at most 20 % | loop | model and schematic |
+| lock_phase_error: last 32 reference cycles | 5.24 ps | 7.41 ps | 4.34 ps (settling run) | at most 20 ps | loop | schematic; ff model |
+| model_agreement: the model bench's model from its own lock point against transistors on the step, share of the step | 3.66 % | 3.79 % | 7.33 % (against the settling run) | at most 20 % | loop | model and schematic |
 | lock_cycles: ten cycles from lock, count and sign | 1 | 1 | 1 | 1 | cycles | schematic |
 | logic_bench, logic_cases, logic_reset | 0 failures (one listed miss), 23 cases, 0 unknowns | | | 0, at least 8, 0 | logic | model; Icarus |
 | flow_setup, flow_hold: worst slack, slow and fast corners, 5 % derate | +40.5 ps, +15.9 ps | | | at least 0 | flow | routed layout |
 | flow_violations: detailed-route violations | 0 | | | 0 | flow | routed layout |
 
-The loop bench has changed since that run. Its model is now that of the model
-bench from its own lock point, the agreement is a share of the 100 ps step, and
-the run ends 64 reference cycles after the step. Its own runs of commit
-a6a3c60 gave model_agreement 3.98, 3.96 and 4.34 % and a residual of 4.89,
-6.78 and 7.03 ps at tt, ss and ff (schematic, and the settling run at ff),
-locked at every corner (datasheet, section 4.3).
-
-All 23 binding rows of the integer mode are met at every corner with junction
-areas on every transistor (section 2 of the datasheet), and every stretch row
-that has a figure holds with every wire load doubled. The closest binding row is
-the static phase error at ss, 14.15 ps against 15 ps. At ss with wire = 2 the
-pump and mismatch benches found no zero-charge offset, so spur_wire2 and
-static_phase_error_wire2 have no figure there (signoff/pending). The whole
-transistor loop takes about 17 minutes of one core at tt in that run (9.5 ms a
-time point), and the routed control logic 37.0 um square with 4639 instances
-(the `flow` bench, about 11.5 minutes of one core). The whole `.ci/run` took 26
-minutes of wall time on 8 cores and 118 minutes of CPU. The oscillator bench
-also runs at the four crossing points of the specification's ranges (`make
-crossings`), where the range and overlap rows hold (datasheet, section 6).
+The bandwidth rows are missed (bold) where a band search leaves the lock at a
+window edge, 5.48 to 5.68 MHz against 6 MHz, because the ring's gain falls
+there to about half its gain at mid-window while the trim counts the half
+secant between VPA and VPB. Every as-trimmed lock gives 9.0 to 9.9 MHz. The
+three attempts are recorded in the note on the bandwidth with lock at a window
+edge, and both rows stand in `signoff/pending`. Every other binding row of the
+integer mode is met at every corner, with junction areas on every transistor
+(section 2 of the datasheet). The closest of them is the peaking at N = 8 at
+ff, 1.37 dB against 1.5 dB. The static phase error at ss, 15.72 ps at code 29
+before, is met since the pump's replica leg was made four times larger (note on
+the static phase error at the lowest code). With every wire load doubled the
+bandwidth at N = 8 is missed as well (5.19 MHz at ff), and the static phase
+error at ss has no figure, because one seed found no zero-charge offset
+(signoff/pending). The whole `.ci/run` took WALL minutes of wall time on 8
+cores and CPUMIN minutes of CPU. The oscillator bench also runs at the four
+crossing points of the specification's ranges (`make crossings`), where the
+range and overlap rows hold (datasheet, section 6).
 
 The fractional-N mode (N = NI + F / 2^16) is the work now. Its four rows
 (frac_cycles, frac_cold_start, frac_spur, frac_jitter) have no figure yet and
 stand in `signoff/pending`, which CI prints, so the sign-off ends in SIGNOFF
 OPEN. The list also holds the project's own items: the fractional mode's
-stretch rows and fault, the pump bench's search at ss with wire = 2, the rows at the trim's worst
-(found in the review of the release), the loop bench's CPU against its line, the ring's
-gain linearity against the plan's 20 % (three recorded attempts), the listed
-miss of the logic bench (six_steps), and the pump's enable kick. The datasheet (`doc/datasheet.rst`) gives every row at
-every corner with its run and its margin at wire = 1 and 2, the figures of
-every block and of each crossing of the specification's ranges, the model and
-its fits, the control logic, its register map and its layout, and the CPU of
-each bench.
+stretch rows and fault, the mismatch bench's search at ss with wire = 2, the
+benches' CPU against their lines, the ring's gain linearity against the plan's
+20 % (three recorded attempts), the listed miss of the logic bench
+(six_steps), and the pump's enable kick. The datasheet (`doc/datasheet.rst`)
+gives every row at every corner with its run and its margin at wire = 1 and 2,
+the figures of every block and of each crossing of the specification's ranges,
+the model and its fits, the control logic, its register map and its layout,
+and the CPU of each bench.
 
 ## Set-up
 
