@@ -218,21 +218,25 @@ chosen by VPRE_PA, VPRE_MID and VPRE_PB from the control logic.
 ==========
 
 The figures of this section come from one run of ``.ci/run`` on a clean clone
-of commit 53eddd3 (the sign-off run), with junction areas on every transistor,
+of commit a403c1b (the sign-off run), with junction areas on every transistor,
 whose ``signoff run signoff/ulualf.toml`` ran every bench at every corner and
-left its table in ``build/signoff/ulualf/spec/table.md``. It met all 23
-binding rows of the integer mode and every stretch row that has a figure, and
-the four rows of the fractional mode had no figure, because that mode is not
-built yet (section 9). The stretch rows spur_wire2 and static_phase_error_wire2
-had no figure at ss, where the pump bench's zero-charge search found charges
-that do not rise with the offset (section 9). Its fault phase failed because
-two fault patches did not apply to the device lines with their junction
-geometry. The patches were written again, and the fault phase was run again
-on its own (section 4.7). Where a table below names an earlier run, its figures
-are those of that run. Transistor figures are
-schematic results. Figures of the model (the model and logic benches, the
-settling run at ff and the model side of the agreement) are marked as model
-results, and the flow's figures come from the routed layout of the logic.
+left its table in ``build/signoff/ulualf/spec/table.md``. Of the 23 binding
+rows of the integer mode it met 21 at every corner. The bandwidth rows at N = 8
+and 16 are missed where a band search leaves the lock at a window edge (model
+bench, section 7), and stand in ``signoff/pending`` with three recorded
+attempts. The four rows of the fractional mode had no figure, because that
+mode is not built yet (section 9). Of the stretch rows, bandwidth_n8_wire2 is
+missed for the same reason, and static_phase_error_wire2 had no figure at ss,
+where one seed of the mismatch bench found no zero-charge offset (section 9).
+Its fault phase failed on the bias fault alone, whose row (bandwidth_n16)
+fails without the fault as well, so the fault stands in the pending list
+until that row is met. The CPU and wall time of section 4.6 come from a second
+clean-clone run of commit 01ea016 on an otherwise idle machine, whose design
+is that of commit a403c1b (only documents and the pending list differ).
+Transistor figures are schematic results. Figures of the model (the model and
+logic benches, the settling run at ff and the model side of the agreement)
+are marked as model results, and the flow's figures come from the routed
+layout of the logic.
 
 4.1 Specification rows
 ----------------------
@@ -316,13 +320,11 @@ cycles and the charge on C1 over each half has the sign that corrects the
 offset. It reads the power of all analog blocks from VDD (the four clock-tree
 buffers on CLK_OUT have a supply of their own).
 
-The loop bench's figures are listed in the following table. They come from
-``python3 -m ulualf.benches loop --corner tt|ss|ff`` at commit a6a3c60, run
-side by side on a shared machine (schematic at tt and ss, the settling run of
-section 4.4 at ff, and the model for the model's columns). The sign-off was not
-run again on that commit.
+The loop bench's figures in the sign-off run are listed in the following table
+(schematic at tt and ss, the settling run of section 4.4 at ff, and the model
+for the model's rows).
 
-.. list-table:: Loop bench (runs of commit a6a3c60)
+.. list-table:: Loop bench (sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Figure
@@ -343,17 +345,17 @@ run again on that commit.
    * - Bracketed KVCO on transistors (GHz/V)
      - 1.944
      - 1.334
-     - 2.229
+     - 2.258
      - -
    * - C1's preset (V), start runs
      - 0.33950, 2
      - 0.38412, 2
-     - 0.32362, 2
+     - 0.32293, 1
      - -
    * - Lock voltage of the run, VCTRL held by C1 (V)
      - 0.33910, 0.33905
      - 0.38343, 0.38349
-     - 0.32301, 0.32338
+     - 0.32285, 0.32270
      - within 0.5 mV
    * - Model's lock VCTRL (V), surface's KVCO there (GHz/V)
      - 0.34441, 1.948
@@ -361,19 +363,19 @@ run again on that commit.
      - 0.32274, 2.234
      - -
    * - Largest phase error in the twelve cycles in lock (ps)
-     - 21.2
-     - 17.0
-     - 15.7
+     - 31.9
+     - 29.1
+     - 13.9
      - -
    * - First phase error after the step, transistors and model (ps)
-     - 100.2, 100.1
-     - 97.9, 100.0
-     - 99.6, 100.1
+     - 101.1, 100.1
+     - 101.1, 99.7
+     - 104.5, 100.1
      - about 100 (the step)
    * - Residual phase error, last 32 reference cycles (ps)
-     - 4.89
-     - 6.78
-     - 7.03
+     - 5.24
+     - 7.41
+     - 4.34
      - at most 20
    * - Locked (under 20 ps and 16 ring cycles in each of the last 32)
      - 1
@@ -381,38 +383,44 @@ run again on that commit.
      - 1
      - 1
    * - Model against the run from the step: largest gap (% of the step), at (ns)
-     - 3.98, 178.9
-     - 3.96, 127.7
-     - 4.34, 172.7 (against the settling run)
+     - 3.66, 182.1
+     - 3.79, 89.3
+     - 7.33, 134.3 (against the settling run)
      - at most 20
    * - Residual phase error of the model (ps)
-     - 8.69
-     - 9.77
+     - 8.68
+     - 9.66
      - 9.28
      - -
    * - Time points of the loop run, CPU a time point (ms)
-     - 64750, 16.8
-     - 64758, 18.2
-     - 90122, 8.33 (settling run)
+     - 64750, 18.2
+     - 64758, 17.8
+     - 90092, 8.06 (settling run)
      - -
    * - CPU of the loop bench: loop runs, model's part, all (s)
-     - 1089, 131, 1329
-     - 1178, 128, 1407
-     - 751, 154, 1259
+     - 1177, 123, 1406
+     - 1150, 142, 1397
+     - 726, 155, 1212
      - 1080, 1020, 720 (the loop's line)
 
-The residual phase errors are larger than the 0.77 and 3.3 ps at tt and ss of
-the sign-off run of commit 53eddd3, whose run went on for 390 ns after the
-step. The run now ends 64 reference cycles after it, while the loop is still
-returning from its undershoot of about -5 ps at tt and -7 ps at ss. The bench
-exceeds its CPU line at every corner on the shared machine, where a time point
-cost 16.8 to 18.2 ms at tt and ss against 9.5 and 9.1 ms in the sign-off run,
-and the model's part now fits the whole ring surface. The CPU on the machine
-that runs CI is not known, and the loop's line stays in the pending list.
+The surface's KVCO at the model's own lock point lies within 0.3 % of the
+bracketed KVCO at tt, 2.9 % at ss and 1.1 % at ff, and the model's lock VCTRL
+lies 5.3, 1.5 and -0.1 mV from the transistor run's lock voltage. The residual
+phase errors are larger than the 0.77 and 3.3 ps at tt and ss of the sign-off
+run of commit 53eddd3, whose run went on for 390 ns after the step. The run now
+ends 64 reference cycles after it, while the loop is still returning from its
+undershoot. The largest error in the cycles in lock (31.9 ps at tt) is the
+pump's enable kick, which the replica of 64 units made about twice as large
+(note on the pump enable). The phase error is 0.7 ps at tt and ss at the
+last edge before the step (4.1 ps at ff), and the model, which does not carry
+the kick, meets the agreement row at every corner.
+The bench exceeds its CPU line at every corner in this run (pending list), in
+which a time point cost 18.2 ms at tt against 9.5 ms in the sign-off run of
+commit 53eddd3 with every core of the machine busy.
 
 The cycles bench's figures are listed in the following table.
 
-.. list-table:: Cycles bench (sign-off run of commit 53eddd3)
+.. list-table:: Cycles bench (sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Figure
@@ -426,36 +434,40 @@ The cycles bench's figures are listed in the following table.
      - 1
      - 1
    * - Charge on C1 with REF behind / ahead of FB (fC)
-     - -9.86 / +4.45
-     - -4.96 / +3.48
-     - -11.37 / +7.74
+     - -10.12 / +6.10
+     - -8.20 / +7.37
+     - -10.47 / +7.97
      - negative / positive
-   * - Start error (mV)
-     - 0.020
-     - -0.034
-     - 0.009
+   * - Start error (mV), start runs
+     - 0.021, 2
+     - -0.033, 2
+     - 0.010, 2
      - at most 0.5
    * - Power of all analog blocks in lock at 5 GHz (mW)
-     - 0.936
-     - 0.664
-     - 1.446
+     - 1.003
+     - 0.715
+     - 1.539
      - at most 13 (tt)
    * - Power with wire = 2 (mW)
-     - 0.957
+     - 1.024
      -
      -
      - at most 13 (tt, stretch)
    * - CPU of the cycles bench (s)
-     - 152 (108 with wire = 2)
-     - 147
-     - 171
-     - 5 minutes (300 s, plan)
+     - 240 (220 with wire = 2)
+     - 226
+     - 282
+     - 240 (the plan's 4 minutes)
+
+The power rose from 0.936 mW at tt (sign-off run of commit 53eddd3) with the
+pump's replica leg of 64 units, which draws about 96 uA more at tt.
 
 .. image:: lock_transient.png
 
-The lock transient above is the phase error of the loop bench at tt in its run
-of commit a6a3c60, from the pump's enable through the twelve cycles in lock and
-the step, plotted by ``python3 -m ulualf.plots --run build/benches/loop/tt``.
+The lock transient above is the phase error of the loop bench at tt in the
+sign-off run of commit a403c1b, from the pump's enable through the twelve cycles
+in lock and the step, plotted by ``python3 -m ulualf.plots --run
+build/signoff/ulualf/spec/loop/tt``.
 The phase-step response below is the same run against the model from its own
 lock point, plotted by ``python3 -m ulualf.plots --step`` with the same run
 folder.
