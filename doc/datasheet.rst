@@ -762,19 +762,18 @@ The lean model above serves everything else.
 9. Open items
 =============
 
-The integer mode is built, and the sign-off run of commit 53eddd3 met every
-binding row of it at every corner, with junction areas on every transistor.
-The fractional-N mode (architecture of the plan, section 10) is not built yet,
-so its four binding rows (frac_cycles, frac_cold_start, frac_spur and
-frac_jitter) had no figure, and they stand in ``signoff/pending`` with that
-reason, as do its four stretch rows and its modulator fault. The review of the
-release also found parts that are not built yet: the rows judged at the trim's
-worst (P7, P9, P14). The loop bench compared with the model of the other rows
-(P6) is built, and its figures in section 4.3 come from its own runs, not from
-a sign-off run. The bias and alf benches loaded by their real next stage (P12) were run
-before the last ring, ladder and pfd changes and wait for a run on the present
-tree. Each stands in the pending list as an item of the project's own.
-The other items of the project's own are listed in the following table.
+The integer mode is built. In the sign-off run of commit a403c1b it met 21 of
+its 23 binding rows at every corner, with junction areas on every transistor,
+and every row is judged where the gain trim can leave the loop at its worst.
+The two bandwidth rows are missed where a band search leaves the lock at a
+window edge, and stand in ``signoff/pending`` with their best figures after
+three recorded attempts (note on the bandwidth with lock at a window edge).
+The bias fault, which is aimed at one of them, stands there as well until that
+row is met. The fractional-N mode (architecture of the plan, section 10) is
+not built yet, so its four binding rows (frac_cycles, frac_cold_start,
+frac_spur and frac_jitter) had no figure, and they stand in the pending list
+with that reason, as do its four stretch rows and its modulator fault. The
+other items of the project's own are listed in the following table.
 
 .. list-table:: Items in signoff/pending
    :header-rows: 1
@@ -782,13 +781,19 @@ The other items of the project's own are listed in the following table.
    * - Item
      - Best figure
      - Attempts and reason
+   * - bandwidth_n8, bandwidth_n16
+     - 5.65 MHz at tt and 5.48 MHz at ff at N = 8, 5.68 MHz at ss at N = 16, each with the lock at a window edge (model bench, sign-off run of commit a403c1b, model), against 6 MHz
+     - Three attempts in the note on the bandwidth with lock at a window
+       edge: the half secant of the logic, the slope of the parabola through
+       the three counts, and the half secant on the quintic ring surface. In
+       the bands that hold 2.5 GHz the ring's gain falls toward both window
+       edges to about half its gain at mid-window, which neither rule
+       follows. The remaining way is the ring's linearity (next item).
    * - ring_kvco_linearity
      - 31.3 % from the secant in a band that holds an output frequency (band 0 at ff, oscillator bench), 37.2 % at ss and -40 C (crossings), against the plan's 20 %
      - Three attempts in the note on the ring's gain linearity. A fix needs a
        control path whose current scales with the band current. The two
-       fingers and the ladder on a diode left the topology as it was. The
-       bandwidth and peaking rows, which the gain's departure reaches through
-       the trim, are met at every corner (model).
+       fingers and the ladder on a diode left the topology as it was.
    * - logic_miss_six_steps
      - five steps, the longest search (model, logic bench)
      - A listed miss of the logic bench (review R6). The search rule ends
@@ -796,28 +801,26 @@ The other items of the project's own are listed in the following table.
        holds, so the six-step case cannot pass with the rule as it stands. The
        cold start stays inside its row with the longest search.
    * - cp_enable_kick
-     - VREF +9.7 to +20.7 mV, VCTRL +24.5 to +59.3 mV for a few ns (cp_enable bench, first cut)
-     - Three approaches in the note on the pump enable, none adopted: park
-       nodes for the DAC gates (1.2 and 2.7 mV, commit c9fbf65), which moved
-       other figures; a DAC left biased with EN steering its current to the
-       dump path (under 4 uV, commit be8c59e), which moved the DN current at
-       ss by 0.127 % against the 0.1 % allowed and draws 129 uA more while
-       the pump is off; and a ramped join (under 1.3 mV, commit be46b76),
-       which brings the pump to its current 155 to 293 ns after PUMP_EN,
-       after the band search has started reading. The model does not carry
-       the kick, and the loop bench holds the loop in lock for twelve
-       reference cycles so that it settles before the step.
-   * - loop_cpu_line
-     - 1329, 1407 and 1259 s at tt, ss and ff against 1080, 1020 and 720 s (loop bench, runs of commit a6a3c60)
-     - The runs shared the machine and cost 16.8 to 18.2 ms a time point at
-       tt and ss, against 9.5 ms in the sign-off run of commit 53eddd3. The
-       model's part fits the whole ring surface, and the settling run at ff
-       spends about 350 s before its loop run. The sign-off was not run again.
+     - VREF +25.2 to +43.6 mV, VCTRL +60.7 to +134.0 mV for a few ns (cp_enable bench, replica of 64 units, commit 3d51a50)
+     - The replica of 64 units about doubled the kick of the first cut. Three
+       approaches are recorded in the note on the pump enable, none adopted:
+       park nodes for the DAC gates (commit c9fbf65), which moved other
+       figures; a DAC left biased with EN steering its current to the dump
+       path (commit be8c59e), which moved the DN current at ss by 0.127 %
+       against the 0.1 % allowed and draws 129 uA more while the pump is off;
+       and a ramped join (commit be46b76), which brings the pump to its
+       current 155 to 293 ns after PUMP_EN, after the band search has started
+       reading. The model does not carry the kick, and the loop bench holds
+       the loop in lock for twelve reference cycles so that it settles before
+       the step.
+   * - bench_cpu_lines
+     - CPUITEM
+     - CPUREASON
    * - pump_search_ss_wire2
-     - no figure for spur_wire2 and static_phase_error_wire2 at ss (pump and mismatch benches, sign-off run of commit 53eddd3)
-     - The zero-charge search finds net charges that do not rise with the
-       offset at ss with wire = 2, where the lock lies in band 14 with VCTRL
-       near 0.28 V. VCP stays 0.3 to 0.5 mV from the summing node a reference
-       period after each pulse, and the pulse-width difference grows 1.8 ps
-       a ps there against 1.15 in the pfd bench. The cause is not found yet.
-       Both rows are stretch rows and have their figures at tt and ff.
+     - no figure for static_phase_error_wire2 at ss (mismatch bench, sign-off run of commit a403c1b)
+     - Seed 14 found no zero-charge offset with the sign of a correcting
+       pump at code 31, where the lock lies in band 14 with VCTRL near
+       0.28 V, so the bench failed. The other 19 seeds gave a mean of +2.82 ps
+       and a sigma of 4.32 ps (15.77 ps, over the stretch row's 15 ps). The
+       pump bench's spur has its figure there (-64.17 dBc). The cause of the
+       search's behaviour there is not found yet.

@@ -44,3 +44,12 @@ The parabola cannot follow a gain that falls toward both edges, as the architect
 plan (section 4) foresaw, and at ff with N = 8 even an exact local slope would need code 38 or
 more where the trim gives 21. Bringing the ring's gain within 20 % of its secant (three
 attempts in the note on the ring's gain linearity) is the remaining way.
+
+## Sign-off run
+
+The sign-off run of commit a403c1b (model bench, model) gave the same figures as attempt 3:
+5.65 MHz at tt (VLO, code 22) and 5.48 MHz at ff (VHI, code 21) at N = 8, 5.68 MHz at ss
+(VHI, code 57) at N = 16, and with every wire load doubled 5.19 MHz at ff (VLO) at N = 8.
+Every as-trimmed lock gave 9.0 to 9.9 MHz, and the peaking stays under 1.5 dB at every lock
+(1.44 dB at the most, ff with wire = 2). Both rows stand in the pending list with these
+figures.
