@@ -26,7 +26,7 @@ Two equal rings, each with its outbuf and the outbuf's loads as in the model's r
 
 The advance of the kicked ring is read at every zero crossing of P0 - N0 against the reference and averaged over one period ending 10 ps before each kick. The difference across a kick is its shift, and h(x) = shift / q in s/C, positive where the kick makes the edges earlier. The phase x of a kick is that of the kicked ring itself, from the reference's rising crossing plus the advance that the earlier kicks left. Every half kick is compared with the full kicks interpolated to its own phase, and the largest gap is printed as ``isf_linearity_pct`` in per cent of the largest ``|h|``. Between kicks h is interpolated linearly around the cycle.
 
-The four cells are the same circuit, and each output node carries the waveform of P0 shifted in phase. The bench reads the shift of every node from its rising crossing of VDD / 2 in the reference ring, which gives 0, 0.624, 0.246, 0.868, 0.5, 0.124, 0.746 and 0.368 cycles for P0 to P3 and N0 to N3 at ss (multiples of 1/8, with odd stages inverted). Node k then has h_k(x) = h_P0(x - delta_k), and the same shift carries P0's noise densities to node k. P0 and N0 carry the outbuf's input and P1 to P3 do not, so the symmetry is close but not exact. As a check, P1 is also run through .noise, and its own white densities give the white constant of P1 to within the printed ``ring_symmetry_pct`` of P0's shifted.
+The four cells are the same circuit, and each output node carries the waveform of P0 shifted in phase. The bench reads the shift of every node from its rising crossing of VDD / 2 in the reference ring, which gave 0, 0.625, 0.247, 0.869, 0.5, 0.125, 0.747 and 0.369 cycles for P0 to P3 and N0 to N3 at ss in the sign-off run of commit a403c1b (close to multiples of 1/8, with odd stages inverted). Node k then has h_k(x) = h_P0(x - delta_k), and the same shift carries P0's noise densities to node k. P0 and N0 carry the outbuf's input and P1 to P3 do not, so the symmetry is close but not exact. As a check, P1 is also run through .noise, and its own white densities give the white constant of P1 to within the printed ``ring_symmetry_pct`` of P0's shifted.
 
 3. Ring noise
 ~~~~~~~~~~~~~
@@ -50,7 +50,7 @@ A sensitivity of zero mean converts no flicker. The densities and the sensitivit
 4. Loop sources
 ~~~~~~~~~~~~~~~
 
-The filter deck holds the bias, the pump at the trimmed code with its replica, the alf, and on VCTRL the ring (phases held) and the comparators, with wire loads as in the loop. A 1 GH inductor from VCTRL to VCP sets the operating point with VCTRL at the lock voltage and is open in the band, so VCTRL is read with the pump's output as in the open loop. Each device's contribution is assigned to its source by instance: the op-amp (the alf's transistors), R1, RP, the comparators, the pump (DAC, switches and select), the replica, and the bias. In lock the pump's switches conduct only during the reset pulse, so the deck runs twice, with UP and DN both off and both on, and each density is the mix d S_on + (1 - d) S_off, with d the fitted reset pulse width over the reference period (0.019 at ss). For flicker the baseband weight of a switched source is d^2, so the duty weighting overstates the pump's flicker.
+The filter deck holds the bias, the pump at the trimmed code with its replica, the alf, and on VCTRL the ring (phases held) and the comparators, with wire loads as in the loop. A 1 GH inductor from VCTRL to VCP sets the operating point with VCTRL at the lock voltage and is open in the band, so VCTRL is read with the pump's output as in the open loop. Each device's contribution is assigned to its source by instance: the op-amp (the alf's transistors), R1, RP, the comparators, the pump (DAC, switches and select), the replica, and the bias. In lock the pump's switches conduct only during the reset pulse, so the deck runs twice, with UP and DN both off and both on, and each density is the mix d S_on + (1 - d) S_off, with d the fitted reset pulse width over the reference period (0.0202 at ss in the sign-off run of commit a403c1b). For flicker the baseband weight of a switched source is d^2, so the duty weighting overstates the pump's flicker.
 
 The band_dac runs at the band's code with FAST low and the held ring on VBAND, as in the model's band_dac fit, and .noise gives VBAND's density. The coarse gain of VBAND on the ring's frequency is measured on transistors, from free-running rings at VBAND +- 5 mV at the lock voltage, and KVCO on transistors from VCTRL +- 5 mV, which is printed beside the model's.
 
@@ -106,9 +106,9 @@ integrated exactly for a power law between the points of a grid of 50 points a d
 6. Results
 ~~~~~~~~~~
 
-The figures below are estimates from the schematic blocks and the model's loop. They were made by ``signoff sim signoff/ulualf.toml jitter --corner ss -j 2`` at commit b271480, which runs the bench at ss and at ss with wire = 2 (run folders ``spec/jitter/ss`` and ``ss_wire_2`` under ``build/signoff/jitter_ss``). The total at each loop gain is given in the following table.
+The figures below are estimates from the schematic blocks and the model's loop. They come from the sign-off run of commit a403c1b (``.ci/run`` on a clean clone, whose ``signoff run signoff/ulualf.toml`` ran ``python3 -m ulualf.benches jitter`` at ss and at ss with wire = 2, run folders ``spec/jitter/ss`` and ``spec/jitter/ss_wire_2`` under ``build/signoff/ulualf``). The pump of that commit carries a replica leg of 64 units (Charge pump (cp)). The total at each loop gain is given in the following table.
 
-.. list-table:: Random jitter at 5 GHz, 10 kHz to 100 MHz, at each loop gain (estimate, schematic and model, commit b271480)
+.. list-table:: Random jitter at 5 GHz, 10 kHz to 100 MHz, at each loop gain (estimate, schematic and model, sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Loop gain against the trimmed loop
@@ -116,33 +116,33 @@ The figures below are estimates from the schematic blocks and the model's loop. 
      - ss, wire = 2 (ps)
      - Bandwidth (MHz), peaking (dB), ss / ss, wire = 2
    * - 0.73, factor on KVCO
-     - 2.593
-     - 2.457
-     - 6.60, 0.71 / 6.84, 0.69
+     - 2.597
+     - 2.466
+     - 6.605, 0.711 / 6.841, 0.692
    * - 0.73, factor on ICP
-     - 2.675
-     - 2.593
+     - 2.683
+     - 2.610
      - as above
    * - 1.0, the trimmed loop
-     - 2.315
-     - 2.260
-     - 9.21, 0.55 / 9.57, 0.54
+     - 2.330
+     - 2.288
+     - 9.216, 0.552 / 9.573, 0.536
    * - 1.34, factor on KVCO
-     - 2.155
-     - 2.186
-     - 12.89, 0.44 / 13.43, 0.42
+     - 2.191
+     - 2.250
+     - 12.893, 0.434 / 13.438, 0.422
    * - 1.34, factor on ICP
-     - 2.106
-     - 2.106
+     - 2.142
+     - 2.172
      - as above
    * - Worst, rj_rms_ps
-     - 2.675 (0.73 on ICP)
-     - 2.593 (0.73 on ICP)
+     - 2.683 (0.73 on ICP)
+     - 2.610 (0.73 on ICP)
      - limit 5
 
 The row is met at every loop gain at both loads. The lowest loop gain is the worst, because the ring's white noise, the largest source, is suppressed over a narrower band. At 0.73 the factor on ICP gives the larger total, because the VCTRL sources keep their full conversion gain under the weaker loop. At 1.34 the factor on KVCO does, because it raises those sources above the bandwidth. Each source's jitter and share in the worst budget (0.73 times the loop gain on ICP at both loads) are given in the following table, against the plan's budget (architecture of the plan, section 7).
 
-.. list-table:: Random jitter by source at 5 GHz, 10 kHz to 100 MHz, at 0.73 times the trimmed loop gain on ICP (estimate, schematic and model, commit b271480)
+.. list-table:: Random jitter by source at 5 GHz, 10 kHz to 100 MHz, at 0.73 times the trimmed loop gain on ICP (estimate, schematic and model, sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Source
@@ -150,12 +150,12 @@ The row is met at every loop gain at both loads. The lowest loop gain is the wor
      - ss, wire = 2 (ps, % of power)
      - Budget (ps)
    * - Ring, thermal and flicker
-     - 2.37, 78.4 %
-     - 2.20, 72.1 %
+     - 2.37, 77.9 %
+     - 2.20, 71.2 %
      - 2.5
    * - of which white
-     - 2.34, 76.6 %
-     - 2.18, 70.4 %
+     - 2.34, 76.1 %
+     - 2.18, 69.5 %
      -
    * - of which flicker
      - 0.36, 1.8 %
@@ -163,11 +163,11 @@ The row is met at every loop gain at both loads. The lowest loop gain is the wor
      -
    * - Op-amp, R1 and RP
      - 0.59, 4.9 %
-     - 0.75, 8.4 %
+     - 0.75, 8.3 %
      - 2
    * - of which op-amp
      - 0.51, 3.6 %
-     - 0.64, 6.2 %
+     - 0.64, 6.1 %
      -
    * - of which R1
      - 0.29, 1.1 %
@@ -186,35 +186,35 @@ The row is met at every loop gain at both loads. The lowest loop gain is the wor
      - 0.40, 2.3 %
      - 1
    * - Pump, replica and bias
-     - 0.76, 8.1 %
-     - 0.95, 13.4 %
+     - 0.79, 8.6 %
+     - 0.997, 14.6 %
      - 1
    * - of which pump, duty-weighted
-     - 0.49, 3.3 %
-     - 0.62, 5.6 %
+     - 0.54, 4.0 %
+     - 0.68, 6.8 %
      -
    * - of which replica
-     - 0.34, 1.6 %
-     - 0.42, 2.6 %
+     - 0.20, 0.5 %
+     - 0.24, 0.9 %
      -
    * - of which bias
-     - 0.47, 3.1 %
-     - 0.59, 5.2 %
+     - 0.54, 4.1 %
+     - 0.69, 7.0 %
      -
    * - Reference buffer, PFD and divider (budget, not simulated)
      - 0.50, 3.5 %
      - 0.50, 3.7 %
      - 0.5
    * - Total, rj_rms_ps
-     - 2.675
-     - 2.593
+     - 2.683
+     - 2.610
      - 3.5 (limit 5)
 
-Every row stays within its budget in the worst loop. The ring's white part reaches 2.34 ps at ss, against 2.03 ps in the trimmed loop. The same command at commit 6ef7d2c, before the bench budgeted the allowance, gave 2.315 and 2.260 ps for the trimmed loop, as above, with the ring's white part at 2.03 and 1.88 ps. With wire = 2 the pump row reaches 0.95 ps of its 1 ps, since the pump's densities keep their full value under a pump current cut to 0.73.
+Every row stays within its budget in the worst loop. With wire = 2 the pump row reaches 0.997 ps of its 1 ps, because the pump's densities keep their full value under a pump current cut to 0.73. The runs of commit b271480 (``signoff sim signoff/ulualf.toml jitter --corner ss -j 2``), whose pump carried the first-cut replica of 16 units, gave 2.675 and 2.593 ps in the worst budget at ss and with wire = 2. In those runs the replica gave 0.34 and 0.42 ps, against 0.20 and 0.24 ps here, and the pump and the bias gave 0.49 and 0.47 ps at ss, against 0.54 ps each here. The pump row was 0.76 and 0.95 ps there, against 0.79 and 0.997 ps here.
 
 The lock point and loop used are listed in the following table.
 
-.. list-table:: Lock point and trimmed loop of the jitter runs (commit b271480)
+.. list-table:: Lock point and trimmed loop of the jitter runs (sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Figure
@@ -233,10 +233,10 @@ The lock point and loop used are listed in the following table.
      - 7.25
      - 4.82
    * - ICP (uA)
-     - 90.7
+     - 90.8
      - 73.4
    * - Pump duty
-     - 0.0203
+     - 0.0202
      - 0.0243
    * - Kicked ring frequency (GHz)
      - 4.9980
@@ -250,17 +250,17 @@ The lock point and loop used are listed in the following table.
    * - P1 against P0 shifted, white constant (%)
      - 2.2
      - 4.3
-   * - CPU: fits, cold start, kicks, ring noise, loop noise (s)
-     - 145, 34, 64, 9, 4
-     - 156, 36, 87, 12, 5
+   * - CPU: fits, cold start, ring gains, kicks, ring noise, loop noise (s)
+     - 132.4, 41.4, 3.3, 74.7, 10.0, 4.0
+     - 130.5, 43.8, 2.8, 76.9, 10.1, 2.6
    * - CPU of the bench, cpu_s (s)
-     - 259
-     - 301
+     - 267.1
+     - 267.8
 
-Both runs take under the plan's 6 minutes of CPU a run (architecture of the plan, section 8), fits and cold start included, against 284 and 307 s in that run at commit 6ef7d2c, so the CPU is unchanged to within the spread between runs. The model's full fits are kept, because the cold start needs the ring surface of every band, and they take about half of the bench.
+Both runs take under the plan's 6 minutes of CPU a run (architecture of the plan, section 8), fits and cold start included. The model's full fits are kept, because the cold start needs the ring surface of every band, and they take about half of the bench.
 
-The sign-off run of commit 53eddd3 (section 4) judged the trimmed loop alone and gave 2.31 ps at ss and 2.24 ps with wire = 2.
-
-For information, the same command with ``--corner tt`` at commit b271480 (band 9, code 38, VCTRL 0.3444 V) gives 3.15 ps in the trimmed loop (9.01 MHz), 3.70 ps at 0.73 times its loop gain on ICP (6.61 MHz) and 2.80 ps at 1.34 times it (12.26 MHz), in 280 s of CPU. In the worst budget the ring's white noise gives 3.30 ps (79 %) and the band_dac 1.27 ps (12 %), over the plan's 2.5 and 1 ps, with the free-running ring at -77.4 dBc/Hz at 1 MHz. The ring is noisier at tt than at ss, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises. The run at tt with wire = 2 of the same command stopped in the charge kicks, because the kicked and the reference ring held 72 and 73 falling crossings, and it gave no figure.
+For information, ``signoff sim signoff/ulualf.toml jitter --corner tt -j 2`` at commit b271480, with the first-cut replica of 16 units (band 9, code 38, VCTRL 0.3444 V), gives 3.15 ps in the trimmed loop (9.01 MHz), 3.70 ps at 0.73 times its loop gain on ICP (6.61 MHz) and 2.80 ps at 1.34 times it (12.26 MHz), in 280 s of CPU. In the worst budget the ring's white noise gives 3.30 ps (79 %) and the band_dac 1.27 ps (12 %), over the plan's 2.5 and 1 ps, with the free-running ring at -77.4 dBc/Hz at 1 MHz. The ring is noisier at tt than at ss, although the specification states the jitter at ss only. The plan's lever, should it be needed, is the ring's power: current and capacitance raised together at constant frequency lower its phase noise by the factor that the power rises. The run at tt with wire = 2 of that command stopped in the charge kicks, because the kicked and the reference ring held 72 and 73 falling crossings, and it gave no figure.
 
 .. image:: phase_noise.png
+
+The figure shows the phase noise of every source at the output in the worst budget at ss (0.73 times the trimmed loop gain on ICP), with the free-running ring, from the sign-off run of commit a403c1b (estimate, schematic and model). It is generated by ``python3 -m ulualf.plots --phase-noise`` from that run's ``phase_noise.txt``.

@@ -47,9 +47,9 @@ The static phase error is the magnitude of the mean plus 3 sigma of the 20 zero-
 6. Results
 ~~~~~~~~~~
 
-The results with wire = 1 are schematic results of ``python3 -m ulualf.benches pump --corner C`` and ``... mismatch --corner C`` on the pump whose replica leg carries 64 units (Charge pump (cp)), the pump bench at commit 3d51a50 and the mismatch bench at commit ee64515, whose netlists are the same. The results with wire = 2 are schematic results of ``signoff sim signoff/ulualf.toml pump`` and ``... mismatch`` at commit 05e830f, with the first-cut replica of 16 units, and were not run again. The codes that the trim leaves are listed in the following table. Both benches found the same codes in every run, and the rows give them as ``code_n8_lock``, ``code_n8_vlo``, ``code_n8_vhi`` and the same at N = 16. At ff the runs with wire = 1 gave 32 for the lock and VLO codes at N = 16, where the sign-off run at commit 05e830f gave 31, with the same lowest and highest codes. That difference was not studied.
+The results are schematic results of the sign-off run of commit a403c1b (``.ci/run`` on a clean clone, whose ``signoff run signoff/ulualf.toml`` ran ``python3 -m ulualf.benches pump`` and ``... mismatch`` at tt, ss and ff with wire = 1 and 2, run folders ``spec/pump/PLACE`` and ``spec/mismatch/PLACE`` under ``build/signoff/ulualf``). The pump of that commit carries a replica leg of 64 units (Charge pump (cp)). The codes that the trim leaves are listed in the following table, as ``code_n8_lock``, ``code_n8_vlo``, ``code_n8_vhi`` and the same at N = 16. Both benches found the same codes in every run but one. At ff with wire = 1 the pump bench gave 31 for the lock and VLO codes at N = 16 and the mismatch bench 32, with the same lowest and highest codes. There the two benches' rings counted 96 and 95 in the lower half of the window (COUNT_DELTA), and that difference was not studied.
 
-.. list-table:: Trimmed codes (schematic ring runs)
+.. list-table:: Trimmed codes (schematic ring runs, sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Run
@@ -58,46 +58,46 @@ The results with wire = 1 are schematic results of ``python3 -m ulualf.benches p
      - Codes at N = 16 (lock, VLO, VHI)
      - Lowest
      - Highest
-   * - tt (ee64515)
+   * - tt
      - 2, 9
      - 20, 22, 20
      - 37, 37, 42
      - 20
      - 42
-   * - ss (ee64515)
+   * - ss
      - 4, 13
      - 29, 33, 29
      - 59, 47, 59
      - 29
      - 59
-   * - ff (ee64515)
+   * - ff
      - 0, 6
      - 19, 19, 21
-     - 32, 32, 33
+     - 31, 31, 33 (pump), 32, 32, 33 (mismatch)
      - 19
      - 33
-   * - tt, wire = 2 (05e830f)
+   * - tt, wire = 2
      - 2, 9
      - 20, 23, 20
      - 43, 39, 43
      - 20
      - 43
-   * - ss, wire = 2 (05e830f)
+   * - ss, wire = 2
      - 4, 14
      - 31, 35, 31
      - 47, 47, 60
      - 31
      - 60
-   * - ff, wire = 2 (05e830f)
+   * - ff, wire = 2
      - 0, 6
      - 19, 19, 21
      - 32, 32, 34
      - 19
      - 34
 
-In every run 128 N lies between the counts at VPA and VPB, not only inside the window. The model bench's cold starts trimmed codes 20, 29 and 18 at N = 8 and 38, 57 and 32 at N = 16 (tt, ss, ff, model, signoff sim at commit 7fdc57c), within two codes of the calibration's own lock here.
+In every run 128 N lies between the counts at VPA and VPB, not only inside the window. The model bench's cold starts in the same run trimmed codes 20, 30 and 19 at N = 8 and 38, 57 and 32 at N = 16 (tt, ss and ff, model), and 20, 31 and 19 and 43, 46 and 31 with wire = 2. Each lies within two codes of the calibration's own lock in the ring runs above.
 
-The lowest code that occurs is 18 (model bench, ff, N = 8), and 19 in these ring runs. The plan's allowance for the gain trim (architecture of the plan, section 4) took its code-step term for a code of at least 16, and no code under 16 occurs. The allowance is restated in the following table with the lowest code found. Rounding leaves at most half a code, 2.8 % at code 18, so the product stays at 0.73 to 1.34.
+The lowest code that occurs is 19, in the ring runs at ff with wire = 1 and 2 and in the model bench's cold starts at ff at N = 8 with wire = 1 and 2. The plan's allowance for the gain trim (architecture of the plan, section 4) took its code-step term for a code of at least 16, and no code under 16 occurs. The allowance is restated in the following table with the lowest code found. Rounding leaves at most half a code, 2.6 % at code 19, so the product stays at 0.73 to 1.34.
 
 .. list-table:: Allowance of the gain trim on the loop gain
    :header-rows: 1
@@ -112,8 +112,8 @@ The lowest code that occurs is 18 (model bench, ff, N = 8), and 19 in these ring
      - +-15 %
      - plan, section 4 (a lock at a window edge exceeds it, see the model bench)
    * - Code step
-     - +-2.8 %
-     - half a code at code 18, the lowest code found (plan: +-3 % for a code of at least 16)
+     - +-2.6 %
+     - half a code at code 19, the lowest code found (plan: +-3 % for a code of at least 16)
    * - Bias and mirror
      - +-7 %
      - bias bench, IBIAS against 0.5 VDD / RB
@@ -124,9 +124,11 @@ The lowest code that occurs is 18 (model bench, ff, N = 8), and 19 in these ring
      - 0.73 to 1.34
      -
 
+With wire = 2 the trim at ss counted 43 in the lower half at N = 8, which makes the count quantization +-4.7 %. With the code step at code 19 the product is then 0.727 to 1.335, which stays at 0.73 to 1.34 to two decimals.
+
 The pump bench's figures are listed in the following table. The spur is at the first harmonic in every run.
 
-.. list-table:: Pump bench (schematic)
+.. list-table:: Pump bench (schematic, sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Run
@@ -136,54 +138,54 @@ The pump bench's figures are listed in the following table. The spur is at the f
      - Spur run residual at the lowest, highest code (ps)
      - KVCO (GHz/V)
      - CPU (s)
-   * - tt (3d51a50)
+   * - tt
      - -73.1 (code 42)
      - -77.7, -73.1
      - 1.11, 2.73
      - 0.11, -0.05
      - 1.97
-     - 87
-   * - ss (3d51a50)
+     - 88
+   * - ss
      - -78.9 (code 59)
      - -82.6, -78.9
      - -2.06, -0.15
      - 0.08, -0.01
      - 1.35
-     - 89
-   * - ff (3d51a50)
+     - 105
+   * - ff
      - -69.8 (code 33)
      - -74.2, -69.8
      - 2.45, 3.02
      - 0.64, 0.67
      - 2.29
-     - 74
-   * - tt, wire = 2 (05e830f)
-     - -75.4 (code 43)
-     - -81.7, -75.4
-     - -0.21, 1.70
-     - -0.14, 0.19
+     - 101
+   * - tt, wire = 2
+     - -72.8 (code 43)
+     - -78.5, -72.8
+     - -0.23, 1.65
+     - -0.03, 0.18
      - 1.75
-     - 59
-   * - ss, wire = 2 (05e830f)
-     - -68.6 (code 31)
-     - -68.6, -70.2
-     - 1.72, -1.35
-     - 8.87, -1.08
+     - 107
+   * - ss, wire = 2
+     - -64.2 (code 60)
+     - -68.3, -64.2
+     - 1.71, -1.01
+     - 9.57, -3.12
      - 1.72
-     - 76
-   * - ff, wire = 2 (05e830f)
-     - -72.8 (code 34)
-     - -76.8, -72.8
-     - 1.98, 2.60
-     - -0.17, 0.06
+     - 112
+   * - ff, wire = 2
+     - -70.7 (code 34)
+     - -74.9, -70.7
+     - 1.91, 2.54
+     - 0.00, 0.07
      - 2.25
-     - 52
+     - 98
 
-The spur meets the specification's -35 dBc by at least 33 dB and the stretch -45 dBc by at least 23 dB in every run, and the highest code gives the row everywhere except at ss with wire = 2. There the search again finds charges that do not follow one line from one run to the next (at code 31, +0.85 fC at +9.3 ps in the first run and +0.04 fC at +2.8 ps in the second), and the spur run's cycles hold 0.21 to 0.44 fC against a few thousandths at the other corners, so that figure is not a settled ripple (listed as pump_search_ss_wire2). The spur at wire = 1 lies 1.0 to 2.5 dB above the sign-off run of the first cut (-75.6, -80.6 and -70.8 dBc at tt, ss and ff at commit 05e830f), whose pump bench was not run on the machine of these runs, so the wider replica's share of that change was not separated. The zero-charge offsets moved by under 0.1 ps. The bench takes 74 to 89 s of CPU with wire = 1, on a machine where the first-cut mismatch bench took 215 s at ss against 112 s in the sign-off run, and 50 to 82 s in the sign-off runs, against its budget of 2 minutes.
+The spur meets the specification's -35 dBc by at least 29 dB and the stretch -45 dBc by at least 19 dB in every run, and the highest code gives the row everywhere. At ss with wire = 2 the search again finds charges that do not follow one curve from one run to the next. At code 31 it needed three tries, and +9.3 ps gave +0.85 fC in the first while +12.3 ps gave +0.42 fC in the third. At code 60 its points put the zero at -1.01 ps, but the spur run at that offset held -0.61 fC in every cycle. The spur runs' cycles hold 0.21 to 0.43 fC at code 31 and -0.61 fC at code 60, against under 0.07 fC in the other runs, so the -64.2 dBc of that row is not the ripple of a settled zero-charge lock (listed as pump_search_ss_wire2). The spur with wire = 1 lies 1.0 to 2.5 dB above that of the first-cut replica of 16 units (-75.6, -80.6 and -70.8 dBc at tt, ss and ff, sign-off run of commit 05e830f), and the nominal offsets at the lowest code moved by under 0.1 ps (note on the static phase error at the lowest code). The bench takes 88 to 112 s of CPU in this run, within its budget of 2 minutes.
 
 The mismatch bench's figures are listed in the following table.
 
-.. list-table:: Mismatch bench (schematic, 20 seeds at the lowest code)
+.. list-table:: Mismatch bench (schematic, 20 seeds at the lowest code, sign-off run of commit a403c1b)
    :header-rows: 1
 
    * - Run
@@ -194,55 +196,57 @@ The mismatch bench's figures are listed in the following table.
      - Sigma (ps)
      - Worst seed
      - CPU (s)
-   * - tt (ee64515)
+   * - tt
      - 20
      - 9.48
      - 1.11
      - 0.39
      - 3.03
      - 2 (5.84 ps)
-     - 172
-   * - ss (ee64515)
+     - 181
+   * - ss
      - 29
      - 12.05
      - -2.06
      - -2.86
      - 3.07
      - 19 (-7.30 ps)
-     - 229
-   * - ff (ee64515)
+     - 195
+   * - ff
      - 19
      - 9.76
      - 2.45
      - 1.72
      - 2.68
      - 13 (5.12 ps)
-     - 215
-   * - tt, wire = 2 (05e830f)
+     - 184
+   * - tt, wire = 2
      - 20
-     - 14.43
-     - -0.21
-     - -1.75
-     - 4.23
-     - 19 (-8.99 ps)
-     - 91
-   * - ss, wire = 2 (05e830f)
+     - 11.14
+     - -0.23
+     - -0.99
+     - 3.38
+     - 19 (-7.54 ps)
+     - 181
+   * - ss, wire = 2
      - 31
-     - no figure
-     -
-     -
-     -
-     -
-     -
-   * - ff, wire = 2 (05e830f)
+     - no figure (seed 14 failed)
+     - 1.71
+     - 2.82 (19 seeds)
+     - 4.32 (19 seeds)
+     - 4 (10.67 ps)
+     - 222
+   * - ff, wire = 2
      - 19
-     - 11.71
-     - 1.98
-     - 0.69
-     - 3.68
-     - 13 (5.94 ps)
-     - 115
+     - 9.76
+     - 1.91
+     - 1.35
+     - 2.80
+     - 13 (5.02 ps)
+     - 167
 
-The static phase error meets the specification's 15 ps at every corner with wire = 1, with 2.95 ps to spare at ss. The first-cut replica of 16 units gave 11.65, 15.72 and 11.52 ps at tt, ss and ff (signoff sim at commit 05e830f). Its spread came mostly from the replica leg, whose mismatch sets the pMOS DAC against the nMOS one, and the nominal offset at ss from the idle level of the DAC drains, which does not scale with the code (note on the static phase error at the lowest code). The nominal offset is unchanged. At ss with wire = 2 the first-cut bench's nominal search rested on the charges described above, and a seed's re-centred run asked for FB more than 0.9 ns ahead of REF, which the deck refuses, so the bench stopped without a figure. No seed failed its measurement or its sign check in the other runs. The bench takes 172 to 229 s of CPU with wire = 1, on the machine described above, and 91 to 115 s in the sign-off runs, against its budget of 3.3 minutes.
+The static phase error meets the specification's 15 ps at every corner with wire = 1, with 2.95 ps to spare at ss, and at tt and ff with wire = 2. The first-cut replica of 16 units gave 11.65, 15.72 and 11.52 ps at tt, ss and ff (signoff sim at commit 05e830f). Its spread came mostly from the replica leg, whose mismatch sets the pMOS DAC against the nMOS one, and the nominal offset at ss from the idle level of the DAC drains, which does not scale with the code (note on the static phase error at the lowest code).
+
+At ss with wire = 2 the bench gave no row figure. Its nominal search needed three tries, as the pump bench's did at the same code, and put the zero at 1.71 ps. Seed 14 ran its two points and two re-centred runs, and in the last its charges ran from -1.67 to -0.49 fC without changing sign. No zero was bracketed, and since no seed is dropped (section 5), the bench failed with "seeds 14 gave no zero-charge offset with the right sign". The other 19 seeds found their zeros, seeds 2 and 7 after a re-centred run, and the log prints their figures: mean 2.82 ps, sigma 4.32 ps and 15.77 ps for the mean plus 3 sigma, which is over the stretch row's 15 ps. That figure is not the row's, because the row takes all 20 seeds (listed as pump_search_ss_wire2). No seed failed in the other runs. The bench takes 181 to 195 s of CPU with wire = 1 and 167 to 222 s with wire = 2, against its budget of 3.3 minutes (198 s), which the run at ss with wire = 2 exceeds (listed as bench_cpu_lines).
 
 A seed's zero moves by under 0.12 ps against a run at a 5 ps maximum step and a 2.5 ps breakpoint grid (tt, seeds 8, 10, 12 and 17, at commit 628555b). The seeds' zeros are read on the line through two points 18 ps apart, which can read a zero some tenths of a picosecond off where the charge is curved.
