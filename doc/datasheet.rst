@@ -265,14 +265,15 @@ the row is missed.
 
 .. include:: tables/margins.rst
 
-Every binding row that has a figure at wire = 2 holds with the wire loads
-doubled, at every corner. At ss with wire = 2 the band search ends in band 14,
-one above band 13 at wire = 1, and the pump and mismatch benches found no
-zero-charge offset there, so spur_wire2 and static_phase_error_wire2 have no
-figure at ss (section 9). The largest move with a figure is in the highest
-frequency at ss, whose margin falls from 0.75 to 0.57 GHz. The bandwidth and
-peaking move by at most 0.35 MHz and 0.02 dB, and the jitter estimate falls
-from 2.31 to 2.24 ps.
+With the wire loads doubled, every binding row that is met at wire = 1 and has
+a figure at wire = 2 holds at every corner, and the bandwidth at N = 8 is
+missed as at wire = 1, at a window edge (5.19 MHz at ff). At ss with wire = 2
+the band search ends in band 14, one above band 13 at wire = 1. There the
+mismatch bench found no zero-charge offset for one seed, so
+static_phase_error_wire2 has no figure at ss (section 9), while the spur has
+one (-64.2 dBc). The largest move with a figure is in the highest frequency at
+ss, whose margin falls from 0.75 to 0.57 GHz, and the jitter estimate falls
+from 2.68 to 2.61 ps.
 
 
 4.3 Whole loop on transistors
@@ -678,10 +679,11 @@ spur from the pump bench, static_phase_error from the mismatch bench and jitter
 from the jitter bench. Each is a command bench of the sign-off configuration and
 runs at every corner where its row applies, and again with the wire loads
 doubled. Their figures in the sign-off run are those of section 4. The sections
-below give each bench's method and the figures of the runs made while it was
-built, each named. The jitter row's figure is the worst of the trimmed loop and
-0.73 and 1.34 times its loop gain since commit b271480, whereas the sign-off run
-of section 4 budgeted the trimmed loop alone.
+below give each bench's method and its figures, each table with its run: the
+pump, mismatch and jitter benches from the sign-off run of commit a403c1b, and
+the oscillator bench from the sign-off run of commit 53eddd3, whose ring, band
+DAC, output buffer and divider are those of commit a403c1b (the oscillator
+bench gave the same range and overlap to the digits shown in both runs).
 
 .. include:: blocks/oscillator.rst
 

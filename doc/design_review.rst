@@ -379,9 +379,9 @@ following table with the fix and the run that covers each.
        and 1.34 times its loop gain, each with the factor on KVCO and on
        ICP, and the worst is the row's figure. The phase-noise table and the
        figures by source belong to that worst loop.
-     - Jitter bench at ss and at ss with wire = 2 (signoff sim at commit
-       b271480, model and schematic): worst 2.675 and 2.593 ps, both at 0.73
-       times the loop gain on ICP, against 2.315 and 2.260 ps at the trimmed
+     - Jitter bench at ss and at ss with wire = 2 (sign-off run of commit
+       a403c1b, model and schematic): worst 2.68 and 2.61 ps, both at 0.73
+       times the loop gain on ICP, against 2.33 and 2.29 ps at the trimmed
        loop.
    * - P8
      - Figures of the model section named no run, and some contradicted the
@@ -409,10 +409,12 @@ following table with the fix and the run that covers each.
        lowest. The lowest code that occurs is 19 (ff), so the code-step term
        of the trim's allowance holds as stated.
      - Pump and mismatch benches at tt, ss and ff with wire = 1 and 2
-       (signoff sim at commit 05e830f). The spur is met everywhere. The
-       static phase error misses at ss with 15.72 ps at code 29 (pending
-       list, note on the static phase error at the lowest code), and ss
-       with wire = 2 has no figure (pending list: pump_search_ss_wire2).
+       (sign-off run of commit a403c1b). The spur is met everywhere
+       (-69.8 dBc at ff at the worst). The static phase error, which missed
+       at ss with 15.72 ps at code 29 (signoff sim at commit 05e830f), is
+       12.05 ps there with the pump's replica leg four times larger (note on
+       the static phase error at the lowest code). At ss with wire = 2 the
+       mismatch bench has no figure (pending list: pump_search_ss_wire2).
    * - P10
      - No transistor carried junction areas, and the kit's cards add none,
        so every drain carried its overlap capacitance alone. With them, the
