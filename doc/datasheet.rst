@@ -639,15 +639,14 @@ the release's bench by bench.
 
 Five faults are planted in copies of the project by the sign-off, each a slip
 that a designer could make, and each must turn a passing check or test into a
-failing one. They are listed in the following table with what caught them in
-the fault phase run again on its own (``signoff run signoff/ulualf.toml --only
-faults``) at commit 7cd6436, after the sign-off run of commit 53eddd3 found that two
-patches no longer applied to the device lines with their junction geometry.
-Every fault's test had failed with the fault and every clean copy's test had
-passed when that run went on to simulate the whole specification on a clean
-copy on one core, and it was stopped there. The clean figure of bandwidth_n16
-is therefore the sign-off run's (9.09 to 9.36 MHz), and the verdict of the
-fault phase is left to the next whole run.
+failing one. In the sign-off run of commit a403c1b four of them were caught by
+the test they are aimed at, and each clean copy passed it. The bias fault is
+aimed at the model bench's bandwidth_n16, which that run found missed without
+the fault as well (5.68 MHz at ss, lock at a window edge), so the sign-off
+could not judge it, and it stands in the pending list until the row is met.
+The faults are listed in the following table with what caught them in that
+run, and the bias fault with what caught it in the fault phase run on its own
+(``signoff run signoff/ulualf.toml --only faults``) at commit 7cd6436.
 
 .. list-table:: Faults
    :header-rows: 1
@@ -660,7 +659,7 @@ fault phase is left to the next whole run.
      - ``python3 -m ulualf.pump_sign`` (offset bench at tt): charge slope -0.074 fC/ps and pump current -63.8 uA, against +0.074 and +63.8 on a clean copy
    * - bias_reference_halved
      - the bias reference resistor entered at half its value
-     - row bandwidth_n16 of the model bench: 18.0 to 18.58 MHz at the three corners, against at most 14
+     - row bandwidth_n16 of the model bench: 18.0 to 18.58 MHz at the three corners, against at most 14 (fault phase at commit 7cd6436); not judged in the sign-off run of commit a403c1b, where the row fails without the fault
    * - band_search_wrong_way
      - the band search steps down on CMP_HI as on CMP_LO
      - the logic's unit testbench in Icarus: 7 failures in 31 cases, against 0 on a clean copy
