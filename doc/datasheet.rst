@@ -548,16 +548,16 @@ repeated with the present bench and model.
 4.6 CPU budget
 --------------
 
-The CPU time of every bench run of the sign-off run of commit 53eddd3 is listed
-in the following table, in minutes of one core, against the budget of the plan
-(architecture of the plan, section 8). Each bench prints its own CPU time. The
-faults come from the fault phase run again on its own after the patches were
-written again (section 4.7), and the four faults that run a test command of
-their own are timed from the wall time of their logs, because each runs on one
-core. The pump, logic and layout faults are aimed at the shortest test that
-shows them.
+The CPU time of every bench run is listed in the following table, in minutes of
+one core, against the budget of the plan (architecture of the plan, section 8).
+It comes from a second clean-clone ``.ci/run`` of commit 01ea016, whose design
+is that of commit a403c1b and whose figures equal those of section 4 in every
+digit, on an otherwise idle machine with 8 cores. Each bench prints its own CPU
+time. The sign-off runs up to 8 benches at once, and some benches run more
+than one ngspice, so a time point of the loop cost 18.2 ms at tt, against
+9.5 ms in the sign-off run of commit 53eddd3.
 
-.. list-table:: CPU of the sign-off run (minutes of one core)
+.. list-table:: CPU of the sign-off run (minutes of one core, clean-clone run of commit 01ea016)
    :header-rows: 1
 
    * - Bench
@@ -566,73 +566,58 @@ shows them.
      - Budget
    * - loop
      - tt, ss (whole transistor loop), ff (settling run)
-     - 18.4, 17.6, 14.3 (50.3)
+     - 19.6, 19.3, 16.9 (55.8)
      - 18, 17, 12 (47)
    * - cycles
      - tt, ss, ff, tt with wire = 2
-     - 2.5, 2.4, 2.9, 1.8 (9.6)
-     - 4 each (16)
+     - 3.6, 3.5, 4.2, 3.0 (14.2)
+     - 4 each (16), and 3 a corner for the fractional run
    * - oscillator
      - tt, ss, ff, and each with wire = 2
-     - 1.5, 1.6, 1.4, 1.2, 1.4, 1.3 (8.4)
+     - 2.0, 2.0, 1.9, 1.5, 1.7, 1.6 (10.7)
      - 2.5 each (15)
    * - pump
-     - tt, ss, ff, and each with wire = 2 (ss with wire = 2 stopped)
-     - 0.3, 0.4, 0.4, 0.3, no figure, 0.3 (1.8 and the stopped run)
+     - tt, ss, ff, and each with wire = 2
+     - 1.5, 1.7, 1.6, 1.6, 1.9, 1.4 (9.7)
      - 2 each (12)
    * - mismatch
-     - tt, ss, ff, and each with wire = 2 (ss with wire = 2 stopped)
-     - 1.7, 1.7, 1.5, 1.3, no figure, 1.2 (7.4 and the stopped run)
+     - tt, ss, ff, and each with wire = 2 (ss with wire = 2 failed on one seed)
+     - 2.6, 2.8, 2.8, 3.0, 3.5, 2.7 (17.5)
      - 3.3 each (20)
    * - model
      - tt, ss, ff, and each with wire = 2
-     - 1.9, 2.0, 2.0, 1.7, 1.8, 1.6 (11.0)
-     - 5.3 each (32)
-   * - model, bias fault
-     - tt, ss, ff
-     - 5.0 for the three (302 s)
-     - 5.3 each (16)
+     - 3.2, 3.3, 3.4, 2.8, 3.0, 2.8 (18.5)
+     - 5.3 each (32), and the fractional runs and the bias fault
    * - jitter
      - ss, ss with wire = 2
-     - 2.6, 2.0 (4.6)
+     - 4.2, 4.1 (8.3)
      - 6 each (12)
    * - logic
      - one run, no corners
-     - 8.2
+     - 11.5
      - 13
-   * - unit testbench, search and arrival-order faults
-     - a clean copy and each fault
-     - 0.6, 0.7, 0.6 (1.9)
-     - 1 each (2)
-   * - pump fault (offset bench)
-     - tt, on a clean copy and with the fault
-     - 0.6, 0.5 (1.1)
-     - 1 each (2)
    * - flow
      - one run, no corners
-     - 11.4
+     - 18.4
      - 21
-   * - static timing, layout fault
-     - a clean copy and the fault
-     - 0.4, 0.4 (0.8)
-     - 3
-   * - Total
+   * - Fault phase
+     - the four faults that were judged and their clean copies, the bias fault's check
+     - 7.6 minutes of wall time
+     - 2 (logic), 2 (pump), 3 (static timing), 16 (bias fault on the model bench)
+   * - Total of the benches
      -
-     - about 123
+     - 164.7
      - 220, or 190 without the fractional mode
 
-The budget column is the plan's table of section 8, whose lines for the cycles
-and model benches include their fractional runs, which are not spent yet. The
-fractional mode is budgeted at 30 core-minutes, so the integer mode has 190,
-and the run stays inside it. The loop bench exceeds its line at every corner
-(50.3 against 47 core-minutes), most at ff, where the settling run needed three
-start runs, and every other bench stays inside its line. The whole ``.ci/run``
-of the run (build, lint, tests and the sign-off) used 118 minutes of CPU and
-took 26 minutes of wall time on 8 cores, with two single-threaded block-bench
-runs of another worktree on the same machine for part of it. The machine is
-faster than that of the release (the loop at tt ran at 9.5 ms a time point,
-against 17.1 ms in the release's run), so the figures are not comparable with
-the release's bench by bench.
+The whole ``.ci/run`` (build, lint, tests, the sign-off with its fault phase
+and the pending list) took 35.8 minutes of wall time and 180.9 minutes of CPU
+(user and system), inside the 40 minutes and the 190 core-minutes that the
+integer mode may take. The loop bench exceeds its line at every corner, most at
+ff, where the settling run spends about 350 s before its loop run and the
+model's part fits the whole ring surface at every corner (121 to 153 s). The
+cycles bench at ff (250 s against 240) and the mismatch bench at ss with
+wire = 2 (212 s against 198) exceed their lines as well, and every other bench
+stays inside its line. These stand in the pending list (bench_cpu_lines).
 
 4.7 Faults
 ----------
@@ -815,8 +800,12 @@ other items of the project's own are listed in the following table.
        the loop in lock for twelve reference cycles so that it settles before
        the step.
    * - bench_cpu_lines
-     - CPUITEM
-     - CPUREASON
+     - loop 1178, 1159 and 1011 s against 1080, 1020 and 720 s at tt, ss and ff; cycles at ff 250 s against 240; mismatch at ss with wire = 2 212 s against 198 (section 4.6)
+     - The whole run stays inside 40 minutes and 190 core-minutes, but these
+       lines are exceeded. The model's part of the loop bench fits the whole
+       ring surface (121 to 153 s), which a fit of the run's band alone would
+       shorten, and the settling run at ff spends about 350 s before its loop
+       run.
    * - pump_search_ss_wire2
      - no figure for static_phase_error_wire2 at ss (mismatch bench, sign-off run of commit a403c1b)
      - Seed 14 found no zero-charge offset with the sign of a correcting

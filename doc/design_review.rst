@@ -467,10 +467,12 @@ following table with the fix and the run that covers each.
        The logic bench keeps inside its 13 minutes of CPU with shared runs
        and a step of its own. The loop run ends 64 reference cycles after
        the step.
-     - The sign-off run's CPU table in the datasheet (section 4.6) and the
-       printed CPU of every bench. The loop bench prints its CPU beside its
-       line of the budget, and its runs of section 4.3 exceed the line at
-       every corner on a shared machine. The sign-off was not run again.
+     - A clean-clone ``.ci/run`` of commit 01ea016 on an idle machine with 8
+       cores: 35.8 minutes of wall time and 180.9 minutes of CPU, inside 40
+       minutes and 190 core-minutes. The datasheet's CPU table (section 4.6)
+       gives every bench's CPU from that run. The loop bench at every corner,
+       the cycles bench at ff and the mismatch bench at ss with wire = 2
+       exceed their own lines (pending list: bench_cpu_lines).
    * - P14
      - The bandwidth and peaking rows were judged at the cold start's own
        lock alone, while a band search can leave the lock anywhere in the

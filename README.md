@@ -74,8 +74,8 @@ before, is met since the pump's replica leg was made four times larger (note on
 the static phase error at the lowest code). With every wire load doubled the
 bandwidth at N = 8 is missed as well (5.19 MHz at ff), and the static phase
 error at ss has no figure, because one seed found no zero-charge offset
-(signoff/pending). The whole `.ci/run` took WALL minutes of wall time on 8
-cores and CPUMIN minutes of CPU. The oscillator bench also runs at the four
+(signoff/pending). A second clean-clone `.ci/run` (commit 01ea016, the same design, the same
+figures) took 36 minutes of wall time on 8 cores and 181 minutes of CPU. The oscillator bench also runs at the four
 crossing points of the specification's ranges (`make crossings`), where the
 range and overlap rows hold (datasheet, section 6).
 
