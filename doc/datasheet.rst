@@ -495,8 +495,8 @@ before it: its frequency against VCTRL is a quadratic through four free runs
 of the whole transistor loop with the pump disabled (the two that bracket
 5 GHz and two more 40 mV either side of the start), the ring's gate load on
 VCTRL comes from an .ac run of the transistor ring at the start voltage, and
-VBAND from the transistor operating point. In the loop bench's run of commit
-a6a3c60 the fit gave 2.264 GHz/V and 0.205 GHz/V^2 about 0.32291 V, a worst
+VBAND from the transistor operating point. In the sign-off run of commit
+a403c1b the fit gave 2.264 GHz/V and 0.205 GHz/V^2 about 0.32291 V, a worst
 misfit of 0.065 MHz, 10.6 fF of gate load and VBAND 0.3932 V. The run then follows the loop bench's
 own steps on that loop, with the free-running start and the closed loop as two
 runs (the note on the behavioural resume). Its figures are in the ff column
@@ -720,6 +720,10 @@ added, and are kept for the figures that the targets do not cover.
 ====================
 
 .. include:: blocks/model.rst
+
+The cold start at tt with N = 16 of the sign-off run of commit a403c1b is
+plotted below by ``python3 -m ulualf.plots --cold-start --run
+build/signoff/ulualf/spec/model/tt`` (model).
 
 .. image:: cold_start.png
 

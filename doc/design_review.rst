@@ -369,7 +369,10 @@ following table with the fix and the run that covers each.
        twelve reference cycles. The gap is a share of the 100 ps step.
      - Loop bench at tt, ss and ff (datasheet section 4.3), which prints the
        model's lock VCTRL and the surface's KVCO there beside the transistor
-       run's lock voltage and bracketed KVCO.
+       run's lock voltage and bracketed KVCO. In the sign-off run of commit
+       a403c1b the largest gap is 3.66, 3.79 and 7.33 % of the step (ff
+       against the settling run), and the surface's KVCO lies within 3 % of
+       the bracketed one.
    * - P7
      - The jitter was stated at the cold start's own loop, while the trim can
        leave the loop gain anywhere from 0.73 to 1.34 times nominal, and a
