@@ -16,7 +16,7 @@ The op-amp's gain is -VCTRL / sum with a test current into VCP, so that the comm
 3. Results
 ~~~~~~~~~~
 
-The figures in the following table are schematic results of the alf bench with the netlists of commit 74f47c0, run by ``python3 -m ulualf.crossings --benches alf,bias --update`` at the sign-off corners (with ``--table doc/tables/blocks.csv``) and at the crossing points of the crossings page, with other runs on the same machine, so the CPU times are high. The bench runs with 10 GOhm node shunts, and again with 1 GOhm where the first run fails (the deck's fallback options, last row). At tt the operating point at VCTRL = VDD - 0.08 V and at ff those at both ends of the output range failed with 10 GOhm, and at ff_slow_passives every operating point failed with 1 GOhm.
+The figures in the following table are schematic results of the alf bench with the netlists of commit 74f47c0, run by ``python3 -m ulualf.crossings --benches alf,bias --update`` at the sign-off corners (with ``--table doc/tables/blocks.csv``) and at the crossing points of the crossings page, with other runs on the same machine, so the CPU times are high. The bench runs with 10 GOhm node shunts, and again with 1 GOhm where the first run fails (the deck's fallback options, last row). At tt the operating point at VCTRL = VDD - 0.08 V and at ff those at both ends of the output range failed with 10 GOhm, and at ff_slow_passives every operating point failed with 1 GOhm. The ff column is that of the bench of commit 83c31f5, on the ring, ladder and pfd before their last change, because its run with the fallback options had not finished. At tt the CPU includes the failed first run.
 
 .. list-table:: Alf bench at the corners and crossing points (schematic, netlists of commit 74f47c0)
    :header-rows: 1
@@ -112,31 +112,31 @@ The figures in the following table are schematic results of the alf bench with t
      - 0.92
      -
    * - VCTRL error 20 ns after release, VHI preset (mV)
-     - -0.037
-     - -0.131
      - -0.038
-     - -0.052
-     - -0.126
-     - -0.041
-     - -0.114
+     - -0.145
+     - -0.038
+     - -0.063
+     - -0.129
+     - -0.057
+     - -0.119
      - at most 0.2 in magnitude
    * - VCTRL error 20 ns after release, VPA preset (mV)
-     - 0.035
-     - 0.134
+     - 0.036
+     - 0.120
      - 0.028
-     - 0.082
-     - 0.065
-     - 0.101
-     - 0.027
+     - 0.068
+     - 0.058
+     - 0.084
+     - 0.024
      - at most 0.2 in magnitude
    * - VCTRL error 20 ns after release, VPB preset (mV)
-     - -0.009
-     - -0.097
+     - -0.010
+     - -0.108
      - -0.001
-     - -0.048
-     - -0.043
-     - -0.032
-     - -0.056
+     - -0.061
+     - -0.050
+     - -0.053
+     - -0.060
      - at most 0.2 in magnitude
    * - Peak op-amp output current in a preset (mA)
      - 0.84
@@ -157,16 +157,16 @@ The figures in the following table are schematic results of the alf bench with t
      - 51
      -
    * - Bench CPU time (s)
-     - 1120
-     - 1180
+     - 5210
+     - 2200
      - 1350
-     - 1130
-     - 1150
-     - 1350
-     - 1220
+     - 2120
+     - 1980
+     - 2330
+     - 1710
      -
    * - Run again with 1 GOhm shunts (1) after a failed first run
-     - 0
+     - 1
      - 0
      - 0
      - 0
@@ -175,7 +175,7 @@ The figures in the following table are schematic results of the alf bench with t
      - 0
      -
 
-Every target of the block is met at every point. The unity-gain frequency is 717 MHz at tt and 413 MHz at ss, 3 % above the 400 MHz that the plan asks for at the slow corner, and the gain at VMID is 63.6 dB or more. At the ends of the output range the gain falls to 43.4 dB at the least (ff_hot_low), and VCTRL reaches both ends at every point. The op-amp's loop inside the filter crosses over at 139 to 405 MHz with 53.8 to 60.8 deg of phase margin, for which neither the plan nor the specification sets a limit. The largest preset error is 0.134 mV (VPA preset at ss), against the 0.2 mV limit.
+Every target of the block is met at every point. The unity-gain frequency is 717 MHz at tt and 413 MHz at ss, 3 % above the 400 MHz that the plan asks for at the slow corner, and the gain at VMID is 63.6 dB or more. At the ends of the output range the gain falls to 43.4 dB at the least (ff_hot_low), and VCTRL reaches both ends at every point. The op-amp's loop inside the filter crosses over at 139 to 405 MHz with 53.8 to 60.8 deg of phase margin, for which neither the plan nor the specification sets a limit. The largest preset error is 0.145 mV (VHI preset at ss), against the 0.2 mV limit.
 
 The replica gives VREF from 0.313 V (ss_cold) to 0.399 V (ff_slow_passives). Against the alf bench of commit d167c9b, which held VREF at 0.35 V and loaded VCTRL with a 112-fin nMOS stand-in for the ring, the unity-gain frequency rises by 1 to 5 %, the gain at VMID moves by -0.6 to +1.4 dB and the phase margin by -0.5 to +0.1 deg. The note on the alf bench's real load lists both sets of figures. The bench takes 19 to 23 minutes of CPU at each point, nearly all of it in the 470 ns preset transient with the ring running at a 3.95 ps step.
 
