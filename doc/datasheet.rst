@@ -686,7 +686,7 @@ CORNER`` (``make bench-NAME CORNER=...``).
 Every block bench was run again at tt, ss and ff with junction areas on every
 transistor, by ``python3 -m ulualf.crossings --points tt,ss,ff --table
 doc/tables/blocks.csv``, which judges each block's targets (the targets of the
-crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, of commit 860a875 for the div and vpre benches with their node shunts, with the netlists of commit 74f47c0 for the alf and bias benches with their real next stage, and of commit 3d51a50 for the cp bench with the replica of 64 units), and at the four crossing points (section 6, crossings), where the cp was run with the replica of 16 units and not again. The alf and bias benches, whose next stage includes the cp, ran with the replica of 16 units. At ff the alf bench's first run with those netlists failed at the ends of the output range, and its run with the fallback options had not finished, so ``doc/tables/blocks.csv`` records that failure and the alf's ff figures come from the bench of commit 83c31f5, which met every target.
+crossings table) and keeps every figure in ``doc/tables/blocks.csv``. Every target holds at tt, ss and ff (runs of commit 0e76c10, of commit 860a875 for the div and vpre benches with their node shunts, with the netlists of commit 74f47c0 for the alf and bias benches with their real next stage, and of commit 3d51a50 for the cp bench with the replica of 64 units), and at the four crossing points (section 6, crossings), where the cp was run with the replica of 16 units and not again. The alf and bias benches, whose next stage includes the cp, ran with the replica of 16 units.
 The tables of the pfd, band_dac, alf and bias below come from those runs, and
 the table of the cp from its runs of commit 3d51a50. The tables of the ring,
 outbuf, div, cmp and vpre come from their runs before junction areas were

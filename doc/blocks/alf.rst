@@ -16,7 +16,7 @@ The op-amp's gain is -VCTRL / sum with a test current into VCP, so that the comm
 3. Results
 ~~~~~~~~~~
 
-The figures in the following table are schematic results of the alf bench with the netlists of commit 74f47c0, run by ``python3 -m ulualf.crossings --benches alf,bias --update`` at the sign-off corners (with ``--table doc/tables/blocks.csv``) and at the crossing points of the crossings page, with other runs on the same machine, so the CPU times are high. The bench runs with 10 GOhm node shunts, and again with 1 GOhm where the first run fails (the deck's fallback options, last row). At tt the operating point at VCTRL = VDD - 0.08 V and at ff those at both ends of the output range failed with 10 GOhm, and at ff_slow_passives every operating point failed with 1 GOhm. The ff column is that of the bench of commit 83c31f5, on the ring, ladder and pfd before their last change, because its run with the fallback options had not finished. At tt the CPU includes the failed first run.
+The figures in the following table are schematic results of the alf bench with the netlists of commit 74f47c0, run by ``python3 -m ulualf.crossings --benches alf,bias --update`` at the sign-off corners (with ``--table doc/tables/blocks.csv``) and at the crossing points of the crossings page, with other runs on the same machine, so the CPU times are high. The bench runs with 10 GOhm node shunts, and again with 1 GOhm where the first run fails (the deck's fallback options, last row). At tt the operating point at VCTRL = VDD - 0.08 V and at ff those at both ends of the output range failed with 10 GOhm, and at ff_slow_passives every operating point failed with 1 GOhm. At tt and ff the CPU includes the failed first run.
 
 .. list-table:: Alf bench at the corners and crossing points (schematic, netlists of commit 74f47c0)
    :header-rows: 1
@@ -114,7 +114,7 @@ The figures in the following table are schematic results of the alf bench with t
    * - VCTRL error 20 ns after release, VHI preset (mV)
      - -0.038
      - -0.145
-     - -0.038
+     - -0.048
      - -0.063
      - -0.129
      - -0.057
@@ -123,7 +123,7 @@ The figures in the following table are schematic results of the alf bench with t
    * - VCTRL error 20 ns after release, VPA preset (mV)
      - 0.036
      - 0.120
-     - 0.028
+     - 0.018
      - 0.068
      - 0.058
      - 0.084
@@ -132,7 +132,7 @@ The figures in the following table are schematic results of the alf bench with t
    * - VCTRL error 20 ns after release, VPB preset (mV)
      - -0.010
      - -0.108
-     - -0.001
+     - -0.011
      - -0.061
      - -0.050
      - -0.053
@@ -159,7 +159,7 @@ The figures in the following table are schematic results of the alf bench with t
    * - Bench CPU time (s)
      - 5210
      - 2200
-     - 1350
+     - 2380
      - 2120
      - 1980
      - 2330
