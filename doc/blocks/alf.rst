@@ -16,7 +16,7 @@ The op-amp's gain is -VCTRL / sum with a test current into VCP, so that the comm
 3. Results
 ~~~~~~~~~~
 
-The figures in the following table are schematic results of the alf bench with the netlists of commit 74f47c0, run by ``python3 -m ulualf.crossings --benches alf,bias --update`` at the sign-off corners (with ``--table doc/tables/blocks.csv``) and at the crossing points of the crossings page, with other runs on the same machine, so the CPU times are high. The bench runs with 10 GOhm node shunts, and again with 1 GOhm where the first run fails (the deck's fallback options, last row). At tt the operating point at VCTRL = VDD - 0.08 V and at ff those at both ends of the output range failed with 10 GOhm, and at ff_slow_passives every operating point failed with 1 GOhm. At tt and ff the CPU includes the failed first run.
+The figures in the following table are schematic results of the alf bench with the netlists of commit 74f47c0, run by ``python3 -m ulualf.crossings --benches alf,bias --update`` at the sign-off corners (with ``--table doc/tables/blocks.csv``) and at the crossing points of the crossings page, with other runs on the same machine, so the CPU times are high. The bench runs with 10 GOhm node shunts, and again with 1 GOhm where the first run fails (the deck's fallback options, last row). At tt the operating point at VCTRL = VDD - 0.08 V failed with 10 GOhm, and at ff_slow_passives every operating point failed with 1 GOhm. At ff one run of the same deck failed at both ends of the output range with 10 GOhm, and the run in the table, started later from the same deck and netlists, passed without the fallback. The cause of that difference is not found. At tt the CPU includes the failed first run.
 
 .. list-table:: Alf bench at the corners and crossing points (schematic, netlists of commit 74f47c0)
    :header-rows: 1
