@@ -53,7 +53,12 @@ def run(name, corner="tt", wire=None, quiet=False):
     except spice.SimulationFailed as failed:
         if fallback is None:
             raise
-        print(f"first run failed, run again with the fallback options: {failed}", file=sys.stderr)
+        # keep the failed run's log beside the fallback run's
+        first_log = folder / f"{name}.log"
+        if first_log.is_file():
+            first_log.replace(folder / f"{name}_first.log")
+        print(f"first run failed, run again with the fallback options (log of the first in {name}_first.log):"
+              f" {failed}", file=sys.stderr)
         found, log, cpu = spice.run(fallback, folder, name=name)
         found["fallback_options"] = 1
         cpu += failed.cpu
