@@ -61,6 +61,17 @@ cscale.
      - 0.8
      - 0.9
 
+A calibration holds lock only near the temperature at which it ran. In one
+band the ring's frequency moves by more than its VCTRL range covers between
+-40 and 125 C: band 15 at VHI gives 5.75 GHz at ss and 7.43 GHz at ss_cold,
+which share devices, supply and passives (oscillator bench, schematic; ss from
+the sign-off run of commit a403c1b, ss_cold from the crossings run at commit
+0e76c10, section 6). A band chosen at 25 C therefore fails to hold 5.0 GHz at
+-40 C and at 125 C with typical devices (schematic runs of the oscillator path
+at 0.7 V, outside the sign-off), and the loop loses lock. Where the temperature
+can move after calibration, set AUTO_RELOCK (section 8, registers), so that a
+loss of lock starts a new calibration.
+
 Junction areas
 --------------
 

@@ -493,3 +493,9 @@ following table with the fix and the run that covers each.
        5.65 MHz at tt and 5.48 MHz at ff, at N = 16 5.68 MHz at ss, each at
        a window edge, model (pending list, three attempts in the note on the
        bandwidth with lock at a window edge).
+   * - P15
+     - A 25 C calibration cannot hold 5.0 GHz at -40 or 125 C (typical
+       devices); AUTO_RELOCK resets to 0.
+     - Loses lock
+     - Datasheet section 2 and the AUTO_RELOCK row say when to set it.
+     - No bench moves temperature after calibration.

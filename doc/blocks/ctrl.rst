@@ -120,7 +120,7 @@ The registers are written when bus_sel and bus_write are high on a rising edge o
      -
      - 2 AUTO_RELOCK
      - 0
-     - Loss of lock starts calibration again.
+     - Loss of lock starts calibration again. Set it where the temperature can move after calibration (section 2, operating conditions).
    * -
      -
      - 3 BAND_OVERRIDE
